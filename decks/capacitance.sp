@@ -1,0 +1,30 @@
+* zeflop pin capacitance bench: {{cell}} {{corner}}
+.lib {{models}} {{process}}
+.include {{netlist}}
+.option gmin=1e-15
+.temp {{temp}}
+
+.param vdd={{vdd}} ramp='{{slew}}/{{slew_span}}' ck0=0 ck1=0 d0=0 d1=0
+
+* STIMULUS
+* one CLK pulse stores 0, both pins take their start levels at 4 ns, and one of them moves at 8 ns
+vsup vpwr 0 {vdd}
+vck clk 0 pwl(0 0 1n 0 '1n+ramp' {vdd} 3n {vdd} '3n+ramp' 0 4n 0 '4n+ramp' '{ck0*vdd}' 8n '{ck0*vdd}' '8n+ramp' '{ck1*vdd}')
+vd d 0 pwl(0 0 4n 0 '4n+ramp' '{d0*vdd}' 8n '{d0*vdd}' '8n+ramp' '{d1*vdd}')
+{{instance}}
+
+.control
+set num_threads=1
+* POINT
+alterparam ck0={{ck0}}
+alterparam ck1={{ck1}}
+alterparam d0={{d0}}
+alterparam d1={{d1}}
+reset
+tran {{step}} {{stop}}
+meas tran q_clock integ i(vck) from=8n to={{stop}}
+meas tran q_data integ i(vd) from=8n to={{stop}}
+rusage trantime
+* END POINT
+.endc
+.end

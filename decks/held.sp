@@ -1,0 +1,32 @@
+* zeflop held-clock bench: {{cell}} {{corner}}
+.lib {{models}} {{process}}
+.include {{netlist}}
+.option gmin=1e-15
+.temp {{temp}}
+
+.param vdd={{vdd}} dv=0 ramp='{{slew}}/{{slew_span}}' per={{period}}
+
+* CLOCK WITH DATA HELD
+* a periodic CLK, rising at per, 3 per, 5 per and 7 per; D never moves, so after the first
+* rise every edge is held
+vsup vpwr 0 {vdd}
+vck clk 0 pulse(0 {vdd} {per} {ramp} {ramp} 'per-ramp' '2*per')
+vd d 0 {dv*vdd}
+{{instance}}
+cload {{output_net}} 0 {{load}}
+
+.control
+set num_threads=1
+* POINT
+alterparam dv={{d}}
+reset
+tran {{step}} {{stop}}
+meas tran q_rise integ i(vsup) from={{rise_from}} to={{rise_to}}
+meas tran i_rise avg i(vsup) from={{rise_tail}} to={{rise_to}}
+meas tran q_fall integ i(vsup) from={{fall_from}} to={{fall_to}}
+meas tran i_fall avg i(vsup) from={{fall_tail}} to={{fall_to}}
+meas tran v_output find v({{output_net}}) at={{stop}}
+rusage trantime
+* END POINT
+.endc
+.end

@@ -1,0 +1,109 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "cell/cell.h"
+#include "cell/energy.h"
+#include "kit/kit.h"
+#include "spice/engine.h"
+
+namespace zeflop::cell {
+
+namespace fs = std::filesystem;
+
+struct Corner {
+  std::string name;      // tt_025C_1v80
+  std::string process;   // tt
+  double vdd = 0.0;      // V
+  double temp = 0.0;     // C
+};
+Corner parse_corner(const std::string& name);   // "tt_025C_1v80", "ss_n40C_1v60"
+
+struct Setup {
+  kit::Kit kit;
+  Corner corner;
+  Cell cell;
+  fs::path netlist;
+  fs::path decks = "decks";
+  std::string netlist_kind = "extracted";
+  double slew_span = 0.6;             // share of the swing between the slew thresholds
+  double delay_threshold = 0.5;
+  double slew_low = 0.2, slew_high = 0.8;
+  std::vector<double> slews;          // s
+  std::vector<double> loads;          // F
+};
+
+// Kit, corner, cell description and netlist, with the grid of the kit corner's own tables
+Setup load_setup(const std::string& kit_name, const std::string& cell_name, const std::string& corner_name,
+                 const std::string& netlist_kind, const fs::path& build);
+
+// Ports of the netlist's subcircuit, in order
+std::vector<std::string> subckt_ports(const fs::path& netlist, const std::string& cell);
+std::string instance_line(const Setup& setup);
+
+// BENCH TABLES
+constexpr int arc_slots = 12;         // slot k spans [k per, (k+1) per); events in slots 1 to 11
+constexpr double arc_period = 8e-9;   // longer than the slowest ramp, delay and output transition
+spice::Table arc_table(const Setup& setup, std::size_t slew_index);
+spice::Table leakage_table(const Setup& setup);
+spice::Table capacitance_table(const Setup& setup);
+spice::Table held_table(const Setup& setup, double slew, double load);
+
+// RESULTS
+// Readback of a state: every level must lie within 10% of the rail it names
+struct Readback {
+  bool ok = true;
+  std::string detail;
+};
+Readback check_levels(const std::map<std::string, double>& volts, const std::map<std::string, bool>& expected, double vdd);
+
+struct ArcPoint {
+  double slew = 0, load = 0;
+  double cell_rise = 0, cell_fall = 0, rise_transition = 0, fall_transition = 0;
+  std::vector<Window> windows;        // indexed by slot; slots 2 to 11 measured
+};
+
+struct LeakageState {
+  std::string when;
+  double power = 0;                   // W, from every source
+  double supply_power = 0;            // W, from VPWR alone
+};
+
+struct Capacitance {
+  double rise = 0, fall = 0;          // F, the largest over the side states
+  std::vector<double> rise_samples, fall_samples;
+};
+
+struct Result {
+  std::vector<double> slews, loads;   // s, F
+  std::vector<std::string> added_slews;   // notes on index points added past the kit's grid
+  // timing [slew][load]
+  std::vector<std::vector<double>> cell_rise, cell_fall, rise_transition, fall_transition;
+  // event energies, J, per slew (median over loads) or [slew][load]
+  std::vector<double> clock_rise_held_q0, clock_rise_held_q1, clock_fall_held_q0, clock_fall_held_q1;
+  std::vector<double> rise_held, fall_held;                 // r_h, f_h
+  std::vector<double> fall_toggle_to1, fall_toggle_to0;     // f_t when the master flips to 1 or 0
+  std::vector<double> data_rise, data_fall;                 // D edge with CLK high
+  std::vector<std::vector<double>> toggle_rise, toggle_fall;        // E_t per Q edge, paper
+  std::vector<std::vector<double>> output_rise_power, output_fall_power;   // Liberty, Q arc
+  std::map<int, double> slot_leakage;                       // W, median over the grid per slot
+  std::vector<LeakageState> leakage;
+  double cell_leakage = 0;
+  std::map<std::string, Capacitance> capacitance;          // per input pin
+  // run figures
+  std::size_t tables = 0, cache_hits = 0, transients = 0;
+  double analysis_seconds = 0, wall_seconds = 0;
+};
+
+// Throws with every failing table's message; no value is kept from a failed run
+Result characterise(const Setup& setup, const spice::PoolOptions& options);
+
+// Pieces of characterise, exposed for tests
+ArcPoint arc_point(const spice::Values& values, double slew, double load, double vdd);
+void book_energies(const Setup& setup, const std::vector<std::vector<ArcPoint>>& grid, Result& result);
+LeakageState leakage_state(const Setup& setup, const Cell::State& state, const spice::Values& values);
+
+}  // namespace zeflop::cell

@@ -1,0 +1,91 @@
+#include "kit/kit.h"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+
+namespace zeflop::kit {
+
+namespace {
+
+const char* const library_name = "sky130_fd_sc_hd";
+
+fs::path cells(const Kit& kit) { return kit.root / "libs.ref" / library_name; }
+
+}  // namespace
+
+// KIT PATHS
+fs::path Kit::models() const { return root / "libs.tech" / "combined" / "sky130.lib.spice"; }
+
+fs::path Kit::liberty(const std::string& corner) const {
+  return cells(*this) / "lib" / (std::string(library_name) + "__" + corner + ".lib");
+}
+
+fs::path Kit::spice() const { return cells(*this) / "spice" / (std::string(library_name) + ".spice"); }
+
+fs::path Kit::mag(const std::string& cell) const { return cells(*this) / "mag" / (cell + ".mag"); }
+
+// The extra cells (sky130_ef_sc_hd__decap_12 and the wide fills) have their own LEF beside the main one
+fs::path Kit::lef(const std::string& cell) const {
+  const std::string extra = "sky130_ef_sc_hd__";
+  std::string file = cell.compare(0, extra.size(), extra) == 0 ? "sky130_ef_sc_hd.lef" : "sky130_fd_sc_hd.lef";
+  return cells(*this) / "lef" / file;
+}
+
+fs::path Kit::magicrc() const { return root / "libs.tech" / "magic" / (name + ".magicrc"); }
+
+Kit open_kit(const std::string& name) {
+  const char* pdk_root = std::getenv("PDK_ROOT");
+  if (!pdk_root || !*pdk_root) throw KitError("PDK_ROOT is not set, so kit '" + name + "' cannot be found");
+  if (name.empty() || name.find('/') != std::string::npos) throw KitError("bad kit name '" + name + "'");
+
+  Kit kit{name, fs::path(pdk_root) / name};
+  if (!fs::is_directory(kit.root)) throw KitError(kit.root.string() + ": kit '" + name + "' not found");
+  for (const fs::path& p : {kit.models(), kit.spice(), kit.magicrc(), kit.root / "libs.ref" / library_name / "lib",
+                            kit.root / "libs.ref" / library_name / "mag"})
+    if (!fs::exists(p)) throw KitError(p.string() + ": missing from kit '" + name + "'");
+  return kit;
+}
+
+// LEF
+Size read_lef_size(const fs::path& lef, const std::string& macro) {
+  std::ifstream in(lef);
+  if (!in) throw KitError(lef.string() + ": cannot open LEF file");
+  auto fail = [&](int line, const std::string& what) {
+    throw KitError(lef.string() + ":" + std::to_string(line) + ": " + what);
+  };
+
+  int line = 0, macro_line = 0;
+  for (std::string text; std::getline(in, text);) {
+    ++line;
+    std::istringstream words(text.substr(0, text.find('#')));
+    std::vector<std::string> w;
+    for (std::string s; words >> s;) w.push_back(s);
+    if (w.empty()) continue;
+    if (!macro_line) {
+      if (w[0] == "MACRO" && w.size() == 2 && w[1] == macro) macro_line = line;
+      continue;
+    }
+    if (w[0] == "END" && w.size() == 2 && w[1] == macro) fail(macro_line, "MACRO '" + macro + "' has no SIZE");
+    if (w[0] != "SIZE") continue;
+
+    Size size;
+    bool ok = w.size() == 5 && w[2] == "BY" && w[4] == ";";
+    for (int i : {1, 3}) {
+      if (!ok) break;
+      char* end = nullptr;
+      errno = 0;
+      double v = std::strtod(w[i].c_str(), &end);
+      ok = *end == '\0' && errno == 0 && std::isfinite(v) && v > 0;
+      (i == 1 ? size.width : size.height) = v;
+    }
+    if (!ok) fail(line, "bad SIZE line '" + text + "'");
+    return size;
+  }
+  if (macro_line) fail(macro_line, "MACRO '" + macro + "' is not closed");
+  throw KitError(lef.string() + ": no MACRO '" + macro + "'");
+}
+
+}  // namespace zeflop::kit

@@ -1,0 +1,87 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace zeflop::kit {
+
+namespace fs = std::filesystem;
+
+// Any kit reading fault: the message names the path and, where there is one, the line
+class KitError : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
+// Kit paths for one kit name ("sky130A"); an unknown kit name or missing PDK_ROOT throws
+struct Kit {
+  std::string name;
+  fs::path root;                       // $PDK_ROOT/<name>
+  fs::path models() const;             // libs.tech/combined/sky130.lib.spice
+  fs::path liberty(const std::string& corner) const;   // libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__<corner>.lib
+  fs::path spice() const;              // libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+  fs::path mag(const std::string& cell) const;
+  fs::path lef(const std::string& cell) const;   // lef/sky130_fd_sc_hd.lef, or lef/sky130_ef_sc_hd.lef for sky130_ef_sc_hd__ cells
+  fs::path magicrc() const;            // libs.tech/magic/<name>.magicrc
+};
+Kit open_kit(const std::string& name);   // reads PDK_ROOT from the environment
+
+// Library header facts taken from a kit Liberty
+struct DriverWaveform {
+  std::string name;
+  std::vector<double> slews;           // index_1
+  std::vector<double> voltages;        // index_2 (normalised)
+  std::vector<std::vector<double>> times;   // values, one row per slew
+};
+
+struct Header {
+  std::string time_unit, voltage_unit, leakage_power_unit, current_unit, pulling_resistance_unit;
+  double capacitive_load_unit = 0.0;   // in the unit below
+  std::string capacitive_load_unit_name;   // "pf"
+  double input_threshold_pct_rise = 0, input_threshold_pct_fall = 0;
+  double output_threshold_pct_rise = 0, output_threshold_pct_fall = 0;
+  double slew_lower_threshold_pct_rise = 0, slew_lower_threshold_pct_fall = 0;
+  double slew_upper_threshold_pct_rise = 0, slew_upper_threshold_pct_fall = 0;
+  double slew_derate_from_library = 1.0;
+  double nom_voltage = 0, nom_temperature = 0, nom_process = 0;
+  std::string delay_model;
+  std::string in_place_swap_mode;
+  double default_max_transition = 0;
+  DriverWaveform driver_waveform;
+};
+
+// The index grids of one pin's tables in a kit cell
+struct Grid {
+  std::vector<double> index_1;
+  std::vector<double> index_2;
+};
+
+// Grid keys are "PIN/RELATED/TABLE" (e.g. "Q/CLK/cell_rise", "CLK//rise_power"). Keys shared by several arcs
+// take the arc's timing_type, then timing_sense, then when as suffixes (e.g. "D/CLK/rise_constraint/setup_rising").
+struct CellTables {
+  std::map<std::string, Grid> grids;
+  double max_capacitance = 0.0;        // of the first output pin that has one; a cell without one throws
+};
+
+Header read_header(const fs::path& liberty);
+CellTables read_cell_tables(const fs::path& liberty, const std::string& cell);
+
+// A table's values, for comparisons with the kit only
+std::vector<std::vector<double>> read_table_values(const fs::path& liberty, const std::string& cell,
+                                                   const std::string& key);
+
+// LEF SIZE of a macro, in um
+struct Size {
+  double width = 0, height = 0;
+  double area() const { return width * height; }
+};
+Size read_lef_size(const fs::path& lef, const std::string& macro);
+
+// Netlists
+fs::path extract_netlist(const Kit& kit, const std::string& cell, const fs::path& out_dir);   // Magic
+fs::path plain_netlist(const Kit& kit, const std::string& cell, const fs::path& out_dir);     // kit SPICE
+
+}  // namespace zeflop::kit

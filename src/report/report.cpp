@@ -1,0 +1,167 @@
+#include "report/report.h"
+
+#include <array>
+#include <cstdio>
+#include <fstream>
+#include <memory>
+#include <sstream>
+#include <stdexcept>
+
+#include <fmt/format.h>
+#include <toml++/toml.hpp>
+
+namespace zeflop::report {
+
+namespace {
+
+constexpr double fj = 1e15, ns = 1e9, ps = 1e12, ff = 1e15, pw = 1e12;
+
+std::string row(const std::vector<std::string>& cells) {
+  std::string text = "|";
+  for (const auto& c : cells) text += " " + c + " |";
+  return text + "\n";
+}
+
+std::string rule(std::size_t n) {
+  std::string text = "|";
+  for (std::size_t i = 0; i < n; ++i) text += "---|";
+  return text + "\n";
+}
+
+}  // namespace
+
+// RUN FIGURES
+void save_stats(const fs::path& path, const RunStats& s) {
+  fs::create_directories(path.parent_path());
+  std::ofstream out(path);
+  out << "tables = " << s.tables << "\ncache_hits = " << s.cache_hits << "\ntransients = " << s.transients
+      << fmt::format("\nanalysis_seconds = {:.3f}\nwall_seconds = {:.3f}\n", s.analysis_seconds, s.wall_seconds)
+      << "jobs = " << s.jobs << "\n";
+  if (!out) throw std::runtime_error("cannot write " + path.string());
+}
+
+RunStats load_stats(const fs::path& path) {
+  if (!fs::exists(path)) throw std::runtime_error("run figures " + path.string() + " are missing; run zeflop lib from an empty cache first");
+  toml::table t;
+  try {
+    t = toml::parse_file(path.string());
+  } catch (const toml::parse_error& e) {
+    throw std::runtime_error(path.string() + ": " + std::string(e.description()));
+  }
+  RunStats s;
+  auto integer = [&](const char* key) {
+    auto v = t[key].value<int64_t>();
+    if (!v) throw std::runtime_error(path.string() + ": missing " + key);
+    return *v;
+  };
+  auto real = [&](const char* key) {
+    auto v = t[key].value<double>();
+    if (!v) throw std::runtime_error(path.string() + ": missing " + key);
+    return *v;
+  };
+  s.tables = integer("tables");
+  s.cache_hits = integer("cache_hits");
+  s.transients = integer("transients");
+  s.analysis_seconds = real("analysis_seconds");
+  s.wall_seconds = real("wall_seconds");
+  s.jobs = static_cast<int>(integer("jobs"));
+  return s;
+}
+
+std::string signoff_verdict(const fs::path& output) {
+  std::ifstream in(output);
+  if (!in) throw std::runtime_error("signoff output " + output.string() + " is missing");
+  std::string line, verdict, figures;
+  while (std::getline(in, line)) {
+    if (line.rfind("SIGNOFF ", 0) == 0) verdict = line;
+    if (line.rfind("figures:", 0) == 0) figures = line;
+  }
+  if (verdict.empty()) throw std::runtime_error("signoff output " + output.string() + " has no verdict line");
+  return figures.empty() ? verdict : verdict + "\n\n" + figures;
+}
+
+std::string git_commit() {
+  struct Close {
+    void operator()(FILE* f) const { pclose(f); }
+  };
+  std::unique_ptr<FILE, Close> pipe(popen("git rev-parse --short HEAD 2>/dev/null", "r"));
+  if (!pipe) throw std::runtime_error("cannot run git");
+  std::array<char, 128> buffer{};
+  std::string text;
+  while (fgets(buffer.data(), buffer.size(), pipe.get())) text += buffer.data();
+  while (!text.empty() && (text.back() == '\n' || text.back() == '\r')) text.pop_back();
+  if (text.empty()) throw std::runtime_error("git gives no commit");
+  return text;
+}
+
+// CELL REPORT
+std::string cell_report(const cell::Setup& setup, const cell::Result& r, const RunStats& s, const std::string& command,
+                        const std::string& commit, const std::string& verdict) {
+  std::ostringstream out;
+  const auto& c = setup.cell;
+  out << fmt::format("# {} at {}, {} netlist\n\n", c.name, setup.corner.name, setup.netlist_kind);
+  out << fmt::format("Made by `{}` at commit {}. Every figure below is from that run.\n\n", command, commit);
+
+  out << "## Clock and data energies\n\n";
+  out << "Event energies follow section III of the paper on accelerated characterisation of multi-bit flip-flops: "
+         "supply charge times VDD over an 8 ns window, less the median end-of-window leakage times the window, less "
+         "CL VDD^2 / 2 on a rising output. Each per-slew figure is the median over the seven loads. Energies are in fJ.\n\n";
+  out << row({"CLK slew (ns)", "r_h, Q = 0", "r_h, Q = 1", "f_h, Q = 0", "f_h, Q = 1", "f_t, master to 1",
+              "f_t, master to 0", "D rise", "D fall"});
+  out << rule(9);
+  for (std::size_t i = 0; i < r.slews.size(); ++i)
+    out << row({fmt::format("{:.4g}", r.slews[i] * ns), fmt::format("{:.2f}", r.clock_rise_held_q0[i] * fj),
+                fmt::format("{:.2f}", r.clock_rise_held_q1[i] * fj), fmt::format("{:.2f}", r.clock_fall_held_q0[i] * fj),
+                fmt::format("{:.2f}", r.clock_fall_held_q1[i] * fj), fmt::format("{:.2f}", r.fall_toggle_to1[i] * fj),
+                fmt::format("{:.2f}", r.fall_toggle_to0[i] * fj), fmt::format("{:.2f}", r.data_rise[i] * fj),
+                fmt::format("{:.2f}", r.data_fall[i] * fj)});
+
+  out << "\n## Energy of the CLK rise that toggles Q\n\n";
+  out << "E_t per Q edge in fJ, as the paper defines it (rows CLK slew in ns, columns load in fF).\n\n";
+  for (const auto& [title, table] : {std::pair<const char*, const std::vector<std::vector<double>>*>{"Q rise", &r.toggle_rise},
+                                     {"Q fall", &r.toggle_fall}}) {
+    std::vector<std::string> head{std::string(title)};
+    for (double l : r.loads) head.push_back(fmt::format("{:.4g}", l * ff));
+    out << row(head) << rule(head.size());
+    for (std::size_t i = 0; i < r.slews.size(); ++i) {
+      std::vector<std::string> cells{fmt::format("{:.4g}", r.slews[i] * ns)};
+      for (double e : (*table)[i]) cells.push_back(fmt::format("{:.2f}", e * fj));
+      out << row(cells);
+    }
+    out << "\n";
+  }
+
+  out << "## Leakage\n\n";
+  out << "Each state is clocked in by a transient, held for 10 us with every input static, and read back. "
+         "Power is from every source (the supply and both input drivers).\n\n";
+  out << row({"state", "power (pW)", "supply alone (pW)"}) << rule(3);
+  for (const auto& l : r.leakage)
+    out << row({l.when, fmt::format("{:.3f}", l.power * pw), fmt::format("{:.3f}", l.supply_power * pw)});
+  out << fmt::format("\ncell_leakage_power, the mean of the states, is {:.3f} pW.\n\n", r.cell_leakage * pw);
+
+  out << "## Pin capacitance\n\n";
+  out << "Charge over swing at the middle slew of the grid, the largest over the other input's two levels.\n\n";
+  out << row({"pin", "rise (fF)", "fall (fF)"}) << rule(3);
+  for (const auto& [pin, cap] : r.capacitance)
+    out << row({pin, fmt::format("{:.4f}", cap.rise * ff), fmt::format("{:.4f}", cap.fall * ff)});
+
+  out << "\n## Grid\n\n";
+  if (r.added_slews.empty()) {
+    out << "The kit's own index grid was used unchanged.\n";
+  } else {
+    for (const auto& note : r.added_slews) out << "- " << note << "\n";
+  }
+
+  out << "\n## Signoff\n\n```\n" << verdict << "\n```\n";
+
+  out << "\n## Benchmark\n\n";
+  out << row({"figure", "value"}) << rule(2);
+  out << row({"tables", std::to_string(s.tables)}) << row({"cache hits", std::to_string(s.cache_hits)});
+  out << row({"transients run", std::to_string(s.transients)});
+  out << row({"summed ngspice analysis time (s)", fmt::format("{:.1f}", s.analysis_seconds)});
+  out << row({fmt::format("wall time with --jobs {} (s)", s.jobs), fmt::format("{:.1f}", s.wall_seconds)});
+  out << row({"analysis time over wall time", fmt::format("{:.2f}", s.wall_seconds > 0 ? s.analysis_seconds / s.wall_seconds : 0.0)});
+  return out.str();
+}
+
+}  // namespace zeflop::report

@@ -1,0 +1,29 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+
+#include "cell/bench.h"
+
+namespace zeflop::report {
+
+namespace fs = std::filesystem;
+
+// Run figures of the last characterisation that simulated, kept beside the build
+struct RunStats {
+  std::size_t tables = 0, cache_hits = 0, transients = 0;
+  double analysis_seconds = 0, wall_seconds = 0;
+  int jobs = 0;
+};
+void save_stats(const fs::path& path, const RunStats& stats);
+RunStats load_stats(const fs::path& path);   // throws when the file is missing or garbled
+
+// The verdict and figures lines of a saved signoff run output
+std::string signoff_verdict(const fs::path& output);
+
+std::string cell_report(const cell::Setup& setup, const cell::Result& result, const RunStats& stats,
+                        const std::string& command, const std::string& commit, const std::string& verdict);
+
+std::string git_commit();
+
+}  // namespace zeflop::report

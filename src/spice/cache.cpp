@@ -1,0 +1,267 @@
+#include <unistd.h>
+
+#include <algorithm>
+#include <atomic>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <mutex>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include "spice/detail.h"
+#include "spice/engine.h"
+#include "spice/process.h"
+#include "spice/sha256.h"
+
+namespace zeflop::spice {
+
+namespace {
+
+std::string read_file(const fs::path& path) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw std::runtime_error("cannot read " + path.string());
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+std::string lower(std::string text) {
+  for (char& c : text) c = char(std::tolower(static_cast<unsigned char>(c)));
+  return text;
+}
+
+// Next word of a line, or a quoted string without its quotes
+bool next_word(const std::string& line, std::size_t& pos, std::string& word) {
+  while (pos < line.size() && std::isspace(static_cast<unsigned char>(line[pos]))) ++pos;
+  if (pos >= line.size()) return false;
+  char quote = line[pos];
+  if (quote == '"' || quote == '\'') {
+    std::size_t close = line.find(quote, pos + 1);
+    if (close == std::string::npos) close = line.size();
+    word = line.substr(pos + 1, close - pos - 1);
+    pos = std::min(close + 1, line.size());
+    return true;
+  }
+  std::size_t start = pos;
+  while (pos < line.size() && !std::isspace(static_cast<unsigned char>(line[pos]))) ++pos;
+  word = line.substr(start, pos - start);
+  return true;
+}
+
+// Files named by the .include and .lib lines of one text, resolved against dir
+std::vector<fs::path> direct_includes(const std::string& text, const fs::path& dir) {
+  std::vector<fs::path> found;
+  std::istringstream in(text);
+  std::string line;
+  while (std::getline(in, line)) {
+    std::size_t pos = 0;
+    std::string directive, name, section;
+    if (!next_word(line, pos, directive)) continue;
+    directive = lower(directive);
+    bool include = directive == ".include" || directive == ".inc";
+    bool library = directive == ".lib";
+    if (!include && !library) continue;
+    if (!next_word(line, pos, name) || name.empty()) continue;
+
+    // A .lib line with a single word opens a section of a library file
+    if (library && !next_word(line, pos, section)) continue;
+
+    fs::path path = name;
+    if (path.is_relative()) path = dir / path;
+    found.push_back(path.lexically_normal());
+  }
+  return found;
+}
+
+struct IncludeMemo {
+  std::uintmax_t size = 0;
+  fs::file_time_type time;
+  std::vector<fs::path> includes;
+};
+
+std::mutex include_mutex;
+std::map<std::string, IncludeMemo> include_memo;
+
+std::vector<fs::path> file_includes(const fs::path& path) {
+  std::error_code error;
+  std::uintmax_t size = fs::file_size(path, error);
+  fs::file_time_type time = fs::last_write_time(path, error);
+  {
+    std::lock_guard<std::mutex> lock(include_mutex);
+    auto found = include_memo.find(path.string());
+    if (found != include_memo.end() && found->second.size == size && found->second.time == time) {
+      return found->second.includes;
+    }
+  }
+  IncludeMemo entry{size, time, direct_includes(read_file(path), path.parent_path())};
+  std::lock_guard<std::mutex> lock(include_mutex);
+  include_memo[path.string()] = entry;
+  return entry.includes;
+}
+
+std::string file_sha256(const fs::path& path) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw std::runtime_error("cannot read " + path.string());
+  Sha256 hash;
+  std::vector<char> buffer(1 << 16);
+  while (in) {
+    in.read(buffer.data(), std::streamsize(buffer.size()));
+    hash.update(buffer.data(), std::size_t(in.gcount()));
+  }
+  if (in.bad()) throw std::runtime_error("cannot read " + path.string());
+  return hash.hex();
+}
+
+std::string key_of(const std::string& deck_text, const fs::path& deck_dir, FileHashes* hashes) {
+  Sha256 hash;
+  hash.update(deck_text);
+  hash.update("\n", 1);
+  for (const fs::path& file : included_files(deck_text, deck_dir)) {
+    std::string digest;
+    if (hashes != nullptr) {
+      auto found = hashes->find(file.string());
+      if (found == hashes->end()) found = hashes->emplace(file.string(), file_sha256(file)).first;
+      digest = found->second;
+    } else {
+      digest = file_sha256(file);
+    }
+    hash.update(file.string());
+    hash.update(" ", 1);
+    hash.update(digest);
+    hash.update("\n", 1);
+  }
+  hash.update(ngspice_version());
+  return hash.hex();
+}
+
+void check_key(const std::string& key) {
+  if (key.empty() || key.find_first_of("/\\. \t\n") != std::string::npos) {
+    throw std::runtime_error("invalid cache key '" + key + "'");
+  }
+}
+
+}  // namespace
+
+// INCLUDED FILES
+
+std::vector<fs::path> included_files(const std::string& deck_text, const fs::path& deck_dir) {
+  std::set<std::string> seen;
+  std::vector<fs::path> files;
+  std::vector<std::pair<fs::path, fs::path>> pending;   // file, the file that names it
+  for (const fs::path& path : direct_includes(deck_text, deck_dir)) pending.emplace_back(path, fs::path());
+
+  while (!pending.empty()) {
+    auto [path, parent] = pending.back();
+    pending.pop_back();
+    if (!seen.insert(path.string()).second) continue;
+    std::error_code error;
+    if (!fs::is_regular_file(path, error)) {
+      std::string where = parent.empty() ? std::string("the deck") : parent.string();
+      throw std::runtime_error("included file not found: " + path.string() + " (named in " + where + ")");
+    }
+    files.push_back(path);
+    for (const fs::path& child : file_includes(path)) pending.emplace_back(child, path);
+  }
+  std::sort(files.begin(), files.end());
+  return files;
+}
+
+// CACHE KEY
+
+std::string ngspice_version() {
+  static const std::string version = [] {
+    std::optional<fs::path> exe = find_on_path("ngspice");
+    if (!exe) throw std::runtime_error("ngspice is not on PATH");
+    ProcessResult result = run_process({exe->string(), "--version"}, fs::path(), {}, std::nullopt);
+    if (result.exit_code != 0 || result.output.empty()) {
+      throw std::runtime_error("ngspice --version failed (" + result.status + ")");
+    }
+    return result.output;
+  }();
+  return version;
+}
+
+std::string cache_key(const std::string& deck_text, const fs::path& deck_dir) {
+  return key_of(deck_text, deck_dir, nullptr);
+}
+
+std::string cache_key(const std::string& deck_text, const fs::path& deck_dir, FileHashes& hashes) {
+  return key_of(deck_text, deck_dir, &hashes);
+}
+
+// CACHE ENTRIES
+
+Cache::Cache(fs::path dir) : dir_(std::move(dir)) {}
+
+std::optional<std::vector<Values>> Cache::load(const std::string& key) const {
+  check_key(key);
+  fs::path path = dir_ / (key + ".txt");
+  std::ifstream in(path, std::ios::binary);
+  if (!in) {
+    std::error_code error;
+    if (!fs::exists(path, error)) return std::nullopt;
+    throw std::runtime_error("cannot read cache entry " + path.string());
+  }
+
+  std::vector<Values> points;
+  std::string line;
+  std::size_t number = 0;
+  while (std::getline(in, line)) {
+    ++number;
+    auto garbled = [&]() {
+      return std::runtime_error("garbled cache entry " + path.string() + " line " + std::to_string(number));
+    };
+    std::istringstream fields(line);
+    std::string index_text, name, value_text, extra;
+    if (!(fields >> index_text >> name >> value_text) || (fields >> extra)) throw garbled();
+    if (index_text.empty() || index_text.size() > 9 ||
+        index_text.find_first_not_of("0123456789") != std::string::npos) {
+      throw garbled();
+    }
+    std::size_t index = std::stoul(index_text);
+    char* end = nullptr;
+    double value = std::strtod(value_text.c_str(), &end);
+    if (end != value_text.c_str() + value_text.size() || !std::isfinite(value)) throw garbled();
+    if (index >= points.size()) points.resize(index + 1);
+    if (!points[index].emplace(name, value).second) throw garbled();
+  }
+  if (in.bad()) throw std::runtime_error("cannot read cache entry " + path.string());
+  return points;
+}
+
+void Cache::store(const std::string& key, const std::vector<Values>& points) const {
+  check_key(key);
+  static std::atomic<unsigned> counter{0};
+  fs::create_directories(dir_);
+  fs::path path = dir_ / (key + ".txt");
+  fs::path temporary = dir_ / (key + ".txt.tmp." + std::to_string(::getpid()) + "." + std::to_string(counter++));
+
+  {
+    std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
+    if (!out) throw std::runtime_error("cannot write cache entry " + temporary.string());
+    for (std::size_t index = 0; index < points.size(); ++index) {
+      for (const auto& [name, value] : points[index]) {
+        if (name.empty() || name.find_first_of(" \t\r\n") != std::string::npos || !std::isfinite(value)) {
+          out.close();
+          fs::remove(temporary);
+          throw std::runtime_error("cannot cache value '" + name + "' of point " + std::to_string(index));
+        }
+        char text[64];
+        std::snprintf(text, sizeof text, "%.17g", value);
+        out << index << ' ' << name << ' ' << text << '\n';
+      }
+    }
+    out.close();
+    if (!out) {
+      fs::remove(temporary);
+      throw std::runtime_error("cannot write cache entry " + temporary.string());
+    }
+  }
+  fs::rename(temporary, path);
+}
+
+}  // namespace zeflop::spice

@@ -1,0 +1,4 @@
+name = "broken"
+footprint = "broken"
+[ff
+state = "IQ"

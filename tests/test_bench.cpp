@@ -1,0 +1,129 @@
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <regex>
+#include <sstream>
+
+#include <gtest/gtest.h>
+#include <unistd.h>
+
+#include "cell/bench.h"
+
+namespace fs = std::filesystem;
+using namespace zeflop;
+
+namespace {
+
+const char* sample_lib = "liberty/extracted/tt_025C_1v80/zeflop_sample.lib";
+
+fs::path scratch(const std::string& name) {
+  auto dir = fs::temp_directory_path() / ("zeflop_bench_" + std::to_string(::getpid())) / name;
+  fs::remove_all(dir);
+  fs::create_directories(dir);
+  return dir;
+}
+
+cell::Setup dfxtp_setup() { return cell::load_setup("sky130A", "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted", "build"); }
+
+spice::PoolOptions pool(const fs::path& build) {
+  spice::PoolOptions options;
+  options.jobs = 2;
+  options.build_dir = build;
+  options.progress = false;
+  return options;
+}
+
+std::vector<double> numbers(const std::string& text) {
+  std::vector<double> values;
+  std::stringstream in(text);
+  std::string item;
+  while (std::getline(in, item, ',')) values.push_back(std::stod(item));
+  return values;
+}
+
+std::string read(const fs::path& path) {
+  std::ifstream in(path);
+  std::stringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+}  // namespace
+
+// HIDDEN POWER
+// The held CLK group against a second simulation: a periodic clock with D held at 0 and at 1
+TEST(HiddenPower, HeldGroupAgainstClockWithDataHeld) {
+  auto text = read(sample_lib);
+  ASSERT_FALSE(text.empty()) << sample_lib << " is missing";
+  std::regex group(R"re(when : "\(D&Q\)\|\(!D&!Q\)";\s*rise_power \("[^"]+"\) \{\s*index_1\("([^"]+)"\);\s*values\("([^"]+)"\);\s*\}\s*fall_power \("[^"]+"\) \{\s*index_1\("[^"]+"\);\s*values\("([^"]+)"\))re");
+  std::smatch m;
+  ASSERT_TRUE(std::regex_search(text, m, group)) << "no held CLK group in " << sample_lib;
+  double slew = numbers(m[1]).front() * 1e-9;
+  double lib_rise = numbers(m[2]).front() * 1e-12;
+  double lib_fall = numbers(m[3]).front() * 1e-12;
+
+  auto setup = dfxtp_setup();
+  auto build = scratch("held");
+  auto results = spice::run_tables({cell::held_table(setup, slew, setup.loads.front())}, pool(build));
+  ASSERT_TRUE(results[0].ok) << results[0].error;
+
+  const double vdd = setup.corner.vdd;
+  double rise = 0.0, fall = 0.0;
+  for (const auto& values : results[0].points) {
+    cell::Window r{-values.at("q_rise"), -values.at("i_rise")};
+    cell::Window f{-values.at("q_fall"), -values.at("i_fall")};
+    rise += 0.5 * cell::event_energy(r, vdd, r.i_end * vdd, cell::arc_period, 0.0, cell::Output::none);
+    fall += 0.5 * cell::event_energy(f, vdd, f.i_end * vdd, cell::arc_period, 0.0, cell::Output::none);
+  }
+  EXPECT_NEAR(lib_rise, rise, 0.05 * std::abs(rise)) << "held rise";
+  EXPECT_NEAR(lib_fall, fall, 0.05 * std::abs(fall)) << "held fall";
+  EXPECT_GT(std::abs(lib_fall - lib_rise), 0.1 * std::abs(fall)) << "the two edges should differ, or a swap goes unseen";
+}
+
+// LEAKAGE STATES
+// Design review finding 5: the same state read at the first and the last point of one loop
+TEST(Leakage, SameStateFirstAndLastPointOfALoop) {
+  auto setup = dfxtp_setup();
+  auto table = cell::leakage_table(setup);
+  auto first = table.points.back();
+  table.points = {first, table.points.front(), first};
+  table.name += ".loop";
+  auto results = spice::run_tables({table}, pool(scratch("loop")));
+  ASSERT_TRUE(results[0].ok) << results[0].error;
+  double a = results[0].points[0].at("i_supply");
+  double b = results[0].points[2].at("i_supply");
+  EXPECT_NEAR(a, b, 0.005 * std::abs(a));
+  EXPECT_LT(std::abs(a), 1e-9) << "leakage of a held state should be pA, not nA";
+
+  // Design review finding 6: a state that does not read back fails the point
+  auto states = setup.cell.states();
+  EXPECT_NO_THROW(cell::leakage_state(setup, states.back(), results[0].points[0]));
+  auto wrong = setup;
+  wrong.cell = cell::load_cell("tests/cases/dfxtp_1_wrong_storage.toml");
+  EXPECT_THROW(cell::leakage_state(wrong, states.back(), results[0].points[0]), std::runtime_error);
+  EXPECT_THROW(cell::leakage_state(setup, states.front(), results[0].points[0]), std::runtime_error);
+}
+
+TEST(Readback, JustPastEachLimit) {
+  const double vdd = 1.8;
+  EXPECT_TRUE(cell::check_levels({{"Q", 0.9 * vdd}}, {{"Q", true}}, vdd).ok);
+  EXPECT_FALSE(cell::check_levels({{"Q", 0.9 * vdd - 1e-6}}, {{"Q", true}}, vdd).ok);
+  EXPECT_TRUE(cell::check_levels({{"Q", 0.1 * vdd}}, {{"Q", false}}, vdd).ok);
+  EXPECT_FALSE(cell::check_levels({{"Q", 0.1 * vdd + 1e-6}}, {{"Q", false}}, vdd).ok);
+  EXPECT_FALSE(cell::check_levels({}, {{"Q", false}}, vdd).ok);
+  EXPECT_FALSE(cell::check_levels({{"Q", std::nan("")}}, {{"Q", false}}, vdd).ok);
+}
+
+TEST(ArcPoint, WrongStateAfterASlotFails) {
+  spice::Values values{{"cell_rise", 3e-10}, {"cell_fall", 3e-10}, {"rise_transition", 3e-11}, {"fall_transition", 3e-11}};
+  for (int k = 2; k < cell::arc_slots; ++k) {
+    values["q_" + std::to_string(k)] = -1e-14;
+    values["i_" + std::to_string(k)] = -1e-11;
+    values["v_" + std::to_string(k)] = (k >= 6 && k <= 10) ? 1.8 : 0.0;
+  }
+  EXPECT_NO_THROW(cell::arc_point(values, 1e-11, 5e-16, 1.8));
+  values["v_7"] = 0.5;
+  EXPECT_THROW(cell::arc_point(values, 1e-11, 5e-16, 1.8), std::runtime_error);
+  values.erase("v_7");
+  EXPECT_THROW(cell::arc_point(values, 1e-11, 5e-16, 1.8), std::runtime_error);
+}
