@@ -41,3 +41,18 @@ test: netlists
 
 clean:
 	rm -rf $(BUILD)
+
+# Own checks that the planted faults must fail; each compiles only what it tests
+CHECK_FLAGS := -std=c++17 -O1 -Isrc
+CHECK_LIBS  := -ltomlplusplus -lfmt -lgtest -lgtest_main -pthread
+
+.PHONY: check-when check-energy
+check-when:
+	mkdir -p $(BUILD)/check
+	g++ $(CHECK_FLAGS) src/cell/expr.cpp src/cell/cell.cpp tests/test_cell.cpp $(CHECK_LIBS) -o $(BUILD)/check/when
+	$(BUILD)/check/when
+
+check-energy:
+	mkdir -p $(BUILD)/check
+	g++ $(CHECK_FLAGS) src/cell/energy.cpp tests/test_energy.cpp $(CHECK_LIBS) -o $(BUILD)/check/energy
+	$(BUILD)/check/energy

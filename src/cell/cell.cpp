@@ -1,5 +1,6 @@
 #include "cell/cell.h"
 
+#include <set>
 #include <stdexcept>
 
 #include <toml++/toml.hpp>
@@ -139,18 +140,21 @@ Cell load_cell(const fs::path& path) {
     }
   }
 
-  // Every expression must parse and bind to known names
-  std::map<std::string, bool> probe;
-  for (const auto& p : cell.pins) probe[p.name] = false;
-  probe[cell.state] = false;
-  try {
-    Expr::parse(cell.next_state).evaluate(probe);
-    for (const auto& p : cell.pins)
-      if (!p.function.empty()) Expr::parse(p.function).evaluate(probe);
-    for (const auto& s : cell.storage) Expr::parse(s.value).evaluate(probe);
-  } catch (const std::exception& e) {
-    throw std::runtime_error(path.string() + ": " + e.what());
-  }
+  // Every expression must parse and name only pins and IQ
+  std::set<std::string> known{cell.state};
+  for (const auto& p : cell.pins) known.insert(p.name);
+  auto check = [&](const std::string& text) {
+    try {
+      for (const auto& name : Expr::parse(text).variables())
+        if (!known.count(name)) throw std::runtime_error("unknown name " + name + " in \"" + text + "\"");
+    } catch (const std::exception& e) {
+      throw std::runtime_error(path.string() + ": " + e.what());
+    }
+  };
+  check(cell.next_state);
+  for (const auto& p : cell.pins)
+    if (!p.function.empty()) check(p.function);
+  for (const auto& s : cell.storage) check(s.value);
   cell.clock();
   cell.output();
   return cell;
