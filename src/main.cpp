@@ -9,6 +9,7 @@
 #include "cell/bench.h"
 #include "kit/kit.h"
 #include "liberty/writer.h"
+#include "report/pending.h"
 #include "report/report.h"
 #include "spice/engine.h"
 
@@ -57,6 +58,11 @@ int main(int argc, char** argv) {
   lib->add_option("--report", report_path, "Markdown report");
   lib->add_option("--signoff", signoff_json, "signoff report.json whose verdict the report gives");
 
+  // PENDING
+  auto* pending = app.add_subcommand("pending", "print the pending list; fails when an accuracy gate stands on it");
+  std::string pending_path = "signoff/pending";
+  pending->add_option("file", pending_path);
+
   CLI11_PARSE(app, argc, argv);
 
   try {
@@ -65,6 +71,22 @@ int main(int argc, char** argv) {
       auto extracted = kit::extract_netlist(kit, extract_cell, fs::path(build) / "netlists" / "extracted");
       auto plain = kit::plain_netlist(kit, extract_cell, fs::path(build) / "netlists" / "plain");
       std::cout << extracted.string() << "\n" << plain.string() << "\n";
+      return 0;
+    }
+
+    if (pending->parsed()) {
+      auto rows = report::read_pending(pending_path);
+      int gates = 0;
+      for (const auto& row : rows) {
+        bool gate = report::is_gate(row);
+        gates += gate;
+        std::cout << (gate ? "GATE  " : "      ") << row.key << "  " << row.reason << "\n";
+      }
+      std::cout << rows.size() << " pending rows, " << gates << " of them accuracy gates\n";
+      if (gates) {
+        std::cerr << "zeflop: an accuracy gate may never stand on the pending list\n";
+        return 1;
+      }
       return 0;
     }
 
