@@ -127,3 +127,45 @@ TEST(ArcPoint, WrongStateAfterASlotFails) {
   values.erase("v_7");
   EXPECT_THROW(cell::arc_point(values, 1e-11, 5e-16, 1.8), std::runtime_error);
 }
+
+// DATA WHILE CLOCK LOW
+// Second review, case 1: CLK falls with D held, D rises while CLK is low and flips the master,
+// CLK rises and Q rises. A state-tracking engine books the held CLK fall, the D rise, the
+// toggling CLK rise and the Q arc; their sum must be the supply energy of the three windows.
+TEST(HiddenPower, DataWhileClockLowIsBookedWhole) {
+  auto text = read(sample_lib);
+  ASSERT_FALSE(text.empty()) << sample_lib << " is missing";
+  // first entry of the n-th values() after a header line of the sample
+  auto entry = [&](const std::string& header, int n) {
+    auto at = text.find(header);
+    if (at == std::string::npos) throw std::runtime_error("no " + header + " in the sample");
+    std::string rest = text.substr(at);
+    std::smatch m;
+    std::regex values(R"re(values\("([^"]+)")re");
+    for (int i = 0; i <= n; ++i) {
+      if (!std::regex_search(rest, m, values)) throw std::runtime_error("too few tables after " + header);
+      if (i < n) rest = m.suffix().str();
+    }
+    return numbers(m[1].str()).front() * 1e-12;
+  };
+  double held_fall = entry("when : \"(D&Q)|(!D&!Q)\"", 1);
+  double toggling_rise = entry("when : \"(D&!Q)|(!D&Q)\"", 0);
+  double data_rise = entry("pin (\"D\")", 0);
+  double output_rise = entry("related_pin : \"CLK\";", 0);   // the Q arc comes before the timing group
+
+  auto setup = dfxtp_setup();
+  auto results = spice::run_tables({cell::data_low_table(setup, setup.slews.front(), setup.loads.front())}, pool(scratch("low")));
+  ASSERT_TRUE(results[0].ok) << results[0].error;
+  const auto& v = results[0].points[0];
+  const double vdd = setup.corner.vdd;
+  ASSERT_GT(v.at("v_output"), 0.9 * vdd) << "Q did not rise";
+  double simulated = 0.0;
+  for (const char* window : {"clock_fall", "data", "clock_rise"}) {
+    cell::Window w{-v.at(std::string("q_") + window), -v.at(std::string("i_") + window)};
+    auto output = std::string(window) == "clock_rise" ? cell::Output::rises : cell::Output::none;
+    simulated += cell::event_energy(w, vdd, w.i_end * vdd, cell::arc_period, setup.loads.front(), output);
+  }
+  double booked = held_fall + data_rise + toggling_rise + output_rise;
+  std::cout << "data while CLK low: simulated " << simulated * 1e15 << " fJ, booked " << booked * 1e15 << " fJ\n";
+  EXPECT_NEAR(booked, simulated, 0.05 * simulated);
+}

@@ -371,6 +371,27 @@ spice::Table held_table(const Setup& setup, double slew, double load) {
   return table;
 }
 
+// DATA WHILE CLOCK LOW
+spice::Table data_low_table(const Setup& setup, double slew, double load) {
+  const double per = arc_period;
+  spice::Table table;
+  table.name = table_name(setup, "data_low");
+  table.deck_template = setup.decks / "data_low.sp";
+  table.vars = common_vars(setup);
+  table.vars["slew"] = num(slew);
+  table.vars["load"] = num(load);
+  table.vars["period"] = num(per);
+  table.vars["step"] = "5p";
+  table.vars["stop"] = num(5 * per);
+  for (int k = 2; k <= 5; ++k) {
+    table.vars[fmt::format("t{}", k)] = num(k * per);
+    table.vars[fmt::format("t{}_tail", k)] = num(k * per - 1e-9);
+  }
+  table.results = {"q_clock_fall", "i_clock_fall", "q_data", "i_data", "q_clock_rise", "i_clock_rise", "v_output"};
+  table.points = {{}};
+  return table;
+}
+
 // CHARACTERISATION
 Result characterise(const Setup& setup, const spice::PoolOptions& options) {
   Result result;

@@ -51,6 +51,7 @@ spice::Table arc_table(const Setup& setup, std::size_t slew_index);
 spice::Table leakage_table(const Setup& setup);
 spice::Table capacitance_table(const Setup& setup);
 spice::Table held_table(const Setup& setup, double slew, double load);
+spice::Table data_low_table(const Setup& setup, double slew, double load);   // D moves while CLK is low
 
 // RESULTS
 // Readback of a state: every level must lie within 10% of the rail it names

@@ -1,0 +1,33 @@
+* zeflop data-while-clock-low bench: {{cell}} {{corner}}
+.lib {{models}} {{process}}
+.include {{netlist}}
+.option gmin=1e-15
+.temp {{temp}}
+
+.param vdd={{vdd}} ramp='{{slew}}/{{slew_span}}' per={{period}}
+
+* SEQUENCE
+* CLK rises at per and stores D = 0, falls at 2 per with D held, D rises at 3 per while CLK is
+* low (the master flips), and CLK rises at 4 per so that Q rises
+vsup vpwr 0 {vdd}
+vck clk 0 pwl(0 0 '1*per' 0 '1*per+ramp' {vdd} '2*per' {vdd} '2*per+ramp' 0 '4*per' 0 '4*per+ramp' {vdd})
+vd d 0 pwl(0 0 '3*per' 0 '3*per+ramp' {vdd})
+{{instance}}
+cload {{output_net}} 0 {{load}}
+
+.control
+set num_threads=1
+* POINT
+reset
+tran {{step}} {{stop}}
+meas tran q_clock_fall integ i(vsup) from={{t2}} to={{t3}}
+meas tran i_clock_fall avg i(vsup) from={{t3_tail}} to={{t3}}
+meas tran q_data integ i(vsup) from={{t3}} to={{t4}}
+meas tran i_data avg i(vsup) from={{t4_tail}} to={{t4}}
+meas tran q_clock_rise integ i(vsup) from={{t4}} to={{t5}}
+meas tran i_clock_rise avg i(vsup) from={{t5_tail}} to={{t5}}
+meas tran v_output find v({{output_net}}) at={{t5}}
+rusage trantime
+* END POINT
+.endc
+.end

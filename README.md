@@ -1,0 +1,61 @@
+# Zeflop
+
+Zeflop characterises sky130_fd_sc_hd flip-flops and latches with ngspice and writes Liberty that OpenSTA and Yosys read. Its main product is power: what a flip-flop costs per clock with its data held and toggling, its leakage in every state, and how these scale with the supply. Timing tables are written too, because sign-off, OpenSTA and Yosys need a whole cell model. Every number in a written library comes from the project's own ngspice runs on the Magic-extracted netlist of the kit layout.
+
+The first sample is sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 (tt models, 1.8 V, 25 C).
+
+## Set-up on a fresh machine
+
+Two commands do all the work, from the project's root:
+
+```
+make lib     # extract, characterise dfxtp_1, write its Liberty, sign it off, write the report
+make test    # build and run the unit and bench tests with ctest
+```
+
+`.ci/run` installs the Debian packages first (cmake, g++, GoogleTest, CLI11, fmt, toml++, Eigen, gnuplot) and then runs the same two commands.
+
+The machine must also have these tools, which come with the EDA image rather than from a package registry:
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 | every simulation, one single-threaded batch session per table |
+| Magic | re-extraction of the kit layout (`ext2spice lvs`, `cthresh 0`) |
+| OpenSTA (`sta`) and Yosys | read by signoff's Liberty check |
+| signoff | the project's sign-off |
+| the sky130A kit under `PDK_ROOT` | models (libs.tech/combined), cell SPICE, layouts, LEF and the shipped Liberty |
+
+## Sign-off
+
+`signoff` is a tool the project needs. `make lib` runs `signoff run signoff/hd.toml` on the library it has just built, and its output ends with a verdict line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and no release is cut while that list holds a row.
+
+`signoff/pending` also lists every cell, bench, check and fault of the specification that is not built yet. CI prints it last with `zeflop pending`, which fails if an accuracy gate stands on the list.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `zeflop extract CELL` | writes build/netlists/extracted/CELL.spice (Magic) and build/netlists/plain/CELL.spice (the kit subcircuit) |
+| `zeflop lib --cell CELL --corner C --netlist extracted --out FILE` | characterises the cell and writes Liberty; `--report` adds the Markdown report and `--jobs N` sets the sessions run at once |
+| `zeflop pending [FILE]` | prints the pending list and fails on a gate row or a garbled row |
+| `make sample` | copies the built Liberty over the committed sample in liberty/ |
+| `make check-when`, `make check-energy` | the own checks that the planted faults in tests/faults must fail |
+
+A table (one bench over its points) is one ngspice session. Its results are cached in build/cache under the hash of the rendered deck, every file it includes and the ngspice version, so a second request starts no simulation.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| src/spice | deck rendering, ngspice sessions, result parser, cache, worker pool |
+| src/kit | kit paths, Liberty and LEF readers, Magic extraction |
+| src/cell | cell descriptions, when strings, benches, event energies |
+| src/liberty | Liberty writer |
+| src/report | reports and the pending list |
+| cells | one TOML description per cell |
+| decks | ngspice deck templates, one per bench |
+| signoff | signoff configuration, the locked limits and the pending list |
+| liberty | committed Liberty samples, each naming the command that generated it |
+| reports | committed short reports, each naming the run that made it |
+| tests | GoogleTest tests, tests/cases (inputs written here), tests/faults (planted-bug patches) |
+| doc | design notes and the design review table |
