@@ -28,7 +28,7 @@ lib: netlists
 	  --report $(REPORT) --signoff $(BUILD)/signoff-hd.out
 
 signoff:
-	set -o pipefail; signoff run signoff/hd.toml 2>&1 | tee $(BUILD)/signoff-hd.out
+	set -o pipefail; signoff run signoff/hd.toml -v 2>&1 | tee $(BUILD)/signoff-hd.out
 	tail -n 1 $(BUILD)/signoff-hd.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # The committed sample, copied from a build that signed off

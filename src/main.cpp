@@ -113,7 +113,8 @@ int main(int argc, char** argv) {
       std::cerr << "wrote " << out << "\n";
 
       fs::path stats_path = fs::path(build) / "stats" / fmt::format("{}.{}.{}.toml", cell_name, netlist_kind, corner_name);
-      if (result.cache_hits < result.tables) {
+      // the benchmark is that of a run from an empty cache
+      if (result.cache_hits == 0) {
         report::RunStats stats{result.tables, result.cache_hits, result.transients, result.analysis_seconds,
                                result.wall_seconds, options.jobs};
         report::save_stats(stats_path, stats);

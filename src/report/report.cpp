@@ -155,6 +155,7 @@ std::string cell_report(const cell::Setup& setup, const cell::Result& r, const R
   out << "\n## Signoff\n\n```\n" << verdict << "\n```\n";
 
   out << "\n## Benchmark\n\n";
+  out << "Figures of the last characterisation that started from an empty cache.\n\n";
   out << row({"figure", "value"}) << rule(2);
   out << row({"tables", std::to_string(s.tables)}) << row({"cache hits", std::to_string(s.cache_hits)});
   out << row({"transients run", std::to_string(s.transients)});
