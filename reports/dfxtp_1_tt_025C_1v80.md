@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80, extracted netlist
 
-Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80 --netlist extracted --out build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib` at commit 2067719. Every figure below is from that run.
+Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80 --netlist extracted --out build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib` at commit c55eb50. Every figure below is from that run.
 
 ## Clock and data energies
 
@@ -77,15 +77,19 @@ Charge over swing at the middle slew of the grid, the largest over the other inp
 
 ```
 SIGNOFF PASS hd: 7 passed; not applicable: spec, goals
+
+figures: kit_median_error_tt_025C_1v80_extracted_pct=5.5688
 ```
 
 ## Benchmark
 
+Figures of the last characterisation that started from an empty cache.
+
 | figure | value |
 |---|---|
 | tables | 10 |
-| cache hits | 9 |
-| transients run | 8 |
-| summed ngspice analysis time (s) | 0.3 |
-| wall time with --jobs 8 (s) | 11.8 |
-| analysis time over wall time | 0.02 |
+| cache hits | 0 |
+| transients run | 72 |
+| summed ngspice analysis time (s) | 272.7 |
+| wall time with --jobs 8 (s) | 86.1 |
+| analysis time over wall time | 3.17 |
