@@ -21,10 +21,10 @@ set num_threads=1
 alterparam dv={{d}}
 reset
 tran {{step}} {{stop}}
-meas tran q_rise integ i(vsup) from={{rise_from}} to={{rise_to}}
-meas tran i_rise avg i(vsup) from={{rise_tail}} to={{rise_to}}
-meas tran q_fall integ i(vsup) from={{fall_from}} to={{fall_to}}
-meas tran i_fall avg i(vsup) from={{fall_tail}} to={{fall_to}}
+meas tran q_rise integ i(vsup) from={{t5}} to={{t6}}
+meas tran i_rise avg i(vsup) from={{t6_tail}} to={{t6}}
+meas tran q_fall integ i(vsup) from={{t6}} to={{t7}}
+meas tran i_fall avg i(vsup) from={{t7_tail}} to={{t7}}
 meas tran v_output find v({{output_net}}) at={{stop}}
 rusage trantime
 * END POINT

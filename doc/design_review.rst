@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice. The first review found ten faults by short ngspice probes, and the
+The plan had two reviews. The first found ten faults by short ngspice probes, and the
 second added three cases found by reading the plan. This table gives each case in our own words,
 what was done about it, and what covers it. A row whose part is not built yet says so and stands in
 ``signoff/pending``. Figures named here come from the runs they name.
