@@ -8,8 +8,10 @@ ZEFLOP  := $(BUILD)/cmake/zeflop
 LIB     := $(BUILD)/liberty/extracted/$(CORNER)/zeflop_sample.lib
 SAMPLE  := liberty/extracted/$(CORNER)/zeflop_sample.lib
 REPORT  := reports/dfxtp_1_$(CORNER).md
+THESIS  := $(BUILD)/thesis/$(CELL).csv
+SUPPLIES ?= 1.95,1.8,1.6,1.4,1.2,1
 
-.PHONY: all zeflop netlists lib signoff sample test clean
+.PHONY: all zeflop netlists lib thesis-sample thesis signoff sample test clean
 
 all: lib
 
@@ -19,13 +21,25 @@ zeflop:
 
 netlists: zeflop
 	$(ZEFLOP) extract $(CELL)
+	$(ZEFLOP) extract sky130_fd_sc_hd__inv_1
 
 # Characterise, sign off, then write the report with the verdict (the second run is all cache hits)
 lib: netlists
 	$(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --jobs $(JOBS) --out $(LIB)
+	$(MAKE) thesis-sample
 	$(MAKE) signoff
 	$(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --out $(LIB) \
 	  --report $(REPORT) --signoff $(BUILD)/signoff-hd.out
+
+# The thesis bench at 1.8 V, whose direct 12.5% run the blend check reads
+thesis-sample: netlists
+	$(ZEFLOP) thesis --cell $(CELL) --supplies 1.8 --clock 2e9@1.8 --jobs $(JOBS) --csv $(THESIS)
+
+# The whole thesis method, its committed report and plots
+thesis: netlists
+	$(ZEFLOP) thesis --cell $(CELL) --supplies $(SUPPLIES) --clock 2e9@1.8 --clock 1e9@1.4 --jobs $(JOBS) \
+	  --csv $(BUILD)/thesis/$(CELL).all.csv --report reports/dfxtp_1_thesis.md --plots reports/plots
+	for script in reports/plots/*.gp; do gnuplot "$$script"; done
 
 signoff:
 	set -o pipefail; signoff run signoff/hd.toml -v 2>&1 | tee $(BUILD)/signoff-hd.out
@@ -36,7 +50,10 @@ sample: lib
 	mkdir -p $(dir $(SAMPLE))
 	cp $(LIB) $(SAMPLE)
 
-test: netlists
+$(THESIS):
+	$(MAKE) thesis-sample
+
+test: netlists $(THESIS)
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
 
 clean:
@@ -46,7 +63,7 @@ clean:
 CHECK_FLAGS := -std=c++17 -O1 -Isrc
 CHECK_LIBS  := -ltomlplusplus -lfmt -lgtest -lgtest_main -pthread
 
-.PHONY: check-when check-energy
+.PHONY: check-when check-energy check-blend
 check-when:
 	mkdir -p $(BUILD)/check
 	g++ $(CHECK_FLAGS) src/cell/expr.cpp src/cell/cell.cpp tests/test_cell.cpp $(CHECK_LIBS) -o $(BUILD)/check/when
@@ -56,3 +73,8 @@ check-energy:
 	mkdir -p $(BUILD)/check
 	g++ $(CHECK_FLAGS) src/cell/energy.cpp tests/test_energy.cpp $(CHECK_LIBS) -o $(BUILD)/check/energy
 	$(BUILD)/check/energy
+
+check-blend:
+	mkdir -p $(BUILD)/check
+	g++ $(CHECK_FLAGS) src/cell/energy.cpp src/report/thesis_report.cpp tests/test_blend.cpp $(CHECK_LIBS) -o $(BUILD)/check/blend
+	$(BUILD)/check/blend

@@ -7,10 +7,12 @@
 #include <fmt/format.h>
 
 #include "cell/bench.h"
+#include "cell/thesis.h"
 #include "kit/kit.h"
 #include "liberty/writer.h"
 #include "report/pending.h"
 #include "report/report.h"
+#include "report/thesis_report.h"
 #include "spice/engine.h"
 
 namespace fs = std::filesystem;
@@ -58,6 +60,20 @@ int main(int argc, char** argv) {
   lib->add_option("--report", report_path, "Markdown report");
   lib->add_option("--signoff", signoff_json, "signoff report.json whose verdict the report gives");
 
+  // THESIS
+  auto* thesis = app.add_subcommand("thesis", "the thesis power method: P_toggle, P_clk, blend, Vmin, fmax and PDP");
+  std::string thesis_cell, thesis_csv, thesis_report, thesis_plots;
+  std::vector<double> supplies;
+  std::vector<std::string> clock_points;
+  int thesis_jobs = 0;
+  thesis->add_option("--cell", thesis_cell)->required();
+  thesis->add_option("--supplies", supplies, "supplies for fmax, power and the blend (V)")->delimiter(',')->required();
+  thesis->add_option("--clock", clock_points, "a Vmin clock point FREQUENCY@VDD, e.g. 2e9@1.8")->required();
+  thesis->add_option("--jobs", thesis_jobs, "sessions at once (default: the number of cores)");
+  thesis->add_option("--csv", thesis_csv, "measured powers per supply")->required();
+  thesis->add_option("--report", thesis_report, "Markdown report");
+  thesis->add_option("--plots", thesis_plots, "folder for the gnuplot scripts, beside the report");
+
   // PENDING
   auto* pending = app.add_subcommand("pending", "print the pending list; fails when an accuracy gate stands on it");
   std::string pending_path = "signoff/pending";
@@ -71,6 +87,47 @@ int main(int argc, char** argv) {
       auto extracted = kit::extract_netlist(kit, extract_cell, fs::path(build) / "netlists" / "extracted");
       auto plain = kit::plain_netlist(kit, extract_cell, fs::path(build) / "netlists" / "plain");
       std::cout << extracted.string() << "\n" << plain.string() << "\n";
+      return 0;
+    }
+
+    if (thesis->parsed()) {
+      auto setup = cell::load_setup(kit_name, thesis_cell, "tt_025C_1v80", "extracted", build);
+      fs::path inverter = fs::path(build) / "netlists" / "extracted" / "sky130_fd_sc_hd__inv_1.spice";
+      if (!fs::exists(inverter))
+        throw std::runtime_error("netlist " + inverter.string() + " is missing; run zeflop extract sky130_fd_sc_hd__inv_1");
+      cell::ThesisPlan plan;
+      plan.supplies = supplies;
+      for (const auto& text : clock_points) {
+        auto at = text.find('@');
+        if (at == std::string::npos) throw std::runtime_error("clock point " + text + " is not FREQUENCY@VDD");
+        plan.clock_points.push_back({std::stod(text.substr(0, at)), std::stod(text.substr(at + 1))});
+      }
+      spice::PoolOptions options;
+      options.jobs = thesis_jobs > 0 ? thesis_jobs : static_cast<int>(std::thread::hardware_concurrency());
+      options.build_dir = build;
+      auto result = cell::run_thesis(setup, inverter, plan, options);
+      report::write_thesis_csv(thesis_csv, result);
+      std::cerr << "wrote " << thesis_csv << "\n";
+
+      std::string command = "zeflop thesis --cell " + thesis_cell + " --supplies ";
+      for (std::size_t n = 0; n < supplies.size(); ++n) command += fmt::format("{}{:g}", n ? "," : "", supplies[n]);
+      for (const auto& c : clock_points) command += " --clock " + c;
+      if (!thesis_report.empty()) {
+        std::vector<std::string> plots;
+        if (!thesis_plots.empty()) {
+          auto report_dir = fs::path(thesis_report).parent_path();
+          auto folder = fs::relative(thesis_plots, report_dir.empty() ? fs::path(".") : report_dir);
+          std::string stem = fs::path(thesis_report).stem().string();
+          for (const auto& [name, script] : {std::pair<std::string, int>{stem + "_power", 0}, {stem + "_fmax", 1}}) {
+            auto png = (fs::path(thesis_plots) / (name + ".png")).string();
+            write_file(fs::path(thesis_plots) / (name + ".gp"),
+                       script == 0 ? report::power_plot(result, png, command) : report::fmax_plot(result, png, command));
+            plots.push_back((folder / (name + ".png")).string());
+          }
+        }
+        write_file(thesis_report, report::thesis_report(setup, result, command, report::git_commit(), plots));
+        std::cerr << "wrote " << thesis_report << "\n";
+      }
       return 0;
     }
 

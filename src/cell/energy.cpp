@@ -33,4 +33,6 @@ double liberty_energy(double event, double vdd, double load, Output output) {
   return event - 0.5 * load * vdd * vdd;
 }
 
+double blend(double a, double p_toggle, double p_clk) { return a * p_toggle + (1.0 - a) * p_clk; }
+
 }  // namespace zeflop::cell

@@ -29,4 +29,7 @@ double event_energy(const Window& window, double vdd, double p_leak, double dura
 // (the kit's switching_power_split_model)
 double liberty_energy(double event, double vdd, double load, Output output);
 
+// Power at toggle rate a from the toggling and the clock-only power (thesis appendix D.3)
+double blend(double a, double p_toggle, double p_clk);
+
 }  // namespace zeflop::cell
