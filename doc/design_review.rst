@@ -82,9 +82,12 @@ First review
      - Driving D from Q through an inverter makes dlxtp_1 ring while its gate is open, so the
        thesis searches are not monotonic.
      - high
-     - Not built yet. For a latch, D comes from the testbench, changing once per cycle in the
-       middle of the closed phase.
-     - ``zeflop:unbuilt:cell/sky130_fd_sc_hd__dlxtp_1``, ``zeflop:unbuilt:thesis``
+     - The thesis bench is built for dfxtp_1, whose D comes from Q through a kit inverter. Before a
+       bisection result is used, the bracket's ends and its midpoint are run, and equal ends fail
+       the search with the values printed. The latch bench, whose D is to come from the testbench
+       and change once per cycle in the middle of the closed phase, is not built yet.
+     - ``Search.NotMonotonicFailsWithBothValues``, ``Search.BoundaryOutsideTheBracketFails``;
+       ``zeflop:unbuilt:cell/sky130_fd_sc_hd__dlxtp_1``
    * - 9
      - "D and Q differ" is true for edfxtp_1 with DE = 0 although nothing is captured, and
        sdfxtp_1 with SCE = 1 captures SCD.
@@ -98,7 +101,8 @@ First review
        gates, so none of them could fail CI.
      - medium
      - Each gate joins CI in the issue that builds its part. The sample now holds extracted
-       dfxtp_1 at tt_025C_1v80 with signoff, the planted faults and the bench tests.
+       dfxtp_1 at tt_025C_1v80 with signoff, the thesis bench at 1.8 V with its direct 12.5% run,
+       the four planted faults and the bench tests.
      - ``.ci/run``; the parts not built are listed in ``signoff/pending``
 
 Second review

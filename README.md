@@ -9,7 +9,7 @@ The first sample is sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 (tt models, 1.8 V, 
 Two commands do all the work, from the project's root:
 
 ```
-make lib     # extract, characterise dfxtp_1, write its Liberty, sign it off, write the report
+make lib     # extract, characterise dfxtp_1, run the thesis bench at 1.8 V, sign off, write the report
 make test    # build and run the unit and bench tests with ctest
 ```
 
@@ -37,9 +37,11 @@ The machine must also have these tools, which come with the EDA image rather tha
 |---|---|
 | `zeflop extract CELL` | writes build/netlists/extracted/CELL.spice (Magic) and build/netlists/plain/CELL.spice (the kit subcircuit) |
 | `zeflop lib --cell CELL --corner C --netlist extracted --out FILE` | characterises the cell and writes Liberty; `--report` adds the Markdown report and `--jobs N` sets the sessions run at once |
+| `zeflop thesis --cell CELL --supplies LIST --clock F@V --csv FILE` | the thesis power method: P_toggle and P_clk, the blend and its direct 12.5% run, Vmin at each clock point, fmax and PDP at each supply; `--report` and `--plots` write the report and its gnuplot scripts |
+| `make thesis` | the whole thesis method on dfxtp_1 (six supplies, two clock points), reports/dfxtp_1_thesis.md and its plots |
 | `zeflop pending [FILE]` | prints the pending list and fails on a gate row or a garbled row |
 | `make sample` | copies the built Liberty over the committed sample in liberty/ |
-| `make check-when`, `make check-energy` | the own checks that the planted faults in tests/faults must fail |
+| `make check-when`, `make check-energy`, `make check-blend` | the own checks that the planted faults in tests/faults must fail |
 
 A table (one bench over its points) is one ngspice session. Its results are cached in build/cache under the hash of the rendered deck, every file it includes and the ngspice version, so a second request starts no simulation.
 
