@@ -76,5 +76,5 @@ check-energy:
 
 check-blend:
 	mkdir -p $(BUILD)/check
-	g++ $(CHECK_FLAGS) src/cell/energy.cpp src/report/thesis_report.cpp tests/test_blend.cpp $(CHECK_LIBS) -o $(BUILD)/check/blend
+	g++ $(CHECK_FLAGS) src/cell/energy.cpp src/report/report.cpp src/report/thesis_report.cpp tests/test_blend.cpp $(CHECK_LIBS) -o $(BUILD)/check/blend
 	$(BUILD)/check/blend

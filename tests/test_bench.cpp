@@ -48,6 +48,20 @@ std::string read(const fs::path& path) {
   return text.str();
 }
 
+// The values of the n-th table after a header line of a Liberty text, first row
+std::vector<double> first_row_after(const std::string& text, const std::string& header, int n) {
+  auto at = text.find(header);
+  if (at == std::string::npos) throw std::runtime_error("no " + header + " in the sample");
+  std::string rest = text.substr(at);
+  std::smatch m;
+  std::regex values(R"re(values\("([^"]+)")re");
+  for (int i = 0; i <= n; ++i) {
+    if (!std::regex_search(rest, m, values)) throw std::runtime_error("too few tables after " + header);
+    if (i < n) rest = m.suffix().str();
+  }
+  return numbers(m[1].str());
+}
+
 }  // namespace
 
 // HIDDEN POWER
@@ -135,19 +149,7 @@ TEST(ArcPoint, WrongStateAfterASlotFails) {
 TEST(HiddenPower, DataWhileClockLowIsBookedWhole) {
   auto text = read(sample_lib);
   ASSERT_FALSE(text.empty()) << sample_lib << " is missing";
-  // first entry of the n-th values() after a header line of the sample
-  auto entry = [&](const std::string& header, int n) {
-    auto at = text.find(header);
-    if (at == std::string::npos) throw std::runtime_error("no " + header + " in the sample");
-    std::string rest = text.substr(at);
-    std::smatch m;
-    std::regex values(R"re(values\("([^"]+)")re");
-    for (int i = 0; i <= n; ++i) {
-      if (!std::regex_search(rest, m, values)) throw std::runtime_error("too few tables after " + header);
-      if (i < n) rest = m.suffix().str();
-    }
-    return numbers(m[1].str()).front() * 1e-12;
-  };
+  auto entry = [&](const std::string& header, int n) { return first_row_after(text, header, n).front() * 1e-12; };
   double held_fall = entry("when : \"(D&Q)|(!D&!Q)\"", 1);
   double toggling_rise = entry("when : \"(D&!Q)|(!D&Q)\"", 0);
   double data_rise = entry("pin (\"D\")", 0);
@@ -186,18 +188,7 @@ TEST(ThesisPower, AgainstLibertyEventEnergies) {
 
   auto text = read(sample_lib);
   ASSERT_FALSE(text.empty());
-  auto row_of = [&](const std::string& header, int n) {
-    auto at = text.find(header);
-    if (at == std::string::npos) throw std::runtime_error("no " + header + " in the sample");
-    std::string rest = text.substr(at);
-    std::smatch m;
-    std::regex values(R"re(values\("([^"]+)")re");
-    for (int i = 0; i <= n; ++i) {
-      if (!std::regex_search(rest, m, values)) throw std::runtime_error("too few tables after " + header);
-      if (i < n) rest = m.suffix().str();
-    }
-    return numbers(m[1].str());
-  };
+  auto row_of = [&](const std::string& header, int n) { return first_row_after(text, header, n); };
   const double r_h = row_of("when : \"(D&Q)|(!D&!Q)\"", 0)[0] * 1e-12;
   const double f_h = row_of("when : \"(D&Q)|(!D&!Q)\"", 1)[0] * 1e-12;
   const double d_rise = row_of("pin (\"D\")", 0)[0] * 1e-12;

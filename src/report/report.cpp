@@ -16,19 +16,23 @@ namespace {
 
 constexpr double fj = 1e15, ns = 1e9, ps = 1e12, ff = 1e15, pw = 1e12;
 
-std::string row(const std::vector<std::string>& cells) {
+std::string row(const std::vector<std::string>& cells) { return table_row(cells); }
+std::string rule(std::size_t n) { return table_rule(n); }
+
+}  // namespace
+
+// MARKDOWN
+std::string table_row(const std::vector<std::string>& cells) {
   std::string text = "|";
   for (const auto& c : cells) text += " " + c + " |";
   return text + "\n";
 }
 
-std::string rule(std::size_t n) {
+std::string table_rule(std::size_t columns) {
   std::string text = "|";
-  for (std::size_t i = 0; i < n; ++i) text += "---|";
+  for (std::size_t i = 0; i < columns; ++i) text += "---|";
   return text + "\n";
 }
-
-}  // namespace
 
 // RUN FIGURES
 void save_stats(const fs::path& path, const RunStats& s) {

@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <string>
+#include <vector>
 
 #include "cell/bench.h"
 
@@ -25,5 +26,9 @@ std::string cell_report(const cell::Setup& setup, const cell::Result& result, co
                         const std::string& command, const std::string& commit, const std::string& verdict);
 
 std::string git_commit();
+
+// Markdown table lines
+std::string table_row(const std::vector<std::string>& cells);
+std::string table_rule(std::size_t columns);
 
 }  // namespace zeflop::report

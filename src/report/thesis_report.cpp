@@ -1,4 +1,5 @@
 #include "report/thesis_report.h"
+#include "report/report.h"
 
 #include <cmath>
 #include <fstream>
@@ -13,17 +14,8 @@ namespace {
 
 const std::vector<double> rates = {0.0, 0.125, 0.25, 0.5, 0.75, 1.0};
 
-std::string row(const std::vector<std::string>& cells) {
-  std::string text = "|";
-  for (const auto& c : cells) text += " " + c + " |";
-  return text + "\n";
-}
-
-std::string rule(std::size_t n) {
-  std::string text = "|";
-  for (std::size_t i = 0; i < n; ++i) text += "---|";
-  return text + "\n";
-}
+std::string row(const std::vector<std::string>& cells) { return table_row(cells); }
+std::string rule(std::size_t n) { return table_rule(n); }
 
 std::string ghz(double f) { return fmt::format("{:.4g}", f * 1e-9); }
 
