@@ -19,9 +19,14 @@ zeflop:
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD)/cmake -j $(JOBS)
 
-netlists: zeflop
-	$(ZEFLOP) extract $(CELL)
-	$(ZEFLOP) extract sky130_fd_sc_hd__inv_1
+# Magic writes the capacitors in a varying order, and a new order is a new cache key, so a
+# netlist is extracted only when it is missing
+NETLISTS := $(BUILD)/netlists/extracted/$(CELL).spice $(BUILD)/netlists/extracted/sky130_fd_sc_hd__inv_1.spice
+
+netlists: zeflop $(NETLISTS)
+
+$(BUILD)/netlists/extracted/%.spice: | zeflop
+	$(ZEFLOP) extract $*
 
 # Characterise, sign off, then write the report with the verdict (the second run is all cache hits)
 lib: netlists

@@ -76,7 +76,8 @@ First review
      - medium
      - The writer takes nom_voltage, voltage_map and operating_conditions from the corner. A slew
        point is added where a measured transition passes the last index (1.9 ns at
-       tt_025C_1v80, where the largest transition is 1.715 ns). The DVFS corners are not built yet.
+       tt_025C_1v80, where the largest transition is 1.715 ns in the run that
+       reports/dfxtp_1_tt_025C_1v80.md names). The DVFS corners are not built yet.
      - ``LibertyWriter.VoltagesAreTheCornersOwn``; ``zeflop:unbuilt:dvfs-corners``
    * - 8
      - Driving D from Q through an inverter makes dlxtp_1 ring while its gate is open, so the
@@ -126,8 +127,9 @@ Second review
        half. A swap of the when strings no longer changes any figure, so the strings are
        checked against next_state instead. The sequence (held CLK fall, D rise while CLK is low,
        CLK rise that toggles Q, 10 ps slew, 0.5 fF) simulates to 75.92 fJ and is booked at
-       74.95 fJ. With the old toggling rise the booking would lack f_t - f_h, which is 12.1 fJ at
-       that slew.
+       74.95 fJ from the committed sample, as the test prints. With the old toggling rise the
+       booking would lack f_t - f_h, which is 12.1 fJ at that slew in
+       reports/dfxtp_1_tt_025C_1v80.md.
      - ``HiddenPower.DataWhileClockLowIsBookedWhole`` (5%); ``WhenStrings.*``
    * - 2
      - ``make lib`` writes libraries that no signoff run judges, so a wrong table at another
