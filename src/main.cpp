@@ -125,7 +125,7 @@ int main(int argc, char** argv) {
             plots.push_back((folder / (name + ".png")).string());
           }
         }
-        write_file(thesis_report, report::thesis_report(setup, result, command, report::git_commit(), plots));
+        write_file(thesis_report, report::thesis_report(setup, result, command, report::git_commit(), plots, options.jobs));
         std::cerr << "wrote " << thesis_report << "\n";
       }
       return 0;
@@ -171,9 +171,8 @@ int main(int argc, char** argv) {
 
       fs::path stats_path = fs::path(build) / "stats" / fmt::format("{}.{}.{}.toml", cell_name, netlist_kind, corner_name);
       // the benchmark is that of a run from an empty cache
-      if (result.cache_hits == 0) {
-        report::RunStats stats{result.tables, result.cache_hits, result.transients, result.analysis_seconds,
-                               result.wall_seconds, options.jobs};
+      if (result.run.cache_hits == 0) {
+        report::RunStats stats{result.run, options.jobs};
         report::save_stats(stats_path, stats);
       }
       if (!report_path.empty()) {

@@ -411,20 +411,13 @@ Result characterise(const Setup& setup, const spice::PoolOptions& options) {
     result.slews = grown.slews;
     result.added_slews.push_back(fmt::format("slew {:.3g} ns added, because the largest measured transition is {:.4g} ns",
                                              added * 1e9, largest * 1e9));
-    auto extra = spice::run_tables({arc_table(grown, grown.slews.size() - 1)}, options);
-    tables.insert(tables.begin() + setup.slews.size(), arc_table(grown, grown.slews.size() - 1));
-    outcomes.insert(outcomes.begin() + setup.slews.size(), extra.front());
+    auto extra = arc_table(grown, grown.slews.size() - 1);
+    outcomes.insert(outcomes.begin() + setup.slews.size(), spice::run_tables({extra}, options).front());
+    tables.insert(tables.begin() + setup.slews.size(), extra);
   }
-  result.wall_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  result.run.wall_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 
-  std::string errors;
-  for (const auto& outcome : outcomes) {
-    result.tables += 1;
-    result.cache_hits += outcome.cache_hit;
-    result.transients += outcome.transients;
-    result.analysis_seconds += outcome.analysis_seconds;
-    if (!outcome.ok) errors += outcome.error + "\n";
-  }
+  std::string errors = result.run.add(outcomes);
   if (!errors.empty()) throw std::runtime_error("characterisation of " + setup.cell.name + " failed:\n" + errors);
 
   // timing and energies

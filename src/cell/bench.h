@@ -94,9 +94,7 @@ struct Result {
   std::vector<LeakageState> leakage;
   double cell_leakage = 0;
   std::map<std::string, Capacitance> capacitance;          // per input pin
-  // run figures
-  std::size_t tables = 0, cache_hits = 0, transients = 0;
-  double analysis_seconds = 0, wall_seconds = 0;
+  spice::RunFigures run;
 };
 
 // Throws with every failing table's message; no value is kept from a failed run

@@ -207,14 +207,7 @@ ThesisResult run_thesis(const Setup& setup, const fs::path& inverter_netlist, co
 
   auto run = [&](const std::vector<spice::Table>& tables) {
     auto outcomes = spice::run_tables(tables, options);
-    std::string errors;
-    for (const auto& o : outcomes) {
-      result.tables += 1;
-      result.cache_hits += o.cache_hit;
-      result.transients += o.transients;
-      result.analysis_seconds += o.analysis_seconds;
-      if (!o.ok) errors += o.error + "\n";
-    }
+    std::string errors = result.run.add(outcomes);
     if (!errors.empty()) throw std::runtime_error("thesis bench of " + setup.cell.name + " failed:\n" + errors);
     return outcomes;
   };
@@ -310,7 +303,7 @@ ThesisResult run_thesis(const Setup& setup, const fs::path& inverter_netlist, co
     s.p_direct = power[3];
   }
 
-  result.wall_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  result.run.wall_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   return result;
 }
 

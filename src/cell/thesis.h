@@ -79,8 +79,7 @@ struct ThesisPoint {
 struct ThesisResult {
   std::vector<ThesisSupply> supplies;
   std::vector<ThesisPoint> points;
-  std::size_t tables = 0, cache_hits = 0, transients = 0;
-  double analysis_seconds = 0, wall_seconds = 0;
+  spice::RunFigures run;
 };
 
 struct ThesisPlan {

@@ -34,12 +34,24 @@ std::string table_rule(std::size_t columns) {
   return text + "\n";
 }
 
+std::string benchmark_table(const spice::RunFigures& run, int jobs) {
+  if (!(run.wall_seconds > 0)) throw std::runtime_error("the run has no wall time to report");
+  std::string text = table_row({"figure", "value"}) + table_rule(2);
+  text += table_row({"tables", std::to_string(run.tables)}) + table_row({"cache hits", std::to_string(run.cache_hits)});
+  text += table_row({"transients run", std::to_string(run.transients)});
+  text += table_row({"summed ngspice analysis time (s)", fmt::format("{:.1f}", run.analysis_seconds)});
+  text += table_row({fmt::format("wall time with --jobs {} (s)", jobs), fmt::format("{:.1f}", run.wall_seconds)});
+  text += table_row({"analysis time over wall time", fmt::format("{:.2f}", run.analysis_seconds / run.wall_seconds)});
+  return text;
+}
+
 // RUN FIGURES
 void save_stats(const fs::path& path, const RunStats& s) {
   fs::create_directories(path.parent_path());
   std::ofstream out(path);
-  out << "tables = " << s.tables << "\ncache_hits = " << s.cache_hits << "\ntransients = " << s.transients
-      << fmt::format("\nanalysis_seconds = {:.3f}\nwall_seconds = {:.3f}\n", s.analysis_seconds, s.wall_seconds)
+  const auto& r = s.run;
+  out << "tables = " << r.tables << "\ncache_hits = " << r.cache_hits << "\ntransients = " << r.transients
+      << fmt::format("\nanalysis_seconds = {:.3f}\nwall_seconds = {:.3f}\n", r.analysis_seconds, r.wall_seconds)
       << "jobs = " << s.jobs << "\n";
   if (!out) throw std::runtime_error("cannot write " + path.string());
 }
@@ -63,11 +75,11 @@ RunStats load_stats(const fs::path& path) {
     if (!v) throw std::runtime_error(path.string() + ": missing " + key);
     return *v;
   };
-  s.tables = integer("tables");
-  s.cache_hits = integer("cache_hits");
-  s.transients = integer("transients");
-  s.analysis_seconds = real("analysis_seconds");
-  s.wall_seconds = real("wall_seconds");
+  s.run.tables = integer("tables");
+  s.run.cache_hits = integer("cache_hits");
+  s.run.transients = integer("transients");
+  s.run.analysis_seconds = real("analysis_seconds");
+  s.run.wall_seconds = real("wall_seconds");
   s.jobs = static_cast<int>(integer("jobs"));
   return s;
 }
@@ -160,12 +172,7 @@ std::string cell_report(const cell::Setup& setup, const cell::Result& r, const R
 
   out << "\n## Benchmark\n\n";
   out << "Figures of the last characterisation that started from an empty cache.\n\n";
-  out << row({"figure", "value"}) << rule(2);
-  out << row({"tables", std::to_string(s.tables)}) << row({"cache hits", std::to_string(s.cache_hits)});
-  out << row({"transients run", std::to_string(s.transients)});
-  out << row({"summed ngspice analysis time (s)", fmt::format("{:.1f}", s.analysis_seconds)});
-  out << row({fmt::format("wall time with --jobs {} (s)", s.jobs), fmt::format("{:.1f}", s.wall_seconds)});
-  out << row({"analysis time over wall time", fmt::format("{:.2f}", s.wall_seconds > 0 ? s.analysis_seconds / s.wall_seconds : 0.0)});
+  out << benchmark_table(s.run, s.jobs);
   return out.str();
 }
 

@@ -12,8 +12,7 @@ namespace fs = std::filesystem;
 
 // Run figures of the last characterisation that simulated, kept beside the build
 struct RunStats {
-  std::size_t tables = 0, cache_hits = 0, transients = 0;
-  double analysis_seconds = 0, wall_seconds = 0;
+  spice::RunFigures run;
   int jobs = 0;
 };
 void save_stats(const fs::path& path, const RunStats& stats);
@@ -30,5 +29,8 @@ std::string git_commit();
 // Markdown table lines
 std::string table_row(const std::vector<std::string>& cells);
 std::string table_rule(std::size_t columns);
+
+// The benchmark table of a report: transients, summed analysis time, wall time with --jobs and their ratio
+std::string benchmark_table(const spice::RunFigures& run, int jobs);
 
 }  // namespace zeflop::report

@@ -63,7 +63,7 @@ std::vector<ThesisRow> read_thesis_csv(const fs::path& path) {
 
 // REPORT
 std::string thesis_report(const cell::Setup& setup, const cell::ThesisResult& r, const std::string& command,
-                          const std::string& commit, const std::vector<std::string>& plots) {
+                          const std::string& commit, const std::vector<std::string>& plots, int jobs) {
   std::ostringstream out;
   out << fmt::format("# Thesis power method on {}, {} netlist\n\n", setup.cell.name, setup.netlist_kind);
   out << fmt::format("Made by `{}` at commit {}. Every figure below is from that run (tt models, 25 C).\n\n", command, commit);
@@ -136,11 +136,7 @@ std::string thesis_report(const cell::Setup& setup, const cell::ThesisResult& r,
   }
 
   out << "## Benchmark\n\n";
-  out << row({"figure", "value"}) << rule(2);
-  out << row({"tables", std::to_string(r.tables)}) << row({"cache hits", std::to_string(r.cache_hits)});
-  out << row({"transients run", std::to_string(r.transients)});
-  out << row({"summed ngspice analysis time (s)", fmt::format("{:.1f}", r.analysis_seconds)});
-  out << row({"wall time (s)", fmt::format("{:.1f}", r.wall_seconds)});
+  out << benchmark_table(r.run, jobs);
   return out.str();
 }
 

@@ -79,4 +79,13 @@ struct PoolOptions {
 
 std::vector<TableResult> run_tables(const std::vector<Table>& tables, const PoolOptions& options);
 
+// Figures of the sessions behind a result
+struct RunFigures {
+  std::size_t tables = 0, cache_hits = 0, transients = 0;
+  double analysis_seconds = 0, wall_seconds = 0;
+
+  // Counts the tables and returns the error text of those that failed, empty when none did
+  std::string add(const std::vector<TableResult>& results);
+};
+
 }  // namespace zeflop::spice

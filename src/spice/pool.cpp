@@ -169,4 +169,16 @@ std::vector<TableResult> run_tables(const std::vector<Table>& tables, const Pool
   return results;
 }
 
+std::string RunFigures::add(const std::vector<TableResult>& results) {
+  std::string errors;
+  for (const auto& result : results) {
+    tables += 1;
+    cache_hits += result.cache_hit;
+    transients += result.transients;
+    analysis_seconds += result.analysis_seconds;
+    if (!result.ok) errors += result.error + "\n";
+  }
+  return errors;
+}
+
 }  // namespace zeflop::spice
