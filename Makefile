@@ -28,7 +28,8 @@ netlists: zeflop $(NETLISTS)
 $(BUILD)/netlists/extracted/%.spice: | zeflop
 	$(ZEFLOP) extract $*
 
-# Characterise, sign off, then write the report with the verdict (the second run is all cache hits)
+# Characterise, run the thesis bench at 1.8 V, sign off, then write the report with the verdict
+# (the second characterisation is all cache hits)
 lib: netlists
 	$(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --jobs $(JOBS) --out $(LIB)
 	$(MAKE) thesis-sample
