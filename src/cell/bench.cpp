@@ -10,9 +10,11 @@
 
 #include <fmt/format.h>
 
+#include "cell/bench_detail.h"
+
 namespace zeflop::cell {
 
-namespace {
+namespace detail {
 
 std::string num(double value) { return fmt::format("{:.9g}", value); }
 
@@ -46,10 +48,11 @@ std::string table_name(const Setup& setup, const std::string& bench) {
   return fmt::format("{}.{}.{}.{}", setup.cell.name, setup.netlist_kind, setup.corner.name, bench);
 }
 
-// Q after each arc slot: captured 0 in slot 1, 1 in slot 6 and 0 again in slot 11
-bool arc_q_after(int slot) { return slot >= 6 && slot <= 10; }
+}  // namespace detail
 
-}  // namespace
+using detail::lower;
+using detail::num;
+using detail::value;
 
 // CORNERS
 Corner parse_corner(const std::string& name) {
@@ -126,44 +129,7 @@ std::string instance_line(const Setup& setup) {
   return line + " " + setup.cell.name;
 }
 
-// ARC AND EVENT ENERGY
-spice::Table arc_table(const Setup& setup, std::size_t slew_index) {
-  const double vdd = setup.corner.vdd;
-  const double per = arc_period;
-  spice::Table table;
-  table.name = table_name(setup, fmt::format("arc.slew{}", slew_index));
-  table.deck_template = setup.decks / "arc.sp";
-  table.vars = common_vars(setup);
-  table.vars["slew0"] = num(setup.slews[slew_index]);
-  table.vars["load0"] = num(setup.loads.front());
-  table.vars["period"] = num(per);
-  table.vars["step"] = "5p";
-  table.vars["stop"] = num(arc_slots * per);
-  table.vars["half"] = num(setup.delay_threshold * vdd);
-  table.vars["low"] = num(setup.slew_low * vdd);
-  table.vars["high"] = num(setup.slew_high * vdd);
-  table.vars["t6"] = num(6 * per);
-  table.vars["t11"] = num(11 * per);
-
-  // The end current is averaged over the window's last nanosecond, because the trapezoidal
-  // integrator leaves step-to-step ringing of some nA in the instantaneous current
-  std::string measures;
-  for (int k = 2; k < arc_slots; ++k) {
-    measures += fmt::format("meas tran q_{} integ i(vsup) from={} to={}\n", k, num(k * per), num((k + 1) * per));
-    measures += fmt::format("meas tran i_{} avg i(vsup) from={} to={}\n", k, num((k + 1) * per - 1e-9), num((k + 1) * per));
-    measures += fmt::format("meas tran v_{} find v({}) at={}\n", k, table.vars["output_net"], num((k + 1) * per - 1e-12));
-  }
-  measures.pop_back();
-  table.vars["energy_measures"] = measures;
-
-  table.results = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
-  for (int k = 2; k < arc_slots; ++k)
-    for (const char* prefix : {"q_", "i_", "v_"}) table.results.push_back(prefix + std::to_string(k));
-  for (double load : setup.loads)
-    table.points.push_back({{"slew", num(setup.slews[slew_index])}, {"load", num(load)}});
-  return table;
-}
-
+// READBACK
 Readback check_levels(const std::map<std::string, double>& volts, const std::map<std::string, bool>& expected, double vdd) {
   Readback readback;
   for (const auto& [node, level] : expected) {
@@ -181,206 +147,6 @@ Readback check_levels(const std::map<std::string, double>& volts, const std::map
     }
   }
   return readback;
-}
-
-ArcPoint arc_point(const spice::Values& values, double slew, double load, double vdd) {
-  ArcPoint point;
-  point.slew = slew;
-  point.load = load;
-  point.cell_rise = value(values, "cell_rise");
-  point.cell_fall = value(values, "cell_fall");
-  point.rise_transition = value(values, "rise_transition");
-  point.fall_transition = value(values, "fall_transition");
-  point.windows.resize(arc_slots);
-
-  std::map<std::string, double> volts;
-  std::map<std::string, bool> expected;
-  for (int k = 2; k < arc_slots; ++k) {
-    point.windows[k].q_switch = -value(values, fmt::format("q_{}", k));
-    point.windows[k].i_end = -value(values, fmt::format("i_{}", k));
-    volts[fmt::format("Q after slot {}", k)] = value(values, fmt::format("v_{}", k));
-    expected[fmt::format("Q after slot {}", k)] = arc_q_after(k);
-  }
-  auto readback = check_levels(volts, expected, vdd);
-  if (!readback.ok)
-    throw std::runtime_error(fmt::format("arc point slew {:.4g} ns load {:.4g} fF: {}", slew * 1e9, load * 1e15, readback.detail));
-  return point;
-}
-
-void book_energies(const Setup& setup, const std::vector<std::vector<ArcPoint>>& grid, Result& result) {
-  const double vdd = setup.corner.vdd;
-  const std::size_t rows = grid.size();
-
-  // median leakage per slot over every point of the grid
-  for (int k = 2; k < arc_slots; ++k) {
-    std::vector<Window> windows;
-    for (const auto& row : grid)
-      for (const auto& point : row) windows.push_back(point.windows[k]);
-    result.slot_leakage[k] = leakage_power(windows, vdd);
-  }
-
-  auto energy = [&](const ArcPoint& point, int k) {
-    Output output = k == 6 ? Output::rises : k == 11 ? Output::falls : Output::none;
-    return event_energy(point.windows[k], vdd, result.slot_leakage.at(k), arc_period, point.load, output);
-  };
-  auto row_median = [&](std::size_t i, int k) {
-    std::vector<double> values;
-    for (const auto& point : grid[i]) values.push_back(energy(point, k));
-    return median(values);
-  };
-
-  result.toggle_rise.assign(rows, {});
-  result.toggle_fall.assign(rows, {});
-  result.output_rise_power.assign(rows, {});
-  result.output_fall_power.assign(rows, {});
-  for (std::size_t i = 0; i < rows; ++i) {
-    result.clock_fall_held_q0.push_back(row_median(i, 2));
-    result.clock_rise_held_q0.push_back(row_median(i, 3));
-    result.data_rise.push_back(row_median(i, 4));
-    result.fall_toggle_to1.push_back(row_median(i, 5));
-    result.clock_fall_held_q1.push_back(row_median(i, 7));
-    result.clock_rise_held_q1.push_back(row_median(i, 8));
-    result.data_fall.push_back(row_median(i, 9));
-    result.fall_toggle_to0.push_back(row_median(i, 10));
-    const double r_h = 0.5 * (result.clock_rise_held_q0[i] + result.clock_rise_held_q1[i]);
-    const double f_h = 0.5 * (result.clock_fall_held_q0[i] + result.clock_fall_held_q1[i]);
-    result.rise_held.push_back(r_h);
-    result.fall_held.push_back(f_h);
-
-    // The Q arc carries the toggling CLK rise less the held rise, plus the master's flip
-    for (const auto& point : grid[i]) {
-      const double e_rise = energy(point, 6);
-      const double e_fall = energy(point, 11);
-      result.toggle_rise[i].push_back(e_rise);
-      result.toggle_fall[i].push_back(e_fall);
-      result.output_rise_power[i].push_back(
-          liberty_energy(e_rise - r_h + (result.fall_toggle_to1[i] - f_h), vdd, point.load, Output::rises));
-      result.output_fall_power[i].push_back(
-          liberty_energy(e_fall - r_h + (result.fall_toggle_to0[i] - f_h), vdd, point.load, Output::falls));
-    }
-  }
-}
-
-// LEAKAGE
-spice::Table leakage_table(const Setup& setup) {
-  spice::Table table;
-  table.name = table_name(setup, "leakage");
-  table.deck_template = setup.decks / "leakage.sp";
-  table.vars = common_vars(setup);
-  table.vars["edge"] = "100p";
-  table.vars["step"] = "10p";
-  table.vars["hold"] = "10u";
-  table.vars["max_step"] = "500n";
-
-  std::string readback;
-  for (std::size_t n = 0; n < setup.cell.storage.size(); ++n)
-    readback += fmt::format("meas tran s_{} find v(xdut.{}) at={{{{hold}}}}\n", n, setup.cell.storage[n].node);
-  if (!readback.empty()) readback.pop_back();
-  table.vars["readback"] = spice::render(readback, {{"hold", table.vars["hold"]}});
-
-  table.results = {"i_supply", "i_clock", "i_data", "v_output"};
-  for (std::size_t n = 0; n < setup.cell.storage.size(); ++n) table.results.push_back(fmt::format("s_{}", n));
-
-  const auto& clock = setup.cell.clock().name;
-  const auto& output = setup.cell.output().name;
-  for (const auto& state : setup.cell.states()) {
-    spice::Point point;
-    point["clk"] = state.values.at(clock) ? "1" : "0";
-    point["q"] = state.values.at(output) ? "1" : "0";
-    for (const auto& input : setup.cell.inputs())
-      if (input != clock) point["d"] = state.values.at(input) ? "1" : "0";
-    table.points.push_back(point);
-  }
-  return table;
-}
-
-LeakageState leakage_state(const Setup& setup, const Cell::State& state, const spice::Values& values) {
-  const double vdd = setup.corner.vdd;
-  const auto& clock = setup.cell.clock().name;
-  double clock_volts = state.values.at(clock) ? vdd : 0.0;
-  double data_volts = 0.0;
-  for (const auto& input : setup.cell.inputs())
-    if (input != clock) data_volts = state.values.at(input) ? vdd : 0.0;
-
-  std::map<std::string, double> volts;
-  std::map<std::string, bool> expected;
-  volts[setup.cell.output().name] = value(values, "v_output");
-  expected[setup.cell.output().name] = state.values.at(setup.cell.output().name);
-  auto levels = setup.cell.storage_levels(state.values);
-  for (std::size_t n = 0; n < setup.cell.storage.size(); ++n) {
-    const auto& node = setup.cell.storage[n].node;
-    volts[node] = value(values, fmt::format("s_{}", n));
-    expected[node] = levels.at(node);
-  }
-  auto readback = check_levels(volts, expected, vdd);
-  if (!readback.ok) throw std::runtime_error("leakage state " + state.when + " does not read back: " + readback.detail);
-
-  LeakageState result;
-  result.when = state.when;
-  result.supply_power = -vdd * value(values, "i_supply");
-  result.power = result.supply_power - clock_volts * value(values, "i_clock") - data_volts * value(values, "i_data");
-  return result;
-}
-
-// CAPACITANCE
-spice::Table capacitance_table(const Setup& setup) {
-  const double slew = setup.slews[setup.slews.size() / 2];
-  spice::Table table;
-  table.name = table_name(setup, "capacitance");
-  table.deck_template = setup.decks / "capacitance.sp";
-  table.vars = common_vars(setup);
-  table.vars["slew"] = num(slew);
-  table.vars["step"] = "2p";
-  table.vars["stop"] = num(8e-9 + slew / setup.slew_span + 4e-9);
-  table.results = {"q_clock", "q_data"};
-  for (const char* pin : {"clock", "data"})
-    for (int from : {0, 1})
-      for (int side : {0, 1}) {
-        spice::Point point;
-        bool clock = std::string(pin) == "clock";
-        point["ck0"] = std::to_string(clock ? from : side);
-        point["ck1"] = std::to_string(clock ? 1 - from : side);
-        point["d0"] = std::to_string(clock ? side : from);
-        point["d1"] = std::to_string(clock ? side : 1 - from);
-        table.points.push_back(point);
-      }
-  return table;
-}
-
-// WINDOWED SEQUENCES
-// A fixed stimulus at one slew and load, with the slot edges t1, t2, ... and their last
-// nanoseconds t1_tail, t2_tail, ... for the deck's integ and avg measures
-spice::Table sequence_table(const Setup& setup, const std::string& bench, double slew, double load, int slots) {
-  const double per = arc_period;
-  spice::Table table;
-  table.name = table_name(setup, bench);
-  table.deck_template = setup.decks / (bench + ".sp");
-  table.vars = common_vars(setup);
-  table.vars["slew"] = num(slew);
-  table.vars["load"] = num(load);
-  table.vars["period"] = num(per);
-  table.vars["step"] = "5p";
-  table.vars["stop"] = num(slots * per);
-  for (int k = 1; k <= slots; ++k) {
-    table.vars[fmt::format("t{}", k)] = num(k * per);
-    table.vars[fmt::format("t{}_tail", k)] = num(k * per - 1e-9);
-  }
-  return table;
-}
-
-// The third CLK rise (5 per) and the fall after it (6 per), with D held at 0 and at 1
-spice::Table held_table(const Setup& setup, double slew, double load) {
-  auto table = sequence_table(setup, "held", slew, load, 8);
-  table.results = {"q_rise", "i_rise", "q_fall", "i_fall", "v_output"};
-  table.points = {{{"d", "0"}}, {{"d", "1"}}};
-  return table;
-}
-
-spice::Table data_low_table(const Setup& setup, double slew, double load) {
-  auto table = sequence_table(setup, "data_low", slew, load, 5);
-  table.results = {"q_clock_fall", "i_clock_fall", "q_data", "i_data", "q_clock_rise", "i_clock_rise", "v_output"};
-  table.points = {{}};
-  return table;
 }
 
 // CHARACTERISATION

@@ -1,0 +1,54 @@
+#include "cell/bench.h"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+#include <fmt/format.h>
+
+#include "cell/bench_detail.h"
+
+namespace zeflop::cell {
+
+using detail::common_vars;
+using detail::num;
+using detail::table_name;
+using detail::value;
+
+// WINDOWED SEQUENCES
+// A fixed stimulus at one slew and load, with the slot edges t1, t2, ... and their last
+// nanoseconds t1_tail, t2_tail, ... for the deck's integ and avg measures
+spice::Table sequence_table(const Setup& setup, const std::string& bench, double slew, double load, int slots) {
+  const double per = arc_period;
+  spice::Table table;
+  table.name = table_name(setup, bench);
+  table.deck_template = setup.decks / (bench + ".sp");
+  table.vars = common_vars(setup);
+  table.vars["slew"] = num(slew);
+  table.vars["load"] = num(load);
+  table.vars["period"] = num(per);
+  table.vars["step"] = "5p";
+  table.vars["stop"] = num(slots * per);
+  for (int k = 1; k <= slots; ++k) {
+    table.vars[fmt::format("t{}", k)] = num(k * per);
+    table.vars[fmt::format("t{}_tail", k)] = num(k * per - 1e-9);
+  }
+  return table;
+}
+
+// The third CLK rise (5 per) and the fall after it (6 per), with D held at 0 and at 1
+spice::Table held_table(const Setup& setup, double slew, double load) {
+  auto table = sequence_table(setup, "held", slew, load, 8);
+  table.results = {"q_rise", "i_rise", "q_fall", "i_fall", "v_output"};
+  table.points = {{{"d", "0"}}, {{"d", "1"}}};
+  return table;
+}
+
+spice::Table data_low_table(const Setup& setup, double slew, double load) {
+  auto table = sequence_table(setup, "data_low", slew, load, 5);
+  table.results = {"q_clock_fall", "i_clock_fall", "q_data", "i_data", "q_clock_rise", "i_clock_rise", "v_output"};
+  table.points = {{}};
+  return table;
+}
+
+}  // namespace zeflop::cell
