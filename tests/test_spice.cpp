@@ -198,6 +198,24 @@ TEST(CacheKey, FollowsIncludedFile) {
   EXPECT_NE(cache_key(deck + "* more\n", temp.path()), changed);
 }
 
+// A copy of the project in another folder finds the same key; a changed file in it does not
+TEST(CacheKey, SameInACopyOfTheProject) {
+  TempDir temp;
+  fs::path here = fs::current_path();
+  auto key_in = [&](const std::string& copy, const std::string& netlist) {
+    fs::path root = temp.path() / copy;
+    write_file(root / "build" / "cell.spice", netlist);
+    fs::current_path(root);
+    std::string deck = "* deck\n.include " + (root / "build" / "cell.spice").string() + "\n.end\n";
+    std::string key = cache_key(deck, root);
+    fs::current_path(here);
+    return key;
+  };
+  std::string first = key_in("a", "R1 a b 1k\n");
+  EXPECT_EQ(key_in("b", "R1 a b 1k\n"), first);
+  EXPECT_NE(key_in("c", "R1 a b 2k\n"), first);
+}
+
 TEST(Cache, StoreLoadRoundTrip) {
   TempDir temp;
   Cache cache(temp.path() / "cache");

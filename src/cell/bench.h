@@ -7,6 +7,7 @@
 
 #include "cell/cell.h"
 #include "cell/energy.h"
+#include "cell/leakage.h"
 #include "kit/kit.h"
 #include "spice/engine.h"
 
@@ -48,7 +49,6 @@ std::string instance_line(const Setup& setup);
 constexpr int arc_slots = 12;         // slot k spans [k per, (k+1) per); events in slots 1 to 11
 constexpr double arc_period = 8e-9;   // longer than the slowest ramp, delay and output transition
 spice::Table arc_table(const Setup& setup, std::size_t slew_index);
-spice::Table leakage_table(const Setup& setup);
 spice::Table capacitance_table(const Setup& setup);
 spice::Table held_table(const Setup& setup, double slew, double load);
 spice::Table data_low_table(const Setup& setup, double slew, double load);   // D moves while CLK is low
@@ -65,12 +65,6 @@ struct ArcPoint {
   double slew = 0, load = 0;
   double cell_rise = 0, cell_fall = 0, rise_transition = 0, fall_transition = 0;
   std::vector<Window> windows;        // indexed by slot; slots 2 to 11 measured
-};
-
-struct LeakageState {
-  std::string when;
-  double power = 0;                   // W, from every source
-  double supply_power = 0;            // W, from VPWR alone
 };
 
 struct Capacitance {
@@ -103,6 +97,5 @@ Result characterise(const Setup& setup, const spice::PoolOptions& options);
 // Pieces of characterise, exposed for tests
 ArcPoint arc_point(const spice::Values& values, double slew, double load, double vdd);
 void book_energies(const Setup& setup, const std::vector<std::vector<ArcPoint>>& grid, Result& result);
-LeakageState leakage_state(const Setup& setup, const Cell::State& state, const spice::Values& values);
 
 }  // namespace zeflop::cell

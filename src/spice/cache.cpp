@@ -116,9 +116,25 @@ std::string file_sha256(const fs::path& path) {
   return hash.hex();
 }
 
+// Paths under the working folder are hashed relative to it, so that a copy of the project and its
+// build (as signoff's fault runs make) finds the same entries; the digests still cover every file
+std::string relocatable(const std::string& text) {
+  std::string root = fs::current_path().string();
+  if (root.size() <= 1) return text;
+  root += '/';
+  std::string out;
+  std::size_t pos = 0;
+  for (std::size_t found; (found = text.find(root, pos)) != std::string::npos; pos = found + root.size()) {
+    out.append(text, pos, found - pos);
+    out += "./";
+  }
+  out.append(text, pos, std::string::npos);
+  return out;
+}
+
 std::string key_of(const std::string& deck_text, const fs::path& deck_dir, FileHashes* hashes) {
   Sha256 hash;
-  hash.update(deck_text);
+  hash.update(relocatable(deck_text));
   hash.update("\n", 1);
   for (const fs::path& file : included_files(deck_text, deck_dir)) {
     std::string digest;
@@ -129,7 +145,7 @@ std::string key_of(const std::string& deck_text, const fs::path& deck_dir, FileH
     } else {
       digest = file_sha256(file);
     }
-    hash.update(file.string());
+    hash.update(relocatable(file.string()));
     hash.update(" ", 1);
     hash.update(digest);
     hash.update("\n", 1);

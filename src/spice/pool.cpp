@@ -1,3 +1,4 @@
+#include <stdlib.h>
 #include <unistd.h>
 
 #include <algorithm>
@@ -59,6 +60,17 @@ class Progress {
   bool terminal_;
   bool shown_ = false;
 };
+
+// A run folder of its own for every session, so that commands sharing a build folder, or cluster
+// tasks with equal process numbers, never meet
+fs::path unique_folder(const fs::path& runs, const std::string& name) {
+  fs::create_directories(runs);
+  std::string pattern = (runs / (name + ".XXXXXX")).string();
+  std::vector<char> text(pattern.begin(), pattern.end());
+  text.push_back('\0');
+  if (::mkdtemp(text.data()) == nullptr) throw std::runtime_error("cannot create a run folder under " + runs.string());
+  return fs::path(text.data());
+}
 
 bool valid_folder_name(const std::string& name) {
   return !name.empty() && name != "." && name != ".." && name.find('/') == std::string::npos;
@@ -130,21 +142,25 @@ std::vector<TableResult> run_tables(const std::vector<Table>& tables, const Pool
   std::size_t workers = options.jobs > 0 ? std::size_t(options.jobs) : std::thread::hardware_concurrency();
   workers = std::max<std::size_t>(1, std::min(workers, misses.size()));
   std::atomic<std::size_t> next{0};
-  auto work = [&](std::size_t worker) {
-    fs::path folder = options.build_dir / "runs" / ("w" + std::to_string(worker));
+  auto work = [&]() {
     while (true) {
       std::size_t slot = next++;
       if (slot >= misses.size()) return;
       std::size_t index = misses[slot];
       const Table& table = tables[index];
       TableResult result;
+      fs::path folder;
       try {
-        fs::remove_all(folder);
-        fs::create_directories(folder);
-        result = run_session(table, decks[index], folder / table.name);
+        folder = unique_folder(options.build_dir / "runs", table.name);
+        result = run_session(table, decks[index], folder);
       } catch (const std::exception& error) {
         result = TableResult();
         result.error = "table " + table.name + ": " + error.what();
+      }
+      // A failed session keeps its folder, whose deck and log the error names
+      if (result.ok) {
+        std::error_code ignored;
+        fs::remove_all(folder, ignored);
       }
       if (result.ok) {
         try {
@@ -162,7 +178,7 @@ std::vector<TableResult> run_tables(const std::vector<Table>& tables, const Pool
 
   if (!misses.empty()) {
     std::vector<std::thread> pool;
-    for (std::size_t worker = 0; worker < workers; ++worker) pool.emplace_back(work, worker);
+    for (std::size_t worker = 0; worker < workers; ++worker) pool.emplace_back(work);
     for (std::thread& thread : pool) thread.join();
   }
   progress.finish();
