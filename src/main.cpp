@@ -157,7 +157,6 @@ int main(int argc, char** argv) {
       const std::string command = fmt::format("zeflop lib --cell {} --corner {} --netlist {} --out {}", cell_name,
                                               corner_name, netlist_kind, out);
       auto header = kit::read_header(setup.kit.liberty(corner_name));
-      auto tables = kit::read_cell_tables(setup.kit.liberty(corner_name), cell_name);
       auto size = kit::read_lef_size(setup.kit.lef(cell_name), cell_name);
 
       liberty::Library library;
@@ -165,7 +164,7 @@ int main(int argc, char** argv) {
       library.command = command;
       library.header = header;
       library.corner = setup.corner;
-      library.cells.push_back(liberty::cell_model(setup, result, size.area(), tables.max_capacitance * 1e-12));
+      library.cells.push_back(liberty::cell_model(setup, result, size.area()));
       write_file(out, liberty::write(library));
       std::cerr << "wrote " << out << "\n";
 

@@ -129,17 +129,72 @@ TEST(Readback, JustPastEachLimit) {
 }
 
 TEST(ArcPoint, WrongStateAfterASlotFails) {
+  auto cell = cell::load_cell("cells/sky130_fd_sc_hd__dfxtp_1.toml");
+  auto expected = cell::arc_expected_q(cell);
+  const int slots = static_cast<int>(cell::arc_sequence().size());
   spice::Values values{{"cell_rise", 3e-10}, {"cell_fall", 3e-10}, {"rise_transition", 3e-11}, {"fall_transition", 3e-11}};
-  for (int k = 2; k < cell::arc_slots; ++k) {
+  for (int k = 2; k < slots; ++k) {
     values["q_" + std::to_string(k)] = -1e-14;
     values["i_" + std::to_string(k)] = -1e-11;
-    values["v_" + std::to_string(k)] = (k >= 6 && k <= 10) ? 1.8 : 0.0;
+    values["v_" + std::to_string(k)] = expected[k].value() ? 1.8 : 0.0;
   }
-  EXPECT_NO_THROW(cell::arc_point(values, 1e-11, 5e-16, 1.8));
-  values["v_7"] = 0.5;
-  EXPECT_THROW(cell::arc_point(values, 1e-11, 5e-16, 1.8), std::runtime_error);
-  values.erase("v_7");
-  EXPECT_THROW(cell::arc_point(values, 1e-11, 5e-16, 1.8), std::runtime_error);
+  EXPECT_NO_THROW(cell::arc_point(values, expected, 1e-11, 5e-16, 1.8));
+  const int held = cell::arc_slot("f_h.q1");
+  values["v_" + std::to_string(held)] = 0.5;
+  EXPECT_THROW(cell::arc_point(values, expected, 1e-11, 5e-16, 1.8), std::runtime_error);
+  values.erase("v_" + std::to_string(held));
+  EXPECT_THROW(cell::arc_point(values, expected, 1e-11, 5e-16, 1.8), std::runtime_error);
+  expected.pop_back();
+  EXPECT_THROW(cell::arc_point(values, expected, 1e-11, 5e-16, 1.8), std::runtime_error);
+}
+
+// Q from the cell's function: 0 from the first capture, 1 from the rise that toggles it, and so on;
+// every booked fall has the history its key names
+TEST(ArcSequence, ExpectedLevelsAndHistoryOfEveryKey) {
+  auto cell = cell::load_cell("cells/sky130_fd_sc_hd__dfxtp_1.toml");
+  auto q = cell::arc_expected_q(cell);
+  const auto& slots = cell::arc_sequence();
+  ASSERT_EQ(q.size(), slots.size());
+  EXPECT_FALSE(q[0].has_value());
+  EXPECT_EQ(q[1], false);
+  EXPECT_EQ(q[cell::arc_slot("e_t.rise")], true);
+  EXPECT_EQ(q[cell::arc_slot("e_t.rise") - 1], false);
+  EXPECT_EQ(q[cell::arc_slot("e_t.fall")], false);
+  EXPECT_EQ(q[cell::arc_slot("e_t.fall") - 1], true);
+
+  // D's level at each slot, and whether the master or Q moved in the slot before
+  std::vector<bool> d(slots.size(), false);
+  for (std::size_t k = 1; k < slots.size(); ++k) d[k] = slots[k].role == "data" ? slots[k].level : d[k - 1];
+  auto clock_edge = [&](int k, bool level) { return slots[k].role == "clock" && slots[k].level == level; };
+  auto toggled = [&](int k) { return clock_edge(k, true) && q[k] != q[k - 1]; };
+  auto last_rise = [&](int k) {
+    while (!clock_edge(k, true)) --k;
+    return k;
+  };
+  for (std::size_t k = 2; k < slots.size(); ++k) {
+    const std::string& key = slots[k].key;
+    if (key.empty()) continue;
+    int at = static_cast<int>(k);
+    SCOPED_TRACE(key);
+    if (key.rfind("f_", 0) == 0) {
+      ASSERT_TRUE(clock_edge(at, false));
+      bool flips = d[at] != q[at].value();
+      bool after_toggle = toggled(last_rise(at));
+      if (key.rfind("f_h", 0) == 0) {
+        EXPECT_FALSE(flips);
+        EXPECT_FALSE(after_toggle);
+        EXPECT_TRUE(clock_edge(at - 1, true)) << "f_h must follow a held rise";
+        EXPECT_TRUE(clock_edge(at - 2, false)) << "and the held rise a fall";
+      }
+      if (key.rfind("f_a", 0) == 0) EXPECT_TRUE(!flips && after_toggle);
+      if (key.rfind("f_t.", 0) == 0) EXPECT_TRUE(flips && !after_toggle);
+      if (key.rfind("f_ta", 0) == 0) EXPECT_TRUE(flips && after_toggle);
+    }
+    if (key.rfind("r_h", 0) == 0) EXPECT_TRUE(clock_edge(at, true) && !toggled(at) && clock_edge(at - 1, false));
+    if (key.rfind("d_", 0) == 0) EXPECT_TRUE(slots[k].role == "data" && d[at - 1] != d[at] && clock_edge(at - 1, true))
+        << "a D edge is booked while CLK is high, after a held rise";
+  }
+  EXPECT_THROW(cell::arc_slot("f_x"), std::runtime_error);
 }
 
 // DATA WHILE CLOCK LOW

@@ -1,6 +1,8 @@
 #include <cstdlib>
 #include <fstream>
+#include <map>
 #include <regex>
+#include <sstream>
 
 #include <gtest/gtest.h>
 
@@ -53,7 +55,7 @@ std::string write_sample(const cell::Corner& corner, const fs::path& path) {
   auto kit = kit::open_kit("sky130A");
   lib.header = kit::read_header(kit.liberty("tt_025C_1v80"));
   lib.corner = corner;
-  lib.cells.push_back(liberty::cell_model(setup, sample_result(), 20.0192, 0.16e-12));
+  lib.cells.push_back(liberty::cell_model(setup, sample_result(), 20.0192));
   std::string text = liberty::write(lib);
   std::ofstream(path) << text;
   return text;
@@ -94,7 +96,7 @@ TEST(LibertyWriter, TablesReadBackInLibraryUnits) {
   EXPECT_NEAR(rise[2][1], 0.32, 1e-9);
   auto power = kit::read_table_values(path, "sky130_fd_sc_hd__dfxtp_1", "Q/CLK/fall_power");
   EXPECT_NEAR(power[0][2], -0.005, 1e-12);
-  EXPECT_NEAR(tables.max_capacitance, 0.16, 1e-12);
+  EXPECT_NEAR(tables.max_capacitance, 0.05, 1e-12);
 }
 
 // Both CLK groups carry r_h and f_h; their when strings are the held and toggling ones
@@ -109,4 +111,69 @@ TEST(LibertyWriter, ClockGroupsHeldAndToggling) {
   EXPECT_EQ(found[1].first, "(D&!Q)|(!D&Q)");
   EXPECT_EQ(found[0].second, found[1].second);
   EXPECT_EQ(found[0].second, "0.0180000000, 0.0190000000, 0.0200000000");
+}
+
+// Limits that agree with the pin's own tables: an input's last slew index, an output's largest
+// written transition and last load index
+TEST(LibertyWriter, PinLimitsFromTheirOwnTables) {
+  auto text = write_sample(cell::parse_corner("tt_025C_1v80"), scratch("e.lib"));
+  auto limit = [&](const std::string& pin, const std::string& attribute) {
+    auto at = text.find("pin (\"" + pin + "\")");
+    EXPECT_NE(at, std::string::npos) << pin;
+    std::smatch m;
+    std::string rest = text.substr(at);
+    std::regex line(attribute + R"( : ([0-9.]+);)");
+    EXPECT_TRUE(std::regex_search(rest, m, line)) << pin << " has no " << attribute;
+    return std::stod(m[1]);
+  };
+  EXPECT_DOUBLE_EQ(limit("CLK", "max_transition"), 1.5);
+  EXPECT_DOUBLE_EQ(limit("D", "max_transition"), 1.5);
+  // the largest transition of the sample is the rise at (1.5 ns, 50 fF): (0.2 + 0.02 + 0.2) * 1.1 * 0.3 ns
+  EXPECT_NEAR(limit("Q", "max_transition"), 0.42 * 1.1 * 0.3, 1e-9);
+  EXPECT_DOUBLE_EQ(limit("Q", "max_capacitance"), 0.05);
+}
+
+TEST(LibertyWriter, DeclaresTheSplitModelAsTheKitDoes) {
+  auto text = write_sample(cell::parse_corner("tt_025C_1v80"), scratch("f.lib"));
+  EXPECT_NE(text.find("define(switching_power_split_model,library,string);"), std::string::npos);
+  EXPECT_NE(text.find("switching_power_split_model : \"true\";"), std::string::npos);
+}
+
+// The same index never appears rounded two ways: any two index values closer than 1e-4 of
+// each other are written alike, in the tables and in the driver waveform
+TEST(LibertyWriter, EveryIndexHasOneSpelling) {
+  auto setup = cell::load_setup("sky130A", "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted", "build");
+  auto result = sample_result();
+  result.slews = setup.slews;
+  result.loads = setup.loads;
+  auto grow = [&](std::vector<std::vector<double>>& table) {
+    table.assign(result.slews.size(), std::vector<double>(result.loads.size(), 1e-10));
+  };
+  for (auto* table : {&result.cell_rise, &result.cell_fall, &result.rise_transition, &result.fall_transition,
+                      &result.output_rise_power, &result.output_fall_power})
+    grow(*table);
+  for (auto* row : {&result.rise_held, &result.fall_held, &result.data_rise, &result.data_fall})
+    row->assign(result.slews.size(), 1e-15);
+
+  liberty::Library lib;
+  lib.name = "zeflop_test";
+  lib.command = "zeflop lib";
+  lib.header = kit::read_header(setup.kit.liberty("tt_025C_1v80"));
+  lib.corner = setup.corner;
+  lib.cells.push_back(liberty::cell_model(setup, result, 20.0192));
+  std::string text = liberty::write(lib);
+
+  std::map<std::string, double> spellings;
+  std::regex index(R"re(index_[12]\("([^"]+)"\))re");
+  for (std::sregex_iterator it(text.begin(), text.end(), index), end; it != end; ++it) {
+    std::stringstream list((*it)[1].str());
+    for (std::string item; std::getline(list, item, ',');) {
+      item.erase(0, item.find_first_not_of(' '));
+      spellings[item] = std::stod(item);
+    }
+  }
+  ASSERT_GT(spellings.size(), 10u);
+  for (const auto& [a, x] : spellings)
+    for (const auto& [b, y] : spellings)
+      if (a != b) EXPECT_GT(std::abs(x - y), 1e-4 * std::max(std::abs(x), std::abs(y))) << a << " and " << b;
 }

@@ -11,21 +11,118 @@
 namespace zeflop::cell {
 
 using detail::common_vars;
+using detail::lower;
 using detail::num;
 using detail::table_name;
 using detail::value;
 
 namespace {
 
-// Q after each arc slot: captured 0 in slot 1, 1 in slot 6 and 0 again in slot 11
-bool arc_q_after(int slot) { return slot >= 6 && slot <= 10; }
+const Pin& pin_of_role(const Cell& cell, const std::string& role) {
+  for (const auto& pin : cell.pins)
+    if (pin.role == role) return pin;
+  throw std::runtime_error(cell.name + ": no pin with the role " + role);
+}
+
+// One PWL source per input pin, with an edge at the start of every slot that moves it
+std::string arc_sources(const Setup& setup) {
+  std::string text;
+  for (const char* role : {"clock", "data"}) {
+    const std::string net = lower(pin_of_role(setup.cell, role).name);
+    std::vector<std::string> points{"0 0"};
+    bool level = false;
+    const auto& slots = arc_sequence();
+    for (std::size_t k = 0; k < slots.size(); ++k) {
+      if (slots[k].role != role) continue;
+      const char* from = level ? "{vdd}" : "0";
+      const char* to = slots[k].level ? "{vdd}" : "0";
+      points.push_back(fmt::format("'{}*per' {} '{}*per+ramp' {}", k, from, k, to));
+      level = slots[k].level;
+    }
+    text += fmt::format("v{} {} 0 pwl(", net, net);
+    for (std::size_t n = 0; n < points.size(); ++n) text += (n == 0 ? "" : n % 4 ? " " : "\n+ ") + points[n];
+    text += ")\n";
+  }
+  text.pop_back();
+  return text;
+}
 
 }  // namespace
+
+// SLOTS
+const std::vector<ArcSlot>& arc_sequence() {
+  static const std::vector<ArcSlot> slots = {
+      {"", false, ""},                  // operating point
+      {"clock", true, ""},              // first capture of D = 0
+      {"clock", false, ""},
+      {"clock", true, ""},
+      {"clock", false, "f_h.q0"},
+      {"clock", true, "r_h.q0"},
+      {"data", true, "d_rise"},         // while CLK is high
+      {"clock", false, "f_t.to1"},
+      {"clock", true, "e_t.rise"},      // Q rises
+      {"clock", false, "f_a.q1"},
+      {"clock", true, ""},
+      {"clock", false, "f_h.q1"},
+      {"clock", true, "r_h.q1"},
+      {"data", false, "d_fall"},
+      {"clock", false, "f_t.to0"},
+      {"clock", true, "e_t.fall"},      // Q falls
+      {"clock", false, "f_a.q0"},
+      {"clock", true, ""},
+      {"data", true, ""},
+      {"clock", false, ""},
+      {"clock", true, ""},              // Q rises
+      {"data", false, ""},
+      {"clock", false, "f_ta.to0"},
+      {"clock", true, ""},              // Q falls
+      {"data", true, ""},
+      {"clock", false, "f_ta.to1"},
+      {"clock", true, ""},              // Q rises
+  };
+  return slots;
+}
+
+int arc_slot(const std::string& key) {
+  const auto& slots = arc_sequence();
+  for (std::size_t k = 0; k < slots.size(); ++k)
+    if (slots[k].key == key) return static_cast<int>(k);
+  throw std::runtime_error("the arc bench has no slot " + key);
+}
+
+std::vector<std::optional<bool>> arc_expected_q(const Cell& cell) {
+  auto next = Expr::parse(cell.next_state);
+  std::map<std::string, bool> pins;
+  for (const auto& input : cell.inputs()) pins[input] = false;
+  std::optional<bool> stored;
+  std::vector<std::optional<bool>> expected;
+  for (const auto& slot : arc_sequence()) {
+    if (!slot.role.empty()) {
+      const auto& pin = pin_of_role(cell, slot.role).name;
+      pins[pin] = slot.level;
+      if (pin == cell.clocked_on && slot.level) {
+        auto values = pins;
+        values[cell.state] = false;
+        bool if_low = next.evaluate(values);
+        values[cell.state] = true;
+        bool if_high = next.evaluate(values);
+        if (if_low == if_high) {
+          stored = if_low;
+        } else if (stored) {
+          stored = *stored ? if_high : if_low;
+        }
+      }
+    }
+    expected.push_back(stored);
+  }
+  return expected;
+}
 
 // ARC AND EVENT ENERGY
 spice::Table arc_table(const Setup& setup, std::size_t slew_index) {
   const double vdd = setup.corner.vdd;
   const double per = arc_period;
+  const int slots = static_cast<int>(arc_sequence().size());
   spice::Table table;
   table.name = table_name(setup, fmt::format("arc.slew{}", slew_index));
   table.deck_template = setup.decks / "arc.sp";
@@ -34,17 +131,19 @@ spice::Table arc_table(const Setup& setup, std::size_t slew_index) {
   table.vars["load0"] = num(setup.loads.front());
   table.vars["period"] = num(per);
   table.vars["step"] = "5p";
-  table.vars["stop"] = num(arc_slots * per);
+  table.vars["stop"] = num(slots * per);
   table.vars["half"] = num(setup.delay_threshold * vdd);
   table.vars["low"] = num(setup.slew_low * vdd);
   table.vars["high"] = num(setup.slew_high * vdd);
-  table.vars["t6"] = num(6 * per);
-  table.vars["t11"] = num(11 * per);
+  table.vars["clock_net"] = lower(setup.cell.clock().name);
+  table.vars["sources"] = arc_sources(setup);
+  table.vars["t_rise"] = num(arc_slot("e_t.rise") * per);
+  table.vars["t_fall"] = num(arc_slot("e_t.fall") * per);
 
   // The end current is averaged over the window's last nanosecond, because the trapezoidal
   // integrator leaves step-to-step ringing of some nA in the instantaneous current
   std::string measures;
-  for (int k = 2; k < arc_slots; ++k) {
+  for (int k = 2; k < slots; ++k) {
     measures += fmt::format("meas tran q_{} integ i(vsup) from={} to={}\n", k, num(k * per), num((k + 1) * per));
     measures += fmt::format("meas tran i_{} avg i(vsup) from={} to={}\n", k, num((k + 1) * per - 1e-9), num((k + 1) * per));
     measures += fmt::format("meas tran v_{} find v({}) at={}\n", k, table.vars["output_net"], num((k + 1) * per - 1e-12));
@@ -53,14 +152,17 @@ spice::Table arc_table(const Setup& setup, std::size_t slew_index) {
   table.vars["energy_measures"] = measures;
 
   table.results = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
-  for (int k = 2; k < arc_slots; ++k)
+  for (int k = 2; k < slots; ++k)
     for (const char* prefix : {"q_", "i_", "v_"}) table.results.push_back(prefix + std::to_string(k));
   for (double load : setup.loads)
     table.points.push_back({{"slew", num(setup.slews[slew_index])}, {"load", num(load)}});
   return table;
 }
 
-ArcPoint arc_point(const spice::Values& values, double slew, double load, double vdd) {
+ArcPoint arc_point(const spice::Values& values, const std::vector<std::optional<bool>>& expected_q, double slew,
+                   double load, double vdd) {
+  const int slots = static_cast<int>(arc_sequence().size());
+  if (expected_q.size() != arc_sequence().size()) throw std::runtime_error("expected Q levels do not match the arc slots");
   ArcPoint point;
   point.slew = slew;
   point.load = load;
@@ -68,15 +170,16 @@ ArcPoint arc_point(const spice::Values& values, double slew, double load, double
   point.cell_fall = value(values, "cell_fall");
   point.rise_transition = value(values, "rise_transition");
   point.fall_transition = value(values, "fall_transition");
-  point.windows.resize(arc_slots);
+  point.windows.resize(slots);
 
   std::map<std::string, double> volts;
   std::map<std::string, bool> expected;
-  for (int k = 2; k < arc_slots; ++k) {
+  for (int k = 2; k < slots; ++k) {
     point.windows[k].q_switch = -value(values, fmt::format("q_{}", k));
     point.windows[k].i_end = -value(values, fmt::format("i_{}", k));
+    if (!expected_q[k]) continue;
     volts[fmt::format("Q after slot {}", k)] = value(values, fmt::format("v_{}", k));
-    expected[fmt::format("Q after slot {}", k)] = arc_q_after(k);
+    expected[fmt::format("Q after slot {}", k)] = *expected_q[k];
   }
   auto readback = check_levels(volts, expected, vdd);
   if (!readback.ok)
@@ -87,9 +190,11 @@ ArcPoint arc_point(const spice::Values& values, double slew, double load, double
 void book_energies(const Setup& setup, const std::vector<std::vector<ArcPoint>>& grid, Result& result) {
   const double vdd = setup.corner.vdd;
   const std::size_t rows = grid.size();
+  const int slots = static_cast<int>(arc_sequence().size());
+  const int rising = arc_slot("e_t.rise"), falling = arc_slot("e_t.fall");
 
   // median leakage per slot over every point of the grid
-  for (int k = 2; k < arc_slots; ++k) {
+  for (int k = 2; k < slots; ++k) {
     std::vector<Window> windows;
     for (const auto& row : grid)
       for (const auto& point : row) windows.push_back(point.windows[k]);
@@ -97,12 +202,12 @@ void book_energies(const Setup& setup, const std::vector<std::vector<ArcPoint>>&
   }
 
   auto energy = [&](const ArcPoint& point, int k) {
-    Output output = k == 6 ? Output::rises : k == 11 ? Output::falls : Output::none;
+    Output output = k == rising ? Output::rises : k == falling ? Output::falls : Output::none;
     return event_energy(point.windows[k], vdd, result.slot_leakage.at(k), arc_period, point.load, output);
   };
-  auto row_median = [&](std::size_t i, int k) {
+  auto row_median = [&](std::size_t i, const std::string& key) {
     std::vector<double> values;
-    for (const auto& point : grid[i]) values.push_back(energy(point, k));
+    for (const auto& point : grid[i]) values.push_back(energy(point, arc_slot(key)));
     return median(values);
   };
 
@@ -111,29 +216,34 @@ void book_energies(const Setup& setup, const std::vector<std::vector<ArcPoint>>&
   result.output_rise_power.assign(rows, {});
   result.output_fall_power.assign(rows, {});
   for (std::size_t i = 0; i < rows; ++i) {
-    result.clock_fall_held_q0.push_back(row_median(i, 2));
-    result.clock_rise_held_q0.push_back(row_median(i, 3));
-    result.data_rise.push_back(row_median(i, 4));
-    result.fall_toggle_to1.push_back(row_median(i, 5));
-    result.clock_fall_held_q1.push_back(row_median(i, 7));
-    result.clock_rise_held_q1.push_back(row_median(i, 8));
-    result.data_fall.push_back(row_median(i, 9));
-    result.fall_toggle_to0.push_back(row_median(i, 10));
+    result.clock_fall_held_q0.push_back(row_median(i, "f_h.q0"));
+    result.clock_fall_held_q1.push_back(row_median(i, "f_h.q1"));
+    result.clock_rise_held_q0.push_back(row_median(i, "r_h.q0"));
+    result.clock_rise_held_q1.push_back(row_median(i, "r_h.q1"));
+    result.fall_after_toggle_q0.push_back(row_median(i, "f_a.q0"));
+    result.fall_after_toggle_q1.push_back(row_median(i, "f_a.q1"));
+    result.fall_toggle_to1.push_back(row_median(i, "f_t.to1"));
+    result.fall_toggle_to0.push_back(row_median(i, "f_t.to0"));
+    result.fall_both_to1.push_back(row_median(i, "f_ta.to1"));
+    result.fall_both_to0.push_back(row_median(i, "f_ta.to0"));
+    result.data_rise.push_back(row_median(i, "d_rise"));
+    result.data_fall.push_back(row_median(i, "d_fall"));
     const double r_h = 0.5 * (result.clock_rise_held_q0[i] + result.clock_rise_held_q1[i]);
     const double f_h = 0.5 * (result.clock_fall_held_q0[i] + result.clock_fall_held_q1[i]);
     result.rise_held.push_back(r_h);
     result.fall_held.push_back(f_h);
 
-    // The Q arc carries the toggling CLK rise less the held rise, plus the master's flip
+    // The Q arc carries the toggling CLK rise less the held rise, the master's flip before it and
+    // the history that the toggle leaves on the next fall
+    const double rise_extra = (result.fall_toggle_to1[i] - f_h) + (result.fall_after_toggle_q1[i] - f_h);
+    const double fall_extra = (result.fall_toggle_to0[i] - f_h) + (result.fall_after_toggle_q0[i] - f_h);
     for (const auto& point : grid[i]) {
-      const double e_rise = energy(point, 6);
-      const double e_fall = energy(point, 11);
+      const double e_rise = energy(point, rising);
+      const double e_fall = energy(point, falling);
       result.toggle_rise[i].push_back(e_rise);
       result.toggle_fall[i].push_back(e_fall);
-      result.output_rise_power[i].push_back(
-          liberty_energy(e_rise - r_h + (result.fall_toggle_to1[i] - f_h), vdd, point.load, Output::rises));
-      result.output_fall_power[i].push_back(
-          liberty_energy(e_fall - r_h + (result.fall_toggle_to0[i] - f_h), vdd, point.load, Output::falls));
+      result.output_rise_power[i].push_back(liberty_energy(e_rise - r_h + rise_extra, vdd, point.load, Output::rises));
+      result.output_fall_power[i].push_back(liberty_energy(e_fall - r_h + fall_extra, vdd, point.load, Output::falls));
     }
   }
 }

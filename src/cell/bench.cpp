@@ -88,7 +88,14 @@ Setup load_setup(const std::string& kit_name, const std::string& cell_name, cons
   setup.slew_span = setup.slew_high - setup.slew_low;
   auto tables = kit::read_cell_tables(liberty, cell_name);
   const auto& grid = tables.grids.at(setup.cell.output().name + "/" + setup.cell.clock().name + "/cell_rise");
-  for (double s : grid.index_1) setup.slews.push_back(s * 1e-9);
+  // The kit prints some slews with fewer digits in its cell tables than in its driver waveform
+  // (0.122474 against 0.1224745 ns); the grid takes the longer value, so that every written index
+  // holds one value
+  for (double s : grid.index_1) {
+    for (double w : header.driver_waveform.slews)
+      if (std::abs(w - s) <= 1e-5 * std::abs(w)) s = w;
+    setup.slews.push_back(s * 1e-9);
+  }
   for (double c : grid.index_2) setup.loads.push_back(c * 1e-12);
   return setup;
 }
@@ -189,13 +196,14 @@ Result characterise(const Setup& setup, const spice::PoolOptions& options) {
   // timing and energies
   const std::size_t rows = grown.slews.size();
   std::vector<std::vector<ArcPoint>> grid(rows);
+  const auto expected_q = arc_expected_q(setup.cell);
   result.cell_rise.assign(rows, {});
   result.cell_fall.assign(rows, {});
   result.rise_transition.assign(rows, {});
   result.fall_transition.assign(rows, {});
   for (std::size_t i = 0; i < rows; ++i) {
     for (std::size_t j = 0; j < setup.loads.size(); ++j) {
-      auto point = arc_point(outcomes[i].points[j], grown.slews[i], setup.loads[j], vdd);
+      auto point = arc_point(outcomes[i].points[j], expected_q, grown.slews[i], setup.loads[j], vdd);
       result.cell_rise[i].push_back(point.cell_rise);
       result.cell_fall[i].push_back(point.cell_fall);
       result.rise_transition[i].push_back(point.rise_transition);

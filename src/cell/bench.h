@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -45,13 +46,28 @@ Setup load_setup(const std::string& kit_name, const std::string& cell_name, cons
 std::vector<std::string> subckt_ports(const fs::path& netlist, const std::string& cell);
 std::string instance_line(const Setup& setup);
 
-// BENCH TABLES
-constexpr int arc_slots = 12;         // slot k spans [k per, (k+1) per); events in slots 1 to 11
+// ARC BENCH SLOTS
+// Slot k spans [k per, (k+1) per) and opens with one edge of the clock or the data pin. The key
+// names the event booked from the slot's window; a fall's key holds what came before it (f_h after
+// a held rise, f_a after a rise that toggled Q, f_t when the master flips, f_ta when both).
+struct ArcSlot {
+  std::string role;                   // "clock", "data" or empty for the first slot
+  bool level = false;                 // the level the pin moves to
+  std::string key;                    // empty where nothing is booked
+};
+const std::vector<ArcSlot>& arc_sequence();
+int arc_slot(const std::string& key);   // throws on an unknown key
 constexpr double arc_period = 8e-9;   // longer than the slowest ramp, delay and output transition
+
+// Q after each slot from the cell's function; slots before the first capture read nothing
+std::vector<std::optional<bool>> arc_expected_q(const Cell& cell);
+
+// BENCH TABLES
 spice::Table arc_table(const Setup& setup, std::size_t slew_index);
 spice::Table capacitance_table(const Setup& setup);
 spice::Table held_table(const Setup& setup, double slew, double load);
 spice::Table data_low_table(const Setup& setup, double slew, double load);   // D moves while CLK is low
+spice::Table history_table(const Setup& setup, double slew, double load);    // eight held cycles after a toggle
 
 // RESULTS
 // Readback of a state: every level must lie within 10% of the rail it names
@@ -64,7 +80,7 @@ Readback check_levels(const std::map<std::string, double>& volts, const std::map
 struct ArcPoint {
   double slew = 0, load = 0;
   double cell_rise = 0, cell_fall = 0, rise_transition = 0, fall_transition = 0;
-  std::vector<Window> windows;        // indexed by slot; slots 2 to 11 measured
+  std::vector<Window> windows;        // indexed by slot; slots from 2 on measured
 };
 
 struct Capacitance {
@@ -80,7 +96,9 @@ struct Result {
   // event energies, J, per slew (median over loads) or [slew][load]
   std::vector<double> clock_rise_held_q0, clock_rise_held_q1, clock_fall_held_q0, clock_fall_held_q1;
   std::vector<double> rise_held, fall_held;                 // r_h, f_h
+  std::vector<double> fall_after_toggle_q0, fall_after_toggle_q1;   // f_a, the first held fall after Q toggled
   std::vector<double> fall_toggle_to1, fall_toggle_to0;     // f_t when the master flips to 1 or 0
+  std::vector<double> fall_both_to1, fall_both_to0;         // f_ta, a flip right after Q toggled
   std::vector<double> data_rise, data_fall;                 // D edge with CLK high
   std::vector<std::vector<double>> toggle_rise, toggle_fall;        // E_t per Q edge, paper
   std::vector<std::vector<double>> output_rise_power, output_fall_power;   // Liberty, Q arc
@@ -95,7 +113,8 @@ struct Result {
 Result characterise(const Setup& setup, const spice::PoolOptions& options);
 
 // Pieces of characterise, exposed for tests
-ArcPoint arc_point(const spice::Values& values, double slew, double load, double vdd);
+ArcPoint arc_point(const spice::Values& values, const std::vector<std::optional<bool>>& expected_q, double slew,
+                   double load, double vdd);
 void book_energies(const Setup& setup, const std::vector<std::vector<ArcPoint>>& grid, Result& result);
 
 }  // namespace zeflop::cell

@@ -33,7 +33,8 @@ struct PinModel {
   std::string function;
   bool clock = false;
   double capacitance = 0, rise_capacitance = 0, fall_capacitance = 0;
-  double max_capacitance = 0;
+  double max_capacitance = 0;               // outputs: the last load index
+  double max_transition = 0;                // inputs: the last slew index; outputs: the largest written transition
   std::vector<PowerGroup> power;
   std::vector<TimingGroup> timing;
 };
@@ -63,7 +64,7 @@ struct Library {
 };
 
 // The cell's model from its characterisation, converted to library units
-CellModel cell_model(const cell::Setup& setup, const cell::Result& result, double area, double max_capacitance);
+CellModel cell_model(const cell::Setup& setup, const cell::Result& result, double area);
 
 std::string write(const Library& library);
 

@@ -121,17 +121,45 @@ std::string cell_report(const cell::Setup& setup, const cell::Result& r, const R
   out << "## Clock and data energies\n\n";
   out << "Event energies follow section III of the paper on accelerated characterisation of multi-bit flip-flops: "
          "supply charge times VDD over an 8 ns window, less the median end-of-window leakage times the window, less "
-         "CL VDD^2 / 2 on a rising output. Each per-slew figure is the median over the seven loads. Energies are in fJ.\n\n";
-  out << row({"CLK slew (ns)", "r_h, Q = 0", "r_h, Q = 1", "f_h, Q = 0", "f_h, Q = 1", "f_t, master to 1",
-              "f_t, master to 0", "D rise", "D fall"});
-  out << rule(9);
+         "CL VDD^2 / 2 on a rising output. Each per-slew figure is the median over the loads. Energies are in fJ.\n\n";
+  out << "A CLK fall carries the history of the rise before it, so the bench measures four kinds of fall: f_h after "
+         "a held rise that itself followed a held fall, f_a the first held fall after a rise that toggled Q, f_t a "
+         "fall on which the master flips because D changed while CLK was high, and f_ta a flip right after a "
+         "toggling rise (every fall at full toggle rate). r_h is a held rise after f_h, and the D edges are "
+         "taken while CLK is high.\n\n";
+  out << row({"CLK slew (ns)", "r_h, Q = 0", "r_h, Q = 1", "f_h, Q = 0", "f_h, Q = 1", "f_a, Q = 0", "f_a, Q = 1",
+              "f_t, master to 1", "f_t, master to 0", "D rise", "D fall"});
+  out << rule(11);
+  auto fj_cell = [](double e) { return fmt::format("{:.2f}", e * fj); };
   for (std::size_t i = 0; i < r.slews.size(); ++i)
-    out << row({fmt::format("{:.4g}", r.slews[i] * ns), fmt::format("{:.2f}", r.clock_rise_held_q0[i] * fj),
-                fmt::format("{:.2f}", r.clock_rise_held_q1[i] * fj), fmt::format("{:.2f}", r.clock_fall_held_q0[i] * fj),
-                fmt::format("{:.2f}", r.clock_fall_held_q1[i] * fj), fmt::format("{:.2f}", r.fall_toggle_to1[i] * fj),
-                fmt::format("{:.2f}", r.fall_toggle_to0[i] * fj), fmt::format("{:.2f}", r.data_rise[i] * fj),
-                fmt::format("{:.2f}", r.data_fall[i] * fj)});
+    out << row({fmt::format("{:.4g}", r.slews[i] * ns), fj_cell(r.clock_rise_held_q0[i]), fj_cell(r.clock_rise_held_q1[i]),
+                fj_cell(r.clock_fall_held_q0[i]), fj_cell(r.clock_fall_held_q1[i]), fj_cell(r.fall_after_toggle_q0[i]),
+                fj_cell(r.fall_after_toggle_q1[i]), fj_cell(r.fall_toggle_to1[i]), fj_cell(r.fall_toggle_to0[i]),
+                fj_cell(r.data_rise[i]), fj_cell(r.data_fall[i])});
 
+  out << "\nBoth CLK groups of the Liberty hold r_h and f_h (each the mean of its two Q values). The Q arc holds "
+         "E_t - r_h + (f_t - f_h) + (f_a - f_h), so a cycle in which Q toggles is booked as the toggling rise, the "
+         "flip before it and the history after it. At full toggle rate every fall is an f_ta, and the booking is "
+         "exact when f_ta equals f_t + f_a - f_h, with f_a and f_h those of the Q level before the flip (the Liberty "
+         "takes the mean f_h, which moves half the difference of the two f_h from one flip to the other and cancels "
+         "over a rise and a fall of Q):\n\n";
+  out << row({"CLK slew (ns)", "f_ta, master to 1", "f_t + f_a - f_h", "difference", "f_ta, master to 0",
+              "f_t + f_a - f_h", "difference"});
+  out << rule(7);
+  for (std::size_t i = 0; i < r.slews.size(); ++i) {
+    const double booked_to1 = r.fall_toggle_to1[i] + r.fall_after_toggle_q0[i] - r.clock_fall_held_q0[i];
+    const double booked_to0 = r.fall_toggle_to0[i] + r.fall_after_toggle_q1[i] - r.clock_fall_held_q1[i];
+    out << row({fmt::format("{:.4g}", r.slews[i] * ns), fj_cell(r.fall_both_to1[i]), fj_cell(booked_to1),
+                fj_cell(r.fall_both_to1[i] - booked_to1), fj_cell(r.fall_both_to0[i]), fj_cell(booked_to0),
+                fj_cell(r.fall_both_to0[i] - booked_to0)});
+  }
+  const std::size_t middle = r.slews.size() / 2;
+  const double flips = (r.fall_toggle_to1[middle] - r.fall_held[middle]) + (r.fall_toggle_to0[middle] - r.fall_held[middle]);
+  out << fmt::format(
+      "\nA D pulse that starts and ends within one CLK-low phase flips the master twice and leaves Q unchanged. "
+      "The Liberty books no energy for it: about twice f_t - f_h, {:.1f} fJ at the {:.4g} ns slew (the sum of "
+      "both flips less two held falls).\n",
+      flips * fj, r.slews[middle] * ns);
   out << "\n## Energy of the CLK rise that toggles Q\n\n";
   out << "E_t per Q edge in fJ, as the paper defines it (rows CLK slew in ns, columns load in fF).\n\n";
   for (const auto& [title, table] : {std::pair<const char*, const std::vector<std::vector<double>>*>{"Q rise", &r.toggle_rise},

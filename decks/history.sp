@@ -1,0 +1,34 @@
+* zeflop clock-fall history bench: {{cell}} {{corner}}
+.lib {{models}} {{process}}
+.include {{netlist}}
+.option gmin=1e-15
+.temp {{temp}}
+
+.param vdd={{vdd}} ramp='{{slew}}/{{slew_span}}' per={{period}} d0=0
+
+* SEQUENCE
+* a periodic CLK rising at per, 3 per, 5 per and so on; D moves once, in the middle of the high
+* phase after the second rise, so the master flips at 4 per and Q toggles at 5 per. Eight held
+* cycles follow, whose falls are at 6 per (the first after the toggle) to 20 per
+vsup vpwr 0 {vdd}
+vck {{clock_net}} 0 pulse(0 {vdd} {per} {ramp} {ramp} 'per-ramp' '2*per')
+vd {{data_net}} 0 pwl(0 '{d0*vdd}' '3.5*per' '{d0*vdd}' '3.5*per+ramp' '{(1-d0)*vdd}')
+{{instance}}
+cload {{output_net}} 0 {{load}}
+
+.control
+set num_threads=1
+* POINT
+alterparam d0={{d0}}
+reset
+tran {{step}} {{stop}}
+meas tran q_first integ i(vsup) from={{t6}} to={{t7}}
+meas tran i_first avg i(vsup) from={{t7_tail}} to={{t7}}
+meas tran q_last integ i(vsup) from={{t20}} to={{t21}}
+meas tran i_last avg i(vsup) from={{t21_tail}} to={{t21}}
+meas tran v_toggled find v({{output_net}}) at={{t6}}
+meas tran v_output find v({{output_net}}) at={{t21}}
+rusage trantime
+* END POINT
+.endc
+.end

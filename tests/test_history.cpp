@@ -1,0 +1,57 @@
+#include <cmath>
+#include <iostream>
+
+#include <gtest/gtest.h>
+
+#include "cell/bench.h"
+
+using namespace zeflop;
+
+// CLOCK-FALL HISTORY
+// A second simulation with a periodic clock: Q toggles, then eight held cycles follow. Its first
+// fall must be the arc bench's f_a and its last fall the arc bench's f_h, as booked from the CK
+// slew 0.0531 ns row of the grid, at the load 3.43 fF. The arc table is the one the
+// characterisation runs, so it is a cache hit after make lib.
+TEST(History, EightHeldCyclesAfterAToggle) {
+  auto setup = cell::load_setup("sky130A", "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted", "build");
+  const std::size_t slew_index = 2, load_index = 2;
+  const double slew = setup.slews[slew_index], load = setup.loads[load_index], vdd = setup.corner.vdd;
+  spice::PoolOptions options;
+  options.jobs = 2;
+  options.build_dir = "build";
+  options.progress = false;
+  auto results = spice::run_tables({cell::arc_table(setup, slew_index), cell::history_table(setup, slew, load)}, options);
+  ASSERT_TRUE(results[0].ok) << results[0].error;
+  ASSERT_TRUE(results[1].ok) << results[1].error;
+
+  std::vector<std::vector<cell::ArcPoint>> grid(1);
+  auto expected = cell::arc_expected_q(setup.cell);
+  for (std::size_t j = 0; j < setup.loads.size(); ++j)
+    grid[0].push_back(cell::arc_point(results[0].points[j], expected, slew, setup.loads[j], vdd));
+  cell::Result booked;
+  cell::book_energies(setup, grid, booked);
+
+  auto fall = [&](const spice::Values& v, const std::string& which) {
+    cell::Window w{-v.at("q_" + which), -v.at("i_" + which)};
+    return cell::event_energy(w, vdd, w.i_end * vdd, cell::arc_period, load, cell::Output::none);
+  };
+  struct Case {
+    const char* name;
+    std::size_t point;
+    bool q;
+    double f_a, f_h;
+  };
+  for (const Case& c : {Case{"Q = 1", 0, true, booked.fall_after_toggle_q1[0], booked.clock_fall_held_q1[0]},
+                        Case{"Q = 0", 1, false, booked.fall_after_toggle_q0[0], booked.clock_fall_held_q0[0]}}) {
+    SCOPED_TRACE(c.name);
+    const auto& v = results[1].points[c.point];
+    ASSERT_EQ(v.at("v_toggled") > 0.5 * vdd, c.q) << "Q did not toggle";
+    ASSERT_EQ(v.at("v_output") > 0.5 * vdd, c.q) << "Q did not hold";
+    const double first = fall(v, "first"), last = fall(v, "last");
+    std::cout << c.name << ": first fall " << first * 1e15 << " fJ against f_a " << c.f_a * 1e15 << " fJ; last fall "
+              << last * 1e15 << " fJ against f_h " << c.f_h * 1e15 << " fJ\n";
+    EXPECT_NEAR(c.f_a, first, 0.01 * std::abs(first));
+    EXPECT_NEAR(c.f_h, last, 0.01 * std::abs(last));
+    EXPECT_GT(first - last, 0.02 * std::abs(last)) << "the history is too small here to tell f_a from f_h";
+  }
+}
