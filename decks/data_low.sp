@@ -8,9 +8,10 @@
 
 * SEQUENCE
 * CLK rises at per and stores D = 0, falls at 2 per with D held, D rises at 3 per while CLK is
-* low (the master flips), and CLK rises at 4 per so that Q rises
+* low (the master flips), CLK rises at 4 per so that Q rises, and falls at 5 per with D held
 vsup vpwr 0 {vdd}
-vck clk 0 pwl(0 0 '1*per' 0 '1*per+ramp' {vdd} '2*per' {vdd} '2*per+ramp' 0 '4*per' 0 '4*per+ramp' {vdd})
+vck clk 0 pwl(0 0 '1*per' 0 '1*per+ramp' {vdd} '2*per' {vdd} '2*per+ramp' 0 '4*per' 0 '4*per+ramp' {vdd}
++ '5*per' {vdd} '5*per+ramp' 0)
 vd d 0 pwl(0 0 '3*per' 0 '3*per+ramp' {vdd})
 {{instance}}
 cload {{output_net}} 0 {{load}}
@@ -26,7 +27,9 @@ meas tran q_data integ i(vsup) from={{t3}} to={{t4}}
 meas tran i_data avg i(vsup) from={{t4_tail}} to={{t4}}
 meas tran q_clock_rise integ i(vsup) from={{t4}} to={{t5}}
 meas tran i_clock_rise avg i(vsup) from={{t5_tail}} to={{t5}}
-meas tran v_output find v({{output_net}}) at={{t5}}
+meas tran q_next_fall integ i(vsup) from={{t5}} to={{t6}}
+meas tran i_next_fall avg i(vsup) from={{t6_tail}} to={{t6}}
+meas tran v_output find v({{output_net}}) at={{t6}}
 rusage trantime
 * END POINT
 .endc

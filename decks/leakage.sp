@@ -5,14 +5,21 @@
 .temp {{temp}}
 
 .param vdd={{vdd}} qv=0 dv=0 cv=0 edge={{edge}}
+{{guess_params}}
 
 * STATE
 * D carries the stored value through one CLK pulse. CLK then takes its state level first, so a
-* rising CLK captures the stored value once more, and D moves last
+* rising CLK captures the stored value once more, and D moves last.
+* An operating point takes a source's dc value and a transient its PWL, so each dc value is the
+* PWL's last level
 vsup vpwr 0 {vdd}
-vck clk 0 pwl(0 0 2n 0 '2n+edge' {vdd} 4n {vdd} '4n+edge' 0 5n 0 '5n+edge' '{cv*vdd}')
-vd d 0 pwl(0 '{qv*vdd}' 6n '{qv*vdd}' '6n+edge' '{dv*vdd}')
+vck {{clock_net}} 0 dc '{cv*vdd}' pwl(0 0 2n 0 '2n+edge' {vdd} 4n {vdd} '4n+edge' 0 5n 0 '5n+edge' '{cv*vdd}')
+vd {{data_net}} 0 dc '{dv*vdd}' pwl(0 '{qv*vdd}' 6n '{qv*vdd}' '6n+edge' '{dv*vdd}')
 {{instance}}
+
+* SETTLED POINT GUESS
+* Every net of the cell starts the operating point from its voltage at the end of the clock-in
+{{nodesets}}
 
 .control
 set num_threads=1
@@ -20,14 +27,23 @@ set num_threads=1
 alterparam qv={{q}}
 alterparam dv={{d}}
 alterparam cv={{clk}}
+{{clear_guess}}
 reset
-tran {{step}} {{hold}} 0 {{max_step}}
-meas tran i_supply find i(vsup) at={{hold}}
-meas tran i_clock find i(vck) at={{hold}}
-meas tran i_data find i(vd) at={{hold}}
-meas tran v_output find v({{output_net}}) at={{hold}}
-{{readback}}
+tran {{step}} {{clock_in}}
 rusage trantime
+{{capture}}
+reset
+destroy all
+op
+let i_supply = i(vsup)
+let i_clock = i(vck)
+let i_data = i(vd)
+let v_output = v({{output_net}})
+print i_supply
+print i_clock
+print i_data
+print v_output
+{{readback}}
 * END POINT
 .endc
 .end

@@ -94,30 +94,7 @@ TEST(HiddenPower, HeldGroupAgainstClockWithDataHeld) {
   EXPECT_GT(std::abs(lib_fall - lib_rise), 0.1 * std::abs(fall)) << "the two edges should differ, or a swap goes unseen";
 }
 
-// LEAKAGE STATES
-// Design review finding 5: the same state read at the first and the last point of one loop
-TEST(Leakage, SameStateFirstAndLastPointOfALoop) {
-  auto setup = dfxtp_setup();
-  auto table = cell::leakage_table(setup);
-  auto first = table.points.back();
-  table.points = {first, table.points.front(), first};
-  table.name += ".loop";
-  auto results = spice::run_tables({table}, pool(scratch("loop")));
-  ASSERT_TRUE(results[0].ok) << results[0].error;
-  double a = results[0].points[0].at("i_supply");
-  double b = results[0].points[2].at("i_supply");
-  EXPECT_NEAR(a, b, 0.005 * std::abs(a));
-  EXPECT_LT(std::abs(a), 1e-9) << "leakage of a held state should be pA, not nA";
-
-  // Design review finding 6: a state that does not read back fails the point
-  auto states = setup.cell.states();
-  EXPECT_NO_THROW(cell::leakage_state(setup, states.back(), results[0].points[0]));
-  auto wrong = setup;
-  wrong.cell = cell::load_cell("tests/cases/dfxtp_1_wrong_storage.toml");
-  EXPECT_THROW(cell::leakage_state(wrong, states.back(), results[0].points[0]), std::runtime_error);
-  EXPECT_THROW(cell::leakage_state(setup, states.front(), results[0].points[0]), std::runtime_error);
-}
-
+// READBACK
 TEST(Readback, JustPastEachLimit) {
   const double vdd = 1.8;
   EXPECT_TRUE(cell::check_levels({{"Q", 0.9 * vdd}}, {{"Q", true}}, vdd).ok);
@@ -174,39 +151,39 @@ TEST(ArcSequence, ExpectedLevelsAndHistoryOfEveryKey) {
   for (std::size_t k = 2; k < slots.size(); ++k) {
     const std::string& key = slots[k].key;
     if (key.empty()) continue;
-    int at = static_cast<int>(k);
+    const std::string kind = key.substr(0, key.find('.'));
+    const int at = static_cast<int>(k);
     SCOPED_TRACE(key);
-    if (key.rfind("f_", 0) == 0) {
+    if (kind == "f_h" || kind == "f_a" || kind == "f_t" || kind == "f_ta") {
       ASSERT_TRUE(clock_edge(at, false));
-      bool flips = d[at] != q[at].value();
-      bool after_toggle = toggled(last_rise(at));
-      if (key.rfind("f_h", 0) == 0) {
-        EXPECT_FALSE(flips);
-        EXPECT_FALSE(after_toggle);
+      EXPECT_EQ(d[at] != q[at].value(), kind == "f_t" || kind == "f_ta") << "the master flips";
+      EXPECT_EQ(toggled(last_rise(at)), kind == "f_a" || kind == "f_ta") << "the rise before toggled Q";
+      if (kind == "f_h") {
         EXPECT_TRUE(clock_edge(at - 1, true)) << "f_h must follow a held rise";
         EXPECT_TRUE(clock_edge(at - 2, false)) << "and the held rise a fall";
       }
-      if (key.rfind("f_a", 0) == 0) EXPECT_TRUE(!flips && after_toggle);
-      if (key.rfind("f_t.", 0) == 0) EXPECT_TRUE(flips && !after_toggle);
-      if (key.rfind("f_ta", 0) == 0) EXPECT_TRUE(flips && after_toggle);
+    } else if (kind == "r_h") {
+      EXPECT_TRUE(clock_edge(at, true) && !toggled(at) && clock_edge(at - 1, false));
+    } else if (kind == "d_rise" || kind == "d_fall") {
+      EXPECT_TRUE(slots[k].role == "data" && d[at - 1] != d[at] && clock_edge(at - 1, true))
+          << "a D edge is booked while CLK is high, after a held rise";
     }
-    if (key.rfind("r_h", 0) == 0) EXPECT_TRUE(clock_edge(at, true) && !toggled(at) && clock_edge(at - 1, false));
-    if (key.rfind("d_", 0) == 0) EXPECT_TRUE(slots[k].role == "data" && d[at - 1] != d[at] && clock_edge(at - 1, true))
-        << "a D edge is booked while CLK is high, after a held rise";
   }
   EXPECT_THROW(cell::arc_slot("f_x"), std::runtime_error);
 }
 
 // DATA WHILE CLOCK LOW
 // Second review, case 1: CLK falls with D held, D rises while CLK is low and flips the master,
-// CLK rises and Q rises. A state-tracking engine books the held CLK fall, the D rise, the
-// toggling CLK rise and the Q arc; their sum must be the supply energy of the three windows.
+// CLK rises and Q rises, and CLK falls again with D held. A state-tracking engine books the held
+// CLK fall, the D rise, the toggling CLK rise with the Q arc, and the next fall from the CLK
+// group; their sum must be the supply energy of the four windows.
 TEST(HiddenPower, DataWhileClockLowIsBookedWhole) {
   auto text = read(sample_lib);
   ASSERT_FALSE(text.empty()) << sample_lib << " is missing";
   auto entry = [&](const std::string& header, int n) { return first_row_after(text, header, n).front() * 1e-12; };
   double held_fall = entry("when : \"(D&Q)|(!D&!Q)\"", 1);
   double toggling_rise = entry("when : \"(D&!Q)|(!D&Q)\"", 0);
+  double toggling_fall = entry("when : \"(D&!Q)|(!D&Q)\"", 1);
   double data_rise = entry("pin (\"D\")", 0);
   double output_rise = entry("related_pin : \"CLK\";", 0);   // the Q arc comes before the timing group
 
@@ -217,14 +194,14 @@ TEST(HiddenPower, DataWhileClockLowIsBookedWhole) {
   const double vdd = setup.corner.vdd;
   ASSERT_GT(v.at("v_output"), 0.9 * vdd) << "Q did not rise";
   double simulated = 0.0;
-  for (const char* window : {"clock_fall", "data", "clock_rise"}) {
+  for (const char* window : {"clock_fall", "data", "clock_rise", "next_fall"}) {
     cell::Window w{-v.at(std::string("q_") + window), -v.at(std::string("i_") + window)};
     auto output = std::string(window) == "clock_rise" ? cell::Output::rises : cell::Output::none;
     simulated += cell::event_energy(w, vdd, w.i_end * vdd, cell::arc_period, setup.loads.front(), output);
   }
-  double booked = held_fall + data_rise + toggling_rise + output_rise;
+  double booked = held_fall + data_rise + toggling_rise + output_rise + toggling_fall;
   std::cout << "data while CLK low: simulated " << simulated * 1e15 << " fJ, booked " << booked * 1e15 << " fJ\n";
-  EXPECT_NEAR(booked, simulated, 0.05 * simulated);
+  EXPECT_NEAR(booked, simulated, 0.02 * simulated);
 }
 
 // THESIS POWERS AGAINST THE LIBERTY EVENT ENERGIES

@@ -1,7 +1,10 @@
 #include "cell/bench.h"
 
-#include <algorithm>
-#include <cmath>
+#include <cctype>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
 #include <stdexcept>
 
 #include <fmt/format.h>
@@ -11,50 +14,214 @@
 namespace zeflop::cell {
 
 using detail::common_vars;
+using detail::lower;
 using detail::num;
 using detail::table_name;
 using detail::value;
 
-// LEAKAGE
+namespace {
+
+std::vector<std::string> words(const std::string& line) {
+  std::vector<std::string> out;
+  std::istringstream in(line);
+  std::string word;
+  while (in >> word) out.push_back(word);
+  return out;
+}
+
+// Statements of a SPICE file: comments dropped, continuation lines joined, with the first line's number
+std::vector<std::pair<int, std::string>> statements(const std::filesystem::path& path) {
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("cannot read netlist " + path.string());
+  std::vector<std::pair<int, std::string>> out;
+  std::string line;
+  for (int number = 1; std::getline(in, line); ++number) {
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    for (const char* mark : {";", "//", " $", "\t$"}) {
+      auto at = line.find(mark);
+      if (at != std::string::npos) line.erase(at);
+    }
+    auto first = line.find_first_not_of(" \t");
+    if (first == std::string::npos || line[first] == '*') continue;
+    if (line[first] == '+') {
+      if (out.empty()) throw std::runtime_error(fmt::format("{}:{}: continuation of nothing", path.string(), number));
+      out.back().second += " " + line.substr(first + 1);
+      continue;
+    }
+    out.emplace_back(number, line.substr(first));
+  }
+  return out;
+}
+
+bool is_parameter(const std::string& word) { return word.find('=') != std::string::npos || lower(word) == "params:"; }
+
+// Nodes a device statement names, from its first letter
+std::vector<std::string> device_nodes(const std::vector<std::string>& items) {
+  const char kind = static_cast<char>(std::tolower(static_cast<unsigned char>(items.front().front())));
+  std::size_t count = 0;
+  if (kind == 'x') {
+    std::size_t end = 1;
+    while (end < items.size() && !is_parameter(items[end])) ++end;
+    if (end < 3) throw std::runtime_error("subcircuit instance without nodes");
+    count = end - 2;
+  } else if (kind == 'm' || kind == 'e' || kind == 'g' || kind == 's') {
+    count = 4;
+  } else if (kind == 'j' || kind == 'z') {
+    count = 3;
+  } else if (std::string("rcldvibfhw").find(kind) != std::string::npos) {
+    count = 2;
+  } else if (kind == 'k') {
+    count = 0;
+  } else {
+    throw std::runtime_error("device kind not read");
+  }
+  if (items.size() < count + 2) throw std::runtime_error("too few fields");
+  return {items.begin() + 1, items.begin() + 1 + static_cast<std::ptrdiff_t>(count)};
+}
+
+std::string data_pin(const Cell& cell) {
+  std::vector<std::string> data;
+  for (const auto& input : cell.inputs())
+    if (input != cell.clock().name) data.push_back(input);
+  if (data.size() != 1)
+    throw std::runtime_error(fmt::format("{}: the leakage benches drive the clock and one data pin, and the cell has {} other inputs",
+                                         cell.name, data.size()));
+  return data.front();
+}
+
+spice::Point state_point(const Setup& setup, const Cell::State& state) {
+  spice::Point point;
+  point["clk"] = state.values.at(setup.cell.clock().name) ? "1" : "0";
+  point["d"] = state.values.at(data_pin(setup.cell)) ? "1" : "0";
+  point["q"] = state.values.at(setup.cell.output().name) ? "1" : "0";
+  return point;
+}
+
+std::vector<std::string> readback_results(const Setup& setup) {
+  std::vector<std::string> results = {"i_supply", "i_clock", "i_data", "v_output"};
+  for (std::size_t n = 0; n < setup.cell.storage.size(); ++n) results.push_back(fmt::format("s_{}", n));
+  return results;
+}
+
+std::map<std::string, std::string> bench_vars(const Setup& setup) {
+  const std::string data = data_pin(setup.cell);
+  auto vars = common_vars(setup);
+  vars["clock_net"] = lower(setup.cell.clock().name);
+  vars["data_net"] = lower(data);
+  vars["edge"] = "100p";
+  vars["step"] = "10p";
+  return vars;
+}
+
+std::string join(const std::vector<std::string>& lines) {
+  std::string text;
+  for (const auto& line : lines) text += (text.empty() ? "" : "\n") + line;
+  return text;
+}
+
+}  // namespace
+
+// NETS
+std::vector<std::string> internal_nets(const std::filesystem::path& netlist, const std::string& subckt) {
+  auto lines = statements(netlist);
+  std::size_t at = 0;
+  std::vector<std::string> head;
+  for (; at < lines.size(); ++at) {
+    head = words(lines[at].second);
+    if (head.size() >= 2 && lower(head[0]) == ".subckt" && lower(head[1]) == lower(subckt)) break;
+  }
+  if (at == lines.size()) throw std::runtime_error(netlist.string() + ": no .subckt " + subckt);
+
+  std::set<std::string> seen = {"0", "gnd"};
+  for (std::size_t k = 2; k < head.size() && !is_parameter(head[k]); ++k) seen.insert(lower(head[k]));
+
+  std::vector<std::string> nets;
+  for (++at; at < lines.size(); ++at) {
+    const std::string& text = lines[at].second;
+    const std::string where = fmt::format("{}:{}: ", netlist.string(), lines[at].first);
+    auto items = words(text);
+    std::string keyword = lower(items.front());
+    if (keyword == ".ends") return nets;
+    if (keyword == ".subckt" || keyword == ".include" || keyword == ".inc" || keyword == ".lib")
+      throw std::runtime_error(where + keyword + " inside .subckt " + subckt + " is not read");
+    if (keyword.front() == '.') continue;
+
+    std::vector<std::string> nodes;
+    try {
+      nodes = device_nodes(items);
+    } catch (const std::runtime_error& error) {
+      throw std::runtime_error(where + error.what() + ": " + text);
+    }
+    for (const auto& node : nodes)
+      if (seen.insert(lower(node)).second) nets.push_back(node);
+  }
+  throw std::runtime_error(netlist.string() + ": .subckt " + subckt + " has no .ends");
+}
+
+// SETTLED LEAKAGE
 spice::Table leakage_table(const Setup& setup) {
   spice::Table table;
   table.name = table_name(setup, "leakage");
   table.deck_template = setup.decks / "leakage.sp";
-  table.vars = common_vars(setup);
-  table.vars["edge"] = "100p";
-  table.vars["step"] = "10p";
-  table.vars["hold"] = "10u";
-  table.vars["max_step"] = "500n";
+  table.vars = bench_vars(setup);
+  table.vars["clock_in"] = "10n";
 
-  std::string readback;
-  for (std::size_t n = 0; n < setup.cell.storage.size(); ++n)
-    readback += fmt::format("meas tran s_{} find v(xdut.{}) at={{{{hold}}}}\n", n, setup.cell.storage[n].node);
-  if (!readback.empty()) readback.pop_back();
-  table.vars["readback"] = spice::render(readback, {{"hold", table.vars["hold"]}});
+  std::vector<std::string> nets;
+  for (const auto& net : internal_nets(setup.netlist, setup.cell.name)) nets.push_back("xdut." + lower(net));
+  for (const auto& pin : setup.cell.pins)
+    if (pin.direction == "output") nets.push_back(lower(pin.name));
 
-  table.results = {"i_supply", "i_clock", "i_data", "v_output"};
-  for (std::size_t n = 0; n < setup.cell.storage.size(); ++n) table.results.push_back(fmt::format("s_{}", n));
-
-  const auto& clock = setup.cell.clock().name;
-  const auto& output = setup.cell.output().name;
-  for (const auto& state : setup.cell.states()) {
-    spice::Point point;
-    point["clk"] = state.values.at(clock) ? "1" : "0";
-    point["q"] = state.values.at(output) ? "1" : "0";
-    for (const auto& input : setup.cell.inputs())
-      if (input != clock) point["d"] = state.values.at(input) ? "1" : "0";
-    table.points.push_back(point);
+  std::vector<std::string> params, nodesets, clear, capture, alter;
+  for (std::size_t k = 0; k < nets.size(); ++k) {
+    params.push_back(fmt::format(".param guess_{}=0", k));
+    nodesets.push_back(fmt::format(".nodeset v({})={{guess_{}}}", nets[k], k));
+    clear.push_back(fmt::format("alterparam guess_{}=0", k));
+    capture.push_back(fmt::format("let end_{0} = v({1})[length(v({1}))-1]", k, nets[k]));
+    alter.push_back(fmt::format("alterparam guess_{0} = $&end_{0}", k));
   }
+  capture.insert(capture.end(), alter.begin(), alter.end());
+  table.vars["guess_params"] = join(params);
+  table.vars["nodesets"] = join(nodesets);
+  table.vars["clear_guess"] = join(clear);
+  table.vars["capture"] = join(capture);
+
+  std::vector<std::string> readback;
+  for (std::size_t n = 0; n < setup.cell.storage.size(); ++n) {
+    readback.push_back(fmt::format("let s_{} = v(xdut.{})", n, lower(setup.cell.storage[n].node)));
+    readback.push_back(fmt::format("print s_{}", n));
+  }
+  table.vars["readback"] = join(readback);
+
+  table.results = readback_results(setup);
+  for (const auto& state : setup.cell.states()) table.points.push_back(state_point(setup, state));
   return table;
 }
 
+// HOLD
+spice::Table leakage_hold_table(const Setup& setup, const std::vector<Cell::State>& states, double hold) {
+  spice::Table table;
+  table.name = table_name(setup, "leakage_hold");
+  table.deck_template = setup.decks / "leakage_hold.sp";
+  table.vars = bench_vars(setup);
+  table.vars["hold"] = num(hold);
+  // Caps of hold / 100 and hold / 10000 moved 10 ms figures by under 0.01% at 1.8 V and 0.4% at 1.2 V
+  table.vars["max_step"] = num(hold / 1000);
+
+  std::vector<std::string> readback;
+  for (std::size_t n = 0; n < setup.cell.storage.size(); ++n)
+    readback.push_back(fmt::format("meas tran s_{} find v(xdut.{}) at={}", n, lower(setup.cell.storage[n].node), num(hold)));
+  table.vars["readback"] = join(readback);
+
+  table.results = readback_results(setup);
+  for (const auto& state : states) table.points.push_back(state_point(setup, state));
+  return table;
+}
+
+// POWER OF A STATE
 LeakageState leakage_state(const Setup& setup, const Cell::State& state, const spice::Values& values) {
   const double vdd = setup.corner.vdd;
-  const auto& clock = setup.cell.clock().name;
-  double clock_volts = state.values.at(clock) ? vdd : 0.0;
-  double data_volts = 0.0;
-  for (const auto& input : setup.cell.inputs())
-    if (input != clock) data_volts = state.values.at(input) ? vdd : 0.0;
+  const double clock_volts = state.values.at(setup.cell.clock().name) ? vdd : 0.0;
+  const double data_volts = state.values.at(data_pin(setup.cell)) ? vdd : 0.0;
 
   std::map<std::string, double> volts;
   std::map<std::string, bool> expected;

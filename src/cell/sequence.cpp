@@ -45,8 +45,9 @@ spice::Table held_table(const Setup& setup, double slew, double load) {
 }
 
 spice::Table data_low_table(const Setup& setup, double slew, double load) {
-  auto table = sequence_table(setup, "data_low", slew, load, 5);
-  table.results = {"q_clock_fall", "i_clock_fall", "q_data", "i_data", "q_clock_rise", "i_clock_rise", "v_output"};
+  auto table = sequence_table(setup, "data_low", slew, load, 6);
+  table.results = {"q_clock_fall", "i_clock_fall", "q_data", "i_data", "q_clock_rise", "i_clock_rise",
+                   "q_next_fall", "i_next_fall", "v_output"};
   table.points = {{}};
   return table;
 }

@@ -176,8 +176,10 @@ std::string cell_report(const cell::Setup& setup, const cell::Result& r, const R
   }
 
   out << "## Leakage\n\n";
-  out << "Each state is clocked in by a transient, held for 10 us with every input static, and read back. "
-         "Power is from every source (the supply and both input drivers).\n\n";
+  out << "Each state is clocked in by a 10 ns transient, and its leakage is the DC operating point that ngspice "
+         "reaches from every net's voltage at the end of that transient, with every input at its static level, so "
+         "floating nodes in transistor stacks are fully relaxed. Q and every storage node must read within 10% of "
+         "the rails the state names. Power is from every source (the supply and both input drivers).\n\n";
   out << row({"state", "power (pW)", "supply alone (pW)"}) << rule(3);
   for (const auto& l : r.leakage)
     out << row({l.when, fmt::format("{:.3f}", l.power * pw), fmt::format("{:.3f}", l.supply_power * pw)});
