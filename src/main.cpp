@@ -10,6 +10,7 @@
 #include "cell/thesis.h"
 #include "kit/kit.h"
 #include "liberty/writer.h"
+#include "register/check.h"
 #include "report/pending.h"
 #include "report/report.h"
 #include "report/thesis_report.h"
@@ -79,9 +80,40 @@ int main(int argc, char** argv) {
   std::string pending_path = "signoff/pending";
   pending->add_option("file", pending_path);
 
+  // REGISTER
+  auto* reg = app.add_subcommand("register", "the 4-bit register check: OpenSTA power and arrivals against ngspice");
+  shift_register::CheckOptions register_options;
+  std::string register_liberty, register_report;
+  reg->add_option("--lib", register_liberty, "the written Liberty whose dfxtp_1 is checked")->required();
+  reg->add_option("--corner", register_options.corner);
+  reg->add_option("--report", register_report, "Markdown report");
+  reg->add_option("--jobs", register_options.jobs, "sessions at once (default: the number of cores)");
+  reg->add_option("--build", build, "build folder");
+
   CLI11_PARSE(app, argc, argv);
 
   try {
+    if (reg->parsed()) {
+      register_options.kit = kit_name;
+      register_options.liberty = register_liberty;
+      register_options.build = build;
+      auto result = shift_register::run_check(register_options);
+      for (const auto& line : result.failures) std::cerr << "zeflop: " << line << "\n";
+      if (!result.failures.empty()) return 1;
+      std::cout << fmt::format("register check passed: power {:+.2f}% at 12.5% and {:+.2f}% at 100%, worst {} {:+.2f}%\n",
+                               100 * result.outcomes.front().power.error(), 100 * result.outcomes.back().power.error(),
+                               shift_register::worst(result.arrivals).name,
+                               100 * shift_register::worst(result.arrivals).error());
+      if (!register_report.empty()) {
+        result.benchmark = shift_register::load_stats(shift_register::stats_path(build, register_options.corner));
+        std::string command = fmt::format("zeflop register --lib {} --corner {} --report {}", register_liberty,
+                                          register_options.corner, register_report);
+        write_file(register_report, shift_register::register_report(result, command, report::git_commit()));
+        std::cerr << "wrote " << register_report << "\n";
+      }
+      return 0;
+    }
+
     if (extract->parsed()) {
       auto kit = kit::open_kit(kit_name);
       auto extracted = kit::extract_netlist(kit, extract_cell, fs::path(build) / "netlists" / "extracted");

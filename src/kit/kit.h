@@ -69,7 +69,28 @@ struct CellTables {
 Header read_header(const fs::path& liberty);
 CellTables read_cell_tables(const fs::path& liberty, const std::string& cell);
 
-// A table's values, for comparisons with the kit only
+// Library units and nominal supply; unlike read_header, this reads a Liberty that Zeflop wrote
+struct Units {
+  std::string time, voltage, leakage_power;
+  double capacitance = 0;              // capacitive_load_unit value
+  std::string capacitance_unit;        // "pf"
+  double nom_voltage = 0;
+};
+Units read_units(const fs::path& liberty);
+
+// Leakage groups of a cell and its cell_leakage_power
+struct LeakageGroup {
+  std::string when;                    // empty for a group without one
+  double value = 0;
+};
+struct CellLeakage {
+  std::vector<LeakageGroup> groups;
+  double cell_leakage = 0;
+  bool has_cell_leakage = false;
+};
+CellLeakage read_leakage(const fs::path& liberty, const std::string& cell);
+
+// A table's values, read from the kit's Liberty or from a written one
 std::vector<std::vector<double>> read_table_values(const fs::path& liberty, const std::string& cell,
                                                    const std::string& key);
 

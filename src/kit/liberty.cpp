@@ -480,6 +480,37 @@ Header read_header(const fs::path& liberty) {
   return h;
 }
 
+// UNITS
+Units read_units(const fs::path& liberty) {
+  Reader reader(liberty);
+  Group lib = reader.library([](const std::string&) { return CellAction::Stop; });
+  Units u;
+  u.time = require_text(reader, lib, "time_unit");
+  u.voltage = require_text(reader, lib, "voltage_unit");
+  u.leakage_power = require_text(reader, lib, "leakage_power_unit");
+  const Attribute& cap = require(reader, lib, "capacitive_load_unit");
+  if (cap.values.size() != 2) reader.fail(cap.line, "capacitive_load_unit needs a value and a unit");
+  u.capacitance = number(reader, cap.values[0], cap.line, cap.name);
+  u.capacitance_unit = cap.values[1];
+  u.nom_voltage = require_number(reader, lib, "nom_voltage");
+  return u;
+}
+
+// LEAKAGE
+CellLeakage read_leakage(const fs::path& liberty, const std::string& cell) {
+  CellFile file(liberty, cell);
+  CellLeakage out;
+  for (const auto& g : file.cell->groups) {
+    if (g.name != "leakage_power") continue;
+    out.groups.push_back({g.text("when"), require_number(file.reader, g, "value")});
+  }
+  if (file.cell->find("cell_leakage_power")) {
+    out.cell_leakage = require_number(file.reader, *file.cell, "cell_leakage_power");
+    out.has_cell_leakage = true;
+  }
+  return out;
+}
+
 // TABLES
 CellTables read_cell_tables(const fs::path& liberty, const std::string& cell) {
   CellFile file(liberty, cell);

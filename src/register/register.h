@@ -1,0 +1,114 @@
+#pragma once
+
+#include <array>
+#include <cmath>
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "cell/bench.h"
+#include "spice/engine.h"
+
+namespace zeflop::shift_register {
+
+namespace fs = std::filesystem;
+
+constexpr int flop_count = 4;
+const std::string flop_cell = "sky130_fd_sc_hd__dfxtp_1";
+const std::string inverter_cell = "sky130_fd_sc_hd__inv_1";
+const std::string design = "register";
+
+// PARASITICS
+// A node of a net: an instance pin, a top-level port (no instance) or an inner node (index > 0)
+struct Node {
+  std::string instance, pin;
+  int index = 0;
+};
+
+struct Resistor {
+  Node from, to;
+  double ohms = 0;
+};
+
+struct Capacitor {
+  Node node;
+  double farads = 0;   // to ground
+};
+
+struct Net {
+  std::string name;
+  Node driver;
+  std::vector<Node> loads;
+  std::vector<Capacitor> capacitors;
+  std::vector<Resistor> resistors;
+  double wire_capacitance() const;
+};
+
+// The register's nets, the one description that both the SPEF and the deck are written from
+std::vector<Net> register_nets();
+
+std::string spef_node(const Net& net, const Node& node);    // ff0:Q, clk, q0:1
+std::string spice_node(const Net& net, const Node& node);   // ff0_q, clk, q0_1
+std::string write_spef(const std::vector<Net>& nets);
+std::string spice_parasitics(const std::vector<Net>& nets);
+
+// Gate-level netlist for OpenSTA: the four flops and the load inverter; the clock and data
+// drivers are left out, because OpenSTA takes the clock as ideal and D from an input port
+std::string write_verilog();
+
+// BENCH
+// The ideal clock rises at edge m at (m + 1) period. D holds 0 through the flush edges, then
+// changes after edge flush_edges - 1 and every `every` edges after it; power is averaged over
+// window_edges periods from a quarter period before edge window_first
+constexpr double period = 4e-9;
+constexpr double data_delay = 0.5e-9;   // FF0.D's pattern source moves this long after the clock source
+constexpr int flush_edges = 6;
+constexpr int window_first = 14;
+constexpr int window_edges = 16;
+constexpr int last_edge = window_first + window_edges - 1;
+
+struct Pattern {
+  std::string name;      // "12.5%"
+  std::string tag;       // "12_5", for file and table names
+  int every = 0;         // D changes on one cycle in `every`
+  double activity = 0;   // transitions per clock period
+};
+const std::vector<Pattern>& patterns();
+
+double edge_time(int edge);                        // the ideal clock source's rising edge
+bool data_changes_after(int edge, int every);
+std::vector<bool> captured_data(int every);        // D at FF0 as edge m captures it, m = 0 .. last_edge
+bool output_after(int flop, int edge, int every);  // Q of a flop after an edge, for edge >= flop
+
+spice::Table bench_table(const cell::Setup& setup, const fs::path& inverter_netlist, const std::vector<Net>& nets,
+                         const Pattern& pattern);
+
+struct BenchResult {
+  std::array<double, flop_count> power{};                  // W, each flop's supply
+  double total = 0;                                        // W
+  std::array<double, flop_count> clock_rise{}, clock_fall{};   // s, 20% to 80% at each CK pin
+  double data_rise = 0, data_fall = 0;                     // s, at FF0.D
+  std::array<double, flop_count - 1> arrival_rise{}, arrival_fall{};   // s, CK at FF k - 1 to D at FF k
+  double data_phase = 0;                                   // s, CK at FF0 to FF0.D, both at 50%
+  double end_current = 0;                                  // A, largest flop supply current at a half period's end
+  int samples = 0;                                         // Q samples read back
+};
+
+// Throws when a Q sample misses the level the pattern names
+BenchResult read_bench(const spice::Values& values, const Pattern& pattern, double vdd);
+
+double mean(const std::array<double, flop_count>& values);
+
+// GATES
+struct Comparison {
+  std::string name;
+  double value = 0, reference = 0;   // OpenSTA, ngspice
+  double bound = 0;                  // relative
+  double error() const { return (value - reference) / reference; }
+  bool pass() const { return std::abs(error()) <= bound; }
+};
+
+// The comparison with the largest error magnitude; the first of equal ones
+const Comparison& worst(const std::vector<Comparison>& comparisons);
+
+}  // namespace zeflop::shift_register

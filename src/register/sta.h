@@ -1,0 +1,65 @@
+#pragma once
+
+#include <array>
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "register/register.h"
+
+namespace zeflop::shift_register {
+
+namespace fs = std::filesystem;
+
+// OPENSTA SESSIONS
+// Each session is sta on a generated settings file that sets the zeflop array and sources a
+// script of sta/; its output is kept beside the settings as SESSION.log
+struct StaSettings {
+  fs::path liberty;              // the written Liberty, for the flops
+  fs::path inverter_liberty;     // the kit's inv_1 alone
+  fs::path verilog, spef, sdf;   // sdf: written by a power session, read by the SDF session
+  double period = 0;             // ns
+  double clock_rise = 0, clock_fall = 0, data_rise = 0, data_fall = 0;   // ns
+  double activity = 0;           // D's transitions per clock period
+};
+
+std::string settings_tcl(const StaSettings& settings, const fs::path& script);
+
+struct InstancePower {
+  double internal = 0, switching = 0, leakage = 0;   // W
+  double total() const { return internal + switching + leakage; }
+};
+
+struct StaLink {
+  std::string instance, cell, library, file;
+};
+
+struct StaPath {
+  double arrival = 0;        // ns, at the flop's D
+  double wire = 0;           // ns, from the launching Q to that D
+  double clock_slew = 0;     // ns, at the launching CK
+};
+
+struct StaReport {
+  std::map<std::string, InstancePower> power;                  // by instance
+  std::array<StaPath, flop_count - 1> rise{}, fall{};          // paths to FF1.D, FF2.D, FF3.D
+  std::array<double, flop_count> data_rise{}, data_fall{};    // ns, slews at each flop's D
+  std::array<double, flop_count> load{};                       // pF, each flop's Q net, the larger of rise and fall
+  std::vector<StaLink> links;
+  int unannotated = -1, partially_unannotated = -1;            // drivers without parasitics
+  int sdf_not_annotated = -1;                                  // arcs the SDF left unannotated
+};
+
+// Sections a session's output must hold; a warning or error line, a missing section or a
+// garbled line throws with the line
+StaReport parse_sta_output(const std::string& text, const std::vector<std::string>& sections);
+
+// Runs one session in folder and parses its output
+StaReport run_sta(const std::string& session, const StaSettings& settings, const fs::path& script, const fs::path& folder,
+                  const std::vector<std::string>& sections);
+
+// The library header of a Liberty and the named cells alone, as written
+std::string liberty_subset(const fs::path& liberty, const std::vector<std::string>& cells);
+
+}  // namespace zeflop::shift_register

@@ -1,0 +1,476 @@
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <regex>
+#include <set>
+#include <sstream>
+
+#include <fmt/format.h>
+#include <gtest/gtest.h>
+#include <unistd.h>
+
+#include "kit/kit.h"
+#include "liberty/table.h"
+#include "register/check.h"
+#include "register/hand.h"
+#include "register/register.h"
+#include "register/sta.h"
+#include "spice/process.h"
+
+namespace fs = std::filesystem;
+using namespace zeflop;
+using namespace zeflop::shift_register;
+
+namespace {
+
+const fs::path sample = "liberty/extracted/tt_025C_1v80/zeflop_sample.lib";
+
+bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+fs::path scratch(const std::string& name) {
+  auto dir = fs::temp_directory_path() / ("zeflop_register_" + std::to_string(::getpid())) / name;
+  fs::remove_all(dir);
+  fs::create_directories(dir);
+  return fs::absolute(dir);
+}
+
+std::string read_text(const fs::path& path) {
+  std::ifstream in(path);
+  std::stringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+struct Run {
+  int status = 0;
+  std::string output;
+};
+
+// Runs the zeflop binary in a folder, capturing both streams
+Run run_zeflop(const fs::path& folder, const std::string& arguments) {
+  const char* binary = std::getenv("ZEFLOP_BINARY");
+  if (!binary) throw std::runtime_error("ZEFLOP_BINARY is not set; run the tests through ctest");
+  auto log = folder / "zeflop.out";
+  std::string command = "cd '" + folder.string() + "' && '" + binary + "' " + arguments + " > '" + log.string() + "' 2>&1";
+  Run run;
+  run.status = std::system(command.c_str());
+  run.output = read_text(log);
+  return run;
+}
+
+// A working folder with the project's cells, decks and sta scripts and both extracted netlists
+fs::path project_copy(const std::string& name) {
+  auto dir = scratch(name);
+  for (const char* folder : {"cells", "decks", "sta"}) fs::copy(folder, dir / folder, fs::copy_options::recursive);
+  fs::create_directories(dir / "build/netlists/extracted");
+  for (const char* cell : {"sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__inv_1"})
+    fs::copy_file(fs::path("build/netlists/extracted") / (std::string(cell) + ".spice"),
+                  dir / "build/netlists/extracted" / (std::string(cell) + ".spice"));
+  return dir;
+}
+
+// The committed sample with one line replaced
+fs::path edited_sample(const fs::path& dir, const std::string& from, const std::string& to) {
+  std::string text = read_text(sample);
+  auto at = text.find(from);
+  if (at == std::string::npos) throw std::runtime_error("the sample Liberty has no '" + from + "'");
+  text.replace(at, from.size(), to);
+  auto path = dir / "edited.lib";
+  std::ofstream(path) << text;
+  return path;
+}
+
+liberty::Table table_1d(std::vector<double> index, std::vector<double> values) { return {index, {}, {values}}; }
+
+}  // namespace
+
+// GATES
+TEST(RegisterGate, JustPastTenPercentInBothDirections) {
+  EXPECT_TRUE((Comparison{"p", 109.999, 100.0, 0.10}).pass());
+  EXPECT_FALSE((Comparison{"p", 110.001, 100.0, 0.10}).pass());
+  EXPECT_TRUE((Comparison{"p", 90.001, 100.0, 0.10}).pass());
+  EXPECT_FALSE((Comparison{"p", 89.999, 100.0, 0.10}).pass());
+  EXPECT_FALSE((Comparison{"p", NAN, 100.0, 0.10}).pass());
+}
+
+TEST(RegisterGate, WorstPickInBothOrders) {
+  Comparison small{"small", 105, 100, 0.1}, large{"large", 93, 100, 0.1};
+  EXPECT_EQ(worst({small, large}).name, "large");
+  EXPECT_EQ(worst({large, small}).name, "large");
+  Comparison over{"over", 108, 100, 0.1};
+  EXPECT_EQ(worst({large, over}).name, "over");
+  EXPECT_EQ(worst({over, large}).name, "over");
+}
+
+TEST(RegisterGate, MissLineNamesBothFiguresAndTheBound) {
+  Comparison c{"power at 100%", 66.2e-6, 85.9e-6, 0.10};
+  EXPECT_EQ(describe(c, 1e6, "uW", 3), "power at 100%: OpenSTA 66.200 uW, ngspice 85.900 uW, error -22.93%, bound 10%");
+}
+
+// PATTERNS
+TEST(RegisterPattern, EighthTogglesOnceInEightAndTheChainShifts) {
+  auto data = captured_data(8);
+  for (int m = 0; m < flush_edges; ++m) EXPECT_FALSE(data[m]);
+  int changes = 0;
+  for (int m = window_first; m < window_first + window_edges; ++m) changes += data[m] != data[m - 1];
+  EXPECT_EQ(changes, window_edges / 8);
+  for (int k = 0; k < flop_count; ++k) {
+    int rises = 0, falls = 0;
+    for (int m = window_first; m < window_first + window_edges; ++m) {
+      bool before = output_after(k, m - 1, 8), after = output_after(k, m, 8);
+      rises += !before && after;
+      falls += before && !after;
+      EXPECT_EQ(after, data[m - k]);
+    }
+    EXPECT_EQ(rises, 1) << "ff" << k;
+    EXPECT_EQ(falls, 1) << "ff" << k;
+  }
+  // FF3 has toggled before the window starts
+  bool toggled = false;
+  for (int m = flop_count; m < window_first; ++m) toggled = toggled || output_after(3, m, 8) != output_after(3, m - 1, 8);
+  EXPECT_TRUE(toggled);
+}
+
+TEST(RegisterPattern, EveryCycleToggles) {
+  for (int m = window_first; m < window_first + window_edges; ++m)
+    for (int k = 0; k < flop_count; ++k) EXPECT_NE(output_after(k, m, 1), output_after(k, m - 1, 1));
+}
+
+// ONE DESCRIPTION OF THE PARASITICS
+TEST(RegisterNets, SpefAndDeckAgree) {
+  auto nets = register_nets();
+  using Element = std::tuple<std::string, std::string, std::string, double>;   // net, kind and nodes, value
+  std::set<Element> spef, deck;
+  auto spice_name = [](std::string node) {
+    for (char& c : node) c = c == ':' ? '_' : static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return node;
+  };
+
+  // SPEF: R in ohm, C in fF, nodes net:k, instance:PIN or a port
+  std::istringstream spef_text(write_spef(nets));
+  std::string line, net, part;
+  double wire = 0, declared = 0;
+  std::map<std::string, double> totals;
+  while (std::getline(spef_text, line)) {
+    std::istringstream words(line);
+    std::vector<std::string> w;
+    for (std::string x; words >> x;) w.push_back(x);
+    if (w.empty()) continue;
+    if (w[0] == "*D_NET") {
+      net = w[1];
+      declared = std::stod(w[2]);
+      wire = 0;
+    } else if (w[0] == "*CAP" || w[0] == "*RES" || w[0] == "*CONN") {
+      part = w[0];
+    } else if (w[0] == "*END") {
+      EXPECT_NEAR(wire, declared, 1e-9) << net;
+      totals[net] = wire;
+      net.clear();
+    } else if (!net.empty() && part == "*CAP") {
+      ASSERT_EQ(w.size(), 3u) << line;
+      spef.insert({net, "c " + spice_name(w[1]), "", std::stod(w[2]) * 1e-15});
+      wire += std::stod(w[2]);
+    } else if (!net.empty() && part == "*RES") {
+      ASSERT_EQ(w.size(), 4u) << line;
+      spef.insert({net, "r " + spice_name(w[1]), spice_name(w[2]), std::stod(w[3])});
+    }
+  }
+
+  // deck: a comment line names the net, then r_NET_K A B OHMS and c_NET_K A 0 FARADS
+  std::istringstream deck_text(spice_parasitics(nets));
+  while (std::getline(deck_text, line)) {
+    std::istringstream words(line);
+    std::vector<std::string> w;
+    for (std::string x; words >> x;) w.push_back(x);
+    if (w.size() == 2 && w[0] == "*") {
+      net = w[1];
+      continue;
+    }
+    ASSERT_EQ(w.size(), 4u) << line;
+    if (w[0][0] == 'r') deck.insert({net, "r " + w[1], w[2], std::stod(w[3])});
+    if (w[0][0] == 'c') {
+      EXPECT_EQ(w[2], "0") << line;
+      deck.insert({net, "c " + w[1], "", std::stod(w[3])});
+    }
+  }
+
+  EXPECT_EQ(spef.size(), deck.size());
+  for (const auto& e : spef) {
+    bool matched = false;
+    for (const auto& d : deck)
+      matched = matched || (std::get<0>(d) == std::get<0>(e) && std::get<1>(d) == std::get<1>(e) && std::get<2>(d) == std::get<2>(e) &&
+                            std::abs(std::get<3>(d) - std::get<3>(e)) <= 1e-9 * std::abs(std::get<3>(e)));
+    EXPECT_TRUE(matched) << std::get<0>(e) << " " << std::get<1>(e) << " " << std::get<2>(e);
+  }
+
+  // every net is in both, and the clock net carries several fF
+  EXPECT_EQ(totals.size(), nets.size());
+  EXPECT_GE(totals.at("clk"), 5.0);
+}
+
+TEST(RegisterNets, VerilogConnectsWhatTheNetsName) {
+  auto verilog = write_verilog();
+  for (const auto& net : register_nets()) {
+    std::vector<Node> nodes{net.driver};
+    nodes.insert(nodes.end(), net.loads.begin(), net.loads.end());
+    for (const auto& node : nodes) {
+      if (node.instance.empty()) {
+        EXPECT_TRUE(std::regex_search(verilog, std::regex("(input|output) " + node.pin + ";"))) << node.pin;
+        continue;
+      }
+      std::regex pin(" " + node.instance + " \\([^;]*\\." + node.pin + "\\(" + net.name + "\\)");
+      EXPECT_TRUE(std::regex_search(verilog, pin)) << node.instance << "." << node.pin << " on " << net.name;
+    }
+  }
+}
+
+// OPENSTA OUTPUT
+namespace {
+
+std::string sta_output() {
+  std::string text = "zeflop_section power\n"
+                     "       Internal      Switching        Leakage          Total\n"
+                     "          Power          Power          Power          Power (Watts)\n"
+                     "------------------------------------------------------------\n";
+  for (int k = 0; k < flop_count; ++k) text += fmt::format(" 1.0e-05 2.0e-06 1.0e-11 1.200001e-05 ff{}\n", k);
+  text += "zeflop_section paths\n";
+  for (int k = 1; k < flop_count; ++k) {
+    for (const char* edge : {"rise", "fall"}) {
+      const char* mark = std::string(edge) == "rise" ? "^" : "v";
+      text += fmt::format("zeflop_path ff{}/D {}\n", k, edge);
+      text += fmt::format("               0.190000    0.000000    0.000000 ^ ff{}/CLK (sky130_fd_sc_hd__dfxtp_1)\n", k - 1);
+      text += fmt::format("   0.003328    0.051026    0.349047    0.349047 {} ff{}/Q (sky130_fd_sc_hd__dfxtp_1)\n", mark, k - 1);
+      text += fmt::format("               0.051026    0.000077    0.349124 {} ff{}/D (sky130_fd_sc_hd__dfxtp_1)\n", mark, k);
+      text += "                                       0.349124   data arrival time\n";
+    }
+  }
+  text += "zeflop_section slews\n";
+  for (int k = 0; k < flop_count; ++k) text += fmt::format("ff{}/D ^ 0.051026:0.051026 v 0.029190:0.029190\n", k);
+  text += "zeflop_section nets\n";
+  for (int k = 0; k < flop_count; ++k)
+    text += fmt::format("zeflop_net q{}\nNet q{}\n Pin capacitance: 0.001828-0.002390\n Total capacitance: 0.003328-0.003890\n", k, k);
+  text += "zeflop_section links\nzeflop_link ff0 sky130_fd_sc_hd__dfxtp_1 zeflop_extracted /tmp/a.lib\n";
+  text += "zeflop_section annotation\nFound 0 unannotated drivers.\nFound 0 partially unannotated drivers.\n";
+  return text + "zeflop_end\n";
+}
+
+const std::vector<std::string> all_sections = {"power", "paths", "slews", "nets", "links", "annotation"};
+
+std::string parse_failure(const std::string& text, const std::vector<std::string>& sections = all_sections) {
+  try {
+    parse_sta_output(text, sections);
+  } catch (const std::runtime_error& e) {
+    return e.what();
+  }
+  ADD_FAILURE() << "the parser accepted the output";
+  return {};
+}
+
+}  // namespace
+
+TEST(RegisterSta, ParsesEverySection) {
+  auto report = parse_sta_output(sta_output(), all_sections);
+  EXPECT_NEAR(report.power.at("ff2").internal, 1e-5, 1e-15);
+  EXPECT_NEAR(report.power.at("ff2").total(), 1.200001e-5, 1e-12);
+  EXPECT_NEAR(report.rise[1].arrival, 0.349124, 1e-9);
+  EXPECT_NEAR(report.fall[2].wire, 0.000077, 1e-9);
+  EXPECT_NEAR(report.rise[0].clock_slew, 0.19, 1e-9);
+  EXPECT_NEAR(report.data_fall[3], 0.02919, 1e-9);
+  EXPECT_NEAR(report.load[0], 0.00389, 1e-12);
+  EXPECT_EQ(report.links.at(0).file, "/tmp/a.lib");
+  EXPECT_EQ(report.unannotated, 0);
+}
+
+TEST(RegisterSta, WarningLineFails) {
+  auto text = sta_output();
+  text.insert(text.find("zeflop_section paths"), "Warning 1111: cell a/dfxtp_1 CLK -> D timing group setup not found in cell b/dfxtp_1.\n");
+  EXPECT_TRUE(contains(parse_failure(text), "Warning 1111")) << parse_failure(text);
+  EXPECT_TRUE(contains(parse_failure("Error: cannot read file x.spef.\n" + sta_output()), "cannot read file"));
+}
+
+TEST(RegisterSta, MissingSectionFails) {
+  auto text = sta_output();
+  auto from = text.find("zeflop_section slews"), to = text.find("zeflop_section nets");
+  text.erase(from, to - from);
+  EXPECT_TRUE(contains(parse_failure(text), "lacks section slews")) << parse_failure(text);
+  EXPECT_TRUE(contains(parse_failure(sta_output().substr(0, sta_output().find("zeflop_end"))), "end marker"));
+  auto short_paths = sta_output();
+  short_paths.erase(short_paths.find("zeflop_path ff3/D fall"), short_paths.find("zeflop_section slews") - short_paths.find("zeflop_path ff3/D fall"));
+  EXPECT_TRUE(contains(parse_failure(short_paths), "ff3/D fall")) << parse_failure(short_paths);
+}
+
+TEST(RegisterSta, PathOnTheWrongEdgeFails) {
+  auto text = sta_output();
+  auto at = text.find("^ ff1/D");
+  text.replace(at, 1, "v");
+  EXPECT_TRUE(contains(parse_failure(text), "other edge")) << parse_failure(text);
+}
+
+// HAND CALCULATION
+// A flop whose tables are small enough to work by hand, at a 4 ns period (library units: ns, pF, pJ)
+TEST(RegisterHand, SyntheticFlop) {
+  FlopModel model;
+  model.vdd = 1.8;
+  model.leakage = 0.02;
+  WeightedTables clock{"", 0.5, table_1d({0.1, 0.3}, {0.010, 0.014}), table_1d({0.1, 0.3}, {0.020, 0.030})};
+  model.clock = {clock, clock};
+  model.output = {{"", 1.0, {{0.1, 0.3}, {0.001, 0.005}, {{0.03, 0.04}, {0.05, 0.06}}},
+                   {{0.1, 0.3}, {0.001, 0.005}, {{0.01, 0.02}, {0.03, 0.04}}}}};
+  model.data = {{"", 1.0, table_1d({0.1, 0.3}, {-0.001, 0.003}), table_1d({0.1, 0.3}, {0.004, 0.006})}};
+  FlopConditions at{0.2, 0.15, 0.05, 0.02, 0.002};
+
+  // CK: rise 0.012 at 0.2 ns, fall 0.0225 at 0.15 ns, mean 0.01725 pJ, weights 0.5 + 0.5, 2 per 4 ns: 8.625 uW
+  // Q arc: rise at (0.2 ns, 2 fF) 0.0425, fall at (0.15 ns, 2 fF) 0.0175, mean 0.03 pJ, 1 per 4 ns: 7.5 uW
+  // D: rise -0.002 and fall 0.0032, extrapolated below 0.1 ns, mean 0.0006 pJ, 1 per 4 ns: 0.15 uW
+  // switching: 2 fF * 1.8^2 / 2 = 3.24 fJ, 1 per 4 ns: 0.81 uW; leakage 20 pW
+  auto p = hand_power(model, at, 1.0, 4e-9);
+  EXPECT_NEAR(p.clock, 8.625e-6, 1e-15);
+  EXPECT_NEAR(p.output, 7.5e-6, 1e-15);
+  EXPECT_NEAR(p.data, 0.15e-6, 1e-15);
+  EXPECT_NEAR(p.switching, 0.81e-6, 1e-15);
+  EXPECT_NEAR(p.leakage, 20e-12, 1e-20);
+  EXPECT_NEAR(p.total(), 8.625e-6 + 7.5e-6 + 0.15e-6 + 0.81e-6 + 20e-12, 1e-14);
+
+  // at one change in eight only the data side scales
+  auto eighth = hand_power(model, at, 0.125, 4e-9);
+  EXPECT_NEAR(eighth.clock, 8.625e-6, 1e-15);
+  EXPECT_NEAR(eighth.output, 7.5e-6 / 8, 1e-15);
+  EXPECT_NEAR(eighth.data, 0.15e-6 / 8, 1e-15);
+  EXPECT_NEAR(eighth.switching, 0.81e-6 / 8, 1e-15);
+}
+
+TEST(RegisterHand, ReadsTheWrittenTables) {
+  auto model = read_flop_model(sample, flop_cell, FlopPins{}, {{"CLK", 0.5}, {"D", 0.5}, {"Q", 0.5}});
+  ASSERT_EQ(model.clock.size(), 2u);
+  for (const auto& g : model.clock) EXPECT_NEAR(g.weight, 0.5, 1e-12) << g.when;
+  ASSERT_EQ(model.output.size(), 1u);
+  EXPECT_NEAR(model.output.front().weight, 1.0, 1e-12);
+  EXPECT_EQ(model.vdd, 1.8);
+  // eight states of probability one eighth: the mean, which the writer also gives as cell_leakage_power
+  auto leakage = kit::read_leakage(sample, flop_cell);
+  double sum = 0;
+  for (const auto& g : leakage.groups) sum += g.value;
+  EXPECT_NEAR(model.leakage, sum / leakage.groups.size(), 1e-12);
+}
+
+// KIT CELLS FOR OPENSTA
+TEST(RegisterSta, LibertySubsetKeepsTheHeaderAndTheNamedCells) {
+  auto dir = scratch("subset");
+  auto text = liberty_subset("tests/cases/tiny.lib", {"tiny_latch"});
+  EXPECT_FALSE(contains(text, "tiny_ff"));
+  EXPECT_TRUE(contains(text, "normalized_driver_waveform"));
+  std::ofstream(dir / "subset.lib") << text;
+  EXPECT_EQ(kit::read_cell_tables(dir / "subset.lib", "tiny_latch").max_capacitance, 0.3);
+  EXPECT_THROW(liberty_subset("tests/cases/tiny.lib", {"no_cell"}), kit::KitError);
+}
+
+// OPENSTA SESSIONS
+namespace {
+
+StaSettings read_settings(const fs::path& dir) {
+  auto kit = kit::open_kit("sky130A");
+  StaSettings s;
+  s.liberty = fs::absolute(sample);
+  s.inverter_liberty = dir / "inv_1.lib";
+  s.verilog = dir / "register.v";
+  s.spef = dir / "register.spef";
+  std::ofstream(s.inverter_liberty) << liberty_subset(kit.liberty("tt_025C_1v80"), {inverter_cell});
+  std::ofstream(s.verilog) << write_verilog();
+  std::ofstream(s.spef) << write_spef(register_nets());
+  return s;
+}
+
+}  // namespace
+
+TEST(RegisterSta, InstancesLinkToTheWrittenLiberty) {
+  auto dir = scratch("read");
+  auto settings = read_settings(dir);
+  auto report = run_sta("read", settings, "sta/register_read.tcl", dir, {"links", "annotation"});
+  ASSERT_EQ(report.links.size(), 5u);
+  for (const auto& link : report.links) {
+    bool flop = link.instance.rfind("ff", 0) == 0;
+    EXPECT_TRUE(fs::equivalent(link.file, flop ? settings.liberty : settings.inverter_liberty)) << link.instance << " " << link.file;
+  }
+  EXPECT_EQ(report.unannotated, 0);
+  EXPECT_EQ(report.partially_unannotated, 0);
+}
+
+TEST(RegisterSta, MissingSpefFails) {
+  auto dir = scratch("no_spef");
+  auto settings = read_settings(dir);
+  settings.spef = dir / "missing.spef";
+  try {
+    run_sta("read", settings, "sta/register_read.tcl", dir, {"links", "annotation"});
+    ADD_FAILURE() << "a missing SPEF was accepted";
+  } catch (const std::runtime_error& e) {
+    EXPECT_TRUE(contains(e.what(), "missing.spef")) << e.what();
+  }
+}
+
+// Of two libraries holding dfxtp_1, the instances link to the first read, and power takes the
+// cell of the last read, with a warning for every arc that the written Liberty lacks
+TEST(RegisterSta, LibraryChoiceOfOpenSta) {
+  auto dir = scratch("choice");
+  auto kit_lib = kit::open_kit("sky130A").liberty("tt_025C_1v80");
+  std::ofstream(dir / "register.v") << write_verilog();
+
+  // every leakage state of the written cell at 1 nW, far from the kit's, so that power shows which cell it read
+  auto ours_lib = dir / "ours.lib";
+  std::ofstream(ours_lib) << std::regex_replace(read_text(sample), std::regex(R"((leakage_power \(\) \{\s*value : )[0-9.eE+-]+)"),
+                                                "$011.0");
+  const std::map<std::string, double> duties{{"CLK", 0.5}, {"D", 0.5}, {"Q", 0.5}};
+  const double ours = liberty::weighted_leakage(kit::read_leakage(ours_lib, flop_cell), duties) * 1e-9;
+  const double kits = liberty::weighted_leakage(kit::read_leakage(kit_lib, flop_cell), duties) * 1e-9;
+  ASSERT_NEAR(ours, 1e-9, 1e-15);
+  ASSERT_GT(std::abs(ours - kits), 0.1 * kits);
+
+  for (bool ours_first : {true, false}) {
+    fs::path first = ours_first ? ours_lib : kit_lib, second = ours_first ? kit_lib : ours_lib;
+    std::ofstream(dir / "choice.tcl") << "set zeflop(order) {" << first.string() << " " << second.string() << "}\n"
+                                      << "set zeflop(verilog) " << (dir / "register.v").string() << "\n"
+                                      << "source " << fs::absolute("tests/cases/register_library_choice.tcl").string() << "\n";
+    auto sta = spice::find_on_path("sta");
+    ASSERT_TRUE(sta.has_value());
+    auto process = spice::run_process({sta->string(), "-no_init", "-no_splash", "-exit", "choice.tcl"}, dir, {}, dir / "choice.log");
+    ASSERT_EQ(process.exit_code, 0);
+    auto text = read_text(dir / "choice.log");
+
+    std::string first_library = ours_first ? "zeflop_" : "sky130_fd_sc_hd__tt_025C_1v80";
+    EXPECT_TRUE(contains(text, "zeflop_link ff0 " + first_library)) << text;
+    EXPECT_TRUE(contains(text, "Warning 1111")) << text;
+    std::smatch m;
+    ASSERT_TRUE(std::regex_search(text, m, std::regex(R"(\S+ \S+ (\S+) \S+ ff0)")));
+    EXPECT_NEAR(std::stod(m[1]), ours_first ? kits : ours, 1e-3 * kits) << "ours first: " << ours_first;
+  }
+}
+
+// BAD INPUT TO THE COMMAND
+TEST(RegisterCommand, MissingLibertyFails) {
+  auto dir = project_copy("missing_liberty");
+  auto run = run_zeflop(dir, "register --lib nowhere.lib --corner tt_025C_1v80 --jobs 1 --report out.md");
+  EXPECT_NE(run.status, 0);
+  EXPECT_TRUE(contains(run.output, "nowhere.lib is missing")) << run.output;
+  EXPECT_FALSE(fs::exists(dir / "out.md"));
+}
+
+TEST(RegisterCommand, GarbledLibertyFails) {
+  auto dir = project_copy("garbled_liberty");
+  auto lib = edited_sample(dir, "            direction : \"input\";", "            direction : \"input\" ; {{");
+  auto run = run_zeflop(dir, "register --lib " + lib.string() + " --corner tt_025C_1v80 --jobs 1 --report out.md");
+  EXPECT_NE(run.status, 0);
+  EXPECT_TRUE(std::regex_search(run.output, std::regex("edited\\.lib:[0-9]+: unexpected '\\{'"))) << run.output;
+  EXPECT_FALSE(fs::exists(dir / "out.md"));
+  EXPECT_FALSE(fs::exists(dir / "build/cache")) << "nothing may be simulated for a garbled Liberty";
+}
+
+TEST(RegisterCommand, OpenStaWarningFails) {
+  auto dir = project_copy("sta_warning");
+  auto lib = edited_sample(dir, "timing_type : \"rising_edge\";", "timing_type : \"rising_edgy\";");
+  auto run = run_zeflop(dir, "register --lib " + lib.string() + " --corner tt_025C_1v80 --jobs 1 --report out.md");
+  EXPECT_NE(run.status, 0);
+  EXPECT_TRUE(contains(run.output, "Warning")) << run.output;
+  EXPECT_TRUE(contains(run.output, "rising_edgy")) << run.output;
+  EXPECT_FALSE(fs::exists(dir / "out.md"));
+  EXPECT_FALSE(fs::exists(dir / "build/cache")) << "an OpenSTA warning on reading must stop the check before ngspice";
+}
