@@ -4,20 +4,26 @@ CELL    ?= sky130_fd_sc_hd__dfxtp_1
 CORNER  ?= tt_025C_1v80
 JOBS    ?= $(shell nproc)
 BUILD   := build
-ZEFLOP  := $(BUILD)/cmake/zeflop
+CMAKE_DIR ?= $(BUILD)/cmake
+ZEFLOP  := $(CMAKE_DIR)/zeflop
 LIB     := $(BUILD)/liberty/extracted/$(CORNER)/zeflop_sample.lib
 SAMPLE  := liberty/extracted/$(CORNER)/zeflop_sample.lib
 REPORT  := reports/dfxtp_1_$(CORNER).md
+REGISTER_REPORT := reports/register_$(CORNER).md
 THESIS  := $(BUILD)/thesis/$(CELL).csv
 SUPPLIES ?= 1.95,1.8,1.6,1.4,1.2,1
 
-.PHONY: all zeflop netlists lib thesis-sample thesis signoff sample test clean
+.PHONY: all zeflop netlists lib thesis-sample thesis register reports signoff sample test clean
 
 all: lib
 
+# A planted fault builds only the zeflop binary, unoptimised, in a folder of its own (CMAKE_DIR),
+# because a copied build/cmake still names the original sources
+BUILD_TYPE ?= Release
+CMAKE_TARGET ?= all
 zeflop:
-	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
-	cmake --build $(BUILD)/cmake -j $(JOBS)
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=$(BUILD_TYPE)
+	cmake --build $(CMAKE_DIR) -j $(JOBS) --target $(CMAKE_TARGET)
 
 # Magic writes the capacitors in a varying order, and a new order is a new cache key, so a
 # netlist is extracted only when it is missing
@@ -28,14 +34,23 @@ netlists: zeflop $(NETLISTS)
 $(BUILD)/netlists/extracted/%.spice: | zeflop
 	$(ZEFLOP) extract $*
 
-# Characterise, run the thesis bench at 1.8 V, sign off, then write the report with the verdict
-# (the second characterisation is all cache hits)
+# Characterise, run the thesis bench at 1.8 V and the register check, map the small design, sign off
 lib: netlists
 	$(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --jobs $(JOBS) --out $(LIB)
 	$(MAKE) thesis-sample
+	$(MAKE) register
+	$(MAKE) check-mapping MAPPED=$(LIB)
 	$(MAKE) signoff
+
+# The committed reports, renewed from the last make lib (every table a cache hit)
+reports: netlists
 	$(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --out $(LIB) \
 	  --report $(REPORT) --signoff $(BUILD)/signoff-hd.out
+	$(ZEFLOP) register --lib $(LIB) --corner $(CORNER) --jobs $(JOBS) --report $(REGISTER_REPORT)
+
+# The 4-bit register: OpenSTA power and arrivals against ngspice, SPEF and SDF read back
+register: netlists
+	$(ZEFLOP) register --lib $(LIB) --corner $(CORNER) --jobs $(JOBS)
 
 # The thesis bench at 1.8 V, whose direct 12.5% run the blend check reads
 thesis-sample: netlists
@@ -69,7 +84,7 @@ clean:
 CHECK_FLAGS := -std=c++17 -O1 -Isrc
 CHECK_LIBS  := -ltomlplusplus -lfmt -lgtest -lgtest_main -pthread
 
-.PHONY: check-when check-energy check-blend
+.PHONY: check-when check-energy check-blend check-history check-mapping check-register
 check-when:
 	mkdir -p $(BUILD)/check
 	g++ $(CHECK_FLAGS) src/cell/expr.cpp src/cell/cell.cpp tests/test_cell.cpp $(CHECK_LIBS) -o $(BUILD)/check/when
@@ -84,3 +99,25 @@ check-blend:
 	mkdir -p $(BUILD)/check
 	g++ $(CHECK_FLAGS) src/cell/energy.cpp src/report/report.cpp src/report/thesis_report.cpp tests/test_blend.cpp $(CHECK_LIBS) -o $(BUILD)/check/blend
 	$(BUILD)/check/blend
+
+check-history:
+	mkdir -p $(BUILD)/check
+	g++ $(CHECK_FLAGS) src/cell/*.cpp src/kit/*.cpp src/spice/*.cpp tests/test_history.cpp $(CHECK_LIBS) -o $(BUILD)/check/history
+	$(BUILD)/check/history
+
+# Each written library in MAPPED maps the counter design; abc can hang under a long TMPDIR
+KITLIB ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+MAPPED ?= $(LIB)
+check-mapping:
+	test -n "$(strip $(MAPPED))"
+	for lib in $(MAPPED); do \
+	  rel=$${lib#$(BUILD)/liberty/}; out=$(BUILD)/mapping/$${rel%.lib}; mkdir -p $$out; \
+	  TMPDIR=/tmp yosys -q -l $$out/yosys.log -p "tcl yosys/mapping.tcl $$lib $(KITLIB) $$out" || exit 1; \
+	  echo "mapped: $$lib"; \
+	done
+
+# The register check on a Liberty booked by the code as it stands
+check-register: netlists
+	mkdir -p $(BUILD)/check
+	$(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --jobs $(JOBS) --out $(BUILD)/check/register.lib
+	$(ZEFLOP) register --lib $(BUILD)/check/register.lib --corner $(CORNER) --jobs $(JOBS)

@@ -1,10 +1,13 @@
 Design review findings
 ======================
 
-The plan had two reviews. The first found ten faults by short ngspice probes, and the
-second added three cases found by reading the plan. This table gives each case in our own words,
-what was done about it, and what covers it. A row whose part is not built yet says so and stands in
-``signoff/pending``. Figures named here come from the runs they name.
+The plan had four reviews. The first found ten faults by short ngspice probes, and the second
+added three cases found by reading the plan. The third read the plan again after dfxtp_1 landed
+(fall history, engine cost and bad input, the register testbench, the DVFS configuration) and
+showed seven more, and the fourth read the cells design and the settled-leakage rule and showed
+seven. These tables give each case in our own words, what was done about it, and what covers it. A
+row whose part is not built yet says so and stands in ``signoff/pending``, where the rule it must
+keep is written into the pending row of that part. Figures named here come from the runs they name.
 
 First review
 ------------
@@ -26,8 +29,9 @@ First review
      - Both CLK groups have the same rise plus fall, and the master's flip is booked on the Q
        arc, which OpenSTA weights by the data's toggle rate. The second review's case 1 goes
        further, and both groups now hold r_h and f_h edge by edge.
-     - ``WhenStrings.*`` and the ``when_swapped`` fault; ``HiddenPower.HeldGroupAgainstClockWithDataHeld``.
-       The register power check is not built yet (``zeflop:unbuilt:register-power``).
+     - ``WhenStrings.*`` and the ``when_swapped`` fault; ``HiddenPower.HeldGroupAgainstClockWithDataHeld``;
+       the register power gate at 12.5% and 100% (``make register``, reports/register_tt_025C_1v80.md)
+       and the ``flip_off_the_q_arc`` fault, which it must catch at 100%.
    * - 2
      - Q fall_power kept CL VDD^2 / 2, which OpenSTA and signoff book again as switching energy,
        so a dfxtp_1 driving 23.6 fF at full toggle rate was charged about 25% too much.
@@ -35,8 +39,9 @@ First review
      - Reports keep the paper's event energies. Liberty takes CL VDD^2 / 2 off the falling
        output as well (the kit's split model), so rise plus fall is the supply energy less CL VDD^2.
      - ``EventEnergy.HandCalculationRiseAndFall`` and the ``cl_on_falling_edge`` and
-       ``leakage_unsubtracted`` faults. The register check and the kit internal-power comparison
-       are not built yet.
+       ``leakage_unsubtracted`` faults; the register power gate and its hand calculation of
+       switching power at 100%. The kit internal-power comparison is not built yet
+       (``zeflop:unbuilt:plain-netlists``).
    * - 3
      - The short-circuit base V - Vtn - abs(Vtp) is negative at low training supplies, and the
        fit turned to NaN, which a check written as "not above the bound" would pass.
@@ -57,19 +62,21 @@ First review
      - high
      - Every deck carries ``.option gmin=1e-15`` in its body, and ``signoff/hd.toml`` sets the
        same option in its [spice] table.
-     - ``Leakage.SameStateFirstAndLastPointOfALoop``; signoff's three leakage items pass
+     - ``SettledLeakage.SameStateFirstAndLastPointOfALoop``; signoff's three leakage items pass
        (``make lib``).
    * - 6
      - A bare operating point of dfxtp_1 settled in the wrong state, and at 1.6 V in a
        metastable one drawing 7.65 uW.
      - high
-     - Each leakage state is clocked in by a transient, held for 10 us and read back. Q and the
-       four storage nodes must lie within 10% of the rails the state names, or the point fails.
+     - Each leakage state is clocked in by a transient, and its settled power is a DC operating
+       point started from every node's voltage at the end of the clock-in, read back at that
+       point. Q and the four storage nodes must lie within 10% of the rails the state names, or
+       the point fails.
        The arc bench also reads Q back after every event window. The readback failed state
        CLK&!D&Q on the first leakage deck, which raised CLK after moving D and so captured D
        again; the deck now moves CLK first.
-     - ``Leakage.SameStateFirstAndLastPointOfALoop`` (a wrong storage description must fail),
-       ``Readback.JustPastEachLimit``, ``ArcPoint.WrongStateAfterASlotFails``
+     - ``SettledLeakage.ReadbackJustPastTheLimitFails``, ``Readback.JustPastEachLimit``,
+       ``ArcPoint.WrongStateAfterASlotFails``
    * - 7
      - The kit ships tt at 1.8 V only, so voltages taken from its header were wrong at DVFS
        corners, and its slew grid ends below dfxtp_1's slowest transition at 1.2 V.
@@ -109,6 +116,11 @@ First review
 Second review
 -------------
 
+The second review read the plan against the first issues and found three cases without a probe:
+data that arrives while CLK is low, libraries that no signoff run judges, and a 2 fJ allowance in
+the unseen-supply energy check. The first is fixed and tested, the second is fixed for the corners
+built so far, and the third waits for the supply-scaling work with its rule written down.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -146,3 +158,133 @@ Second review
      - The unseen-supply energy check is to hold clock-only and toggle energy per cycle within
        5% at every unseen supply, with no absolute floor.
      - ``zeflop:unbuilt:supply-scaling``
+
+Third review
+------------
+
+After dfxtp_1 landed, probes measured a history effect in the clock-fall energy, the engine's cost
+and its handling of bad input. The plan was changed, and a reviewer read the changed plan whole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Status
+     - Fix, or the reason for none
+     - Covered by
+   * - 11
+     - Comparing our internal power with the shipped tables compares differently booked tables:
+       with every event energy equal to the kit's, the master's flip and f_a on our Q arc alone
+       give a median error of 79% over dfxtp_1's Q entries, and the kit's negative D rise entries
+       make relative errors unbounded.
+     - not built yet
+     - The comparison is to be like with like: the kit's CLK tables against r_h and f_h, its Q
+       tables against E_t - r_h, its D tables against the D edge, each as rise plus fall at every
+       grid point, with the flip and f_a reported apart. The rule stands in the pending row.
+     - ``zeflop:unbuilt:plain-netlists``
+   * - 12
+     - A fixed 8 ns arc slot is too short at 1.2 V: at the (1.5 ns, 162 fF) point Q is still near
+       76% at the next edge, part of the rise lands in the next slot and the end-of-window
+       current is charging current.
+     - not built yet
+     - The slot length is to be set per corner from a first run at the slowest slew and the
+       largest load, with the supply current settled before the next edge, and tested on that
+       point at 1.2 V. The rule stands in the pending row.
+     - ``zeflop:unbuilt:dvfs-corners``
+   * - 13
+     - The CI budget was understated, so nine supplies and the new gates would not fit.
+     - partly built
+     - The budget is itemised in the plan. Full libraries are built only at tt_025C_1v80 and the
+       DVFS corners. The step study that is to cut the arc transients is not built yet.
+     - CI time on 2 cores, given at each landing; ``zeflop:unbuilt:engine``
+   * - 14
+     - Splitting tables by pool size makes decks and cache keys depend on ``--jobs``.
+     - not built yet
+     - Sessions are to hold a fixed number of points whatever ``--jobs`` says. Today a table is
+       one session whatever ``--jobs`` says, so no key depends on the pool yet.
+     - ``zeflop:unbuilt:engine``
+   * - 15
+     - Run folders named by process number collide across commands and cluster tasks.
+     - partly built
+     - Every session now runs in a folder created with a unique name (mkdtemp) under build/runs,
+       and a failed session keeps it for its log. Decks do not print their own cache key yet.
+     - ``RunTables.TwoRunsInOneBuildFolder``; ``zeflop:unbuilt:engine``
+   * - 16
+     - The cache key does not hold the version of the log checks.
+     - not built yet
+     - The key is to hold a check-rules version.
+     - ``zeflop:unbuilt:engine``
+   * - 17
+     - A D pulse within one CLK-low phase flips the master twice and leaves Q unchanged, and no
+       group books it.
+     - stated
+     - The cell report states it as a limit of the booking, with the figure (twice f_t - f_h)
+       from its own run.
+     - reports/dfxtp_1_tt_025C_1v80.md
+
+Fourth review
+-------------
+
+The cells design (keyed results, derived side states and leakage states, one bench file per kind)
+and the settled-leakage rule were read by one reviewer with four short probes on the kit's plain
+netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Status
+     - Fix, or the reason for none
+     - Covered by
+   * - 18
+     - One Liberty file per corner with all six cells fails signoff's rebuilt check on every
+       landing, because CI builds only the sample.
+     - not built yet
+     - Each cell is to be its own file per corner and netlist, CI's [[rebuilt]] is to name the
+       sample cells' files, and ``make lib`` is to sign the whole library off with a
+       configuration of its own. The rule stands in the rows of the cells.
+     - ``zeflop:unbuilt:cell/*``
+   * - 19
+     - dfrtp_2 clocked during reset with D = 1 flips the master on both clock edges, so one held
+       group either overcharges normal operation or under-books reset.
+     - not built yet
+     - dfrtp_2 is to have CLK groups for reset with D high and with D low, with their own tables,
+       and the master's expected value per clock phase in the readback.
+     - ``zeflop:unbuilt:cell/sky130_fd_sc_hd__dfrtp_2``
+   * - 20
+     - Removal and the latch's setup and hold launch no CK-to-Q edge, so a pass rule that
+       measures one fails every search.
+     - not built yet
+     - Each constraint kind names the event it watches, as the plan's table of constraints gives.
+     - ``zeflop:unbuilt:constraints``, and the rows of dfrtp_2 and dlxtp_1
+   * - 21
+     - An event key of pin, edge, side state and stored value cannot tell f_h from f_a, or f_t
+       from f_ta, so the Q arc's history term would be zero without a word.
+     - fixed
+     - The arc bench is a list of slots, and the key of each booked fall names what came before it
+       (f_h after a held rise, f_a after a rise that toggled Q, f_t on a flip, f_ta on a flip right
+       after a toggle). A test derives each key's history from the slot list and the cell's
+       function.
+     - ``ArcSequence.ExpectedLevelsAndHistoryOfEveryKey``, ``History.EightHeldCyclesAfterAToggle``
+       and the ``fall_history_ignored`` fault
+   * - 22
+     - An edfxtp_1 D edge costs about 6 fJ a pair at DE = 1 and nothing at DE = 0, so one D table
+       overcharges a holding enable flop with a toggling D bus.
+     - not built yet
+     - The D groups are to be split by DE, and sdfxtp_1's D and SCD groups by SCE.
+     - ``zeflop:unbuilt:cell/sky130_fd_sc_hd__edfxtp_1``, ``zeflop:unbuilt:cell/sky130_fd_sc_hd__sdfxtp_1``
+   * - 23
+     - A 10 ms leakage hold under trapezoidal integration rings or reads the wrong sign.
+     - fixed
+     - The leakage decks use Gear. The settled figure is a DC operating point, and a 10 ms Gear
+       hold is its second simulation at one state at 1.8 V and 1.2 V.
+     - ``SettledLeakage.SettledAgreesWithTenMillisecondHold``
+   * - 24
+     - The list of bench kinds had no pulse-width builder.
+     - not built yet
+     - A pulse-width bench is to come with the constraints.
+     - ``zeflop:unbuilt:constraints``

@@ -175,5 +175,7 @@ TEST(LibertyWriter, EveryIndexHasOneSpelling) {
   ASSERT_GT(spellings.size(), 10u);
   for (const auto& [a, x] : spellings)
     for (const auto& [b, y] : spellings)
-      if (a != b) EXPECT_GT(std::abs(x - y), 1e-4 * std::max(std::abs(x), std::abs(y))) << a << " and " << b;
+      if (a != b) {
+        EXPECT_GT(std::abs(x - y), 1e-4 * std::max(std::abs(x), std::abs(y))) << a << " and " << b;
+      }
 }

@@ -7,6 +7,7 @@
 #include <functional>
 #include <sstream>
 #include <stdexcept>
+#include <thread>
 
 #include "spice/engine.h"
 
@@ -374,4 +375,31 @@ TEST(RunTables, RcPointsThenCacheHits) {
     EXPECT_EQ(second[t].points, first[t].points);
   }
   EXPECT_FALSE(fs::exists(options.build_dir / "runs"));
+}
+
+// Two commands in one build folder: each session gets its own run folder, every table its own
+// values, and a successful session leaves no folder behind
+TEST(RunTables, TwoRunsInOneBuildFolder) {
+  TempDir temp;
+  PoolOptions options;
+  options.jobs = 2;
+  options.build_dir = temp.path() / "build";
+  options.progress = false;
+  std::vector<Table> first_tables = {rc_table("rc", "1p"), rc_table("rc_b", "4p")};
+  std::vector<Table> second_tables = {rc_table("rc", "2p"), rc_table("rc_b", "3p")};
+  std::vector<TableResult> first, second;
+  std::thread one([&] { first = run_tables(first_tables, options); });
+  std::thread two([&] { second = run_tables(second_tables, options); });
+  one.join();
+  two.join();
+  const double caps[2][2] = {{1e-12, 4e-12}, {2e-12, 3e-12}};
+  for (int run = 0; run < 2; ++run) {
+    const auto& results = run == 0 ? first : second;
+    ASSERT_EQ(results.size(), 2u);
+    for (std::size_t t = 0; t < 2; ++t) {
+      ASSERT_TRUE(results[t].ok) << results[t].error;
+      EXPECT_NEAR(results[t].points[0].at("tau"), 1e3 * caps[run][t], 0.01 * 1e3 * caps[run][t]);
+    }
+  }
+  EXPECT_TRUE(fs::is_empty(options.build_dir / "runs"));
 }

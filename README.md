@@ -9,7 +9,7 @@ The first sample is sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 (tt models, 1.8 V, 
 Two commands do all the work, from the project's root:
 
 ```
-make lib     # extract, characterise dfxtp_1, run the thesis bench at 1.8 V, sign off, write the report
+make lib     # extract, characterise dfxtp_1, run the thesis bench at 1.8 V and the register check, map a design, sign off
 make test    # build and run the unit and bench tests with ctest
 ```
 
@@ -21,7 +21,8 @@ The machine must also have these tools, which come with the EDA image rather tha
 |---|---|
 | ngspice 45 | every simulation, one single-threaded batch session per table |
 | Magic | re-extraction of the kit layout (`ext2spice lvs`, `cthresh 0`) |
-| OpenSTA (`sta`) and Yosys | read by signoff's Liberty check |
+| OpenSTA (`sta`) | signoff's Liberty check, and the register check's power, timed paths, SPEF and SDF |
+| Yosys | signoff's Liberty check, and the mapping check |
 | signoff | the project's sign-off |
 | the sky130A kit under `PDK_ROOT` | models (libs.tech/combined), cell SPICE, layouts, LEF and the shipped Liberty |
 
@@ -39,11 +40,41 @@ The machine must also have these tools, which come with the EDA image rather tha
 | `zeflop lib --cell CELL --corner C --netlist extracted --out FILE` | characterises the cell and writes Liberty; `--report` adds the Markdown report and `--jobs N` sets the sessions run at once |
 | `zeflop thesis --cell CELL --supplies LIST --clock F@V --csv FILE` | the thesis power method: P_toggle and P_clk, the blend and its direct 12.5% run, Vmin at each clock point, fmax and PDP at each supply; `--report` and `--plots` write the report and its gnuplot scripts |
 | `make thesis` | the whole thesis method on dfxtp_1 (six supplies, two clock points), reports/dfxtp_1_thesis.md and its plots |
+| `zeflop register --lib FILE --corner C` | the 4-bit register check on a written Liberty (below); `--report` writes its Markdown report |
+| `make register` | the register check on the built Liberty; it fails when a gate misses |
+| `make check-mapping MAPPED="FILES"` | maps a small design onto each written Liberty with Yosys (below) |
+| `make reports` | renews the committed reports from the last `make lib`, whose tables are then all cache hits |
 | `zeflop pending [FILE]` | prints the pending list and fails on a gate row or a garbled row |
 | `make sample` | copies the built Liberty over the committed sample in liberty/ |
-| `make check-when`, `make check-energy`, `make check-blend` | the own checks that the planted faults in tests/faults must fail |
+| `make check-when`, `make check-energy`, `make check-blend`, `make check-history`, `make check-register` | the own checks that the planted faults in tests/faults must fail |
 
-A table (one bench over its points) is one ngspice session. Its results are cached in build/cache under the hash of the rendered deck, every file it includes and the ngspice version, so a second request starts no simulation.
+## Register check
+
+The register check compares OpenSTA with ngspice on four extracted dfxtp_1 in a chain, each on its
+own supply. ngspice runs the transistor-level register with the wire parasitics of a SPEF that the
+check writes from the same table of nets, at D changing on one cycle in eight (12.5%) and on every
+cycle (100%). OpenSTA reads the written Liberty, the gate-level register and that SPEF, gets the
+CK and D slews measured at the flop pins, and reports the four flops' power and the CK-to-D
+arrivals. Two accuracy gates fail the check: power within 10% of ngspice at both activities, and
+each of the six arrivals within 10%. OpenSTA then writes SDF, a second session reads it back and
+must give the same arrivals within 0.1 ps. Any OpenSTA warning fails the check. A hand calculation
+rebuilds the 100% power from the Liberty tables at OpenSTA's own slews and loads and must agree
+within 0.5% in each component.
+
+## Mapping check
+
+`make check-mapping` synthesises a small design with Yosys and maps it onto each written library.
+The design (a 4-bit counter with an enable beside a 4-bit register, with no reset) holds eight state
+bits. The script in yosys/ maps the flip-flops with dfflibmap onto the written Liberty and the logic
+with abc onto the kit's tt_025C_1v80 cells, leaving out the lpflow power-gating cells. Yosys then
+asserts that exactly eight sky130_fd_sc_hd__dfxtp_1 are placed, that no generic flip-flop, latch
+or other internal cell is left, and that every CLK pin and the register's D and Q pins connect
+straight to the ports, because a cell written with the wrong clock or output sense would bring an
+inverter there. The mapped netlist and the Yosys log of each library go to build/mapping/.
+
+## Cache
+
+A table (one bench over its points) is one ngspice session. Its results are cached in build/cache under the hash of the rendered deck, every file it includes and the ngspice version, so a second request starts no simulation. Paths under the working folder are hashed relative to it, so a copy of the project and its build finds the same entries. Every session runs in a run folder of its own under build/runs, which is removed when the session succeeds and kept, with its deck and log, when it fails.
 
 ## Layout
 
@@ -52,12 +83,15 @@ A table (one bench over its points) is one ngspice session. Its results are cach
 | src/spice | deck rendering, ngspice sessions, result parser, cache, worker pool |
 | src/kit | kit paths, Liberty and LEF readers, Magic extraction |
 | src/cell | cell descriptions, when strings, benches, event energies |
-| src/liberty | Liberty writer |
+| src/liberty | Liberty writer, and the table reader and interpolation of the register check |
 | src/report | reports and the pending list |
+| src/register | the register testbench, its SPEF, Verilog and OpenSTA runs, the gates and the hand calculation |
 | cells | one TOML description per cell |
 | decks | ngspice deck templates, one per bench |
 | signoff | signoff configuration, the locked limits and the pending list |
 | liberty | committed Liberty samples, each naming the command that generated it |
 | reports | committed short reports, each naming the run that made it |
+| sta | OpenSTA Tcl of the register check |
+| yosys | the Yosys mapping script |
 | tests | GoogleTest tests, tests/cases (inputs written here), tests/faults (planted-bug patches) |
 | doc | design notes and the design review table |

@@ -1,0 +1,115 @@
+# 4-bit register of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80
+
+Made by `zeflop register --lib build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib --corner tt_025C_1v80 --report reports/register_tt_025C_1v80.md` at commit 445a803. Every figure below is from that run.
+
+The register is four extracted sky130_fd_sc_hd__dfxtp_1 in a chain (FF0.Q to FF1.D and so on), each on its own supply source, so that each flop's supply current is measured alone. An ideal clock source drives the CK pins through two kit sky130_fd_sc_hd__inv_1 (extracted netlist), an ideal pattern source drives FF0.D through a third, and FF3.Q loads a fourth. The drivers and the load inverter share a supply of their own. ngspice power is each flop's supply current times VDD, averaged over whole pattern repeats and summed over the four flops.
+
+OpenSTA reads the same register as a gate-level netlist of the four flops and the load inverter, with the written Liberty for the flops and the kit's inverter. Its clock is ideal and D comes from an input port wired to FF0.D, so the netlist leaves out the clock inverters and the data driver. The slews that ngspice measures at the flop pins are given to OpenSTA, the CK slews through set_clock_transition and D's through set_input_transition.
+
+## Bench
+
+| choice | value | reason |
+|---|---|---|
+| clock period | 4 ns | every edge's supply current settles within its half period, as the arc bench's event windows assume. The largest flop supply current in the last 0.1 ns of a half period is 12.8 nA, 0.107% of the largest flop's mean current. |
+| data phase | FF0.D moves 364 ps after CK at FF0 | D changes while CK is high, right after CK rises, as the chain's own D pins do (FF1.D moves 363 to 370 ps after CK at FF0) |
+| patterns | D changes on one cycle in eight (12.5%) and on every cycle (100%) | the two data activities of the power gate |
+| flush | D holds 0 for the first 6 edges | every flop holds a defined value before the pattern starts |
+| window | 16 periods from a quarter period before edge 14 | whole pattern repeats (at 12.5% two repeats of eight cycles, one rise and one fall of every D), after FF3 has toggled in the pattern |
+| transient step | tran 5p | as the other benches have it, until the step study |
+
+Q of every flop is read back just before every edge from edge 4 on (104 samples a run), and every sample lies within 10% of the rail that the pattern names.
+
+### Nets and parasitics
+
+The SPEF that OpenSTA reads and the deck's resistors and capacitors are written from one table of nets.
+
+| net | driver | loads | wire capacitance (fF) | resistors (ohm) |
+|---|---|---|---|---|
+| clk | clk | ff0:CLK, ff1:CLK, ff2:CLK, ff3:CLK | 8 | 25, 10, 25, 10, 25, 10, 25, 10 |
+| d | d | ff0:D | 1 | 10, 10 |
+| q0 | ff0:Q | ff1:D | 1.5 | 10, 10, 10 |
+| q1 | ff1:Q | ff2:D | 1.5 | 10, 10, 10 |
+| q2 | ff2:Q | ff3:D | 1.5 | 10, 10, 10 |
+| q3 | ff3:Q | load:A | 1.5 | 10, 10, 10 |
+| q_bar | load:Y | q_bar | 0.5 | 10, 10 |
+
+## Power
+
+OpenSTA's figures are the sum of the four flops' report_power, with set_power_activity on the data input at 0.125 and 1.0 transitions per clock period.
+
+| pattern | ngspice (uW) | OpenSTA internal (uW) | switching (uW) | leakage (pW) | OpenSTA total (uW) | error | gate (10%) |
+|---|---|---|---|---|---|---|---|
+| 12.5% | 46.734 | 46.105 | 0.702 | 68.19 | 46.807 | +0.16% | pass |
+| 100% | 85.500 | 80.002 | 5.619 | 68.19 | 85.622 | +0.14% | pass |
+
+Per flop, in uW:
+
+| pattern | FF0 ngspice | FF0 OpenSTA | FF1 ngspice | FF1 OpenSTA | FF2 ngspice | FF2 OpenSTA | FF3 ngspice | FF3 OpenSTA |
+|---|---|---|---|---|---|---|---|---|
+| 12.5% | 11.678 | 11.696 | 11.675 | 11.694 | 11.675 | 11.694 | 11.706 | 11.723 |
+| 100% | 21.327 | 21.359 | 21.308 | 21.343 | 21.307 | 21.343 | 21.558 | 21.577 |
+
+## Arrivals
+
+CK at the launching flop's pin to D at the next flop, both at 50%, from the 100% run. OpenSTA's clock is ideal, so its arrival at D is the launching flop's CK-to-Q delay and the Q net's wire delay. The SDF is written by the OpenSTA session that read the SPEF and read back by a second session without it.
+
+| path | ngspice (ps) | OpenSTA with SPEF (ps) | error | gate (10%) | OpenSTA from SDF (ps) | SDF less SPEF (ps) |
+|---|---|---|---|---|---|---|
+| FF1.D, rise | 363.33 | 355.94 | -2.03% | pass | 355.936 | 0.0000 |
+| FF1.D, fall | 369.97 | 361.91 | -2.18% | pass | 361.913 | 0.0000 |
+| FF2.D, rise | 363.35 | 355.94 | -2.04% | pass | 355.936 | 0.0000 |
+| FF2.D, fall | 370.06 | 361.91 | -2.20% | pass | 361.913 | 0.0000 |
+| FF3.D, rise | 363.37 | 355.94 | -2.05% | pass | 355.936 | 0.0000 |
+| FF3.D, fall | 370.07 | 361.91 | -2.20% | pass | 361.913 | 0.0000 |
+
+The worst is FF3.D, fall, -2.20% from ngspice. The Q nets' wire delay in OpenSTA's timed paths is 0.077 ps, from the SPEF, and OpenSTA finds 0 drivers without parasitics. The 12.5% run gives arrivals within 0.29 ps of the 100% run.
+
+## Slews given to OpenSTA
+
+Slews are 20% to 80% times, which is what the Liberty's transition means with its 20/80 thresholds. The CK slew given is the mean over the four CK pins.
+
+| pattern | CK rise (ps) | CK fall (ps) | CK spread over the pins (ps) | D rise at FF0 (ps) | D fall at FF0 (ps) |
+|---|---|---|---|---|---|
+| 12.5% | 190.25 | 71.82 | 0.239 | 45.76 | 17.04 |
+| 100% | 189.81 | 71.82 | 0.236 | 45.76 | 17.04 |
+
+## Hand calculation at 100%
+
+Each flop's OpenSTA power is rebuilt from the Liberty tables with OpenSTA's own slews and loads. The CK internal power is the held and toggling groups' rise table at the CK rise slew and fall table at the CK fall slew, averaged, each group weighted by the probability of its when string (one half each), times two transitions per period. The Q arc's rise table is read at the CK rise slew and its fall table at the CK fall slew, both at the Q net's load, averaged and taken once per Q transition. D's tables are read at D's own rise and fall slews. Switching is CL VDD^2 / 2 per transition of Q, and leakage is the mean of the eight states, each of which has probability one eighth. Tables are interpolated linearly in each axis and extrapolated from the last interval, as OpenSTA does.
+
+| flop | D slews (ps) | Q load (fF) | CK (uW) | Q arc (uW) | D (uW) | internal, hand / OpenSTA (uW) | error | switching, hand / OpenSTA (uW) | error | leakage, hand / OpenSTA (pW) | error |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff0 | 45.82 / 17.10 | 3.3284 | 10.3158 | 9.0531 | 0.6421 | 20.0110 / 20.0110 | +0.0000% | 1.3480 / 1.3480 | -0.0000% | 17.0469 / 17.0469 | +0.0000% |
+| ff1 | 51.02 / 29.18 | 3.3284 | 10.3158 | 9.0531 | 0.6259 | 19.9948 / 19.9948 | +0.0000% | 1.3480 / 1.3480 | -0.0000% | 17.0469 / 17.0469 | +0.0000% |
+| ff2 | 51.02 / 29.18 | 3.3284 | 10.3158 | 9.0531 | 0.6259 | 19.9948 / 19.9948 | +0.0000% | 1.3480 / 1.3480 | -0.0000% | 17.0469 / 17.0469 | +0.0000% |
+| ff3 | 51.02 / 29.18 | 3.8900 | 10.3158 | 9.0600 | 0.6259 | 20.0017 / 20.0017 | -0.0000% | 1.5755 / 1.5755 | +0.0000% | 17.0469 / 17.0469 | +0.0000% |
+
+The CK slews are those set on the clock (189.81 ps rise, 71.82 ps fall). A factor of 2 in one activity moves its part by the whole part, so the tolerance must lie below the smallest part's share of its component. That is D internal power, 3.13% of the internal power, so we compare every component within 0.5%. The hand calculation reads OpenSTA's figures to nine digits, so rounding stays far below that.
+
+## OpenSTA conventions
+
+- set_power_activity -activity counts transitions per clock period (of the fastest clock when none is named), so one D change on one cycle in eight is 0.125 and a change on every cycle is 1.0. The duty is the probability of the high level, 0.5 here. A register's Q takes D's activity and duty.
+- An input pin's internal power reads each edge's table at the pin's own slew of that edge, averages the two edges and multiplies by the pin's transitions per second and the when string's probability. For a pin on an ideal clock the slew is the clock's set_clock_transition of that edge, not a propagated one.
+- An output pin's internal power reads each output edge's table at the related pin's slew of the matching edge for a positive-unate or non-unate arc (the opposite edge for a negative-unate one) and the output's total net capacitance, averages the two edges and multiplies by the output's transitions per second. The Q fall table is therefore read at the CK fall slew, although Q falls on a CK rise.
+- The load of the Q arc's power and of switching is the net's pin capacitance plus the SPEF's wire capacitance, with the larger of an input pin's rise and fall capacitance.
+- Of two libraries that hold the same cell, the instances link to the one read first, but every later read library that holds the cell becomes its cell for delay and power, so timing and power use the one read last. Each remap also compares the two cells' arcs and warns about every arc that one lacks (the kit's dfxtp_1 has setup, hold and width arcs that the written Liberty lacks), so no order of reading the whole kit Liberty with the written one is free of warnings. The check therefore gives OpenSTA the kit's Liberty header and its inv_1 cell alone, written as they stand, and the written Liberty is the only one that holds dfxtp_1.
+
+## Library links
+
+| instance | cell | library | file |
+|---|---|---|---|
+| ff0 | sky130_fd_sc_hd__dfxtp_1 | zeflop_extracted_tt_025C_1v80 | build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib |
+| ff1 | sky130_fd_sc_hd__dfxtp_1 | zeflop_extracted_tt_025C_1v80 | build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib |
+| ff2 | sky130_fd_sc_hd__dfxtp_1 | zeflop_extracted_tt_025C_1v80 | build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib |
+| ff3 | sky130_fd_sc_hd__dfxtp_1 | zeflop_extracted_tt_025C_1v80 | build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib |
+| load | sky130_fd_sc_hd__inv_1 | sky130_fd_sc_hd__tt_025C_1v80 | build/register/tt_025C_1v80/inv_1.lib |
+
+## Benchmark
+
+Figures of the last check whose 2 ngspice tables all started from an empty cache, run with --jobs 2. CPU time is that of the child processes as the operating system counts it.
+
+| figure | value |
+|---|---|
+| ngspice CPU time (s) | 49.7 |
+| OpenSTA CPU time (s) | 0.3 |
+| wall time (s) | 25.5 |
