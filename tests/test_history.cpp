@@ -8,9 +8,10 @@
 using namespace zeflop;
 
 // CLOCK-FALL HISTORY
-// A second simulation with a periodic clock: Q toggles, then eight held cycles follow. Its first
-// fall must be the arc bench's f_a and its last fall the arc bench's f_h, as booked from the CK
-// slew 0.0531 ns row of the grid, at the load 3.43 fF. The arc table is the one the
+// A second simulation with a periodic clock: Q toggles, then held cycles follow. Its first fall
+// must be the arc bench's f_a and its last fall, eight held cycles on, the arc bench's f_h, as
+// booked from the CK slew 0.0531 ns row of the grid, at the load 3.43 fF. Where D moves back
+// before the first fall, that fall must be the arc bench's f_ta. The arc table is the one the
 // characterisation runs, so it is a cache hit after make lib.
 TEST(History, EightHeldCyclesAfterAToggle) {
   auto setup = cell::load_setup("sky130A", "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted", "build");
@@ -38,20 +39,25 @@ TEST(History, EightHeldCyclesAfterAToggle) {
   struct Case {
     const char* name;
     std::size_t point;
-    bool q;
-    double f_a, f_h;
+    bool toggled, held;          // Q after the toggle and at the end
+    double first, last;          // booked: the first fall after the toggle, the last held fall
+    bool history;                // the first fall must lie above the last
   };
-  for (const Case& c : {Case{"Q = 1", 0, true, booked.fall_after_toggle_q1[0], booked.clock_fall_held_q1[0]},
-                        Case{"Q = 0", 1, false, booked.fall_after_toggle_q0[0], booked.clock_fall_held_q0[0]}}) {
+  for (const Case& c : {Case{"f_a, Q = 1", 0, true, true, booked.fall_after_toggle_q1[0], booked.clock_fall_held_q1[0], true},
+                        Case{"f_a, Q = 0", 1, false, false, booked.fall_after_toggle_q0[0], booked.clock_fall_held_q0[0], true},
+                        Case{"f_ta, master to 0", 2, true, false, booked.fall_both_to0[0], booked.clock_fall_held_q0[0], false},
+                        Case{"f_ta, master to 1", 3, false, true, booked.fall_both_to1[0], booked.clock_fall_held_q1[0], false}}) {
     SCOPED_TRACE(c.name);
     const auto& v = results[1].points[c.point];
-    ASSERT_EQ(v.at("v_toggled") > 0.5 * vdd, c.q) << "Q did not toggle";
-    ASSERT_EQ(v.at("v_output") > 0.5 * vdd, c.q) << "Q did not hold";
+    ASSERT_EQ(v.at("v_toggled") > 0.5 * vdd, c.toggled) << "Q did not toggle";
+    ASSERT_EQ(v.at("v_output") > 0.5 * vdd, c.held) << "Q did not end where it should";
     const double first = fall(v, "first"), last = fall(v, "last");
-    std::cout << c.name << ": first fall " << first * 1e15 << " fJ against f_a " << c.f_a * 1e15 << " fJ; last fall "
-              << last * 1e15 << " fJ against f_h " << c.f_h * 1e15 << " fJ\n";
-    EXPECT_NEAR(c.f_a, first, 0.01 * std::abs(first));
-    EXPECT_NEAR(c.f_h, last, 0.01 * std::abs(last));
-    EXPECT_GT(first - last, 0.02 * std::abs(last)) << "the history is too small here to tell f_a from f_h";
+    std::cout << c.name << ": first fall " << first * 1e15 << " fJ against " << c.first * 1e15 << " fJ booked; last fall "
+              << last * 1e15 << " fJ against f_h " << c.last * 1e15 << " fJ\n";
+    EXPECT_NEAR(c.first, first, 0.01 * std::abs(first));
+    EXPECT_NEAR(c.last, last, 0.01 * std::abs(last));
+    if (c.history) {
+      EXPECT_GT(first - last, 0.02 * std::abs(last)) << "the history is too small here to tell f_a from f_h";
+    }
   }
 }

@@ -52,15 +52,17 @@ spice::Table data_low_table(const Setup& setup, double slew, double load) {
   return table;
 }
 
-// Eight held cycles after a toggle: the first fall after it (6 per) and the last (20 per), with Q
-// toggled to 1 (D rising) and to 0 (D falling)
+// Held cycles after a toggle: the first fall after it (6 per) and the last (20 per), with Q toggled
+// to 1 (D rising) and to 0 (D falling); with back = 1, D moves back before the first fall, which
+// is then a flip right after a toggle
 spice::Table history_table(const Setup& setup, double slew, double load) {
   auto table = sequence_table(setup, "history", slew, load, 21);
   table.vars["clock_net"] = detail::lower(setup.cell.clock().name);
   for (const auto& pin : setup.cell.pins)
     if (pin.role == "data") table.vars["data_net"] = detail::lower(pin.name);
   table.results = {"q_first", "i_first", "q_last", "i_last", "v_toggled", "v_output"};
-  table.points = {{{"d0", "0"}}, {{"d0", "1"}}};
+  table.points = {{{"d0", "0"}, {"back", "0"}}, {{"d0", "1"}, {"back", "0"}}, {{"d0", "0"}, {"back", "1"}},
+                  {{"d0", "1"}, {"back", "1"}}};
   return table;
 }
 
