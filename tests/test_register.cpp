@@ -250,7 +250,7 @@ std::string sta_output() {
   text += "zeflop_section nets\n";
   for (int k = 0; k < flop_count; ++k)
     text += fmt::format("zeflop_net q{}\nNet q{}\n Pin capacitance: 0.001828-0.002390\n Total capacitance: 0.003328-0.003890\n", k, k);
-  text += "zeflop_section links\nzeflop_link ff0 sky130_fd_sc_hd__dfxtp_1 zeflop_extracted /tmp/a.lib\n";
+  text += "zeflop_section links\nzeflop_link ff0 sky130_fd_sc_hd__dfxtp_1 zeflop_extracted build/a.lib\n";
   text += "zeflop_section annotation\nFound 0 unannotated drivers.\nFound 0 partially unannotated drivers.\n";
   return text + "zeflop_end\n";
 }
@@ -278,7 +278,7 @@ TEST(RegisterSta, ParsesEverySection) {
   EXPECT_NEAR(report.rise[0].clock_slew, 0.19, 1e-9);
   EXPECT_NEAR(report.data_fall[3], 0.02919, 1e-9);
   EXPECT_NEAR(report.load[0], 0.00389, 1e-12);
-  EXPECT_EQ(report.links.at(0).file, "/tmp/a.lib");
+  EXPECT_EQ(report.links.at(0).file, "build/a.lib");
   EXPECT_EQ(report.unannotated, 0);
 }
 
@@ -308,7 +308,7 @@ TEST(RegisterSta, PathOnTheWrongEdgeFails) {
 }
 
 // HAND CALCULATION
-// A flop whose tables are small enough to work by hand, at a 4 ns period (library units: ns, pF, pJ)
+// A flop whose tables are small enough for a hand calculation, at a 4 ns period (library units: ns, pF, pJ)
 TEST(RegisterHand, SyntheticFlop) {
   FlopModel model;
   model.vdd = 1.8;

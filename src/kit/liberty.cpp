@@ -340,6 +340,19 @@ double require_number(const Reader& r, const Group& g, const std::string& key) {
   return number(r, a.values.front(), a.line, key);
 }
 
+Units units_of(const Reader& reader, const Group& lib) {
+  Units u;
+  u.time = require_text(reader, lib, "time_unit");
+  u.voltage = require_text(reader, lib, "voltage_unit");
+  u.leakage_power = require_text(reader, lib, "leakage_power_unit");
+  const Attribute& cap = require(reader, lib, "capacitive_load_unit");
+  if (cap.values.size() != 2) reader.fail(cap.line, "capacitive_load_unit needs a value and a unit");
+  u.capacitance = number(reader, cap.values[0], cap.line, cap.name);
+  u.capacitance_unit = cap.values[1];
+  u.nom_voltage = require_number(reader, lib, "nom_voltage");
+  return u;
+}
+
 // CELL TABLES
 const char* const table_names[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                    "rise_power", "fall_power", "rise_constraint", "fall_constraint"};
@@ -438,15 +451,14 @@ Header read_header(const fs::path& liberty) {
   Group lib = reader.library([](const std::string&) { return CellAction::Stop; });
   Header h;
 
-  h.time_unit = require_text(reader, lib, "time_unit");
-  h.voltage_unit = require_text(reader, lib, "voltage_unit");
-  h.leakage_power_unit = require_text(reader, lib, "leakage_power_unit");
+  Units units = units_of(reader, lib);
+  h.time_unit = units.time;
+  h.voltage_unit = units.voltage;
+  h.leakage_power_unit = units.leakage_power;
+  h.capacitive_load_unit = units.capacitance;
+  h.capacitive_load_unit_name = units.capacitance_unit;
   h.current_unit = require_text(reader, lib, "current_unit");
   h.pulling_resistance_unit = require_text(reader, lib, "pulling_resistance_unit");
-  const Attribute& cap = require(reader, lib, "capacitive_load_unit");
-  if (cap.values.size() != 2) reader.fail(cap.line, "capacitive_load_unit needs a value and a unit");
-  h.capacitive_load_unit = number(reader, cap.values[0], cap.line, cap.name);
-  h.capacitive_load_unit_name = cap.values[1];
 
   h.input_threshold_pct_rise = require_number(reader, lib, "input_threshold_pct_rise");
   h.input_threshold_pct_fall = require_number(reader, lib, "input_threshold_pct_fall");
@@ -457,7 +469,7 @@ Header read_header(const fs::path& liberty) {
   h.slew_upper_threshold_pct_rise = require_number(reader, lib, "slew_upper_threshold_pct_rise");
   h.slew_upper_threshold_pct_fall = require_number(reader, lib, "slew_upper_threshold_pct_fall");
   h.slew_derate_from_library = require_number(reader, lib, "slew_derate_from_library");
-  h.nom_voltage = require_number(reader, lib, "nom_voltage");
+  h.nom_voltage = units.nom_voltage;
   h.nom_temperature = require_number(reader, lib, "nom_temperature");
   h.nom_process = require_number(reader, lib, "nom_process");
   h.delay_model = require_text(reader, lib, "delay_model");
@@ -484,16 +496,7 @@ Header read_header(const fs::path& liberty) {
 Units read_units(const fs::path& liberty) {
   Reader reader(liberty);
   Group lib = reader.library([](const std::string&) { return CellAction::Stop; });
-  Units u;
-  u.time = require_text(reader, lib, "time_unit");
-  u.voltage = require_text(reader, lib, "voltage_unit");
-  u.leakage_power = require_text(reader, lib, "leakage_power_unit");
-  const Attribute& cap = require(reader, lib, "capacitive_load_unit");
-  if (cap.values.size() != 2) reader.fail(cap.line, "capacitive_load_unit needs a value and a unit");
-  u.capacitance = number(reader, cap.values[0], cap.line, cap.name);
-  u.capacitance_unit = cap.values[1];
-  u.nom_voltage = require_number(reader, lib, "nom_voltage");
-  return u;
+  return units_of(reader, lib);
 }
 
 // LEAKAGE
