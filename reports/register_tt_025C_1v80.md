@@ -1,6 +1,6 @@
 # 4-bit register of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80
 
-Made by `zeflop register --lib build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib --corner tt_025C_1v80 --report reports/register_tt_025C_1v80.md` at commit 445a803. Every figure below is from that run.
+Made by `zeflop register --lib build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib --corner tt_025C_1v80 --report reports/register_tt_025C_1v80.md` at commit d6f7591. Every figure below is from that run.
 
 The register is four extracted sky130_fd_sc_hd__dfxtp_1 in a chain (FF0.Q to FF1.D and so on), each on its own supply source, so that each flop's supply current is measured alone. An ideal clock source drives the CK pins through two kit sky130_fd_sc_hd__inv_1 (extracted netlist), an ideal pattern source drives FF0.D through a third, and FF3.Q loads a fourth. The drivers and the load inverter share a supply of their own. ngspice power is each flop's supply current times VDD, averaged over whole pattern repeats and summed over the four flops.
 
@@ -39,8 +39,8 @@ OpenSTA's figures are the sum of the four flops' report_power, with set_power_ac
 
 | pattern | ngspice (uW) | OpenSTA internal (uW) | switching (uW) | leakage (pW) | OpenSTA total (uW) | error | gate (10%) |
 |---|---|---|---|---|---|---|---|
-| 12.5% | 46.734 | 46.105 | 0.702 | 68.19 | 46.807 | +0.16% | pass |
-| 100% | 85.500 | 80.002 | 5.619 | 68.19 | 85.622 | +0.14% | pass |
+| 12.5% | 46.734 | 46.105 | 0.702 | 61.06 | 46.807 | +0.16% | pass |
+| 100% | 85.500 | 80.002 | 5.619 | 61.06 | 85.622 | +0.14% | pass |
 
 Per flop, in uW:
 
@@ -79,10 +79,10 @@ Each flop's OpenSTA power is rebuilt from the Liberty tables with OpenSTA's own 
 
 | flop | D slews (ps) | Q load (fF) | CK (uW) | Q arc (uW) | D (uW) | internal, hand / OpenSTA (uW) | error | switching, hand / OpenSTA (uW) | error | leakage, hand / OpenSTA (pW) | error |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ff0 | 45.82 / 17.10 | 3.3284 | 10.3158 | 9.0531 | 0.6421 | 20.0110 / 20.0110 | +0.0000% | 1.3480 / 1.3480 | -0.0000% | 17.0469 / 17.0469 | +0.0000% |
-| ff1 | 51.02 / 29.18 | 3.3284 | 10.3158 | 9.0531 | 0.6259 | 19.9948 / 19.9948 | +0.0000% | 1.3480 / 1.3480 | -0.0000% | 17.0469 / 17.0469 | +0.0000% |
-| ff2 | 51.02 / 29.18 | 3.3284 | 10.3158 | 9.0531 | 0.6259 | 19.9948 / 19.9948 | +0.0000% | 1.3480 / 1.3480 | -0.0000% | 17.0469 / 17.0469 | +0.0000% |
-| ff3 | 51.02 / 29.18 | 3.8900 | 10.3158 | 9.0600 | 0.6259 | 20.0017 / 20.0017 | -0.0000% | 1.5755 / 1.5755 | +0.0000% | 17.0469 / 17.0469 | +0.0000% |
+| ff0 | 45.82 / 17.10 | 3.3284 | 10.3158 | 9.0531 | 0.6421 | 20.0110 / 20.0110 | +0.0000% | 1.3480 / 1.3480 | -0.0000% | 15.2653 / 15.2653 | +0.0000% |
+| ff1 | 51.02 / 29.18 | 3.3284 | 10.3158 | 9.0531 | 0.6259 | 19.9948 / 19.9948 | +0.0000% | 1.3480 / 1.3480 | -0.0000% | 15.2653 / 15.2653 | +0.0000% |
+| ff2 | 51.02 / 29.18 | 3.3284 | 10.3158 | 9.0531 | 0.6259 | 19.9948 / 19.9948 | +0.0000% | 1.3480 / 1.3480 | -0.0000% | 15.2653 / 15.2653 | +0.0000% |
+| ff3 | 51.02 / 29.18 | 3.8900 | 10.3158 | 9.0600 | 0.6259 | 20.0017 / 20.0017 | -0.0000% | 1.5755 / 1.5755 | +0.0000% | 15.2653 / 15.2653 | +0.0000% |
 
 The CK slews are those set on the clock (189.81 ps rise, 71.82 ps fall). A factor of 2 in one activity moves its part by the whole part, so the tolerance must lie below the smallest part's share of its component. That is D internal power, 3.13% of the internal power, so we compare every component within 0.5%. The hand calculation reads OpenSTA's figures to nine digits, so rounding stays far below that.
 
@@ -110,6 +110,6 @@ Figures of the last check whose 2 ngspice tables all started from an empty cache
 
 | figure | value |
 |---|---|
-| ngspice CPU time (s) | 49.7 |
-| OpenSTA CPU time (s) | 0.3 |
-| wall time (s) | 25.5 |
+| ngspice CPU time (s) | 36.4 |
+| OpenSTA CPU time (s) | 0.2 |
+| wall time (s) | 18.8 |
