@@ -113,11 +113,10 @@ CheckResult run_check(const CheckOptions& o) {
   spice::PoolOptions pool;
   pool.jobs = o.jobs > 0 ? o.jobs : static_cast<int>(std::thread::hardware_concurrency());
   pool.build_dir = o.build;
-  double spice_before = children_cpu();
   auto results = spice::run_tables(tables, pool);
-  r.ngspice_cpu = children_cpu() - spice_before;
   spice::RunFigures figures;
   std::string errors = figures.add(results);
+  r.ngspice_cpu = figures.cpu_seconds;
   if (!errors.empty()) throw std::runtime_error("register bench failed:\n" + errors);
   r.tables = figures.tables;
   r.cache_hits = figures.cache_hits;

@@ -37,11 +37,12 @@ std::string table_rule(std::size_t columns) {
 std::string benchmark_table(const spice::RunFigures& run, int jobs) {
   if (!(run.wall_seconds > 0)) throw std::runtime_error("the run has no wall time to report");
   std::string text = table_row({"figure", "value"}) + table_rule(2);
-  text += table_row({"tables", std::to_string(run.tables)}) + table_row({"cache hits", std::to_string(run.cache_hits)});
+  text += table_row({"tables", std::to_string(run.tables)}) + table_row({"ngspice sessions", std::to_string(run.sessions)});
+  text += table_row({"sessions from the cache", std::to_string(run.cache_hits)});
   text += table_row({"transients run", std::to_string(run.transients)});
-  text += table_row({"summed ngspice analysis time (s)", fmt::format("{:.1f}", run.analysis_seconds)});
+  text += table_row({"ngspice CPU time, user plus system (s)", fmt::format("{:.1f}", run.cpu_seconds)});
   text += table_row({fmt::format("wall time with --jobs {} (s)", jobs), fmt::format("{:.1f}", run.wall_seconds)});
-  text += table_row({"analysis time over wall time", fmt::format("{:.2f}", run.analysis_seconds / run.wall_seconds)});
+  text += table_row({"CPU time over wall time", fmt::format("{:.2f}", run.cpu_seconds / run.wall_seconds)});
   return text;
 }
 
@@ -50,8 +51,9 @@ void save_stats(const fs::path& path, const RunStats& s) {
   fs::create_directories(path.parent_path());
   std::ofstream out(path);
   const auto& r = s.run;
-  out << "tables = " << r.tables << "\ncache_hits = " << r.cache_hits << "\ntransients = " << r.transients
-      << fmt::format("\nanalysis_seconds = {:.3f}\nwall_seconds = {:.3f}\n", r.analysis_seconds, r.wall_seconds)
+  out << "tables = " << r.tables << "\nsessions = " << r.sessions << "\ncache_hits = " << r.cache_hits
+      << "\ntransients = " << r.transients
+      << fmt::format("\nngspice_cpu_seconds = {:.3f}\nwall_seconds = {:.3f}\n", r.cpu_seconds, r.wall_seconds)
       << "jobs = " << s.jobs << "\n";
   if (!out) throw std::runtime_error("cannot write " + path.string());
 }
@@ -67,18 +69,21 @@ RunStats load_stats(const fs::path& path) {
   RunStats s;
   auto integer = [&](const char* key) {
     auto v = t[key].value<int64_t>();
-    if (!v) throw std::runtime_error(path.string() + ": missing " + key);
+    if (!v) throw std::runtime_error(path.string() + ": missing " + key + "; run zeflop lib from an empty cache again");
+    if (*v < 0) throw std::runtime_error(path.string() + ": negative " + key);
     return *v;
   };
   auto real = [&](const char* key) {
     auto v = t[key].value<double>();
-    if (!v) throw std::runtime_error(path.string() + ": missing " + key);
+    if (!v) throw std::runtime_error(path.string() + ": missing " + key + "; run zeflop lib from an empty cache again");
+    if (!(*v >= 0)) throw std::runtime_error(path.string() + ": " + key + " is not a time");
     return *v;
   };
   s.run.tables = integer("tables");
+  s.run.sessions = integer("sessions");
   s.run.cache_hits = integer("cache_hits");
   s.run.transients = integer("transients");
-  s.run.analysis_seconds = real("analysis_seconds");
+  s.run.cpu_seconds = real("ngspice_cpu_seconds");
   s.run.wall_seconds = real("wall_seconds");
   s.jobs = static_cast<int>(integer("jobs"));
   return s;

@@ -30,7 +30,7 @@ std::string git_commit();
 std::string table_row(const std::vector<std::string>& cells);
 std::string table_rule(std::size_t columns);
 
-// The benchmark table of a report: transients, summed analysis time, wall time with --jobs and their ratio
+// The benchmark table of a report: sessions, transients, ngspice CPU time, wall time with --jobs and their ratio
 std::string benchmark_table(const spice::RunFigures& run, int jobs);
 
 }  // namespace zeflop::report

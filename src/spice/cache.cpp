@@ -8,6 +8,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <mutex>
+#include <regex>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -132,8 +133,9 @@ std::string relocatable(const std::string& text) {
   return out;
 }
 
-std::string key_of(const std::string& deck_text, const fs::path& deck_dir, FileHashes* hashes) {
+std::string key_of(const std::string& deck_text, const fs::path& deck_dir, int checks, FileHashes* hashes) {
   Sha256 hash;
+  hash.update("zeflop log checks " + std::to_string(checks) + "\n");
   hash.update(relocatable(deck_text));
   hash.update("\n", 1);
   for (const fs::path& file : included_files(deck_text, deck_dir)) {
@@ -201,83 +203,140 @@ std::string ngspice_version() {
   return version;
 }
 
-std::string cache_key(const std::string& deck_text, const fs::path& deck_dir) {
-  return key_of(deck_text, deck_dir, nullptr);
+std::string cache_key(const std::string& deck_text, const fs::path& deck_dir, int checks) {
+  return key_of(deck_text, deck_dir, checks, nullptr);
 }
 
 std::string cache_key(const std::string& deck_text, const fs::path& deck_dir, FileHashes& hashes) {
-  return key_of(deck_text, deck_dir, &hashes);
+  return key_of(deck_text, deck_dir, log_checks_version, &hashes);
 }
 
 // CACHE ENTRIES
 
 Cache::Cache(fs::path dir) : dir_(std::move(dir)) {}
 
-std::optional<std::vector<Values>> Cache::load(const std::string& key) const {
+fs::path Cache::entry_path(const std::string& key) const {
   check_key(key);
-  fs::path path = dir_ / (key + ".txt");
-  std::ifstream in(path, std::ios::binary);
-  if (!in) {
-    std::error_code error;
-    if (!fs::exists(path, error)) return std::nullopt;
-    throw std::runtime_error("cannot read cache entry " + path.string());
+  return dir_ / (key + ".txt");
+}
+
+CacheLookup Cache::load(const std::string& key, std::size_t npoints) const {
+  static const std::regex count_line(R"(^points ([0-9]{1,9})$)");
+  static const std::regex digest_line(R"(^sha256 ([0-9a-f]{64})$)");
+  fs::path path = entry_path(key);
+  CacheLookup lookup;
+  std::string text;
+  {
+    std::ifstream in(path, std::ios::binary);
+    if (!in) {
+      std::error_code error;
+      if (!fs::exists(path, error)) return lookup;
+      throw std::runtime_error("cannot read cache entry " + path.string());
+    }
+    std::ostringstream content;
+    content << in.rdbuf();
+    if (in.bad()) throw std::runtime_error("cannot read cache entry " + path.string());
+    text = content.str();
   }
 
-  std::vector<Values> points;
+  auto bad = [&](const std::string& problem) {
+    lookup.state = CacheLookup::State::bad;
+    lookup.points.clear();
+    lookup.problem = problem;
+    return lookup;
+  };
+
+  // HEADER
+  std::smatch match;
+  std::size_t count_end = text.find('\n');
+  std::string first = text.substr(0, count_end);
+  if (count_end == std::string::npos || !std::regex_match(first, match, count_line)) return bad("it has no point count");
+  std::size_t count = std::stoul(match[1]);
+  std::size_t digest_end = text.find('\n', count_end + 1);
+  std::string second = digest_end == std::string::npos ? std::string() : text.substr(count_end + 1, digest_end - count_end - 1);
+  if (!std::regex_match(second, match, digest_line)) return bad("it has no digest");
+  std::string values = text.substr(digest_end + 1);
+  if (sha256_hex(values) != match[1]) return bad("its values do not match its digest");
+  if (count != npoints) {
+    return bad("it holds " + std::to_string(count) + " points, the session " + std::to_string(npoints));
+  }
+
+  // VALUES
+  std::vector<Values> points(count);
+  std::istringstream lines(values);
   std::string line;
-  std::size_t number = 0;
-  while (std::getline(in, line)) {
+  std::size_t number = 2;
+  while (std::getline(lines, line)) {
     ++number;
-    auto garbled = [&]() {
-      return std::runtime_error("garbled cache entry " + path.string() + " line " + std::to_string(number));
-    };
+    std::string garbled = "line " + std::to_string(number) + " is garbled";
     std::istringstream fields(line);
     std::string index_text, name, value_text, extra;
-    if (!(fields >> index_text >> name >> value_text) || (fields >> extra)) throw garbled();
+    if (!(fields >> index_text >> name >> value_text) || (fields >> extra)) return bad(garbled);
     if (index_text.empty() || index_text.size() > 9 ||
         index_text.find_first_not_of("0123456789") != std::string::npos) {
-      throw garbled();
+      return bad(garbled);
     }
     std::size_t index = std::stoul(index_text);
     char* end = nullptr;
     double value = std::strtod(value_text.c_str(), &end);
-    if (end != value_text.c_str() + value_text.size() || !std::isfinite(value)) throw garbled();
-    if (index >= points.size()) points.resize(index + 1);
-    if (!points[index].emplace(name, value).second) throw garbled();
+    if (end != value_text.c_str() + value_text.size() || !std::isfinite(value)) return bad(garbled);
+    if (index >= count) return bad("line " + std::to_string(number) + " names point " + index_text);
+    if (!points[index].emplace(name, value).second) return bad("line " + std::to_string(number) + " repeats a value");
   }
-  if (in.bad()) throw std::runtime_error("cannot read cache entry " + path.string());
-  return points;
+  if (!values.empty() && values.back() != '\n') return bad("its last line is unended");
+  lookup.state = CacheLookup::State::hit;
+  lookup.points = std::move(points);
+  return lookup;
 }
 
 void Cache::store(const std::string& key, const std::vector<Values>& points) const {
-  check_key(key);
+  fs::path path = entry_path(key);
   static std::atomic<unsigned> counter{0};
-  fs::create_directories(dir_);
-  fs::path path = dir_ / (key + ".txt");
-  fs::path temporary = dir_ / (key + ".txt.tmp." + std::to_string(::getpid()) + "." + std::to_string(counter++));
 
+  // VALUE LINES
+  std::string values;
+  for (std::size_t index = 0; index < points.size(); ++index) {
+    for (const auto& [name, value] : points[index]) {
+      if (name.empty() || name.find_first_of(" \t\r\n") != std::string::npos || !std::isfinite(value)) {
+        throw std::runtime_error("cannot cache value '" + name + "' of point " + std::to_string(index));
+      }
+      char text[64];
+      std::snprintf(text, sizeof text, "%.17g", value);
+      values += std::to_string(index) + ' ' + name + ' ' + text + '\n';
+    }
+  }
+  std::string entry = "points " + std::to_string(points.size()) + "\nsha256 " + sha256_hex(values) + "\n" + values;
+
+  // WRITE AND RENAME
+  // An interrupt waits for the guard, so an entry is either whole under its name or absent
+  InterruptGuard guard;
+  fs::create_directories(dir_);
+  fs::path temporary = dir_ / (key + ".txt.tmp." + std::to_string(::getpid()) + "." + std::to_string(counter++));
   {
     std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
     if (!out) throw std::runtime_error("cannot write cache entry " + temporary.string());
-    for (std::size_t index = 0; index < points.size(); ++index) {
-      for (const auto& [name, value] : points[index]) {
-        if (name.empty() || name.find_first_of(" \t\r\n") != std::string::npos || !std::isfinite(value)) {
-          out.close();
-          fs::remove(temporary);
-          throw std::runtime_error("cannot cache value '" + name + "' of point " + std::to_string(index));
-        }
-        char text[64];
-        std::snprintf(text, sizeof text, "%.17g", value);
-        out << index << ' ' << name << ' ' << text << '\n';
-      }
-    }
+    out << entry;
     out.close();
     if (!out) {
-      fs::remove(temporary);
+      std::error_code ignored;
+      fs::remove(temporary, ignored);
       throw std::runtime_error("cannot write cache entry " + temporary.string());
     }
   }
-  fs::rename(temporary, path);
+  std::error_code error;
+  fs::rename(temporary, path, error);
+  if (error) {
+    std::error_code ignored;
+    fs::remove(temporary, ignored);
+    throw std::runtime_error("cannot rename cache entry " + temporary.string() + ": " + error.message());
+  }
+}
+
+void Cache::remove(const std::string& key) const {
+  fs::path path = entry_path(key);
+  std::error_code error;
+  fs::remove(path, error);
+  if (error) throw std::runtime_error("cannot remove cache entry " + path.string() + ": " + error.message());
 }
 
 }  // namespace zeflop::spice

@@ -46,7 +46,7 @@ class Progress {
  private:
   void show() {
     if (!enabled_) return;
-    std::fprintf(stderr, "%stables %zu/%zu done, %zu cache hits%s", terminal_ ? "\r" : "", done_, total_, hits_,
+    std::fprintf(stderr, "%ssessions %zu/%zu done, %zu cache hits%s", terminal_ ? "\r" : "", done_, total_, hits_,
                  terminal_ ? "" : "\n");
     std::fflush(stderr);
     shown_ = true;
@@ -76,18 +76,28 @@ bool valid_folder_name(const std::string& name) {
   return !name.empty() && name != "." && name != ".." && name.find('/') == std::string::npos;
 }
 
-// A cache entry holds no line for a point without values, so short entries are padded
-std::string check_hit(const Table& table, std::vector<Values>& points) {
-  if (points.size() > table.points.size()) return "cache entry has more points than the table";
-  points.resize(table.points.size());
+std::string lacking(const Table& table, const std::vector<Values>& points) {
   for (std::size_t index = 0; index < points.size(); ++index) {
     for (const std::string& name : table.results) {
-      if (points[index].count(name) == 0) {
-        return "cache entry lacks " + name + " at point " + std::to_string(index);
-      }
+      if (points[index].count(name) == 0) return "it lacks " + name + " at point " + std::to_string(index);
     }
   }
   return "";
+}
+
+struct Session {
+  std::size_t table = 0;
+  std::size_t first = 0;                     // the table's index of its first point
+  Table part;
+  std::string deck;                          // stamped with its key
+  std::string key;
+  TableResult result;
+};
+
+std::string points_text(const Session& session) {
+  std::size_t count = session.part.points.size();
+  if (count <= 1) return "point " + std::to_string(session.first);
+  return "points " + std::to_string(session.first) + " to " + std::to_string(session.first + count - 1);
 }
 
 }  // namespace
@@ -95,46 +105,72 @@ std::string check_hit(const Table& table, std::vector<Values>& points) {
 std::vector<TableResult> run_tables(const std::vector<Table>& tables, const PoolOptions& options) {
   if (options.jobs < 0) throw std::invalid_argument("jobs must not be negative");
   std::vector<TableResult> results(tables.size());
-  std::vector<std::string> decks(tables.size());
-  std::vector<std::string> keys(tables.size());
-  std::vector<std::size_t> misses;
+  std::vector<std::string> plan_errors(tables.size());
+  std::vector<Session> sessions;
   Cache cache(options.build_dir / "cache");
-  Progress progress(tables.size(), options.progress);
 
-  auto fail = [&](std::size_t index, const std::string& reason) {
-    results[index] = TableResult();
-    results[index].error = "table " + tables[index].name + ": " + reason;
-    progress.failure(results[index].error);
-    progress.done(false);
-  };
-
-  // RENDER AND LOOK UP
+  // SESSIONS OF EVERY TABLE
   FileHashes hashes;
   for (std::size_t index = 0; index < tables.size(); ++index) {
     const Table& table = tables[index];
+    std::vector<Session> planned;
     try {
-      if (!valid_folder_name(table.name)) {
-        fail(index, "the name cannot be used as a folder name");
-        continue;
+      if (!valid_folder_name(table.name)) throw std::runtime_error("the name cannot be used as a folder name");
+      std::size_t first = 0;
+      for (Table& part : split_table(table)) {
+        Session session;
+        session.table = index;
+        session.first = first;
+        first += part.points.size();
+        std::string deck = render_table(part);
+        session.key = cache_key(deck, table.deck_template.parent_path(), hashes);
+        session.deck = stamp_key(deck, session.key);
+        session.part = std::move(part);
+        planned.push_back(std::move(session));
       }
-      decks[index] = render_table(table);
-      keys[index] = cache_key(decks[index], table.deck_template.parent_path(), hashes);
-      std::optional<std::vector<Values>> hit = cache.load(keys[index]);
-      if (!hit) {
-        misses.push_back(index);
-        continue;
-      }
-      std::string problem = check_hit(table, *hit);
-      if (!problem.empty()) {
-        fail(index, problem + " (" + keys[index] + ")");
-        continue;
-      }
-      results[index].ok = true;
-      results[index].cache_hit = true;
-      results[index].points = std::move(*hit);
-      progress.done(true);
     } catch (const std::exception& error) {
-      fail(index, error.what());
+      plan_errors[index] = "table " + table.name + ": " + error.what();
+      continue;
+    }
+    for (Session& session : planned) sessions.push_back(std::move(session));
+  }
+
+  Progress progress(sessions.size(), options.progress);
+  for (const std::string& error : plan_errors) {
+    if (!error.empty()) progress.failure(error);
+  }
+
+  // CACHE
+  std::vector<std::size_t> misses;
+  for (std::size_t slot = 0; slot < sessions.size(); ++slot) {
+    Session& session = sessions[slot];
+    const Table& table = tables[session.table];
+    TableResult& result = session.result;
+    try {
+      CacheLookup lookup = cache.load(session.key, session.part.points.size());
+      if (lookup.state == CacheLookup::State::hit) {
+        std::string problem = lacking(session.part, lookup.points);
+        if (problem.empty()) {
+          result.ok = true;
+          result.cache_hit = true;
+          result.points = std::move(lookup.points);
+          progress.done(true);
+          continue;
+        }
+        lookup.state = CacheLookup::State::bad;
+        lookup.problem = problem;
+      }
+      if (lookup.state == CacheLookup::State::bad) {
+        cache.remove(session.key);
+        progress.failure("cache entry " + cache.entry_path(session.key).string() + " of table " + table.name + ", " +
+                         points_text(session) + ", is removed, because " + lookup.problem +
+                         "; the session is simulated again");
+      }
+      misses.push_back(slot);
+    } catch (const std::exception& error) {
+      result.error = "table " + table.name + ", " + points_text(session) + ": " + error.what();
+      progress.failure(result.error);
+      progress.done(false);
     }
   }
 
@@ -146,32 +182,29 @@ std::vector<TableResult> run_tables(const std::vector<Table>& tables, const Pool
     while (true) {
       std::size_t slot = next++;
       if (slot >= misses.size()) return;
-      std::size_t index = misses[slot];
-      const Table& table = tables[index];
+      Session& session = sessions[misses[slot]];
       TableResult result;
       fs::path folder;
       try {
-        folder = unique_folder(options.build_dir / "runs", table.name);
-        result = run_session(table, decks[index], folder);
+        folder = unique_folder(options.build_dir / "runs", session.part.name);
+        result = run_session(session.part, session.deck, session.key, folder, session.first);
       } catch (const std::exception& error) {
         result = TableResult();
-        result.error = "table " + table.name + ": " + error.what();
+        result.error = "table " + session.part.name + ": " + error.what();
       }
       // A failed session keeps its folder, whose deck and log the error names
       if (result.ok) {
         std::error_code ignored;
         fs::remove_all(folder, ignored);
-      }
-      if (result.ok) {
         try {
-          cache.store(keys[index], result.points);
+          cache.store(session.key, result.points);
         } catch (const std::exception& error) {
-          progress.failure("warning: table " + table.name + " was not cached: " + error.what());
+          progress.failure("warning: table " + session.part.name + " was not cached: " + error.what());
         }
       } else {
         progress.failure(result.error);
       }
-      results[index] = std::move(result);
+      session.result = std::move(result);
       progress.done(false);
     }
   };
@@ -182,6 +215,45 @@ std::vector<TableResult> run_tables(const std::vector<Table>& tables, const Pool
     for (std::thread& thread : pool) thread.join();
   }
   progress.finish();
+
+  // ONE RESULT PER TABLE, IN POINT ORDER
+  for (std::size_t index = 0; index < tables.size(); ++index) {
+    if (!plan_errors[index].empty()) results[index].error = plan_errors[index];
+  }
+  std::vector<bool> failed(tables.size(), false);
+  for (Session& session : sessions) {
+    TableResult& joined = results[session.table];
+    const TableResult& part = session.result;
+    joined.sessions += 1;
+    joined.session_hits += part.cache_hit;
+    joined.cpu_seconds += part.cpu_seconds;
+    joined.transients += part.transients;
+    if (!part.ok) {
+      if (!failed[session.table]) {
+        joined.deck_path = part.deck_path;
+        joined.log_path = part.log_path;
+      }
+      failed[session.table] = true;
+      joined.error += part.error;
+      if (!joined.error.empty() && joined.error.back() != '\n') joined.error += '\n';
+      continue;
+    }
+    if (!part.cache_hit && !failed[session.table]) {
+      joined.deck_path = part.deck_path;
+      joined.log_path = part.log_path;
+    }
+    for (const Values& values : part.points) joined.points.push_back(values);
+  }
+  for (std::size_t index = 0; index < tables.size(); ++index) {
+    TableResult& joined = results[index];
+    joined.ok = plan_errors[index].empty() && !failed[index] && joined.sessions > 0;
+    joined.cache_hit = joined.ok && joined.session_hits == joined.sessions;
+    if (!joined.ok) {
+      joined.points.clear();
+      if (joined.error.empty()) joined.error = "table " + tables[index].name + ": no session ran";
+      while (!joined.error.empty() && joined.error.back() == '\n') joined.error.pop_back();
+    }
+  }
   return results;
 }
 
@@ -189,9 +261,10 @@ std::string RunFigures::add(const std::vector<TableResult>& results) {
   std::string errors;
   for (const auto& result : results) {
     tables += 1;
-    cache_hits += result.cache_hit;
+    sessions += result.sessions;
+    cache_hits += result.session_hits;
     transients += result.transients;
-    analysis_seconds += result.analysis_seconds;
+    cpu_seconds += result.cpu_seconds;
     if (!result.ok) errors += result.error + "\n";
   }
   return errors;

@@ -2,6 +2,7 @@
 
 #include <fcntl.h>
 #include <spawn.h>
+#include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -100,13 +101,31 @@ ProcessResult run_process(const std::vector<std::string>& argv, const fs::path& 
     throw system_error("posix_spawn_file_actions", code);
   }
 
-  // SPAWN AND WAIT
+  // SPAWN
+  // The child leads a process group of its own, so that an interrupt ends whatever it starts
+  install_interrupt_handlers();
   pid_t pid = 0;
-  code = posix_spawn(&pid, argv[0].c_str(), actions.get(), nullptr, args.data(), env.data());
-  if (pipe_fds[1] >= 0) ::close(pipe_fds[1]);
-  if (code != 0) {
-    if (pipe_fds[0] >= 0) ::close(pipe_fds[0]);
-    throw system_error("cannot start " + argv[0], code);
+  {
+    InterruptGuard guard;
+    posix_spawnattr_t attributes;
+    posix_spawnattr_init(&attributes);
+    code = posix_spawnattr_setflags(&attributes, POSIX_SPAWN_SETPGROUP | POSIX_SPAWN_SETSIGMASK);
+    if (code == 0) code = posix_spawnattr_setpgroup(&attributes, 0);
+    if (code == 0) code = posix_spawnattr_setsigmask(&attributes, &guard.saved_mask());
+    if (code == 0) code = posix_spawn(&pid, argv[0].c_str(), actions.get(), &attributes, args.data(), env.data());
+    posix_spawnattr_destroy(&attributes);
+    if (pipe_fds[1] >= 0) ::close(pipe_fds[1]);
+    if (code != 0) {
+      if (pipe_fds[0] >= 0) ::close(pipe_fds[0]);
+      throw system_error("cannot start " + argv[0], code);
+    }
+    if (!register_child(pid)) {
+      ::kill(-pid, SIGKILL);
+      ::kill(pid, SIGKILL);
+      ::waitpid(pid, nullptr, 0);
+      if (pipe_fds[0] >= 0) ::close(pipe_fds[0]);
+      throw std::runtime_error("too many child processes to start " + argv[0]);
+    }
   }
 
   ProcessResult result;
@@ -123,10 +142,24 @@ ProcessResult run_process(const std::vector<std::string>& argv, const fs::path& 
     ::close(pipe_fds[0]);
   }
 
-  int status = 0;
-  while (::waitpid(pid, &status, 0) < 0) {
-    if (errno != EINTR) throw system_error("waitpid", errno);
+  // WAIT
+  // The child is released only once it has ended and before it is reaped, so that the handler
+  // never signals a process number that was given to another process
+  siginfo_t info{};
+  while (::waitid(P_PID, id_t(pid), &info, WEXITED | WNOWAIT) < 0) {
+    if (errno != EINTR) {
+      release_child(pid);
+      throw system_error("waitid", errno);
+    }
   }
+  release_child(pid);
+  int status = 0;
+  rusage usage{};
+  while (::wait4(pid, &status, 0, &usage) < 0) {
+    if (errno != EINTR) throw system_error("wait4", errno);
+  }
+  result.cpu_seconds = double(usage.ru_utime.tv_sec) + double(usage.ru_stime.tv_sec) +
+                       1e-6 * double(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
   if (WIFEXITED(status)) {
     result.exit_code = WEXITSTATUS(status);
     result.status = "exit code " + std::to_string(result.exit_code);

@@ -1,5 +1,7 @@
 #pragma once
 
+#include <signal.h>
+
 #include <filesystem>
 #include <map>
 #include <optional>
@@ -15,14 +17,39 @@ std::optional<fs::path> find_on_path(const std::string& name);
 
 struct ProcessResult {
   int exit_code = -1;
-  std::string status;   // "exit code 1", "signal 11"
-  std::string output;   // captured output, when asked for
+  std::string status;        // "exit code 1", "signal 11"
+  std::string output;        // captured output, when asked for
+  double cpu_seconds = 0.0;  // user plus system time of the child, from wait4
 };
 
-// Runs argv[0] (a full path) with stdin from /dev/null. With log set, stdout and stderr go
-// to that file; otherwise stdout is captured and stderr is inherited.
+// Runs argv[0] (a full path) with stdin from /dev/null, in a process group of its own. With log set,
+// stdout and stderr go to that file; otherwise stdout is captured and stderr is inherited.
+// SIGINT or SIGTERM ends every child still running, with its group, and then zeflop.
 ProcessResult run_process(const std::vector<std::string>& argv, const fs::path& working_dir,
                           const std::map<std::string, std::string>& env_overrides,
                           const std::optional<fs::path>& log);
+
+// INTERRUPTS
+
+// Installs the SIGINT and SIGTERM handlers once; a signal the process inherited as ignored stays so
+void install_interrupt_handlers();
+
+// Holds SIGINT and SIGTERM off in this thread while a child is started and registered or a cache
+// entry is written, so that the handler never sees half of either. Throws once zeflop is interrupted.
+class InterruptGuard {
+ public:
+  InterruptGuard();
+  ~InterruptGuard();
+  InterruptGuard(const InterruptGuard&) = delete;
+  InterruptGuard& operator=(const InterruptGuard&) = delete;
+  const sigset_t& saved_mask() const { return saved_; }
+
+ private:
+  sigset_t saved_;
+};
+
+// Children the handler ends; false when every slot is taken
+bool register_child(pid_t pid);
+void release_child(pid_t pid);
 
 }  // namespace zeflop::spice

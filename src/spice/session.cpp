@@ -1,4 +1,9 @@
+#include <fcntl.h>
+#include <unistd.h>
+
 #include <cctype>
+#include <cerrno>
+#include <cstring>
 #include <deque>
 #include <fstream>
 #include <sstream>
@@ -55,7 +60,8 @@ std::size_t count_transients(const std::string& deck_text) {
   return count;
 }
 
-TableResult run_session(const Table& table, const std::string& deck_text, const fs::path& run_dir) {
+TableResult run_session(const Table& table, const std::string& deck_text, const std::string& key,
+                        const fs::path& run_dir, std::size_t first_point) {
   TableResult result;
   result.deck_path = run_dir / "deck.sp";
   result.log_path = run_dir / "ngspice.log";
@@ -78,11 +84,27 @@ TableResult run_session(const Table& table, const std::string& deck_text, const 
   ProcessResult process;
   try {
     fs::create_directories(run_dir);
-    {
-      std::ofstream deck(result.deck_path, std::ios::binary | std::ios::trunc);
-      deck << deck_text;
-      deck.close();
-      if (!deck) return fail("cannot write the deck");
+    // The deck and the log are created only if absent, so that two sessions sent to one folder
+    // never read each other's files: the second one fails
+    for (const fs::path& path : {result.deck_path, result.log_path}) {
+      int fd = ::open(path.c_str(), O_WRONLY | O_CREAT | O_EXCL | O_CLOEXEC, 0644);
+      if (fd < 0) {
+        int code = errno;
+        return fail("cannot create " + path.string() + " (" + std::strerror(code) + "), so the run folder " +
+                    run_dir.string() + " is not this session's alone");
+      }
+      if (path == result.deck_path) {
+        std::size_t written = 0;
+        while (written < deck_text.size()) {
+          ssize_t count = ::write(fd, deck_text.data() + written, deck_text.size() - written);
+          if (count < 0 && errno == EINTR) continue;
+          if (count <= 0) break;
+          written += std::size_t(count);
+        }
+        if (::close(fd) != 0 || written != deck_text.size()) return fail("cannot write the deck");
+      } else {
+        ::close(fd);
+      }
     }
     // ngspice writes stdout through a full buffer but stderr at once, so an error line could land
     // in the log before the point marker it follows. stdbuf makes stdout line-buffered.
@@ -101,21 +123,21 @@ TableResult run_session(const Table& table, const std::string& deck_text, const 
   }
 
   // PARSE
-  ParsedLog parsed = parse_log(log_text, table.points.size());
-  result.analysis_seconds = parsed.analysis_seconds;
+  ParsedLog parsed = parse_log(log_text, table.points.size(), key);
+  result.cpu_seconds = process.cpu_seconds;
   result.transients = count_transients(deck_text);
 
   std::string reason;
   if (!parsed.global_errors.empty()) reason = parsed.global_errors.front();
   for (std::size_t index = 0; reason.empty() && index < parsed.point_errors.size(); ++index) {
     if (!parsed.point_errors[index].empty()) {
-      reason = "point " + std::to_string(index) + ": " + parsed.point_errors[index];
+      reason = "point " + std::to_string(first_point + index) + ": " + parsed.point_errors[index];
     }
   }
   for (std::size_t index = 0; reason.empty() && index < parsed.points.size(); ++index) {
     for (const std::string& name : table.results) {
       if (parsed.points[index].count(name) == 0) {
-        reason = "point " + std::to_string(index) + " printed no " + name;
+        reason = "point " + std::to_string(first_point + index) + " printed no " + name;
         break;
       }
     }
