@@ -1,16 +1,28 @@
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
 #include <cstdlib>
+#include <cstring>
 #include <fstream>
+#include <functional>
 #include <iostream>
+#include <regex>
+#include <sstream>
 #include <thread>
+
+#include <sys/stat.h>
+#include <unistd.h>
 
 #include <CLI/CLI.hpp>
 #include <fmt/format.h>
 
 #include "cell/bench.h"
+#include "cell/step.h"
 #include "cell/thesis.h"
 #include "kit/kit.h"
 #include "liberty/writer.h"
 #include "register/check.h"
+#include "report/benchmark.h"
 #include "report/pending.h"
 #include "report/report.h"
 #include "report/thesis_report.h"
@@ -21,17 +33,189 @@ using namespace zeflop;
 
 namespace {
 
-void write_file(const fs::path& path, const std::string& text) {
-  if (path.has_parent_path()) fs::create_directories(path.parent_path());
-  fs::path temporary = path;
-  temporary += ".tmp";
-  {
-    std::ofstream out(temporary, std::ios::binary);
-    out << text;
-    if (!out) throw std::runtime_error("cannot write " + path.string());
-  }
-  fs::rename(temporary, path);
+// COMMAND LINE
+std::string shell_word(const std::string& word) {
+  static const std::regex plain(R"(^[A-Za-z0-9_@%+=:,./-]+$)");
+  if (std::regex_match(word, plain)) return word;
+  std::string quoted = "'";
+  for (char c : word) quoted += c == '\'' ? std::string("'\\''") : std::string(1, c);
+  return quoted + "'";
 }
+
+// The command as it would be typed again from the same folder. A control character would break the
+// comment line that carries it in a product, so it is refused.
+std::string command_line(int argc, char** argv) {
+  std::string line = "zeflop";
+  for (int n = 1; n < argc; ++n) {
+    std::string word = argv[n];
+    for (unsigned char c : word)
+      if (c < 0x20 || c == 0x7f) {
+        std::string shown;
+        for (unsigned char d : word) shown += d < 0x20 || d == 0x7f ? fmt::format("\\x{:02x}", d) : std::string(1, d);
+        throw std::runtime_error("argument '" + shown + "' holds a control character");
+      }
+    line += " " + shell_word(word);
+  }
+  return line;
+}
+
+const CLI::Validator session_count(
+    [](std::string& text) -> std::string {
+      static const std::regex digits("^[0-9]{1,6}$");
+      if (std::regex_match(text, digits)) return {};
+      return "'" + text + "' is not a count of sessions (a whole number, 0 for the number of cores)";
+    },
+    "COUNT");
+
+const CLI::Validator not_empty(
+    [](std::string& text) { return text.empty() ? std::string("the value is empty") : std::string(); }, "");
+
+int pool_size(int jobs) { return jobs > 0 ? jobs : static_cast<int>(std::thread::hardware_concurrency()); }
+
+// A decimal number with nothing before or after it, positive and finite
+double positive_number(const std::string& text, const std::string& what) {
+  static const std::regex decimal(R"(^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$)");
+  if (!std::regex_match(text, decimal)) throw std::runtime_error(what + " '" + text + "' is not a number");
+  double value = std::strtod(text.c_str(), nullptr);
+  if (!std::isfinite(value) || value <= 0)
+    throw std::runtime_error(what + " '" + text + "' is not positive and finite");
+  return value;
+}
+
+std::pair<double, double> clock_point(const std::string& text) {
+  auto at = text.find('@');
+  if (at == std::string::npos || text.find('@', at + 1) != std::string::npos)
+    throw std::runtime_error("--clock '" + text + "' is not FREQUENCY@VDD (e.g. 2e9@1.8)");
+  return {positive_number(text.substr(0, at), "--clock '" + text + "': frequency"),
+          positive_number(text.substr(at + 1), "--clock '" + text + "': supply")};
+}
+
+// A report names the commit it was made at
+std::string report_commit(const std::string& option) {
+  try {
+    return report::git_commit();
+  } catch (const std::exception& e) {
+    throw std::runtime_error(option + " names the git commit of the working folder, and " + e.what());
+  }
+}
+
+void require_project_root(const std::vector<std::string>& folders) {
+  for (const auto& folder : folders)
+    if (!fs::is_directory(folder))
+      throw std::runtime_error(fmt::format("{}/ is not in the working folder {}; run zeflop from the project root (the "
+                                           "folder that holds cells/ and decks/)",
+                                           folder, fs::current_path().string()));
+}
+
+// OUTPUTS
+// Every product of a command is written under a unique temporary name in its own folder, and all
+// of them are renamed only once every one has been written. A failure before the renames removes
+// the temporaries and the folders made for them, so the older files stay as they were.
+class Outputs {
+ public:
+  using Writer = std::function<void(const fs::path&)>;
+
+  // Checks a path before any simulation: not a folder, in a folder that exists or can be made
+  void plan(const fs::path& path, const std::string& option) {
+    const std::string name = option + " " + path.string();
+    if (path.empty()) throw std::runtime_error(option + " is empty");
+    auto file = path.filename().string();
+    if (file.empty() || file == "." || file == ".." || fs::is_directory(path))
+      throw std::runtime_error(name + " is a folder, not a file");
+    if (fs::exists(path) && !fs::is_regular_file(path)) throw std::runtime_error(name + " is not a regular file");
+
+    fs::path folder = fs::absolute(path).parent_path();
+    fs::path existing = folder;
+    while (!fs::exists(existing) && existing.has_relative_path()) existing = existing.parent_path();
+    if (!fs::is_directory(existing))
+      throw std::runtime_error(fmt::format("{}: folder {} cannot be made, because {} is not a folder", name,
+                                           folder.string(), existing.string()));
+    if (::access(existing.c_str(), W_OK | X_OK) != 0)
+      throw std::runtime_error(fmt::format("{}: folder {} cannot be written", name, existing.string()));
+
+    auto key = fs::weakly_canonical(fs::absolute(path));
+    auto inside = [](const fs::path& inner, const fs::path& outer) {
+      auto parts = std::mismatch(outer.begin(), outer.end(), inner.begin(), inner.end());
+      return parts.first == outer.end() && parts.second != inner.end();
+    };
+    for (const auto& [other, other_key] : planned_) {
+      if (other_key == key) throw std::runtime_error(name + " is also given to " + other);
+      if (inside(key, other_key) || inside(other_key, key))
+        throw std::runtime_error(name + " and the path of " + other + " lie one inside the other");
+    }
+    planned_.emplace_back(option, key);
+  }
+
+  void add(const fs::path& path, const std::string& text) {
+    add(path, [text](const fs::path& temporary) {
+      std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
+      out << text;
+      out.close();
+      if (!out) throw std::runtime_error("its temporary " + temporary.string() + " was not written in full");
+    });
+  }
+  void add(const fs::path& path, Writer writer) { pending_.push_back({path, std::move(writer), {}}); }
+
+  void commit() {
+    for (auto& output : pending_) {
+      make_folders(output.path);
+      output.temporary = temporary_name(output.path);
+      try {
+        output.writer(output.temporary);
+      } catch (const std::exception& e) {
+        throw std::runtime_error("cannot write " + output.path.string() + ": " + e.what());
+      }
+    }
+    for (auto& output : pending_) {
+      fs::rename(output.temporary, output.path);
+      output.temporary.clear();
+      std::cerr << "wrote " << output.path.string() << "\n";
+    }
+    pending_.clear();
+    made_.clear();
+  }
+
+  ~Outputs() {
+    std::error_code ignored;
+    for (const auto& output : pending_)
+      if (!output.temporary.empty()) fs::remove(output.temporary, ignored);
+    for (auto folder = made_.rbegin(); folder != made_.rend(); ++folder) fs::remove(*folder, ignored);
+  }
+
+ private:
+  struct Output {
+    fs::path path;
+    Writer writer;
+    fs::path temporary;
+  };
+
+  void make_folders(const fs::path& path) {
+    std::vector<fs::path> missing;
+    for (fs::path folder = fs::absolute(path).parent_path(); !fs::exists(folder) && folder.has_relative_path();
+         folder = folder.parent_path())
+      missing.push_back(folder);
+    for (auto folder = missing.rbegin(); folder != missing.rend(); ++folder) {
+      fs::create_directory(*folder);
+      made_.push_back(*folder);
+    }
+  }
+
+  // mkstemp opens the file 0600; a product gets the mode that the umask gives any new file
+  static fs::path temporary_name(const fs::path& path) {
+    std::string pattern = (fs::absolute(path).parent_path() / ("." + path.filename().string() + ".XXXXXX")).string();
+    int fd = ::mkstemp(pattern.data());
+    if (fd < 0) throw std::runtime_error("cannot write " + path.string() + ": " + std::strerror(errno));
+    mode_t mask = ::umask(0);
+    ::umask(mask);
+    ::fchmod(fd, 0666 & ~mask);
+    ::close(fd);
+    return pattern;
+  }
+
+  std::vector<std::pair<std::string, fs::path>> planned_;
+  std::vector<Output> pending_;
+  std::vector<fs::path> made_;
+};
 
 }  // namespace
 
@@ -39,61 +223,121 @@ int main(int argc, char** argv) {
   CLI::App app{"Zeflop: sky130_fd_sc_hd sequential cells characterised with ngspice"};
   app.require_subcommand(1);
 
+  // Kit and build folder, before or after the subcommand
   std::string kit_name = "sky130A";
   std::string build = "build";
-  app.add_option("--kit", kit_name, "kit folder under PDK_ROOT");
-  app.add_option("--build", build, "build folder");
+  const std::string kit_help = "kit folder under PDK_ROOT (default sky130A)";
+  const std::string build_help = "build folder (default build)";
+  std::vector<CLI::Option*> kit_options{app.add_option("--kit", kit_name, kit_help)->check(not_empty)};
+  std::vector<CLI::Option*> build_options{app.add_option("--build", build, build_help)->check(not_empty)};
+  auto add_common = [&](CLI::App* sub) {
+    kit_options.push_back(sub->add_option("--kit", kit_name, kit_help)->check(not_empty));
+    build_options.push_back(sub->add_option("--build", build, build_help)->check(not_empty));
+  };
+  const std::string jobs_help = "ngspice sessions at once (0 or left out: the number of cores)";
 
   // EXTRACT
   auto* extract = app.add_subcommand("extract", "write the extracted and plain netlists of a cell");
   std::string extract_cell;
-  extract->add_option("cell", extract_cell)->required();
+  extract->add_option("cell", extract_cell, "kit cell name, e.g. sky130_fd_sc_hd__dfxtp_1")
+      ->check(not_empty)
+      ->required();
+  add_common(extract);
 
   // LIB
   auto* lib = app.add_subcommand("lib", "characterise a cell at a corner and write its Liberty");
-  std::string cell_name, corner_name = "tt_025C_1v80", netlist_kind = "extracted", out, report_path, signoff_json;
+  std::string cell_name, corner_name = "tt_025C_1v80", netlist_kind = "extracted", out, report_path, signoff_output;
   int jobs = 0;
-  lib->add_option("--cell", cell_name)->required();
-  lib->add_option("--corner", corner_name);
-  lib->add_option("--netlist", netlist_kind)->check(CLI::IsMember({"extracted", "plain"}));
-  lib->add_option("--jobs", jobs, "sessions at once (default: the number of cores)");
-  lib->add_option("--out", out, "Liberty file")->required();
-  lib->add_option("--report", report_path, "Markdown report");
-  lib->add_option("--signoff", signoff_json, "signoff report.json whose verdict the report gives");
+  lib->add_option("--cell", cell_name, "cell with a description in cells/, e.g. sky130_fd_sc_hd__dfxtp_1")
+      ->check(not_empty)
+      ->required();
+  lib->add_option("--corner", corner_name, "kit corner (default tt_025C_1v80)")->check(not_empty);
+  lib->add_option("--netlist", netlist_kind, "netlist under BUILD/netlists: extracted (default) or plain")
+      ->check(CLI::IsMember({"extracted", "plain"}));
+  lib->add_option("--jobs", jobs, jobs_help)->check(session_count);
+  lib->add_option("--out", out, "Liberty file")->check(not_empty)->required();
+  auto* lib_report = lib->add_option("--report", report_path, "Markdown report")->check(not_empty);
+  lib->add_option("--signoff", signoff_output, "saved signoff run output whose verdict the report gives")
+      ->check(not_empty)
+      ->needs(lib_report);
+  add_common(lib);
 
   // THESIS
   auto* thesis = app.add_subcommand("thesis", "the thesis power method: P_toggle, P_clk, blend, Vmin, fmax and PDP");
   std::string thesis_cell, thesis_csv, thesis_report, thesis_plots;
-  std::vector<double> supplies;
-  std::vector<std::string> clock_points;
+  std::vector<std::string> supply_texts, clock_texts;
   int thesis_jobs = 0;
-  thesis->add_option("--cell", thesis_cell)->required();
-  thesis->add_option("--supplies", supplies, "supplies for fmax, power and the blend (V)")->delimiter(',')->required();
-  thesis->add_option("--clock", clock_points, "a Vmin clock point FREQUENCY@VDD, e.g. 2e9@1.8")->required();
-  thesis->add_option("--jobs", thesis_jobs, "sessions at once (default: the number of cores)");
-  thesis->add_option("--csv", thesis_csv, "measured powers per supply")->required();
-  thesis->add_option("--report", thesis_report, "Markdown report");
-  thesis->add_option("--plots", thesis_plots, "folder for the gnuplot scripts, beside the report");
+  thesis->add_option("--cell", thesis_cell, "cell with a description in cells/, e.g. sky130_fd_sc_hd__dfxtp_1")
+      ->check(not_empty)
+      ->required();
+  thesis->add_option("--supplies", supply_texts, "supplies for fmax, power and the blend (V), e.g. 1.8,1.4")
+      ->required();
+  thesis->add_option("--clock", clock_texts, "a Vmin clock point FREQUENCY@VDD (Hz@V), e.g. 2e9@1.8; may be repeated")
+      ->required();
+  thesis->add_option("--jobs", thesis_jobs, jobs_help)->check(session_count);
+  thesis->add_option("--csv", thesis_csv, "CSV of the measured powers per supply")->check(not_empty)->required();
+  auto* thesis_report_option = thesis->add_option("--report", thesis_report, "Markdown report")->check(not_empty);
+  thesis->add_option("--plots", thesis_plots, "folder for the report's gnuplot scripts")
+      ->check(not_empty)
+      ->needs(thesis_report_option);
+  add_common(thesis);
 
   // PENDING
   auto* pending = app.add_subcommand("pending", "print the pending list; fails when an accuracy gate stands on it");
   std::string pending_path = "signoff/pending";
-  pending->add_option("file", pending_path);
+  auto* pending_file =
+      pending->add_option("file", pending_path, "pending list (default signoff/pending)")->check(not_empty);
+  add_common(pending);
 
   // REGISTER
   auto* reg = app.add_subcommand("register", "the 4-bit register check: OpenSTA power and arrivals against ngspice");
   shift_register::CheckOptions register_options;
   std::string register_liberty, register_report;
-  reg->add_option("--lib", register_liberty, "the written Liberty whose dfxtp_1 is checked")->required();
-  reg->add_option("--corner", register_options.corner);
-  reg->add_option("--report", register_report, "Markdown report");
-  reg->add_option("--jobs", register_options.jobs, "sessions at once (default: the number of cores)");
-  reg->add_option("--build", build, "build folder");
+  reg->add_option("--lib", register_liberty, "the written Liberty whose dfxtp_1 is checked")
+      ->check(not_empty)
+      ->required();
+  reg->add_option("--corner", register_options.corner, "kit corner (default tt_025C_1v80)")->check(not_empty);
+  reg->add_option("--report", register_report, "Markdown report")->check(not_empty);
+  reg->add_option("--jobs", register_options.jobs, jobs_help)->check(session_count);
+  add_common(reg);
+
+  // STEP STUDY
+  auto* study = app.add_subcommand("step-study", "the transient step study of every bench: its settings file and report");
+  std::string study_cell = "sky130_fd_sc_hd__dfxtp_1", study_settings = "decks/steps.toml", study_report;
+  int study_jobs = 0;
+  study->add_option("--cell", study_cell, "cell with a description in cells/ (default sky130_fd_sc_hd__dfxtp_1)")
+      ->check(not_empty);
+  study->add_option("--settings", study_settings, "settings file written with the choices (default decks/steps.toml)")
+      ->check(not_empty);
+  study->add_option("--report", study_report, "Markdown report")->check(not_empty)->required();
+  study->add_option("--jobs", study_jobs, jobs_help)->check(session_count);
+  add_common(study);
+
+  // BENCHMARK
+  auto* bench = app.add_subcommand("bench", "the arc points through the engine and as one ngspice process a point");
+  std::string bench_cell = "sky130_fd_sc_hd__dfxtp_1", bench_report;
+  int bench_jobs = 0;
+  bench->add_option("--cell", bench_cell, "cell with a description in cells/ (default sky130_fd_sc_hd__dfxtp_1)")
+      ->check(not_empty);
+  bench->add_option("--report", bench_report, "Markdown report")->check(not_empty)->required();
+  bench->add_option("--jobs", bench_jobs, jobs_help)->check(session_count);
+  add_common(bench);
 
   CLI11_PARSE(app, argc, argv);
 
   try {
+    for (const auto* given : {&kit_options, &build_options}) {
+      int count = 0;
+      for (const auto* option : *given) count += static_cast<int>(option->count());
+      if (count > 1) throw std::runtime_error(given->front()->get_name() + " is given more than once");
+    }
+    const std::string command = command_line(argc, argv);
+    Outputs outputs;
+
     if (reg->parsed()) {
+      require_project_root({"cells", "decks", "sta"});
+      if (fs::is_directory(register_liberty)) throw std::runtime_error("--lib " + register_liberty + " is a folder");
+      if (!register_report.empty()) outputs.plan(register_report, "--report");
       register_options.kit = kit_name;
       register_options.liberty = register_liberty;
       register_options.build = build;
@@ -106,15 +350,49 @@ int main(int argc, char** argv) {
                                100 * shift_register::worst(result.arrivals).error());
       if (!register_report.empty()) {
         result.benchmark = shift_register::load_stats(shift_register::stats_path(build, register_options.corner));
-        std::string command = fmt::format("zeflop register --lib {} --corner {} --report {}", register_liberty,
-                                          register_options.corner, register_report);
-        write_file(register_report, shift_register::register_report(result, command, report::git_commit()));
-        std::cerr << "wrote " << register_report << "\n";
+        outputs.add(register_report, shift_register::register_report(result, command, report_commit("--report")));
+        outputs.commit();
       }
       return 0;
     }
 
+    if (bench->parsed()) {
+      require_project_root({"cells", "decks"});
+      outputs.plan(bench_report, "--report");
+      const std::string commit = report_commit("--report");
+      auto setup = cell::load_setup(kit_name, bench_cell, "tt_025C_1v80", "extracted", build);
+      const int jobs_used = pool_size(bench_jobs);
+      auto runs = report::run_benchmark(setup, fs::path(build) / "benchmark", jobs_used);
+      outputs.add(bench_report, report::benchmark_report(setup, runs, jobs_used, command, commit));
+      outputs.commit();
+      return 0;
+    }
+
+    if (study->parsed()) {
+      require_project_root({"cells", "decks"});
+      outputs.plan(study_settings, "--settings");
+      outputs.plan(study_report, "--report");
+      const std::string commit = report_commit("--report");
+      auto setup = cell::load_setup(kit_name, study_cell, "tt_025C_1v80", "extracted", build);
+      fs::path inverter = fs::path(build) / "netlists" / "extracted" / "sky130_fd_sc_hd__inv_1.spice";
+      if (!fs::exists(inverter))
+        throw std::runtime_error("netlist " + inverter.string() + " is missing; run zeflop extract sky130_fd_sc_hd__inv_1");
+      auto benches = cell::study_benches(setup);
+      benches.push_back(shift_register::study_bench(inverter));
+      spice::PoolOptions options;
+      options.jobs = pool_size(study_jobs);
+      options.build_dir = build;
+      auto result = cell::run_step_study(setup, benches, options);
+      std::map<std::string, cell::StepSetting> chosen;
+      for (const auto& bench : result) chosen[bench.bench] = bench.candidates[bench.chosen].setting;
+      outputs.add(study_settings, cell::step_settings_text(chosen, command));
+      outputs.add(study_report, cell::step_study_report(setup, result, command, commit));
+      outputs.commit();
+      return 0;
+    }
+
     if (extract->parsed()) {
+      require_project_root({"cells", "decks"});
       auto kit = kit::open_kit(kit_name);
       auto extracted = kit::extract_netlist(kit, extract_cell, fs::path(build) / "netlists" / "extracted");
       auto plain = kit::plain_netlist(kit, extract_cell, fs::path(build) / "netlists" / "plain");
@@ -123,47 +401,63 @@ int main(int argc, char** argv) {
     }
 
     if (thesis->parsed()) {
+      require_project_root({"cells", "decks"});
+      cell::ThesisPlan plan;
+      for (const auto& list : supply_texts) {
+        std::stringstream items(list + ",");
+        for (std::string item; std::getline(items, item, ',');)
+          plan.supplies.push_back(positive_number(item, "--supplies '" + list + "':"));
+      }
+      for (const auto& text : clock_texts) plan.clock_points.push_back(clock_point(text));
+
+      outputs.plan(thesis_csv, "--csv");
+      std::string commit;
+      std::vector<std::pair<std::string, fs::path>> scripts;   // plot name, gnuplot script
+      if (!thesis_report.empty()) {
+        outputs.plan(thesis_report, "--report");
+        commit = report_commit("--report");
+        std::string stem = fs::path(thesis_report).stem().string();
+        if (!thesis_plots.empty()) {
+          if (fs::exists(thesis_plots) && !fs::is_directory(thesis_plots))
+            throw std::runtime_error("--plots " + thesis_plots + " is not a folder");
+          for (const auto& name : {stem + "_power", stem + "_fmax"}) {
+            scripts.emplace_back(name, fs::path(thesis_plots) / (name + ".gp"));
+            outputs.plan(scripts.back().second, "--plots");
+          }
+        }
+      }
+
       auto setup = cell::load_setup(kit_name, thesis_cell, "tt_025C_1v80", "extracted", build);
       fs::path inverter = fs::path(build) / "netlists" / "extracted" / "sky130_fd_sc_hd__inv_1.spice";
       if (!fs::exists(inverter))
         throw std::runtime_error("netlist " + inverter.string() + " is missing; run zeflop extract sky130_fd_sc_hd__inv_1");
-      cell::ThesisPlan plan;
-      plan.supplies = supplies;
-      for (const auto& text : clock_points) {
-        auto at = text.find('@');
-        if (at == std::string::npos) throw std::runtime_error("clock point " + text + " is not FREQUENCY@VDD");
-        plan.clock_points.push_back({std::stod(text.substr(0, at)), std::stod(text.substr(at + 1))});
-      }
       spice::PoolOptions options;
-      options.jobs = thesis_jobs > 0 ? thesis_jobs : static_cast<int>(std::thread::hardware_concurrency());
+      options.jobs = pool_size(thesis_jobs);
       options.build_dir = build;
       auto result = cell::run_thesis(setup, inverter, plan, options);
-      report::write_thesis_csv(thesis_csv, result);
-      std::cerr << "wrote " << thesis_csv << "\n";
 
-      std::string command = "zeflop thesis --cell " + thesis_cell + " --supplies ";
-      for (std::size_t n = 0; n < supplies.size(); ++n) command += fmt::format("{}{:g}", n ? "," : "", supplies[n]);
-      for (const auto& c : clock_points) command += " --clock " + c;
+      outputs.add(thesis_csv, [&result](const fs::path& temporary) { report::write_thesis_csv(temporary, result); });
       if (!thesis_report.empty()) {
         std::vector<std::string> plots;
-        if (!thesis_plots.empty()) {
+        if (!scripts.empty()) {
           auto report_dir = fs::path(thesis_report).parent_path();
           auto folder = fs::relative(thesis_plots, report_dir.empty() ? fs::path(".") : report_dir);
-          std::string stem = fs::path(thesis_report).stem().string();
-          for (const auto& [name, script] : {std::pair<std::string, int>{stem + "_power", 0}, {stem + "_fmax", 1}}) {
+          for (const auto& [name, script] : scripts) {
             auto png = (fs::path(thesis_plots) / (name + ".png")).string();
-            write_file(fs::path(thesis_plots) / (name + ".gp"),
-                       script == 0 ? report::power_plot(result, png, command) : report::fmax_plot(result, png, command));
+            bool power = name == scripts.front().first;
+            outputs.add(script,
+                        power ? report::power_plot(result, png, command) : report::fmax_plot(result, png, command));
             plots.push_back((folder / (name + ".png")).string());
           }
         }
-        write_file(thesis_report, report::thesis_report(setup, result, command, report::git_commit(), plots, options.jobs));
-        std::cerr << "wrote " << thesis_report << "\n";
+        outputs.add(thesis_report, report::thesis_report(setup, result, command, commit, plots, options.jobs));
       }
+      outputs.commit();
       return 0;
     }
 
     if (pending->parsed()) {
+      if (!pending_file->count()) require_project_root({"cells", "decks"});
       auto rows = report::read_pending(pending_path);
       int gates = 0;
       for (const auto& row : rows) {
@@ -180,16 +474,28 @@ int main(int argc, char** argv) {
     }
 
     if (lib->parsed()) {
+      require_project_root({"cells", "decks"});
+      outputs.plan(out, "--out");
+      if (command.find("*/") != std::string::npos)
+        throw std::runtime_error("the command holds */, which would end the Liberty's first comment");
+      std::string commit, verdict = "signoff was not run for this report";
+      if (!report_path.empty()) {
+        outputs.plan(report_path, "--report");
+        commit = report_commit("--report");
+        if (!signoff_output.empty()) verdict = report::signoff_verdict(signoff_output);
+      }
+
       auto setup = cell::load_setup(kit_name, cell_name, corner_name, netlist_kind, build);
+      auto header = kit::read_header(setup.kit.liberty(corner_name));
+      auto size = kit::read_lef_size(setup.kit.lef(cell_name), cell_name);
       spice::PoolOptions options;
-      options.jobs = jobs > 0 ? jobs : static_cast<int>(std::thread::hardware_concurrency());
+      options.jobs = pool_size(jobs);
       options.build_dir = build;
       auto result = cell::characterise(setup, options);
 
-      const std::string command = fmt::format("zeflop lib --cell {} --corner {} --netlist {} --out {}", cell_name,
-                                              corner_name, netlist_kind, out);
-      auto header = kit::read_header(setup.kit.liberty(corner_name));
-      auto size = kit::read_lef_size(setup.kit.lef(cell_name), cell_name);
+      // The benchmark is that of a run from an empty cache; it is kept even when a product fails
+      fs::path stats_path = fs::path(build) / "stats" / fmt::format("{}.{}.{}.toml", cell_name, netlist_kind, corner_name);
+      if (result.run.cache_hits == 0) report::save_stats(stats_path, {result.run, options.jobs});
 
       liberty::Library library;
       library.name = fmt::format("zeflop_{}_{}", netlist_kind, corner_name);
@@ -197,21 +503,12 @@ int main(int argc, char** argv) {
       library.header = header;
       library.corner = setup.corner;
       library.cells.push_back(liberty::cell_model(setup, result, size.area()));
-      write_file(out, liberty::write(library));
-      std::cerr << "wrote " << out << "\n";
-
-      fs::path stats_path = fs::path(build) / "stats" / fmt::format("{}.{}.{}.toml", cell_name, netlist_kind, corner_name);
-      // the benchmark is that of a run from an empty cache
-      if (result.run.cache_hits == 0) {
-        report::RunStats stats{result.run, options.jobs};
-        report::save_stats(stats_path, stats);
-      }
+      outputs.add(out, liberty::write(library));
       if (!report_path.empty()) {
         auto stats = report::load_stats(stats_path);
-        std::string verdict = signoff_json.empty() ? "signoff was not run for this report" : report::signoff_verdict(signoff_json);
-        write_file(report_path, report::cell_report(setup, result, stats, command, report::git_commit(), verdict));
-        std::cerr << "wrote " << report_path << "\n";
+        outputs.add(report_path, report::cell_report(setup, result, stats, command, commit, verdict));
       }
+      outputs.commit();
       return 0;
     }
   } catch (const std::exception& e) {

@@ -73,11 +73,30 @@ Setup load_setup(const std::string& kit_name, const std::string& cell_name, cons
   Setup setup;
   setup.kit = kit::open_kit(kit_name);
   setup.corner = parse_corner(corner_name);
-  setup.cell = load_cell(fs::path("cells") / (cell_name + ".toml"));
+  const fs::path description = fs::path("cells") / (cell_name + ".toml");
+  if (!fs::is_regular_file(description))
+    throw std::runtime_error("cell description " + description.string() + " is missing (cell " + cell_name + ")");
+  setup.cell = load_cell(description);
+  if (setup.cell.name != cell_name)
+    throw std::runtime_error(description.string() + ": describes " + setup.cell.name + ", not " + cell_name);
   setup.netlist_kind = netlist_kind;
   setup.netlist = build / "netlists" / netlist_kind / (cell_name + ".spice");
   if (!fs::exists(setup.netlist))
     throw std::runtime_error("netlist " + setup.netlist.string() + " is missing; run zeflop extract " + cell_name);
+
+  // Pins of the description against the ports of the netlist, both ways
+  const auto ports = subckt_ports(setup.netlist, cell_name);
+  std::vector<std::string> described;
+  for (const auto& p : setup.cell.pins) described.push_back(p.name);
+  for (const auto& p : setup.cell.pg_pins) described.push_back(p.name);
+  for (const auto& name : described)
+    if (std::find(ports.begin(), ports.end(), name) == ports.end())
+      throw std::runtime_error(fmt::format("{}: pin {} is not a port of {} in netlist {}", description.string(), name,
+                                           cell_name, setup.netlist.string()));
+  for (const auto& port : ports)
+    if (std::find(described.begin(), described.end(), port) == described.end())
+      throw std::runtime_error(fmt::format("{}: port {} of netlist {} is not a pin of the description",
+                                           description.string(), port, setup.netlist.string()));
 
   // Thresholds and grids from the kit corner's Liberty
   auto liberty = setup.kit.liberty(corner_name);
@@ -87,7 +106,13 @@ Setup load_setup(const std::string& kit_name, const std::string& cell_name, cons
   setup.slew_high = header.slew_upper_threshold_pct_rise / 100.0;
   setup.slew_span = setup.slew_high - setup.slew_low;
   auto tables = kit::read_cell_tables(liberty, cell_name);
-  const auto& grid = tables.grids.at(setup.cell.output().name + "/" + setup.cell.clock().name + "/cell_rise");
+  const std::string arc = setup.cell.output().name + "/" + setup.cell.clock().name + "/cell_rise";
+  auto found = tables.grids.find(arc);
+  if (found == tables.grids.end())
+    throw std::runtime_error(fmt::format("{}: {} has no cell_rise table of {} from {}, which {} names",
+                                         liberty.string(), cell_name, setup.cell.output().name,
+                                         setup.cell.clock().name, description.string()));
+  const auto& grid = found->second;
   // The kit prints some slews with fewer digits in its cell tables than in its driver waveform
   // (0.122474 against 0.1224745 ns); the grid takes the longer value, so that every written index
   // holds one value
@@ -120,15 +145,26 @@ std::vector<std::string> subckt_ports(const fs::path& netlist, const std::string
 }
 
 std::string instance_line(const Setup& setup) {
+  const auto ports = subckt_ports(setup.netlist, setup.cell.name);
+  std::vector<std::string> described;
+  for (const auto& p : setup.cell.pins) described.push_back(p.name);
+  for (const auto& p : setup.cell.pg_pins) described.push_back(p.name);
+  for (const auto& name : described)
+    if (std::find(ports.begin(), ports.end(), name) == ports.end())
+      throw std::runtime_error(fmt::format("description of {}: pin {} is not a port of netlist {}", setup.cell.name,
+                                           name, setup.netlist.string()));
+
   std::string line = "xdut";
-  for (const auto& port : subckt_ports(setup.netlist, setup.cell.name)) {
+  for (const auto& port : ports) {
     std::string net;
     for (const auto& pg : setup.cell.pg_pins) {
       if (pg.name != port) continue;
       net = (pg.type == "primary_power" || pg.type == "nwell") ? "vpwr" : "0";
     }
     if (net.empty()) {
-      setup.cell.pin(port);
+      if (std::find(described.begin(), described.end(), port) == described.end())
+        throw std::runtime_error(fmt::format("netlist {}: port {} is not a pin of the description of {}",
+                                             setup.netlist.string(), port, setup.cell.name));
       net = lower(port);
     }
     line += " " + net;

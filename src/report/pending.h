@@ -11,7 +11,7 @@ struct PendingRow {
   std::string reason;
 };
 
-// Reads signoff/pending; a garbled row, a row with no reason or a missing file throws
+// Reads signoff/pending; a garbled row, a row with no reason, a missing file or a folder throws
 std::vector<PendingRow> read_pending(const std::filesystem::path& path);
 
 // An accuracy gate never stands on the list: signoff's kit median (CHECK reference) and the
