@@ -13,7 +13,7 @@ REGISTER_REPORT := reports/register_$(CORNER).md
 THESIS  := $(BUILD)/thesis/$(CELL).csv
 SUPPLIES ?= 1.95,1.8,1.6,1.4,1.2,1
 
-.PHONY: all zeflop netlists lib thesis-sample thesis register reports signoff sample test clean
+.PHONY: all zeflop netlists lib thesis-sample thesis register reports step-study bench signoff sample test clean
 
 all: lib
 
@@ -47,6 +47,14 @@ reports: netlists
 	$(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --out $(LIB) \
 	  --report $(REPORT) --signoff $(BUILD)/signoff-hd.out
 	$(ZEFLOP) register --lib $(LIB) --corner $(CORNER) --jobs $(JOBS) --report $(REGISTER_REPORT)
+
+# The transient step study of every bench, outside CI: it rewrites decks/steps.toml and its report
+step-study: netlists
+	$(ZEFLOP) step-study --jobs $(JOBS) --report reports/step_study.md
+
+# The arc points through the engine and as one process a point, outside CI
+bench: netlists
+	$(ZEFLOP) bench --jobs $(JOBS) --report reports/benchmark.md
 
 # The 4-bit register: OpenSTA power and arrivals against ngspice, SPEF and SDF read back
 register: netlists

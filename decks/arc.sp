@@ -22,6 +22,8 @@ alterparam slew={{slew}}
 alterparam cl={{load}}
 reset
 tran {{step}} {{stop}}
+let tran_points = length(time)
+print tran_points
 meas tran cell_rise trig v({{clock_net}}) val={{half}} rise=1 td={{t_rise}} targ v({{output_net}}) val={{half}} rise=1 td={{t_rise}}
 meas tran cell_fall trig v({{clock_net}}) val={{half}} rise=1 td={{t_fall}} targ v({{output_net}}) val={{half}} fall=1 td={{t_fall}}
 meas tran rise_transition trig v({{output_net}}) val={{low}} rise=1 td={{t_rise}} targ v({{output_net}}) val={{high}} rise=1 td={{t_rise}}

@@ -22,6 +22,8 @@ alterparam d0={{d0}}
 alterparam d1={{d1}}
 reset
 tran {{step}} {{stop}}
+let tran_points = length(time)
+print tran_points
 meas tran q_clock integ i(vck) from=8n to={{stop}}
 meas tran q_data integ i(vd) from=8n to={{stop}}
 rusage trantime

@@ -21,6 +21,8 @@ set num_threads=1
 * POINT
 reset
 tran {{step}} {{stop}}
+let tran_points = length(time)
+print tran_points
 meas tran q_clock_fall integ i(vsup) from={{t2}} to={{t3}}
 meas tran i_clock_fall avg i(vsup) from={{t3_tail}} to={{t3}}
 meas tran q_data integ i(vsup) from={{t3}} to={{t4}}

@@ -21,6 +21,8 @@ set num_threads=1
 alterparam dv={{d}}
 reset
 tran {{step}} {{stop}}
+let tran_points = length(time)
+print tran_points
 meas tran q_rise integ i(vsup) from={{t5}} to={{t6}}
 meas tran i_rise avg i(vsup) from={{t6_tail}} to={{t6}}
 meas tran q_fall integ i(vsup) from={{t6}} to={{t7}}

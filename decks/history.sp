@@ -25,6 +25,8 @@ alterparam d0={{d0}}
 alterparam back={{back}}
 reset
 tran {{step}} {{stop}}
+let tran_points = length(time)
+print tran_points
 meas tran q_first integ i(vsup) from={{t6}} to={{t7}}
 meas tran i_first avg i(vsup) from={{t7_tail}} to={{t7}}
 meas tran q_last integ i(vsup) from={{t20}} to={{t21}}

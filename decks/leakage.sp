@@ -30,6 +30,8 @@ alterparam cv={{clk}}
 {{clear_guess}}
 reset
 tran {{step}} {{clock_in}}
+let tran_points = length(time)
+print tran_points
 rusage trantime
 {{capture}}
 reset

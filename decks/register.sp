@@ -33,6 +33,8 @@ xdata pattern 0 0 vdrv vdrv d {{inverter}}
 set num_threads=1
 * POINT
 tran {{step}} {{stop}}
+let tran_points = length(time)
+print tran_points
 {{measures}}
 rusage trantime
 * END POINT

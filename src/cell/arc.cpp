@@ -130,7 +130,7 @@ spice::Table arc_table(const Setup& setup, std::size_t slew_index) {
   table.vars["slew0"] = num(setup.slews[slew_index]);
   table.vars["load0"] = num(setup.loads.front());
   table.vars["period"] = num(per);
-  table.vars["step"] = "5p";
+  table.vars["step"] = num(bench_step(setup, "arc").cap(setup.slews[slew_index] / setup.slew_span));
   table.vars["stop"] = num(slots * per);
   table.vars["half"] = num(setup.delay_threshold * vdd);
   table.vars["low"] = num(setup.slew_low * vdd);

@@ -24,6 +24,13 @@ struct Corner {
 };
 Corner parse_corner(const std::string& name);   // "tt_025C_1v80", "ss_n40C_1v60"
 
+// The transient step cap of a bench: a fraction of its input ramp (0 to 100%), at most a ceiling
+struct StepSetting {
+  double fraction = 0;
+  double ceiling = 0;                 // s
+  double cap(double ramp) const;      // s
+};
+
 struct Setup {
   kit::Kit kit;
   Corner corner;
@@ -36,7 +43,11 @@ struct Setup {
   double slew_low = 0.2, slew_high = 0.8;
   std::vector<double> slews;          // s
   std::vector<double> loads;          // F
+  std::map<std::string, StepSetting> steps;   // per bench, over the committed decks/steps.toml
 };
+
+// The bench's step setting: the Setup's own, else decks/steps.toml; a bench missing from both throws
+StepSetting bench_step(const Setup& setup, const std::string& bench);
 
 // Kit, corner, cell description and netlist, with the grid of the kit corner's own tables
 Setup load_setup(const std::string& kit_name, const std::string& cell_name, const std::string& corner_name,

@@ -109,7 +109,7 @@ std::map<std::string, std::string> bench_vars(const Setup& setup) {
   vars["clock_net"] = lower(setup.cell.clock().name);
   vars["data_net"] = lower(data);
   vars["edge"] = "100p";
-  vars["step"] = "10p";
+  vars["step"] = num(bench_step(setup, "leakage").cap(100e-12));
   return vars;
 }
 

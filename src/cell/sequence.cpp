@@ -27,7 +27,7 @@ spice::Table sequence_table(const Setup& setup, const std::string& bench, double
   table.vars["slew"] = num(slew);
   table.vars["load"] = num(load);
   table.vars["period"] = num(per);
-  table.vars["step"] = "5p";
+  table.vars["step"] = num(bench_step(setup, bench).cap(slew / setup.slew_span));
   table.vars["stop"] = num(slots * per);
   for (int k = 1; k <= slots; ++k) {
     table.vars[fmt::format("t{}", k)] = num(k * per);

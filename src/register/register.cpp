@@ -217,8 +217,8 @@ spice::Table bench_table(const cell::Setup& setup, const fs::path& inverter_netl
       {"temp", num(setup.corner.temp)},
       {"vdd", num(vdd)},
       {"period", num(period)},
-      {"edge", "20p"},
-      {"step", "5p"},
+      {"edge", num(source_edge)},
+      {"step", num(cell::bench_step(setup, "register").cap(source_edge))},
       {"stop", num(edge_time(last_edge + 1))},
   };
 
@@ -383,6 +383,26 @@ const Comparison& worst(const std::vector<Comparison>& comparisons) {
   for (const auto& c : comparisons)
     if (std::abs(c.error()) > std::abs(found->error())) found = &c;
   return *found;
+}
+
+// STEP STUDY
+cell::StudyBench study_bench(const fs::path& inverter_netlist) {
+  const Pattern full = patterns().back();
+  return {"register",
+          [=](const cell::Setup& setup) { return std::vector<spice::Table>{bench_table(setup, inverter_netlist, register_nets(), full)}; },
+          [=](const cell::Setup& setup, const spice::Table&, const spice::Values& values) {
+            auto bench = read_bench(values, full, setup.corner.vdd);
+            std::vector<cell::Figure> figures{{"power", bench.total, false},
+                                              {"clock rise", mean(bench.clock_rise), true},
+                                              {"clock fall", mean(bench.clock_fall), true},
+                                              {"data rise", bench.data_rise, true},
+                                              {"data fall", bench.data_fall, true}};
+            for (int k = 0; k < flop_count - 1; ++k) {
+              figures.push_back({fmt::format("FF{}.D rise", k + 1), bench.arrival_rise[k], true});
+              figures.push_back({fmt::format("FF{}.D fall", k + 1), bench.arrival_fall[k], true});
+            }
+            return figures;
+          }};
 }
 
 }  // namespace zeflop::shift_register

@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "cell/bench.h"
+#include "cell/step.h"
 #include "spice/engine.h"
 
 namespace zeflop::shift_register {
@@ -62,6 +63,7 @@ std::string write_verilog();
 // window_edges periods from a quarter period before edge window_first
 constexpr double period = 4e-9;
 constexpr double data_delay = 0.5e-9;   // FF0.D's pattern source moves this long after the clock source
+constexpr double source_edge = 20e-12;  // 0 to 100% of the ideal clock and pattern sources
 constexpr int flush_edges = 6;
 constexpr int window_first = 14;
 constexpr int window_edges = 16;
@@ -93,6 +95,9 @@ struct BenchResult {
   double end_current = 0;                                  // A, largest flop supply current at a half period's end
   int samples = 0;                                         // Q samples read back
 };
+
+// The register bench in the transient step study: the 100% pattern, its power, slews and arrivals
+cell::StudyBench study_bench(const fs::path& inverter_netlist);
 
 // Throws when a Q sample misses the level the pattern names
 BenchResult read_bench(const spice::Values& values, const Pattern& pattern, double vdd);

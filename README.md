@@ -19,7 +19,7 @@ The machine must also have these tools, which come with the EDA image rather tha
 
 | Tool | Used for |
 |---|---|
-| ngspice 45 | every simulation, one single-threaded batch session per table |
+| ngspice 45 | every simulation, one single-threaded batch session per four points of a table |
 | Magic | re-extraction of the kit layout (`ext2spice lvs`, `cthresh 0`) |
 | OpenSTA (`sta`) | signoff's Liberty check, and the register check's power, timed paths, SPEF and SDF |
 | Yosys | signoff's Liberty check, and the mapping check |
@@ -44,7 +44,9 @@ The machine must also have these tools, which come with the EDA image rather tha
 | `make register` | the register check on the built Liberty; it fails when a gate misses |
 | `make check-mapping MAPPED="FILES"` | maps a small design onto each written Liberty with Yosys (below) |
 | `make reports` | renews the committed reports from the last `make lib`, whose tables are then all cache hits |
-| `zeflop pending [FILE]` | prints the pending list and fails on a gate row or a garbled row |
+| `make step-study` | the transient step study of every bench (outside CI): rewrites decks/steps.toml and reports/step_study.md |
+| `make bench` | the arc points through the engine and as one ngspice process a point, from empty caches (outside CI): reports/benchmark.md |
+| `zeflop pending [FILE]` | prints the pending list and fails on a gate row, a garbled row or a folder |
 | `make sample` | copies the built Liberty over the committed sample in liberty/ |
 | `make check-when`, `make check-energy`, `make check-blend`, `make check-history`, `make check-register` | the own checks that the planted faults in tests/faults must fail |
 
@@ -74,7 +76,13 @@ inverter there. The mapped netlist and the Yosys log of each library go to build
 
 ## Cache
 
-A table (one bench over its points) is one ngspice session. Its results are cached in build/cache under the hash of the rendered deck, every file it includes and the ngspice version, so a second request starts no simulation. Paths under the working folder are hashed relative to it, so a copy of the project and its build finds the same entries. Every session runs in a run folder of its own under build/runs, which is removed when the session succeeds and kept, with its deck and log, when it fails.
+A table (one bench over its points) is split into ngspice sessions of four points, whatever `--jobs` says, so that decks and cache keys never depend on the pool. Each session's results are cached in build/cache under the hash of its rendered deck, every file it includes, the ngspice version and the version of Zeflop's log checks, so a second request starts no simulation. Paths under the working folder are hashed relative to it, so a copy of the project and its build finds the same entries. Every entry carries its point count and the SHA-256 of its value lines; an entry that does not match is removed and simulated again, with a line that says so. Every deck prints its own cache key before its first point, and output without it is rejected.
+
+Every session runs in a run folder of its own under build/runs, which is removed when the session succeeds and kept, with its deck and log, when it fails. An ngspice error, a warning that a netlist line was dropped, an unknown model or subcircuit, a missing vector and a measure window past the transient's stop fail the point. SIGINT and SIGTERM end every ngspice child. Run figures are the CPU seconds of the ngspice processes, from the operating system's accounting.
+
+Every product of a command is written to a temporary name and renamed only after all of them are written, so a failed command leaves the older files as they were. `--kit` and `--build` go before or after the subcommand, `--jobs 0` means the number of cores, and zeflop runs from the project root (the folder that holds cells/ and decks/).
+
+The transient step of every bench is capped as decks/steps.toml says, a fraction of the bench's input ramp and at most a ceiling, chosen by the step study: the cheapest setting whose delays and slews stay within 0.1 ps or 0.1% of a 1 ps reference, whichever is larger, and whose event energies stay within 0.2% (reports/step_study.md). CI runs the first point of every bench whose setting differs from the reference against the reference (`StepStudy.FirstPointOfEachBenchAgainstTheReference`).
 
 ## Layout
 
