@@ -18,16 +18,23 @@ xclock2 clk_bar 0 0 vdrv vdrv clk {{inverter}}
 {{instance}}
 
 * DATA
-* Q drives one kit inverter in every mode, so its load is the same when D is held
-xload {{output_net}} 0 0 vdrv vdrv q_bar {{inverter}}
+* Q drives one kit inverter in every mode, so its load is the same when D is held; vload carries
+* the inverter's input current for the load measure
+vload {{output_net}} q_load 0
+xload q_load 0 0 vdrv vdrv q_bar {{inverter}}
 {{data}}
 
 .control
 set num_threads=1
 * POINT
+alterparam per={{period}}
+reset
 tran {{step}} {{stop}}
+let tran_points = length(time)
+print tran_points
 meas tran i_supply avg i(vsup) from={{window_from}} to={{window_to}}
 {{samples}}
+{{measures}}
 rusage trantime
 * END POINT
 .endc

@@ -203,37 +203,3 @@ TEST(HiddenPower, DataWhileClockLowIsBookedWhole) {
   std::cout << "data while CLK low: simulated " << simulated * 1e15 << " fJ, booked " << booked * 1e15 << " fJ\n";
   EXPECT_NEAR(booked, simulated, 0.02 * simulated);
 }
-
-// THESIS POWERS AGAINST THE LIBERTY EVENT ENERGIES
-// A second look at the thesis bench's figures at 1.8 V: energy per cycle as OpenSTA would book
-// it from the sample's tables (held CLK group, Q arc and D at the first slew, the Q arc at the
-// third load, plus CL VDD^2 / 2 per cycle for the load inverter). The bounds catch a factor of 2.
-TEST(ThesisPower, AgainstLibertyEventEnergies) {
-  std::ifstream csv("build/thesis/sky130_fd_sc_hd__dfxtp_1.csv");
-  ASSERT_TRUE(csv.good()) << "build/thesis/sky130_fd_sc_hd__dfxtp_1.csv is missing; run make thesis-sample";
-  std::string line;
-  std::getline(csv, line);
-  ASSERT_TRUE(std::getline(csv, line));
-  auto fields = numbers(line);
-  ASSERT_EQ(fields.size(), 5u);
-  const double frequency = fields[1], p_toggle = fields[2], p_clk = fields[3];
-
-  auto text = read(sample_lib);
-  ASSERT_FALSE(text.empty());
-  auto row_of = [&](const std::string& header, int n) { return first_row_after(text, header, n); };
-  const double r_h = row_of("when : \"(D&Q)|(!D&!Q)\"", 0)[0] * 1e-12;
-  const double f_h = row_of("when : \"(D&Q)|(!D&!Q)\"", 1)[0] * 1e-12;
-  const double d_rise = row_of("pin (\"D\")", 0)[0] * 1e-12;
-  const double d_fall = row_of("pin (\"D\")", 1)[0] * 1e-12;
-  const double q_rise = row_of("related_pin : \"CLK\";", 0)[2] * 1e-12;
-  const double q_fall = row_of("related_pin : \"CLK\";", 1)[2] * 1e-12;
-  const double load = 3.4345540e-15, vdd = 1.8;
-
-  double clock_only = r_h + f_h;
-  double toggling = clock_only + 0.5 * (q_rise + q_fall) + 0.5 * (d_rise + d_fall) + 0.5 * load * vdd * vdd;
-  std::cout << "per cycle at " << frequency * 1e-9 << " GHz: P_clk / f " << p_clk / frequency * 1e15 << " fJ against "
-            << clock_only * 1e15 << " fJ; P_toggle / f " << p_toggle / frequency * 1e15 << " fJ against "
-            << toggling * 1e15 << " fJ\n";
-  EXPECT_NEAR(p_clk / frequency, clock_only, 0.2 * clock_only);
-  EXPECT_NEAR(p_toggle / frequency, toggling, 0.2 * toggling);
-}

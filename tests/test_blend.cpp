@@ -43,10 +43,27 @@ TEST(Blend, DirectRunAtOneEighth) {
 
 TEST(Blend, MissingOrGarbledResultsFail) {
   EXPECT_THROW(report::read_thesis_csv("tests/cases/no_such_thesis.csv"), std::runtime_error);
-  const std::string header = "vdd_v,frequency_hz,p_toggle_w,p_clk_w,p_direct_w\n";
+  const std::string header = std::string(report::thesis_csv_header) + "\n";
+  const std::string good = "1.8,2e9,1e-4,8e-5,9e-5,1e9,8.5e-5,4.2e-5,3.39e-11,1.96e-11,3.39e-11,1.96e-11,3.59e-11,1.95e-11,2.42e-15";
   EXPECT_THROW(report::read_thesis_csv(write("a.csv", header)), std::runtime_error);
-  EXPECT_THROW(report::read_thesis_csv(write("b.csv", header + "1.8,2e9,1e-4,x,9e-5\n")), std::runtime_error);
-  EXPECT_THROW(report::read_thesis_csv(write("c.csv", header + "1.8,2e9,1e-4,8e-5\n")), std::runtime_error);
-  EXPECT_THROW(report::read_thesis_csv(write("d.csv", "vdd,f\n1.8,2e9\n")), std::runtime_error);
-  EXPECT_EQ(report::read_thesis_csv(write("e.csv", header + "1.8,2e9,1e-4,8e-5,9e-5\n")).size(), 1u);
+  EXPECT_THROW(report::read_thesis_csv(write("b.csv", header + "1.8,2e9,1e-4,x,9e-5" + good.substr(good.find(",1e9")) + "\n")),
+               std::runtime_error);
+  EXPECT_THROW(report::read_thesis_csv(write("c.csv", header + good.substr(0, good.rfind(',')) + "\n")), std::runtime_error);
+  EXPECT_THROW(report::read_thesis_csv(write("d.csv", header + good + ",\n")), std::runtime_error);
+  EXPECT_THROW(report::read_thesis_csv(write("e.csv", header + good + ",1\n")), std::runtime_error);
+  EXPECT_THROW(report::read_thesis_csv(write("f.csv", header + good.substr(0, good.size() - 1) + "5fF\n")), std::runtime_error);
+  EXPECT_THROW(report::read_thesis_csv(write("g.csv", header + good.substr(0, 8) + "," + good.substr(8) + "\n")),
+               std::runtime_error);
+  EXPECT_THROW(report::read_thesis_csv(write("h.csv", "vdd_v,frequency_hz,p_toggle_w,p_clk_w,p_direct_w\n1.8,2e9,1e-4,8e-5,9e-5\n")),
+               std::runtime_error);
+
+  // every column lands in its own field
+  auto rows = report::read_thesis_csv(write("i.csv", header + good + "\n"));
+  ASSERT_EQ(rows.size(), 1u);
+  const auto& r = rows.front();
+  const double read[] = {r.vdd, r.frequency, r.p_toggle, r.p_clk, r.p_direct, r.settled, r.p_toggle_settled, r.p_clk_settled,
+                         r.ck_rise, r.ck_fall, r.ck_rise_held, r.ck_fall_held, r.d_rise, r.d_fall, r.q_load};
+  const double written[] = {1.8, 2e9, 1e-4, 8e-5, 9e-5, 1e9, 8.5e-5, 4.2e-5, 3.39e-11, 1.96e-11, 3.39e-11, 1.96e-11,
+                            3.59e-11, 1.95e-11, 2.42e-15};
+  for (std::size_t k = 0; k < 15; ++k) EXPECT_DOUBLE_EQ(read[k], written[k]) << "column " << k;
 }

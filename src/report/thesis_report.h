@@ -10,10 +10,17 @@ namespace zeflop::report {
 
 namespace fs = std::filesystem;
 
-// Measured powers per supply, the input of the blend check
+// Measured powers per supply, the input of the blend check and of the check against the Liberty:
+// the power clock's figures, then the settled clock's with the slews and load of its runs
 struct ThesisRow {
-  double vdd = 0, frequency = 0, p_toggle = 0, p_clk = 0, p_direct = 0;
+  double vdd = 0, frequency = 0, p_toggle = 0, p_clk = 0, p_direct = 0;   // V, Hz, W
+  double settled = 0, p_toggle_settled = 0, p_clk_settled = 0;           // Hz, W
+  double ck_rise = 0, ck_fall = 0;            // s, CK at the cell's pin in the toggle run
+  double ck_rise_held = 0, ck_fall_held = 0;  // s, the same in the runs with D held, averaged
+  double d_rise = 0, d_fall = 0;              // s
+  double q_load = 0;                          // F
 };
+extern const char* const thesis_csv_header;
 void write_thesis_csv(const fs::path& path, const cell::ThesisResult& result);
 std::vector<ThesisRow> read_thesis_csv(const fs::path& path);   // throws on a missing file or a garbled row
 
