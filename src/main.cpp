@@ -379,6 +379,7 @@ int main(int argc, char** argv) {
         throw std::runtime_error("netlist " + inverter.string() + " is missing; run zeflop extract sky130_fd_sc_hd__inv_1");
       auto benches = cell::study_benches(setup);
       benches.push_back(shift_register::study_bench(inverter));
+      benches.push_back(cell::thesis_study_bench(inverter));
       spice::PoolOptions options;
       options.jobs = pool_size(study_jobs);
       options.build_dir = build;

@@ -6,6 +6,7 @@
 #include <unistd.h>
 
 #include "cell/step.h"
+#include "cell/thesis.h"
 #include "register/register.h"
 
 namespace fs = std::filesystem;
@@ -96,6 +97,7 @@ TEST(StepStudy, FirstPointOfEachBenchAgainstTheReference) {
   auto setup = cell::load_setup("sky130A", "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted", "build");
   auto benches = cell::study_benches(setup);
   benches.push_back(shift_register::study_bench("build/netlists/extracted/sky130_fd_sc_hd__inv_1.spice"));
+  benches.push_back(cell::thesis_study_bench("build/netlists/extracted/sky130_fd_sc_hd__inv_1.spice"));
   auto reference = setup;
   std::vector<spice::Table> tables;
   std::vector<std::size_t> checked;

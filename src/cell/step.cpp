@@ -260,6 +260,7 @@ std::vector<BenchStudy> run_step_study(const Setup& setup, const std::vector<Stu
 
 std::string step_study_report(const Setup& setup, const std::vector<BenchStudy>& study, const std::string& command,
                               const std::string& commit) {
+  auto fraction_text = [](double f) { return f == 1 ? std::string("1") : fmt::format("1/{:.0f}", 1 / f); };
   std::string text = fmt::format("# Transient step study of {} at {}\n\n", setup.cell.name, setup.corner.name);
   text += fmt::format("Made by `{}` at commit {}. Every figure below is from that run.\n\n", command, commit);
   text += "Each bench runs its study points at a reference cap of 1 ps on the transient step and at every candidate "
@@ -271,13 +272,24 @@ std::string step_study_report(const Setup& setup, const std::vector<BenchStudy>&
           "the held, data-while-low and history benches run at the fastest slew and the smallest load. The worst "
           "error is the largest over every figure, as a share of its bound (1 is the bound).\n";
   for (const auto& bench : study) {
-    text += fmt::format("\n## {}\n\nThe reference runs {:.0f} time points.\n\n", bench.bench, bench.reference_points);
+    text += fmt::format("\n## {}\n\nThe reference runs {:.0f} time points.", bench.bench, bench.reference_points);
+    const auto& chosen = bench.candidates[bench.chosen];
+    const Candidate* cheaper = nullptr;
+    for (const auto& c : bench.candidates)
+      if (c.points < chosen.points && (!cheaper || c.points > cheaper->points)) cheaper = &c;
+    if (chosen.points >= bench.reference_points)
+      text += " No candidate cheaper than the reference met every bound, so the bench runs at the reference's cap.";
+    if (cheaper)
+      text += fmt::format(" The next cheaper candidate ({} of the ramp, at most {:.0f} ps) misses on {} at {:.3g} times its bound.",
+                          fraction_text(cheaper->setting.fraction), cheaper->setting.ceiling * 1e12, cheaper->worst_figure,
+                          cheaper->worst);
+    text += "\n\n";
     text += "| fraction of the ramp | ceiling (ps) | time points | worst error (share of bound) | worst figure | passes |\n";
     text += "|---|---|---|---|---|---|\n";
     for (std::size_t n = 0; n < bench.candidates.size(); ++n) {
       const auto& c = bench.candidates[n];
       text += fmt::format("| {} | {:.0f} | {:.0f} | {:.3g} | {} | {}{} |\n",
-                          c.setting.fraction == 1 ? std::string("1") : fmt::format("1/{:.0f}", 1 / c.setting.fraction),
+                          fraction_text(c.setting.fraction),
                           c.setting.ceiling * 1e12, c.points, c.worst, c.worst_figure, c.pass ? "yes" : "no",
                           n == bench.chosen ? ", chosen" : "");
     }
