@@ -195,27 +195,38 @@ and its handling of bad input. The plan was changed, and a reviewer read the cha
      - ``zeflop:unbuilt:dvfs-corners``
    * - 13
      - The CI budget was understated, so nine supplies and the new gates would not fit.
-     - partly built
-     - The budget is itemised in the plan. Full libraries are built only at tt_025C_1v80 and the
-       DVFS corners. The step study that is to cut the arc transients is not built yet.
-     - CI time on 2 cores, given at each landing; ``zeflop:unbuilt:engine``
+     - fixed
+     - The budget is itemised in the plan, and full libraries are built only at tt_025C_1v80 and
+       the DVFS corners. The step study (``make step-study``) runs outside CI and chooses each
+       bench's transient step cap from a 1 ps reference. It found that the arc bench needs the
+       reference's cap itself: a 5 ps cap moves the Q fall transition at the fastest point by
+       0.32 ps, and even 1.04 ps at the fastest slew moves the near-zero D rise energy (about
+       -0.24 fJ) by 0.29% (reports/step_study.md). The study cut the steps of the register,
+       thesis, capacitance, leakage and sequence benches, not of the arcs. CI runs one point of every bench whose setting is
+       not the reference against it.
+     - ``StepStudy.FirstPointOfEachBenchAgainstTheReference``; CI time on 2 cores, given at each
+       landing
    * - 14
      - Splitting tables by pool size makes decks and cache keys depend on ``--jobs``.
-     - not built yet
-     - Sessions are to hold a fixed number of points whatever ``--jobs`` says. Today a table is
-       one session whatever ``--jobs`` says, so no key depends on the pool yet.
-     - ``zeflop:unbuilt:engine``
+     - fixed
+     - Every table is split into sessions of four points whatever ``--jobs`` says, and all
+       sessions of a command's tables run in one pool.
+     - ``RunTables.CacheFilledWithTwoJobsServesSix``, ``Sessions.CacheFilledWithTwoJobsServesThree``
    * - 15
      - Run folders named by process number collide across commands and cluster tasks.
-     - partly built
-     - Every session now runs in a folder created with a unique name (mkdtemp) under build/runs,
-       and a failed session keeps it for its log. Decks do not print their own cache key yet.
-     - ``RunTables.TwoRunsInOneBuildFolder``; ``zeflop:unbuilt:engine``
+     - fixed
+     - Every session runs in a folder created with a unique name (mkdtemp) under build/runs, and a
+       failed session keeps it for its log. Every deck prints its own cache key before its first
+       point, and output without it, or with another deck's key, is rejected.
+     - ``RunTables.TwoRunsInOneBuildFolder``, ``RunSession.TwoSessionsInOneFolder``,
+       ``RunSession.LogOfAnotherDeckIsRejected``, ``Sessions.TwoCommandsInOneBuildFolder``
    * - 16
      - The cache key does not hold the version of the log checks.
-     - not built yet
-     - The key is to hold a check-rules version.
-     - ``zeflop:unbuilt:engine``
+     - fixed
+     - The key holds a version of the log checks, and every entry carries its point count and the
+       SHA-256 of its value lines; an entry that does not match is removed and simulated again.
+     - ``CacheKey.HoldsTheLogChecksVersion``, ``RunTables.ChangedCheckVersionMissesTheCache``,
+       ``RunTables.DamagedEntryIsSimulatedAgain``
    * - 17
      - A D pulse within one CLK-low phase flips the master twice and leaves Q unchanged, and no
        group books it.
