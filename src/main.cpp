@@ -377,7 +377,7 @@ int main(int argc, char** argv) {
       fs::path inverter = fs::path(build) / "netlists" / "extracted" / "sky130_fd_sc_hd__inv_1.spice";
       if (!fs::exists(inverter))
         throw std::runtime_error("netlist " + inverter.string() + " is missing; run zeflop extract sky130_fd_sc_hd__inv_1");
-      auto benches = cell::study_benches(setup);
+      auto benches = cell::study_benches();
       benches.push_back(shift_register::study_bench(inverter));
       benches.push_back(cell::thesis_study_bench(inverter));
       spice::PoolOptions options;

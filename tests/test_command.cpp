@@ -8,54 +8,22 @@
 #include <gtest/gtest.h>
 #include <unistd.h>
 
+#include "support.h"
+
 namespace fs = std::filesystem;
 
 namespace {
 
-struct Run {
-  int status = 0;
-  std::string output;
-};
+using support::read_text;
+using support::Run;
+
+fs::path scratch(const std::string& name) { return support::scratch("command", name); }
+fs::path project_copy(const std::string& name) { return support::project_copy("command", name); }
+Run zeflop(const fs::path& folder, const std::string& arguments, const std::string& environment = "") {
+  return support::run_zeflop(folder, arguments, environment);
+}
 
 bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
-
-std::string read_text(const fs::path& path) {
-  std::ifstream in(path, std::ios::binary);
-  std::stringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
-fs::path scratch(const std::string& name) {
-  auto dir = fs::temp_directory_path() / ("zeflop_command_" + std::to_string(::getpid())) / name;
-  fs::remove_all(dir);
-  fs::create_directories(dir);
-  return fs::absolute(dir);
-}
-
-// Runs the zeflop binary in a folder with extra environment, capturing both streams beside the folder
-Run zeflop(const fs::path& folder, const std::string& arguments, const std::string& environment = "") {
-  const char* binary = std::getenv("ZEFLOP_BINARY");
-  if (!binary) throw std::runtime_error("ZEFLOP_BINARY is not set; run the tests through ctest");
-  auto log = folder.parent_path() / (folder.filename().string() + ".out");
-  std::string command = "cd '" + folder.string() + "' && " + environment + " '" + binary + "' " + arguments + " > '" +
-                        log.string() + "' 2>&1";
-  Run run;
-  run.status = std::system(command.c_str());
-  run.output = read_text(log);
-  return run;
-}
-
-// A working folder with the project's cells and decks and the extracted netlist
-fs::path project_copy(const std::string& name) {
-  auto dir = scratch(name);
-  fs::copy("cells", dir / "cells", fs::copy_options::recursive);
-  fs::copy("decks", dir / "decks", fs::copy_options::recursive);
-  fs::create_directories(dir / "build/netlists/extracted");
-  fs::copy_file("build/netlists/extracted/sky130_fd_sc_hd__dfxtp_1.spice",
-                dir / "build/netlists/extracted/sky130_fd_sc_hd__dfxtp_1.spice");
-  return dir;
-}
 
 // Environment in which ngspice answers --version like the real one and fails any simulation, so a
 // case that reaches a simulation fails at once with a line that says so
@@ -80,8 +48,6 @@ void copy_cache(const fs::path& dir) {
   if (!fs::is_directory("build/cache")) throw std::runtime_error("build/cache is missing; run make lib first");
   fs::copy("build/cache", dir / "build/cache", fs::copy_options::recursive);
   fs::create_directories(dir / "build/netlists/extracted");
-  fs::copy_file("build/netlists/extracted/sky130_fd_sc_hd__inv_1.spice",
-                dir / "build/netlists/extracted/sky130_fd_sc_hd__inv_1.spice");
 }
 
 std::string git_here() { return "GIT_DIR='" + fs::absolute(".git").string() + "'"; }
@@ -236,7 +202,6 @@ TEST(Outputs, ThesisOutputsAreCheckedBeforeSimulation) {
 
 TEST(Outputs, RegisterReportThatIsAFolder) {
   auto dir = project_copy("register_report_folder");
-  fs::copy("sta", dir / "sta", fs::copy_options::recursive);
   fs::create_directories(dir / "reports");
   std::ofstream(dir / "written.lib") << old_library;
   expect_refused(dir, "register --lib written.lib --jobs 1 --report reports", "--report reports is a folder", git_here());
@@ -270,7 +235,6 @@ TEST(Outputs, LibertyAndReportNameTheWholeCommand) {
 TEST(Outputs, RegisterReportNamesTheWholeCommand) {
   auto dir = project_copy("register_command");
   copy_cache(dir);
-  fs::copy("sta", dir / "sta", fs::copy_options::recursive);
   fs::create_directories(dir / "build/stats");
   const std::string stats = "build/stats/register.tt_025C_1v80.toml";
   ASSERT_TRUE(fs::exists(stats)) << stats << " is missing; run make lib first";
@@ -467,7 +431,6 @@ TEST(CommandLine, OutsideTheProjectRoot) {
 
 TEST(CommandLine, RegisterLibertyThatIsAFolder) {
   auto dir = project_copy("register_liberty_folder");
-  fs::copy("sta", dir / "sta", fs::copy_options::recursive);
   expect_refused(dir, "register --lib cells --jobs 1", "--lib cells is a folder");
 }
 

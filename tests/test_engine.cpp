@@ -17,6 +17,7 @@
 
 #include "report/report.h"
 #include "spice/engine.h"
+#include "support.h"
 
 namespace fs = std::filesystem;
 
@@ -24,25 +25,16 @@ extern char** environ;
 
 namespace {
 
-fs::path scratch(const std::string& name) {
-  auto dir = fs::temp_directory_path() / ("zeflop_engine_" + std::to_string(::getpid())) / name;
-  fs::remove_all(dir);
-  fs::create_directories(dir);
-  return fs::absolute(dir);
-}
+fs::path scratch(const std::string& name) { return support::scratch("engine", name); }
+fs::path project_copy(const std::string& name) { return support::project_copy("engine", name); }
+std::string read_file(const fs::path& path) { return support::read_text(path); }
+
 
 // A passed test's folder goes, with the process's scratch folder once it is empty
 void discard(const fs::path& dir) {
   std::error_code ignored;
   fs::remove_all(dir, ignored);
   fs::remove(dir.parent_path(), ignored);
-}
-
-std::string read_file(const fs::path& path) {
-  std::ifstream in(path, std::ios::binary);
-  std::stringstream text;
-  text << in.rdbuf();
-  return text.str();
 }
 
 // Starts the zeflop binary in a folder, both streams to a file; the shell execs zeflop, so the
@@ -66,17 +58,6 @@ int wait_status(pid_t pid) {
     if (errno != EINTR) throw std::runtime_error("waitpid failed");
   }
   return status;
-}
-
-// A working folder with the project's cells and decks and the extracted netlist
-fs::path project_copy(const std::string& name) {
-  auto dir = scratch(name);
-  fs::copy("cells", dir / "cells", fs::copy_options::recursive);
-  fs::copy("decks", dir / "decks", fs::copy_options::recursive);
-  fs::create_directories(dir / "build/netlists/extracted");
-  fs::copy_file("build/netlists/extracted/sky130_fd_sc_hd__dfxtp_1.spice",
-                dir / "build/netlists/extracted/sky130_fd_sc_hd__dfxtp_1.spice");
-  return dir;
 }
 
 // A kit whose tt Liberty gives dfxtp_1 a cut grid of one slew and five loads (the kit's own

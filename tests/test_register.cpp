@@ -17,6 +17,7 @@
 #include "register/register.h"
 #include "register/sta.h"
 #include "spice/process.h"
+#include "support.h"
 
 namespace fs = std::filesystem;
 using namespace zeflop;
@@ -24,51 +25,18 @@ using namespace zeflop::shift_register;
 
 namespace {
 
+using support::Run;
+
+fs::path scratch(const std::string& name) { return support::scratch("register", name); }
+fs::path project_copy(const std::string& name) { return support::project_copy("register", name); }
+Run run_zeflop(const fs::path& folder, const std::string& arguments) { return support::run_zeflop(folder, arguments); }
+
+
 const fs::path sample = "liberty/extracted/tt_025C_1v80/zeflop_sample.lib";
 
 bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
-fs::path scratch(const std::string& name) {
-  auto dir = fs::temp_directory_path() / ("zeflop_register_" + std::to_string(::getpid())) / name;
-  fs::remove_all(dir);
-  fs::create_directories(dir);
-  return fs::absolute(dir);
-}
-
-std::string read_text(const fs::path& path) {
-  std::ifstream in(path);
-  std::stringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
-struct Run {
-  int status = 0;
-  std::string output;
-};
-
-// Runs the zeflop binary in a folder, capturing both streams
-Run run_zeflop(const fs::path& folder, const std::string& arguments) {
-  const char* binary = std::getenv("ZEFLOP_BINARY");
-  if (!binary) throw std::runtime_error("ZEFLOP_BINARY is not set; run the tests through ctest");
-  auto log = folder / "zeflop.out";
-  std::string command = "cd '" + folder.string() + "' && '" + binary + "' " + arguments + " > '" + log.string() + "' 2>&1";
-  Run run;
-  run.status = std::system(command.c_str());
-  run.output = read_text(log);
-  return run;
-}
-
-// A working folder with the project's cells, decks and sta scripts and both extracted netlists
-fs::path project_copy(const std::string& name) {
-  auto dir = scratch(name);
-  for (const char* folder : {"cells", "decks", "sta"}) fs::copy(folder, dir / folder, fs::copy_options::recursive);
-  fs::create_directories(dir / "build/netlists/extracted");
-  for (const char* cell : {"sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__inv_1"})
-    fs::copy_file(fs::path("build/netlists/extracted") / (std::string(cell) + ".spice"),
-                  dir / "build/netlists/extracted" / (std::string(cell) + ".spice"));
-  return dir;
-}
+using support::read_text;
 
 // The committed sample with one line replaced
 fs::path edited_sample(const fs::path& dir, const std::string& from, const std::string& to) {

@@ -95,7 +95,7 @@ TEST(StepStudy, CheapestPassingInBothOrders) {
 // study's bounds
 TEST(StepStudy, FirstPointOfEachBenchAgainstTheReference) {
   auto setup = cell::load_setup("sky130A", "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted", "build");
-  auto benches = cell::study_benches(setup);
+  auto benches = cell::study_benches();
   benches.push_back(shift_register::study_bench("build/netlists/extracted/sky130_fd_sc_hd__inv_1.spice"));
   benches.push_back(cell::thesis_study_bench("build/netlists/extracted/sky130_fd_sc_hd__inv_1.spice"));
   auto reference = setup;

@@ -96,8 +96,7 @@ std::vector<std::pair<std::size_t, std::size_t>> arc_points(const Setup& setup) 
 
 }  // namespace
 
-std::vector<StudyBench> study_benches(const Setup& setup) {
-  const double fastest = setup.slews.front(), smallest = setup.loads.front();
+std::vector<StudyBench> study_benches() {
   std::vector<StudyBench> benches;
 
   benches.push_back({"arc",
@@ -142,12 +141,24 @@ std::vector<StudyBench> study_benches(const Setup& setup) {
       return figures;
     };
   };
-  benches.push_back({"held", [=](const Setup& s) { return std::vector<spice::Table>{held_table(s, fastest, smallest)}; },
-                     windows({"rise", "fall"})});
-  benches.push_back({"data_low", [=](const Setup& s) { return std::vector<spice::Table>{data_low_table(s, fastest, smallest)}; },
-                     windows({"clock_fall", "data", "clock_rise", "next_fall"})});
-  benches.push_back({"history", [=](const Setup& s) { return std::vector<spice::Table>{history_table(s, fastest, smallest)}; },
-                     windows({"first", "last"})});
+  // The sequence benches at the fastest slew with the smallest load, the slowest with the largest
+  // and the middle of both, so that both the fraction and the ceiling of a setting are tried
+  using Builder = spice::Table (*)(const Setup&, double, double);
+  auto sequence = [](const std::string& bench, Builder build) {
+    return [bench, build](const Setup& s) {
+      std::vector<spice::Table> tables;
+      const std::size_t slews = s.slews.size(), loads = s.loads.size();
+      for (auto [i, j] : std::vector<std::pair<std::size_t, std::size_t>>{{0, 0}, {slews - 1, loads - 1}, {slews / 2, loads / 2}}) {
+        auto table = build(s, s.slews[i], s.loads[j]);
+        table.name += fmt::format(".slew{}.load{}", i, j);
+        tables.push_back(table);
+      }
+      return tables;
+    };
+  };
+  benches.push_back({"held", sequence("held", held_table), windows({"rise", "fall"})});
+  benches.push_back({"data_low", sequence("data_low", data_low_table), windows({"clock_fall", "data", "clock_rise", "next_fall"})});
+  benches.push_back({"history", sequence("history", history_table), windows({"first", "last"})});
 
   benches.push_back({"leakage", [](const Setup& s) { return std::vector<spice::Table>{leakage_table(s)}; },
                      [](const Setup& s, const spice::Table&, const spice::Values& values) {
@@ -269,7 +280,8 @@ std::string step_study_report(const Setup& setup, const std::vector<BenchStudy>&
           "reference, whichever is larger, and every event energy (or charge) within 0.2%. The bench takes the "
           "passing candidate with the fewest time points over its study points, and decks/steps.toml holds the "
           "choice. The arc bench's study points are both ends of the slew and load axes and the middle of both; "
-          "the held, data-while-low and history benches run at the fastest slew and the smallest load. The worst "
+          "the held, data-while-low and history benches run at the fastest slew with the smallest load, the slowest "
+          "with the largest and the middle of both. The worst "
           "error is the largest over every figure, as a share of its bound (1 is the bound).\n";
   for (const auto& bench : study) {
     text += fmt::format("\n## {}\n\nThe reference runs {:.0f} time points.", bench.bench, bench.reference_points);

@@ -35,7 +35,7 @@ struct StudyBench {
   std::function<std::vector<spice::Table>(const Setup&)> tables;   // the study points, one table each
   std::function<std::vector<Figure>(const Setup&, const spice::Table&, const spice::Values&)> figures;   // one point
 };
-std::vector<StudyBench> study_benches(const Setup& setup);
+std::vector<StudyBench> study_benches();
 
 // STUDY
 struct Candidate {

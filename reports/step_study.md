@@ -1,8 +1,8 @@
 # Transient step study of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80
 
-Made by `zeflop step-study --jobs 6 --report reports/step_study.md` at commit 4416313. Every figure below is from that run.
+Made by `zeflop step-study --jobs 6 --report reports/step_study.md` at commit d7ced89. Every figure below is from that run.
 
-Each bench runs its study points at a reference cap of 1 ps on the transient step and at every candidate setting, where a setting caps the step at a fraction of the bench's input ramp (its 0 to 100% time) and at most at a ceiling. A candidate passes when every delay and slew stays within 0.1 ps or 0.1% of the reference, whichever is larger, and every event energy (or charge) within 0.2%. The bench takes the passing candidate with the fewest time points over its study points, and decks/steps.toml holds the choice. The arc bench's study points are both ends of the slew and load axes and the middle of both; the held, data-while-low and history benches run at the fastest slew and the smallest load. The worst error is the largest over every figure, as a share of its bound (1 is the bound).
+Each bench runs its study points at a reference cap of 1 ps on the transient step and at every candidate setting, where a setting caps the step at a fraction of the bench's input ramp (its 0 to 100% time) and at most at a ceiling. A candidate passes when every delay and slew stays within 0.1 ps or 0.1% of the reference, whichever is larger, and every event energy (or charge) within 0.2%. The bench takes the passing candidate with the fewest time points over its study points, and decks/steps.toml holds the choice. The arc bench's study points are both ends of the slew and load axes and the middle of both; the held, data-while-low and history benches run at the fastest slew with the smallest load, the slowest with the largest and the middle of both. The worst error is the largest over every figure, as a share of its bound (1 is the bound).
 
 ## arc
 
@@ -80,114 +80,114 @@ The reference runs 97888 time points. The next cheaper candidate (1/32 of the ra
 
 ## held
 
-The reference runs 128100 time points. The next cheaper candidate (1 of the ramp, at most 20 ps) misses on rise, point 1 at 3.39 times its bound.
+The reference runs 384300 time points. The next cheaper candidate (1/8 of the ramp, at most 20 ps) misses on rise, point 0 at 2.08 times its bound.
 
 | fraction of the ramp | ceiling (ps) | time points | worst error (share of bound) | worst figure | passes |
 |---|---|---|---|---|---|
-| 1/32 | 1 | 245860 | 0.0355 | rise, point 1 | yes |
-| 1/32 | 2 | 245860 | 0.0355 | rise, point 1 | yes |
-| 1/32 | 5 | 245860 | 0.0355 | rise, point 1 | yes |
-| 1/32 | 10 | 245860 | 0.0355 | rise, point 1 | yes |
-| 1/32 | 20 | 245860 | 0.0355 | rise, point 1 | yes |
-| 1/32 | 50 | 245860 | 0.0355 | rise, point 1 | yes |
-| 1/16 | 1 | 128100 | 0 | rise, point 0 | yes |
-| 1/16 | 2 | 122980 | 0.0999 | rise, point 1 | yes |
-| 1/16 | 5 | 122980 | 0.0999 | rise, point 1 | yes |
-| 1/16 | 10 | 122980 | 0.0999 | rise, point 1 | yes |
-| 1/16 | 20 | 122980 | 0.0999 | rise, point 1 | yes |
-| 1/16 | 50 | 122980 | 0.0999 | rise, point 1 | yes |
-| 1/8 | 1 | 128100 | 0 | rise, point 0 | yes |
-| 1/8 | 2 | 64100 | 0.0605 | rise, point 0 | yes |
-| 1/8 | 5 | 61540 | 0.0646 | fall, point 0 | yes |
-| 1/8 | 10 | 61540 | 0.0646 | fall, point 0 | yes |
-| 1/8 | 20 | 61540 | 0.0646 | fall, point 0 | yes |
-| 1/8 | 50 | 61540 | 0.0646 | fall, point 0 | yes |
-| 1/4 | 1 | 128100 | 0 | rise, point 0 | yes |
-| 1/4 | 2 | 64100 | 0.0605 | rise, point 0 | yes |
-| 1/4 | 5 | 30820 | 0.837 | fall, point 0 | yes |
-| 1/4 | 10 | 30820 | 0.837 | fall, point 0 | yes |
-| 1/4 | 20 | 30820 | 0.837 | fall, point 0 | yes |
-| 1/4 | 50 | 30820 | 0.837 | fall, point 0 | yes |
-| 1 | 1 | 128100 | 0 | rise, point 0 | yes |
-| 1 | 2 | 64100 | 0.0605 | rise, point 0 | yes |
-| 1 | 5 | 25700 | 0.11 | rise, point 1 | yes |
-| 1 | 10 | 12900 | 0.652 | rise, point 1 | yes, chosen |
-| 1 | 20 | 7780 | 3.39 | rise, point 1 | no |
-| 1 | 50 | 7780 | 3.39 | rise, point 1 | no |
+| 1/32 | 1 | 502060 | 0.0355 | rise, point 1 | yes |
+| 1/32 | 2 | 374060 | 0.0355 | rise, point 1 | yes |
+| 1/32 | 5 | 297260 | 0.0679 | rise, point 0 | yes |
+| 1/32 | 10 | 278924 | 0.177 | rise, point 1 | yes |
+| 1/32 | 20 | 272524 | 0.404 | fall, point 1 | yes |
+| 1/32 | 50 | 268684 | 5.22 | fall, point 1 | no |
+| 1/16 | 1 | 384300 | 0 | rise, point 0 | yes |
+| 1/16 | 2 | 251180 | 0.0999 | rise, point 1 | yes |
+| 1/16 | 5 | 174380 | 0.0999 | rise, point 1 | yes |
+| 1/16 | 10 | 148780 | 1.12 | rise, point 1 | no |
+| 1/16 | 20 | 139612 | 1.69 | rise, point 1 | no |
+| 1/16 | 50 | 135772 | 5.22 | fall, point 1 | no |
+| 1/8 | 1 | 384300 | 0 | rise, point 0 | yes |
+| 1/8 | 2 | 192300 | 0.0605 | rise, point 0 | yes |
+| 1/8 | 5 | 112940 | 0.0679 | rise, point 0 | yes |
+| 1/8 | 10 | 87340 | 1.12 | rise, point 1 | no |
+| 1/8 | 20 | 74540 | 2.08 | rise, point 0 | no |
+| 1/8 | 50 | 69324 | 5.22 | fall, point 1 | no |
+| 1/4 | 1 | 384300 | 0 | rise, point 0 | yes |
+| 1/4 | 2 | 192300 | 0.0605 | rise, point 0 | yes |
+| 1/4 | 5 | 82220 | 0.837 | fall, point 0 | yes |
+| 1/4 | 10 | 56620 | 1.12 | rise, point 1 | no |
+| 1/4 | 20 | 43820 | 2.08 | rise, point 0 | no |
+| 1/4 | 50 | 36140 | 7.75 | rise, point 1 | no |
+| 1 | 1 | 384300 | 0 | rise, point 0 | yes |
+| 1 | 2 | 192300 | 0.0605 | rise, point 0 | yes |
+| 1 | 5 | 77100 | 0.11 | rise, point 1 | yes, chosen |
+| 1 | 10 | 38700 | 1.12 | rise, point 1 | no |
+| 1 | 20 | 20780 | 3.39 | rise, point 1 | no |
+| 1 | 50 | 13100 | 7.75 | rise, point 1 | no |
 
 ## data_low
 
-The reference runs 48038 time points. The next cheaper candidate (1 of the ramp, at most 10 ps) misses on clock_rise, point 0 at 1.97 times its bound.
+The reference runs 144114 time points. The next cheaper candidate (1/4 of the ramp, at most 20 ps) misses on data, point 0 at 4.04 times its bound.
 
 | fraction of the ramp | ceiling (ps) | time points | worst error (share of bound) | worst figure | passes |
 |---|---|---|---|---|---|
-| 1/32 | 1 | 92198 | 0.0615 | data, point 0 | yes |
-| 1/32 | 2 | 92198 | 0.0615 | data, point 0 | yes |
-| 1/32 | 5 | 92198 | 0.0615 | data, point 0 | yes |
-| 1/32 | 10 | 92198 | 0.0615 | data, point 0 | yes |
-| 1/32 | 20 | 92198 | 0.0615 | data, point 0 | yes |
-| 1/32 | 50 | 92198 | 0.0615 | data, point 0 | yes |
-| 1/16 | 1 | 48038 | 0 | clock_fall, point 0 | yes |
-| 1/16 | 2 | 46118 | 0.0493 | clock_rise, point 0 | yes |
-| 1/16 | 5 | 46118 | 0.0493 | clock_rise, point 0 | yes |
-| 1/16 | 10 | 46118 | 0.0493 | clock_rise, point 0 | yes |
-| 1/16 | 20 | 46118 | 0.0493 | clock_rise, point 0 | yes |
-| 1/16 | 50 | 46118 | 0.0493 | clock_rise, point 0 | yes |
-| 1/8 | 1 | 48038 | 0 | clock_fall, point 0 | yes |
-| 1/8 | 2 | 24038 | 0.479 | data, point 0 | yes |
-| 1/8 | 5 | 23078 | 0.539 | data, point 0 | yes |
-| 1/8 | 10 | 23078 | 0.539 | data, point 0 | yes |
-| 1/8 | 20 | 23078 | 0.539 | data, point 0 | yes |
-| 1/8 | 50 | 23078 | 0.539 | data, point 0 | yes |
-| 1/4 | 1 | 48038 | 0 | clock_fall, point 0 | yes |
-| 1/4 | 2 | 24038 | 0.479 | data, point 0 | yes |
-| 1/4 | 5 | 11558 | 0.799 | clock_fall, point 0 | yes |
-| 1/4 | 10 | 11558 | 0.799 | clock_fall, point 0 | yes |
-| 1/4 | 20 | 11558 | 0.799 | clock_fall, point 0 | yes |
-| 1/4 | 50 | 11558 | 0.799 | clock_fall, point 0 | yes |
-| 1 | 1 | 48038 | 0 | clock_fall, point 0 | yes |
-| 1 | 2 | 24038 | 0.479 | data, point 0 | yes |
-| 1 | 5 | 9638 | 0.942 | clock_rise, point 0 | yes, chosen |
-| 1 | 10 | 4838 | 1.97 | clock_rise, point 0 | no |
-| 1 | 20 | 2918 | 5.25 | clock_rise, point 0 | no |
-| 1 | 50 | 2918 | 5.25 | clock_rise, point 0 | no |
+| 1/32 | 1 | 188274 | 0.0615 | data, point 0 | yes |
+| 1/32 | 2 | 140274 | 0.0615 | data, point 0 | yes |
+| 1/32 | 5 | 111474 | 0.136 | data, point 0 | yes |
+| 1/32 | 10 | 104598 | 0.284 | data, point 0 | yes |
+| 1/32 | 20 | 102198 | 1.09 | data, point 0 | no |
+| 1/32 | 50 | 100758 | 5.85 | next_fall, point 0 | no |
+| 1/16 | 1 | 144114 | 0 | clock_fall, point 0 | yes |
+| 1/16 | 2 | 94194 | 0.0493 | clock_rise, point 0 | yes |
+| 1/16 | 5 | 65394 | 0.136 | data, point 0 | yes |
+| 1/16 | 10 | 55794 | 0.48 | clock_rise, point 0 | yes |
+| 1/16 | 20 | 52356 | 2.75 | data, point 0 | no |
+| 1/16 | 50 | 50916 | 5.85 | next_fall, point 0 | no |
+| 1/8 | 1 | 144114 | 0 | clock_fall, point 0 | yes |
+| 1/8 | 2 | 72114 | 0.479 | data, point 0 | yes |
+| 1/8 | 5 | 42354 | 0.539 | data, point 0 | yes |
+| 1/8 | 10 | 32754 | 0.539 | data, point 0 | yes |
+| 1/8 | 20 | 27954 | 4.04 | data, point 0 | no |
+| 1/8 | 50 | 25998 | 5.85 | next_fall, point 0 | no |
+| 1/4 | 1 | 144114 | 0 | clock_fall, point 0 | yes |
+| 1/4 | 2 | 72114 | 0.479 | data, point 0 | yes |
+| 1/4 | 5 | 30834 | 0.799 | clock_fall, point 0 | yes |
+| 1/4 | 10 | 21234 | 0.799 | clock_fall, point 0 | yes, chosen |
+| 1/4 | 20 | 16434 | 4.04 | data, point 0 | no |
+| 1/4 | 50 | 13554 | 14.6 | data, point 0 | no |
+| 1 | 1 | 144114 | 0 | clock_fall, point 0 | yes |
+| 1 | 2 | 72114 | 0.479 | data, point 0 | yes |
+| 1 | 5 | 28914 | 0.942 | clock_rise, point 0 | yes |
+| 1 | 10 | 14514 | 1.97 | clock_rise, point 0 | no |
+| 1 | 20 | 7794 | 5.25 | clock_rise, point 0 | no |
+| 1 | 50 | 4914 | 14.6 | data, point 0 | no |
 
 ## history
 
-The reference runs 672560 time points.
+The reference runs 2017680 time points. The next cheaper candidate (1 of the ramp, at most 50 ps) misses on first, point 2 at 11 times its bound.
 
 | fraction of the ramp | ceiling (ps) | time points | worst error (share of bound) | worst figure | passes |
 |---|---|---|---|---|---|
-| 1/32 | 1 | 1290800 | 0.0727 | first, point 2 | yes |
-| 1/32 | 2 | 1290800 | 0.0727 | first, point 2 | yes |
-| 1/32 | 5 | 1290800 | 0.0727 | first, point 2 | yes |
-| 1/32 | 10 | 1290800 | 0.0727 | first, point 2 | yes |
-| 1/32 | 20 | 1290800 | 0.0727 | first, point 2 | yes |
-| 1/32 | 50 | 1290800 | 0.0727 | first, point 2 | yes |
-| 1/16 | 1 | 672560 | 0 | first, point 0 | yes |
-| 1/16 | 2 | 645680 | 0.0448 | first, point 1 | yes |
-| 1/16 | 5 | 645680 | 0.0448 | first, point 1 | yes |
-| 1/16 | 10 | 645680 | 0.0448 | first, point 1 | yes |
-| 1/16 | 20 | 645680 | 0.0448 | first, point 1 | yes |
-| 1/16 | 50 | 645680 | 0.0448 | first, point 1 | yes |
-| 1/8 | 1 | 672560 | 0 | first, point 0 | yes |
-| 1/8 | 2 | 336560 | 0.0606 | last, point 2 | yes |
-| 1/8 | 5 | 323120 | 0.0684 | last, point 2 | yes |
-| 1/8 | 10 | 323120 | 0.0684 | last, point 2 | yes |
-| 1/8 | 20 | 323120 | 0.0684 | last, point 2 | yes |
-| 1/8 | 50 | 323120 | 0.0684 | last, point 2 | yes |
-| 1/4 | 1 | 672560 | 0 | first, point 0 | yes |
-| 1/4 | 2 | 336560 | 0.0606 | last, point 2 | yes |
-| 1/4 | 5 | 161840 | 0.837 | last, point 1 | yes |
-| 1/4 | 10 | 161840 | 0.837 | last, point 1 | yes |
-| 1/4 | 20 | 161840 | 0.837 | last, point 1 | yes |
-| 1/4 | 50 | 161840 | 0.837 | last, point 1 | yes |
-| 1 | 1 | 672560 | 0 | first, point 0 | yes |
-| 1 | 2 | 336560 | 0.0606 | last, point 2 | yes |
-| 1 | 5 | 134960 | 0.0861 | first, point 1 | yes |
-| 1 | 10 | 67760 | 0.647 | first, point 1 | yes |
-| 1 | 20 | 40880 | 0.971 | first, point 3 | yes |
-| 1 | 50 | 40880 | 0.971 | first, point 3 | yes, chosen |
+| 1/32 | 1 | 2635920 | 0.0727 | first, point 2 | yes |
+| 1/32 | 2 | 1963920 | 0.0823 | first, point 2 | yes |
+| 1/32 | 5 | 1560720 | 0.121 | first, point 2 | yes |
+| 1/32 | 10 | 1464456 | 0.14 | first, point 2 | yes |
+| 1/32 | 20 | 1430856 | 0.782 | first, point 2 | yes |
+| 1/32 | 50 | 1410696 | 11 | first, point 2 | no |
+| 1/16 | 1 | 2017680 | 0 | first, point 0 | yes |
+| 1/16 | 2 | 1318800 | 0.0823 | first, point 2 | yes |
+| 1/16 | 5 | 915600 | 0.121 | first, point 2 | yes |
+| 1/16 | 10 | 781200 | 0.189 | first, point 3 | yes |
+| 1/16 | 20 | 733076 | 0.782 | first, point 2 | yes |
+| 1/16 | 50 | 712916 | 11 | first, point 2 | no |
+| 1/8 | 1 | 2017680 | 0 | first, point 0 | yes |
+| 1/8 | 2 | 1009680 | 0.0823 | first, point 2 | yes |
+| 1/8 | 5 | 593040 | 0.121 | first, point 2 | yes |
+| 1/8 | 10 | 458640 | 0.189 | first, point 3 | yes |
+| 1/8 | 20 | 391440 | 0.996 | last, point 1 | yes |
+| 1/8 | 50 | 364056 | 11 | first, point 2 | no |
+| 1/4 | 1 | 2017680 | 0 | first, point 0 | yes |
+| 1/4 | 2 | 1009680 | 0.0823 | first, point 2 | yes |
+| 1/4 | 5 | 431760 | 0.837 | last, point 1 | yes |
+| 1/4 | 10 | 297360 | 0.837 | last, point 1 | yes |
+| 1/4 | 20 | 230160 | 0.996 | last, point 1 | yes |
+| 1/4 | 50 | 189840 | 11 | first, point 2 | no |
+| 1 | 1 | 2017680 | 0 | first, point 0 | yes |
+| 1 | 2 | 1009680 | 0.0823 | first, point 2 | yes |
+| 1 | 5 | 404880 | 0.121 | first, point 2 | yes |
+| 1 | 10 | 203280 | 0.647 | first, point 1 | yes |
+| 1 | 20 | 109200 | 0.996 | last, point 1 | yes, chosen |
+| 1 | 50 | 68880 | 11 | first, point 2 | no |
 
 ## leakage
 
