@@ -251,6 +251,28 @@ TEST(CacheKey, SameInACopyOfTheProject) {
   EXPECT_NE(key_in("c", "R1 a b 2k\n"), first);
 }
 
+// A file outside the project (as the kit is) whose path sorts after one copy and before the other:
+// the files are hashed in the order of their relocated names, so both copies find one key
+TEST(CacheKey, SameInCopiesOnEitherSideOfAnOutsideFile) {
+  TempDir temp;
+  fs::path here = fs::current_path();
+  fs::path outside = temp.path() / "m_kit" / "models.spice";
+  write_file(outside, "* models\n");
+  auto key_in = [&](const std::string& copy) {
+    fs::path root = temp.path() / copy;
+    write_file(root / "build" / "cell.spice", "R1 a b 1k\n");
+    fs::current_path(root);
+    std::string deck = "* deck\n.include " + outside.string() + "\n.include " +
+                       (root / "build" / "cell.spice").string() + "\n.end\n";
+    std::string key = cache_key(deck, root);
+    fs::current_path(here);
+    return key;
+  };
+  std::string before_kit = key_in("a_project");
+  std::string after_kit = key_in("z_project");
+  EXPECT_EQ(before_kit, after_kit);
+}
+
 TEST(CacheKey, HoldsTheLogChecksVersion) {
   TempDir temp;
   std::string deck = "* deck\n.end\n";

@@ -138,7 +138,12 @@ std::string key_of(const std::string& deck_text, const fs::path& deck_dir, int c
   hash.update("zeflop log checks " + std::to_string(checks) + "\n");
   hash.update(relocatable(deck_text));
   hash.update("\n", 1);
-  for (const fs::path& file : included_files(deck_text, deck_dir)) {
+  // The files go in the order of their relocated names: sorted by full path, a project folder that
+  // sorts before the kit (/check/...) and a copy that sorts after it (/tmp/...) would differ
+  std::vector<std::pair<std::string, fs::path>> files;
+  for (const fs::path& file : included_files(deck_text, deck_dir)) files.emplace_back(relocatable(file.string()), file);
+  std::sort(files.begin(), files.end());
+  for (const auto& [name, file] : files) {
     std::string digest;
     if (hashes != nullptr) {
       auto found = hashes->find(file.string());
@@ -147,7 +152,7 @@ std::string key_of(const std::string& deck_text, const fs::path& deck_dir, int c
     } else {
       digest = file_sha256(file);
     }
-    hash.update(relocatable(file.string()));
+    hash.update(name);
     hash.update(" ", 1);
     hash.update(digest);
     hash.update("\n", 1);
