@@ -13,7 +13,7 @@ REGISTER_REPORT := reports/register_$(CORNER).md
 THESIS  := $(BUILD)/thesis/$(CELL).csv
 SUPPLIES ?= 1.95,1.8,1.6,1.4,1.2,1
 
-.PHONY: all zeflop netlists lib thesis-sample thesis register reports step-study bench signoff sample test clean
+.PHONY: all zeflop netlists lib devices device-report thesis-sample thesis register reports step-study bench signoff sample test clean
 
 all: lib
 
@@ -34,9 +34,11 @@ netlists: zeflop $(NETLISTS)
 $(BUILD)/netlists/extracted/%.spice: | zeflop
 	$(ZEFLOP) extract $*
 
-# Characterise, run the thesis bench at 1.8 V and the register check, map the small design, sign off
+# Characterise, sweep and fit the devices, run the thesis bench at 1.8 V and the register check,
+# map the small design, sign off
 lib: netlists
 	$(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --jobs $(JOBS) --out $(LIB)
+	$(MAKE) devices
 	$(MAKE) thesis-sample
 	$(MAKE) register
 	$(MAKE) check-mapping MAPPED=$(LIB)
@@ -55,6 +57,17 @@ step-study: netlists
 # The arc points through the engine and as one process a point, outside CI
 bench: netlists
 	$(ZEFLOP) bench --jobs $(JOBS) --report reports/benchmark.md
+
+# nfet_01v8 and pfet_01v8_hvt: tables, drive and off-current fits, and their playback (fails on a miss)
+DEVICE_CORNER ?= tt_025C
+devices: zeflop
+	$(ZEFLOP) devices --corner $(DEVICE_CORNER) --jobs $(JOBS)
+
+# The committed device report and its plots, outside CI
+device-report: zeflop
+	$(ZEFLOP) devices --corner $(DEVICE_CORNER) --jobs $(JOBS) --report reports/devices_$(DEVICE_CORNER).md \
+	  --plots reports/plots
+	for script in reports/plots/devices_$(DEVICE_CORNER)_*.gp; do gnuplot "$$script"; done
 
 # The 4-bit register: OpenSTA power and arrivals against ngspice, SPEF and SDF read back
 register: netlists

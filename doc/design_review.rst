@@ -53,9 +53,13 @@ First review
      - One exponential missed pfet_01v8_hvt off-current by up to 395%, and a 2 fJ floor hid
        leakage misses at reduced supply.
      - high
-     - Not built yet. The off-current law has a subthreshold and a GIDL term, each state's
-       leakage is V (c_n In + c_p Ip), and the bound is 5% of the state's power with no floor.
-     - ``zeflop:unbuilt:device-fits``, ``zeflop:unbuilt:supply-scaling``
+     - The off-current law has a subthreshold and a GIDL term, fitted at each width, and it is
+       played back within 5% at voltages and a width that no fit saw; the subthreshold term
+       alone falls short of pfet_01v8_hvt's off-current by up to 99% (reports/devices_tt_025C.md). Each
+       state's leakage as V (c_n In + c_p Ip), with a bound of 5% of the state's power and no
+       floor, is not built yet.
+     - ``DeviceFit.OffLawRecoversBothTerms``; the playback gate (``make devices``, reports/devices_tt_025C.md);
+       ``zeflop:unbuilt:supply-scaling``
    * - 5
      - ``reset`` drops options set in ``.control``, so leakage read after a reset was 3 to 4
        times the figure at gmin = 1e-15.
@@ -109,8 +113,9 @@ First review
        gates, so none of them could fail CI.
      - medium
      - Each gate joins CI in the issue that builds its part. The sample now holds extracted
-       dfxtp_1 at tt_025C_1v80 with signoff, the thesis bench at 1.8 V with its direct 12.5% run,
-       the four planted faults and the bench tests.
+       dfxtp_1 at tt_025C_1v80 with signoff, the device sweeps with their playback gate, the
+       thesis bench at 1.8 V with its direct 12.5% run, the register gates, the planted faults
+       and the bench tests.
      - ``.ci/run``; the parts not built are listed in ``signoff/pending``
 
 Second review

@@ -19,10 +19,12 @@
 #include "cell/bench.h"
 #include "cell/step.h"
 #include "cell/thesis.h"
+#include "device/playback.h"
 #include "kit/kit.h"
 #include "liberty/writer.h"
 #include "register/check.h"
 #include "report/benchmark.h"
+#include "report/device_report.h"
 #include "report/pending.h"
 #include "report/report.h"
 #include "report/thesis_report.h"
@@ -323,6 +325,23 @@ int main(int argc, char** argv) {
   bench->add_option("--jobs", bench_jobs, jobs_help)->check(session_count);
   add_common(bench);
 
+  // DEVICES
+  auto* devices = app.add_subcommand("devices", "device sweeps, drive and off-current fits and their playback");
+  std::string device_corner = "tt_025C", devices_out, devices_report, devices_plots;
+  std::vector<std::string> device_list;
+  int devices_jobs = 0;
+  devices->add_option("--corner", device_corner, "process and temperature (default tt_025C)")->check(not_empty);
+  devices->add_option("--device", device_list, "device to sweep (default nfet_01v8 and pfet_01v8_hvt); may be repeated")
+      ->check(not_empty);
+  devices->add_option("--out", devices_out, "folder for the tables and fits (default BUILD/devices/CORNER)")
+      ->check(not_empty);
+  auto* devices_report_option = devices->add_option("--report", devices_report, "Markdown report")->check(not_empty);
+  devices->add_option("--plots", devices_plots, "folder for the report's gnuplot scripts")
+      ->check(not_empty)
+      ->needs(devices_report_option);
+  devices->add_option("--jobs", devices_jobs, jobs_help)->check(session_count);
+  add_common(devices);
+
   CLI11_PARSE(app, argc, argv);
 
   try {
@@ -353,6 +372,74 @@ int main(int argc, char** argv) {
         outputs.add(register_report, shift_register::register_report(result, command, report_commit("--report")));
         outputs.commit();
       }
+      return 0;
+    }
+
+    if (devices->parsed()) {
+      require_project_root({"cells", "decks"});
+      auto corner = device::parse_corner(device_corner);
+      if (device_list.empty()) device_list = device::device_names();
+      fs::path folder = devices_out.empty() ? fs::path(build) / "devices" / corner.name : fs::path(devices_out);
+      if (fs::exists(folder) && !fs::is_directory(folder)) throw std::runtime_error("--out " + folder.string() + " is not a folder");
+      const fs::path fits = folder / "fits.toml";
+      outputs.plan(fits, "--out");
+      std::string commit;
+      if (!devices_report.empty()) {
+        outputs.plan(devices_report, "--report");
+        commit = report_commit("--report");
+        if (!devices_plots.empty() && fs::exists(devices_plots) && !fs::is_directory(devices_plots))
+          throw std::runtime_error("--plots " + devices_plots + " is not a folder");
+      }
+
+      auto kit = kit::open_kit(kit_name);
+      spice::PoolOptions options;
+      options.jobs = pool_size(devices_jobs);
+      options.build_dir = build;
+      auto run = device::run_devices(kit, corner, device_list, build, options, command);
+
+      std::vector<device::Playback> playback;
+      for (const auto& d : run.devices) {
+        playback.insert(playback.end(), d.playback.begin(), d.playback.end());
+        const device::Playback* worst = &d.playback.front();
+        for (const auto& p : d.playback)
+          if (std::abs(p.errors.worst) > std::abs(worst->errors.worst)) worst = &p;
+        std::cout << fmt::format("{}: K {:.4g} A, Vth {:.4f} V, alpha {:.4f}; worst playback {:+.2f}% ({})\n",
+                                 d.device.name, d.drive.k, d.drive.vth, d.drive.alpha, 100 * worst->errors.worst,
+                                 worst->item);
+      }
+      auto misses = device::gate_misses(playback);
+      for (const auto& line : misses) std::cerr << "zeflop: " << line << "\n";
+      if (!misses.empty()) return 1;
+
+      for (const auto& [name, text] : run.id_csv) {
+        outputs.plan(folder / name, "--out");
+        outputs.add(folder / name, text);
+      }
+      for (const auto& [name, text] : run.bias_csv) {
+        outputs.plan(folder / name, "--out");
+        outputs.add(folder / name, text);
+      }
+      outputs.add(fits, report::device_fits_toml(run, command));
+      if (!devices_report.empty()) {
+        std::vector<std::string> plots;
+        if (!devices_plots.empty()) {
+          auto report_dir = fs::path(devices_report).parent_path();
+          auto relative = fs::relative(devices_plots, report_dir.empty() ? fs::path(".") : report_dir);
+          const std::string stem = fs::path(devices_report).stem().string();
+          for (const auto& d : run.devices) {
+            for (const std::string kind : {"id", "ioff"}) {
+              const std::string name = stem + "_" + d.device.name + "_" + kind;
+              const fs::path script = fs::path(devices_plots) / (name + ".gp");
+              const std::string png = (fs::path(devices_plots) / (name + ".png")).string();
+              outputs.plan(script, "--plots");
+              outputs.add(script, kind == "id" ? report::drive_plot(d, png, command) : report::off_plot(d, png, command));
+              plots.push_back((relative / (name + ".png")).string());
+            }
+          }
+        }
+        outputs.add(devices_report, report::device_report(run, command, commit, plots, options.jobs));
+      }
+      outputs.commit();
       return 0;
     }
 

@@ -261,6 +261,15 @@ TEST(Outputs, ThesisProductsNameTheWholeCommand) {
   EXPECT_TRUE(fs::exists(dir / "out/t.csv"));
 }
 
+// A device that the kit lacks, or a corner that is not one, stops the device command before any
+// netlist, simulation or product is written
+TEST(Outputs, DevicesThatTheKitLacksWriteNothing) {
+  auto dir = project_copy("devices_nofet");
+  expect_refused(dir, "devices --device nofet --jobs 1 --report r.md --plots plots", "have no device nofet", git_here());
+  expect_refused(dir, "devices --device nfet_01v8 --device nofet --jobs 1", "have no device nofet");
+  expect_refused(dir, "devices --corner tt_25 --jobs 1", "device corner 'tt_25' not understood");
+}
+
 // COMMAND LINE
 TEST(CommandLine, NegativeOrEmptyJobs) {
   auto dir = project_copy("jobs");

@@ -1,0 +1,319 @@
+#include <cmath>
+#include <filesystem>
+#include <functional>
+#include <iostream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include <fmt/format.h>
+#include <gtest/gtest.h>
+#include <unistd.h>
+
+#include "device/device.h"
+#include "device/fit.h"
+#include "device/playback.h"
+#include "kit/kit.h"
+#include "spice/engine.h"
+
+namespace fs = std::filesystem;
+using namespace zeflop::device;
+
+namespace {
+
+std::string failure(const std::function<void()>& action) {
+  try {
+    action();
+  } catch (const std::exception& e) {
+    return e.what();
+  }
+  return "";
+}
+
+bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+// A table on the sweep grid from a current law and a capacitance law
+Tables synthetic(double width, const std::function<double(double, double)>& id,
+                 const std::function<double(double)>& cgg) {
+  Tables t;
+  t.device = "nfet_01v8";
+  t.width = width;
+  t.v = sweep_voltages();
+  t.id.assign(t.v.size(), std::vector<double>(t.v.size()));
+  for (std::size_t i = 0; i < t.v.size(); ++i) {
+    for (std::size_t j = 0; j < t.v.size(); ++j) t.id[i][j] = id(t.v[i], t.v[j]);
+    t.cgg_vds0.push_back(cgg(t.v[i]));
+    t.cgg_diode.push_back(1.1 * cgg(t.v[i]));
+  }
+  t.ioff = t.id[0];
+  return t;
+}
+
+Tables plain_synthetic(double width = 0.42) {
+  return synthetic(
+      width, [&](double vgs, double vds) { return width * 1e-14 * std::exp(3 * vgs + 0.5 * vds) * (vds > 0 ? 1 : 0); },
+      [](double v) { return 3e-16 + 1e-16 * v; });
+}
+
+fs::path built_table(const std::string& stem, const std::string& kind) {
+  fs::path path = fs::path("build/devices/tt_025C") / (stem + "_" + kind + ".csv");
+  if (!fs::exists(path)) throw std::runtime_error(path.string() + " is missing; run make lib (make devices) first");
+  return path;
+}
+
+}  // namespace
+
+// READING BETWEEN POINTS
+// ln f is quadratic in each axis, so the cubic (and, at the ends, the quadratic) Lagrange reading is
+// exact; the axes are uneven and the four corners of the table all differ
+TEST(DeviceTable, ReadOffTheGridInBothAxesAndInTheLastInterval) {
+  std::vector<double> x = {0.0, 0.5, 1.2, 2.0, 3.1}, y = {0.0, 0.3, 0.7, 1.5};
+  auto f = [](double a, double b) { return std::exp(-2.0 + 0.8 * a + 1.5 * b - 0.3 * a * b + 0.2 * a * a - 0.4 * b * b); };
+  std::vector<std::vector<double>> values(x.size(), std::vector<double>(y.size()));
+  for (std::size_t i = 0; i < x.size(); ++i)
+    for (std::size_t j = 0; j < y.size(); ++j) values[i][j] = f(x[i], y[j]);
+  EXPECT_NE(values[0][0], values[4][0]);
+  EXPECT_NE(values[0][3], values[4][3]);
+  EXPECT_NE(values[0][0], values[0][3]);
+  EXPECT_NE(values[4][0], values[4][3]);
+
+  for (auto [a, b] : std::vector<std::pair<double, double>>{{0.9, 0.45}, {2.7, 0.45}, {0.9, 1.2}, {2.7, 1.2}, {0.2, 0.1}, {3.1, 1.5}})
+    EXPECT_NEAR(read_2d(x, y, values, a, b, Scale::log) / f(a, b), 1.0, 1e-12) << a << ", " << b;
+
+  // The same table read as it is: a quadratic in each axis is exact too
+  auto g = [](double a, double b) { return 1.0 + 0.5 * a - 0.25 * b + 0.125 * a * b + 0.3 * a * a - 0.2 * b * b; };
+  for (std::size_t i = 0; i < x.size(); ++i)
+    for (std::size_t j = 0; j < y.size(); ++j) values[i][j] = g(x[i], y[j]);
+  EXPECT_NEAR(read_2d(x, y, values, 2.7, 1.2, Scale::linear), g(2.7, 1.2), 1e-12);
+  EXPECT_NEAR(read_2d(x, y, values, 0.9, 0.45, Scale::linear), g(0.9, 0.45), 1e-12);
+
+  // A cubic in an inner interval is exact, and the end intervals fall back to three points
+  std::vector<double> cubic;
+  for (double a : x) cubic.push_back(a * a * a - 2 * a + 1);
+  EXPECT_NEAR(read_1d(x, cubic, 1.6, Scale::linear), 1.6 * 1.6 * 1.6 - 2 * 1.6 + 1, 1e-12);
+  EXPECT_EQ(read_1d(x, cubic, 2.0, Scale::linear), cubic[3]);
+}
+
+TEST(DeviceTable, OutsideTheTableOrOnALogOfZeroFails) {
+  std::vector<double> x = {0.0, 1.0, 2.0}, v = {1.0, 2.0, 4.0};
+  EXPECT_TRUE(contains(failure([&] { read_1d(x, v, 2.01, Scale::linear); }), "outside the table"));
+  EXPECT_TRUE(contains(failure([&] { read_1d(x, v, -0.01, Scale::linear); }), "outside the table"));
+  std::vector<double> with_zero = {0.0, 2.0, 4.0};
+  EXPECT_TRUE(contains(failure([&] { read_1d(x, with_zero, 1.5, Scale::log); }), "logarithmic"));
+  std::vector<double> falling = {0.0, 2.0, 1.0};
+  EXPECT_TRUE(contains(failure([&] { read_1d(falling, v, 0.5, Scale::linear); }), "does not rise"));
+
+  Tables t = plain_synthetic();
+  EXPECT_TRUE(contains(failure([&] { drain_current(t, 1.0, 0.025); }), "read from Vds = 0.05 V"));
+  EXPECT_TRUE(contains(failure([&] { off_current(t, 0.0); }), "read from Vds = 0.05 V"));
+  EXPECT_NO_THROW(drain_current(t, 1.0, 0.05));
+}
+
+TEST(DeviceTable, BetweenWidthsIsLinearInWidth) {
+  Tables lower = plain_synthetic(0.42), upper = plain_synthetic(0.84);
+  upper.cgg_vds0[5] *= 3;
+  Tables mid = between_widths(lower, upper, 0.63);
+  EXPECT_NEAR(mid.id[30][20], 0.5 * (lower.id[30][20] + upper.id[30][20]), 1e-24);
+  EXPECT_NEAR(mid.cgg_vds0[5], 0.5 * (lower.cgg_vds0[5] + upper.cgg_vds0[5]), 1e-30);
+  EXPECT_TRUE(contains(failure([&] { between_widths(lower, upper, 0.9); }), "does not lie between"));
+  EXPECT_TRUE(contains(failure([&] { between_widths(upper, lower, 0.63); }), "does not lie between"));
+}
+
+// CSV
+TEST(DeviceTable, CsvRoundTrip) {
+  Tables t = plain_synthetic();
+  t.id[7][0] = -2e-15;   // a few fA below zero at Vds = 0 is kept
+  t.ioff = t.id[0];
+  Tables back = parse_tables("nfet_01v8", 0.42, id_csv(t, "zeflop devices"), "id.csv", bias_csv(t, "zeflop devices"), "bias.csv");
+  EXPECT_EQ(back.v, t.v);
+  EXPECT_NEAR(back.id[31][17] / t.id[31][17], 1.0, 1e-6);
+  EXPECT_EQ(back.id[7][0], -2e-15);
+  EXPECT_NEAR(back.cgg_diode[12] / t.cgg_diode[12], 1.0, 1e-6);
+}
+
+TEST(DeviceTable, GarbledTablesFailWithTheFileAndLine) {
+  Tables t = plain_synthetic();
+  const std::string id = id_csv(t, "zeflop devices"), bias = bias_csv(t, "zeflop devices");
+  auto parse = [&](const std::string& id_text, const std::string& bias_text) {
+    return failure([&] { parse_tables("nfet_01v8", 0.42, id_text, "id.csv", bias_text, "bias.csv"); });
+  };
+  auto replace = [](std::string text, const std::string& from, const std::string& to) {
+    auto at = text.find(from);
+    if (at == std::string::npos) throw std::runtime_error("no " + from);
+    return text.replace(at, from.size(), to);
+  };
+  const std::string row = fmt::format("1.000,0.500,{:.6e}\n", t.id[20][10]);
+  EXPECT_TRUE(contains(parse(replace(id, row, "1.000,0.500,1.2.3\n"), bias), "is not a number")) << parse(replace(id, row, "1.000,0.500,1.2.3\n"), bias);
+  EXPECT_TRUE(contains(parse(replace(id, row, ""), bias), "1599 rows, the grid needs 1600"));
+  EXPECT_TRUE(contains(parse(replace(id, row, "1.000,0.550," + fmt::format("{:.6e}", t.id[20][10]) + "\n"), bias),
+                       "vds_V = 0.55, the grid's is 0.5"));
+  EXPECT_TRUE(contains(parse(replace(id, row, "1.000,0.500,-1e-12\n"), bias), "id_A = -1e-12"));
+  EXPECT_TRUE(contains(parse(replace(id, "vgs_V,vds_V,id_A", "vgs,vds,id"), bias), "id.csv:3: the header"));
+  EXPECT_TRUE(contains(parse(id, replace(bias, fmt::format("{:.6e}\n", t.cgg_diode[3]), "0\n")), "cgg_vds_vgs_F = 0"));
+  EXPECT_TRUE(contains(parse(id, replace(bias, "0.100,", "0.100,9,")), "5 fields, the header names 4"));
+  EXPECT_TRUE(contains(parse(id, replace(bias, fmt::format("0.100,{:.6e}", t.ioff[2]), "0.100,3.000000e-14")),
+                       "not the Vgs = 0 row"));
+  EXPECT_TRUE(contains(parse(id, ""), "bias.csv: no header line"));
+
+  // A garbled file written here, read as the scaling study reads the built tables
+  std::string message = failure([] {
+    read_tables("nfet_01v8", 0.42, "tests/cases/device_garbled_id.csv", "tests/cases/device_garbled_id.csv");
+  });
+  EXPECT_TRUE(contains(message, "tests/cases/device_garbled_id.csv:4: field '4.1e-1x' is not a number")) << message;
+  EXPECT_TRUE(contains(failure([] { read_tables("nfet_01v8", 0.42, "tests/cases/nofile_id.csv", "x"); }), "cannot read"));
+}
+
+// FITS
+TEST(DeviceFit, DriveLawRecoversKnownCoefficients) {
+  const double k = 7.0e-5, vth = 0.83, alpha = 1.15;
+  std::vector<DriveSample> samples;
+  for (double w : {0.42, 0.65, 1.0})
+    for (double v : sweep_voltages()) samples.push_back({w, v, k * (w / 0.15) * std::pow(std::max(v - vth, 1e-3), alpha)});
+  DriveLaw law = fit_drive(samples, 1.1, 1.95, 0.15);
+  EXPECT_NEAR(law.k / k, 1.0, 1e-5);
+  EXPECT_NEAR(law.vth, vth, 1e-6);
+  EXPECT_NEAR(law.alpha, alpha, 1e-6);
+  EXPECT_LT(std::abs(law.residuals.worst), 1e-7);
+  EXPECT_EQ(law.residuals.count, 3u * 18);
+}
+
+TEST(DeviceFit, OffLawRecoversBothTerms) {
+  OffLaw truth;
+  truth.width = 0.64;
+  truth.vt = thermal_voltage(25);
+  truth.i0 = 2.5e-15, truth.slope = 0.26, truth.a = 2e-8, truth.b = 22.3, truth.e = -0.11;
+  std::vector<OffSample> samples;
+  for (double v : sweep_voltages()) samples.push_back({v, truth.current(v)});
+  OffLaw law = fit_off(samples, 0.64, 0.15, 25, 0.1, 1.95);
+  EXPECT_NEAR(law.i0 / truth.i0, 1.0, 1e-3);
+  EXPECT_NEAR(law.slope, truth.slope, 1e-3);
+  EXPECT_NEAR(law.a / truth.a, 1.0, 2e-2);
+  EXPECT_NEAR(law.b, truth.b, 0.1);
+  EXPECT_NEAR(law.e, truth.e, 5e-3);
+  EXPECT_LT(std::abs(law.residuals.worst), 1e-4);
+
+  // Without the drain-leakage term in the data, the subthreshold term alone is recovered
+  truth.a = 0;
+  samples.clear();
+  for (double v : sweep_voltages()) samples.push_back({v, truth.current(v)});
+  OffLaw single = fit_off(samples, 0.64, 0.15, 25, 0.1, 1.95, false);
+  EXPECT_NEAR(single.i0 / truth.i0, 1.0, 1e-6);
+  EXPECT_NEAR(single.slope, truth.slope, 1e-6);
+  EXPECT_EQ(single.a, 0.0);
+}
+
+TEST(DeviceFit, NonFiniteInputOrTooFewPointsFail) {
+  std::vector<DriveSample> drive;
+  for (double v : sweep_voltages()) drive.push_back({0.42, v, 1e-5 * v * v});
+  drive[30].id = NAN;
+  EXPECT_TRUE(contains(failure([&] { fit_drive(drive, 1.1, 1.95, 0.15); }), "not finite"));
+  drive[30].id = 1e-5;
+  EXPECT_TRUE(contains(failure([&] { fit_drive(drive, 1.9, 1.95, 0.15); }), "the fit needs 4"));
+
+  std::vector<OffSample> off;
+  for (double v : sweep_voltages()) off.push_back({v, 1e-14 * (1 + v)});
+  off[10].id = INFINITY;
+  EXPECT_TRUE(contains(failure([&] { fit_off(off, 0.42, 0.15, 25, 0.1, 1.95); }), "not finite"));
+  off[10].id = -1e-14;
+  EXPECT_TRUE(contains(failure([&] { fit_off(off, 0.42, 0.15, 25, 0.1, 1.95); }), "not positive"));
+
+  EXPECT_TRUE(contains(failure([] { summarise({{0.01, "a"}, {NAN, "b"}}); }), "the error at b is not finite"));
+  EXPECT_TRUE(contains(failure([] { summarise({}); }), "no points"));
+}
+
+// WORST AND BOUND
+TEST(DevicePlayback, WorstPickInBothOrders) {
+  Residuals first = summarise({{0.01, "small"}, {-0.03, "large"}, {0.02, "middle"}});
+  Residuals second = summarise({{-0.03, "large"}, {0.02, "middle"}, {0.01, "small"}});
+  for (const auto& r : {first, second}) {
+    EXPECT_EQ(r.worst, -0.03);
+    EXPECT_EQ(r.worst_at, "large");
+    EXPECT_NEAR(r.median, 0.02, 1e-15);
+  }
+  EXPECT_EQ(summarise({{0.04, "a"}, {-0.04, "b"}}).worst_at, "a");
+  EXPECT_EQ(summarise({{0.04, "a"}, {0.01, "c"}, {0.05, "b"}}).worst_at, "b");
+  EXPECT_EQ(left_out_width({0.42, 0.64, 0.65}), 0.64);
+  EXPECT_EQ(left_out_width({0.65, 0.42, 0.64}), 0.64);
+  EXPECT_EQ(left_out_width({1.0, 0.84, 0.42, 0.75, 0.64}), 0.75);
+  EXPECT_TRUE(contains(failure([] { left_out_width({0.42, 0.65}); }), "fitted width on each side"));
+}
+
+TEST(DevicePlayback, JustPastTheBoundFails) {
+  auto playback = [](double worst) {
+    Playback p;
+    p.device = "nfet_01v8";
+    p.item = "drive law, halfway voltages";
+    p.errors = summarise({{0.001, "a"}, {worst, "b"}});
+    return std::vector<Playback>{p};
+  };
+  EXPECT_TRUE(gate_misses(playback(0.0499)).empty());
+  EXPECT_TRUE(gate_misses(playback(-0.0499)).empty());
+  ASSERT_EQ(gate_misses(playback(0.0501)).size(), 1u);
+  EXPECT_TRUE(contains(gate_misses(playback(0.0501))[0], "gate missed: playback of nfet_01v8 drive law"));
+  EXPECT_EQ(gate_misses(playback(-0.0501)).size(), 1u);
+  EXPECT_TRUE(contains(failure([] { gate_misses({}); }), "compared nothing"));
+}
+
+// DEVICES OF THE KIT
+TEST(DeviceKit, UnknownDeviceFails) {
+  auto kit = zeflop::kit::open_kit("sky130A");
+  EXPECT_TRUE(contains(failure([&] { find_device(kit, "nofet"); }), "have no device nofet (no .subckt sky130_fd_pr__nofet)"));
+  EXPECT_TRUE(contains(failure([&] { find_device(kit, "res_generic_po"); }), "neither an nfet nor a pfet"));
+  EXPECT_TRUE(contains(failure([&] { find_device(kit, "nfet;rm"); }), "not understood"));
+  EXPECT_TRUE(find_device(kit, "pfet_01v8_hvt").pfet);
+  EXPECT_FALSE(find_device(kit, "nfet_01v8").pfet);
+}
+
+TEST(DeviceKit, WidthsFromNetlistsAtTheCellLength) {
+  Device nfet{"nfet_01v8", "sky130_fd_pr__nfet_01v8", false};
+  Device pfet{"pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8_hvt", true};
+  std::vector<fs::path> netlists = {"tests/cases/device_widths.spice"};
+  EXPECT_EQ(netlist_widths(netlists, nfet), (std::vector<double>{0.42, 0.65}));
+  EXPECT_EQ(netlist_widths(netlists, pfet), (std::vector<double>{0.64, 1.0}));
+  Device absent{"nfet_03v3_nvt", "sky130_fd_pr__nfet_03v3_nvt", false};
+  EXPECT_TRUE(contains(failure([&] { netlist_widths(netlists, absent); }), "no sky130_fd_pr__nfet_03v3_nvt at L = 0.15 um"));
+}
+
+// SECOND LOOK
+// The tables' Cgg at W = 0.42 um, Vds = 0 over 0.95 to 1.05 V (Simpson's rule on the table) against
+// the charge that a 1 ns gate ramp over that swing draws, divided by the swing
+TEST(DeviceSecondLook, GateCapacitanceAgainstChargeOverSwing) {
+  Tables t = read_tables("nfet_01v8", 0.42, built_table("nfet_01v8_w0.42", "id"), built_table("nfet_01v8_w0.42", "bias"));
+  const double table = (gate_capacitance(t, 0.95, false) + 4 * gate_capacitance(t, 1.0, false) +
+                        gate_capacitance(t, 1.05, false)) / 6;
+
+  auto kit = zeflop::kit::open_kit("sky130A");
+  zeflop::spice::Table deck;
+  deck.name = "device.second_look.charge";
+  deck.deck_template = "tests/cases/device_charge.sp";
+  deck.vars = {{"models", kit.models().string()}};
+  deck.points = {{}};
+  deck.results = {"q_gate"};
+  zeflop::spice::PoolOptions options;
+  options.jobs = 1;
+  options.progress = false;
+  options.build_dir = fs::temp_directory_path() / ("zeflop_device_" + std::to_string(::getpid()));
+  auto results = zeflop::spice::run_tables({deck}, options);
+  ASSERT_TRUE(results[0].ok) << results[0].error;
+  const double charge = -results[0].points[0].at("q_gate") / 0.1;
+  std::cout << fmt::format("Cgg: table {:.4f} fF, charge over swing {:.4f} fF\n", table * 1e15, charge * 1e15);
+  EXPECT_NEAR(table / charge, 1.0, 0.01);
+}
+
+// The reader at Vgs = 1.225 V, Vds = 0.425 V against a hand reading of the four table entries around
+// it, bilinear in ln Id: ln I = (1 - p)(1 - q) ln I(1.20, 0.40) + (1 - p) q ln I(1.20, 0.45)
+// + p (1 - q) ln I(1.25, 0.40) + p q ln I(1.25, 0.45), with p = q = 1/2. The cubic reading departs
+// from it by the curvature alone, well under 1%; the same point with the axes swapped is more than
+// twice as far off, so a swap or a factor of 2 cannot pass.
+TEST(DeviceSecondLook, DrainCurrentAgainstAHandReading) {
+  Tables t = read_tables("nfet_01v8", 0.42, built_table("nfet_01v8_w0.42", "id"), built_table("nfet_01v8_w0.42", "bias"));
+  const std::size_t g = 24, d = 8;   // 1.20 V and 0.40 V
+  ASSERT_NEAR(t.v[g], 1.20, 1e-12);
+  ASSERT_NEAR(t.v[d], 0.40, 1e-12);
+  const double hand = std::exp(0.25 * (std::log(t.id[g][d]) + std::log(t.id[g][d + 1]) + std::log(t.id[g + 1][d]) +
+                                        std::log(t.id[g + 1][d + 1])));
+  const double read = drain_current(t, 1.225, 0.425);
+  std::cout << fmt::format("Id(1.225 V, 0.425 V): hand {:.4f} uA, reader {:.4f} uA\n", hand * 1e6, read * 1e6);
+  EXPECT_NEAR(read / hand, 1.0, 0.01);
+  EXPECT_GT(hand / drain_current(t, 0.425, 1.225), 2.0);
+}

@@ -9,7 +9,7 @@ The first sample is sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 (tt models, 1.8 V, 
 Two commands do all the work, from the project's root:
 
 ```
-make lib     # extract, characterise dfxtp_1, run the thesis bench at 1.8 V and the register check, map a design, sign off
+make lib     # extract, characterise dfxtp_1, sweep and fit the devices, run the thesis bench at 1.8 V and the register check, map a design, sign off
 make test    # build and run the unit and bench tests with ctest
 ```
 
@@ -39,6 +39,9 @@ The machine must also have these tools, which come with the EDA image rather tha
 | `zeflop extract CELL` | writes build/netlists/extracted/CELL.spice (Magic) and build/netlists/plain/CELL.spice (the kit subcircuit) |
 | `zeflop lib --cell CELL --corner C --netlist extracted --out FILE` | characterises the cell and writes Liberty; `--report` adds the Markdown report and `--jobs N` sets the sessions run at once |
 | `zeflop thesis --cell CELL --supplies LIST --clock F@V --csv FILE` | the thesis power method: P_toggle and P_clk, the blend and its direct 12.5% run, Vmin at each clock point, fmax and PDP at each supply; `--report` and `--plots` write the report and its gnuplot scripts |
+| `zeflop devices [--device NAME] [--corner tt_025C]` | sweeps nfet_01v8 and pfet_01v8_hvt at the widths of the six cells, fits the drive and off-current laws and plays them back (below); tables and fits go to build/devices/CORNER |
+| `make devices` | the device sweeps, fits and playback at tt_025C; it fails when the playback misses |
+| `make device-report` | the same with reports/devices_tt_025C.md and its plots (outside CI) |
 | `make thesis` | the whole thesis method on dfxtp_1 (six supplies, two clock points), reports/dfxtp_1_thesis.md and its plots |
 | `zeflop register --lib FILE --corner C` | the 4-bit register check on a written Liberty (below); `--report` writes its Markdown report |
 | `make register` | the register check on the built Liberty; it fails when a gate misses |
@@ -49,6 +52,20 @@ The machine must also have these tools, which come with the EDA image rather tha
 | `zeflop pending [FILE]` | prints the pending list and fails on a gate row, a garbled row or a folder |
 | `make sample` | copies the built Liberty over the committed sample in liberty/ |
 | `make check-when`, `make check-energy`, `make check-blend`, `make check-history`, `make check-register` | the own checks that the planted faults in tests/faults must fail |
+
+## Device sweeps and fits
+
+`zeflop devices` reads the widths of nfet_01v8 and pfet_01v8_hvt at L = 0.15 um from the plain
+netlists of the six cells of the specification, and sweeps each width in one ngspice session per
+four widths: drain current over Vgs and Vds from 0 to 1.95 V in 50 mV steps (one nested DC sweep),
+the off-current at Vgs = 0, and the gate capacitance over Vgs at Vds = 0 and at Vds = Vgs (BSIM4's
+cgg with the overlap capacitances added). The tables are written as CSV and the fits are made from
+the tables as read back. The drive law Id = K (W/L) (V - Vth)^alpha is fitted over every width but
+the middle one on V from 1.1 to 1.95 V, and the off-current law (a subthreshold and a drain-leakage
+term) at each of those widths on Vds from 0.1 to 1.95 V. The playback compares every law and every
+table with direct operating points on the halfway grid and at the left-out width, and the command
+fails, writing nothing, when any worst error passes 5%. The tables are read between points by a
+Lagrange cubic, in the logarithm for currents.
 
 ## Register check
 
@@ -76,7 +93,7 @@ inverter there. The mapped netlist and the Yosys log of each library go to build
 
 ## Cache
 
-A table (one bench over its points) is split into ngspice sessions of four points, whatever `--jobs` says, so that decks and cache keys never depend on the pool. Each session's results are cached in build/cache under the hash of its rendered deck, every file it includes, the ngspice version and the version of Zeflop's log checks, so a second request starts no simulation. Paths under the working folder are hashed relative to it, so a copy of the project and its build finds the same entries. Every entry carries its point count and the SHA-256 of its value lines; an entry that does not match is removed and simulated again, with a line that says so. Every deck prints its own cache key before its first point, and output without it is rejected.
+A table (one bench over its points) is split into ngspice sessions of four points, whatever `--jobs` says, so that decks and cache keys never depend on the pool. Each session's results are cached in build/cache under the hash of its rendered deck, every file it includes, the ngspice version and the version of Zeflop's log checks, so a second request starts no simulation. Paths under the working folder are hashed relative to it, and the included files in the order of those relative names, so a copy of the project and its build finds the same entries wherever it lies. Every entry carries its point count and the SHA-256 of its value lines; an entry that does not match is removed and simulated again, with a line that says so. Every deck prints its own cache key before its first point, and output without it is rejected.
 
 Every session runs in a run folder of its own under build/runs, which is removed when the session succeeds and kept, with its deck and log, when it fails. An ngspice error, a warning that a netlist line was dropped, an unknown model or subcircuit, a missing vector and a measure window past the transient's stop fail the point. SIGINT and SIGTERM end every ngspice child. Run figures are the CPU seconds of the ngspice processes, from the operating system's accounting.
 
