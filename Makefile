@@ -13,7 +13,7 @@ REGISTER_REPORT := reports/register_$(CORNER).md
 THESIS  := $(BUILD)/thesis/$(CELL).csv
 SUPPLIES ?= 1.95,1.8,1.6,1.4,1.2,1
 
-.PHONY: all zeflop netlists lib devices device-report thesis-sample thesis register reports step-study bench signoff sample test clean
+.PHONY: all zeflop netlists lib devices device-report scaling scaling-report thesis-sample thesis register reports step-study bench signoff sample test clean
 
 all: lib
 
@@ -68,6 +68,17 @@ device-report: zeflop
 	$(ZEFLOP) devices --corner $(DEVICE_CORNER) --jobs $(JOBS) --report reports/devices_$(DEVICE_CORNER).md \
 	  --plots reports/plots
 	for script in reports/plots/devices_$(DEVICE_CORNER)_*.gp; do gnuplot "$$script"; done
+
+# dfxtp_1's energies and leakage at nine supplies, their laws and the prediction gate (fails on a
+# miss); outside CI until its leakage law passes and its run fits CI's budget (signoff/pending)
+scaling: netlists
+	$(ZEFLOP) scaling --cell $(CELL) --corner $(CORNER) --jobs $(JOBS)
+
+# The committed scaling report and its plots, outside CI
+scaling-report: netlists
+	$(ZEFLOP) scaling --cell $(CELL) --corner $(CORNER) --jobs $(JOBS) --report reports/scaling_dfxtp_1.md \
+	  --plots reports/plots
+	for script in reports/plots/scaling_dfxtp_1_*.gp; do gnuplot "$$script"; done
 
 # The 4-bit register: OpenSTA power and arrivals against ngspice, SPEF and SDF read back
 register: netlists

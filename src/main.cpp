@@ -27,7 +27,9 @@
 #include "report/device_report.h"
 #include "report/pending.h"
 #include "report/report.h"
+#include "report/scaling_report.h"
 #include "report/thesis_report.h"
+#include "scaling/scaling.h"
 #include "spice/engine.h"
 
 namespace fs = std::filesystem;
@@ -342,6 +344,21 @@ int main(int argc, char** argv) {
   devices->add_option("--jobs", devices_jobs, jobs_help)->check(session_count);
   add_common(devices);
 
+  // SCALING
+  auto* scale = app.add_subcommand("scaling", "energies and leakage over supply, their scaling laws and the prediction at unseen supplies");
+  std::string scaling_cell = "sky130_fd_sc_hd__dfxtp_1", scaling_corner = "tt_025C_1v80", scaling_report, scaling_plots;
+  int scaling_jobs = 0;
+  scale->add_option("--cell", scaling_cell, "cell with a description in cells/ (default sky130_fd_sc_hd__dfxtp_1)")
+      ->check(not_empty);
+  scale->add_option("--corner", scaling_corner, "corner whose process, temperature and grid the supplies take (default tt_025C_1v80)")
+      ->check(not_empty);
+  auto* scaling_report_option = scale->add_option("--report", scaling_report, "Markdown report")->check(not_empty);
+  scale->add_option("--plots", scaling_plots, "folder for the report's gnuplot scripts")
+      ->check(not_empty)
+      ->needs(scaling_report_option);
+  scale->add_option("--jobs", scaling_jobs, jobs_help)->check(session_count);
+  add_common(scale);
+
   CLI11_PARSE(app, argc, argv);
 
   try {
@@ -370,6 +387,58 @@ int main(int argc, char** argv) {
       if (!register_report.empty()) {
         result.benchmark = shift_register::load_stats(shift_register::stats_path(build, register_options.corner));
         outputs.add(register_report, shift_register::register_report(result, command, report_commit("--report")));
+        outputs.commit();
+      }
+      return 0;
+    }
+
+    if (scale->parsed()) {
+      require_project_root({"cells", "decks"});
+      std::string commit;
+      std::vector<std::pair<std::string, fs::path>> scripts;
+      if (!scaling_report.empty()) {
+        outputs.plan(scaling_report, "--report");
+        commit = report_commit("--report");
+        if (!scaling_plots.empty()) {
+          if (fs::exists(scaling_plots) && !fs::is_directory(scaling_plots))
+            throw std::runtime_error("--plots " + scaling_plots + " is not a folder");
+          const std::string stem = fs::path(scaling_report).stem().string();
+          for (const auto& name : {stem + "_energy", stem + "_leakage"}) {
+            scripts.emplace_back(name, fs::path(scaling_plots) / (name + ".gp"));
+            outputs.plan(scripts.back().second, "--plots");
+          }
+        }
+      }
+      auto setup = cell::load_setup(kit_name, scaling_cell, scaling_corner, "extracted", build);
+      const std::string device_corner = scaling_corner.substr(0, scaling_corner.rfind('_'));
+      spice::PoolOptions options;
+      options.jobs = pool_size(scaling_jobs);
+      options.build_dir = build;
+      auto result = scaling::run_scaling(setup, fs::path(build) / "devices" / device_corner, options);
+      for (const auto& s : result.supplies)
+        std::cout << fmt::format("{:.2f} V: slot {:g} ns{}\n", s.vdd, s.slot * 1e9, s.slot_notes.empty() ? "" : " (" + s.slot_notes + ")");
+      for (const auto& figure : result.figures) {
+        const auto& row = scaling::worst({figure});
+        std::cout << fmt::format("{}: worst at a check supply {:+.2f}% at {:g} V\n", figure.name, 100 * row.error(), row.vdd);
+      }
+      const auto& worst = scaling::worst(result.figures);
+      std::cout << fmt::format("scaling of {}: worst prediction at a check supply {:+.2f}% ({} at {:g} V)\n", result.cell,
+                               100 * worst.error(), worst.figure, worst.vdd);
+      auto misses = scaling::gate_misses(result.figures);
+      for (const auto& line : misses) std::cerr << "zeflop: " << line << "\n";
+      if (!misses.empty()) return 1;
+      if (!scaling_report.empty()) {
+        std::vector<std::string> plots;
+        auto report_dir = fs::path(scaling_report).parent_path();
+        for (const auto& [name, script] : scripts) {
+          auto relative = fs::relative(scaling_plots, report_dir.empty() ? fs::path(".") : report_dir);
+          const std::string png = (fs::path(scaling_plots) / (name + ".png")).string();
+          bool energy = name == scripts.front().first;
+          outputs.add(script, energy ? report::scaling_energy_plot(result, png, command)
+                                     : report::scaling_leakage_plot(result, png, command));
+          plots.push_back((relative / (name + ".png")).string());
+        }
+        outputs.add(scaling_report, report::scaling_report(result, command, commit, plots, options.jobs));
         outputs.commit();
       }
       return 0;

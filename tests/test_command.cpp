@@ -270,6 +270,15 @@ TEST(Outputs, DevicesThatTheKitLacksWriteNothing) {
   expect_refused(dir, "devices --corner tt_25 --jobs 1", "device corner 'tt_25' not understood");
 }
 
+// A corner that does not parse, or one whose device fits were never made, stops the scaling command
+// before any simulation
+TEST(Outputs, ScalingWithoutDeviceFitsWritesNothing) {
+  auto dir = project_copy("scaling_no_fits");
+  expect_refused(dir, "scaling --corner ss_100C_1v60 --jobs 1 --report r.md --plots plots", "no device fits at ss_100C",
+                 git_here());
+  expect_refused(dir, "scaling --corner tt_25 --jobs 1", "corner name not understood: tt_25");
+}
+
 // COMMAND LINE
 TEST(CommandLine, NegativeOrEmptyJobs) {
   auto dir = project_copy("jobs");

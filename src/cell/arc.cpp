@@ -121,7 +121,7 @@ std::vector<std::optional<bool>> arc_expected_q(const Cell& cell) {
 // ARC AND EVENT ENERGY
 spice::Table arc_table(const Setup& setup, std::size_t slew_index) {
   const double vdd = setup.corner.vdd;
-  const double per = arc_period;
+  const double per = setup.slot;
   const int slots = static_cast<int>(arc_sequence().size());
   spice::Table table;
   table.name = table_name(setup, fmt::format("arc.slew{}", slew_index));
@@ -203,7 +203,7 @@ void book_energies(const Setup& setup, const std::vector<std::vector<ArcPoint>>&
 
   auto energy = [&](const ArcPoint& point, int k) {
     Output output = k == rising ? Output::rises : k == falling ? Output::falls : Output::none;
-    return event_energy(point.windows[k], vdd, result.slot_leakage.at(k), arc_period, point.load, output);
+    return event_energy(point.windows[k], vdd, result.slot_leakage.at(k), setup.slot, point.load, output);
   };
   auto row_median = [&](std::size_t i, const std::string& key) {
     std::vector<double> values;
@@ -246,6 +246,94 @@ void book_energies(const Setup& setup, const std::vector<std::vector<ArcPoint>>&
       result.output_fall_power[i].push_back(liberty_energy(e_fall - r_h + fall_extra, vdd, point.load, Output::falls));
     }
   }
+}
+
+// SETTLING
+std::string unsettled_slots(const ArcPoint& point) {
+  const int slots = static_cast<int>(arc_sequence().size());
+  double quietest = INFINITY, largest = 0;
+  for (int k = 2; k < slots; ++k) {
+    quietest = std::min(quietest, point.windows.at(k).i_end);
+    largest = std::max(largest, std::abs(point.windows.at(k).q_switch));
+  }
+  std::string out;
+  for (int k = 2; k < slots; ++k) {
+    const double tail = (point.windows[k].i_end - quietest) * 1e-9;
+    if (tail > 1e-3 * largest)
+      out += fmt::format("{}slot {} ({}) ends at {:.4g} nA above the quietest slot", out.empty() ? "" : ", ", k,
+                         arc_sequence()[k].key.empty() ? "unbooked" : arc_sequence()[k].key,
+                         (point.windows[k].i_end - quietest) * 1e9);
+  }
+  return out;
+}
+
+// ENERGY PER CYCLE AT ONE POINT
+std::map<int, double> slot_leakage(const std::vector<ArcPoint>& points, double vdd) {
+  std::map<int, double> leakage;
+  const int slots = static_cast<int>(arc_sequence().size());
+  for (int k = 2; k < slots; ++k) {
+    std::vector<Window> windows;
+    for (const auto& point : points) windows.push_back(point.windows.at(k));
+    leakage[k] = leakage_power(windows, vdd);
+  }
+  return leakage;
+}
+
+CycleEnergy cycle_energy(const ArcPoint& point, const std::map<int, double>& leakage, double vdd, double slot) {
+  const int rising = arc_slot("e_t.rise"), falling = arc_slot("e_t.fall");
+  auto energy = [&](const std::string& key) {
+    const int k = arc_slot(key);
+    Output output = k == rising ? Output::rises : k == falling ? Output::falls : Output::none;
+    return event_energy(point.windows.at(k), vdd, leakage.at(k), slot, point.load, output);
+  };
+  CycleEnergy e;
+  e.rise_held = 0.5 * (energy("r_h.q0") + energy("r_h.q1"));
+  e.fall_held = 0.5 * (energy("f_h.q0") + energy("f_h.q1"));
+  const double f_h = e.fall_held, r_h = e.rise_held;
+  const double rise_extra = (energy("f_t.to1") - f_h) + (energy("f_a.q1") - f_h);
+  const double fall_extra = (energy("f_t.to0") - f_h) + (energy("f_a.q0") - f_h);
+  e.output = 0.5 * (liberty_energy(energy("e_t.rise") - r_h + rise_extra, vdd, point.load, Output::rises) +
+                    liberty_energy(energy("e_t.fall") - r_h + fall_extra, vdd, point.load, Output::falls));
+  e.data = 0.5 * (energy("d_rise") + energy("d_fall"));
+  e.switching = 0.5 * point.load * vdd * vdd;
+  return e;
+}
+
+// SLOT PER CORNER
+const std::vector<double>& slot_ladder() {
+  static const std::vector<double> ladder = {8e-9, 12e-9, 16e-9, 24e-9, 32e-9};
+  return ladder;
+}
+
+std::string slot_problem(const spice::Values& values, const std::vector<std::optional<bool>>& expected_q, double slew,
+                         double load, double vdd) {
+  try {
+    return unsettled_slots(arc_point(values, expected_q, slew, load, vdd));
+  } catch (const std::exception& e) {
+    return e.what();
+  }
+}
+
+double choose_slot(const Setup& setup, double slew, double load, const spice::PoolOptions& options,
+                   std::vector<std::string>* notes) {
+  const auto expected_q = arc_expected_q(setup.cell);
+  std::string last;
+  for (double slot : slot_ladder()) {
+    Setup trial = setup;
+    trial.slot = slot;
+    trial.slews.assign(1, slew);
+    auto table = arc_table(trial, 0);
+    table.name += ".slot";
+    table.points = {{{"slew", num(slew)}, {"load", num(load)}}};
+    auto outcome = spice::run_tables({table}, options).front();
+    if (!outcome.ok) throw std::runtime_error("slot run at " + num(slot * 1e9) + " ns failed: " + outcome.error);
+    last = slot_problem(outcome.points.front(), expected_q, slew, load, setup.corner.vdd);
+    if (last.empty()) return slot;
+    if (notes) notes->push_back(fmt::format("{:g} ns: {}", slot * 1e9, last));
+  }
+  throw std::runtime_error(fmt::format("{} at {}: the arc bench at {:.4g} ns, {:.4g} fF settles at no slot up to {:g} ns ({})",
+                                       setup.cell.name, setup.corner.name, slew * 1e9, load * 1e15,
+                                       slot_ladder().back() * 1e9, last));
 }
 
 }  // namespace zeflop::cell

@@ -31,6 +31,8 @@ struct StepSetting {
   double cap(double ramp) const;      // s
 };
 
+constexpr double arc_period = 8e-9;   // the slot at 1.8 V: longer than the slowest ramp, delay and output transition
+
 struct Setup {
   kit::Kit kit;
   Corner corner;
@@ -44,6 +46,7 @@ struct Setup {
   std::vector<double> slews;          // s
   std::vector<double> loads;          // F
   std::map<std::string, StepSetting> steps;   // per bench, over the committed decks/steps.toml
+  double slot = arc_period;           // s, the arc and sequence benches' slot, set per corner
 };
 
 // The bench's step setting: the Setup's own, else decks/steps.toml; a bench missing from both throws
@@ -68,7 +71,6 @@ struct ArcSlot {
 };
 const std::vector<ArcSlot>& arc_sequence();
 int arc_slot(const std::string& key);   // throws on an unknown key
-constexpr double arc_period = 8e-9;   // longer than the slowest ramp, delay and output transition
 
 // Q after each slot from the cell's function; slots before the first capture read nothing
 std::vector<std::optional<bool>> arc_expected_q(const Cell& cell);
@@ -122,6 +124,38 @@ struct Result {
 
 // Throws with every failing table's message; no value is kept from a failed run
 Result characterise(const Setup& setup, const spice::PoolOptions& options);
+
+// Energy per cycle at one arc point as the written Liberty sums it (J): the clock-only cycle is r_h + f_h,
+// and a cycle in which Q toggles adds the Q arc (rise and fall averaged), the D edge (averaged) and
+// CL VDD^2 / 2 of switching
+struct CycleEnergy {
+  double rise_held = 0, fall_held = 0, output = 0, data = 0, switching = 0;
+  double clock() const { return rise_held + fall_held; }
+  double toggle() const { return clock() + output + data + switching; }
+};
+CycleEnergy cycle_energy(const ArcPoint& point, const std::map<int, double>& slot_leakage, double vdd, double slot);
+
+// Slots whose supply current has not settled before the next edge: the end current above the
+// quietest slot's, carried on for 1 ns, would add more than 0.1% of the largest slot charge. Empty
+// when every slot has settled.
+std::string unsettled_slots(const ArcPoint& point);
+
+// The slot ladder of a corner, a fixed number of rungs; 8 ns serves 1.8 V
+const std::vector<double>& slot_ladder();
+
+// Why an arc point is not usable at its slot: Q not read back, or the supply current not settled
+// before the next edge; empty when it is
+std::string slot_problem(const spice::Values& values, const std::vector<std::optional<bool>>& expected_q, double slew,
+                         double load, double vdd);
+
+// The shortest rung of the ladder at which the arc bench settles at one (slew, load) point, each rung
+// one session; every rejected rung adds a line to notes, and a point that settles at no rung throws.
+// A corner's slot comes from its slowest slew and largest load.
+double choose_slot(const Setup& setup, double slew, double load, const spice::PoolOptions& options,
+                   std::vector<std::string>* notes = nullptr);
+
+// Median leakage per slot over the given points, as book_energies takes it over the grid
+std::map<int, double> slot_leakage(const std::vector<ArcPoint>& points, double vdd);
 
 // Pieces of characterise, exposed for tests
 ArcPoint arc_point(const spice::Values& values, const std::vector<std::optional<bool>>& expected_q, double slew,

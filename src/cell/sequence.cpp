@@ -19,7 +19,7 @@ using detail::value;
 // A fixed stimulus at one slew and load, with the slot edges t1, t2, ... and their last
 // nanoseconds t1_tail, t2_tail, ... for the deck's integ and avg measures
 spice::Table sequence_table(const Setup& setup, const std::string& bench, double slew, double load, int slots) {
-  const double per = arc_period;
+  const double per = setup.slot;
   spice::Table table;
   table.name = table_name(setup, bench);
   table.deck_template = setup.decks / (bench + ".sp");

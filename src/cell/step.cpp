@@ -119,7 +119,7 @@ std::vector<StudyBench> study_benches() {
                        for (std::size_t k = 2; k < slots.size(); ++k) {
                          if (slots[k].key.empty()) continue;
                          Output output = slots[k].key == "e_t.rise" ? Output::rises : Output::none;
-                         figures.push_back(energy(slots[k].key, values, std::to_string(k), s.corner.vdd, arc_period, load, output));
+                         figures.push_back(energy(slots[k].key, values, std::to_string(k), s.corner.vdd, s.slot, load, output));
                        }
                        return figures;
                      }});
@@ -136,7 +136,7 @@ std::vector<StudyBench> study_benches() {
       std::vector<Figure> figures;
       const double load = std::stod(table.vars.at("load"));
       for (const auto& name : names)
-        figures.push_back(energy(name, values, name, s.corner.vdd, arc_period, load,
+        figures.push_back(energy(name, values, name, s.corner.vdd, s.slot, load,
                                  name == "clock_rise" ? Output::rises : Output::none));
       return figures;
     };

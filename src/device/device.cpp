@@ -215,31 +215,36 @@ Device find_device(const kit::Kit& kit, const std::string& name) {
 
 std::vector<double> netlist_widths(const std::vector<fs::path>& netlists, const Device& device) {
   std::set<double> widths;
-  for (const auto& path : netlists) {
-    std::istringstream in(read_text(path));
-    int number = 0;
-    for (std::string line; std::getline(in, line);) {
-      ++number;
-      std::istringstream words(line);
-      std::vector<std::string> w;
-      for (std::string word; words >> word;) w.push_back(word);
-      if (w.empty() || std::tolower(static_cast<unsigned char>(w[0][0])) != 'x') continue;
-      if (std::find(w.begin(), w.end(), device.model) == w.end()) continue;
-      const std::string where = fmt::format("{}:{}", path.string(), number);
-      double width = -1, length = -1;
-      for (const auto& word : w) {
-        auto eq = word.find('=');
-        if (eq == std::string::npos) continue;
-        std::string key = lower(word.substr(0, eq));
-        if (key == "w") width = size_um(word.substr(eq + 1), where);
-        if (key == "l") length = size_um(word.substr(eq + 1), where);
-      }
-      if (width <= 0 || length <= 0) throw std::runtime_error(where + ": " + device.model + " without w= and l=");
-      if (std::abs(length - channel_length) < 1e-9) widths.insert(width);
-    }
-  }
+  for (const auto& path : netlists)
+    for (double width : instance_widths(path, device)) widths.insert(width);
   if (widths.empty()) throw std::runtime_error("no " + device.model + " at L = 0.15 um in the netlists");
   return {widths.begin(), widths.end()};
+}
+
+std::vector<double> instance_widths(const fs::path& path, const Device& device) {
+  std::vector<double> widths;
+  std::istringstream in(read_text(path));
+  int number = 0;
+  for (std::string line; std::getline(in, line);) {
+    ++number;
+    std::istringstream words(line);
+    std::vector<std::string> w;
+    for (std::string word; words >> word;) w.push_back(word);
+    if (w.empty() || std::tolower(static_cast<unsigned char>(w[0][0])) != 'x') continue;
+    if (std::find(w.begin(), w.end(), device.model) == w.end()) continue;
+    const std::string where = fmt::format("{}:{}", path.string(), number);
+    double width = -1, length = -1;
+    for (const auto& word : w) {
+      auto eq = word.find('=');
+      if (eq == std::string::npos) continue;
+      std::string key = lower(word.substr(0, eq));
+      if (key == "w") width = size_um(word.substr(eq + 1), where);
+      if (key == "l") length = size_um(word.substr(eq + 1), where);
+    }
+    if (width <= 0 || length <= 0) throw std::runtime_error(where + ": " + device.model + " without w= and l=");
+    if (std::abs(length - channel_length) < 1e-9) widths.push_back(width);
+  }
+  return widths;
 }
 
 // SESSIONS

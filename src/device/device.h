@@ -42,6 +42,9 @@ Device find_device(const kit::Kit& kit, const std::string& name);
 // Widths (um) of a device at channel_length in the given netlists, sorted and without repeats
 std::vector<double> netlist_widths(const std::vector<fs::path>& netlists, const Device& device);
 
+// The width of every instance of the device at channel_length in one netlist, in netlist order
+std::vector<double> instance_widths(const fs::path& netlist, const Device& device);
+
 // TABLES
 // One device at one width. id[i][j] is the drain current at Vgs = v[i], Vds = v[j], positive in the
 // sense that Vds drives it (the pfet's voltages are source minus gate and source minus drain). At

@@ -1,0 +1,175 @@
+#include "report/scaling_report.h"
+
+#include <cmath>
+#include <sstream>
+
+#include <fmt/format.h>
+
+#include "report/report.h"
+
+namespace zeflop::report {
+
+namespace {
+
+std::string pct(double value) { return fmt::format("{:+.2f}%", 100 * value); }
+
+bool is_check(double v) {
+  for (double c : scaling::check_supplies())
+    if (std::abs(c - v) < 1e-9) return true;
+  return false;
+}
+
+double scale_of(const scaling::Figure& figure) { return figure.is_leakage ? 1e12 : 1e15; }
+
+}  // namespace
+
+std::string scaling_report(const scaling::ScalingResult& r, const std::string& command, const std::string& commit,
+                           const std::vector<std::string>& plots, int jobs) {
+  std::ostringstream out;
+  out << "# Supply scaling of " << r.cell << ", extracted netlist\n\n";
+  out << "Made by `" << command << "` at commit " << commit << ". Every figure below is from that run, at the process "
+      << "and temperature of " << r.base_corner << ", with the device fits of " << r.device_corner
+      << " (reports/devices_" << r.device_corner << ".md).\n\n";
+
+  out << "We measure the cell's energies and leakage at the training supplies and at the check supplies, fit one "
+         "law per figure on the training supplies alone, and predict every supply. The arc bench runs two of the "
+         "grid's points at every supply, the 0.0531 ns CK slew with the 3.43 fF load and with the heaviest load, and "
+         "the leakage bench every state, clocked in and read back as in the library. The grid and thresholds are "
+         "those of the kit's corner nearest in supply and temperature, "
+      << r.base_corner << ". Each figure is an energy per cycle as the written Liberty sums it: the clock-only cycle "
+      << "is r_h + f_h, and a cycle in which Q toggles adds the Q arc (rise and fall averaged), the D edge (averaged) "
+         "and CL VDD^2 / 2 of switching.\n\n";
+
+  out << "| Supplies | V |\n|---|---|\n";
+  auto list = [](const std::vector<double>& v) {
+    std::string s;
+    for (double x : v) s += (s.empty() ? "" : ", ") + fmt::format("{:g}", x);
+    return s;
+  };
+  out << table_row({"training (the fits see these alone)", list(scaling::training_supplies())});
+  out << table_row({"check (the gate)", list(scaling::check_supplies())});
+
+  // SLOTS
+  out << "\n## Slots\n\nThe arc bench's slot is set per supply from a ladder of "
+      << list([] {
+           std::vector<double> ns;
+           for (double s : cell::slot_ladder()) ns.push_back(s * 1e9);
+           return ns;
+         }())
+      << " ns: a supply runs at the shortest slot at which both points read Q back within 10% of its rails and the "
+         "supply current has settled before the next edge (the end current above the quietest slot's, carried on for "
+         "1 ns, adds less than 0.1% of the largest slot charge).\n\n";
+  out << "| VDD (V) | slot (ns) | shorter slots rejected |\n|---|---|---|\n";
+  for (const auto& s : r.supplies)
+    out << table_row({fmt::format("{:.2f}", s.vdd), fmt::format("{:g}", s.slot * 1e9), s.slot_notes.empty() ? "none" : s.slot_notes});
+
+  // LAWS
+  out << "\n## Laws\n\nEach energy is fitted as E(V) = a Cg(V)/Cg(1.8) V^2 + b V max(0, V - Vtn - |Vtp|)^(alpha + 1), and "
+         "each state's leakage as P(V) = V (c_n In(V) + c_p Ip(V)), by least squares on relative errors. From the device "
+         "fits: Vtn = "
+      << fmt::format("{:.4f}", r.facts.vtn) << " V, |Vtp| = " << fmt::format("{:.4f}", r.facts.vtp)
+      << " V and alpha = " << fmt::format("{:.4f}", r.facts.alpha)
+      << " (the mean of the two devices' drive laws), so the second term is zero below "
+      << fmt::format("{:.3f}", r.facts.vtn + r.facts.vtp)
+      << " V, where the base is clamped at zero. Cg(V) is the sum of Cgg at Vgs = V, Vds = 0 over the cell's "
+      << r.facts.nfet_widths.size() << " nfet_01v8 and " << r.facts.pfet_widths.size()
+      << " pfet_01v8_hvt, read from each width's table; In and Ip are the off-current laws of the same devices summed "
+         "at Vds = V. The leakage coefficients are held at zero or above.\n\n";
+  out << "| Figure | a (fJ/V^2) or c_n | b (fJ/V^(alpha+2)) or c_p |\n|---|---|---|\n";
+  for (const auto& f : r.figures) {
+    if (f.is_leakage)
+      out << table_row({f.name, fmt::format("{:.4g}", f.leakage.c_n), fmt::format("{:.4g}", f.leakage.c_p)});
+    else
+      out << table_row({f.name, fmt::format("{:.4f}", f.energy.a * 1e15), fmt::format("{:.4f}", f.energy.b * 1e15)});
+  }
+
+  // PREDICTIONS
+  out << "\n## Measured and predicted\n\nThe error is predicted over measured, less one. At a check supply it must be "
+         "within "
+      << fmt::format("{:g}%", 100 * scaling::prediction_bound)
+      << " with no absolute floor, and CI fails otherwise. Rows at training supplies are residuals of the fit.\n\n";
+  for (const auto& f : r.figures) {
+    out << "### " << f.name << "\n\n| VDD (V) | role | measured (" << f.unit << ") | predicted (" << f.unit
+        << ") | error |\n|---|---|---|---|---|\n";
+    for (const auto& row : f.rows)
+      out << table_row({fmt::format("{:.2f}", row.vdd), is_check(row.vdd) ? "check" : "training",
+                        fmt::format("{:.4f}", row.measured * scale_of(f)), fmt::format("{:.4f}", row.predicted * scale_of(f)),
+                        pct(row.error())});
+    out << "\n";
+  }
+  const auto& worst = scaling::worst(r.figures);
+  auto misses = scaling::gate_misses(r.figures);
+  out << "The worst error at a check supply is " << pct(worst.error()) << " (" << worst.figure << " at "
+      << fmt::format("{:g}", worst.vdd) << " V). "
+      << (misses.empty() ? "Every prediction is within the bound.\n" : fmt::format("{} predictions miss the bound.\n", misses.size()));
+
+  // ENERGY PARTS
+  out << "\n## Energy per cycle by part\n\nThe parts of the toggle energy per cycle, in fJ.\n\n";
+  out << "| VDD (V) | load (fF) | r_h | f_h | Q arc | D edge | CL VDD^2 / 2 | clock-only | toggle |\n";
+  out << table_rule(9);
+  for (const auto& s : r.supplies)
+    for (const auto& p : s.points)
+      out << table_row({fmt::format("{:.2f}", s.vdd), fmt::format("{:.2f}", p.load * 1e15),
+                        fmt::format("{:.3f}", p.cycle.rise_held * 1e15), fmt::format("{:.3f}", p.cycle.fall_held * 1e15),
+                        fmt::format("{:.3f}", p.cycle.output * 1e15), fmt::format("{:.3f}", p.cycle.data * 1e15),
+                        fmt::format("{:.3f}", p.cycle.switching * 1e15), fmt::format("{:.3f}", p.cycle.clock() * 1e15),
+                        fmt::format("{:.3f}", p.cycle.toggle() * 1e15)});
+
+  if (!plots.empty()) {
+    out << "\n## Plots\n\n";
+    for (const auto& plot : plots) out << "![" << fs::path(plot).stem().string() << "](" << plot << ")\n\n";
+  }
+  out << "\n## Run\n\n" << benchmark_table(r.run, jobs);
+  return out.str();
+}
+
+// PLOTS
+std::string scaling_energy_plot(const scaling::ScalingResult& r, const std::string& png, const std::string& command) {
+  std::ostringstream out;
+  out << "# Generated by zeflop: " << command << "\n";
+  out << "set terminal pngcairo size 640,420 font 'sans,10'\nset output '" << png << "'\n";
+  out << "set title '" << r.cell << ": energy per cycle against supply' noenhanced\n";
+  out << "set xlabel 'VDD (V)'\nset ylabel 'energy per cycle (fJ)'\nset key top left\nset grid\n";
+  std::string plot = "plot";
+  int index = 0;
+  for (const auto& f : r.figures) {
+    if (f.is_leakage) continue;
+    std::string measured = fmt::format("$m{}", index), law = fmt::format("$p{}", index);
+    out << measured << " << EOD\n";
+    for (const auto& row : f.rows) out << fmt::format("{:.3f} {:.6g} {}\n", row.vdd, row.measured * 1e15, is_check(row.vdd) ? 1 : 0);
+    out << "EOD\n" << law << " << EOD\n";
+    for (double v = 1.1; v <= 1.95 + 1e-9; v += 0.025) out << fmt::format("{:.3f} {:.6g}\n", v, f.energy.predict(r.facts, v) * 1e15);
+    out << "EOD\n";
+    plot += fmt::format("{} {} using 1:2 with points pt 7 ps 0.7 lc {} title '{}', {} using 1:2 with lines lc {} notitle",
+                        index ? "," : "", measured, index + 1, f.name, law, index + 1);
+    ++index;
+  }
+  out << plot << "\n";
+  return out.str();
+}
+
+std::string scaling_leakage_plot(const scaling::ScalingResult& r, const std::string& png, const std::string& command) {
+  std::ostringstream out;
+  out << "# Generated by zeflop: " << command << "\n";
+  out << "set terminal pngcairo size 640,420 font 'sans,10'\nset output '" << png << "'\n";
+  out << "set title '" << r.cell << ": leakage of each state against supply' noenhanced\n";
+  out << "set xlabel 'VDD (V)'\nset ylabel 'leakage (pW)'\nset logscale y\nset key top left noenhanced\nset grid\n";
+  std::string plot = "plot";
+  int index = 0;
+  for (const auto& f : r.figures) {
+    if (!f.is_leakage) continue;
+    std::string measured = fmt::format("$m{}", index), law = fmt::format("$p{}", index);
+    out << measured << " << EOD\n";
+    for (const auto& row : f.rows) out << fmt::format("{:.3f} {:.6g}\n", row.vdd, row.measured * 1e12);
+    out << "EOD\n" << law << " << EOD\n";
+    for (double v = 1.1; v <= 1.95 + 1e-9; v += 0.025) out << fmt::format("{:.3f} {:.6g}\n", v, f.leakage.predict(r.facts, v) * 1e12);
+    out << "EOD\n";
+    plot += fmt::format("{} {} using 1:2 with points pt 7 ps 0.6 lc {} title '{}', {} using 1:2 with lines lc {} notitle",
+                        index ? "," : "", measured, index + 1, f.name.substr(f.name.find(' ', 8) + 1), law, index + 1);
+    ++index;
+  }
+  out << plot << "\n";
+  return out.str();
+}
+
+}  // namespace zeflop::report

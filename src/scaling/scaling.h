@@ -1,0 +1,110 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "cell/bench.h"
+#include "device/device.h"
+#include "device/fit.h"
+#include "spice/engine.h"
+
+namespace zeflop::scaling {
+
+namespace fs = std::filesystem;
+
+// The supplies of the specification: the fits see the training supplies alone
+const std::vector<double>& training_supplies();   // 1.2, 1.4, 1.6, 1.8, 1.95 V
+const std::vector<double>& check_supplies();      // 1.1, 1.3, 1.5, 1.7 V
+constexpr double reference_supply = 1.8;          // Cg(V) / Cg(1.8)
+constexpr double prediction_bound = 0.05;         // the specification's, with no absolute floor
+
+// The corner of a supply at the base corner's process and temperature (tt_025C_1v80, 1.1 -> tt_025C_1v10)
+std::string supply_corner(const std::string& base, double vdd);
+
+// MEASURED
+struct PointEnergy {
+  double slew = 0, load = 0;                      // s, F
+  cell::CycleEnergy cycle;
+};
+
+struct SupplyResult {
+  double vdd = 0;
+  double slot = 0;                                // s, the arc bench's slot at this supply
+  std::string slot_notes;                         // why shorter slots of the ladder were rejected
+  std::vector<PointEnergy> points;                // the grid point and the heaviest load
+  std::vector<cell::LeakageState> leakage;        // every state
+};
+
+// DEVICE FACTS FOR THE LAWS
+// From the device fits and tables: Vtn, |Vtp| and alpha of the drive laws (alpha the mean of the two),
+// Cg(V) the summed Cgg at Vds = 0 of the cell's devices, and In, Ip the summed off-currents of its
+// nfets and pfets at Vds = V
+struct DeviceFacts {
+  double vtn = 0, vtp = 0, alpha = 0;
+  std::vector<double> cg_v, cg;                   // V, F
+  std::vector<device::OffLaw> nfet_laws, pfet_laws;
+  std::vector<double> nfet_widths, pfet_widths;   // um, one entry per device of the cell
+  double gate_capacitance(double v) const;
+  double nfet_off(double v) const;
+  double pfet_off(double v) const;
+};
+
+// Reads BUILD/devices/DEVICE_CORNER (fits.toml and the tables); a missing or garbled file throws
+DeviceFacts read_device_facts(const fs::path& folder, const fs::path& cell_netlist);
+
+// The off-current of one width from per-width laws: its own law, else the two on either side, linear in width
+double off_current_at(const std::vector<device::OffLaw>& laws, double width, double vds);
+
+// LAWS
+// E(V) = a Cg(V)/Cg(1.8) V^2 + b V max(0, V - Vtn - |Vtp|)^(alpha + 1)
+struct EnergyLaw {
+  double a = 0, b = 0;
+  double predict(const DeviceFacts& facts, double v) const;
+};
+// P(V) = V (c_n In(V) + c_p Ip(V)), c_n and c_p not negative
+struct LeakageLaw {
+  double c_n = 0, c_p = 0;
+  double predict(const DeviceFacts& facts, double v) const;
+};
+
+// Least squares on relative errors; a non-finite coefficient throws
+EnergyLaw fit_energy(const DeviceFacts& facts, const std::vector<double>& v, const std::vector<double>& energy);
+LeakageLaw fit_leakage(const DeviceFacts& facts, const std::vector<double>& v, const std::vector<double>& power);
+
+// THE CHECK
+struct Prediction {
+  std::string figure;                             // "clock-only energy per cycle at 0.0531 ns, 3.43 fF"
+  double vdd = 0, measured = 0, predicted = 0;
+  double error() const { return predicted / measured - 1; }
+};
+
+struct Figure {
+  std::string name, unit;                          // unit: "fJ" or "pW"
+  EnergyLaw energy;                                // for energies
+  LeakageLaw leakage;                              // for leakage states
+  bool is_leakage = false;
+  std::vector<Prediction> rows;                    // every supply, training and check
+};
+
+struct ScalingResult {
+  std::string cell, base_corner, device_corner;
+  DeviceFacts facts;
+  std::vector<SupplyResult> supplies;              // ordered by supply
+  std::vector<Figure> figures;
+  spice::RunFigures run;
+};
+
+// The worst check-supply error by magnitude over every figure (ties keep the first), and the lines
+// of the figures that pass the bound; a non-finite prediction counts as a miss
+const Prediction& worst(const std::vector<Figure>& figures);
+std::vector<std::string> gate_misses(const std::vector<Figure>& figures, double bound = prediction_bound);
+
+ScalingResult run_scaling(const cell::Setup& base, const fs::path& device_folder, const spice::PoolOptions& options);
+
+// Fits every figure on the training supplies and predicts every supply
+std::vector<Figure> fit_figures(const DeviceFacts& facts, const std::vector<SupplyResult>& supplies,
+                                const std::vector<std::string>& state_names);
+
+}  // namespace zeflop::scaling

@@ -1,0 +1,142 @@
+#include <cmath>
+#include <functional>
+#include <string>
+#include <vector>
+
+#include <gtest/gtest.h>
+
+#include "scaling/scaling.h"
+
+using namespace zeflop;
+using namespace zeflop::scaling;
+
+namespace {
+
+std::string failure(const std::function<void()>& action) {
+  try {
+    action();
+  } catch (const std::exception& e) {
+    return e.what();
+  }
+  return "";
+}
+
+bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+device::OffLaw off_law(double width, double i0, double slope, double a) {
+  device::OffLaw law;
+  law.width = width;
+  law.vt = device::thermal_voltage(25);
+  law.i0 = i0, law.slope = slope, law.a = a, law.b = 20, law.e = -0.1;
+  return law;
+}
+
+// Device facts with a gate capacitance that rises with the supply and one law per device
+DeviceFacts synthetic_facts() {
+  DeviceFacts f;
+  f.vtn = 0.84, f.vtp = 0.89, f.alpha = 1.3;
+  f.cg_v = device::sweep_voltages();
+  for (double v : f.cg_v) f.cg.push_back(1e-14 * (1 + 0.05 * v - 0.01 * v * v));
+  f.nfet_laws = {off_law(0.42, 4e-15, 0.7, 0)};
+  f.pfet_laws = {off_law(0.42, 3e-15, 0.2, 3e-8)};
+  f.nfet_widths = {0.42, 0.42};
+  f.pfet_widths = {0.42};
+  return f;
+}
+
+Figure figure_with(const std::vector<std::pair<double, double>>& rows) {   // (vdd, predicted over measured)
+  Figure f;
+  f.name = "clock-only energy per cycle";
+  for (auto [v, ratio] : rows) f.rows.push_back({f.name, v, 10e-15, ratio * 10e-15});
+  return f;
+}
+
+}  // namespace
+
+TEST(Scaling, EnergyLawRecoversKnownCoefficients) {
+  DeviceFacts f = synthetic_facts();
+  EnergyLaw truth{12e-15, 40e-15};
+  std::vector<double> v = training_supplies(), e;
+  for (double x : v) e.push_back(truth.predict(f, x));
+  EnergyLaw law = fit_energy(f, v, e);
+  EXPECT_NEAR(law.a / truth.a, 1.0, 1e-9);
+  EXPECT_NEAR(law.b / truth.b, 1.0, 1e-9);
+  for (double x : check_supplies()) EXPECT_NEAR(law.predict(f, x) / truth.predict(f, x), 1.0, 1e-9);
+}
+
+TEST(Scaling, LeakageLawRecoversKnownCoefficients) {
+  DeviceFacts f = synthetic_facts();
+  LeakageLaw truth{0.3, 1.7};
+  std::vector<double> v = training_supplies(), p;
+  for (double x : v) p.push_back(truth.predict(f, x));
+  LeakageLaw law = fit_leakage(f, v, p);
+  EXPECT_NEAR(law.c_n / truth.c_n, 1.0, 1e-6);
+  EXPECT_NEAR(law.c_p / truth.c_p, 1.0, 1e-6);
+
+  // Data that the pfet term alone explains keeps c_n at zero, never below
+  LeakageLaw pfet_only{0.0, 2.0};
+  p.clear();
+  for (double x : v) p.push_back(pfet_only.predict(f, x) * (x > 1.5 ? 0.97 : 1.0));
+  LeakageLaw held = fit_leakage(f, v, p);
+  EXPECT_GE(held.c_n, 0.0);
+  EXPECT_GE(held.c_p, 0.0);
+}
+
+// Below Vtn + |Vtp| = 1.73 V the base of the second term is clamped, so the prediction is finite
+TEST(Scaling, SupplyBelowTheThresholdsGivesAFinitePrediction) {
+  DeviceFacts f = synthetic_facts();
+  EnergyLaw law{12e-15, 40e-15};
+  for (double v : {1.1, 1.2, 1.72}) {
+    const double e = law.predict(f, v);
+    EXPECT_TRUE(std::isfinite(e)) << v;
+    EXPECT_NEAR(e, 12e-15 * f.gate_capacitance(v) / f.gate_capacitance(1.8) * v * v, 1e-25) << v;
+  }
+  // With every training supply below the thresholds the second term has nothing to fit
+  std::vector<double> v = {1.1, 1.2, 1.3}, e;
+  for (double x : v) e.push_back(law.predict(f, x));
+  EnergyLaw low = fit_energy(f, v, e);
+  EXPECT_EQ(low.b, 0.0);
+  EXPECT_NEAR(low.a / law.a, 1.0, 1e-9);
+
+  std::vector<double> bad = e;
+  bad[1] = NAN;
+  EXPECT_FALSE(failure([&] { fit_energy(f, v, bad); }).empty());
+}
+
+TEST(Scaling, JustPastTheBoundFails) {
+  EXPECT_TRUE(gate_misses({figure_with({{1.1, 1.0499}, {1.3, 0.9501}})}).empty());
+  EXPECT_EQ(gate_misses({figure_with({{1.1, 1.0501}})}).size(), 1u);
+  EXPECT_EQ(gate_misses({figure_with({{1.7, 0.9499}})}).size(), 1u);
+  EXPECT_TRUE(contains(gate_misses({figure_with({{1.5, 1.0501}})})[0], "gate missed: prediction of clock-only"));
+  // A training supply is a residual, not a prediction
+  EXPECT_TRUE(gate_misses({figure_with({{1.2, 1.2}, {1.1, 1.0}})}).empty());
+  EXPECT_EQ(gate_misses({figure_with({{1.1, NAN}})}).size(), 1u);
+  EXPECT_EQ(gate_misses({figure_with({{1.2, 1.0}})}).size(), 1u);   // nothing at a check supply
+}
+
+TEST(Scaling, WorstPickInBothOrders) {
+  auto first = figure_with({{1.1, 1.01}, {1.3, 0.97}, {1.2, 0.5}});
+  auto second = figure_with({{1.3, 0.97}, {1.2, 0.5}, {1.1, 1.01}});
+  EXPECT_EQ(worst({first}).vdd, 1.3);
+  EXPECT_EQ(worst({second}).vdd, 1.3);
+  EXPECT_EQ(worst({first, figure_with({{1.5, 1.04}})}).vdd, 1.5);
+  EXPECT_EQ(worst({figure_with({{1.5, 1.04}}), first}).vdd, 1.5);
+}
+
+TEST(Scaling, OffCurrentBetweenWidths) {
+  std::vector<device::OffLaw> laws = {off_law(0.42, 4e-15, 0.7, 0), off_law(0.65, 3e-15, 0.9, 0)};
+  EXPECT_EQ(off_current_at(laws, 0.42, 1.0), laws[0].current(1.0));
+  const double t = (0.64 - 0.42) / (0.65 - 0.42);
+  EXPECT_NEAR(off_current_at(laws, 0.64, 1.0), (1 - t) * laws[0].current(1.0) + t * laws[1].current(1.0), 1e-30);
+  EXPECT_TRUE(contains(failure([&] { off_current_at(laws, 1.0, 1.0); }), "no off-current law at or around W = 1 um"));
+}
+
+TEST(Scaling, CornerNamesAndMissingDeviceFits) {
+  EXPECT_EQ(supply_corner("tt_025C_1v80", 1.1), "tt_025C_1v10");
+  EXPECT_EQ(supply_corner("tt_025C_1v80", 1.95), "tt_025C_1v95");
+  EXPECT_TRUE(contains(failure([] { supply_corner("tt_25_1v8", 1.1); }), "corner name not understood: tt_25_1v8"));
+  EXPECT_TRUE(contains(failure([] { supply_corner("tt_025C_1v80", 1.125); }), "no corner name"));
+  std::string message = failure([] { read_device_facts("tests/cases/nodevices/ss_100C", "tests/cases/device_widths.spice"); });
+  EXPECT_TRUE(contains(message, "no device fits at ss_100C")) << message;
+  EXPECT_TRUE(contains(message, "run zeflop devices --corner ss_100C")) << message;
+}
