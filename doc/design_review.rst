@@ -46,9 +46,9 @@ First review
      - The short-circuit base V - Vtn - abs(Vtp) is negative at low training supplies, and the
        fit turned to NaN, which a check written as "not above the bound" would pass.
      - high
-     - Not built yet. The base is to be clamped at zero, and a non-finite coefficient or
-       prediction is to fail.
-     - ``zeflop:unbuilt:supply-scaling``
+     - The base is clamped at zero, and a non-finite coefficient or prediction fails. The
+       scaling gate that uses it is not in CI yet.
+     - ``Scaling.SupplyBelowTheThresholdsGivesAFinitePrediction``; ``zeflop:unbuilt:supply-scaling``
    * - 4
      - One exponential missed pfet_01v8_hvt off-current by up to 395%, and a 2 fJ floor hid
        leakage misses at reduced supply.
@@ -193,11 +193,13 @@ and its handling of bad input. The plan was changed, and a reviewer read the cha
      - A fixed 8 ns arc slot is too short at 1.2 V: at the (1.5 ns, 162 fF) point Q is still near
        76% at the next edge, part of the rise lands in the next slot and the end-of-window
        current is charging current.
-     - not built yet
-     - The slot length is to be set per corner from a first run at the slowest slew and the
-       largest load, with the supply current settled before the next edge, and tested on that
-       point at 1.2 V. The rule stands in the pending row.
-     - ``zeflop:unbuilt:dvfs-corners``
+     - fixed
+     - The slot is the shortest rung of a ladder (8 to 32 ns) at which a first run at the
+       slowest slew and the largest load reads Q back and has its supply current settled before
+       the next edge. At 1.2 V that point reads Q at 0.717 V at the end of an 8 ns slot and
+       settles at 24 ns (as the test below printed at commit dd6d12b). The DVFS libraries that
+       would use it are not built yet.
+     - ``SlotPerCorner.*``; ``zeflop:unbuilt:dvfs-corners``
    * - 13
      - The CI budget was understated, so nine supplies and the new gates would not fit.
      - fixed
