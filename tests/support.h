@@ -5,6 +5,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -12,6 +13,18 @@
 namespace support {
 
 namespace fs = std::filesystem;
+
+// The message of what an action throws, empty when it throws nothing
+inline std::string failure(const std::function<void()>& action) {
+  try {
+    action();
+  } catch (const std::exception& e) {
+    return e.what();
+  }
+  return "";
+}
+
+inline bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 inline std::string read_text(const fs::path& path) {
   std::ifstream in(path, std::ios::binary);

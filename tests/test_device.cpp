@@ -17,20 +17,14 @@
 #include "spice/engine.h"
 
 namespace fs = std::filesystem;
+#include "support.h"
+
 using namespace zeflop::device;
 
 namespace {
 
-std::string failure(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const std::exception& e) {
-    return e.what();
-  }
-  return "";
-}
-
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+using support::contains;
+using support::failure;
 
 // A table on the sweep grid from a current law and a capacitance law
 Tables synthetic(double width, const std::function<double(double, double)>& id,

@@ -7,21 +7,15 @@
 
 #include "scaling/scaling.h"
 
+#include "support.h"
+
 using namespace zeflop;
 using namespace zeflop::scaling;
 
 namespace {
 
-std::string failure(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const std::exception& e) {
-    return e.what();
-  }
-  return "";
-}
-
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+using support::contains;
+using support::failure;
 
 device::OffLaw off_law(double width, double i0, double slope, double a) {
   device::OffLaw law;
