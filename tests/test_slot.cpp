@@ -35,10 +35,10 @@ TEST(SlotPerCorner, SettlingJustInsideAndJustPast) {
   EXPECT_NE(message.find("150 nA above the quietest slot"), std::string::npos) << message;
 }
 
-TEST(SlotPerCorner, MissingValuesAreAProblem) {
+// A missing value is no reason to try a longer slot: it fails at once
+TEST(SlotPerCorner, MissingValuesFail) {
   auto setup = cell::load_setup("sky130A", "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted", "build");
-  auto problem = cell::slot_problem({{"cell_rise", 1e-10}}, cell::arc_expected_q(setup.cell), 1e-10, 1e-15, 1.8);
-  EXPECT_FALSE(problem.empty());
+  EXPECT_ANY_THROW(cell::slot_problem({{"cell_rise", 1e-10}}, cell::arc_expected_q(setup.cell), 1e-10, 1e-15, 1.8));
 }
 
 // Design review finding 12: at 1.2 V the slowest slew and the largest load leave Q short of its rail

@@ -183,28 +183,21 @@ ArcPoint arc_point(const spice::Values& values, const std::vector<std::optional<
   }
   auto readback = check_levels(volts, expected, vdd);
   if (!readback.ok)
-    throw std::runtime_error(fmt::format("arc point slew {:.4g} ns load {:.4g} fF: {}", slew * 1e9, load * 1e15, readback.detail));
+    throw ReadbackError(fmt::format("arc point slew {:.4g} ns load {:.4g} fF: {}", slew * 1e9, load * 1e15, readback.detail));
   return point;
 }
 
 void book_energies(const Setup& setup, const std::vector<std::vector<ArcPoint>>& grid, Result& result) {
   const double vdd = setup.corner.vdd;
   const std::size_t rows = grid.size();
-  const int slots = static_cast<int>(arc_sequence().size());
   const int rising = arc_slot("e_t.rise"), falling = arc_slot("e_t.fall");
 
   // median leakage per slot over every point of the grid
-  for (int k = 2; k < slots; ++k) {
-    std::vector<Window> windows;
-    for (const auto& row : grid)
-      for (const auto& point : row) windows.push_back(point.windows[k]);
-    result.slot_leakage[k] = leakage_power(windows, vdd);
-  }
+  std::vector<ArcPoint> points;
+  for (const auto& row : grid) points.insert(points.end(), row.begin(), row.end());
+  result.slot_leakage = slot_leakage(points, vdd);
 
-  auto energy = [&](const ArcPoint& point, int k) {
-    Output output = k == rising ? Output::rises : k == falling ? Output::falls : Output::none;
-    return event_energy(point.windows[k], vdd, result.slot_leakage.at(k), setup.slot, point.load, output);
-  };
+  auto energy = [&](const ArcPoint& point, int k) { return slot_energy(point, k, result.slot_leakage, vdd, setup.slot); };
   auto row_median = [&](std::size_t i, const std::string& key) {
     std::vector<double> values;
     for (const auto& point : grid[i]) values.push_back(energy(point, arc_slot(key)));
@@ -268,6 +261,12 @@ std::string unsettled_slots(const ArcPoint& point) {
 }
 
 // ENERGY PER CYCLE AT ONE POINT
+double slot_energy(const ArcPoint& point, int k, const std::map<int, double>& leakage, double vdd, double slot) {
+  static const int rising = arc_slot("e_t.rise"), falling = arc_slot("e_t.fall");
+  Output output = k == rising ? Output::rises : k == falling ? Output::falls : Output::none;
+  return event_energy(point.windows.at(k), vdd, leakage.at(k), slot, point.load, output);
+}
+
 std::map<int, double> slot_leakage(const std::vector<ArcPoint>& points, double vdd) {
   std::map<int, double> leakage;
   const int slots = static_cast<int>(arc_sequence().size());
@@ -280,12 +279,7 @@ std::map<int, double> slot_leakage(const std::vector<ArcPoint>& points, double v
 }
 
 CycleEnergy cycle_energy(const ArcPoint& point, const std::map<int, double>& leakage, double vdd, double slot) {
-  const int rising = arc_slot("e_t.rise"), falling = arc_slot("e_t.fall");
-  auto energy = [&](const std::string& key) {
-    const int k = arc_slot(key);
-    Output output = k == rising ? Output::rises : k == falling ? Output::falls : Output::none;
-    return event_energy(point.windows.at(k), vdd, leakage.at(k), slot, point.load, output);
-  };
+  auto energy = [&](const std::string& key) { return slot_energy(point, arc_slot(key), leakage, vdd, slot); };
   CycleEnergy e;
   e.rise_held = 0.5 * (energy("r_h.q0") + energy("r_h.q1"));
   e.fall_held = 0.5 * (energy("f_h.q0") + energy("f_h.q1"));
@@ -309,7 +303,7 @@ std::string slot_problem(const spice::Values& values, const std::vector<std::opt
                          double load, double vdd) {
   try {
     return unsettled_slots(arc_point(values, expected_q, slew, load, vdd));
-  } catch (const std::exception& e) {
+  } catch (const ReadbackError& e) {
     return e.what();
   }
 }

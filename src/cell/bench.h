@@ -96,6 +96,12 @@ struct ArcPoint {
   std::vector<Window> windows;        // indexed by slot; slots from 2 on measured
 };
 
+// An arc point whose Q does not read back within 10% of the rails it names
+class ReadbackError : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
 struct Capacitance {
   double rise = 0, fall = 0;          // F, the largest over the side states
   std::vector<double> rise_samples, fall_samples;
@@ -144,7 +150,7 @@ std::string unsettled_slots(const ArcPoint& point);
 const std::vector<double>& slot_ladder();
 
 // Why an arc point is not usable at its slot: Q not read back, or the supply current not settled
-// before the next edge; empty when it is
+// before the next edge; empty when it is. A missing or garbled value throws, as in arc_point.
 std::string slot_problem(const spice::Values& values, const std::vector<std::optional<bool>>& expected_q, double slew,
                          double load, double vdd);
 
@@ -153,6 +159,9 @@ std::string slot_problem(const spice::Values& values, const std::vector<std::opt
 // A corner's slot comes from its slowest slew and largest load.
 double choose_slot(const Setup& setup, double slew, double load, const spice::PoolOptions& options,
                    std::vector<std::string>* notes = nullptr);
+
+// One slot's event energy at one point, as book_energies and cycle_energy book it
+double slot_energy(const ArcPoint& point, int k, const std::map<int, double>& slot_leakage, double vdd, double slot);
 
 // Median leakage per slot over the given points, as book_energies takes it over the grid
 std::map<int, double> slot_leakage(const std::vector<ArcPoint>& points, double vdd);

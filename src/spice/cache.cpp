@@ -139,7 +139,7 @@ std::string key_of(const std::string& deck_text, const fs::path& deck_dir, int c
   hash.update(relocatable(deck_text));
   hash.update("\n", 1);
   // The files go in the order of their relocated names: sorted by full path, a project folder that
-  // sorts before the kit (/check/...) and a copy that sorts after it (/tmp/...) would differ
+  // sorts before the kit's folder and a copy that sorts after it would hash them in different orders
   std::vector<std::pair<std::string, fs::path>> files;
   for (const fs::path& file : included_files(deck_text, deck_dir)) files.emplace_back(relocatable(file.string()), file);
   std::sort(files.begin(), files.end());
