@@ -410,7 +410,7 @@ int main(int argc, char** argv) {
         }
       }
       auto setup = cell::load_setup(kit_name, scaling_cell, scaling_corner, "extracted", build);
-      const std::string device_corner = scaling_corner.substr(0, scaling_corner.rfind('_'));
+      const std::string device_corner = scaling::device_corner(scaling_corner);
       spice::PoolOptions options;
       options.jobs = pool_size(scaling_jobs);
       options.build_dir = build;

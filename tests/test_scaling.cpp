@@ -119,10 +119,10 @@ TEST(Scaling, WorstPickInBothOrders) {
 
 TEST(Scaling, OffCurrentBetweenWidths) {
   std::vector<device::OffLaw> laws = {off_law(0.42, 4e-15, 0.7, 0), off_law(0.65, 3e-15, 0.9, 0)};
-  EXPECT_EQ(off_current_at(laws, 0.42, 1.0), laws[0].current(1.0));
+  EXPECT_EQ(device::off_current_at(laws, 0.42, 1.0), laws[0].current(1.0));
   const double t = (0.64 - 0.42) / (0.65 - 0.42);
-  EXPECT_NEAR(off_current_at(laws, 0.64, 1.0), (1 - t) * laws[0].current(1.0) + t * laws[1].current(1.0), 1e-30);
-  EXPECT_TRUE(contains(failure([&] { off_current_at(laws, 1.0, 1.0); }), "no off-current law at or around W = 1 um"));
+  EXPECT_NEAR(device::off_current_at(laws, 0.64, 1.0), (1 - t) * laws[0].current(1.0) + t * laws[1].current(1.0), 1e-30);
+  EXPECT_TRUE(contains(failure([&] { device::off_current_at(laws, 1.0, 1.0); }), "no off-current law at or around W = 1 um"));
 }
 
 TEST(Scaling, CornerNamesAndMissingDeviceFits) {

@@ -280,4 +280,15 @@ OffLaw fit_off(const std::vector<OffSample>& samples, double width, double lengt
   return law;
 }
 
+double off_current_at(const std::vector<OffLaw>& laws, double width, double vds) {
+  for (const auto& law : laws)
+    if (std::abs(law.width - width) < 1e-9) return law.current(vds);
+  for (std::size_t i = 0; i + 1 < laws.size(); ++i)
+    if (laws[i].width < width && width < laws[i + 1].width) {
+      const double t = (width - laws[i].width) / (laws[i + 1].width - laws[i].width);
+      return (1 - t) * laws[i].current(vds) + t * laws[i + 1].current(vds);
+    }
+  throw std::runtime_error(fmt::format("no off-current law at or around W = {:g} um", width));
+}
+
 }  // namespace zeflop::device

@@ -62,6 +62,10 @@ struct OffLaw {
 OffLaw fit_off(const std::vector<OffSample>& samples, double width, double length, double temp, double vmin,
                double vmax, bool drain_term = true);
 
+// The off-current of one width from per-width laws sorted by width: its own law, else the currents
+// of the two on either side, linear in width
+double off_current_at(const std::vector<OffLaw>& laws, double width, double vds);
+
 // Thermal voltage kT/q at a temperature in C
 double thermal_voltage(double temp);
 

@@ -98,8 +98,7 @@ DeviceResult fit_device(const Device& device, const std::vector<Tables>& tables,
   // linear in width as the tables are: the kit's models are binned by width, so the off-current per
   // um differs from one width to the next and one law with W/L scaling cannot hold every width
   auto [lower, upper] = neighbours(fitted, r.left_out);
-  const double share = (r.left_out - fitted[lower]) / (fitted[upper] - fitted[lower]);
-  auto off_between = [&](double vds) { return (1 - share) * r.off[lower].current(vds) + share * r.off[upper].current(vds); };
+  auto off_between = [&](double vds) { return off_current_at(r.off, r.left_out, vds); };
   std::vector<ErrorPoint> drive_out, off_out;
   auto left_out_points = [&](const std::vector<double>& v, const std::vector<std::vector<double>>& id,
                              const std::vector<double>& ioff) {

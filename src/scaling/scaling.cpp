@@ -42,13 +42,12 @@ Eigen::Vector2d relative_fit(const Eigen::MatrixXd& basis, const Eigen::VectorXd
   return c;
 }
 
-// tt_025C_1v80 -> tt_025C
-std::string device_corner_of(const std::string& corner) {
+}  // namespace
+
+std::string device_corner(const std::string& corner) {
   cell::parse_corner(corner);
   return corner.substr(0, corner.rfind('_'));
 }
-
-}  // namespace
 
 const std::vector<double>& training_supplies() {
   static const std::vector<double> supplies = {1.2, 1.4, 1.6, 1.8, 1.95};
@@ -69,28 +68,17 @@ std::string supply_corner(const std::string& base, double vdd) {
 }
 
 // DEVICE FACTS
-double off_current_at(const std::vector<device::OffLaw>& laws, double width, double vds) {
-  for (const auto& law : laws)
-    if (std::abs(law.width - width) < 1e-9) return law.current(vds);
-  for (std::size_t i = 0; i + 1 < laws.size(); ++i)
-    if (laws[i].width < width && width < laws[i + 1].width) {
-      const double t = (width - laws[i].width) / (laws[i + 1].width - laws[i].width);
-      return (1 - t) * laws[i].current(vds) + t * laws[i + 1].current(vds);
-    }
-  throw std::runtime_error(fmt::format("no off-current law at or around W = {:g} um", width));
-}
-
 double DeviceFacts::gate_capacitance(double v) const { return device::read_1d(cg_v, cg, v, device::Scale::linear); }
 
 double DeviceFacts::nfet_off(double v) const {
   double sum = 0;
-  for (double w : nfet_widths) sum += off_current_at(nfet_laws, w, v);
+  for (double w : nfet_widths) sum += device::off_current_at(nfet_laws, w, v);
   return sum;
 }
 
 double DeviceFacts::pfet_off(double v) const {
   double sum = 0;
-  for (double w : pfet_widths) sum += off_current_at(pfet_laws, w, v);
+  for (double w : pfet_widths) sum += device::off_current_at(pfet_laws, w, v);
   return sum;
 }
 
@@ -302,7 +290,7 @@ ScalingResult run_scaling(const cell::Setup& base, const fs::path& device_folder
   ScalingResult result;
   result.cell = base.cell.name;
   result.base_corner = base.corner.name;
-  result.device_corner = device_corner_of(base.corner.name);
+  result.device_corner = device_corner(base.corner.name);
   result.facts = read_device_facts(device_folder, base.netlist);
 
   // The grid point and the heaviest load at the grid's 0.0531 ns slew

@@ -54,8 +54,8 @@ struct DeviceFacts {
 // Reads BUILD/devices/DEVICE_CORNER (fits.toml and the tables); a missing or garbled file throws
 DeviceFacts read_device_facts(const fs::path& folder, const fs::path& cell_netlist);
 
-// The off-current of one width from per-width laws: its own law, else the two on either side, linear in width
-double off_current_at(const std::vector<device::OffLaw>& laws, double width, double vds);
+// The device corner of a cell corner, its process and temperature (tt_025C_1v80 -> tt_025C)
+std::string device_corner(const std::string& corner);
 
 // LAWS
 // E(V) = a Cg(V)/Cg(1.8) V^2 + b V max(0, V - Vtn - |Vtp|)^(alpha + 1)
