@@ -1,7 +1,7 @@
 * zeflop arc and event-energy bench: {{cell}} {{corner}}
 .lib {{models}} {{process}}
 .include {{netlist}}
-.option gmin=1e-15
+.option gmin=1e-15{{step_options}}
 .temp {{temp}}
 
 .param vdd={{vdd}} slew={{slew0}} cl={{load0}} per={{period}}

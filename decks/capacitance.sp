@@ -1,7 +1,7 @@
 * zeflop pin capacitance bench: {{cell}} {{corner}}
 .lib {{models}} {{process}}
 .include {{netlist}}
-.option gmin=1e-15
+.option gmin=1e-15{{step_options}}
 .temp {{temp}}
 
 .param vdd={{vdd}} ramp='{{slew}}/{{slew_span}}' ck0=0 ck1=0 d0=0 d1=0

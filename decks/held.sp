@@ -1,7 +1,7 @@
 * zeflop held-clock bench: {{cell}} {{corner}}
 .lib {{models}} {{process}}
 .include {{netlist}}
-.option gmin=1e-15
+.option gmin=1e-15{{step_options}}
 .temp {{temp}}
 
 .param vdd={{vdd}} dv=0 ramp='{{slew}}/{{slew_span}}' per={{period}}

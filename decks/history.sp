@@ -1,7 +1,7 @@
 * zeflop clock-fall history bench: {{cell}} {{corner}}
 .lib {{models}} {{process}}
 .include {{netlist}}
-.option gmin=1e-15
+.option gmin=1e-15{{step_options}}
 .temp {{temp}}
 
 .param vdd={{vdd}} ramp='{{slew}}/{{slew_span}}' per={{period}} d0=0 back=0

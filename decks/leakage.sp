@@ -1,7 +1,7 @@
 * zeflop leakage bench: {{cell}} {{corner}}
 .lib {{models}} {{process}}
 .include {{netlist}}
-.option gmin=1e-15 method=gear
+.option gmin=1e-15 method=gear{{step_options}}
 .temp {{temp}}
 
 .param vdd={{vdd}} qv=0 dv=0 cv=0 edge={{edge}}

@@ -2,7 +2,7 @@
 .lib {{models}} {{process}}
 .include {{netlist}}
 .include {{inverter_netlist}}
-.option gmin=1e-15
+.option gmin=1e-15{{step_options}}
 .temp {{temp}}
 
 .param vdd={{vdd}} per={{period}} edge={{edge}}

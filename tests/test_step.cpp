@@ -40,9 +40,25 @@ TEST(StepSetting, SettingsFileRoundTripAndBadFiles) {
   EXPECT_DOUBLE_EQ(read.at("arc").fraction, 0.0625);
   EXPECT_DOUBLE_EQ(read.at("leakage").ceiling, 2e-11);
 
+  EXPECT_EQ(read.at("arc").options(), "");
+
+  // the error control round trips with the cap, and reaches the deck's option line
+  settings["arc"] = {1.0, 5e-11, 3e-5, 1e-19, 1};
+  read = cell::read_step_settings(write("tight.toml", cell::step_settings_text(settings, "zeflop step-study")));
+  EXPECT_DOUBLE_EQ(read.at("arc").reltol, 3e-5);
+  EXPECT_DOUBLE_EQ(read.at("arc").chgtol, 1e-19);
+  EXPECT_DOUBLE_EQ(read.at("arc").trtol, 1);
+  EXPECT_EQ(read.at("arc").options(), " reltol=3e-05 chgtol=1e-19 trtol=1");
+  EXPECT_EQ(read.at("leakage").options(), "");
+
   EXPECT_THROW(cell::read_step_settings(write("none", "").parent_path() / "no_such.toml"), std::runtime_error);
   for (const char* text : {"[arc]\nfraction = 0\nceiling = 5e-12\n", "[arc]\nfraction = 0.5\n",
                            "[arc]\nfraction = 0.5\nceiling = 5e-12\nreltol = 1e-4\n", "[arc]\nfraction = 0.5\nceiling = 5\n",
+                           "[arc]\nfraction = 1\nceiling = 5e-11\nreltol = 1e-4\nchgtol = 1e-19\n",
+                           "[arc]\nfraction = 1\nceiling = 5e-11\nreltol = 1e-4\nchgtol = 1e-19\nslope = 1\n",
+                           "[arc]\nfraction = 1\nceiling = 5e-11\nreltol = 0\nchgtol = 0\ntrtol = 0\n",
+                           "[arc]\nfraction = 1\nceiling = 5e-11\nreltol = 1e-4\nchgtol = 1e-13\ntrtol = 1\n",
+                           "[arc]\nfraction = 1\nceiling = 5e-11\nreltol = 1e-4\nchgtol = \"1e-19\"\ntrtol = 1\n",
                            "[arc\nfraction = 0.5\n", ""}) {
     SCOPED_TRACE(text);
     EXPECT_THROW(cell::read_step_settings(write("bad.toml", text)), std::runtime_error);
@@ -90,7 +106,8 @@ TEST(StepStudy, CheapestPassingInBothOrders) {
 }
 
 // CI'S POINTS AGAINST THE REFERENCE
-// The first point of every bench whose committed setting is not the 1 ps reference itself, run at
+// The first point of every bench whose committed setting is not the 1 ps reference itself (its cap
+// or its error control), run at
 // that setting and at the reference; every delay, slew and event energy must lie within the
 // study's bounds
 TEST(StepStudy, FirstPointOfEachBenchAgainstTheReference) {
@@ -105,7 +122,7 @@ TEST(StepStudy, FirstPointOfEachBenchAgainstTheReference) {
     reference.steps[benches[b].name] = {1.0, cell::step_reference_cap};
     auto chosen = benches[b].tables(setup).front();
     auto fine = benches[b].tables(reference).front();
-    if (chosen.vars.at("step") == fine.vars.at("step")) continue;
+    if (chosen.vars.at("step") == fine.vars.at("step") && chosen.vars.at("step_options") == fine.vars.at("step_options")) continue;
     chosen.points.resize(1);
     fine.points.resize(1);
     chosen.name += ".check";
@@ -135,7 +152,8 @@ TEST(StepStudy, FirstPointOfEachBenchAgainstTheReference) {
           << figures[f].name << ": " << figures[f].value << " against " << references[f].value;
       worst = std::max(worst, cell::step_error(references[f], figures[f]));
     }
-    std::cout << bench.name << ": step " << tables[2 * n].vars.at("step") << " s against 1 ps, worst error " << worst
+    std::cout << bench.name << ": step " << tables[2 * n].vars.at("step") << " s" << tables[2 * n].vars.at("step_options")
+              << " against 1 ps, worst error " << worst
               << " of the bound\n";
   }
 }

@@ -131,6 +131,7 @@ spice::Table arc_table(const Setup& setup, std::size_t slew_index) {
   table.vars["load0"] = num(setup.loads.front());
   table.vars["period"] = num(per);
   table.vars["step"] = num(bench_step(setup, "arc").cap(setup.slews[slew_index] / setup.slew_span));
+  table.vars["step_options"] = bench_step(setup, "arc").options();
   table.vars["stop"] = num(slots * per);
   table.vars["half"] = num(setup.delay_threshold * vdd);
   table.vars["low"] = num(setup.slew_low * vdd);

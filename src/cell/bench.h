@@ -24,11 +24,18 @@ struct Corner {
 };
 Corner parse_corner(const std::string& name);   // "tt_025C_1v80", "ss_n40C_1v60"
 
-// The transient step cap of a bench: a fraction of its input ramp (0 to 100%), at most a ceiling
+// The transient step cap of a bench: a fraction of its input ramp (0 to 100%), at most a ceiling;
+// and the truncation-error control of ngspice's transient, its own defaults where reltol is 0.
+// ngspice's default chgtol (1e-14 C) is above the charges of a sky130 hd cell's nodes, so at its
+// defaults the cap rather than the error control sets the steps.
 struct StepSetting {
   double fraction = 0;
   double ceiling = 0;                 // s
+  double reltol = 0;                  // 0: ngspice's defaults for all three
+  double chgtol = 0;                  // C
+  double trtol = 0;
   double cap(double ramp) const;      // s
+  std::string options() const;        // " reltol=... chgtol=... trtol=..." for the deck's .option line, or empty
 };
 
 constexpr double arc_period = 8e-9;   // the slot at 1.8 V: longer than the slowest ramp, delay and output transition

@@ -24,6 +24,7 @@ spice::Table capacitance_table(const Setup& setup) {
   table.vars = common_vars(setup);
   table.vars["slew"] = num(slew);
   table.vars["step"] = num(bench_step(setup, "capacitance").cap(slew / setup.slew_span));
+  table.vars["step_options"] = bench_step(setup, "capacitance").options();
   table.vars["stop"] = num(8e-9 + slew / setup.slew_span + 4e-9);
   table.results = {"q_clock", "q_data"};
   for (const char* pin : {"clock", "data"})

@@ -110,6 +110,7 @@ std::map<std::string, std::string> bench_vars(const Setup& setup) {
   vars["data_net"] = lower(data);
   vars["edge"] = "100p";
   vars["step"] = num(bench_step(setup, "leakage").cap(100e-12));
+  vars["step_options"] = bench_step(setup, "leakage").options();
   return vars;
 }
 

@@ -28,6 +28,7 @@ spice::Table sequence_table(const Setup& setup, const std::string& bench, double
   table.vars["load"] = num(load);
   table.vars["period"] = num(per);
   table.vars["step"] = num(bench_step(setup, bench).cap(slew / setup.slew_span));
+  table.vars["step_options"] = bench_step(setup, bench).options();
   table.vars["stop"] = num(slots * per);
   for (int k = 1; k <= slots; ++k) {
     table.vars[fmt::format("t{}", k)] = num(k * per);

@@ -52,6 +52,7 @@ struct BenchStudy {
   std::size_t chosen = 0;              // index into candidates
 };
 std::vector<StepSetting> step_candidates();
+std::string error_control_text(const StepSetting& setting);   // "ngspice's defaults" or its three values
 
 // Picks the passing candidate with the fewest time points, the last of equal ones (the plainest,
 // because the list runs from small fractions to none); none passing throws

@@ -114,6 +114,7 @@ spice::Table bench_table(const Setup& setup, const fs::path& inverter_netlist, d
       {"instance", instance_line(setup)},
       {"output_net", "q"},
       {"step", num(bench_step(setup, "thesis").cap(thesis_edge))},
+      {"step_options", bench_step(setup, "thesis").options()},
   };
 
   switch (mode) {

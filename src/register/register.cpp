@@ -219,6 +219,7 @@ spice::Table bench_table(const cell::Setup& setup, const fs::path& inverter_netl
       {"period", num(period)},
       {"edge", num(source_edge)},
       {"step", num(cell::bench_step(setup, "register").cap(source_edge))},
+      {"step_options", cell::bench_step(setup, "register").options()},
       {"stop", num(edge_time(last_edge + 1))},
   };
 
