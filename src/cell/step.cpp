@@ -198,10 +198,12 @@ std::vector<StudyBench> study_benches() {
 
 // STUDY
 // Caps at ngspice's error control, then three tighter error controls under caps of the whole ramp
-// and at most 10 to 200 ps, where the error control rather than the cap places the steps
+// and at most 10 to 200 ps, where the error control rather than the cap places the steps. The
+// fraction 1/32 of the study at 999fded is left out: no bench chose it there, and under each ceiling
+// it costs more time points than the larger fractions.
 std::vector<StepSetting> step_candidates() {
   std::vector<StepSetting> candidates;
-  for (double fraction : {1.0 / 32, 1.0 / 16, 1.0 / 8, 1.0 / 4, 1.0})
+  for (double fraction : {1.0 / 16, 1.0 / 8, 1.0 / 4, 1.0})
     for (double ceiling : {1e-12, 2e-12, 5e-12, 10e-12, 20e-12, 50e-12}) candidates.push_back({fraction, ceiling});
   const double tolerances[][3] = {{1e-4, 1e-19, 1}, {3e-5, 1e-19, 1}, {1e-5, 1e-20, 1}};
   for (const auto& t : tolerances)
