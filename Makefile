@@ -13,7 +13,7 @@ REGISTER_REPORT := reports/register_$(CORNER).md
 THESIS  := $(BUILD)/thesis/$(CELL).csv
 SUPPLIES ?= 1.95,1.8,1.6,1.4,1.2,1
 
-.PHONY: all zeflop netlists lib devices device-report scaling scaling-report thesis-sample thesis register reports step-study bench signoff sample test clean
+.PHONY: all zeflop netlists lib dvfs signoff-dvfs devices device-report scaling scaling-report thesis-sample thesis register reports step-study bench signoff sample test clean
 
 all: lib
 
@@ -35,7 +35,7 @@ $(BUILD)/netlists/extracted/%.spice: | zeflop
 	$(ZEFLOP) extract $*
 
 # Characterise, sweep and fit the devices, run the thesis bench at 1.8 V and the register check,
-# map the small design, sign off
+# map the small design, sign off; then the DVFS corners and their own sign-off
 lib: netlists
 	$(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --jobs $(JOBS) --out $(LIB)
 	$(MAKE) devices
@@ -43,11 +43,33 @@ lib: netlists
 	$(MAKE) register
 	$(MAKE) check-mapping MAPPED=$(LIB)
 	$(MAKE) signoff
+	$(MAKE) dvfs
+
+# dfxtp_1 in full at the DVFS corners, each with its slot and the grid of the nearest kit corner,
+# mapped and signed off by signoff/dvfs.toml
+DVFS_CORNERS := tt_025C_1v20 tt_025C_1v40 tt_025C_1v60
+DVFS_LIBS    := $(foreach corner,$(DVFS_CORNERS),$(BUILD)/liberty/extracted/$(corner)/zeflop_sample.lib)
+dvfs: netlists
+	for corner in $(DVFS_CORNERS); do \
+	  $(ZEFLOP) lib --cell $(CELL) --corner $$corner --netlist extracted --jobs $(JOBS) \
+	    --out $(BUILD)/liberty/extracted/$$corner/zeflop_sample.lib || exit 1; \
+	done
+	$(MAKE) check-mapping MAPPED="$(DVFS_LIBS)"
+	$(MAKE) signoff-dvfs
+
+signoff-dvfs:
+	set -o pipefail; signoff run signoff/dvfs.toml -v 2>&1 | tee $(BUILD)/signoff-dvfs.out
+	tail -n 1 $(BUILD)/signoff-dvfs.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # The committed reports, renewed from the last make lib (every table a cache hit)
 reports: netlists
 	$(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --out $(LIB) \
 	  --report $(REPORT) --signoff $(BUILD)/signoff-hd.out
+	for corner in $(DVFS_CORNERS); do \
+	  $(ZEFLOP) lib --cell $(CELL) --corner $$corner --netlist extracted \
+	    --out $(BUILD)/liberty/extracted/$$corner/zeflop_sample.lib \
+	    --report reports/dfxtp_1_$$corner.md --signoff $(BUILD)/signoff-dvfs.out || exit 1; \
+	done
 	$(ZEFLOP) register --lib $(LIB) --corner $(CORNER) --jobs $(JOBS) --report $(REGISTER_REPORT)
 
 # The transient step study of every bench, outside CI: it rewrites decks/steps.toml and its report
@@ -98,10 +120,14 @@ signoff:
 	set -o pipefail; signoff run signoff/hd.toml -v 2>&1 | tee $(BUILD)/signoff-hd.out
 	tail -n 1 $(BUILD)/signoff-hd.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-# The committed sample, copied from a build that signed off
+# The committed samples, copied from a build that signed off
 sample: lib
 	mkdir -p $(dir $(SAMPLE))
 	cp $(LIB) $(SAMPLE)
+	for corner in $(DVFS_CORNERS); do \
+	  mkdir -p liberty/extracted/$$corner; \
+	  cp $(BUILD)/liberty/extracted/$$corner/zeflop_sample.lib liberty/extracted/$$corner/zeflop_sample.lib; \
+	done
 
 $(THESIS):
 	$(MAKE) thesis-sample

@@ -643,7 +643,7 @@ int main(int argc, char** argv) {
       }
 
       auto setup = cell::load_setup(kit_name, cell_name, corner_name, netlist_kind, build);
-      auto header = kit::read_header(setup.kit.liberty(corner_name));
+      auto header = kit::read_header(setup.kit.liberty(kit::header_corner));
       auto size = kit::read_lef_size(setup.kit.lef(cell_name), cell_name);
       spice::PoolOptions options;
       options.jobs = pool_size(jobs);
@@ -658,6 +658,8 @@ int main(int argc, char** argv) {
       library.name = fmt::format("zeflop_{}_{}", netlist_kind, corner_name);
       library.command = command;
       library.header = header;
+      // the header's default limit, raised to the grid's last slew (ns) where the grid runs past it
+      library.header.default_max_transition = std::max(header.default_max_transition, result.slews.back() * 1e9);
       library.corner = setup.corner;
       library.cells.push_back(liberty::cell_model(setup, result, size.area()));
       outputs.add(out, liberty::write(library));

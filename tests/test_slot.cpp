@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <iostream>
 #include <string>
 #include <vector>
@@ -58,4 +59,51 @@ TEST(SlotPerCorner, SlowestSlewLargestLoadAtOnePointTwoVolts) {
   EXPECT_GT(slot, 8e-9);
   ASSERT_FALSE(notes.empty());
   EXPECT_EQ(notes.front().rfind("8 ns: ", 0), 0u) << notes.front();
+}
+
+// GRID PER CORNER
+// The nearest kit corner in supply, then in temperature, then of the same process; each pick is
+// tried with the candidates in both orders
+TEST(GridCorner, NearestInSupplyThenTemperatureThenProcess) {
+  auto pick = [](const std::string& corner, std::vector<std::string> names) {
+    auto first = cell::grid_corner(cell::parse_corner(corner), names);
+    std::reverse(names.begin(), names.end());
+    EXPECT_EQ(cell::grid_corner(cell::parse_corner(corner), names), first) << corner;
+    return first;
+  };
+  EXPECT_EQ(pick("tt_025C_1v20", {"tt_025C_1v80", "ss_n40C_1v28", "ss_100C_1v40"}), "ss_n40C_1v28");
+  EXPECT_EQ(pick("tt_025C_1v40", {"ss_100C_1v40", "ss_n40C_1v40", "tt_025C_1v80"}), "ss_n40C_1v40");
+  EXPECT_EQ(pick("tt_100C_1v40", {"ss_100C_1v40", "ss_n40C_1v40"}), "ss_100C_1v40");
+  EXPECT_EQ(pick("tt_025C_1v80", {"tt_100C_1v80", "tt_025C_1v80", "ff_n40C_1v76"}), "tt_025C_1v80");
+  EXPECT_EQ(pick("ss_025C_1v80", {"tt_025C_1v80", "ss_025C_1v80"}), "ss_025C_1v80");
+  // a name that does not parse is passed over; none left throws
+  EXPECT_EQ(pick("tt_025C_1v20", {"ss_n40C_1v60_ccsnoise", "ss_n40C_1v60"}), "ss_n40C_1v60");
+  EXPECT_THROW(cell::grid_corner(cell::parse_corner("tt_025C_1v20"), {"nokit", "ss_n40C_1v60_ccsnoise"}), std::runtime_error);
+  EXPECT_THROW(cell::grid_corner(cell::parse_corner("tt_025C_1v20"), {}), std::runtime_error);
+}
+
+// The kit's own lib folder: the DVFS corners take the ss grids at -40 C, 1.8 V its own
+TEST(GridCorner, TheKitsCornersForTheDvfsCorners) {
+  auto kit = kit::open_kit("sky130A");
+  auto corners = kit.liberty_corners();
+  EXPECT_EQ(std::count(corners.begin(), corners.end(), "ss_n40C_1v60_ccsnoise"), 0);
+  EXPECT_EQ(cell::grid_corner(cell::parse_corner("tt_025C_1v20"), corners), "ss_n40C_1v28");
+  EXPECT_EQ(cell::grid_corner(cell::parse_corner("tt_025C_1v40"), corners), "ss_n40C_1v40");
+  EXPECT_EQ(cell::grid_corner(cell::parse_corner("tt_025C_1v60"), corners), "ss_n40C_1v60");
+  EXPECT_EQ(cell::grid_corner(cell::parse_corner("tt_025C_1v80"), corners), "tt_025C_1v80");
+  EXPECT_THROW(cell::parse_corner("tt_025C_1.2V"), std::runtime_error);
+}
+
+// A ramp as long as the slot would turn the PWL's times back, which ngspice takes without a word;
+// the bench refuses it, and the ladder passes such rungs by with a note
+TEST(SlotPerCorner, RampLongerThanTheSlotIsRefused) {
+  auto setup = cell::load_setup("sky130A", "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted", "build");
+  setup.slews = {4.9e-9, 5e-9};   // ramps of 8.17 and 8.33 ns at the 20% to 80% thresholds
+  setup.slot = 8.2e-9;
+  EXPECT_NO_THROW(cell::arc_table(setup, 0));
+  EXPECT_THROW(cell::arc_table(setup, 1), std::runtime_error);
+  EXPECT_NO_THROW(cell::held_table(setup, 4.9e-9, setup.loads.front()));
+  EXPECT_THROW(cell::held_table(setup, 5e-9, setup.loads.front()), std::runtime_error);
+  setup.slot = 12e-9;
+  EXPECT_NO_THROW(cell::arc_table(setup, 1));
 }

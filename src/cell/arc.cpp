@@ -123,6 +123,11 @@ spice::Table arc_table(const Setup& setup, std::size_t slew_index) {
   const double vdd = setup.corner.vdd;
   const double per = setup.slot;
   const int slots = static_cast<int>(arc_sequence().size());
+  // every slot opens with a ramp, so a ramp as long as the slot would turn the PWL's times back
+  const double ramp = setup.slews[slew_index] / setup.slew_span;
+  if (!(ramp < per))
+    throw std::runtime_error(fmt::format("arc bench: the {:.4g} ns ramp of the {:.4g} ns slew does not fit the {:g} ns slot",
+                                         ramp * 1e9, setup.slews[slew_index] * 1e9, per * 1e9));
   spice::Table table;
   table.name = table_name(setup, fmt::format("arc.slew{}", slew_index));
   table.deck_template = setup.decks / "arc.sp";
@@ -314,6 +319,10 @@ double choose_slot(const Setup& setup, double slew, double load, const spice::Po
   const auto expected_q = arc_expected_q(setup.cell);
   std::string last;
   for (double slot : slot_ladder()) {
+    if (!(slew / setup.slew_span < slot)) {
+      if (notes) notes->push_back(fmt::format("{:g} ns: shorter than the {:.4g} ns ramp", slot * 1e9, slew / setup.slew_span * 1e9));
+      continue;
+    }
     Setup trial = setup;
     trial.slot = slot;
     trial.slews.assign(1, slew);

@@ -67,6 +67,26 @@ Corner parse_corner(const std::string& name) {
   return corner;
 }
 
+std::string grid_corner(const Corner& corner, const std::vector<std::string>& kit_corners) {
+  std::string best;
+  std::tuple<double, double, bool, std::string> best_key;
+  for (const auto& name : kit_corners) {
+    Corner c;
+    try {
+      c = parse_corner(name);
+    } catch (const std::runtime_error&) {
+      continue;
+    }
+    auto key = std::make_tuple(std::abs(c.vdd - corner.vdd), std::abs(c.temp - corner.temp), c.process != corner.process, name);
+    if (best.empty() || key < best_key) {
+      best = name;
+      best_key = key;
+    }
+  }
+  if (best.empty()) throw std::runtime_error("no kit corner to take the index grids of " + corner.name + " from");
+  return best;
+}
+
 // SETUP
 Setup load_setup(const std::string& kit_name, const std::string& cell_name, const std::string& corner_name,
                        const std::string& netlist_kind, const fs::path& build) {
@@ -98,9 +118,10 @@ Setup load_setup(const std::string& kit_name, const std::string& cell_name, cons
       throw std::runtime_error(fmt::format("{}: port {} of netlist {} is not a pin of the description",
                                            description.string(), port, setup.netlist.string()));
 
-  // Thresholds and grids from the kit corner's Liberty
-  auto liberty = setup.kit.liberty(corner_name);
-  auto header = kit::read_header(liberty);
+  // Thresholds from the header corner's Liberty, grids from the nearest kit corner's
+  setup.grid_corner = grid_corner(setup.corner, setup.kit.liberty_corners());
+  auto header = kit::read_header(setup.kit.liberty(kit::header_corner));
+  auto liberty = setup.kit.liberty(setup.grid_corner);
   setup.delay_threshold = header.output_threshold_pct_rise / 100.0;
   setup.slew_low = header.slew_lower_threshold_pct_rise / 100.0;
   setup.slew_high = header.slew_upper_threshold_pct_rise / 100.0;
@@ -193,8 +214,11 @@ Readback check_levels(const std::map<std::string, double>& volts, const std::map
 }
 
 // CHARACTERISATION
-Result characterise(const Setup& setup, const spice::PoolOptions& options) {
+Result characterise(const Setup& given, const spice::PoolOptions& options) {
   Result result;
+  Setup setup = given;
+  setup.slot = choose_slot(given, given.slews.back(), given.loads.back(), options, &result.slot_notes);
+  result.slot = setup.slot;
   result.slews = setup.slews;
   result.loads = setup.loads;
   const double vdd = setup.corner.vdd;
@@ -223,6 +247,16 @@ Result characterise(const Setup& setup, const spice::PoolOptions& options) {
     auto extra = arc_table(grown, grown.slews.size() - 1);
     outcomes.insert(outcomes.begin() + setup.slews.size(), spice::run_tables({extra}, options).front());
     tables.insert(tables.begin() + setup.slews.size(), extra);
+    // the slot was chosen at the kit's slowest slew, so the added row must settle in it too
+    const auto& added_row = outcomes[setup.slews.size()];
+    if (added_row.ok) {
+      std::string problem = slot_problem(added_row.points.back(), arc_expected_q(setup.cell), grown.slews.back(),
+                                         setup.loads.back(), vdd);
+      if (!problem.empty())
+        throw std::runtime_error(fmt::format("characterisation of {} at {} failed: the added slew's row does not settle in "
+                                             "the {:g} ns slot: {}", setup.cell.name, setup.corner.name, setup.slot * 1e9,
+                                             problem));
+    }
   }
   result.run.wall_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 

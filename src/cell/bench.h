@@ -24,6 +24,11 @@ struct Corner {
 };
 Corner parse_corner(const std::string& name);   // "tt_025C_1v80", "ss_n40C_1v60"
 
+// The kit corner whose index grids a corner takes: the nearest in supply, then in temperature, then
+// of the same process, then the first by name; names that do not parse are passed over, and none
+// left throws
+std::string grid_corner(const Corner& corner, const std::vector<std::string>& kit_corners);
+
 // The transient step cap of a bench: a fraction of its input ramp (0 to 100%), at most a ceiling;
 // and the truncation-error control of ngspice's transient, its own defaults where reltol is 0.
 // ngspice's default chgtol (1e-14 C) is above the charges of a sky130 hd cell's nodes, so at its
@@ -54,6 +59,7 @@ struct Setup {
   std::vector<double> loads;          // F
   std::map<std::string, StepSetting> steps;   // per bench, over the committed decks/steps.toml
   double slot = arc_period;           // s, the arc and sequence benches' slot, set per corner
+  std::string grid_corner;            // the kit corner whose index grids the setup took
 };
 
 // The bench's step setting: the Setup's own, else decks/steps.toml; a bench missing from both throws
@@ -117,6 +123,8 @@ struct Capacitance {
 struct Result {
   std::vector<double> slews, loads;   // s, F
   std::vector<std::string> added_slews;   // notes on index points added past the kit's grid
+  double slot = 0;                    // s, the arc bench's slot, chosen at the slowest slew and largest load
+  std::vector<std::string> slot_notes;   // why each shorter slot of the ladder was turned down
   // timing [slew][load]
   std::vector<std::vector<double>> cell_rise, cell_fall, rise_transition, fall_transition;
   // event energies, J, per slew (median over loads) or [slew][load]
@@ -135,6 +143,7 @@ struct Result {
   spice::RunFigures run;
 };
 
+// Chooses the arc bench's slot first (choose_slot at the grid's slowest slew and largest load).
 // Throws with every failing table's message; no value is kept from a failed run
 Result characterise(const Setup& setup, const spice::PoolOptions& options);
 

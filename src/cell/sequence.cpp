@@ -20,6 +20,9 @@ using detail::value;
 // nanoseconds t1_tail, t2_tail, ... for the deck's integ and avg measures
 spice::Table sequence_table(const Setup& setup, const std::string& bench, double slew, double load, int slots) {
   const double per = setup.slot;
+  if (!(slew / setup.slew_span < per))
+    throw std::runtime_error(fmt::format("{} bench: the {:.4g} ns ramp of the {:.4g} ns slew does not fit the {:g} ns slot",
+                                         bench, slew / setup.slew_span * 1e9, slew * 1e9, per * 1e9));
   spice::Table table;
   table.name = table_name(setup, bench);
   table.deck_template = setup.decks / (bench + ".sp");

@@ -197,7 +197,7 @@ std::vector<StudyBench> study_benches() {
 }
 
 // STUDY
-// Caps at ngspice's error control, then three tighter error controls under caps of the whole ramp
+// Caps at ngspice's error control, then two tighter error controls under caps of the whole ramp
 // and at most 10 to 200 ps, where the error control rather than the cap places the steps. The
 // fraction 1/32 of the study at 999fded is left out: no bench chose it there, and under each ceiling
 // it costs more time points than the larger fractions.
@@ -205,7 +205,7 @@ std::vector<StepSetting> step_candidates() {
   std::vector<StepSetting> candidates;
   for (double fraction : {1.0 / 16, 1.0 / 8, 1.0 / 4, 1.0})
     for (double ceiling : {1e-12, 2e-12, 5e-12, 10e-12, 20e-12, 50e-12}) candidates.push_back({fraction, ceiling});
-  const double tolerances[][3] = {{1e-4, 1e-19, 1}, {3e-5, 1e-19, 1}, {1e-5, 1e-20, 1}};
+  const double tolerances[][3] = {{1e-4, 1e-19, 1}, {3e-5, 1e-19, 1}};
   for (const auto& t : tolerances)
     for (double ceiling : {10e-12, 20e-12, 50e-12, 100e-12, 200e-12}) candidates.push_back({1.0, ceiling, t[0], t[1], t[2]});
   return candidates;
@@ -255,11 +255,17 @@ std::vector<BenchStudy> run_step_study(const Setup& setup, const std::vector<Stu
     }
   }
 
+  // A candidate whose run fails is a candidate that misses; a failed reference fails the study
   auto outcomes = spice::run_tables(unique, options);
+  auto failure = [&](const Run& run) {
+    for (std::size_t t : run.tables)
+      if (!outcomes[t].ok) return outcomes[t].error;
+    return std::string();
+  };
   std::string errors;
-  for (std::size_t t = 0; t < outcomes.size(); ++t)
-    if (!outcomes[t].ok) errors += outcomes[t].error + "\n";
-  if (!errors.empty()) throw std::runtime_error("step study failed:\n" + errors);
+  for (const auto& run : runs)
+    if (run.setting == 0 && !failure(run).empty()) errors += failure(run) + "\n";
+  if (!errors.empty()) throw std::runtime_error("step study failed at the reference:\n" + errors);
 
   auto figures_of = [&](const Run& run) {
     std::vector<Figure> all;
@@ -286,6 +292,17 @@ std::vector<BenchStudy> run_step_study(const Setup& setup, const std::vector<Stu
     std::vector<Figure> reference_figures;
     for (const auto& run : runs) {
       if (run.bench != b) continue;
+      if (run.setting != 0) {
+        auto error = failure(run);
+        if (!error.empty()) {
+          std::string reason = error.substr(0, error.find('\n'));
+          auto at = reason.find("ngspice ended");
+          if (at != std::string::npos) reason = reason.substr(at);
+          bench.candidates.push_back({candidates[run.setting - 1], false, std::numeric_limits<double>::infinity(),
+                                      "run failed: " + reason, std::numeric_limits<double>::infinity()});
+          continue;
+        }
+      }
       auto [figures, points] = figures_of(run);
       if (run.setting == 0) {
         reference_figures = figures;
@@ -343,9 +360,11 @@ std::string step_study_report(const Setup& setup, const std::vector<BenchStudy>&
     text += "|---|---|---|---|---|---|---|\n";
     for (std::size_t n = 0; n < bench.candidates.size(); ++n) {
       const auto& c = bench.candidates[n];
-      text += fmt::format("| {} | {:.0f} | {} | {:.0f} | {:.3g} | {} | {}{} |\n",
+      const bool ran = std::isfinite(c.points);
+      text += fmt::format("| {} | {:.0f} | {} | {} | {} | {} | {}{} |\n",
                           fraction_text(c.setting.fraction),
-                          c.setting.ceiling * 1e12, error_control_text(c.setting), c.points, c.worst, c.worst_figure, c.pass ? "yes" : "no",
+                          c.setting.ceiling * 1e12, error_control_text(c.setting),
+                          ran ? fmt::format("{:.0f}", c.points) : "none", ran ? fmt::format("{:.3g}", c.worst) : "none", c.worst_figure, c.pass ? "yes" : "no",
                           n == bench.chosen ? ", chosen" : "");
     }
   }

@@ -1,5 +1,6 @@
 #include "kit/kit.h"
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
@@ -21,6 +22,23 @@ fs::path Kit::models() const { return root / "libs.tech" / "combined" / "sky130.
 
 fs::path Kit::liberty(const std::string& corner) const {
   return cells(*this) / "lib" / (std::string(library_name) + "__" + corner + ".lib");
+}
+
+std::vector<std::string> Kit::liberty_corners() const {
+  const fs::path folder = cells(*this) / "lib";
+  const std::string prefix = std::string(library_name) + "__";
+  std::vector<std::string> corners;
+  std::error_code error;
+  for (const auto& entry : fs::directory_iterator(folder, error)) {
+    const std::string file = entry.path().filename().string();
+    if (entry.path().extension() != ".lib" || file.compare(0, prefix.size(), prefix) != 0) continue;
+    std::string corner = file.substr(prefix.size(), file.size() - prefix.size() - 4);
+    if (corner.find("ccsnoise") != std::string::npos) continue;
+    corners.push_back(corner);
+  }
+  if (error) throw KitError(folder.string() + ": cannot list the kit's Liberty files: " + error.message());
+  std::sort(corners.begin(), corners.end());
+  return corners;
 }
 
 fs::path Kit::spice() const { return cells(*this) / "spice" / (std::string(library_name) + ".spice"); }

@@ -22,12 +22,16 @@ struct Kit {
   fs::path root;                       // $PDK_ROOT/<name>
   fs::path models() const;             // libs.tech/combined/sky130.lib.spice
   fs::path liberty(const std::string& corner) const;   // libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__<corner>.lib
+  std::vector<std::string> liberty_corners() const;    // corners of the lib folder's plain files, sorted (no _ccsnoise)
   fs::path spice() const;              // libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
   fs::path mag(const std::string& cell) const;
   fs::path lef(const std::string& cell) const;   // lef/sky130_fd_sc_hd.lef, or lef/sky130_ef_sc_hd.lef for sky130_ef_sc_hd__ cells
   fs::path magicrc() const;            // libs.tech/magic/<name>.magicrc
 };
 Kit open_kit(const std::string& name);   // reads PDK_ROOT from the environment
+
+// The kit corner whose header gives every written library its units, thresholds and driver waveform
+constexpr const char* header_corner = "tt_025C_1v80";
 
 // Library header facts taken from a kit Liberty
 struct DriverWaveform {

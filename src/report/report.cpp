@@ -197,10 +197,24 @@ std::string cell_report(const cell::Setup& setup, const cell::Result& r, const R
     out << row({pin, fmt::format("{:.4f}", cap.rise * ff), fmt::format("{:.4f}", cap.fall * ff)});
 
   out << "\n## Grid\n\n";
+  out << fmt::format("The index grid is the kit's {} grid (the kit corner nearest in supply, then in temperature). ",
+                     setup.grid_corner);
   if (r.added_slews.empty()) {
-    out << "The kit's own index grid was used unchanged.\n";
+    out << "It was used unchanged.\n";
   } else {
+    out << "Points added to it:\n\n";
     for (const auto& note : r.added_slews) out << "- " << note << "\n";
+  }
+
+  out << "\n## Slot\n\n";
+  out << fmt::format("The arc bench's slot is {:g} ns, the shortest of the ladder in which Q reads back and the supply "
+                     "current has settled before the next edge at the grid's slowest slew and largest load.",
+                     r.slot * 1e9);
+  if (r.slot_notes.empty()) {
+    out << "\n";
+  } else {
+    out << " Shorter slots turned down:\n\n";
+    for (const auto& note : r.slot_notes) out << "- " << note << "\n";
   }
 
   out << "\n## Signoff\n\n```\n" << verdict << "\n```\n";

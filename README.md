@@ -2,14 +2,14 @@
 
 Zeflop characterises sky130_fd_sc_hd flip-flops and latches with ngspice and writes Liberty that OpenSTA and Yosys read. Its main product is power: what a flip-flop costs per clock with its data held and toggling, its leakage in every state, and how these scale with the supply. Timing tables are written too, because sign-off, OpenSTA and Yosys need a whole cell model. Every number in a written library comes from the project's own ngspice runs on the Magic-extracted netlist of the kit layout.
 
-The first sample is sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 (tt models, 1.8 V, 25 C).
+The first sample is sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 (tt models, 1.8 V, 25 C), and at the DVFS corners tt_025C_1v20, tt_025C_1v40 and tt_025C_1v60.
 
 ## Set-up on a fresh machine
 
 Two commands do all the work, from the project's root:
 
 ```
-make lib     # extract, characterise dfxtp_1, sweep and fit the devices, run the thesis bench at 1.8 V and the register check, map a design, sign off
+make lib     # extract, characterise dfxtp_1, sweep and fit the devices, run the thesis bench at 1.8 V and the register check, map a design, sign off; then dfxtp_1 at the DVFS corners and their sign-off
 make test    # build and run the unit and bench tests with ctest
 ```
 
@@ -28,7 +28,7 @@ The machine must also have these tools, which come with the EDA image rather tha
 
 ## Sign-off
 
-`signoff` is a tool the project needs. `make lib` runs `signoff run signoff/hd.toml` on the library it has just built, and its output ends with a verdict line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and no release is cut while that list holds a row.
+`signoff` is a tool the project needs. `make lib` runs `signoff run signoff/hd.toml` on the tt_025C_1v80 library it has just built, and `signoff run signoff/dvfs.toml` on the three DVFS libraries, and each output ends with a verdict line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and no release is cut while that list holds a row.
 
 `signoff/pending` also lists every cell, bench, check and fault of the specification that is not built yet. CI prints it last with `zeflop pending`, which fails if an accuracy gate stands on the list.
 
@@ -37,7 +37,8 @@ The machine must also have these tools, which come with the EDA image rather tha
 | Command | Does |
 |---|---|
 | `zeflop extract CELL` | writes build/netlists/extracted/CELL.spice (Magic) and build/netlists/plain/CELL.spice (the kit subcircuit) |
-| `zeflop lib --cell CELL --corner C --netlist extracted --out FILE` | characterises the cell and writes Liberty; `--report` adds the Markdown report and `--jobs N` sets the sessions run at once |
+| `zeflop lib --cell CELL --corner C --netlist extracted --out FILE` | characterises the cell and writes Liberty; `--report` adds the Markdown report and `--jobs N` sets the sessions run at once. The arc bench's slot is chosen first from the ladder 8, 12, 16, 24 and 32 ns at the grid's slowest slew and largest load; the index grid is the kit corner's nearest in supply, then in temperature; units, thresholds and the driver waveform come from the kit's tt_025C_1v80 header |
+| `make dvfs` | dfxtp_1 at tt_025C_1v20, tt_025C_1v40 and tt_025C_1v60, mapped, and signed off by signoff/dvfs.toml |
 | `zeflop thesis --cell CELL --supplies LIST --clock F@V --csv FILE` | the thesis power method: P_toggle and P_clk, the blend and its direct 12.5% run, Vmin at each clock point, fmax and PDP at each supply; `--report` and `--plots` write the report and its gnuplot scripts |
 | `zeflop devices [--device NAME] [--corner tt_025C]` | sweeps nfet_01v8 and pfet_01v8_hvt at the widths of the six cells, fits the drive and off-current laws and plays them back (below); tables and fits go to build/devices/CORNER |
 | `make devices` | the device sweeps, fits and playback at tt_025C; it fails when the playback misses |
@@ -52,7 +53,7 @@ The machine must also have these tools, which come with the EDA image rather tha
 | `make step-study` | the transient step study of every bench (outside CI): rewrites decks/steps.toml and reports/step_study.md |
 | `make bench` | the arc points through the engine and as one ngspice process a point, from empty caches (outside CI): reports/benchmark.md |
 | `zeflop pending [FILE]` | prints the pending list and fails on a gate row, a garbled row or a folder |
-| `make sample` | copies the built Liberty over the committed sample in liberty/ |
+| `make sample` | copies the built Liberty files (tt_025C_1v80 and the DVFS corners) over the committed samples in liberty/ |
 | `make check-when`, `make check-energy`, `make check-blend`, `make check-history`, `make check-register` | the own checks that the planted faults in tests/faults must fail |
 
 ## Device sweeps and fits
