@@ -106,9 +106,10 @@ scaling-report: netlists
 register: netlists
 	$(ZEFLOP) register --lib $(LIB) --corner $(CORNER) --jobs $(JOBS)
 
-# The thesis bench at 1.8 V, whose direct 12.5% run the blend check reads
+# The thesis bench at 1.8 V, whose direct 12.5% run the blend check reads, and at 1.6 and 1.4 V,
+# whose settled clocks the tests hold against the DVFS libraries
 thesis-sample: netlists
-	$(ZEFLOP) thesis --cell $(CELL) --supplies 1.8 --clock 2e9@1.8 --jobs $(JOBS) --csv $(THESIS)
+	$(ZEFLOP) thesis --cell $(CELL) --supplies 1.8,1.6,1.4 --clock 2e9@1.8 --clock 1e9@1.4 --jobs $(JOBS) --csv $(THESIS)
 
 # The whole thesis method, its committed report and plots
 thesis: netlists

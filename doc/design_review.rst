@@ -205,12 +205,17 @@ and its handling of bad input. The plan was changed, and a reviewer read the cha
      - fixed
      - The budget is itemised in the plan, and full libraries are built only at tt_025C_1v80 and
        the DVFS corners. The step study (``make step-study``) runs outside CI and chooses each
-       bench's transient step cap from a 1 ps reference. It found that the arc bench needs the
-       reference's cap itself: a 5 ps cap moves the Q fall transition at the fastest point by
-       0.32 ps, and even 1.04 ps at the fastest slew moves the near-zero D rise energy (about
-       -0.24 fJ) by 0.29% (reports/step_study.md). The study cut the steps of the register,
-       thesis, capacitance, leakage and sequence benches, not of the arcs. CI runs one point of every bench whose setting is
-       not the reference against it.
+       bench's transient step cap, and since d60f37a its truncation-error control, from a 1 ps
+       reference at ngspice's defaults. At those defaults the arc bench needed the reference's cap
+       itself, because ngspice's default chgtol of 1e-14 C is above the charges on the cell's
+       nodes, so the cap rather than the error control sets the steps and holds the accuracy of
+       the near-zero D rise energy (about -0.24 fJ). With reltol 1e-4, chgtol 1e-19 C and trtol 1
+       under a 20 ps cap, the arc bench runs 114,384 time points over its study points against
+       the reference's 1,080,820, with its worst figure at 0.71 of its bound; the capacitance,
+       held and data-while-low benches take the same error control (reports/step_study.md, the
+       run at commit 4454c29). A tighter control (reltol 1e-5, chgtol 1e-20 C) was left out of the
+       candidates after one register run at it ended in "timestep too small" after 678 s. CI runs
+       one point of every bench whose setting is not the reference against it.
      - ``StepStudy.FirstPointOfEachBenchAgainstTheReference``; CI time on 2 cores, given at each
        landing
    * - 14

@@ -68,11 +68,19 @@ zeflop::spice::Values toggle_values() {
 const fs::path thesis_csv = "build/thesis/sky130_fd_sc_hd__dfxtp_1.csv";
 const fs::path written_liberty = "build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib";
 
-zeflop::report::ThesisRow row_at_1v8() {
+zeflop::report::ThesisRow row_at(double vdd) {
   auto rows = zeflop::report::read_thesis_csv(thesis_csv);
-  auto row = std::find_if(rows.begin(), rows.end(), [](const auto& r) { return std::abs(r.vdd - 1.8) < 1e-9; });
-  if (row == rows.end()) throw std::runtime_error(thesis_csv.string() + " has no 1.8 V row; run make thesis-sample");
+  auto row = std::find_if(rows.begin(), rows.end(), [vdd](const auto& r) { return std::abs(r.vdd - vdd) < 1e-9; });
+  if (row == rows.end())
+    throw std::runtime_error(fmt::format("{} has no {:g} V row; run make thesis-sample", thesis_csv.string(), vdd));
   return *row;
+}
+
+zeflop::report::ThesisRow row_at_1v8() { return row_at(1.8); }
+
+// The written Liberty of a corner: tt_025C_1v80 and the DVFS corners
+fs::path liberty_of(const std::string& corner) {
+  return fs::path("build/liberty/extracted") / corner / "zeflop_sample.lib";
 }
 
 // A pin's capacitance in the written Liberty, pF
@@ -461,18 +469,20 @@ TEST(PowerTable, ProbesAtTheKitThresholdsOnEveryClock) {
 }
 
 // THESIS POWERS AGAINST THE LIBERTY
-// P/f at the settled clock at 1.8 V against the written Liberty, read as OpenSTA reads it at the
+// P/f at the settled clock at a supply against the written Liberty of its corner, read as OpenSTA reads it at the
 // bench's own slews and Q load: P_clk/f against r_h + f_h of the CLK groups (each group weighted
 // one half, both holding the same tables), P_toggle/f against the CLK groups, the Q arc (its rise
 // table at the CK rise slew and its fall table at the CK fall slew, averaged, one Q edge per
 // cycle), D (one edge per cycle, each table at D's own slew) and CL VDD^2 / 2 per Q edge.
-TEST(ThesisPower, AgainstLibertyEventEnergies) {
-  const auto settled = row_at_1v8();
+namespace {
+
+void against_liberty(double vdd, const std::string& corner) {
+  const auto settled = row_at(vdd);
   const auto* row = &settled;
 
   using namespace zeflop::shift_register;
-  auto model = read_flop_model(written_liberty, "sky130_fd_sc_hd__dfxtp_1", FlopPins{}, {{"CLK", 0.5}, {"D", 0.5}, {"Q", 0.5}});
-  ASSERT_EQ(model.vdd, 1.8);
+  auto model = read_flop_model(liberty_of(corner), "sky130_fd_sc_hd__dfxtp_1", FlopPins{}, {{"CLK", 0.5}, {"D", 0.5}, {"Q", 0.5}});
+  ASSERT_EQ(model.vdd, vdd);
   const double period = 1.0 / row->settled, ns = 1e9, pf = 1e12;
   FlopConditions held{row->ck_rise_held * ns, row->ck_fall_held * ns, 0.0, 0.0, row->q_load * pf};
   FlopConditions toggling{row->ck_rise * ns, row->ck_fall * ns, row->d_rise * ns, row->d_fall * ns, row->q_load * pf};
@@ -482,16 +492,28 @@ TEST(ThesisPower, AgainstLibertyEventEnergies) {
   const double bench_clk = row->p_clk_settled * period, bench_toggle = row->p_toggle_settled * period;
   const double lib_clk = clock_only.total() * period, lib_toggle = toggle.total() * period;
   std::cout << fmt::format(
-      "settled clock {:.4g} GHz, CK {:.1f}/{:.1f} ps (D held {:.1f}/{:.1f} ps), D {:.1f}/{:.1f} ps, Q load {:.3f} fF\n"
+      "{}: settled clock {:.4g} GHz, CK {:.1f}/{:.1f} ps (D held {:.1f}/{:.1f} ps), D {:.1f}/{:.1f} ps, Q load {:.3f} fF\n"
       "P_clk/f {:.3f} fJ against {:.3f} fJ ({:+.2f}%)\n"
       "P_toggle/f {:.3f} fJ against {:.3f} fJ ({:+.2f}%): CLK {:.3f}, Q arc {:.3f}, D {:.3f}, CL VDD^2 / 2 {:.3f} fJ\n",
-      row->settled * 1e-9, row->ck_rise * 1e12, row->ck_fall * 1e12, row->ck_rise_held * 1e12, row->ck_fall_held * 1e12,
+      corner, row->settled * 1e-9, row->ck_rise * 1e12, row->ck_fall * 1e12, row->ck_rise_held * 1e12, row->ck_fall_held * 1e12,
       row->d_rise * 1e12, row->d_fall * 1e12, row->q_load * 1e15, bench_clk * 1e15, lib_clk * 1e15,
       100 * (bench_clk / lib_clk - 1), bench_toggle * 1e15, lib_toggle * 1e15, 100 * (bench_toggle / lib_toggle - 1),
       toggle.clock * period * 1e15, toggle.output * period * 1e15, toggle.data * period * 1e15,
       toggle.switching * period * 1e15);
   EXPECT_NEAR(bench_clk, lib_clk, 0.02 * lib_clk);
   EXPECT_NEAR(bench_toggle, lib_toggle, 0.02 * lib_toggle);
+}
+
+}  // namespace
+
+TEST(ThesisPower, AgainstLibertyEventEnergies) { against_liberty(1.8, "tt_025C_1v80"); }
+
+// The same at two DVFS corners, against their own libraries
+TEST(ThesisPower, AgainstTheDvfsLibrariesAtOnePointSixAndOnePointFour) {
+  for (auto [vdd, corner] : std::vector<std::pair<double, std::string>>{{1.6, "tt_025C_1v60"}, {1.4, "tt_025C_1v40"}}) {
+    SCOPED_TRACE(corner);
+    against_liberty(vdd, corner);
+  }
 }
 
 // The settled clock's slews and load against a second run of the same drivers without the cell:
