@@ -470,11 +470,31 @@ TEST(BadInput, MissingNetlist) {
   EXPECT_FALSE(fs::exists(dir / "out.lib"));
 }
 
+// A corner with no kit Liberty of its own takes the grid of the nearest kit corner, but every
+// library takes its header from tt_025C_1v80: a kit without that file fails and names it, and a
+// kit with no Liberty at all fails for want of a grid
 TEST(BadInput, MissingKitLiberty) {
+  const char* root = std::getenv("PDK_ROOT");
+  ASSERT_NE(root, nullptr) << "PDK_ROOT is not set";
   auto dir = project_copy("no_liberty");
-  auto run = zeflop(dir, "lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v23 --jobs 1 --out out.lib");
+  auto kit = dir / "pdk" / "sky130A";
+  auto real = fs::path(root) / "sky130A";
+  fs::create_directories(kit / "libs.ref" / "sky130_fd_sc_hd" / "lib");
+  fs::create_directory_symlink(real / "libs.tech", kit / "libs.tech");
+  for (const char* part : {"lef", "mag", "spice"})
+    fs::create_directory_symlink(real / "libs.ref" / "sky130_fd_sc_hd" / part, kit / "libs.ref" / "sky130_fd_sc_hd" / part);
+  const std::string env = "PDK_ROOT='" + (dir / "pdk").string() + "'";
+
+  auto run = zeflop(dir, "lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v23 --jobs 1 --out out.lib", env);
   EXPECT_NE(run.status, 0);
-  EXPECT_NE(run.output.find("sky130_fd_sc_hd__tt_025C_1v23.lib"), std::string::npos) << run.output;
+  EXPECT_NE(run.output.find("no kit corner to take the index grids of tt_025C_1v23 from"), std::string::npos) << run.output;
+  EXPECT_FALSE(fs::exists(dir / "out.lib"));
+
+  fs::create_symlink(real / "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib",
+                     kit / "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib");
+  run = zeflop(dir, "lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v23 --jobs 1 --out out.lib", env);
+  EXPECT_NE(run.status, 0);
+  EXPECT_NE(run.output.find("sky130_fd_sc_hd__tt_025C_1v80.lib"), std::string::npos) << run.output;
   EXPECT_FALSE(fs::exists(dir / "out.lib"));
 }
 

@@ -203,7 +203,9 @@ TEST(Sessions, CacheFilledWithTwoJobsServesThree) {
   int status = wait_status(start_zeflop(dir, lib_args + " --jobs 2 --out two.lib", dir / "two.out", kit));
   std::string output = read_file(dir / "two.out");
   ASSERT_EQ(status, 0) << output;
-  EXPECT_EQ(progress_of(output), "sessions 6/6 done, 0 cache hits") << output;
+  // the slot run at the slowest slew and largest load goes first, and the arc table's last session
+  // holds that one point alone, so its deck is the slot run's and the cache serves it
+  EXPECT_EQ(progress_of(output), "sessions 6/6 done, 1 cache hits") << output;
   std::set<fs::path> entries;
   for (const auto& entry : fs::directory_iterator(dir / "build" / "cache")) entries.insert(entry.path());
   EXPECT_EQ(entries.size(), 6u);
