@@ -85,11 +85,15 @@ First review
      - The kit ships tt at 1.8 V only, so voltages taken from its header were wrong at DVFS
        corners, and its slew grid ends below dfxtp_1's slowest transition at 1.2 V.
      - medium
-     - The writer takes nom_voltage, voltage_map and operating_conditions from the corner. A slew
-       point is added where a measured transition passes the last index (1.9 ns at
-       tt_025C_1v80, where the largest transition is 1.715 ns in the run that
-       reports/dfxtp_1_tt_025C_1v80.md names). The DVFS corners are not built yet.
-     - ``LibertyWriter.VoltagesAreTheCornersOwn``; ``zeflop:unbuilt:dvfs-corners``
+     - The writer takes nom_voltage, voltage_map and operating_conditions from the corner, and
+       units, thresholds and the driver waveform from the kit's tt_025C_1v80 header. Each corner
+       takes its index grid from the kit corner nearest in supply, then in temperature:
+       ss_n40C_1v28, ss_n40C_1v40 and ss_n40C_1v60 for the three DVFS corners, whose slews run
+       to 5 ns. A slew point is added where a measured transition passes the last index (1.9 ns
+       at tt_025C_1v80, where the largest transition is 1.715 ns in the run that
+       reports/dfxtp_1_tt_025C_1v80.md names), and default_max_transition is raised to the
+       grid's last slew. The DVFS libraries are built in CI and signed off by signoff/dvfs.toml.
+     - ``LibertyWriter.VoltagesAreTheCornersOwn``, ``GridCorner.*``; signoff/dvfs.toml in CI
    * - 8
      - Driving D from Q through an inverter makes dlxtp_1 ring while its gate is open, so the
        thesis searches are not monotonic.
@@ -197,9 +201,13 @@ and its handling of bad input. The plan was changed, and a reviewer read the cha
      - The slot is the shortest rung of a ladder (8 to 32 ns) at which a first run at the
        slowest slew and the largest load reads Q back and has its supply current settled before
        the next edge. At 1.2 V that point reads Q at 0.717 V at the end of an 8 ns slot and
-       settles at 24 ns (as the test below printed at commit dd6d12b). The DVFS libraries that
-       would use it are not built yet.
-     - ``SlotPerCorner.*``; ``zeflop:unbuilt:dvfs-corners``
+       settles at 24 ns (as the test below printed at commit dd6d12b). Every characterisation
+       now chooses its slot this way first, at its own grid's slowest slew and largest load, and
+       passes by a rung shorter than that slew's ramp, whose PWL times would run backwards: a
+       first 1.2 V slot run on the 5 ns ss grid, an 8.33 ns ramp in an 8 ns slot, ended in
+       "timestep too small" under the tighter error control, and ran without a word at ngspice's
+       defaults. A row added past the grid must settle in the chosen slot too.
+     - ``SlotPerCorner.*``, ``GridCorner.*``
    * - 13
      - The CI budget was understated, so nine supplies and the new gates would not fit.
      - fixed
