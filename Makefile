@@ -92,7 +92,7 @@ device-report: zeflop
 	for script in reports/plots/devices_$(DEVICE_CORNER)_*.gp; do gnuplot "$$script"; done
 
 # dfxtp_1's energies and leakage at nine supplies, their laws and the prediction gate (fails on a
-# miss); outside CI until its leakage law passes and its run fits CI's budget (signoff/pending)
+# miss); outside CI until its leakage law passes (signoff/pending)
 scaling: netlists
 	$(ZEFLOP) scaling --cell $(CELL) --corner $(CORNER) --jobs $(JOBS)
 

@@ -44,7 +44,7 @@ The machine must also have these tools, which come with the EDA image rather tha
 | `make devices` | the device sweeps, fits and playback at tt_025C; it fails when the playback misses |
 | `make device-report` | the same with reports/devices_tt_025C.md and its plots (outside CI) |
 | `zeflop scaling [--cell CELL] [--corner C]` | dfxtp_1's energies per cycle and leakage at nine supplies, the scaling laws fitted on the training supplies and their prediction at the check supplies (fails on a miss past 5%); `--report` and `--plots` write the report; it needs `zeflop devices` first |
-| `make scaling` | the same at tt_025C_1v80, outside CI until it passes and fits CI's budget (signoff/pending) |
+| `make scaling` | the same at tt_025C_1v80, outside CI until its leakage law passes (signoff/pending) |
 | `make thesis` | the whole thesis method on dfxtp_1 (six supplies, two clock points), reports/dfxtp_1_thesis.md and its plots |
 | `zeflop register --lib FILE --corner C` | the 4-bit register check on a written Liberty (below); `--report` writes its Markdown report |
 | `make register` | the register check on the built Liberty; it fails when a gate misses |
