@@ -26,6 +26,7 @@ struct Figure {
   bool time = false;
 };
 constexpr double step_reference_cap = 1e-12;
+constexpr double study_long_slot = 24e-9;   // s, the arc bench's second study slot
 bool step_within(const Figure& reference, const Figure& candidate);
 double step_error(const Figure& reference, const Figure& candidate);   // as a share of the figure's bound
 
