@@ -46,16 +46,20 @@ lib: netlists
 	$(MAKE) dvfs
 
 # dfxtp_1 in full at the DVFS corners, each with its slot and the grid of the nearest kit corner,
-# mapped and signed off by signoff/dvfs.toml
+# mapped and signed off by signoff/dvfs.toml. The three corners run at once, each with JOBS
+# sessions, so that one corner's serial slot runs leave no core idle; make prints each corner's
+# output whole
 DVFS_CORNERS := tt_025C_1v20 tt_025C_1v40 tt_025C_1v60
 DVFS_LIBS    := $(foreach corner,$(DVFS_CORNERS),$(BUILD)/liberty/extracted/$(corner)/zeflop_sample.lib)
 dvfs: netlists
-	for corner in $(DVFS_CORNERS); do \
-	  $(ZEFLOP) lib --cell $(CELL) --corner $$corner --netlist extracted --jobs $(JOBS) \
-	    --out $(BUILD)/liberty/extracted/$$corner/zeflop_sample.lib || exit 1; \
-	done
+	$(MAKE) --output-sync=target -j $(words $(DVFS_CORNERS)) dvfs-libs
 	$(MAKE) check-mapping MAPPED="$(DVFS_LIBS)"
 	$(MAKE) signoff-dvfs
+
+.PHONY: dvfs-libs $(DVFS_LIBS)
+dvfs-libs: $(DVFS_LIBS)
+$(DVFS_LIBS): $(BUILD)/liberty/extracted/%/zeflop_sample.lib:
+	$(ZEFLOP) lib --cell $(CELL) --corner $* --netlist extracted --jobs $(JOBS) --out $@
 
 signoff-dvfs:
 	set -o pipefail; signoff run signoff/dvfs.toml -v 2>&1 | tee $(BUILD)/signoff-dvfs.out
@@ -109,7 +113,7 @@ register: netlists
 # The thesis bench at 1.8 V, whose direct 12.5% run the blend check reads, and at 1.6 and 1.4 V,
 # whose settled clocks the tests hold against the DVFS libraries
 thesis-sample: netlists
-	$(ZEFLOP) thesis --cell $(CELL) --supplies 1.8,1.6,1.4 --clock 2e9@1.8 --clock 1e9@1.4 --jobs $(JOBS) --csv $(THESIS)
+	$(ZEFLOP) thesis --cell $(CELL) --supplies 1.8,1.6,1.4 --clock 2e9@1.8 --jobs $(JOBS) --csv $(THESIS)
 
 # The whole thesis method, its committed report and plots
 thesis: netlists
