@@ -9,7 +9,7 @@ The first sample is sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 (tt models, 1.8 V, 
 Two commands do all the work, from the project's root:
 
 ```
-make lib     # extract, characterise dfxtp_1, sweep and fit the devices, run the thesis bench at 1.8 V and the register check, map a design, sign off; then dfxtp_1 at the DVFS corners and their sign-off
+make lib     # extract, characterise dfxtp_1, sweep and fit the devices, run the thesis bench at 1.8, 1.6 and 1.4 V and the register check, map a design, sign off; then dfxtp_1 at the DVFS corners and their sign-off
 make test    # build and run the unit and bench tests with ctest
 ```
 
@@ -38,7 +38,7 @@ The machine must also have these tools, which come with the EDA image rather tha
 |---|---|
 | `zeflop extract CELL` | writes build/netlists/extracted/CELL.spice (Magic) and build/netlists/plain/CELL.spice (the kit subcircuit) |
 | `zeflop lib --cell CELL --corner C --netlist extracted --out FILE` | characterises the cell and writes Liberty; `--report` adds the Markdown report and `--jobs N` sets the sessions run at once. The arc bench's slot is chosen first from the ladder 8, 12, 16, 24 and 32 ns at the grid's slowest slew and largest load; the index grid is the kit corner's nearest in supply, then in temperature; units, thresholds and the driver waveform come from the kit's tt_025C_1v80 header |
-| `make dvfs` | dfxtp_1 at tt_025C_1v20, tt_025C_1v40 and tt_025C_1v60, mapped, and signed off by signoff/dvfs.toml |
+| `make dvfs` | dfxtp_1 at tt_025C_1v20, tt_025C_1v40 and tt_025C_1v60 (the three at once, each with JOBS sessions), mapped, and signed off by signoff/dvfs.toml |
 | `zeflop thesis --cell CELL --supplies LIST --clock F@V --csv FILE` | the thesis power method: P_toggle and P_clk, the blend and its direct 12.5% run, Vmin at each clock point, fmax and PDP at each supply; `--report` and `--plots` write the report and its gnuplot scripts |
 | `zeflop devices [--device NAME] [--corner tt_025C]` | sweeps nfet_01v8 and pfet_01v8_hvt at the widths of the six cells, fits the drive and off-current laws and plays them back (below); tables and fits go to build/devices/CORNER |
 | `make devices` | the device sweeps, fits and playback at tt_025C; it fails when the playback misses |
