@@ -1,49 +1,49 @@
 # Transient step study of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80
 
-Made by `zeflop step-study --jobs 6 --report reports/step_study.md` at commit 4454c29. Every figure below is from that run.
+Made by `zeflop step-study --jobs 6 --report reports/step_study.md` at commit 22e001d. Every figure below is from that run.
 
-Each bench runs its study points at a reference cap of 1 ps on the transient step and at every candidate setting, where a setting caps the step at a fraction of the bench's input ramp (its 0 to 100% time) and at most at a ceiling, and sets ngspice's truncation-error control: its defaults, or a tighter reltol, chgtol and trtol. ngspice's default chgtol of 1e-14 C is above the charges on a cell's nodes, so at the defaults the cap rather than the error control sets the steps; the reference runs at the defaults. A candidate passes when every delay and slew stays within 0.1 ps or 0.1% of the reference, whichever is larger, and every event energy (or charge) within 0.2%. The bench takes the passing candidate with the fewest time points over its study points, and decks/steps.toml holds the choice. The arc bench's study points are both ends of the slew and load axes and the middle of both; the held, data-while-low and history benches run at the fastest slew with the smallest load, the slowest with the largest and the middle of both. The worst error is the largest over every figure, as a share of its bound (1 is the bound).
+Each bench runs its study points at a reference cap of 1 ps on the transient step and at every candidate setting, where a setting caps the step at a fraction of the bench's input ramp (its 0 to 100% time) and at most at a ceiling, and sets ngspice's truncation-error control: its defaults, or a tighter reltol, chgtol and trtol. ngspice's default chgtol of 1e-14 C is above the charges on a cell's nodes, so at the defaults the cap rather than the error control sets the steps; the reference runs at the defaults. A candidate passes when every delay and slew stays within 0.1 ps or 0.1% of the reference, whichever is larger, and every event energy (or charge) within 0.2%. The bench takes the passing candidate with the fewest time points over its study points, and decks/steps.toml holds the choice. The arc bench's study points are both ends of the slew and load axes and the middle of both, each in the 8 ns slot and again in a 24 ns slot (the 1.2 V corner's), so that a setting's cost counts the long quiet stretches of the DVFS corners; the held, data-while-low and history benches run at the fastest slew with the smallest load, the slowest with the largest and the middle of both. The worst error is the largest over every figure, as a share of its bound (1 is the bound).
 
 ## arc
 
-The reference runs 1080820 time points. The next cheaper candidate (1 of the ramp, at most 10 ps, error control ngspice's defaults) misses on d_rise, point 0 at 60.2 times its bound.
+The reference runs 4321640 time points. The next cheaper candidate (1 of the ramp, at most 50 ps, error control reltol 0.0001, chgtol 1e-19 C, trtol 1) misses on d_rise, point 0 at 1.16 times its bound.
 
 | fraction of the ramp | ceiling (ps) | error control | time points | worst error (share of bound) | worst figure | passes |
 |---|---|---|---|---|---|---|
-| 1/16 | 1 | ngspice's defaults | 1080820 | 0 | cell_rise, point 0 | yes |
-| 1/16 | 2 | ngspice's defaults | 739540 | 1.45 | d_rise, point 0 | no |
-| 1/16 | 5 | ngspice's defaults | 545140 | 3.17 | fall_transition, point 0 | no |
-| 1/16 | 10 | ngspice's defaults | 480340 | 21 | fall_transition, point 0 | no |
-| 1/16 | 20 | ngspice's defaults | 454069 | 77.2 | fall_transition, point 0 | no |
-| 1/16 | 50 | ngspice's defaults | 441109 | 218 | rise_transition, point 0 | no |
-| 1/8 | 1 | ngspice's defaults | 1080820 | 0 | cell_rise, point 0 | yes |
-| 1/8 | 2 | ngspice's defaults | 540820 | 27.7 | d_rise, point 0 | no |
-| 1/8 | 5 | ngspice's defaults | 337780 | 28.9 | d_rise, point 0 | no |
-| 1/8 | 10 | ngspice's defaults | 272980 | 28.9 | d_rise, point 0 | no |
-| 1/8 | 20 | ngspice's defaults | 240580 | 117 | d_rise, point 0 | no |
-| 1/8 | 50 | ngspice's defaults | 225298 | 218 | rise_transition, point 0 | no |
-| 1/4 | 1 | ngspice's defaults | 1080820 | 0 | cell_rise, point 0 | yes |
-| 1/4 | 2 | ngspice's defaults | 540820 | 27.7 | d_rise, point 0 | no |
-| 1/4 | 5 | ngspice's defaults | 234100 | 52.1 | d_rise, point 0 | no |
-| 1/4 | 10 | ngspice's defaults | 169300 | 52.1 | d_rise, point 0 | no |
-| 1/4 | 20 | ngspice's defaults | 136900 | 117 | d_rise, point 0 | no |
-| 1/4 | 50 | ngspice's defaults | 117460 | 356 | d_rise, point 0 | no |
-| 1 | 1 | ngspice's defaults | 1080820 | 0 | cell_rise, point 0 | yes |
-| 1 | 2 | ngspice's defaults | 540820 | 27.7 | d_rise, point 0 | no |
-| 1 | 5 | ngspice's defaults | 216820 | 34.7 | d_rise, point 0 | no |
-| 1 | 10 | ngspice's defaults | 108820 | 60.2 | d_rise, point 0 | no |
-| 1 | 20 | ngspice's defaults | 59140 | 172 | d_rise, point 0 | no |
-| 1 | 50 | ngspice's defaults | 39700 | 356 | d_rise, point 0 | no |
-| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 159490 | 0.495 | d_rise, point 0 | yes |
-| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 114384 | 0.71 | d_rise, point 0 | yes, chosen |
-| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 98357 | 1.12 | d_rise, point 0 | no |
-| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 93499 | 1.44 | d_rise, point 0 | no |
-| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 90990 | 1.23 | d_rise, point 0 | no |
-| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 189690 | 0.427 | d_rise, point 0 | yes |
-| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 145691 | 0.375 | d_rise, point 0 | yes |
-| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 130092 | 0.594 | e_t.rise, point 0 | yes |
-| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 124950 | 0.757 | e_t.rise, point 0 | yes |
-| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 122769 | 0.619 | e_t.rise, point 0 | yes |
+| 1/16 | 1 | ngspice's defaults | 4321640 | 0 | cell_rise, point 0 | yes |
+| 1/16 | 2 | ngspice's defaults | 2956520 | 1.45 | d_rise, point 0 | no |
+| 1/16 | 5 | ngspice's defaults | 2178920 | 3.18 | fall_transition, point 0 | no |
+| 1/16 | 10 | ngspice's defaults | 1919720 | 21 | fall_transition, point 0 | no |
+| 1/16 | 20 | ngspice's defaults | 1814636 | 77.2 | fall_transition, point 0 | no |
+| 1/16 | 50 | ngspice's defaults | 1762796 | 218 | rise_transition, point 0 | no |
+| 1/8 | 1 | ngspice's defaults | 4321640 | 0 | cell_rise, point 0 | yes |
+| 1/8 | 2 | ngspice's defaults | 2161640 | 27.7 | d_rise, point 0 | no |
+| 1/8 | 5 | ngspice's defaults | 1349480 | 28.9 | d_rise, point 0 | no |
+| 1/8 | 10 | ngspice's defaults | 1090280 | 28.9 | d_rise, point 0 | no |
+| 1/8 | 20 | ngspice's defaults | 960680 | 117 | d_rise, point 0 | no |
+| 1/8 | 50 | ngspice's defaults | 899525 | 218 | rise_transition, point 0 | no |
+| 1/4 | 1 | ngspice's defaults | 4321640 | 0 | cell_rise, point 0 | yes |
+| 1/4 | 2 | ngspice's defaults | 2161640 | 27.7 | d_rise, point 0 | no |
+| 1/4 | 5 | ngspice's defaults | 934760 | 52.2 | d_rise, point 0 | no |
+| 1/4 | 10 | ngspice's defaults | 675560 | 52.2 | d_rise, point 0 | no |
+| 1/4 | 20 | ngspice's defaults | 545960 | 117 | d_rise, point 0 | no |
+| 1/4 | 50 | ngspice's defaults | 468200 | 356 | d_rise, point 0 | no |
+| 1 | 1 | ngspice's defaults | 4321640 | 0 | cell_rise, point 0 | yes |
+| 1 | 2 | ngspice's defaults | 2161640 | 27.7 | d_rise, point 0 | no |
+| 1 | 5 | ngspice's defaults | 865640 | 34.8 | d_rise, point 0 | no |
+| 1 | 10 | ngspice's defaults | 433640 | 60.2 | d_rise, point 0 | no |
+| 1 | 20 | ngspice's defaults | 234920 | 173 | d_rise, point 0 | no |
+| 1 | 50 | ngspice's defaults | 157160 | 356 | d_rise, point 0 | no |
+| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 535008 | 0.565 | d_rise, point 0 | yes |
+| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 345390 | 0.71 | d_rise, point 0 | yes |
+| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 274513 | 1.16 | d_rise, point 0 | no |
+| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 251852 | 1.48 | d_rise, point 0 | no |
+| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 240414 | 1.23 | d_rise, point 0 | no |
+| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 595659 | 0.427 | d_rise, point 0 | yes |
+| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 408125 | 0.384 | d_rise, point 0 | yes |
+| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 337969 | 0.594 | e_t.rise, point 0 | yes |
+| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 314987 | 0.757 | e_t.rise, point 0 | yes |
+| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 304156 | 0.619 | e_t.rise, point 0 | yes, chosen |
 
 ## capacitance
 
