@@ -217,11 +217,13 @@ and its handling of bad input. The plan was changed, and a reviewer read the cha
        reference at ngspice's defaults. At those defaults the arc bench needed the reference's cap
        itself, because ngspice's default chgtol of 1e-14 C is above the charges on the cell's
        nodes, so the cap rather than the error control sets the steps and holds the accuracy of
-       the near-zero D rise energy (about -0.24 fJ). With reltol 1e-4, chgtol 1e-19 C and trtol 1
-       under a 20 ps cap, the arc bench runs 114,384 time points over its study points against
-       the reference's 1,080,820, with its worst figure at 0.71 of its bound; the capacitance,
-       held and data-while-low benches take the same error control (reports/step_study.md, the
-       run at commit 4454c29). A tighter control (reltol 1e-5, chgtol 1e-20 C) was left out of the
+       the near-zero D rise energy (about -0.24 fJ). The arc bench's study points run in the
+       8 ns slot and again in the 24 ns slot of the 1.2 V corner, so that a setting's cost counts
+       the DVFS corners' long quiet stretches. With reltol 3e-5, chgtol 1e-19 C and trtol 1 under
+       a 200 ps cap, the arc bench runs 304,156 time points over its study points in both slots
+       against the reference's 4,321,640, with its worst figure at 0.619 of its bound; the
+       capacitance, held and data-while-low benches take reltol 1e-4 with the same chgtol and
+       trtol (reports/step_study.md, the run at commit 22e001d). A tighter control (reltol 1e-5, chgtol 1e-20 C) was left out of the
        candidates after one register run at it ended in "timestep too small" after 678 s. CI runs
        one point of every bench whose setting is not the reference against it.
      - ``StepStudy.FirstPointOfEachBenchAgainstTheReference``; CI time on 2 cores, given at each
