@@ -13,7 +13,7 @@ REGISTER_REPORT := reports/register_$(CORNER).md
 THESIS  := $(BUILD)/thesis/$(CELL).csv
 SUPPLIES ?= 1.95,1.8,1.6,1.4,1.2,1
 
-.PHONY: all zeflop netlists lib dvfs signoff-dvfs devices device-report scaling scaling-report thesis-sample thesis register reports step-study bench signoff sample test clean
+.PHONY: all zeflop netlists lib dvfs signoff-dvfs thesis-dvfs devices device-report scaling scaling-report thesis-sample thesis register reports step-study bench signoff sample test clean
 
 all: lib
 
@@ -110,10 +110,16 @@ scaling-report: netlists
 register: netlists
 	$(ZEFLOP) register --lib $(LIB) --corner $(CORNER) --jobs $(JOBS)
 
-# The thesis bench at 1.8 V, whose direct 12.5% run the blend check reads, and at 1.6 and 1.4 V,
-# whose settled clocks the tests hold against the DVFS libraries
+# The thesis bench at 1.8 V, whose direct 12.5% run the blend check reads (no Vmin search)
 thesis-sample: netlists
-	$(ZEFLOP) thesis --cell $(CELL) --supplies 1.8,1.6,1.4 --clock 2e9@1.8 --jobs $(JOBS) --csv $(THESIS)
+	$(ZEFLOP) thesis --cell $(CELL) --supplies 1.8 --jobs $(JOBS) --csv $(THESIS)
+
+# The thesis bench at 1.6 and 1.4 V against the DVFS libraries of the last make lib, outside CI
+# (signoff/pending): its test is disabled in CI and run here
+thesis-dvfs: netlists
+	$(ZEFLOP) thesis --cell $(CELL) --supplies 1.6,1.4 --jobs $(JOBS) --csv $(BUILD)/thesis/$(CELL).dvfs.csv
+	ZEFLOP_BINARY=$(ZEFLOP) $(CMAKE_DIR)/zeflop_tests --gtest_also_run_disabled_tests \
+	  --gtest_filter='ThesisPower.DISABLED_AgainstTheDvfsLibrariesAtOnePointSixAndOnePointFour'
 
 # The whole thesis method, its committed report and plots
 thesis: netlists

@@ -276,8 +276,9 @@ int main(int argc, char** argv) {
       ->required();
   thesis->add_option("--supplies", supply_texts, "supplies for fmax, power and the blend (V), e.g. 1.8,1.4")
       ->required();
-  thesis->add_option("--clock", clock_texts, "a Vmin clock point FREQUENCY@VDD (Hz@V), e.g. 2e9@1.8; may be repeated")
-      ->required();
+  thesis->add_option("--clock", clock_texts,
+                     "a Vmin clock point FREQUENCY@VDD (Hz@V), e.g. 2e9@1.8; may be repeated; without one no Vmin is "
+                     "searched, and --report needs one");
   thesis->add_option("--jobs", thesis_jobs, jobs_help)->check(session_count);
   thesis->add_option("--csv", thesis_csv, "CSV of the measured powers per supply")->check(not_empty)->required();
   auto* thesis_report_option = thesis->add_option("--report", thesis_report, "Markdown report")->check(not_empty);
@@ -566,6 +567,8 @@ int main(int argc, char** argv) {
           plan.supplies.push_back(positive_number(item, "--supplies '" + list + "':"));
       }
       for (const auto& text : clock_texts) plan.clock_points.push_back(clock_point(text));
+      if (plan.clock_points.empty() && !thesis_report.empty())
+        throw std::runtime_error("--report gives Vmin, so it needs at least one --clock point");
 
       outputs.plan(thesis_csv, "--csv");
       std::string commit;

@@ -372,6 +372,7 @@ std::size_t settled_rung(const std::vector<LadderRung>& ladder, double tolerance
 
 // SEARCH
 std::vector<SearchResult> bisect(const std::vector<SearchSpec>& specs, const BatchEvaluate& evaluate) {
+  if (specs.empty()) return {};
   auto middle = [](const SearchSpec& s, double x, double y) { return s.log_scale ? std::sqrt(x * y) : 0.5 * (x + y); };
 
   std::vector<std::pair<std::size_t, double>> first;

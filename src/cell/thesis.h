@@ -137,7 +137,7 @@ struct ThesisResult {
 
 struct ThesisPlan {
   std::vector<double> supplies;                                  // V, for fmax, power and the blend
-  std::vector<std::pair<double, double>> clock_points;           // (frequency, vdd) for Vmin
+  std::vector<std::pair<double, double>> clock_points;           // (frequency, vdd) for Vmin; none: no Vmin search
   std::vector<double> fallback = {1e9, 500e6};                   // tried in order where a clock point fails
   std::vector<double> ladder = {2e9, 1e9, 500e6, 250e6, 125e6};  // measured up to fmax, power at the highest
   double settle_tolerance = 0.01;                                // P/f change on halving the clock

@@ -9,7 +9,7 @@ The first sample is sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 (tt models, 1.8 V, 
 Two commands do all the work, from the project's root:
 
 ```
-make lib     # extract, characterise dfxtp_1, sweep and fit the devices, run the thesis bench at 1.8, 1.6 and 1.4 V and the register check, map a design, sign off; then dfxtp_1 at the DVFS corners and their sign-off
+make lib     # extract, characterise dfxtp_1, sweep and fit the devices, run the thesis bench at 1.8 V and the register check, map a design, sign off; then dfxtp_1 at the DVFS corners and their sign-off
 make test    # build and run the unit and bench tests with ctest
 ```
 
@@ -46,6 +46,7 @@ The machine must also have these tools, which come with the EDA image rather tha
 | `zeflop scaling [--cell CELL] [--corner C]` | dfxtp_1's energies per cycle and leakage at nine supplies, the scaling laws fitted on the training supplies and their prediction at the check supplies (fails on a miss past 5%); `--report` and `--plots` write the report; it needs `zeflop devices` first |
 | `make scaling` | the same at tt_025C_1v80, outside CI until its leakage law passes (signoff/pending) |
 | `make thesis` | the whole thesis method on dfxtp_1 (six supplies, two clock points), reports/dfxtp_1_thesis.md and its plots |
+| `make thesis-dvfs` | the thesis bench at 1.6 and 1.4 V against the DVFS libraries of the last `make lib` (P_clk/f and P_toggle/f at a settled clock within 2%), outside CI (signoff/pending) |
 | `zeflop register --lib FILE --corner C` | the 4-bit register check on a written Liberty (below); `--report` writes its Markdown report |
 | `make register` | the register check on the built Liberty; it fails when a gate misses |
 | `make check-mapping MAPPED="FILES"` | maps a small design onto each written Liberty with Yosys (below) |
