@@ -13,7 +13,7 @@ REGISTER_REPORT := reports/register_$(CORNER).md
 THESIS  := $(BUILD)/thesis/$(CELL).csv
 SUPPLIES ?= 1.95,1.8,1.6,1.4,1.2,1
 
-.PHONY: all zeflop netlists lib dvfs signoff-dvfs thesis-dvfs devices device-report scaling scaling-report thesis-sample thesis register reports step-study bench signoff sample test clean
+.PHONY: all zeflop netlists lib libraries dvfs signoff-dvfs thesis-dvfs devices device-report scaling scaling-report thesis-sample thesis register reports step-study bench signoff sample test clean
 
 all: lib
 
@@ -34,16 +34,19 @@ netlists: zeflop $(NETLISTS)
 $(BUILD)/netlists/extracted/%.spice: | zeflop
 	$(ZEFLOP) extract $*
 
-# Characterise, sweep and fit the devices, run the thesis bench at 1.8 V and the register check,
-# map the small design, sign off; then the DVFS corners and their own sign-off
-lib: netlists
-	$(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --jobs $(JOBS) --out $(LIB)
-	$(MAKE) devices
-	$(MAKE) thesis-sample
-	$(MAKE) register
-	$(MAKE) check-mapping MAPPED=$(LIB)
+# The libraries and the runs the tests read, then the sign-off of tt_025C_1v80 and of the DVFS corners
+lib: libraries
 	$(MAKE) signoff
-	$(MAKE) dvfs
+	$(MAKE) signoff-dvfs
+
+# Characterise, then at once sweep and fit the devices, run the thesis bench at 1.8 V and the
+# register check, and characterise the DVFS corners, so that the thesis searches' serial rounds and
+# the slot runs leave no core idle (make prints each part's output whole); map the small design on
+# every library
+libraries: netlists
+	$(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --jobs $(JOBS) --out $(LIB)
+	$(MAKE) --output-sync=target -j 6 devices thesis-sample register dvfs-libs
+	$(MAKE) check-mapping MAPPED="$(LIB) $(DVFS_LIBS)"
 
 # dfxtp_1 in full at the DVFS corners, each with its slot and the grid of the nearest kit corner,
 # mapped and signed off by signoff/dvfs.toml. The three corners run at once, each with JOBS

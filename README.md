@@ -13,7 +13,7 @@ make lib     # extract, characterise dfxtp_1, sweep and fit the devices, run the
 make test    # build and run the unit and bench tests with ctest
 ```
 
-`.ci/run` installs the Debian packages first (cmake, g++, GoogleTest, CLI11, fmt, toml++, Eigen, gnuplot) and then runs the same two commands.
+`.ci/run` installs the Debian packages first (cmake, g++, GoogleTest, CLI11, fmt, toml++, Eigen, gnuplot) and then runs the same work: `make libraries` (what `make lib` builds before its sign-offs), then `make signoff`, `make signoff-dvfs` and `make test` at once, and fails unless all three pass.
 
 The machine must also have these tools, which come with the EDA image rather than from a package registry:
 

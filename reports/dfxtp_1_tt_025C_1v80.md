@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80, extracted netlist
 
-Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80 --netlist extracted --out build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib --report reports/dfxtp_1_tt_025C_1v80.md --signoff build/signoff-hd.out` at commit 47718ad. Every figure below is from that run.
+Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80 --netlist extracted --out build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib --report reports/dfxtp_1_tt_025C_1v80.md --signoff build/signoff-hd.out` at commit 9677df2. Every figure below is from that run.
 
 ## Clock and data energies
 
@@ -10,27 +10,27 @@ A CLK fall carries the history of the rise before it, so the bench measures four
 
 | CLK slew (ns) | r_h, Q = 0 | r_h, Q = 1 | f_h, Q = 0 | f_h, Q = 1 | f_a, Q = 0 | f_a, Q = 1 | f_t, master to 1 | f_t, master to 0 | D rise | D fall |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.01 | 19.24 | 17.92 | 23.26 | 24.57 | 24.10 | 25.41 | 36.87 | 40.01 | -0.24 | 5.68 |
-| 0.02305 | 19.16 | 17.85 | 23.09 | 24.41 | 23.94 | 25.25 | 36.71 | 39.85 | -0.35 | 5.51 |
-| 0.05313 | 18.99 | 17.67 | 22.87 | 24.19 | 23.72 | 25.03 | 36.48 | 39.62 | -0.49 | 5.41 |
-| 0.1225 | 18.61 | 17.30 | 22.61 | 23.93 | 23.46 | 24.77 | 36.19 | 39.33 | -0.59 | 5.37 |
-| 0.2823 | 18.26 | 16.95 | 22.34 | 23.66 | 23.19 | 24.50 | 35.82 | 39.03 | -0.59 | 5.41 |
-| 0.6507 | 18.18 | 16.87 | 22.31 | 23.63 | 23.16 | 24.48 | 35.63 | 39.25 | -0.37 | 5.63 |
-| 1.5 | 18.79 | 17.47 | 22.93 | 24.26 | 23.78 | 25.10 | 36.20 | 40.32 | 0.40 | 6.29 |
-| 1.9 | 19.20 | 17.88 | 23.33 | 24.66 | 24.18 | 25.50 | 36.63 | 40.88 | 0.81 | 6.64 |
+| 0.01 | 19.24 | 17.92 | 23.26 | 24.57 | 24.12 | 25.42 | 36.88 | 40.01 | -0.24 | 5.68 |
+| 0.02305 | 19.16 | 17.84 | 23.09 | 24.41 | 23.96 | 25.26 | 36.71 | 39.85 | -0.35 | 5.52 |
+| 0.05313 | 18.98 | 17.67 | 22.87 | 24.18 | 23.73 | 25.03 | 36.48 | 39.62 | -0.49 | 5.41 |
+| 0.1225 | 18.61 | 17.30 | 22.61 | 23.93 | 23.48 | 24.78 | 36.20 | 39.33 | -0.59 | 5.37 |
+| 0.2823 | 18.25 | 16.95 | 22.34 | 23.66 | 23.20 | 24.51 | 35.82 | 39.03 | -0.59 | 5.41 |
+| 0.6507 | 18.18 | 16.87 | 22.31 | 23.63 | 23.17 | 24.48 | 35.63 | 39.24 | -0.37 | 5.63 |
+| 1.5 | 18.79 | 17.47 | 22.93 | 24.26 | 23.79 | 25.11 | 36.20 | 40.32 | 0.40 | 6.29 |
+| 1.9 | 19.20 | 17.88 | 23.33 | 24.66 | 24.19 | 25.51 | 36.63 | 40.88 | 0.81 | 6.64 |
 
 Both CLK groups of the Liberty hold r_h and f_h (each the mean of its two Q values). The Q arc holds E_t - r_h + (f_t - f_h) + (f_a - f_h), so a cycle in which Q toggles is booked as the toggling rise, the flip before it and the history after it. At full toggle rate every fall is an f_ta, and the booking is exact when f_ta equals f_t + f_a - f_h, with f_a and f_h those of the Q level before the flip (the Liberty takes the mean f_h, which moves half the difference of the two f_h from one flip to the other and cancels over a rise and a fall of Q):
 
 | CLK slew (ns) | f_ta, master to 1 | f_t + f_a - f_h | difference | f_ta, master to 0 | f_t + f_a - f_h | difference |
 |---|---|---|---|---|---|---|
-| 0.01 | 37.73 | 37.72 | 0.01 | 40.82 | 40.85 | -0.03 |
-| 0.02305 | 37.57 | 37.56 | 0.01 | 40.66 | 40.69 | -0.03 |
-| 0.05313 | 37.34 | 37.33 | 0.00 | 40.43 | 40.46 | -0.03 |
-| 0.1225 | 37.05 | 37.05 | 0.00 | 40.14 | 40.17 | -0.03 |
-| 0.2823 | 36.67 | 36.66 | 0.00 | 39.84 | 39.87 | -0.03 |
-| 0.6507 | 36.48 | 36.48 | 0.00 | 40.07 | 40.10 | -0.03 |
-| 1.5 | 37.04 | 37.04 | -0.01 | 41.14 | 41.17 | -0.02 |
-| 1.9 | 37.47 | 37.47 | -0.01 | 41.70 | 41.73 | -0.02 |
+| 0.01 | 37.75 | 37.75 | 0.00 | 40.83 | 40.86 | -0.03 |
+| 0.02305 | 37.59 | 37.58 | 0.00 | 40.67 | 40.70 | -0.03 |
+| 0.05313 | 37.35 | 37.35 | 0.00 | 40.44 | 40.47 | -0.03 |
+| 0.1225 | 37.07 | 37.07 | 0.00 | 40.15 | 40.18 | -0.03 |
+| 0.2823 | 36.69 | 36.68 | 0.00 | 39.85 | 39.88 | -0.03 |
+| 0.6507 | 36.50 | 36.50 | 0.00 | 40.07 | 40.10 | -0.03 |
+| 1.5 | 37.06 | 37.06 | -0.01 | 41.14 | 41.17 | -0.03 |
+| 1.9 | 37.49 | 37.49 | -0.01 | 41.71 | 41.73 | -0.03 |
 
 A D pulse that starts and ends within one CLK-low phase flips the master twice and leaves Q unchanged. The Liberty books no energy for it: about twice f_t - f_h, 28.8 fJ at the 0.2823 ns slew (the sum of both flips less two held falls).
 
@@ -40,25 +40,25 @@ E_t per Q edge in fJ, as the paper defines it (rows CLK slew in ns, columns load
 
 | Q rise | 0.5 | 1.31 | 3.435 | 9.002 | 23.59 | 61.83 | 162.1 |
 |---|---|---|---|---|---|---|---|
-| 0.01 | 38.32 | 39.70 | 43.28 | 52.53 | 76.44 | 138.57 | 300.98 |
-| 0.02305 | 38.24 | 39.63 | 43.21 | 52.46 | 76.36 | 138.50 | 300.90 |
-| 0.05313 | 38.08 | 39.46 | 43.04 | 52.29 | 76.20 | 138.33 | 300.74 |
-| 0.1225 | 37.67 | 39.05 | 42.63 | 51.88 | 75.79 | 137.92 | 300.32 |
-| 0.2823 | 37.23 | 38.61 | 42.19 | 51.44 | 75.35 | 137.49 | 299.87 |
-| 0.6507 | 37.07 | 38.45 | 42.03 | 51.28 | 75.18 | 137.32 | 299.66 |
-| 1.5 | 37.58 | 38.96 | 42.54 | 51.79 | 75.69 | 137.83 | 299.95 |
-| 1.9 | 37.96 | 39.34 | 42.92 | 52.16 | 76.06 | 138.21 | 300.10 |
+| 0.01 | 38.33 | 39.71 | 43.29 | 52.54 | 76.45 | 138.58 | 301.03 |
+| 0.02305 | 38.26 | 39.64 | 43.22 | 52.47 | 76.38 | 138.50 | 300.95 |
+| 0.05313 | 38.09 | 39.47 | 43.05 | 52.30 | 76.21 | 138.35 | 300.76 |
+| 0.1225 | 37.68 | 39.06 | 42.64 | 51.89 | 75.80 | 137.94 | 300.38 |
+| 0.2823 | 37.25 | 38.63 | 42.21 | 51.46 | 75.36 | 137.50 | 299.95 |
+| 0.6507 | 37.08 | 38.46 | 42.04 | 51.29 | 75.20 | 137.33 | 299.78 |
+| 1.5 | 37.60 | 38.98 | 42.55 | 51.80 | 75.70 | 137.85 | 300.29 |
+| 1.9 | 37.98 | 39.36 | 42.93 | 52.18 | 76.08 | 138.22 | 300.68 |
 
 | Q fall | 0.5 | 1.31 | 3.435 | 9.002 | 23.59 | 61.83 | 162.1 |
 |---|---|---|---|---|---|---|---|
-| 0.01 | 41.00 | 41.12 | 41.33 | 41.56 | 41.72 | 41.79 | 41.81 |
-| 0.02305 | 40.92 | 41.03 | 41.24 | 41.48 | 41.64 | 41.71 | 41.73 |
-| 0.05313 | 40.72 | 40.84 | 41.05 | 41.29 | 41.44 | 41.51 | 41.53 |
-| 0.1225 | 40.31 | 40.43 | 40.64 | 40.87 | 41.03 | 41.10 | 41.12 |
-| 0.2823 | 39.96 | 40.08 | 40.29 | 40.53 | 40.68 | 40.75 | 40.77 |
-| 0.6507 | 39.94 | 40.06 | 40.27 | 40.50 | 40.66 | 40.73 | 40.75 |
-| 1.5 | 40.66 | 40.77 | 40.98 | 41.22 | 41.38 | 41.45 | 41.47 |
-| 1.9 | 41.11 | 41.23 | 41.44 | 41.67 | 41.83 | 41.90 | 41.92 |
+| 0.01 | 41.01 | 41.12 | 41.33 | 41.57 | 41.73 | 41.79 | 41.82 |
+| 0.02305 | 40.92 | 41.04 | 41.25 | 41.49 | 41.64 | 41.71 | 41.74 |
+| 0.05313 | 40.73 | 40.84 | 41.05 | 41.29 | 41.45 | 41.51 | 41.54 |
+| 0.1225 | 40.31 | 40.43 | 40.64 | 40.88 | 41.03 | 41.10 | 41.13 |
+| 0.2823 | 39.97 | 40.08 | 40.29 | 40.53 | 40.69 | 40.75 | 40.78 |
+| 0.6507 | 39.95 | 40.07 | 40.28 | 40.51 | 40.67 | 40.74 | 40.76 |
+| 1.5 | 40.67 | 40.79 | 41.00 | 41.23 | 41.39 | 41.46 | 41.48 |
+| 1.9 | 41.12 | 41.24 | 41.45 | 41.69 | 41.84 | 41.91 | 41.94 |
 
 ## Leakage
 
@@ -83,19 +83,27 @@ Charge over swing at the middle slew of the grid, the largest over the other inp
 
 | pin | rise (fF) | fall (fF) |
 |---|---|---|
-| CLK | 2.0335 | 2.0338 |
-| D | 1.8278 | 1.8262 |
+| CLK | 2.0372 | 2.0373 |
+| D | 1.8292 | 1.8295 |
 
 ## Grid
 
-- slew 1.9 ns added, because the largest measured transition is 1.715 ns
+The index grid is the kit's tt_025C_1v80 grid (the kit corner nearest in supply, then in temperature). Points added to it:
+
+- slew 1.9 ns added, because the largest measured transition is 1.716 ns
+
+## Slot
+
+The arc bench's slot is 12 ns, the shortest of the ladder in which Q reads back and the supply current has settled before the next edge at the grid's slowest slew and largest load. Shorter slots turned down:
+
+- 8 ns: slot 8 (e_t.rise) ends at 620.8 nA above the quietest slot, slot 20 (unbooked) ends at 598.8 nA above the quietest slot, slot 26 (unbooked) ends at 575.9 nA above the quietest slot
 
 ## Signoff
 
 ```
 SIGNOFF PASS hd: 6 passed; not applicable: lock, spec, goals
 
-figures: kit_median_error_tt_025C_1v80_extracted_pct=5.1503
+figures: kit_median_error_tt_025C_1v80_extracted_pct=5.1138
 ```
 
 ## Benchmark
@@ -108,6 +116,6 @@ Figures of the last characterisation that started from an empty cache.
 | ngspice sessions | 20 |
 | sessions from the cache | 0 |
 | transients run | 72 |
-| ngspice CPU time, user plus system (s) | 1951.9 |
-| wall time with --jobs 2 (s) | 995.0 |
-| CPU time over wall time | 1.96 |
+| ngspice CPU time, user plus system (s) | 590.8 |
+| wall time with --jobs 2 (s) | 299.4 |
+| CPU time over wall time | 1.97 |
