@@ -113,9 +113,10 @@ scaling-report: netlists
 register: netlists
 	$(ZEFLOP) register --lib $(LIB) --corner $(CORNER) --jobs $(JOBS)
 
-# The thesis bench at 1.8 V, whose direct 12.5% run the blend check reads (no Vmin search)
+# The thesis bench at 1.8 V, whose direct 12.5% run the blend check reads, with the Vmin point whose
+# runs the command tests read from the cache
 thesis-sample: netlists
-	$(ZEFLOP) thesis --cell $(CELL) --supplies 1.8 --jobs $(JOBS) --csv $(THESIS)
+	$(ZEFLOP) thesis --cell $(CELL) --supplies 1.8 --clock 2e9@1.8 --jobs $(JOBS) --csv $(THESIS)
 
 # The thesis bench at 1.6 and 1.4 V against the DVFS libraries of the last make lib, outside CI
 # (signoff/pending): its test is disabled in CI and run here
