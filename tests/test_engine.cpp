@@ -169,8 +169,10 @@ TEST(Interrupt, EndsEveryNgspiceChild) {
     auto dir = project_copy(signal_number == SIGINT ? "sigint" : "sigterm");
     pid_t zeflop = start_zeflop(dir, lib_args + " --jobs 2 --out out.lib", dir / "zeflop.out");
 
+    // The slot run goes first with one child, and takes over a minute on 2 busy cores; the tables
+    // then run two at once. Up to 12000 polls, then the test fails.
     std::vector<pid_t> children;
-    for (int poll = 0; poll < 1200 && children.size() < 2; ++poll) {
+    for (int poll = 0; poll < 12000 && children.size() < 2; ++poll) {
       std::this_thread::sleep_for(std::chrono::milliseconds(50));
       children = ngspice_children(zeflop);
     }
