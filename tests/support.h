@@ -9,6 +9,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <utility>
 
 namespace support {
 
@@ -61,6 +62,23 @@ inline Run run_zeflop(const fs::path& folder, const std::string& arguments, cons
 }
 
 // A working folder with the project's cells, decks and sta scripts and both extracted netlists
+// A kit under dir/pdk whose sky130_fd_sc_hd Liberty folder is empty; everything else links to the
+// real kit under PDK_ROOT. Returns the kit's root and the real one's.
+inline std::pair<fs::path, fs::path> kit_without_liberty(const fs::path& dir) {
+  const char* root = std::getenv("PDK_ROOT");
+  if (root == nullptr) throw std::runtime_error("PDK_ROOT is not set");
+  auto kit = dir / "pdk" / "sky130A";
+  auto real = fs::path(root) / "sky130A";
+  fs::create_directories(kit / "libs.ref" / "sky130_fd_sc_hd" / "lib");
+  fs::create_directory_symlink(real / "libs.tech", kit / "libs.tech");
+  for (const auto& entry : fs::directory_iterator(real / "libs.ref"))
+    if (entry.path().filename() != "sky130_fd_sc_hd") fs::create_directory_symlink(entry.path(), kit / "libs.ref" / entry.path().filename());
+  for (const auto& entry : fs::directory_iterator(real / "libs.ref" / "sky130_fd_sc_hd"))
+    if (entry.path().filename() != "lib")
+      fs::create_directory_symlink(entry.path(), kit / "libs.ref" / "sky130_fd_sc_hd" / entry.path().filename());
+  return {kit, real};
+}
+
 inline fs::path project_copy(const std::string& suite, const std::string& name) {
   auto dir = scratch(suite, name);
   for (const char* folder : {"cells", "decks", "sta"}) fs::copy(folder, dir / folder, fs::copy_options::recursive);

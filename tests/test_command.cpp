@@ -470,26 +470,12 @@ TEST(BadInput, MissingNetlist) {
   EXPECT_FALSE(fs::exists(dir / "out.lib"));
 }
 
-// A kit under dir/pdk whose Liberty folder is empty; everything else links to the real kit. Returns
-// the kit's root and the real one's.
-std::pair<fs::path, fs::path> kit_without_liberty(const fs::path& dir) {
-  const char* root = std::getenv("PDK_ROOT");
-  if (root == nullptr) throw std::runtime_error("PDK_ROOT is not set");
-  auto kit = dir / "pdk" / "sky130A";
-  auto real = fs::path(root) / "sky130A";
-  fs::create_directories(kit / "libs.ref" / "sky130_fd_sc_hd" / "lib");
-  fs::create_directory_symlink(real / "libs.tech", kit / "libs.tech");
-  for (const char* part : {"lef", "mag", "spice"})
-    fs::create_directory_symlink(real / "libs.ref" / "sky130_fd_sc_hd" / part, kit / "libs.ref" / "sky130_fd_sc_hd" / part);
-  return {kit, real};
-}
-
 // A corner with no kit Liberty of its own takes the grid of the nearest kit corner, but every
 // library takes its header from tt_025C_1v80: a kit without that file fails and names it, and a
 // kit with no Liberty at all fails for want of a grid
 TEST(BadInput, MissingKitLiberty) {
   auto dir = project_copy("no_liberty");
-  auto [kit, real] = kit_without_liberty(dir);
+  auto [kit, real] = support::kit_without_liberty(dir);
   const std::string env = "PDK_ROOT='" + (dir / "pdk").string() + "'";
 
   auto run = zeflop(dir, "lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v23 --jobs 1 --out out.lib", env);
@@ -508,7 +494,7 @@ TEST(BadInput, MissingKitLiberty) {
 // A kit whose tt Liberty has a garbled line; everything else links to the real kit
 TEST(BadInput, GarbledKitLiberty) {
   auto dir = project_copy("garbled");
-  auto [kit, real] = kit_without_liberty(dir);
+  auto [kit, real] = support::kit_without_liberty(dir);
 
   std::ifstream in(real / "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
   std::ofstream out(kit / "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");

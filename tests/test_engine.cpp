@@ -66,17 +66,7 @@ int wait_status(pid_t pid) {
 // largest output transition stays inside the grid, so no slew is added. Everything else links to
 // the real kit.
 fs::path cut_kit(const fs::path& dir) {
-  const char* root = std::getenv("PDK_ROOT");
-  if (root == nullptr) throw std::runtime_error("PDK_ROOT is not set");
-  auto kit = dir / "pdk" / "sky130A";
-  auto real = fs::path(root) / "sky130A";
-  fs::create_directories(kit / "libs.ref" / "sky130_fd_sc_hd" / "lib");
-  fs::create_directory_symlink(real / "libs.tech", kit / "libs.tech");
-  for (const auto& entry : fs::directory_iterator(real / "libs.ref"))
-    if (entry.path().filename() != "sky130_fd_sc_hd") fs::create_directory_symlink(entry.path(), kit / "libs.ref" / entry.path().filename());
-  for (const auto& entry : fs::directory_iterator(real / "libs.ref" / "sky130_fd_sc_hd"))
-    if (entry.path().filename() != "lib")
-      fs::create_directory_symlink(entry.path(), kit / "libs.ref" / "sky130_fd_sc_hd" / entry.path().filename());
+  auto [kit, real] = support::kit_without_liberty(dir);
 
   std::ifstream in(real / "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
   std::ofstream out(kit / "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
