@@ -311,3 +311,106 @@ TEST(DeviceSecondLook, DrainCurrentAgainstAHandReading) {
   EXPECT_NEAR(read / hand, 1.0, 0.01);
   EXPECT_GT(hand / drain_current(t, 0.425, 1.225), 2.0);
 }
+
+// DRAWN DEVICES
+TEST(DrawnDevices, SizesAndDiffusionsFromTheNetlist) {
+  auto drawn = drawn_devices("tests/cases/drawn_devices.spice");
+  ASSERT_EQ(drawn.size(), 3u);
+  EXPECT_EQ(drawn[0].instance, "X0");
+  EXPECT_EQ(drawn[0].device.model, "sky130_fd_pr__nfet_01v8");
+  EXPECT_FALSE(drawn[0].device.pfet);
+  EXPECT_EQ(drawn[0].width, 0.65);
+  EXPECT_EQ(drawn[0].length, 0.15);
+  EXPECT_EQ(drawn[0].ad, 0.169);
+  EXPECT_EQ(drawn[0].as, 0.08775);
+  EXPECT_EQ(drawn[0].pd, 1.82);
+  EXPECT_EQ(drawn[0].ps, 0.92);
+  EXPECT_EQ(drawn[1].device.name, "special_nfet_01v8");
+  EXPECT_FALSE(drawn[1].device.pfet);
+  EXPECT_EQ(drawn[2].device.name, "pfet_01v8_hvt");
+  EXPECT_TRUE(drawn[2].device.pfet);
+  EXPECT_EQ(drawn[2].ad, 0.26);
+  EXPECT_EQ(drawn[2].ps, 1.27);
+}
+
+TEST(DrawnDevices, MissingDiffusionGarbledSizeOrNoTransistorFails) {
+  std::string plain = failure([] { drawn_devices("tests/cases/device_widths.spice"); });
+  EXPECT_TRUE(contains(plain, "device_widths.spice:2: X0 sky130_fd_pr__nfet_01v8 has no ad=")) << plain;
+  std::string garbled = failure([] { drawn_devices("tests/cases/drawn_garbled.spice"); });
+  EXPECT_TRUE(contains(garbled, "drawn_garbled.spice:3: value '0.1x9' not understood")) << garbled;
+  EXPECT_TRUE(contains(failure([] { drawn_devices("tests/cases/drawn_none.spice"); }), "has no kit transistor"));
+  EXPECT_TRUE(contains(failure([] { drawn_devices("tests/cases/no_such_netlist.spice"); }), "cannot read"));
+}
+
+TEST(DrawnDevices, OneModelPerSessionAndEveryValueRead) {
+  auto kit = zeflop::kit::open_kit("sky130A");
+  auto drawn = drawn_devices("tests/cases/drawn_devices.spice");
+  EXPECT_TRUE(contains(failure([&] { drawn_table(kit, parse_corner("tt_025C"), drawn); }),
+                       "X1 (sky130_fd_pr__special_nfet_01v8) in the session of sky130_fd_pr__nfet_01v8"));
+  auto table = drawn_table(kit, parse_corner("tt_025C"), {drawn[2]});
+  ASSERT_EQ(table.points.size(), 1u);
+  EXPECT_EQ(table.points[0].at("ad"), "0.26");
+  EXPECT_EQ(table.points[0].at("ps"), "1.27");
+  EXPECT_EQ(table.vars.at("first_width"), "1");
+
+  zeflop::spice::Values values;
+  for (const auto& name : table.results) values[name] = name.rfind("off_", 0) == 0 ? 1e-13 : 1e-15;
+  auto sweep = drawn_from(drawn[2], values);
+  EXPECT_EQ(sweep.vds.size(), 39u);
+  EXPECT_EQ(sweep.vds.front(), 0.05);
+  EXPECT_EQ(sweep.vgs.size(), 40u);
+  auto missing = values;
+  missing.erase("off_7");
+  EXPECT_TRUE(contains(failure([&] { drawn_from(drawn[2], missing); }), "X2 (pfet_01v8_hvt) as drawn: no value off_7"));
+  auto against = values;
+  against["off_7"] = -1e-13;
+  EXPECT_TRUE(contains(failure([&] { drawn_from(drawn[2], against); }), "is not a current in the drain's sense"));
+  auto zero = values;
+  zero["cg0_3"] = 0;
+  EXPECT_TRUE(contains(failure([&] { drawn_from(drawn[2], zero); }), "is not positive"));
+}
+
+// The drawn sweeps of dfxtp_1's X0 (nfet_01v8) and X4 (pfet_01v8_hvt) at |Vds| = 1.1 V against an
+// operating point of each, written out by hand with the same sizes and diffusions. The same devices
+// without diffusions leak more than 10% apart from the drawn ones there, so a sweep that dropped the
+// diffusions cannot pass.
+TEST(DeviceSecondLook, DrawnOffCurrentAgainstAnOperatingPoint) {
+  auto kit = zeflop::kit::open_kit("sky130A");
+  auto corner = parse_corner("tt_025C");
+  std::vector<DrawnDevice> nfet, pfet;
+  for (const auto& d : drawn_devices("build/netlists/extracted/sky130_fd_sc_hd__dfxtp_1.spice")) {
+    if (d.instance == "X0") nfet.push_back(d);
+    if (d.instance == "X4") pfet.push_back(d);
+  }
+  ASSERT_EQ(nfet.size(), 1u);
+  ASSERT_EQ(pfet.size(), 1u);
+  ASSERT_EQ(nfet[0].ad, 0.169);
+  ASSERT_EQ(pfet[0].ad, 0.26);
+
+  zeflop::spice::Table op;
+  op.name = "device.second_look.drawn";
+  op.deck_template = "tests/cases/drawn_op.sp";
+  op.vars = {{"models", kit.models().string()}};
+  op.points = {{}};
+  op.results = {"in_drawn", "in_bare", "ip_drawn", "ip_bare"};
+  zeflop::spice::PoolOptions options;
+  options.jobs = 2;
+  options.progress = false;
+  options.build_dir = fs::temp_directory_path() / ("zeflop_drawn_" + std::to_string(::getpid()));
+  auto results = zeflop::spice::run_tables({drawn_table(kit, corner, nfet), drawn_table(kit, corner, pfet), op}, options);
+  for (const auto& r : results) ASSERT_TRUE(r.ok) << r.error;
+  auto n = drawn_from(nfet[0], results[0].points[0]);
+  auto p = drawn_from(pfet[0], results[1].points[0]);
+  const std::size_t at = 21;   // 1.10 V
+  ASSERT_NEAR(n.vds[at], 1.10, 1e-12);
+  const auto& hand = results[2].points[0];
+  std::cout << fmt::format("In at 1.1 V: sweep {:.4f} fA, operating point {:.4f} fA, without diffusions {:.4f} fA\n",
+                           n.ioff[at] * 1e15, hand.at("in_drawn") * 1e15, hand.at("in_bare") * 1e15);
+  std::cout << fmt::format("Ip at 1.1 V: sweep {:.4f} fA, operating point {:.4f} fA, without diffusions {:.4f} fA\n",
+                           p.ioff[at] * 1e15, hand.at("ip_drawn") * 1e15, hand.at("ip_bare") * 1e15);
+  EXPECT_NEAR(n.ioff[at] / hand.at("in_drawn"), 1.0, 0.01);
+  EXPECT_NEAR(p.ioff[at] / hand.at("ip_drawn"), 1.0, 0.01);
+  EXPECT_GT(std::abs(hand.at("in_bare") / hand.at("in_drawn") - 1), 0.10);
+  EXPECT_GT(std::abs(hand.at("ip_bare") / hand.at("ip_drawn") - 1), 0.10);
+  fs::remove_all(options.build_dir);
+}

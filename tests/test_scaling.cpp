@@ -31,11 +31,25 @@ DeviceFacts synthetic_facts() {
   f.vtn = 0.84, f.vtp = 0.89, f.alpha = 1.3;
   f.cg_v = device::sweep_voltages();
   for (double v : f.cg_v) f.cg.push_back(1e-14 * (1 + 0.05 * v - 0.01 * v * v));
-  f.nfet_laws = {off_law(0.42, 4e-15, 0.7, 0)};
-  f.pfet_laws = {off_law(0.42, 3e-15, 0.2, 3e-8)};
-  f.nfet_widths = {0.42, 0.42};
-  f.pfet_widths = {0.42};
+  f.nfet_law = off_law(0.84, 4e-15, 0.7, 0);
+  f.pfet_law = off_law(0.42, 3e-15, 0.2, 3e-8);
   return f;
+}
+
+// A drawn device's sweep with the off-current of a law and a flat Cgg
+device::DrawnSweep drawn_sweep(const std::string& instance, bool pfet, const device::OffLaw& law, double cgg) {
+  device::DrawnSweep s;
+  s.drawn.instance = instance;
+  s.drawn.device = pfet ? device::Device{"pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8_hvt", true}
+                        : device::Device{"nfet_01v8", "sky130_fd_pr__nfet_01v8", false};
+  s.drawn.width = law.width;
+  s.drawn.length = 0.15;
+  auto v = device::sweep_voltages();
+  s.vds.assign(v.begin() + 1, v.end());
+  for (double x : s.vds) s.ioff.push_back(law.current(x));
+  s.vgs = v;
+  s.cgg.assign(v.size(), cgg);
+  return s;
 }
 
 Figure figure_with(const std::vector<std::pair<double, double>>& rows) {   // (vdd, predicted over measured)
@@ -125,12 +139,37 @@ TEST(Scaling, OffCurrentBetweenWidths) {
   EXPECT_TRUE(contains(failure([&] { device::off_current_at(laws, 1.0, 1.0); }), "no off-current law at or around W = 1 um"));
 }
 
+// Two nfets of one law's shape sum to that shape at their summed width, so the fitted In is their sum
+TEST(Scaling, DrawnLawsFromSummedSweeps) {
+  auto n1 = off_law(0.42, 4e-15, 0.7, 2e-9), n2 = off_law(0.65, 4e-15, 0.7, 2e-9), p = off_law(1.0, 3e-15, 0.2, 3e-8);
+  DeviceFacts f;
+  add_drawn(f, {drawn_sweep("X0", false, n1, 1e-15), drawn_sweep("X1", true, p, 2e-15), drawn_sweep("X2", false, n2, 4e-15)}, 25);
+  EXPECT_EQ(f.nfet_count, 2u);
+  EXPECT_EQ(f.pfet_count, 1u);
+  EXPECT_EQ(f.models, (std::vector<std::string>{"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"}));
+  EXPECT_NEAR(f.gate_capacitance(1.23) / 7e-15, 1.0, 1e-12);
+  EXPECT_NEAR(f.nfet_law.width, 1.07, 1e-12);
+  for (double v : {0.3, 1.1, 1.95}) {
+    EXPECT_NEAR(f.nfet_off(v) / (n1.current(v) + n2.current(v)), 1.0, 1e-3) << v;
+    EXPECT_NEAR(f.pfet_off(v) / p.current(v), 1.0, 1e-3) << v;
+  }
+
+  DeviceFacts g;
+  EXPECT_TRUE(contains(failure([&] { add_drawn(g, {drawn_sweep("X0", false, n1, 1e-15)}, 25); }), "hold no pfet"));
+  EXPECT_TRUE(contains(failure([&] { add_drawn(g, {drawn_sweep("X1", true, p, 1e-15)}, 25); }), "hold no nfet"));
+  EXPECT_TRUE(contains(failure([&] { add_drawn(g, {}, 25); }), "no drawn device"));
+  auto short_sweep = drawn_sweep("X2", false, n2, 1e-15);
+  short_sweep.ioff.pop_back();
+  EXPECT_TRUE(contains(failure([&] { add_drawn(g, {drawn_sweep("X0", false, n1, 1e-15), short_sweep}, 25); }),
+                       "X2: its sweep is not on the grid of the others"));
+}
+
 TEST(Scaling, CornerNamesAndMissingDeviceFits) {
   EXPECT_EQ(supply_corner("tt_025C_1v80", 1.1), "tt_025C_1v10");
   EXPECT_EQ(supply_corner("tt_025C_1v80", 1.95), "tt_025C_1v95");
   EXPECT_TRUE(contains(failure([] { supply_corner("tt_25_1v8", 1.1); }), "corner name not understood: tt_25_1v8"));
   EXPECT_TRUE(contains(failure([] { supply_corner("tt_025C_1v80", 1.125); }), "no corner name"));
-  std::string message = failure([] { read_device_facts("tests/cases/nodevices/ss_100C", "tests/cases/device_widths.spice"); });
+  std::string message = failure([] { read_device_facts("tests/cases/nodevices/ss_100C"); });
   EXPECT_TRUE(contains(message, "no device fits at ss_100C")) << message;
   EXPECT_TRUE(contains(message, "run zeflop devices --corner ss_100C")) << message;
 }

@@ -294,6 +294,103 @@ Direct direct_from(const Device& device, double width, const spice::Values& valu
   return d;
 }
 
+// DRAWN DEVICES
+std::vector<DrawnDevice> drawn_devices(const fs::path& netlist) {
+  std::vector<DrawnDevice> devices;
+  std::istringstream in(read_text(netlist));
+  int number = 0;
+  for (std::string line; std::getline(in, line);) {
+    ++number;
+    std::istringstream words(line);
+    std::vector<std::string> w;
+    for (std::string word; words >> word;) w.push_back(word);
+    if (w.empty() || std::tolower(static_cast<unsigned char>(w[0][0])) != 'x') continue;
+    auto model = std::find_if(w.begin(), w.end(), [](const std::string& word) {
+      return word.rfind("sky130_fd_pr__", 0) == 0 && word.find("fet") != std::string::npos;
+    });
+    if (model == w.end()) continue;
+    const std::string where = fmt::format("{}:{}", netlist.string(), number);
+    const std::string name = model->substr(std::string("sky130_fd_pr__").size());
+    const bool pfet = name.find("pfet") != std::string::npos;
+    if (!pfet && name.find("nfet") == std::string::npos) throw std::runtime_error(where + ": " + *model + " is neither an nfet nor a pfet");
+
+    DrawnDevice d;
+    d.instance = w[0];
+    d.device = {name, *model, pfet};
+    std::map<std::string, double> sizes;
+    for (auto word = model + 1; word != w.end(); ++word) {
+      auto eq = word->find('=');
+      if (eq == std::string::npos) continue;
+      sizes[lower(word->substr(0, eq))] = size_um(word->substr(eq + 1), where);
+    }
+    for (const char* key : {"w", "l", "ad", "as", "pd", "ps"})
+      if (!sizes.count(key))
+        throw std::runtime_error(fmt::format("{}: {} {} has no {}= (the drawn devices need w, l, ad, as, pd and ps)",
+                                             where, d.instance, *model, key));
+    d.width = sizes["w"], d.length = sizes["l"];
+    d.ad = sizes["ad"], d.as = sizes["as"], d.pd = sizes["pd"], d.ps = sizes["ps"];
+    if (!(d.width > 0) || !(d.length > 0) || d.ad < 0 || d.as < 0 || d.pd < 0 || d.ps < 0)
+      throw std::runtime_error(where + ": " + d.instance + " has a size that is not positive");
+    devices.push_back(d);
+  }
+  if (devices.empty()) throw std::runtime_error(netlist.string() + " has no kit transistor");
+  return devices;
+}
+
+spice::Table drawn_table(const kit::Kit& kit, const Corner& corner, const std::vector<DrawnDevice>& devices,
+                         const fs::path& decks) {
+  if (devices.empty()) throw std::runtime_error("a drawn-device session needs a device");
+  const Device& device = devices.front().device;
+  for (const auto& d : devices)
+    if (d.device.model != device.model)
+      throw std::runtime_error(fmt::format("{} ({}) in the session of {}", d.instance, d.device.model, device.model));
+  const double sign = device.pfet ? -1.0 : 1.0;
+  const double top = sweep_step * (sweep_count - 1);
+  const std::string current = device.pfet ? "i(vd)" : "-i(vd)";
+
+  // OFF-CURRENT, THEN GATE CAPACITANCE
+  // The previous point's capacitance sweep set abstol to 1e-12, far above these off-currents
+  std::string text = "option abstol=1e-18\n" + dc_line("vd", sweep_step, top, sign) + "\n";
+  text += "let ioff = " + current + "\n" + echo_loop("ioff", "off", sweep_count - 1);
+  text += "reset\noption abstol=1e-12\n" + dc_line("vg", 0, top, sign) + "\n";
+  text += "let cg = " + gate_sum("xm", device) + "\n" + echo_loop("cg", "cg0", sweep_count);
+
+  spice::Table table;
+  table.name = fmt::format("drawn.{}.{}", device.name, corner.name);
+  table.deck_template = decks / "drawn.sp";
+  table.vars = {{"device", device.name},
+                {"corner", corner.name},
+                {"models", kit.models().string()},
+                {"process", corner.process},
+                {"temp", num(corner.temp)},
+                {"model", device.model},
+                {"source", device.pfet ? num(top) : "0"},
+                {"first_width", num(devices.front().width)},
+                {"first_length", num(devices.front().length)},
+                {"sweeps", text},
+                {"capacitances", gate_vectors("xm", device)}};
+  for (const auto& d : devices)
+    table.points.push_back({{"width", num(d.width)}, {"length", num(d.length)}, {"ad", num(d.ad)},
+                            {"as", num(d.as)}, {"pd", num(d.pd)}, {"ps", num(d.ps)}});
+  for (int k = 0; k + 1 < sweep_count; ++k) table.results.push_back(fmt::format("off_{}", k));
+  for (int k = 0; k < sweep_count; ++k) table.results.push_back(fmt::format("cg0_{}", k));
+  return table;
+}
+
+DrawnSweep drawn_from(const DrawnDevice& drawn, const spice::Values& values) {
+  const std::string table = fmt::format("{} ({}) as drawn", drawn.instance, drawn.device.name);
+  DrawnSweep s;
+  s.drawn = drawn;
+  const auto v = sweep_voltages();
+  for (int k = 0; k + 1 < sweep_count; ++k) {
+    s.vds.push_back(v[k + 1]);
+    s.ioff.push_back(current_of(values, fmt::format("off_{}", k), table, false));
+  }
+  s.vgs = v;
+  for (int k = 0; k < sweep_count; ++k) s.cgg.push_back(capacitance_of(values, fmt::format("cg0_{}", k), table));
+  return s;
+}
+
 // CSV
 std::string table_stem(const std::string& device, double width) { return fmt::format("{}_w{}", device, num(width)); }
 

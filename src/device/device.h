@@ -45,6 +45,30 @@ std::vector<double> netlist_widths(const std::vector<fs::path>& netlists, const 
 // The width of every instance of the device at channel_length in one netlist, in netlist order
 std::vector<double> instance_widths(const fs::path& netlist, const Device& device);
 
+// DRAWN DEVICES
+// A transistor as a cell's netlist draws it: its kit model, its sizes and its diffusions
+struct DrawnDevice {
+  std::string instance;                             // X0
+  Device device;                                    // from the model's name, sky130_fd_pr__*nfet* or *pfet*
+  double width = 0, length = 0;                     // um
+  double ad = 0, as = 0, pd = 0, ps = 0;            // um^2, um^2, um, um
+};
+
+// Every kit transistor of one netlist, in netlist order. A transistor without w, l, ad, as, pd or ps
+// throws, because its junctions would go unmodelled (the kit's plain netlists carry no diffusions).
+std::vector<DrawnDevice> drawn_devices(const fs::path& netlist);
+
+// One session per model with a point per drawn device: the off-current at Vgs = 0 over Vds from
+// 50 mV and Cgg at Vds = 0 over Vgs from 0, both to 1.95 V
+struct DrawnSweep {
+  DrawnDevice drawn;
+  std::vector<double> vds, ioff;                    // V, A
+  std::vector<double> vgs, cgg;                     // V, F
+};
+spice::Table drawn_table(const kit::Kit& kit, const Corner& corner, const std::vector<DrawnDevice>& devices,
+                         const fs::path& decks = "decks");
+DrawnSweep drawn_from(const DrawnDevice& drawn, const spice::Values& values);
+
 // TABLES
 // One device at one width. id[i][j] is the drain current at Vgs = v[i], Vds = v[j], positive in the
 // sense that Vds drives it (the pfet's voltages are source minus gate and source minus drain). At

@@ -2,9 +2,11 @@
 
 #include <cmath>
 #include <sstream>
+#include <tuple>
 
 #include <fmt/format.h>
 
+#include "device/playback.h"
 #include "report/report.h"
 
 namespace zeflop::report {
@@ -20,6 +22,12 @@ bool is_check(double v) {
 }
 
 double scale_of(const scaling::Figure& figure) { return figure.is_leakage ? 1e12 : 1e15; }
+
+std::string join(const std::vector<std::string>& words) {
+  std::string out;
+  for (std::size_t i = 0; i < words.size(); ++i) out += (i == 0 ? "" : i + 1 == words.size() ? " and " : ", ") + words[i];
+  return out;
+}
 
 }  // namespace
 
@@ -71,10 +79,24 @@ std::string scaling_report(const scaling::ScalingResult& r, const std::string& c
       << " V and alpha = " << fmt::format("{:.4f}", r.facts.alpha)
       << " (the mean of the two devices' drive laws), so the second term is zero below "
       << fmt::format("{:.3f}", r.facts.vtn + r.facts.vtp)
-      << " V, where the base is clamped at zero. Cg(V) is the sum of Cgg at Vgs = V, Vds = 0 over the cell's "
-      << r.facts.nfet_widths.size() << " nfet_01v8 and " << r.facts.pfet_widths.size()
-      << " pfet_01v8_hvt, read from each width's table; In and Ip are the off-current laws of the same devices summed "
-         "at Vds = V. The leakage coefficients are held at zero or above.\n\n";
+      << " V, where the base is clamped at zero.\n\n"
+      << "Cg(V), In and Ip come from the cell's own " << r.facts.nfet_count + r.facts.pfet_count
+      << " transistors (" << r.facts.nfet_count << " nfets and " << r.facts.pfet_count << " pfets of "
+      << join(r.facts.models) << "), each swept alone with the sizes and diffusions (ad, as, pd, ps) that the "
+         "extracted netlist draws for it. Cg(V) is their summed Cgg at Vgs = V, Vds = 0. In is the off-current law "
+         "fitted to the nfets' summed current at Vgs = 0 over Vds, and Ip the same for the pfets, both over "
+      << fmt::format("{:g} to {:g} V", device::off_vmin, device::off_vmax)
+      << ". The drain diffusions' junctions leak beside the channels, and their share of the current falls as the "
+         "supply rises, so laws of the kit's devices without diffusions give the wrong shape. The leakage coefficients "
+         "are held at zero or above.\n\n";
+  out << "| Law | devices | total W (um) | I0 (fA) | s (1/V) | A (fA/V) | B (V) | E (V) | worst residual | median |\n"
+      << table_rule(10);
+  for (auto [name, law, count] : {std::tuple{"In", &r.facts.nfet_law, r.facts.nfet_count},
+                                  std::tuple{"Ip", &r.facts.pfet_law, r.facts.pfet_count}})
+    out << table_row({name, fmt::format("{}", count), fmt::format("{:g}", law->width), fmt::format("{:.4g}", law->i0 * 1e15),
+                      fmt::format("{:.4g}", law->slope), fmt::format("{:.4g}", law->a * 1e15), fmt::format("{:.4g}", law->b),
+                      fmt::format("{:.4g}", law->e), pct(law->residuals.worst), pct(law->residuals.median)});
+  out << "\n";
   out << "| Figure | a (fJ/V^2) or c_n | b (fJ/V^(alpha+2)) or c_p |\n|---|---|---|\n";
   for (const auto& f : r.figures) {
     if (f.is_leakage)

@@ -10,6 +10,8 @@
 #include <toml++/toml.hpp>
 
 #include "cell/leakage.h"
+#include "device/playback.h"
+#include "kit/kit.h"
 
 namespace zeflop::scaling {
 
@@ -70,19 +72,7 @@ std::string supply_corner(const std::string& base, double vdd) {
 // DEVICE FACTS
 double DeviceFacts::gate_capacitance(double v) const { return device::read_1d(cg_v, cg, v, device::Scale::linear); }
 
-double DeviceFacts::nfet_off(double v) const {
-  double sum = 0;
-  for (double w : nfet_widths) sum += device::off_current_at(nfet_laws, w, v);
-  return sum;
-}
-
-double DeviceFacts::pfet_off(double v) const {
-  double sum = 0;
-  for (double w : pfet_widths) sum += device::off_current_at(pfet_laws, w, v);
-  return sum;
-}
-
-DeviceFacts read_device_facts(const fs::path& folder, const fs::path& cell_netlist) {
+DeviceFacts read_device_facts(const fs::path& folder) {
   const fs::path fits_path = folder / "fits.toml";
   if (!fs::is_regular_file(fits_path))
     throw std::runtime_error(fmt::format("no device fits at {} ({} is missing); run zeflop devices --corner {}",
@@ -97,53 +87,43 @@ DeviceFacts read_device_facts(const fs::path& folder, const fs::path& cell_netli
   DeviceFacts facts;
   std::vector<double> alphas;
   for (const std::string name : {"nfet_01v8", "pfet_01v8_hvt"}) {
-    const bool pfet = name != "nfet_01v8";
     const std::string where = fits_path.string() + " [" + name + "]";
     auto* entry = fits[name].as_table();
     if (!entry) throw std::runtime_error(where + ": no fits of " + name);
     auto* drive = (*entry)["drive"].as_table();
     if (!drive) throw std::runtime_error(where + ": no drive law");
-    (pfet ? facts.vtp : facts.vtn) = number(*drive, "vth", where);
+    (name == "nfet_01v8" ? facts.vtn : facts.vtp) = number(*drive, "vth", where);
     alphas.push_back(number(*drive, "alpha", where));
-
-    auto* off = (*entry)["off"].as_array();
-    if (!off || off->empty()) throw std::runtime_error(where + ": no off-current laws");
-    auto& laws = pfet ? facts.pfet_laws : facts.nfet_laws;
-    for (const auto& node : *off) {
-      auto* law_table = node.as_table();
-      if (!law_table) throw std::runtime_error(where + ": an off-current law is not a table");
-      device::OffLaw law;
-      law.width = number(*law_table, "width", where);
-      law.length = number(*law_table, "length", where);
-      law.i0 = number(*law_table, "i0", where);
-      law.slope = number(*law_table, "slope", where);
-      law.a = number(*law_table, "a", where);
-      law.b = number(*law_table, "b", where);
-      law.e = number(*law_table, "e", where);
-      law.vt = number(*law_table, "vt", where);
-      law.vmin = number(*law_table, "vmin", where);
-      law.vmax = number(*law_table, "vmax", where);
-      laws.push_back(law);
-    }
-    std::sort(laws.begin(), laws.end(), [](auto& x, auto& y) { return x.width < y.width; });
-
-    // The cell's devices, and Cg(V) summed over them from each width's table
-    device::Device device{name, "sky130_fd_pr__" + name, pfet};
-    auto widths = device::instance_widths(cell_netlist, device);
-    if (widths.empty()) throw std::runtime_error(cell_netlist.string() + " has no " + device.model);
-    (pfet ? facts.pfet_widths : facts.nfet_widths) = widths;
-    for (double w : widths) {
-      const std::string stem = device::table_stem(name, w);
-      auto table = device::read_tables(name, w, folder / (stem + "_id.csv"), folder / (stem + "_bias.csv"));
-      if (facts.cg_v.empty()) {
-        facts.cg_v = table.v;
-        facts.cg.assign(table.v.size(), 0.0);
-      }
-      for (std::size_t i = 0; i < table.v.size(); ++i) facts.cg[i] += table.cgg_vds0[i];
-    }
   }
   facts.alpha = 0.5 * (alphas[0] + alphas[1]);
   return facts;
+}
+
+void add_drawn(DeviceFacts& facts, const std::vector<device::DrawnSweep>& sweeps, double temp) {
+  if (sweeps.empty()) throw std::runtime_error("no drawn device was swept");
+  facts.cg_v = sweeps.front().vgs;
+  facts.cg.assign(facts.cg_v.size(), 0.0);
+  facts.models.clear();
+  facts.nfet_count = facts.pfet_count = 0;
+  std::vector<device::OffSample> nfet, pfet;
+  double nfet_width = 0, pfet_width = 0;
+  for (const auto& s : sweeps) {
+    if (s.vgs != facts.cg_v || s.vds != sweeps.front().vds || s.cgg.size() != s.vgs.size() || s.ioff.size() != s.vds.size())
+      throw std::runtime_error(s.drawn.instance + ": its sweep is not on the grid of the others");
+    for (std::size_t i = 0; i < s.cgg.size(); ++i) facts.cg[i] += s.cgg[i];
+    auto& samples = s.drawn.device.pfet ? pfet : nfet;
+    if (samples.empty())
+      for (double v : s.vds) samples.push_back({v, 0.0});
+    for (std::size_t i = 0; i < s.ioff.size(); ++i) samples[i].id += s.ioff[i];
+    (s.drawn.device.pfet ? pfet_width : nfet_width) += s.drawn.width;
+    ++(s.drawn.device.pfet ? facts.pfet_count : facts.nfet_count);
+    if (std::find(facts.models.begin(), facts.models.end(), s.drawn.device.model) == facts.models.end())
+      facts.models.push_back(s.drawn.device.model);
+  }
+  if (nfet.empty() || pfet.empty())
+    throw std::runtime_error(fmt::format("the drawn devices hold no {}, so In or Ip has no law", nfet.empty() ? "nfet" : "pfet"));
+  facts.nfet_law = device::fit_off(nfet, nfet_width, device::channel_length, temp, device::off_vmin, device::off_vmax);
+  facts.pfet_law = device::fit_off(pfet, pfet_width, device::channel_length, temp, device::off_vmin, device::off_vmax);
 }
 
 // LAWS
@@ -291,7 +271,16 @@ ScalingResult run_scaling(const cell::Setup& base, const fs::path& device_folder
   result.cell = base.cell.name;
   result.base_corner = base.corner.name;
   result.device_corner = device_corner(base.corner.name);
-  result.facts = read_device_facts(device_folder, base.netlist);
+  result.facts = read_device_facts(device_folder);
+
+  // The cell's drawn devices, a session per model
+  const auto drawn_corner = device::parse_corner(result.device_corner);
+  std::vector<std::vector<device::DrawnDevice>> drawn;
+  for (const auto& d : device::drawn_devices(base.netlist)) {
+    auto group = std::find_if(drawn.begin(), drawn.end(), [&](auto& g) { return g.front().device.model == d.device.model; });
+    if (group == drawn.end()) drawn.push_back({d});
+    else group->push_back(d);
+  }
 
   // The grid point and the heaviest load at the grid's 0.0531 ns slew
   auto nearest = [](const std::vector<double>& grid, double wanted, const std::string& what) {
@@ -340,13 +329,22 @@ ScalingResult run_scaling(const cell::Setup& base, const fs::path& device_folder
         arc.points.push_back({{"slew", fmt::format("{:.9g}", base.slews[slew])}, {"load", fmt::format("{:.9g}", l)}});
       tables.push_back(arc);
     }
-    if (rung == 0)
+    if (rung == 0) {
       for (const auto& setup : setups) tables.push_back(cell::leakage_table(setup));
+      for (const auto& group : drawn) tables.push_back(device::drawn_table(base.kit, drawn_corner, group, base.decks));
+    }
     auto outcomes = spice::run_tables(tables, options);
     std::string errors = result.run.add(outcomes);
     if (!errors.empty()) throw std::runtime_error("the scaling runs of " + base.cell.name + " failed:\n" + errors);
-    if (rung == 0)
+    if (rung == 0) {
       for (std::size_t k = 0; k < supplies.size(); ++k) leakage_values[k] = outcomes[waiting.size() + k].points;
+      std::vector<device::DrawnSweep> sweeps;
+      for (std::size_t g = 0; g < drawn.size(); ++g) {
+        const auto& points = outcomes[waiting.size() + supplies.size() + g].points;
+        for (std::size_t n = 0; n < drawn[g].size(); ++n) sweeps.push_back(device::drawn_from(drawn[g][n], points.at(n)));
+      }
+      add_drawn(result.facts, sweeps, drawn_corner.temp);
+    }
 
     std::vector<std::size_t> next;
     for (std::size_t n = 0; n < waiting.size(); ++n) {

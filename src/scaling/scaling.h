@@ -38,21 +38,25 @@ struct SupplyResult {
 };
 
 // DEVICE FACTS FOR THE LAWS
-// From the device fits and tables: Vtn, |Vtp| and alpha of the drive laws (alpha the mean of the two),
-// Cg(V) the summed Cgg at Vds = 0 of the cell's devices, and In, Ip the summed off-currents of its
-// nfets and pfets at Vds = V
+// Vtn, |Vtp| and alpha of the device fits' drive laws (alpha the mean of the two); Cg(V) the summed
+// Cgg at Vds = 0 of the cell's drawn devices, and In, Ip the off-current laws of its nfets and of its
+// pfets as drawn, each fitted to their summed off-current at Vgs = 0 over Vds
 struct DeviceFacts {
   double vtn = 0, vtp = 0, alpha = 0;
   std::vector<double> cg_v, cg;                   // V, F
-  std::vector<device::OffLaw> nfet_laws, pfet_laws;
-  std::vector<double> nfet_widths, pfet_widths;   // um, one entry per device of the cell
+  device::OffLaw nfet_law, pfet_law;
+  std::size_t nfet_count = 0, pfet_count = 0;     // drawn devices of each kind
+  std::vector<std::string> models;                // the drawn devices' models, without repeats
   double gate_capacitance(double v) const;
-  double nfet_off(double v) const;
-  double pfet_off(double v) const;
+  double nfet_off(double v) const { return nfet_law.current(v); }
+  double pfet_off(double v) const { return pfet_law.current(v); }
 };
 
-// Reads BUILD/devices/DEVICE_CORNER (fits.toml and the tables); a missing or garbled file throws
-DeviceFacts read_device_facts(const fs::path& folder, const fs::path& cell_netlist);
+// Reads the drive laws from BUILD/devices/DEVICE_CORNER/fits.toml; a missing or garbled file throws
+DeviceFacts read_device_facts(const fs::path& folder);
+
+// Adds Cg(V), In and Ip from the sweeps of the cell's drawn devices; a kind with no device throws
+void add_drawn(DeviceFacts& facts, const std::vector<device::DrawnSweep>& sweeps, double temp);
 
 // The device corner of a cell corner, its process and temperature (tt_025C_1v80 -> tt_025C)
 std::string device_corner(const std::string& corner);
