@@ -39,13 +39,13 @@ lib: libraries
 	$(MAKE) signoff
 	$(MAKE) signoff-dvfs
 
-# Characterise, then at once sweep and fit the devices, run the thesis bench at 1.8 V and the
-# register check, and characterise the DVFS corners, so that the thesis searches' serial rounds and
-# the slot runs leave no core idle (make prints each part's output whole); map the small design on
-# every library
+# Characterise, then at once sweep and fit the devices and run the supply scaling on their fits,
+# run the thesis bench at 1.8 V and the register check, and characterise the DVFS corners, so that
+# the thesis searches' serial rounds and the slot runs leave no core idle (make prints each part's
+# output whole); map the small design on every library
 libraries: netlists
 	$(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --jobs $(JOBS) --out $(LIB)
-	$(MAKE) --output-sync=target -j 6 devices thesis-sample register dvfs-libs
+	$(MAKE) --output-sync=target -j 7 devices scaling thesis-sample register dvfs-libs
 	$(MAKE) check-mapping MAPPED="$(LIB) $(DVFS_LIBS)"
 
 # dfxtp_1 in full at the DVFS corners, each with its slot and the grid of the nearest kit corner,
@@ -99,12 +99,12 @@ device-report: zeflop
 	for script in reports/plots/devices_$(DEVICE_CORNER)_*.gp; do gnuplot "$$script"; done
 
 # dfxtp_1's energies and leakage at nine supplies, their laws and the prediction gate (fails on a
-# miss); outside CI until its leakage law passes (signoff/pending)
-scaling: netlists
+# miss), on the drive laws of the device fits
+scaling: netlists devices
 	$(ZEFLOP) scaling --cell $(CELL) --corner $(CORNER) --jobs $(JOBS)
 
 # The committed scaling report and its plots, outside CI
-scaling-report: netlists
+scaling-report: netlists devices
 	$(ZEFLOP) scaling --cell $(CELL) --corner $(CORNER) --jobs $(JOBS) --report reports/scaling_dfxtp_1.md \
 	  --plots reports/plots
 	for script in reports/plots/scaling_dfxtp_1_*.gp; do gnuplot "$$script"; done

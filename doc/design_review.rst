@@ -47,8 +47,9 @@ First review
        fit turned to NaN, which a check written as "not above the bound" would pass.
      - high
      - The base is clamped at zero, and a non-finite coefficient or prediction fails. The
-       scaling gate that uses it is not in CI yet.
-     - ``Scaling.SupplyBelowTheThresholdsGivesAFinitePrediction``; ``zeflop:unbuilt:supply-scaling``
+       scaling gate that uses it runs in CI (``make libraries``).
+     - ``Scaling.SupplyBelowTheThresholdsGivesAFinitePrediction``; the scaling gate
+       (``make scaling``, reports/scaling_dfxtp_1.md)
    * - 4
      - One exponential missed pfet_01v8_hvt off-current by up to 395%, and a 2 fJ floor hid
        leakage misses at reduced supply.
@@ -56,10 +57,16 @@ First review
      - The off-current law has a subthreshold and a GIDL term, fitted at each width, and it is
        played back within 5% at voltages and a width that no fit saw; the subthreshold term
        alone falls short of pfet_01v8_hvt's off-current by up to 99% (reports/devices_tt_025C.md). Each
-       state's leakage as V (c_n In + c_p Ip), with a bound of 5% of the state's power and no
-       floor, is not built yet.
+       state's leakage is fitted as V (c_n In + c_p Ip), with a bound of 5% of the state's power and no
+       floor. With In and Ip from the kit's devices without diffusions, seven of the eight states
+       were predicted 5.20% to 6.19% high at 1.1 V (run at commit c66b20c). The law's device currents
+       were then changed, after that miss was seen: In and Ip are now laws fitted to the summed
+       off-currents of the cell's own transistors, each swept with the diffusions that the
+       extracted netlist draws, whose junctions leak beside the channels. The check supplies enter
+       no fit.
      - ``DeviceFit.OffLawRecoversBothTerms``; the playback gate (``make devices``, reports/devices_tt_025C.md);
-       ``zeflop:unbuilt:supply-scaling``
+       ``DeviceSecondLook.DrawnOffCurrentAgainstAnOperatingPoint``; the scaling gate
+       (``make scaling``, reports/scaling_dfxtp_1.md)
    * - 5
      - ``reset`` drops options set in ``.control``, so leakage read after a reset was 3 to 4
        times the figure at gmin = 1e-15.
@@ -128,7 +135,7 @@ Second review
 The second review read the plan against the first issues and found three cases without a probe:
 data that arrives while CLK is low, libraries that no signoff run judges, and a 2 fJ allowance in
 the unseen-supply energy check. The first is fixed and tested, the second is fixed for the corners
-built so far, and the third waits for the supply-scaling work with its rule written down.
+built so far, and the third is built with the supply-scaling gate.
 
 .. list-table::
    :header-rows: 1
@@ -156,17 +163,18 @@ built so far, and the third waits for the supply-scaling work with its rule writ
      - ``make lib`` writes libraries that no signoff run judges, so a wrong table at another
        corner would ship.
      - partly built
-     - ``make lib`` runs ``signoff run signoff/hd.toml`` on the library it has just built and
-       fails unless the verdict is PASS or OPEN. It builds only the tt_025C_1v80 sample so far.
-       The locked limits name that corner alone, so every other corner and the plain netlists
-       need a corner entry, or a 'tool:' row, before their Liberty is committed.
+     - ``make lib`` runs ``signoff run signoff/hd.toml`` on the tt_025C_1v80 library it has just
+       built, and ``signoff run signoff/dvfs.toml`` on the three DVFS libraries, and fails unless
+       each verdict is PASS or OPEN. The kit's other corners and the plain netlists need a
+       corner entry, or a 'tool:' row, before their Liberty is committed.
      - ``make lib``; ``zeflop:unbuilt:kit-corners``, ``zeflop:unbuilt:plain-netlists``
    * - 3
      - A 2 fJ allowance lets clock energy at 1.1 V miss by over 20% per edge and 11% per cycle.
-     - not built yet
-     - The unseen-supply energy check is to hold clock-only and toggle energy per cycle within
-       5% at every unseen supply, with no absolute floor.
-     - ``zeflop:unbuilt:supply-scaling``
+     - fixed
+     - The unseen-supply energy check holds clock-only and toggle energy per cycle within 5% at
+       every check supply, with no absolute floor, and CI fails on a miss.
+     - ``Scaling.JustPastTheBoundFails``; the scaling gate (``make scaling``,
+       reports/scaling_dfxtp_1.md)
 
 Third review
 ------------

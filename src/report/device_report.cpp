@@ -52,12 +52,15 @@ std::string device_report(const device::DeviceRun& run, const std::string& comma
   out << "Made by `" << command << "` at commit " << commit << ". Every figure below is from that run ("
       << run.corner.process << " models, " << fmt::format("{:g}", run.corner.temp) << " C).\n\n";
 
-  out << "We sweep the two devices that the hd cells are built from, nfet_01v8 and pfet_01v8_hvt, at every width that "
-         "the six cells of the specification use at L = 0.15 um. The widths are read from the cells' plain netlists "
-         "(the kit's own subcircuits). Each device is a kit subcircuit with its source tied to its bulk, and the pfet's "
-         "source sits at 1.95 V as in the cells, so its voltages are source minus gate and source minus drain. Every deck "
-         "carries `.option gmin=1e-15 abstol=1e-18` in its body, because off-currents are tens of fA and ngspice's "
-         "default abstol is 1 pA.\n\n";
+  out << "We sweep nfet_01v8 and pfet_01v8_hvt, the hd cells' main devices, at every width that the six cells of the "
+         "specification use at L = 0.15 um. The widths are read from the cells' plain netlists (the kit's own "
+         "subcircuits). The cells' special_nfet_01v8 (W = 0.36 um) is not swept here. Each device is a kit subcircuit "
+         "with no drain or source diffusion (ad, as, pd and ps at the subcircuit's default of zero) and its source tied "
+         "to its bulk, and the pfet's source sits at 1.95 V, so its voltages are source minus gate and source minus "
+         "drain. The supply scaling does not use these off-current laws. It sweeps the cell's own transistors with "
+         "their drawn diffusions instead (reports/scaling_dfxtp_1.md). Every deck carries "
+         "`.option gmin=1e-15 abstol=1e-18` in its body, because off-currents are tens of fA and ngspice's default "
+         "abstol is 1 pA.\n\n";
   out << "| Table | Sweep | Measured |\n|---|---|---|\n";
   out << "| drain current | Vgs and Vds from 0 to 1.95 V in 50 mV steps, one nested DC sweep | Id |\n";
   out << "| off-current | the Vgs = 0 row of the drain-current table | Ioff |\n";

@@ -9,7 +9,7 @@ The first sample is sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 (tt models, 1.8 V, 
 Two commands do all the work, from the project's root:
 
 ```
-make lib     # extract, characterise dfxtp_1, sweep and fit the devices, run the thesis bench at 1.8 V and the register check, map a design, sign off; then dfxtp_1 at the DVFS corners and their sign-off
+make lib     # extract, characterise dfxtp_1, sweep and fit the devices, predict dfxtp_1's energies and leakage at unseen supplies, run the thesis bench at 1.8 V and the register check, map a design, sign off; then dfxtp_1 at the DVFS corners and their sign-off
 make test    # build and run the unit and bench tests with ctest
 ```
 
@@ -43,8 +43,9 @@ The machine must also have these tools, which come with the EDA image rather tha
 | `zeflop devices [--device NAME] [--corner tt_025C]` | sweeps nfet_01v8 and pfet_01v8_hvt at the widths of the six cells, fits the drive and off-current laws and plays them back (below); tables and fits go to build/devices/CORNER |
 | `make devices` | the device sweeps, fits and playback at tt_025C; it fails when the playback misses |
 | `make device-report` | the same with reports/devices_tt_025C.md and its plots (outside CI) |
-| `zeflop scaling [--cell CELL] [--corner C]` | dfxtp_1's energies per cycle and leakage at nine supplies, the scaling laws fitted on the training supplies and their prediction at the check supplies (fails on a miss past 5%); `--report` and `--plots` write the report; it needs `zeflop devices` first |
-| `make scaling` | the same at tt_025C_1v80, outside CI until its leakage law passes (signoff/pending) |
+| `zeflop scaling [--cell CELL] [--corner C]` | dfxtp_1's energies per cycle and leakage at nine supplies, the scaling laws fitted on the training supplies and their prediction at the check supplies (fails on a miss past 5%); `--report` and `--plots` write the report; it needs `zeflop devices` first for the drive laws, and it sweeps the cell's own transistors for Cg(V), In and Ip (below) |
+| `make scaling` | the same at tt_025C_1v80, after `make devices`; `make lib` and CI run it |
+| `make scaling-report` | the same with reports/scaling_dfxtp_1.md and its plots (outside CI) |
 | `make thesis` | the whole thesis method on dfxtp_1 (six supplies, two clock points), reports/dfxtp_1_thesis.md and its plots |
 | `make thesis-dvfs` | the thesis bench at 1.6 and 1.4 V against the DVFS libraries of the last `make lib` (P_clk/f and P_toggle/f at a settled clock within 2%), outside CI (signoff/pending) |
 | `zeflop register --lib FILE --corner C` | the 4-bit register check on a written Liberty (below); `--report` writes its Markdown report |
@@ -70,6 +71,19 @@ term) at each of those widths on Vds from 0.1 to 1.95 V. The playback compares e
 table with direct operating points on the halfway grid and at the left-out width, and the command
 fails, writing nothing, when any worst error passes 5%. The tables are read between points by a
 Lagrange cubic, in the logarithm for currents.
+
+## Supply scaling
+
+`zeflop scaling` runs dfxtp_1's arc bench at the grid point (CK slew 0.0531 ns, Q load 3.43 fF)
+and at the heaviest load, and its leakage bench in every state, at the training supplies 1.2, 1.4,
+1.6, 1.8 and 1.95 V and the check supplies 1.1, 1.3, 1.5 and 1.7 V. Each supply's slot comes from
+the same ladder as the library's. The clock-only and toggle energies per cycle are fitted as
+a Cg(V)/Cg(1.8) V^2 + b V max(0, V - Vtn - |Vtp|)^(alpha + 1), and each state's leakage as
+V (c_n In(V) + c_p Ip(V)), on the training supplies alone. Vtn, |Vtp| and alpha come from the
+device fits. Cg(V), In and Ip come from a sweep of each of the cell's transistors with the sizes
+and diffusions (ad, as, pd, ps) that the extracted netlist draws for it, because the drain
+junctions leak beside the channels. Every prediction at a check supply must be within 5% of the
+simulation, with no absolute floor, and the command fails otherwise.
 
 ## Register check
 
