@@ -89,13 +89,14 @@ std::string scaling_report(const scaling::ScalingResult& r, const std::string& c
       << ". The drain diffusions' junctions leak beside the channels, and their share of the current falls as the "
          "supply rises, so laws of the kit's devices without diffusions give the wrong shape. The leakage coefficients "
          "are held at zero or above.\n\n";
-  out << "| Law | devices | total W (um) | I0 (fA) | s (1/V) | A (fA/V) | B (V) | E (V) | worst residual | median |\n"
-      << table_rule(10);
+  out << "| Law | devices | total W (um) | I0 (fA) | s (1/V) | A (fA/V) | B (V) | E (V) | worst residual | at | median |\n"
+      << table_rule(11);
   for (auto [name, law, count] : {std::tuple{"In", &r.facts.nfet_law, r.facts.nfet_count},
                                   std::tuple{"Ip", &r.facts.pfet_law, r.facts.pfet_count}})
     out << table_row({name, fmt::format("{}", count), fmt::format("{:g}", law->width), fmt::format("{:.4g}", law->i0 * 1e15),
                       fmt::format("{:.4g}", law->slope), fmt::format("{:.4g}", law->a * 1e15), fmt::format("{:.4g}", law->b),
-                      fmt::format("{:.4g}", law->e), pct(law->residuals.worst), pct(law->residuals.median)});
+                      fmt::format("{:.4g}", law->e), pct(law->residuals.worst), law->residuals.worst_at,
+                      pct(law->residuals.median)});
   out << "\n";
   out << "| Figure | a (fJ/V^2) or c_n | b (fJ/V^(alpha+2)) or c_p |\n|---|---|---|\n";
   for (const auto& f : r.figures) {
