@@ -1,8 +1,8 @@
 # Device sweeps and fits at tt_025C
 
-Made by `zeflop devices --corner tt_025C --jobs 2 --report reports/devices_tt_025C.md --plots reports/plots` at commit dec9069. Every figure below is from that run (tt models, 25 C).
+Made by `zeflop devices --corner tt_025C --jobs 6 --report reports/devices_tt_025C.md --plots reports/plots` at commit 3884ef3. Every figure below is from that run (tt models, 25 C).
 
-We sweep the two devices that the hd cells are built from, nfet_01v8 and pfet_01v8_hvt, at every width that the six cells of the specification use at L = 0.15 um. The widths are read from the cells' plain netlists (the kit's own subcircuits). Each device is a kit subcircuit with its source tied to its bulk, and the pfet's source sits at 1.95 V as in the cells, so its voltages are source minus gate and source minus drain. Every deck carries `.option gmin=1e-15 abstol=1e-18` in its body, because off-currents are tens of fA and ngspice's default abstol is 1 pA.
+We sweep nfet_01v8 and pfet_01v8_hvt, the hd cells' main devices, at every width that the six cells of the specification use at L = 0.15 um. The widths are read from the cells' plain netlists (the kit's own subcircuits). The cells' special_nfet_01v8 (W = 0.36 um) is not swept here. Each device is a kit subcircuit with no drain or source diffusion (ad, as, pd and ps at the subcircuit's default of zero) and its source tied to its bulk, and the pfet's source sits at 1.95 V, so its voltages are source minus gate and source minus drain. The supply scaling does not use these off-current laws. It sweeps the cell's own transistors with their drawn diffusions instead (reports/scaling_dfxtp_1.md). Every deck carries `.option gmin=1e-15 abstol=1e-18` in its body, because off-currents are tens of fA and ngspice's default abstol is 1 pA.
 
 | Table | Sweep | Measured |
 |---|---|---|
@@ -97,6 +97,6 @@ A table is read between points with a Lagrange cubic through the four grid point
 | ngspice sessions | 6 |
 | sessions from the cache | 0 |
 | transients run | 0 |
-| ngspice CPU time, user plus system (s) | 52.3 |
-| wall time with --jobs 2 (s) | 27.6 |
-| CPU time over wall time | 1.89 |
+| ngspice CPU time, user plus system (s) | 69.3 |
+| wall time with --jobs 6 (s) | 14.0 |
+| CPU time over wall time | 4.97 |
