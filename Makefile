@@ -39,13 +39,15 @@ lib: libraries
 	$(MAKE) signoff
 	$(MAKE) signoff-dvfs
 
-# Characterise, then at once sweep and fit the devices and run the supply scaling on their fits,
-# run the thesis bench at 1.8 V and the register check, and characterise the DVFS corners, so that
-# the thesis searches' serial rounds and the slot runs leave no core idle (make prints each part's
-# output whole); map the small design on every library
+# Characterise, then at once sweep and fit the devices, run the thesis bench at 1.8 V and the
+# register check, and characterise the DVFS corners, so that the thesis searches' serial rounds and
+# the slot runs leave no core idle (make prints each part's output whole); then the supply scaling,
+# whose leakage runs at 1.2, 1.4, 1.6 and 1.8 V the libraries' own runs serve from the cache; map
+# the small design on every library
 libraries: netlists
 	$(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --jobs $(JOBS) --out $(LIB)
-	$(MAKE) --output-sync=target -j 7 devices scaling thesis-sample register dvfs-libs
+	$(MAKE) --output-sync=target -j 6 devices thesis-sample register dvfs-libs
+	$(MAKE) scaling
 	$(MAKE) check-mapping MAPPED="$(LIB) $(DVFS_LIBS)"
 
 # dfxtp_1 in full at the DVFS corners, each with its slot and the grid of the nearest kit corner,
