@@ -17,8 +17,9 @@ SUPPLIES ?= 1.95,1.8,1.6,1.4,1.2,1
 
 all: lib
 
-# A planted fault builds only the zeflop binary, unoptimised, in a folder of its own (CMAKE_DIR),
-# because a copied build/cmake still names the original sources
+# A planted fault builds only the zeflop binary, unoptimised and without debug information
+# (BUILD_TYPE=None), in a folder of its own (CMAKE_DIR), because a copied build/cmake still names
+# the original sources
 BUILD_TYPE ?= Release
 CMAKE_TARGET ?= all
 zeflop:

@@ -155,8 +155,11 @@ const std::string lib_args = "lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_02
 // SIGINT and SIGTERM while ngspice runs: every child ends with zeflop, which exits on the signal,
 // and no Liberty, cache entry or temporary file is left
 TEST(Interrupt, EndsEveryNgspiceChild) {
+  fs::path slot_cache;
   for (int signal_number : {SIGINT, SIGTERM}) {
     auto dir = project_copy(signal_number == SIGINT ? "sigint" : "sigterm");
+    // The second run starts from the first one's cache, which holds the slot run that it finished
+    if (!slot_cache.empty()) fs::copy(slot_cache, dir / "build" / "cache", fs::copy_options::recursive);
     pid_t zeflop = start_zeflop(dir, lib_args + " --jobs 2 --out out.lib", dir / "zeflop.out");
 
     // The slot run goes first with one child, and takes over a minute on 2 busy cores; the tables
@@ -183,8 +186,14 @@ TEST(Interrupt, EndsEveryNgspiceChild) {
     for (const auto& entry : fs::directory_iterator(dir)) {
       EXPECT_EQ(entry.path().filename().string().find("out.lib"), std::string::npos) << entry.path();
     }
+    if (signal_number == SIGINT) {
+      slot_cache = scratch("slot_cache");
+      fs::remove_all(slot_cache);
+      fs::copy(dir / "build" / "cache", slot_cache, fs::copy_options::recursive);
+    }
     if (!HasFailure()) discard(dir);
   }
+  if (!HasFailure()) discard(slot_cache);
 }
 
 // A cache filled with --jobs 2 serves --jobs 3 whole: nothing is simulated and the Liberty is the same
