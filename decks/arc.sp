@@ -1,5 +1,5 @@
 * zeflop arc and event-energy bench: {{cell}} {{corner}}
-.lib {{models}} {{process}}
+{{models}}
 .include {{netlist}}
 .option gmin=1e-15{{step_options}}
 .temp {{temp}}

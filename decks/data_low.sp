@@ -1,5 +1,5 @@
 * zeflop data-while-clock-low bench: {{cell}} {{corner}}
-.lib {{models}} {{process}}
+{{models}}
 .include {{netlist}}
 .option gmin=1e-15{{step_options}}
 .temp {{temp}}

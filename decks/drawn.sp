@@ -1,5 +1,5 @@
 * zeflop drawn-device sweep: {{device}} {{corner}}
-.lib {{models}} {{process}}
+{{models}}
 .option gmin=1e-15 abstol=1e-18 gminsteps=0
 .temp {{temp}}
 

@@ -1,5 +1,5 @@
 * zeflop leakage bench: {{cell}} {{corner}}
-.lib {{models}} {{process}}
+{{models}}
 .include {{netlist}}
 .option gmin=1e-15 method=gear{{step_options}}
 .temp {{temp}}

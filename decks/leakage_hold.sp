@@ -1,5 +1,5 @@
 * zeflop leakage hold bench: {{cell}} {{corner}}
-.lib {{models}} {{process}}
+{{models}}
 .include {{netlist}}
 .option gmin=1e-15 method=gear
 .temp {{temp}}

@@ -1,5 +1,5 @@
 * zeflop register bench: four {{cell}} in a chain, {{corner}}
-.lib {{models}} {{process}}
+{{models}}
 .include {{netlist}}
 .include {{inverter_netlist}}
 .option gmin=1e-15{{step_options}}

@@ -1,5 +1,5 @@
 * zeflop thesis bench: {{cell}} {{corner}}
-.lib {{models}} {{process}}
+{{models}}
 .include {{netlist}}
 .include {{inverter_netlist}}
 .option gmin=1e-15{{step_options}}

@@ -280,7 +280,7 @@ TEST(DeviceSecondLook, GateCapacitanceAgainstChargeOverSwing) {
   zeflop::spice::Table deck;
   deck.name = "device.second_look.charge";
   deck.deck_template = "tests/cases/device_charge.sp";
-  deck.vars = {{"models", kit.models().string()}};
+  deck.vars = {{"models", kit.fet_models("tt")}};
   deck.points = {{}};
   deck.results = {"q_gate"};
   zeflop::spice::PoolOptions options;
@@ -390,7 +390,7 @@ TEST(DeviceSecondLook, DrawnOffCurrentAgainstAnOperatingPoint) {
   zeflop::spice::Table op;
   op.name = "device.second_look.drawn";
   op.deck_template = "tests/cases/drawn_op.sp";
-  op.vars = {{"models", kit.models().string()}};
+  op.vars = {{"models", kit.fet_models("tt")}};
   op.points = {{}};
   op.results = {"in_drawn", "in_bare", "ip_drawn", "ip_bare"};
   zeflop::spice::PoolOptions options;
@@ -412,5 +412,34 @@ TEST(DeviceSecondLook, DrawnOffCurrentAgainstAnOperatingPoint) {
   EXPECT_NEAR(p.ioff[at] / hand.at("ip_drawn"), 1.0, 0.01);
   EXPECT_GT(std::abs(hand.at("in_bare") / hand.at("in_drawn") - 1), 0.10);
   EXPECT_GT(std::abs(hand.at("ip_bare") / hand.at("ip_drawn") - 1), 0.10);
+  fs::remove_all(options.build_dir);
+}
+
+// The FET models alone against the whole tt section of the kit's model library: the same off-currents
+// of nfet_01v8, special_nfet_01v8 and pfet_01v8_hvt, in all six digits that ngspice's echo prints
+TEST(DeviceSecondLook, FetModelsAgainstTheWholeSection) {
+  auto kit = zeflop::kit::open_kit("sky130A");
+  std::vector<zeflop::spice::Table> tables;
+  for (const std::string& models : {".lib " + kit.models().string() + " tt\n", kit.fet_models("tt")}) {
+    zeflop::spice::Table op;
+    op.name = tables.empty() ? "device.second_look.whole_section" : "device.second_look.fet_models";
+    op.deck_template = "tests/cases/fet_models_op.sp";
+    op.vars = {{"models", models}};
+    op.points = {{}};
+    op.results = {"i_n", "i_s", "i_p"};
+    tables.push_back(op);
+  }
+  zeflop::spice::PoolOptions options;
+  options.jobs = 2;
+  options.progress = false;
+  options.build_dir = fs::temp_directory_path() / ("zeflop_fet_models_" + std::to_string(::getpid()));
+  auto results = zeflop::spice::run_tables(tables, options);
+  for (const auto& r : results) ASSERT_TRUE(r.ok) << r.error;
+  for (const char* name : {"i_n", "i_s", "i_p"}) {
+    const double whole = results[0].points[0].at(name), fet = results[1].points[0].at(name);
+    std::cout << fmt::format("{}: whole section {:.10e} A, FET models {:.10e} A\n", name, whole, fet);
+    EXPECT_GT(whole, 0) << name;
+    EXPECT_NEAR(fet / whole, 1.0, 1e-10) << name;
+  }
   fs::remove_all(options.build_dir);
 }

@@ -98,6 +98,34 @@ TEST(Kit, UnsetPdkRootThrows) {
 }
 
 // HEADER
+// FET MODELS
+TEST(FetModels, TtSectionKeepsTheFetFilesAlone) {
+  auto kit = open_kit("sky130A");
+  const std::string text = kit.fet_models("tt");
+  const std::string combined = (kit.root / "libs.tech/combined").string();
+  EXPECT_TRUE(contains(text, ".param mismatch_factor=1\n")) << text;
+  for (const std::string kept : {"/continuous/parameters_fet_tt.spice", "/continuous/models_global.spice",
+                                 "/continuous/models_fet.spice", "/sky130_fd_pr__special_nfet_01v8__tt.pm3.spice",
+                                 "/sky130_fd_pr__special_pfet_01v8_hvt__tt.pm3.spice"})
+    EXPECT_TRUE(contains(text, kept + "\n")) << kept;
+  EXPECT_TRUE(contains(text, ".include " + combined + "/continuous/models_fet.spice\n")) << text;
+  for (const std::string left : {"models_diodes", "models_bjt", "models_resistors", "models_capacitors", "all.spice",
+                                 "specialized_cells", "rescap", "parameters_fet_ss"})
+    EXPECT_FALSE(contains(text, left)) << left;
+  EXPECT_TRUE(contains(kit.fet_models("ss"), "/sky130_fd_pr__special_nfet_01v8__ss.pm3.spice\n"));
+}
+
+TEST(FetModels, MissingSectionOrNoFetModelsThrows) {
+  auto kit = open_kit("sky130A");
+  EXPECT_TRUE(contains(failure([&] { kit.fet_models("nokit"); }), "has no section .lib nokit"));
+  Kit cut = kit;
+  cut.root = cases / "fet_models";
+  EXPECT_TRUE(contains(failure([&] { cut.fet_models("tt"); }), "section .lib tt includes no continuous/models_fet.spice"));
+  EXPECT_TRUE(contains(failure([&] { cut.fet_models("xx"); }), "is neither .param nor .include: .option scale=1e-6"));
+  cut.root = cases / "no_such_kit";
+  EXPECT_TRUE(contains(failure([&] { cut.fet_models("tt"); }), "cannot read"));
+}
+
 TEST(Header, KitTypical) {
   Header h = read_header(kit().liberty("tt_025C_1v80"));
   EXPECT_EQ(h.time_unit, "1ns");

@@ -549,7 +549,7 @@ TEST(ThesisPower, SlewsAndLoadAgainstASecondRun) {
   table.name = "thesis_second_run";
   table.deck_template = "tests/cases/thesis_second_run.sp";
   auto num = [](double v) { return fmt::format("{:.9g}", v); };
-  table.vars = {{"models", setup.kit.models().string()},
+  table.vars = {{"models", setup.kit.fet_models(setup.corner.process)},
                 {"process", setup.corner.process},
                 {"inverter_netlist", fs::absolute("build/netlists/extracted/sky130_fd_sc_hd__inv_1.spice").string()},
                 {"inverter", "sky130_fd_sc_hd__inv_1"},

@@ -27,7 +27,7 @@ std::map<std::string, std::string> common_vars(const Setup& setup) {
   return {
       {"cell", setup.cell.name},
       {"corner", setup.corner.name},
-      {"models", setup.kit.models().string()},
+      {"models", setup.kit.fet_models(setup.corner.process)},
       {"process", setup.corner.process},
       {"netlist", fs::absolute(setup.netlist).string()},
       {"temp", num(setup.corner.temp)},

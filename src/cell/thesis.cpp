@@ -102,7 +102,7 @@ spice::Table bench_table(const Setup& setup, const fs::path& inverter_netlist, d
   table.vars = {
       {"cell", setup.cell.name},
       {"corner", setup.corner.name},
-      {"models", setup.kit.models().string()},
+      {"models", setup.kit.fet_models(setup.corner.process)},
       {"process", setup.corner.process},
       {"netlist", fs::absolute(setup.netlist).string()},
       {"inverter_netlist", fs::absolute(inverter_netlist).string()},

@@ -114,7 +114,7 @@ spice::Table device_table(const kit::Kit& kit, const Corner& corner, const Devic
   table.deck_template = decks / "device.sp";
   table.vars = {{"device", device.name},
                 {"corner", corner.name},
-                {"models", kit.models().string()},
+                {"models", kit.fet_models(corner.process)},
                 {"process", corner.process},
                 {"temp", num(corner.temp)},
                 {"model", device.model},
@@ -360,7 +360,7 @@ spice::Table drawn_table(const kit::Kit& kit, const Corner& corner, const std::v
   table.deck_template = decks / "drawn.sp";
   table.vars = {{"device", device.name},
                 {"corner", corner.name},
-                {"models", kit.models().string()},
+                {"models", kit.fet_models(corner.process)},
                 {"process", corner.process},
                 {"temp", num(corner.temp)},
                 {"model", device.model},

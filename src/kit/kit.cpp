@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <optional>
 #include <sstream>
 
 namespace zeflop::kit {
@@ -19,6 +20,84 @@ fs::path cells(const Kit& kit) { return kit.root / "libs.ref" / library_name; }
 
 // KIT PATHS
 fs::path Kit::models() const { return root / "libs.tech" / "combined" / "sky130.lib.spice"; }
+
+// FET MODELS
+// A session that loads the whole tt section spends about 8 s of CPU reading the bipolar, diode,
+// resistor, capacitor, RF and legacy discrete models, which the cells' netlists never name. The
+// section's parameters, its continuous global and FET models and the special FETs of its legacy
+// corner file are kept; a device outside them fails the run as an unknown subcircuit.
+namespace {
+
+std::string lower_text(std::string text) {
+  for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return text;
+}
+
+std::vector<std::string> words_of(const std::string& line) {
+  std::istringstream in(line);
+  std::vector<std::string> words;
+  for (std::string word; in >> word;) words.push_back(word);
+  return words;
+}
+
+// The file an .include or .inc line names, relative to the including file's folder
+std::optional<fs::path> included(const std::vector<std::string>& words, const fs::path& folder) {
+  if (words.size() < 2) return std::nullopt;
+  const std::string keyword = lower_text(words[0]);
+  if (keyword != ".include" && keyword != ".inc") return std::nullopt;
+  std::string name = words[1];
+  if (name.size() >= 2 && (name.front() == '"' || name.front() == '\'')) name = name.substr(1, name.size() - 2);
+  return (folder / name).lexically_normal();
+}
+
+std::vector<std::string> file_lines(const fs::path& path) {
+  std::ifstream in(path);
+  if (!in) throw KitError("cannot read " + path.string());
+  std::vector<std::string> lines;
+  for (std::string line; std::getline(in, line);) lines.push_back(line);
+  return lines;
+}
+
+}  // namespace
+
+std::string Kit::fet_models(const std::string& process) const {
+  const fs::path library = models();
+  const fs::path folder = library.parent_path();
+  std::string text;
+  bool inside = false, found = false, fet = false;
+  for (const std::string& line : file_lines(library)) {
+    auto words = words_of(line);
+    if (words.empty() || words[0][0] == '*') continue;
+    const std::string keyword = lower_text(words[0]);
+    if (!inside) {
+      inside = found = keyword == ".lib" && words.size() == 2 && words[1] == process;
+      continue;
+    }
+    if (keyword == ".endl") break;
+    if (keyword == ".param") {
+      text += line + "\n";
+      continue;
+    }
+    auto path = included(words, folder);
+    if (!path)
+      throw KitError(library.string() + ": a line of section .lib " + process + " is neither .param nor .include: " + line);
+    const std::string name = path->filename().string();
+    const std::string parent = path->parent_path().filename().string();
+    if (parent == "continuous" && (name.rfind("parameters_", 0) == 0 || name == "models_global.spice" || name == "models_fet.spice")) {
+      fet = fet || name == "models_fet.spice";
+      text += ".include " + path->string() + "\n";
+    } else if (parent == "corners" && name == process + ".spice") {
+      for (const std::string& inner : file_lines(*path)) {
+        auto special = included(words_of(inner), path->parent_path());
+        if (special && special->filename().string().rfind("sky130_fd_pr__special_", 0) == 0)
+          text += ".include " + special->string() + "\n";
+      }
+    }
+  }
+  if (!found) throw KitError(library.string() + " has no section .lib " + process);
+  if (!fet) throw KitError(library.string() + ": section .lib " + process + " includes no continuous/models_fet.spice");
+  return text;
+}
 
 fs::path Kit::liberty(const std::string& corner) const {
   return cells(*this) / "lib" / (std::string(library_name) + "__" + corner + ".lib");

@@ -21,6 +21,9 @@ struct Kit {
   std::string name;
   fs::path root;                       // $PDK_ROOT/<name>
   fs::path models() const;             // libs.tech/combined/sky130.lib.spice
+  // The FET models of one process section of models(), as .param and .include lines with absolute
+  // paths (below); a missing section or one without continuous/models_fet.spice throws
+  std::string fet_models(const std::string& process) const;
   fs::path liberty(const std::string& corner) const;   // libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__<corner>.lib
   std::vector<std::string> liberty_corners() const;    // corners of the lib folder's plain files, sorted (no _ccsnoise)
   fs::path spice() const;              // libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -209,7 +209,7 @@ spice::Table bench_table(const cell::Setup& setup, const fs::path& inverter_netl
   table.vars = {
       {"cell", flop_cell},
       {"corner", setup.corner.name},
-      {"models", setup.kit.models().string()},
+      {"models", setup.kit.fet_models(setup.corner.process)},
       {"process", setup.corner.process},
       {"netlist", fs::absolute(setup.netlist).string()},
       {"inverter_netlist", fs::absolute(inverter_netlist).string()},

@@ -1,5 +1,5 @@
 * zeflop test: nfet_01v8 gate charge over a 0.1 V swing at Vds = 0
-.lib {{models}} tt
+{{models}}
 .option gmin=1e-15
 .temp 25
 

@@ -1,5 +1,5 @@
 * zeflop test: off-currents of two drawn transistors and of the same transistors without diffusions at |Vds| = 1.1 V
-.lib {{models}} tt
+{{models}}
 .option gmin=1e-15 abstol=1e-18 gminsteps=0
 .temp 25
 

@@ -1,5 +1,5 @@
 * thesis bench second run: the clock chain and the load inverter against pin capacitances
-.lib {{models}} {{process}}
+{{models}}
 .include {{inverter_netlist}}
 .option gmin=1e-15
 .temp {{temp}}

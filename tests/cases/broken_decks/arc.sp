@@ -1,5 +1,5 @@
 * zeflop arc bench whose subcircuit name does not exist, for the failing-deck test
-.lib {{models}} {{process}}
+{{models}}
 .include {{netlist}}
 .option gmin=1e-15
 .temp {{temp}}
