@@ -26,6 +26,8 @@ The machine must also have these tools, which come with the EDA image rather tha
 | signoff | the project's sign-off |
 | the sky130A kit under `PDK_ROOT` | models (libs.tech/combined), cell SPICE, layouts, LEF and the shipped Liberty |
 
+Every deck loads the FET models of its process section of the kit's libs.tech/combined/sky130.lib.spice: the section's parameters, the continuous global and FET models, and the special FETs of its legacy corner file. The whole section costs about 8 s of CPU per ngspice session in bipolar, diode, resistor, capacitor, RF and legacy models that no cell netlist names. `DeviceSecondLook.FetModelsAgainstTheWholeSection` runs the same devices under both.
+
 ## Sign-off
 
 `signoff` is a tool the project needs. `make lib` runs `signoff run signoff/hd.toml` on the tt_025C_1v80 library it has just built, and `signoff run signoff/dvfs.toml` on the three DVFS libraries, and each output ends with a verdict line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and no release is cut while that list holds a row.
