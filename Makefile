@@ -11,9 +11,10 @@ SAMPLE  := liberty/extracted/$(CORNER)/zeflop_sample.lib
 REPORT  := reports/dfxtp_1_$(CORNER).md
 REGISTER_REPORT := reports/register_$(CORNER).md
 THESIS  := $(BUILD)/thesis/$(CELL).csv
+DVFS_THESIS := $(BUILD)/thesis/$(CELL).dvfs.csv
 SUPPLIES ?= 1.95,1.8,1.6,1.4,1.2,1
 
-.PHONY: all zeflop netlists lib libraries dvfs signoff-dvfs thesis-dvfs devices device-report scaling scaling-report thesis-sample thesis register reports step-study bench signoff sample test clean
+.PHONY: all zeflop netlists lib libraries dvfs signoff-dvfs thesis-dvfs-sample devices device-report scaling scaling-report thesis-sample thesis register reports step-study bench signoff sample test clean
 
 all: lib
 
@@ -40,14 +41,14 @@ lib: libraries
 	$(MAKE) signoff
 	$(MAKE) signoff-dvfs
 
-# Characterise, then at once sweep and fit the devices, run the thesis bench at 1.8 V and the
-# register check, and characterise the DVFS corners, so that the thesis searches' serial rounds and
-# the slot runs leave no core idle (make prints each part's output whole); then the supply scaling,
-# whose leakage runs at 1.2, 1.4, 1.6 and 1.8 V the libraries' own runs serve from the cache; map
-# the small design on every library
+# Characterise, then at once sweep and fit the devices, run the thesis bench at 1.8 V, 1.6 V and
+# 1.4 V and the register check, and characterise the DVFS corners, so that the thesis searches'
+# serial rounds and the slot runs leave no core idle (make prints each part's output whole); then
+# the supply scaling, whose leakage runs at 1.2, 1.4, 1.6 and 1.8 V the libraries' own runs serve
+# from the cache; map the small design on every library
 libraries: netlists
 	$(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --jobs $(JOBS) --out $(LIB)
-	$(MAKE) --output-sync=target -j 6 devices thesis-sample register dvfs-libs
+	$(MAKE) --output-sync=target -j 7 devices thesis-sample thesis-dvfs-sample register dvfs-libs
 	$(MAKE) scaling
 	$(MAKE) check-mapping MAPPED="$(LIB) $(DVFS_LIBS)"
 
@@ -121,12 +122,10 @@ register: netlists
 thesis-sample: netlists
 	$(ZEFLOP) thesis --cell $(CELL) --supplies 1.8 --clock 2e9@1.8 --jobs $(JOBS) --csv $(THESIS)
 
-# The thesis bench at 1.6 and 1.4 V against the DVFS libraries of the last make lib, outside CI
-# (signoff/pending): its test is disabled in CI and run here
-thesis-dvfs: netlists
-	$(ZEFLOP) thesis --cell $(CELL) --supplies 1.6,1.4 --jobs $(JOBS) --csv $(BUILD)/thesis/$(CELL).dvfs.csv
-	ZEFLOP_BINARY=$(ZEFLOP) $(CMAKE_DIR)/zeflop_tests --gtest_also_run_disabled_tests \
-	  --gtest_filter='ThesisPower.DISABLED_AgainstTheDvfsLibrariesAtOnePointSixAndOnePointFour'
+# The thesis bench at 1.6 and 1.4 V, with no Vmin search, whose settled clock the tests hold
+# against the DVFS libraries
+thesis-dvfs-sample: netlists
+	$(ZEFLOP) thesis --cell $(CELL) --supplies 1.6,1.4 --jobs $(JOBS) --csv $(DVFS_THESIS)
 
 # The whole thesis method, its committed report and plots
 thesis: netlists
@@ -150,7 +149,10 @@ sample: lib
 $(THESIS):
 	$(MAKE) thesis-sample
 
-test: netlists $(THESIS)
+$(DVFS_THESIS):
+	$(MAKE) thesis-dvfs-sample
+
+test: netlists $(THESIS) $(DVFS_THESIS)
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
 
 clean:

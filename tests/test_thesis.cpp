@@ -74,7 +74,7 @@ zeflop::report::ThesisRow row_at(double vdd, const fs::path& csv = thesis_csv) {
   auto rows = zeflop::report::read_thesis_csv(csv);
   auto row = std::find_if(rows.begin(), rows.end(), [vdd](const auto& r) { return std::abs(r.vdd - vdd) < 1e-9; });
   if (row == rows.end())
-    throw std::runtime_error(fmt::format("{} has no {:g} V row; run make thesis-sample or make thesis-dvfs", csv.string(), vdd));
+    throw std::runtime_error(fmt::format("{} has no {:g} V row; run make thesis-sample or make thesis-dvfs-sample", csv.string(), vdd));
   return *row;
 }
 
@@ -521,10 +521,8 @@ void against_liberty(double vdd, const std::string& corner, const fs::path& csv 
 
 TEST(ThesisPower, AgainstLibertyEventEnergies) { against_liberty(1.8, "tt_025C_1v80"); }
 
-// The same at two DVFS corners, against their own libraries, on the thesis runs of make thesis-dvfs.
-// Disabled in CI, whose 60 minutes cannot hold the thesis searches at two more supplies (signoff/
-// pending); make thesis-dvfs runs it
-TEST(ThesisPower, DISABLED_AgainstTheDvfsLibrariesAtOnePointSixAndOnePointFour) {
+// The same at two DVFS corners, against their own libraries, on the thesis runs of make libraries
+TEST(ThesisPower, AgainstTheDvfsLibrariesAtOnePointSixAndOnePointFour) {
   for (auto [vdd, corner] : std::vector<std::pair<double, std::string>>{{1.6, "tt_025C_1v60"}, {1.4, "tt_025C_1v40"}}) {
     SCOPED_TRACE(corner);
     against_liberty(vdd, corner, dvfs_thesis_csv);

@@ -9,7 +9,7 @@ The first sample is sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 (tt models, 1.8 V, 
 Two commands do all the work, from the project's root:
 
 ```
-make lib     # extract, characterise dfxtp_1, sweep and fit the devices, predict dfxtp_1's energies and leakage at unseen supplies, run the thesis bench at 1.8 V and the register check, map a design, sign off; then dfxtp_1 at the DVFS corners and their sign-off
+make lib     # extract, characterise dfxtp_1, sweep and fit the devices, predict dfxtp_1's energies and leakage at unseen supplies, run the thesis bench at 1.8, 1.6 and 1.4 V and the register check, map a design, sign off; then dfxtp_1 at the DVFS corners and their sign-off
 make test    # build and run the unit and bench tests with ctest
 ```
 
@@ -49,7 +49,7 @@ Every deck loads the FET models of its process section of the kit's libs.tech/co
 | `make scaling` | the same at tt_025C_1v80, after `make devices`; `make lib` and CI run it |
 | `make scaling-report` | the same with reports/scaling_dfxtp_1.md and its plots (outside CI) |
 | `make thesis` | the whole thesis method on dfxtp_1 (six supplies, two clock points), reports/dfxtp_1_thesis.md and its plots |
-| `make thesis-dvfs` | the thesis bench at 1.6 and 1.4 V against the DVFS libraries of the last `make lib` (P_clk/f and P_toggle/f at a settled clock within 2%), outside CI (signoff/pending) |
+| `make thesis-dvfs-sample` | the thesis bench at 1.6 and 1.4 V with no Vmin search; `make lib` and CI run it, and `ThesisPower.AgainstTheDvfsLibrariesAtOnePointSixAndOnePointFour` holds its P_clk/f and P_toggle/f at a settled clock within 2% of the DVFS libraries |
 | `zeflop register --lib FILE --corner C` | the 4-bit register check on a written Liberty (below); `--report` writes its Markdown report |
 | `make register` | the register check on the built Liberty; it fails when a gate misses |
 | `make check-mapping MAPPED="FILES"` | maps a small design onto each written Liberty with Yosys (below) |
