@@ -233,7 +233,13 @@ and its handling of bad input. The plan was changed, and a reviewer read the cha
        capacitance, held and data-while-low benches take reltol 1e-4 with the same chgtol and
        trtol (reports/step_study.md, the run at commit 22e001d). A tighter control (reltol 1e-5, chgtol 1e-20 C) was left out of the
        candidates after one register run at it ended in "timestep too small" after 678 s. CI runs
-       one point of every bench whose setting is not the reference against it.
+       one point of every bench whose setting is not the reference against it. Every ngspice
+       session also spent about 8 s of CPU loading the whole tt section of the kit's model
+       library, so the decks now load its FET models alone (same results in every printed digit,
+       ``DeviceSecondLook.FetModelsAgainstTheWholeSection``). With the nine supplies in CI, a run
+       of ``.ci/run`` on a clean clone with 2 cores took 65 min 1 s before that change (at
+       7e1818e), and 41 min 16 s after it with the thesis bench against the DVFS libraries added
+       (at 9489eb7).
      - ``StepStudy.FirstPointOfEachBenchAgainstTheReference``; CI time on 2 cores, given at each
        landing
    * - 14
