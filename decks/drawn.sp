@@ -6,10 +6,10 @@
 * the first point's sizes, because the binned models have no bin at every width
 .param w={{first_width}} l={{first_length}} ad=0 as=0 pd=0 ps=0
 * SOURCE AND BIAS
-* One transistor with the sizes and diffusions that the cell's netlist draws for it. The drain
-* diffusion's junction leaks beside the channel, and the kit subcircuit without ad, as, pd and ps has
-* none of that. The source and bulk sit at {{source}} V, and the gate and drain sources are taken from
-* the source node, so their values are Vgs and Vds.
+* One transistor with the sizes and diffusions that the cell's netlist draws for it, because the
+* diffusions change its off-current, and the kit subcircuit's default of zero for ad, as, pd and ps
+* gives another. The source and bulk sit at {{source}} V, and the gate and drain sources are taken
+* from the source node, so their values are Vgs and Vds.
 vs s 0 {{source}}
 vd d s 0
 vg g s 0

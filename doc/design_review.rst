@@ -62,8 +62,9 @@ First review
        were predicted 5.20% to 6.19% high at 1.1 V (run at commit c66b20c). The law's device currents
        were then changed, after that miss was seen: In and Ip are now laws fitted to the summed
        off-currents of the cell's own transistors, each swept with the diffusions that the
-       extracted netlist draws, whose junctions leak beside the channels. The check supplies enter
-       no fit.
+       extracted netlist draws. Without them the kit subcircuit leaks 16% more than dfxtp_1's X0
+       (nfet_01v8) at 1.1 V and 2.8 times X4 (pfet_01v8_hvt); the physical cause in the models was
+       not traced. The check supplies enter no fit.
      - ``DeviceFit.OffLawRecoversBothTerms``; the playback gate (``make devices``, reports/devices_tt_025C.md);
        ``DeviceSecondLook.DrawnOffCurrentAgainstAnOperatingPoint``; the scaling gate
        (``make scaling``, reports/scaling_dfxtp_1.md)

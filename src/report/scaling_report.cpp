@@ -86,9 +86,10 @@ std::string scaling_report(const scaling::ScalingResult& r, const std::string& c
          "extracted netlist draws for it. Cg(V) is their summed Cgg at Vgs = V, Vds = 0. In is the off-current law "
          "fitted to the nfets' summed current at Vgs = 0 over Vds, and Ip the same for the pfets, both over "
       << fmt::format("{:g} to {:g} V", device::off_vmin, device::off_vmax)
-      << ". The drain diffusions' junctions leak beside the channels, and their share of the current falls as the "
-         "supply rises, so laws of the kit's devices without diffusions give the wrong shape. The leakage coefficients "
-         "are held at zero or above.\n\n";
+      << ". The diffusions change the off-current, and the kit subcircuit's default of zero for ad, as, pd and ps "
+         "gives another, so laws of the devices without diffusions predicted seven of the eight states 5.2% to 6.2% "
+         "high at 1.1 V (the run at commit c66b20c, before this sweep). The leakage coefficients are held at zero or "
+         "above.\n\n";
   out << "| Law | devices | total W (um) | I0 (fA) | s (1/V) | A (fA/V) | B (V) | E (V) | worst residual | at | median |\n"
       << table_rule(11);
   for (auto [name, law, count] : {std::tuple{"In", &r.facts.nfet_law, r.facts.nfet_count},

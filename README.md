@@ -83,9 +83,12 @@ the same ladder as the library's. The clock-only and toggle energies per cycle a
 a Cg(V)/Cg(1.8) V^2 + b V max(0, V - Vtn - |Vtp|)^(alpha + 1), and each state's leakage as
 V (c_n In(V) + c_p Ip(V)), on the training supplies alone. Vtn, |Vtp| and alpha come from the
 device fits. Cg(V), In and Ip come from a sweep of each of the cell's transistors with the sizes
-and diffusions (ad, as, pd, ps) that the extracted netlist draws for it, because the drain
-junctions leak beside the channels. Every prediction at a check supply must be within 5% of the
-simulation, with no absolute floor, and the command fails otherwise.
+and diffusions (ad, as, pd, ps) that the extracted netlist draws for it, because the diffusions
+change the off-current: at |Vds| = 1.1 V the kit subcircuit without them (its default of zero)
+leaks 16% more than dfxtp_1's X0 (nfet_01v8) as drawn and 2.8 times X4 (pfet_01v8_hvt), as
+`DeviceSecondLook.DrawnOffCurrentAgainstAnOperatingPoint` prints. Every prediction at a check
+supply must be within 5% of the simulation, with no absolute floor, and the command fails
+otherwise.
 
 ## Register check
 
