@@ -236,8 +236,11 @@ and its handling of bad input. The plan was changed, and a reviewer read the cha
        candidates after one register run at it ended in "timestep too small" after 678 s. CI runs
        one point of every bench whose setting is not the reference against it. Every ngspice
        session also spent about 8 s of CPU loading the whole tt section of the kit's model
-       library, so the decks now load its FET models alone (same results in every printed digit,
-       ``DeviceSecondLook.FetModelsAgainstTheWholeSection``). With the nine supplies in CI, a run
+       library, so the decks now load its FET models alone. The three devices' off-currents agree
+       in every printed digit (``DeviceSecondLook.FetModelsAgainstTheWholeSection``), the
+       tt_025C_1v80 Liberty from an empty cache equals the committed sample, and the scaling
+       report's figures moved by at most one unit in their last printed digit (at 3884ef3 and at
+       5101599). With the nine supplies in CI, a run
        of ``.ci/run`` on a clean clone with 2 cores took 65 min 1 s before that change (at
        7e1818e), and 41 min 16 s after it with the thesis bench against the DVFS libraries added
        (at 9489eb7).

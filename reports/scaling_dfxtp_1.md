@@ -1,6 +1,6 @@
 # Supply scaling of sky130_fd_sc_hd__dfxtp_1, extracted netlist
 
-Made by `zeflop scaling --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80 --jobs 6 --report reports/scaling_dfxtp_1.md --plots reports/plots` at commit 3884ef3. Every figure below is from that run, at the process and temperature of tt_025C_1v80, with the device fits of tt_025C (reports/devices_tt_025C.md).
+Made by `zeflop scaling --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80 --jobs 2 --report reports/scaling_dfxtp_1.md --plots reports/plots` at commit 5101599. Every figure below is from that run, at the process and temperature of tt_025C_1v80, with the device fits of tt_025C (reports/devices_tt_025C.md).
 
 We measure the cell's energies and leakage at the training supplies and at the check supplies, fit one law per figure on the training supplies alone, and predict every supply. The arc bench runs two of the grid's points at every supply, the 0.0531 ns CK slew with the 3.43 fF load and with the heaviest load, and the leakage bench every state, clocked in and read back as in the library. The grid and thresholds are those of the kit's corner nearest in supply and temperature, tt_025C_1v80. Each figure is an energy per cycle as the written Liberty sums it: the clock-only cycle is r_h + f_h, and a cycle in which Q toggles adds the Q arc (rise and fall averaged), the D edge (averaged) and CL VDD^2 / 2 of switching.
 
@@ -15,12 +15,12 @@ The arc bench's slot is set per supply from a ladder of 8, 12, 16, 24, 32 ns: a 
 
 | VDD (V) | slot (ns) | shorter slots rejected |
 |---|---|---|
-| 1.10 | 32 | 8 ns: arc point slew 0.05313 ns load 162.1 fF: Q after slot 20 reads 0.5302 V, expected high ; Q after slot 26 reads 0.5303 V, expected high ; Q after slot 8 reads 0.53 V, expected high ; ; 12 ns: arc point slew 0.05313 ns load 162.1 fF: Q after slot 20 reads 0.7917 V, expected high ; Q after slot 26 reads 0.7917 V, expected high ; Q after slot 8 reads 0.7915 V, expected high ; ; 16 ns: slot 8 (e_t.rise) ends at 6590 nA above the quietest slot, slot 20 (unbooked) ends at 6567 nA above the quietest slot, slot 26 (unbooked) ends at 6540 nA above the quietest slot; 24 ns: slot 8 (e_t.rise) ends at 398.9 nA above the quietest slot, slot 20 (unbooked) ends at 396.2 nA above the quietest slot, slot 26 (unbooked) ends at 400.8 nA above the quietest slot |
-| 1.20 | 24 | 8 ns: arc point slew 0.05313 ns load 162.1 fF: Q after slot 20 reads 0.927 V, expected high ; Q after slot 26 reads 0.927 V, expected high ; Q after slot 8 reads 0.927 V, expected high ; ; 12 ns: slot 8 (e_t.rise) ends at 4732 nA above the quietest slot, slot 20 (unbooked) ends at 4750 nA above the quietest slot, slot 26 (unbooked) ends at 4731 nA above the quietest slot; 16 ns: slot 8 (e_t.rise) ends at 485.8 nA above the quietest slot, slot 20 (unbooked) ends at 502.4 nA above the quietest slot, slot 26 (unbooked) ends at 487.2 nA above the quietest slot |
-| 1.30 | 16 | 8 ns: slot 8 (e_t.rise) ends at 1.091e+04 nA above the quietest slot, slot 20 (unbooked) ends at 1.053e+04 nA above the quietest slot, slot 26 (unbooked) ends at 1.053e+04 nA above the quietest slot; 12 ns: slot 8 (e_t.rise) ends at 587 nA above the quietest slot, slot 20 (unbooked) ends at 595.2 nA above the quietest slot, slot 26 (unbooked) ends at 599.1 nA above the quietest slot |
-| 1.40 | 12 | 8 ns: slot 8 (e_t.rise) ends at 3497 nA above the quietest slot, slot 20 (unbooked) ends at 3406 nA above the quietest slot, slot 26 (unbooked) ends at 3370 nA above the quietest slot |
-| 1.50 | 12 | 8 ns: slot 8 (e_t.rise) ends at 1097 nA above the quietest slot, slot 20 (unbooked) ends at 1119 nA above the quietest slot, slot 26 (unbooked) ends at 1060 nA above the quietest slot |
-| 1.60 | 12 | 8 ns: slot 8 (e_t.rise) ends at 396.2 nA above the quietest slot, slot 20 (unbooked) ends at 382.9 nA above the quietest slot, slot 26 (unbooked) ends at 389.5 nA above the quietest slot |
+| 1.10 | 32 | 8 ns: arc point slew 0.05313 ns load 162.1 fF: Q after slot 20 reads 0.5302 V, expected high ; Q after slot 26 reads 0.5303 V, expected high ; Q after slot 8 reads 0.53 V, expected high ; ; 12 ns: arc point slew 0.05313 ns load 162.1 fF: Q after slot 20 reads 0.7917 V, expected high ; Q after slot 26 reads 0.7917 V, expected high ; Q after slot 8 reads 0.7915 V, expected high ; ; 16 ns: slot 8 (e_t.rise) ends at 6530 nA above the quietest slot, slot 20 (unbooked) ends at 6544 nA above the quietest slot, slot 26 (unbooked) ends at 6533 nA above the quietest slot; 24 ns: slot 8 (e_t.rise) ends at 399 nA above the quietest slot, slot 20 (unbooked) ends at 404.5 nA above the quietest slot, slot 26 (unbooked) ends at 400 nA above the quietest slot |
+| 1.20 | 24 | 8 ns: arc point slew 0.05313 ns load 162.1 fF: Q after slot 20 reads 0.927 V, expected high ; Q after slot 26 reads 0.927 V, expected high ; Q after slot 8 reads 0.927 V, expected high ; ; 12 ns: slot 8 (e_t.rise) ends at 4738 nA above the quietest slot, slot 20 (unbooked) ends at 4724 nA above the quietest slot, slot 26 (unbooked) ends at 4807 nA above the quietest slot; 16 ns: slot 8 (e_t.rise) ends at 493.9 nA above the quietest slot, slot 20 (unbooked) ends at 493.5 nA above the quietest slot, slot 26 (unbooked) ends at 493 nA above the quietest slot |
+| 1.30 | 16 | 8 ns: slot 8 (e_t.rise) ends at 1.067e+04 nA above the quietest slot, slot 20 (unbooked) ends at 1.069e+04 nA above the quietest slot, slot 26 (unbooked) ends at 1.052e+04 nA above the quietest slot; 12 ns: slot 8 (e_t.rise) ends at 591.5 nA above the quietest slot, slot 20 (unbooked) ends at 602.5 nA above the quietest slot, slot 26 (unbooked) ends at 608.3 nA above the quietest slot |
+| 1.40 | 12 | 8 ns: slot 8 (e_t.rise) ends at 3422 nA above the quietest slot, slot 20 (unbooked) ends at 3481 nA above the quietest slot, slot 26 (unbooked) ends at 3378 nA above the quietest slot |
+| 1.50 | 12 | 8 ns: slot 8 (e_t.rise) ends at 1100 nA above the quietest slot, slot 20 (unbooked) ends at 1118 nA above the quietest slot, slot 26 (unbooked) ends at 1116 nA above the quietest slot |
+| 1.60 | 12 | 8 ns: slot 8 (e_t.rise) ends at 398.2 nA above the quietest slot, slot 20 (unbooked) ends at 396.7 nA above the quietest slot, slot 26 (unbooked) ends at 379.6 nA above the quietest slot |
 | 1.70 | 8 | none |
 | 1.80 | 8 | none |
 | 1.95 | 8 | none |
@@ -29,7 +29,7 @@ The arc bench's slot is set per supply from a ladder of 8, 12, 16, 24, 32 ns: a 
 
 Each energy is fitted as E(V) = a Cg(V)/Cg(1.8) V^2 + b V max(0, V - Vtn - |Vtp|)^(alpha + 1), and each state's leakage as P(V) = V (c_n In(V) + c_p Ip(V)), by least squares on relative errors. From the device fits: Vtn = 0.8355 V, |Vtp| = 0.8944 V and alpha = 1.3061 (the mean of the two devices' drive laws), so the second term is zero below 1.730 V, where the base is clamped at zero.
 
-Cg(V), In and Ip come from the cell's own 24 transistors (12 nfets and 12 pfets of sky130_fd_pr__nfet_01v8, sky130_fd_pr__special_nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt), each swept alone with the sizes and diffusions (ad, as, pd, ps) that the extracted netlist draws for it. Cg(V) is their summed Cgg at Vgs = V, Vds = 0. In is the off-current law fitted to the nfets' summed current at Vgs = 0 over Vds, and Ip the same for the pfets, both over 0.1 to 1.95 V. The drain diffusions' junctions leak beside the channels, and their share of the current falls as the supply rises, so laws of the kit's devices without diffusions give the wrong shape. The leakage coefficients are held at zero or above.
+Cg(V), In and Ip come from the cell's own 24 transistors (12 nfets and 12 pfets of sky130_fd_pr__nfet_01v8, sky130_fd_pr__special_nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt), each swept alone with the sizes and diffusions (ad, as, pd, ps) that the extracted netlist draws for it. Cg(V) is their summed Cgg at Vgs = V, Vds = 0. In is the off-current law fitted to the nfets' summed current at Vgs = 0 over Vds, and Ip the same for the pfets, both over 0.1 to 1.95 V. The diffusions change the off-current, and the kit subcircuit's default of zero for ad, as, pd and ps gives another, so laws of the devices without diffusions predicted seven of the eight states 5.2% to 6.2% high at 1.1 V (the run at commit c66b20c, before this sweep). The leakage coefficients are held at zero or above.
 
 | Law | devices | total W (um) | I0 (fA) | s (1/V) | A (fA/V) | B (V) | E (V) | worst residual | at | median |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -38,10 +38,10 @@ Cg(V), In and Ip come from the cell's own 24 transistors (12 nfets and 12 pfets 
 
 | Figure | a (fJ/V^2) or c_n | b (fJ/V^(alpha+2)) or c_p |
 |---|---|---|
-| clock-only energy per cycle at 0.05313 ns, 3.435 fF | 13.1287 | -18.3574 |
-| toggle energy per cycle at 0.05313 ns, 3.435 fF | 26.7479 | -11.9881 |
-| clock-only energy per cycle at 0.05313 ns, 162.1 fF | 13.1287 | -18.3469 |
-| toggle energy per cycle at 0.05313 ns, 162.1 fF | 107.1556 | -87.6376 |
+| clock-only energy per cycle at 0.05313 ns, 3.435 fF | 13.1285 | -18.3363 |
+| toggle energy per cycle at 0.05313 ns, 3.435 fF | 26.7474 | -12.0468 |
+| clock-only energy per cycle at 0.05313 ns, 162.1 fF | 13.1287 | -18.3518 |
+| toggle energy per cycle at 0.05313 ns, 162.1 fF | 107.1546 | -87.7055 |
 | leakage of !CLK&!D&!Q | 0.3012 | 0.3887 |
 | leakage of !CLK&!D&Q | 0.4076 | 0.2877 |
 | leakage of !CLK&D&!Q | 0.4673 | 0.4239 |
@@ -59,57 +59,57 @@ The error is predicted over measured, less one. At a check supply it must be wit
 
 | VDD (V) | role | measured (fJ) | predicted (fJ) | error |
 |---|---|---|---|---|
-| 1.10 | check | 15.6968 | 15.1969 | -3.18% |
-| 1.20 | training | 18.7267 | 18.3758 | -1.87% |
-| 1.30 | check | 21.9905 | 21.7737 | -0.99% |
-| 1.40 | training | 25.4883 | 25.4095 | -0.31% |
-| 1.50 | check | 29.2182 | 29.2967 | +0.27% |
-| 1.60 | training | 33.1855 | 33.4438 | +0.78% |
-| 1.70 | check | 37.3975 | 37.8562 | +1.23% |
-| 1.80 | training | 41.8569 | 42.4650 | +1.45% |
-| 1.95 | training | 49.0294 | 48.9744 | -0.11% |
+| 1.10 | check | 15.6966 | 15.1967 | -3.18% |
+| 1.20 | training | 18.7265 | 18.3756 | -1.87% |
+| 1.30 | check | 21.9901 | 21.7734 | -0.99% |
+| 1.40 | training | 25.4879 | 25.4092 | -0.31% |
+| 1.50 | check | 29.2182 | 29.2962 | +0.27% |
+| 1.60 | training | 33.1845 | 33.4433 | +0.78% |
+| 1.70 | check | 37.3971 | 37.8556 | +1.23% |
+| 1.80 | training | 41.8568 | 42.4645 | +1.45% |
+| 1.95 | training | 49.0299 | 48.9750 | -0.11% |
 
 ### toggle energy per cycle at 0.05313 ns, 3.435 fF
 
 | VDD (V) | role | measured (fJ) | predicted (fJ) | error |
 |---|---|---|---|---|
-| 1.10 | check | 31.6533 | 30.9617 | -2.18% |
-| 1.20 | training | 37.9542 | 37.4383 | -1.36% |
-| 1.30 | check | 44.5662 | 44.3610 | -0.46% |
-| 1.40 | training | 51.6036 | 51.7684 | +0.32% |
-| 1.50 | check | 59.6363 | 59.6880 | +0.09% |
-| 1.60 | training | 67.9638 | 68.1372 | +0.26% |
-| 1.70 | check | 76.2104 | 77.1268 | +1.20% |
-| 1.80 | training | 85.9102 | 86.6161 | +0.82% |
-| 1.95 | training | 101.3533 | 101.2885 | -0.06% |
+| 1.10 | check | 31.6543 | 30.9611 | -2.19% |
+| 1.20 | training | 37.9537 | 37.4376 | -1.36% |
+| 1.30 | check | 44.5642 | 44.3602 | -0.46% |
+| 1.40 | training | 51.6076 | 51.7675 | +0.31% |
+| 1.50 | check | 59.6395 | 59.6869 | +0.08% |
+| 1.60 | training | 67.9637 | 68.1360 | +0.25% |
+| 1.70 | check | 76.2146 | 77.1254 | +1.20% |
+| 1.80 | training | 85.8978 | 86.6144 | +0.83% |
+| 1.95 | training | 101.3489 | 101.2832 | -0.06% |
 
 ### clock-only energy per cycle at 0.05313 ns, 162.1 fF
 
 | VDD (V) | role | measured (fJ) | predicted (fJ) | error |
 |---|---|---|---|---|
-| 1.10 | check | 15.6965 | 15.1969 | -3.18% |
-| 1.20 | training | 18.7267 | 18.3758 | -1.87% |
-| 1.30 | check | 21.9904 | 21.7737 | -0.99% |
-| 1.40 | training | 25.4883 | 25.4095 | -0.31% |
-| 1.50 | check | 29.2183 | 29.2967 | +0.27% |
-| 1.60 | training | 33.1852 | 33.4438 | +0.78% |
-| 1.70 | check | 37.3970 | 37.8561 | +1.23% |
+| 1.10 | check | 15.6966 | 15.1969 | -3.18% |
+| 1.20 | training | 18.7268 | 18.3758 | -1.87% |
+| 1.30 | check | 21.9901 | 21.7737 | -0.98% |
+| 1.40 | training | 25.4882 | 25.4095 | -0.31% |
+| 1.50 | check | 29.2195 | 29.2967 | +0.26% |
+| 1.60 | training | 33.1851 | 33.4438 | +0.78% |
+| 1.70 | check | 37.3971 | 37.8562 | +1.23% |
 | 1.80 | training | 41.8572 | 42.4650 | +1.45% |
-| 1.95 | training | 49.0300 | 48.9751 | -0.11% |
+| 1.95 | training | 49.0297 | 48.9748 | -0.11% |
 
 ### toggle energy per cycle at 0.05313 ns, 162.1 fF
 
 | VDD (V) | role | measured (fJ) | predicted (fJ) | error |
 |---|---|---|---|---|
-| 1.10 | check | 127.7378 | 124.0368 | -2.90% |
-| 1.20 | training | 152.3211 | 149.9827 | -1.54% |
-| 1.30 | check | 178.8114 | 177.7161 | -0.61% |
-| 1.40 | training | 207.3244 | 207.3914 | +0.03% |
-| 1.50 | check | 238.4296 | 239.1182 | +0.29% |
-| 1.60 | training | 271.4284 | 272.9670 | +0.57% |
-| 1.70 | check | 305.9412 | 308.9803 | +0.99% |
-| 1.80 | training | 343.4913 | 346.8409 | +0.98% |
-| 1.95 | training | 403.7272 | 403.4222 | -0.08% |
+| 1.10 | check | 127.7386 | 124.0357 | -2.90% |
+| 1.20 | training | 152.3205 | 149.9814 | -1.54% |
+| 1.30 | check | 178.8093 | 177.7146 | -0.61% |
+| 1.40 | training | 207.3279 | 207.3896 | +0.03% |
+| 1.50 | check | 238.4324 | 239.1161 | +0.29% |
+| 1.60 | training | 271.4265 | 272.9646 | +0.57% |
+| 1.70 | check | 305.9451 | 308.9776 | +0.99% |
+| 1.80 | training | 343.4765 | 346.8376 | +0.98% |
+| 1.95 | training | 403.7207 | 403.4146 | -0.08% |
 
 ### leakage of !CLK&!D&!Q
 
@@ -231,24 +231,24 @@ The parts of the toggle energy per cycle, in fJ.
 
 | VDD (V) | load (fF) | r_h | f_h | Q arc | D edge | CL VDD^2 / 2 | clock-only | toggle |
 |---|---|---|---|---|---|---|---|---|
-| 1.10 | 3.43 | 7.019 | 8.678 | 12.846 | 1.033 | 2.078 | 15.697 | 31.653 |
-| 1.10 | 162.06 | 7.019 | 8.678 | 12.964 | 1.033 | 98.045 | 15.696 | 127.738 |
-| 1.20 | 3.43 | 8.346 | 10.381 | 15.546 | 1.208 | 2.473 | 18.727 | 37.954 |
+| 1.10 | 3.43 | 7.019 | 8.678 | 12.847 | 1.033 | 2.078 | 15.697 | 31.654 |
+| 1.10 | 162.06 | 7.019 | 8.678 | 12.964 | 1.033 | 98.045 | 15.697 | 127.739 |
+| 1.20 | 3.43 | 8.345 | 10.381 | 15.546 | 1.208 | 2.473 | 18.726 | 37.954 |
 | 1.20 | 162.06 | 8.346 | 10.381 | 15.704 | 1.208 | 116.682 | 18.727 | 152.321 |
-| 1.30 | 3.43 | 9.770 | 12.221 | 18.281 | 1.392 | 2.902 | 21.991 | 44.566 |
-| 1.30 | 162.06 | 9.770 | 12.221 | 18.490 | 1.392 | 136.939 | 21.990 | 178.811 |
-| 1.40 | 3.43 | 11.290 | 14.198 | 21.165 | 1.585 | 3.366 | 25.488 | 51.604 |
-| 1.40 | 162.06 | 11.290 | 14.198 | 21.435 | 1.585 | 158.817 | 25.488 | 207.324 |
-| 1.50 | 3.43 | 12.904 | 16.314 | 24.769 | 1.785 | 3.864 | 29.218 | 59.636 |
-| 1.50 | 162.06 | 12.904 | 16.314 | 25.111 | 1.785 | 182.315 | 29.218 | 238.430 |
-| 1.60 | 3.43 | 14.614 | 18.572 | 28.385 | 1.997 | 4.396 | 33.186 | 67.964 |
-| 1.60 | 162.06 | 14.614 | 18.572 | 28.812 | 1.997 | 207.434 | 33.185 | 271.428 |
-| 1.70 | 3.43 | 16.422 | 20.975 | 31.629 | 2.221 | 4.963 | 37.397 | 76.210 |
-| 1.70 | 162.06 | 16.422 | 20.975 | 32.150 | 2.221 | 234.174 | 37.397 | 305.941 |
-| 1.80 | 3.43 | 18.330 | 23.527 | 36.029 | 2.461 | 5.564 | 41.857 | 85.910 |
-| 1.80 | 162.06 | 18.330 | 23.527 | 36.640 | 2.461 | 262.534 | 41.857 | 343.491 |
-| 1.95 | 3.43 | 21.385 | 27.644 | 42.934 | 2.860 | 6.530 | 49.029 | 101.353 |
-| 1.95 | 162.06 | 21.385 | 27.645 | 43.725 | 2.860 | 308.113 | 49.030 | 403.727 |
+| 1.30 | 3.43 | 9.770 | 12.221 | 18.280 | 1.392 | 2.902 | 21.990 | 44.564 |
+| 1.30 | 162.06 | 9.770 | 12.221 | 18.488 | 1.392 | 136.939 | 21.990 | 178.809 |
+| 1.40 | 3.43 | 11.290 | 14.198 | 21.169 | 1.585 | 3.366 | 25.488 | 51.608 |
+| 1.40 | 162.06 | 11.290 | 14.198 | 21.438 | 1.585 | 158.817 | 25.488 | 207.328 |
+| 1.50 | 3.43 | 12.904 | 16.314 | 24.772 | 1.785 | 3.864 | 29.218 | 59.639 |
+| 1.50 | 162.06 | 12.905 | 16.314 | 25.112 | 1.786 | 182.315 | 29.220 | 238.432 |
+| 1.60 | 3.43 | 14.613 | 18.571 | 28.386 | 1.997 | 4.396 | 33.185 | 67.964 |
+| 1.60 | 162.06 | 14.613 | 18.572 | 28.811 | 1.997 | 207.434 | 33.185 | 271.427 |
+| 1.70 | 3.43 | 16.422 | 20.975 | 31.634 | 2.221 | 4.963 | 37.397 | 76.215 |
+| 1.70 | 162.06 | 16.422 | 20.975 | 32.154 | 2.221 | 234.174 | 37.397 | 305.945 |
+| 1.80 | 3.43 | 18.330 | 23.527 | 36.017 | 2.460 | 5.564 | 41.857 | 85.898 |
+| 1.80 | 162.06 | 18.330 | 23.527 | 36.625 | 2.461 | 262.534 | 41.857 | 343.477 |
+| 1.95 | 3.43 | 21.385 | 27.644 | 42.930 | 2.860 | 6.530 | 49.030 | 101.349 |
+| 1.95 | 162.06 | 21.385 | 27.645 | 43.719 | 2.859 | 308.113 | 49.030 | 403.721 |
 
 ## Plots
 
@@ -265,6 +265,6 @@ The parts of the toggle energy per cycle, in fJ.
 | ngspice sessions | 45 |
 | sessions from the cache | 0 |
 | transients run | 114 |
-| ngspice CPU time, user plus system (s) | 788.1 |
-| wall time with --jobs 6 (s) | 187.4 |
-| CPU time over wall time | 4.21 |
+| ngspice CPU time, user plus system (s) | 333.8 |
+| wall time with --jobs 2 (s) | 186.1 |
+| CPU time over wall time | 1.79 |
