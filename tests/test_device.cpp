@@ -371,7 +371,7 @@ TEST(DrawnDevices, OneModelPerSessionAndEveryValueRead) {
 }
 
 // The drawn sweeps of dfxtp_1's X0 (nfet_01v8) and X4 (pfet_01v8_hvt) at |Vds| = 1.1 V against an
-// operating point of each, written out by hand with the same sizes and diffusions. The same devices
+// operating point of each in tests/cases/drawn_op.sp, with the same sizes and diffusions. The same devices
 // without diffusions leak more than 10% apart from the drawn ones there, so a sweep that dropped the
 // diffusions cannot pass.
 TEST(DeviceSecondLook, DrawnOffCurrentAgainstAnOperatingPoint) {

@@ -47,6 +47,39 @@ double size_um(const std::string& text, const std::string& where) {
   return std::round(spice_value(text, where) * 1e6) / 1e6;
 }
 
+// NETLIST INSTANCES
+// The subcircuit instance lines (X...) of a netlist, split into words, each with its file and line
+struct InstanceLine {
+  std::string where;
+  std::vector<std::string> words;
+};
+
+std::vector<InstanceLine> instance_lines(const fs::path& path) {
+  std::vector<InstanceLine> lines;
+  std::istringstream in(read_text(path));
+  int number = 0;
+  for (std::string line; std::getline(in, line);) {
+    ++number;
+    std::istringstream words(line);
+    InstanceLine l{fmt::format("{}:{}", path.string(), number), {}};
+    for (std::string word; words >> word;) l.words.push_back(word);
+    if (l.words.empty() || std::tolower(static_cast<unsigned char>(l.words[0][0])) != 'x') continue;
+    lines.push_back(std::move(l));
+  }
+  return lines;
+}
+
+// Every key=value word of an instance line, in um and um^2 as the netlist's scale gives them
+std::map<std::string, double> sizes_of(const InstanceLine& line) {
+  std::map<std::string, double> sizes;
+  for (const auto& word : line.words) {
+    auto eq = word.find('=');
+    if (eq == std::string::npos) continue;
+    sizes[lower(word.substr(0, eq))] = size_um(word.substr(eq + 1), line.where);
+  }
+  return sizes;
+}
+
 // SWEEP TEXT
 // One DC sweep of a source over a voltage list, the pfet's voltages negative
 std::string dc_line(const std::string& source, double start, double stop, double sign) {
@@ -223,26 +256,12 @@ std::vector<double> netlist_widths(const std::vector<fs::path>& netlists, const 
 
 std::vector<double> instance_widths(const fs::path& path, const Device& device) {
   std::vector<double> widths;
-  std::istringstream in(read_text(path));
-  int number = 0;
-  for (std::string line; std::getline(in, line);) {
-    ++number;
-    std::istringstream words(line);
-    std::vector<std::string> w;
-    for (std::string word; words >> word;) w.push_back(word);
-    if (w.empty() || std::tolower(static_cast<unsigned char>(w[0][0])) != 'x') continue;
-    if (std::find(w.begin(), w.end(), device.model) == w.end()) continue;
-    const std::string where = fmt::format("{}:{}", path.string(), number);
-    double width = -1, length = -1;
-    for (const auto& word : w) {
-      auto eq = word.find('=');
-      if (eq == std::string::npos) continue;
-      std::string key = lower(word.substr(0, eq));
-      if (key == "w") width = size_um(word.substr(eq + 1), where);
-      if (key == "l") length = size_um(word.substr(eq + 1), where);
-    }
-    if (width <= 0 || length <= 0) throw std::runtime_error(where + ": " + device.model + " without w= and l=");
-    if (std::abs(length - channel_length) < 1e-9) widths.push_back(width);
+  for (const auto& line : instance_lines(path)) {
+    if (std::find(line.words.begin(), line.words.end(), device.model) == line.words.end()) continue;
+    auto sizes = sizes_of(line);
+    if (!sizes.count("w") || !sizes.count("l") || sizes["w"] <= 0 || sizes["l"] <= 0)
+      throw std::runtime_error(line.where + ": " + device.model + " without w= and l=");
+    if (std::abs(sizes["l"] - channel_length) < 1e-9) widths.push_back(sizes["w"]);
   }
   return widths;
 }
@@ -297,40 +316,29 @@ Direct direct_from(const Device& device, double width, const spice::Values& valu
 // DRAWN DEVICES
 std::vector<DrawnDevice> drawn_devices(const fs::path& netlist) {
   std::vector<DrawnDevice> devices;
-  std::istringstream in(read_text(netlist));
-  int number = 0;
-  for (std::string line; std::getline(in, line);) {
-    ++number;
-    std::istringstream words(line);
-    std::vector<std::string> w;
-    for (std::string word; words >> word;) w.push_back(word);
-    if (w.empty() || std::tolower(static_cast<unsigned char>(w[0][0])) != 'x') continue;
+  for (const auto& line : instance_lines(netlist)) {
+    const auto& w = line.words;
     auto model = std::find_if(w.begin(), w.end(), [](const std::string& word) {
       return word.rfind("sky130_fd_pr__", 0) == 0 && word.find("fet") != std::string::npos;
     });
     if (model == w.end()) continue;
-    const std::string where = fmt::format("{}:{}", netlist.string(), number);
     const std::string name = model->substr(std::string("sky130_fd_pr__").size());
     const bool pfet = name.find("pfet") != std::string::npos;
-    if (!pfet && name.find("nfet") == std::string::npos) throw std::runtime_error(where + ": " + *model + " is neither an nfet nor a pfet");
+    if (!pfet && name.find("nfet") == std::string::npos)
+      throw std::runtime_error(line.where + ": " + *model + " is neither an nfet nor a pfet");
 
     DrawnDevice d;
     d.instance = w[0];
     d.device = {name, *model, pfet};
-    std::map<std::string, double> sizes;
-    for (auto word = model + 1; word != w.end(); ++word) {
-      auto eq = word->find('=');
-      if (eq == std::string::npos) continue;
-      sizes[lower(word->substr(0, eq))] = size_um(word->substr(eq + 1), where);
-    }
+    auto sizes = sizes_of(line);
     for (const char* key : {"w", "l", "ad", "as", "pd", "ps"})
       if (!sizes.count(key))
         throw std::runtime_error(fmt::format("{}: {} {} has no {}= (the drawn devices need w, l, ad, as, pd and ps)",
-                                             where, d.instance, *model, key));
+                                             line.where, d.instance, *model, key));
     d.width = sizes["w"], d.length = sizes["l"];
     d.ad = sizes["ad"], d.as = sizes["as"], d.pd = sizes["pd"], d.ps = sizes["ps"];
     if (!(d.width > 0) || !(d.length > 0) || d.ad < 0 || d.as < 0 || d.pd < 0 || d.ps < 0)
-      throw std::runtime_error(where + ": " + d.instance + " has a size that is not positive");
+      throw std::runtime_error(line.where + ": " + d.instance + " has a size that is not positive");
     devices.push_back(d);
   }
   if (devices.empty()) throw std::runtime_error(netlist.string() + " has no kit transistor");
