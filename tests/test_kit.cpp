@@ -97,7 +97,6 @@ TEST(Kit, UnsetPdkRootThrows) {
   EXPECT_TRUE(contains(failure([] { open_kit("sky130A"); }), "PDK_ROOT"));
 }
 
-// HEADER
 // FET MODELS
 TEST(FetModels, TtSectionKeepsTheFetFilesAlone) {
   auto kit = open_kit("sky130A");
@@ -126,6 +125,7 @@ TEST(FetModels, MissingSectionOrNoFetModelsThrows) {
   EXPECT_TRUE(contains(failure([&] { cut.fet_models("tt"); }), "cannot read"));
 }
 
+// HEADER
 TEST(Header, KitTypical) {
   Header h = read_header(kit().liberty("tt_025C_1v80"));
   EXPECT_EQ(h.time_unit, "1ns");
