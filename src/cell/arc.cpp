@@ -25,13 +25,12 @@ const Pin& pin_of_role(const Cell& cell, const std::string& role) {
 }
 
 // One PWL source per input pin, with an edge at the start of every slot that moves it
-std::string arc_sources(const Setup& setup) {
+std::string arc_sources(const Setup& setup, const Sequence& slots) {
   std::string text;
   for (const char* role : {"clock", "data"}) {
     const std::string net = lower(pin_of_role(setup.cell, role).name);
     std::vector<std::string> points{"0 0"};
     bool level = false;
-    const auto& slots = arc_sequence();
     for (std::size_t k = 0; k < slots.size(); ++k) {
       if (slots[k].role != role) continue;
       const char* from = level ? "{vdd}" : "0";
@@ -50,8 +49,8 @@ std::string arc_sources(const Setup& setup) {
 }  // namespace
 
 // SLOTS
-const std::vector<ArcSlot>& arc_sequence() {
-  static const std::vector<ArcSlot> slots = {
+const Sequence& arc_sequence() {
+  static const Sequence slots = {
       {"", false, ""},                  // operating point
       {"clock", true, ""},              // first capture of D = 0
       {"clock", false, ""},
@@ -83,20 +82,41 @@ const std::vector<ArcSlot>& arc_sequence() {
   return slots;
 }
 
-int arc_slot(const std::string& key) {
-  const auto& slots = arc_sequence();
-  for (std::size_t k = 0; k < slots.size(); ++k)
-    if (slots[k].key == key) return static_cast<int>(k);
-  throw std::runtime_error("the arc bench has no slot " + key);
+// The first capture and a held cycle settle the cell before each D edge, as in arc_sequence. Only
+// the flips and the toggling rises are booked from it.
+const Sequence& toggle_sequence() {
+  static const Sequence slots = {
+      {"", false, ""},                  // operating point
+      {"clock", true, ""},              // first capture of D = 0
+      {"clock", false, ""},
+      {"clock", true, ""},
+      {"data", true, ""},               // while CLK is high
+      {"clock", false, "f_t.to1"},
+      {"clock", true, "e_t.rise"},      // Q rises
+      {"clock", false, ""},
+      {"clock", true, ""},
+      {"data", false, ""},
+      {"clock", false, "f_t.to0"},
+      {"clock", true, "e_t.fall"},      // Q falls
+  };
+  return slots;
 }
 
-std::vector<std::optional<bool>> arc_expected_q(const Cell& cell) {
+int sequence_slot(const Sequence& sequence, const std::string& key) {
+  for (std::size_t k = 0; k < sequence.size(); ++k)
+    if (sequence[k].key == key) return static_cast<int>(k);
+  throw std::runtime_error("the arc bench's sequence has no slot " + key);
+}
+
+int arc_slot(const std::string& key) { return sequence_slot(arc_sequence(), key); }
+
+std::vector<std::optional<bool>> arc_expected_q(const Cell& cell, const Sequence& sequence) {
   auto next = Expr::parse(cell.next_state);
   std::map<std::string, bool> pins;
   for (const auto& input : cell.inputs()) pins[input] = false;
   std::optional<bool> stored;
   std::vector<std::optional<bool>> expected;
-  for (const auto& slot : arc_sequence()) {
+  for (const auto& slot : sequence) {
     if (!slot.role.empty()) {
       const auto& pin = pin_of_role(cell, slot.role).name;
       pins[pin] = slot.level;
@@ -119,32 +139,34 @@ std::vector<std::optional<bool>> arc_expected_q(const Cell& cell) {
 }
 
 // ARC AND EVENT ENERGY
-spice::Table arc_table(const Setup& setup, std::size_t slew_index) {
+spice::Table arc_table(const Setup& setup, std::size_t slew_index, const Sequence& sequence) {
   const double vdd = setup.corner.vdd;
   const double per = setup.slot;
-  const int slots = static_cast<int>(arc_sequence().size());
+  const int slots = static_cast<int>(sequence.size());
+  const bool full = &sequence == &arc_sequence();
+  const std::string bench = full ? "arc" : "toggle";
   // every slot opens with a ramp, so a ramp as long as the slot would turn the PWL's times back
   const double ramp = setup.slews[slew_index] / setup.slew_span;
   if (!(ramp < per))
     throw std::runtime_error(fmt::format("arc bench: the {:.4g} ns ramp of the {:.4g} ns slew does not fit the {:g} ns slot",
                                          ramp * 1e9, setup.slews[slew_index] * 1e9, per * 1e9));
   spice::Table table;
-  table.name = table_name(setup, fmt::format("arc.slew{}", slew_index));
+  table.name = table_name(setup, fmt::format("{}.slew{}", bench, slew_index));
   table.deck_template = setup.decks / "arc.sp";
   table.vars = common_vars(setup);
   table.vars["slew0"] = num(setup.slews[slew_index]);
   table.vars["load0"] = num(setup.loads.front());
   table.vars["period"] = num(per);
-  table.vars["step"] = num(bench_step(setup, "arc").cap(setup.slews[slew_index] / setup.slew_span));
-  table.vars["step_options"] = bench_step(setup, "arc").options();
+  table.vars["step"] = num(bench_step(setup, bench).cap(setup.slews[slew_index] / setup.slew_span));
+  table.vars["step_options"] = bench_step(setup, bench).options();
   table.vars["stop"] = num(slots * per);
   table.vars["half"] = num(setup.delay_threshold * vdd);
   table.vars["low"] = num(setup.slew_low * vdd);
   table.vars["high"] = num(setup.slew_high * vdd);
   table.vars["clock_net"] = lower(setup.cell.clock().name);
-  table.vars["sources"] = arc_sources(setup);
-  table.vars["t_rise"] = num(arc_slot("e_t.rise") * per);
-  table.vars["t_fall"] = num(arc_slot("e_t.fall") * per);
+  table.vars["sources"] = arc_sources(setup, sequence);
+  table.vars["t_rise"] = num(sequence_slot(sequence, "e_t.rise") * per);
+  table.vars["t_fall"] = num(sequence_slot(sequence, "e_t.fall") * per);
 
   // The end current is averaged over the window's last nanosecond, because the trapezoidal
   // integrator leaves step-to-step ringing of some nA in the instantaneous current
@@ -165,11 +187,19 @@ spice::Table arc_table(const Setup& setup, std::size_t slew_index) {
   return table;
 }
 
+spice::Table toggle_table(const Setup& setup, std::size_t slew_index) { return arc_table(setup, slew_index, toggle_sequence()); }
+
 ArcPoint arc_point(const spice::Values& values, const std::vector<std::optional<bool>>& expected_q, double slew,
                    double load, double vdd) {
-  const int slots = static_cast<int>(arc_sequence().size());
-  if (expected_q.size() != arc_sequence().size()) throw std::runtime_error("expected Q levels do not match the arc slots");
+  return arc_point(values, expected_q, slew, load, vdd, arc_sequence());
+}
+
+ArcPoint arc_point(const spice::Values& values, const std::vector<std::optional<bool>>& expected_q, double slew,
+                   double load, double vdd, const Sequence& sequence) {
+  const int slots = static_cast<int>(sequence.size());
+  if (expected_q.size() != sequence.size()) throw std::runtime_error("expected Q levels do not match the arc slots");
   ArcPoint point;
+  point.sequence = &sequence;
   point.slew = slew;
   point.load = load;
   point.cell_rise = value(values, "cell_rise");
@@ -194,39 +224,54 @@ ArcPoint arc_point(const spice::Values& values, const std::vector<std::optional<
 }
 
 void book_energies(const Setup& setup, const std::vector<std::vector<ArcPoint>>& grid, Result& result) {
+  book_energies(setup, grid, {}, {}, result);
+}
+
+void book_energies(const Setup& setup, const std::vector<std::vector<ArcPoint>>& grid,
+                   const std::vector<ArcPoint>& one_load, const std::set<std::string>& on_grid, Result& result) {
   const double vdd = setup.corner.vdd;
   const std::size_t rows = grid.size();
-  const int rising = arc_slot("e_t.rise"), falling = arc_slot("e_t.fall");
+  if (!one_load.empty() && one_load.size() != rows)
+    throw std::runtime_error(fmt::format("{} one-load points for {} grid rows", one_load.size(), rows));
 
-  // median leakage per slot over every point of the grid
+  // median leakage per slot over every point of the grid, and over the one-load points
   std::vector<ArcPoint> points;
   for (const auto& row : grid) points.insert(points.end(), row.begin(), row.end());
   result.slot_leakage = slot_leakage(points, vdd);
+  if (!one_load.empty()) result.event_leakage = slot_leakage(one_load, vdd);
 
   auto energy = [&](const ArcPoint& point, int k) { return slot_energy(point, k, result.slot_leakage, vdd, setup.slot); };
-  auto row_median = [&](std::size_t i, const std::string& key) {
+  const auto& sequence = *grid.front().front().sequence;
+  auto from_grid = [&](const std::string& key) {
+    return one_load.empty() || on_grid.count(key) ||
+           std::find(grid_only_events().begin(), grid_only_events().end(), key) != grid_only_events().end();
+  };
+  auto booked = [&](std::size_t i, const std::string& key) {
+    if (!from_grid(key))
+      return slot_energy(one_load[i], arc_slot(key), result.event_leakage, vdd, setup.slot);
     std::vector<double> values;
-    for (const auto& point : grid[i]) values.push_back(energy(point, arc_slot(key)));
+    for (const auto& point : grid[i]) values.push_back(energy(point, sequence_slot(sequence, key)));
     return median(values);
   };
+  const int rising = sequence_slot(sequence, "e_t.rise"), falling = sequence_slot(sequence, "e_t.fall");
 
   result.toggle_rise.assign(rows, {});
   result.toggle_fall.assign(rows, {});
   result.output_rise_power.assign(rows, {});
   result.output_fall_power.assign(rows, {});
   for (std::size_t i = 0; i < rows; ++i) {
-    result.clock_fall_held_q0.push_back(row_median(i, "f_h.q0"));
-    result.clock_fall_held_q1.push_back(row_median(i, "f_h.q1"));
-    result.clock_rise_held_q0.push_back(row_median(i, "r_h.q0"));
-    result.clock_rise_held_q1.push_back(row_median(i, "r_h.q1"));
-    result.fall_after_toggle_q0.push_back(row_median(i, "f_a.q0"));
-    result.fall_after_toggle_q1.push_back(row_median(i, "f_a.q1"));
-    result.fall_toggle_to1.push_back(row_median(i, "f_t.to1"));
-    result.fall_toggle_to0.push_back(row_median(i, "f_t.to0"));
-    result.fall_both_to1.push_back(row_median(i, "f_ta.to1"));
-    result.fall_both_to0.push_back(row_median(i, "f_ta.to0"));
-    result.data_rise.push_back(row_median(i, "d_rise"));
-    result.data_fall.push_back(row_median(i, "d_fall"));
+    result.clock_fall_held_q0.push_back(booked(i, "f_h.q0"));
+    result.clock_fall_held_q1.push_back(booked(i, "f_h.q1"));
+    result.clock_rise_held_q0.push_back(booked(i, "r_h.q0"));
+    result.clock_rise_held_q1.push_back(booked(i, "r_h.q1"));
+    result.fall_after_toggle_q0.push_back(booked(i, "f_a.q0"));
+    result.fall_after_toggle_q1.push_back(booked(i, "f_a.q1"));
+    result.fall_toggle_to1.push_back(booked(i, "f_t.to1"));
+    result.fall_toggle_to0.push_back(booked(i, "f_t.to0"));
+    result.fall_both_to1.push_back(booked(i, "f_ta.to1"));
+    result.fall_both_to0.push_back(booked(i, "f_ta.to0"));
+    result.data_rise.push_back(booked(i, "d_rise"));
+    result.data_fall.push_back(booked(i, "d_fall"));
     const double r_h = 0.5 * (result.clock_rise_held_q0[i] + result.clock_rise_held_q1[i]);
     const double f_h = 0.5 * (result.clock_fall_held_q0[i] + result.clock_fall_held_q1[i]);
     result.rise_held.push_back(r_h);
@@ -247,9 +292,42 @@ void book_energies(const Setup& setup, const std::vector<std::vector<ArcPoint>>&
   }
 }
 
+// EVENTS AT ONE LOAD
+const std::vector<std::string>& one_load_events() {
+  static const std::vector<std::string> keys = {"r_h.q0", "r_h.q1", "f_h.q0", "f_h.q1", "f_a.q0", "f_a.q1",
+                                                "f_ta.to0", "f_ta.to1", "d_rise", "d_fall"};
+  return keys;
+}
+
+const std::vector<std::string>& grid_only_events() {
+  static const std::vector<std::string> keys = {"e_t.rise", "e_t.fall", "f_t.to1", "f_t.to0"};
+  return keys;
+}
+
+double LoadMove::move() const {
+  const double m = std::abs(large - small) / std::abs(small);
+  if (!std::isfinite(small) || !std::isfinite(large) || !std::isfinite(m))
+    throw std::runtime_error(fmt::format("{} at row {}: energies {:.6g} J and {:.6g} J give no load move", key, row, small, large));
+  return m;
+}
+
+bool stays_on_grid(const LoadMove& move) { return !(move.move() < load_move_bound); }
+
+GridPlan grid_plan(const std::vector<LoadMove>& moves) {
+  GridPlan plan;
+  for (const auto& m : moves) {
+    if (std::find(one_load_events().begin(), one_load_events().end(), m.key) == one_load_events().end())
+      throw std::runtime_error("load move of " + m.key + ", which is not an event booked at one load");
+    if (stays_on_grid(m)) plan.events.insert(m.key);
+  }
+  plan.full = !plan.events.empty();
+  return plan;
+}
+
 // SETTLING
 std::string unsettled_slots(const ArcPoint& point) {
-  const int slots = static_cast<int>(arc_sequence().size());
+  const auto& sequence = *point.sequence;
+  const int slots = static_cast<int>(sequence.size());
   double quietest = INFINITY, largest = 0;
   for (int k = 2; k < slots; ++k) {
     quietest = std::min(quietest, point.windows.at(k).i_end);
@@ -260,7 +338,7 @@ std::string unsettled_slots(const ArcPoint& point) {
     const double tail = (point.windows[k].i_end - quietest) * 1e-9;
     if (tail > 1e-3 * largest)
       out += fmt::format("{}slot {} ({}) ends at {:.4g} nA above the quietest slot", out.empty() ? "" : ", ", k,
-                         arc_sequence()[k].key.empty() ? "unbooked" : arc_sequence()[k].key,
+                         sequence[k].key.empty() ? "unbooked" : sequence[k].key,
                          (point.windows[k].i_end - quietest) * 1e9);
   }
   return out;
@@ -268,14 +346,17 @@ std::string unsettled_slots(const ArcPoint& point) {
 
 // ENERGY PER CYCLE AT ONE POINT
 double slot_energy(const ArcPoint& point, int k, const std::map<int, double>& leakage, double vdd, double slot) {
-  static const int rising = arc_slot("e_t.rise"), falling = arc_slot("e_t.fall");
+  const int rising = sequence_slot(*point.sequence, "e_t.rise"), falling = sequence_slot(*point.sequence, "e_t.fall");
   Output output = k == rising ? Output::rises : k == falling ? Output::falls : Output::none;
   return event_energy(point.windows.at(k), vdd, leakage.at(k), slot, point.load, output);
 }
 
 std::map<int, double> slot_leakage(const std::vector<ArcPoint>& points, double vdd) {
   std::map<int, double> leakage;
-  const int slots = static_cast<int>(arc_sequence().size());
+  if (points.empty()) throw std::runtime_error("no arc points to take the slot leakage from");
+  for (const auto& point : points)
+    if (point.sequence != points.front().sequence) throw std::runtime_error("arc points of two sequences in one leakage median");
+  const int slots = static_cast<int>(points.front().sequence->size());
   for (int k = 2; k < slots; ++k) {
     std::vector<Window> windows;
     for (const auto& point : points) windows.push_back(point.windows.at(k));
@@ -285,6 +366,7 @@ std::map<int, double> slot_leakage(const std::vector<ArcPoint>& points, double v
 }
 
 CycleEnergy cycle_energy(const ArcPoint& point, const std::map<int, double>& leakage, double vdd, double slot) {
+  if (point.sequence != &arc_sequence()) throw std::runtime_error("the energy per cycle needs every event of the arc sequence");
   auto energy = [&](const std::string& key) { return slot_energy(point, arc_slot(key), leakage, vdd, slot); };
   CycleEnergy e;
   e.rise_held = 0.5 * (energy("r_h.q0") + energy("r_h.q1"));
@@ -315,7 +397,7 @@ std::string slot_problem(const spice::Values& values, const std::vector<std::opt
 }
 
 double choose_slot(const Setup& setup, double slew, double load, const spice::PoolOptions& options,
-                   std::vector<std::string>* notes) {
+                   std::vector<std::string>* notes, spice::RunFigures* figures, spice::Values* chosen) {
   const auto expected_q = arc_expected_q(setup.cell);
   std::string last;
   for (double slot : slot_ladder()) {
@@ -330,9 +412,13 @@ double choose_slot(const Setup& setup, double slew, double load, const spice::Po
     table.name += ".slot";
     table.points = {{{"slew", num(slew)}, {"load", num(load)}}};
     auto outcome = spice::run_tables({table}, options).front();
+    if (figures) figures->add({outcome});
     if (!outcome.ok) throw std::runtime_error("slot run at " + num(slot * 1e9) + " ns failed: " + outcome.error);
     last = slot_problem(outcome.points.front(), expected_q, slew, load, setup.corner.vdd);
-    if (last.empty()) return slot;
+    if (last.empty()) {
+      if (chosen) *chosen = outcome.points.front();
+      return slot;
+    }
     if (notes) notes->push_back(fmt::format("{:g} ns: {}", slot * 1e9, last));
   }
   throw std::runtime_error(fmt::format("{} at {}: the arc bench at {:.4g} ns, {:.4g} fF settles at no slot up to {:g} ns ({})",

@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <map>
 #include <optional>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -82,14 +83,22 @@ struct ArcSlot {
   bool level = false;                 // the level the pin moves to
   std::string key;                    // empty where nothing is booked
 };
-const std::vector<ArcSlot>& arc_sequence();
-int arc_slot(const std::string& key);   // throws on an unknown key
+using Sequence = std::vector<ArcSlot>;
+
+// Every event of the booking in 27 slots, run at one load per slew
+const Sequence& arc_sequence();
+// The events that toggle Q and depend on the load, with the held cycle before each D edge, run over
+// the whole grid; it books e_t and f_t alone
+const Sequence& toggle_sequence();
+int arc_slot(const std::string& key);   // in arc_sequence; throws on an unknown key
+int sequence_slot(const Sequence& sequence, const std::string& key);   // throws on a key the sequence lacks
 
 // Q after each slot from the cell's function; slots before the first capture read nothing
-std::vector<std::optional<bool>> arc_expected_q(const Cell& cell);
+std::vector<std::optional<bool>> arc_expected_q(const Cell& cell, const Sequence& sequence = arc_sequence());
 
 // BENCH TABLES
-spice::Table arc_table(const Setup& setup, std::size_t slew_index);
+spice::Table arc_table(const Setup& setup, std::size_t slew_index, const Sequence& sequence = arc_sequence());
+spice::Table toggle_table(const Setup& setup, std::size_t slew_index);   // toggle_sequence at every load
 spice::Table capacitance_table(const Setup& setup);
 spice::Table held_table(const Setup& setup, double slew, double load);
 spice::Table data_low_table(const Setup& setup, double slew, double load);   // D moves while CLK is low
@@ -104,6 +113,7 @@ struct Readback {
 Readback check_levels(const std::map<std::string, double>& volts, const std::map<std::string, bool>& expected, double vdd);
 
 struct ArcPoint {
+  const Sequence* sequence = &arc_sequence();
   double slew = 0, load = 0;
   double cell_rise = 0, cell_fall = 0, rise_transition = 0, fall_transition = 0;
   std::vector<Window> windows;        // indexed by slot; slots from 2 on measured
@@ -114,6 +124,30 @@ class ReadbackError : public std::runtime_error {
  public:
   using std::runtime_error::runtime_error;
 };
+
+// An event's energy at the smallest and the largest load of one slew, both from arc_sequence
+struct LoadMove {
+  std::string key;
+  std::size_t row = 0;
+  double small = 0, large = 0;        // J
+  double move() const;                // |large - small| / |small|; a non-finite figure throws
+};
+// The step study's energy bound: an event that moves this much or more between the ends of the
+// load axis stays on the grid
+constexpr double load_move_bound = 2e-3;
+bool stays_on_grid(const LoadMove& move);
+
+// Events booked from one load per slew unless they move, and those always booked over the grid
+const std::vector<std::string>& one_load_events();
+const std::vector<std::string>& grid_only_events();
+
+// Which events stay on the grid after the moves. toggle_sequence books none of them, so any event
+// that stays sets full, and the grid then runs arc_sequence.
+struct GridPlan {
+  std::set<std::string> events;
+  bool full = false;
+};
+GridPlan grid_plan(const std::vector<LoadMove>& moves);
 
 struct Capacitance {
   double rise = 0, fall = 0;          // F, the largest over the side states
@@ -136,11 +170,16 @@ struct Result {
   std::vector<double> data_rise, data_fall;                 // D edge with CLK high
   std::vector<std::vector<double>> toggle_rise, toggle_fall;        // E_t per Q edge, paper
   std::vector<std::vector<double>> output_rise_power, output_fall_power;   // Liberty, Q arc
-  std::map<int, double> slot_leakage;                       // W, median over the grid per slot
+  std::map<int, double> slot_leakage;                       // W, median over the grid per slot of its sequence
+  std::map<int, double> event_leakage;                      // W, median over the one-load runs per slot
+  std::vector<LoadMove> load_moves;                         // events measured at both ends of the load axis
+  std::set<std::string> grid_events;                        // events booked over the grid besides e_t and f_t
+  bool full_grid = false;                                   // the grid ran arc_sequence, because an event moved
   std::vector<LeakageState> leakage;
   double cell_leakage = 0;
   std::map<std::string, Capacitance> capacitance;          // per input pin
   spice::RunFigures run;
+  std::map<std::string, spice::RunFigures> benches;        // the run split by bench: slot, toggle, one load, ends, ...
 };
 
 // Chooses the arc bench's slot first (choose_slot at the grid's slowest slew and largest load).
@@ -174,7 +213,8 @@ std::string slot_problem(const spice::Values& values, const std::vector<std::opt
 // one session; every rejected rung adds a line to notes, and a point that settles at no rung throws.
 // A corner's slot comes from its slowest slew and largest load.
 double choose_slot(const Setup& setup, double slew, double load, const spice::PoolOptions& options,
-                   std::vector<std::string>* notes = nullptr);
+                   std::vector<std::string>* notes = nullptr, spice::RunFigures* figures = nullptr,
+                   spice::Values* chosen = nullptr);   // the point's values at the chosen slot
 
 // One slot's event energy at one point, as book_energies and cycle_energy book it
 double slot_energy(const ArcPoint& point, int k, const std::map<int, double>& slot_leakage, double vdd, double slot);
@@ -185,6 +225,13 @@ std::map<int, double> slot_leakage(const std::vector<ArcPoint>& points, double v
 // Pieces of characterise, exposed for tests
 ArcPoint arc_point(const spice::Values& values, const std::vector<std::optional<bool>>& expected_q, double slew,
                    double load, double vdd);
+ArcPoint arc_point(const spice::Values& values, const std::vector<std::optional<bool>>& expected_q, double slew,
+                   double load, double vdd, const Sequence& sequence);
+// Books every event from the grid's medians over the loads (the grid then runs arc_sequence)
 void book_energies(const Setup& setup, const std::vector<std::vector<ArcPoint>>& grid, Result& result);
+// Books e_t, f_t and the events in `on_grid` from the grid's medians over the loads, and every
+// other event from the row's one-load point of arc_sequence
+void book_energies(const Setup& setup, const std::vector<std::vector<ArcPoint>>& grid,
+                   const std::vector<ArcPoint>& one_load, const std::set<std::string>& on_grid, Result& result);
 
 }  // namespace zeflop::cell

@@ -128,38 +128,41 @@ std::vector<std::pair<std::size_t, std::size_t>> arc_points(const Setup& setup) 
 std::vector<StudyBench> study_benches() {
   std::vector<StudyBench> benches;
 
-  // The arc bench's study points run in the setup's slot and again in a 24 ns slot, the slot that
-  // the 1.2 V corner takes, so that a setting's cost counts the long quiet stretches of the DVFS
-  // corners as well as the 8 ns slots of 1.8 V
-  benches.push_back({"arc",
-                     [](const Setup& s) {
-                       std::vector<spice::Table> tables;
-                       for (double slot : {s.slot, study_long_slot}) {
-                         Setup slotted = s;
-                         slotted.slot = slot;
-                         for (auto [i, j] : arc_points(s)) {
-                           auto table = arc_table(slotted, i);
-                           table.points = {table.points[j]};
-                           table.name += fmt::format(".load{}.slot{:g}", j, slot * 1e9);
-                           tables.push_back(table);
-                         }
-                       }
-                       return tables;
-                     },
-                     [](const Setup& s, const spice::Table& table, const spice::Values& values) {
-                       std::vector<Figure> figures;
-                       for (const char* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
-                         figures.push_back({name, value(values, name), true});
-                       const double load = point_number(table, "load");
-                       const double slot = std::stod(table.vars.at("period"));
-                       const auto& slots = arc_sequence();
-                       for (std::size_t k = 2; k < slots.size(); ++k) {
-                         if (slots[k].key.empty()) continue;
-                         Output output = slots[k].key == "e_t.rise" ? Output::rises : Output::none;
-                         figures.push_back(energy(slots[k].key, values, std::to_string(k), s.corner.vdd, slot, load, output));
-                       }
-                       return figures;
-                     }});
+  // The arc and toggle benches' study points run in the setup's slot and again in a 24 ns slot, the
+  // slot that the 1.2 V corner takes, so that a setting's cost counts the long quiet stretches of the
+  // DVFS corners as well as the 8 ns slots of 1.8 V
+  auto arc_bench = [](const std::string& name, const Sequence& sequence) {
+    return StudyBench{name,
+                      [&sequence](const Setup& s) {
+                        std::vector<spice::Table> tables;
+                        for (double slot : {s.slot, study_long_slot}) {
+                          Setup slotted = s;
+                          slotted.slot = slot;
+                          for (auto [i, j] : arc_points(s)) {
+                            auto table = arc_table(slotted, i, sequence);
+                            table.points = {table.points[j]};
+                            table.name += fmt::format(".load{}.slot{:g}", j, slot * 1e9);
+                            tables.push_back(table);
+                          }
+                        }
+                        return tables;
+                      },
+                      [&sequence](const Setup& s, const spice::Table& table, const spice::Values& values) {
+                        std::vector<Figure> figures;
+                        for (const char* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+                          figures.push_back({name, value(values, name), true});
+                        const double load = point_number(table, "load");
+                        const double slot = std::stod(table.vars.at("period"));
+                        for (std::size_t k = 2; k < sequence.size(); ++k) {
+                          if (sequence[k].key.empty()) continue;
+                          Output output = sequence[k].key == "e_t.rise" ? Output::rises : Output::none;
+                          figures.push_back(energy(sequence[k].key, values, std::to_string(k), s.corner.vdd, slot, load, output));
+                        }
+                        return figures;
+                      }};
+  };
+  benches.push_back(arc_bench("arc", arc_sequence()));
+  benches.push_back(arc_bench("toggle", toggle_sequence()));
 
   benches.push_back({"capacitance", [](const Setup& s) { return std::vector<spice::Table>{capacitance_table(s)}; },
                      [](const Setup&, const spice::Table& table, const spice::Values& values) {
@@ -347,9 +350,10 @@ std::string step_study_report(const Setup& setup, const std::vector<BenchStudy>&
           "the cap rather than the error control sets the steps; the reference runs at the defaults. A candidate passes when every delay and slew stays within 0.1 ps or 0.1% of the "
           "reference, whichever is larger, and every event energy (or charge) within 0.2%. The bench takes the "
           "passing candidate with the fewest time points over its study points, and decks/steps.toml holds the "
-          "choice. The arc bench's study points are both ends of the slew and load axes and the middle of both, "
-          "each in the 8 ns slot and again in a 24 ns slot (the 1.2 V corner's), so that a setting's cost counts "
-          "the long quiet stretches of the DVFS corners; "
+          "choice. The arc bench (every event of the booking in 27 slots, run at one load per slew) and the toggle "
+          "bench (the events that toggle Q, run over the whole grid) take both ends of the slew and load axes and "
+          "the middle of both as study points, each in the 8 ns slot and again in a 24 ns slot (the 1.2 V "
+          "corner's), so that a setting's cost counts the long quiet stretches of the DVFS corners; "
           "the held, data-while-low and history benches run at the fastest slew with the smallest load, the slowest "
           "with the largest and the middle of both. The worst "
           "error is the largest over every figure, as a share of its bound (1 is the bound).\n";

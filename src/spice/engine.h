@@ -119,6 +119,7 @@ struct RunFigures {
 
   // Counts the tables and returns the error text of those that failed, empty when none did
   std::string add(const std::vector<TableResult>& results);
+  void add_figures(const RunFigures& other);   // counts and CPU, not wall time
 };
 
 }  // namespace zeflop::spice

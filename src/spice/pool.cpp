@@ -270,4 +270,12 @@ std::string RunFigures::add(const std::vector<TableResult>& results) {
   return errors;
 }
 
+void RunFigures::add_figures(const RunFigures& other) {
+  tables += other.tables;
+  sessions += other.sessions;
+  cache_hits += other.cache_hits;
+  transients += other.transients;
+  cpu_seconds += other.cpu_seconds;
+}
+
 }  // namespace zeflop::spice
