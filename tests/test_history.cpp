@@ -9,28 +9,22 @@ using namespace zeflop;
 
 // CLOCK-FALL HISTORY
 // A second simulation with a periodic clock: Q toggles, then held cycles follow. Its first fall
-// must be the arc bench's f_a and its last fall, eight held cycles on, the arc bench's f_h, as
-// booked from the CK slew 0.0531 ns row of the grid, at the load 3.43 fF. Where D moves back
-// before the first fall, that fall must be the arc bench's f_ta. The arc table is the one the
-// characterisation runs, so it is a cache hit after make lib.
+// must be the characterisation's f_a and its last fall, eight held cycles on, its f_h, as booked
+// for the CK slew 0.0531 ns row at the middle load of the grid, where the arc bench runs every
+// event. Where D moves back before the first fall, that fall must be the booked f_ta. The
+// characterisation is the one make libraries ran, so its tables come from the cache.
 TEST(History, EightHeldCyclesAfterAToggle) {
   auto setup = cell::load_setup("sky130A", "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted", "build");
-  const std::size_t slew_index = 2, load_index = 2;
+  const std::size_t slew_index = 2, load_index = setup.loads.size() / 2;
   const double slew = setup.slews[slew_index], load = setup.loads[load_index], vdd = setup.corner.vdd;
   spice::PoolOptions options;
   options.jobs = 2;
   options.build_dir = "build";
   options.progress = false;
-  auto results = spice::run_tables({cell::arc_table(setup, slew_index), cell::history_table(setup, slew, load)}, options);
+  const auto booked = cell::characterise(setup, options);
+  ASSERT_FALSE(booked.full_grid) << "an event moved with the load, so the arc bench ran over the grid";
+  auto results = spice::run_tables({cell::history_table(setup, slew, load)}, options);
   ASSERT_TRUE(results[0].ok) << results[0].error;
-  ASSERT_TRUE(results[1].ok) << results[1].error;
-
-  std::vector<std::vector<cell::ArcPoint>> grid(1);
-  auto expected = cell::arc_expected_q(setup.cell);
-  for (std::size_t j = 0; j < setup.loads.size(); ++j)
-    grid[0].push_back(cell::arc_point(results[0].points[j], expected, slew, setup.loads[j], vdd));
-  cell::Result booked;
-  cell::book_energies(setup, grid, booked);
 
   auto fall = [&](const spice::Values& v, const std::string& which) {
     cell::Window w{-v.at("q_" + which), -v.at("i_" + which)};
@@ -43,12 +37,12 @@ TEST(History, EightHeldCyclesAfterAToggle) {
     double first, last;          // booked: the first fall after the toggle, the last held fall
     bool history;                // the first fall must lie above the last
   };
-  for (const Case& c : {Case{"f_a, Q = 1", 0, true, true, booked.fall_after_toggle_q1[0], booked.clock_fall_held_q1[0], true},
-                        Case{"f_a, Q = 0", 1, false, false, booked.fall_after_toggle_q0[0], booked.clock_fall_held_q0[0], true},
-                        Case{"f_ta, master to 0", 2, true, false, booked.fall_both_to0[0], booked.clock_fall_held_q0[0], false},
-                        Case{"f_ta, master to 1", 3, false, true, booked.fall_both_to1[0], booked.clock_fall_held_q1[0], false}}) {
+  for (const Case& c : {Case{"f_a, Q = 1", 0, true, true, booked.fall_after_toggle_q1[slew_index], booked.clock_fall_held_q1[slew_index], true},
+                        Case{"f_a, Q = 0", 1, false, false, booked.fall_after_toggle_q0[slew_index], booked.clock_fall_held_q0[slew_index], true},
+                        Case{"f_ta, master to 0", 2, true, false, booked.fall_both_to0[slew_index], booked.clock_fall_held_q0[slew_index], false},
+                        Case{"f_ta, master to 1", 3, false, true, booked.fall_both_to1[slew_index], booked.clock_fall_held_q1[slew_index], false}}) {
     SCOPED_TRACE(c.name);
-    const auto& v = results[1].points[c.point];
+    const auto& v = results[0].points[c.point];
     ASSERT_EQ(v.at("v_toggled") > 0.5 * vdd, c.toggled) << "Q did not toggle";
     ASSERT_EQ(v.at("v_output") > 0.5 * vdd, c.held) << "Q did not end where it should";
     const double first = fall(v, "first"), last = fall(v, "last");

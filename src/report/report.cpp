@@ -124,9 +124,15 @@ std::string cell_report(const cell::Setup& setup, const cell::Result& r, const R
   out << fmt::format("Made by `{}` at commit {}. Every figure below is from that run.\n\n", command, commit);
 
   out << "## Clock and data energies\n\n";
-  out << "Event energies follow section III of the paper on accelerated characterisation of multi-bit flip-flops: "
-         "supply charge times VDD over an 8 ns window, less the median end-of-window leakage times the window, less "
-         "CL VDD^2 / 2 on a rising output. Each per-slew figure is the median over the loads. Energies are in fJ.\n\n";
+  out << fmt::format(
+      "Event energies follow section III of the paper on accelerated characterisation of multi-bit flip-flops: "
+      "supply charge times VDD over the {:g} ns slot, less the median end-of-slot leakage times the slot, less "
+      "CL VDD^2 / 2 on a rising output. The toggle bench runs the events that toggle Q (the D edge while CLK is "
+      "high, the master's flip on the CLK fall and the CLK rise that toggles Q, for each Q edge) at every point of "
+      "the grid, and the flips f_t are the median over the loads. The arc bench runs every event in 27 slots at "
+      "the middle load of each slew ({:.4g} fF), and the other per-slew figures below come from it, except any "
+      "event that the section on events at one load keeps over the grid. Energies are in fJ.\n\n",
+      r.slot * 1e9, r.loads[r.loads.size() / 2] * ff);
   out << "A CLK fall carries the history of the rise before it, so the bench measures four kinds of fall: f_h after "
          "a held rise that itself followed a held fall, f_a the first held fall after a rise that toggled Q, f_t a "
          "fall on which the master flips because D changed while CLK was high, and f_ta a flip right after a "
@@ -165,6 +171,27 @@ std::string cell_report(const cell::Setup& setup, const cell::Result& r, const R
       "The Liberty books no energy for it: about twice f_t - f_h, {:.1f} fJ at the {:.4g} ns slew (the sum of "
       "both flips less two held falls).\n",
       flips * fj, r.slews[middle] * ns);
+  out << "\n## Events at one load\n\n";
+  out << fmt::format(
+      "An event is taken at one load per slew only where it moves by less than {:.1f}% (the step study's bound on "
+      "energies) between the smallest and the largest load of the grid. Both ends of the load axis run the arc "
+      "bench at the fastest and the slowest slew, and the move is the difference over the smallest load's "
+      "figure.\n\n",
+      100 * cell::load_move_bound);
+  out << row({"event", "CLK slew (ns)", "smallest load (fJ)", "largest load (fJ)", "move (%)", "taken"}) << rule(6);
+  for (const auto& m : r.load_moves)
+    out << row({m.key, fmt::format("{:.4g}", r.slews[m.row] * ns), fmt::format("{:.4f}", m.small * fj),
+                fmt::format("{:.4f}", m.large * fj), fmt::format("{:.4f}", 100 * m.move()),
+                cell::stays_on_grid(m) ? "over the grid" : "at one load"});
+  if (r.full_grid) {
+    std::string names;
+    for (const auto& key : r.grid_events) names += (names.empty() ? "" : ", ") + key;
+    out << fmt::format("\n{} moved by {:.1f}% or more, so the arc bench ran over the whole grid in place of the toggle "
+                       "bench, and those events are the median over the loads.\n",
+                       names, 100 * cell::load_move_bound);
+  } else {
+    out << "\nEvery event moved by less than the bound, so each is taken at the middle load.\n";
+  }
   out << "\n## Energy of the CLK rise that toggles Q\n\n";
   out << "E_t per Q edge in fJ, as the paper defines it (rows CLK slew in ns, columns load in fF).\n\n";
   for (const auto& [title, table] : {std::pair<const char*, const std::vector<std::vector<double>>*>{"Q rise", &r.toggle_rise},

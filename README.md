@@ -39,7 +39,7 @@ Every deck loads the FET models of its process section of the kit's libs.tech/co
 | Command | Does |
 |---|---|
 | `zeflop extract CELL` | writes build/netlists/extracted/CELL.spice (Magic) and build/netlists/plain/CELL.spice (the kit subcircuit) |
-| `zeflop lib --cell CELL --corner C --netlist extracted --out FILE` | characterises the cell and writes Liberty; `--report` adds the Markdown report and `--jobs N` sets the sessions run at once. The arc bench's slot is chosen first from the ladder 8, 12, 16, 24 and 32 ns at the grid's slowest slew and largest load; the index grid is the kit corner's nearest in supply, then in temperature; units, thresholds and the driver waveform come from the kit's tt_025C_1v80 header |
+| `zeflop lib --cell CELL --corner C --netlist extracted --out FILE` | characterises the cell and writes Liberty; `--report` adds the Markdown report and `--jobs N` sets the sessions run at once. The arc bench's slot is chosen first from the ladder 8, 12, 16, 24 and 32 ns at the grid's slowest slew and largest load; the index grid is the kit corner's nearest in supply, then in temperature; units, thresholds and the driver waveform come from the kit's tt_025C_1v80 header. The toggle bench runs the events that toggle Q at every point of the grid, and the arc bench runs every event at the middle load of each slew (below) |
 | `make dvfs` | dfxtp_1 at tt_025C_1v20, tt_025C_1v40 and tt_025C_1v60 (the three at once, each with JOBS sessions), mapped, and signed off by signoff/dvfs.toml |
 | `zeflop thesis --cell CELL --supplies LIST --clock F@V --csv FILE` | the thesis power method: P_toggle and P_clk, the blend and its direct 12.5% run, Vmin at each clock point, fmax and PDP at each supply; `--report` and `--plots` write the report and its gnuplot scripts |
 | `zeflop devices [--device NAME] [--corner tt_025C]` | sweeps nfet_01v8 and pfet_01v8_hvt at the widths of the six cells, fits the drive and off-current laws and plays them back (below); tables and fits go to build/devices/CORNER |
@@ -59,6 +59,20 @@ Every deck loads the FET models of its process section of the kit's libs.tech/co
 | `zeflop pending [FILE]` | prints the pending list and fails on a gate row, a garbled row or a folder |
 | `make sample` | copies the built Liberty files (tt_025C_1v80 and the DVFS corners) over the committed samples in liberty/ |
 | `make check-when`, `make check-energy`, `make check-blend`, `make check-history`, `make check-register` | the own checks that the planted faults in tests/faults must fail |
+
+## Arc and toggle benches
+
+Only the events that toggle Q depend on the load: the D edge while CLK is high, the master's flip on
+the CLK fall and the CLK rise that toggles Q, for each Q edge. The toggle bench (11 slots after the
+operating point) runs them at every (slew, load) point of the grid, and gives the delay and slew
+tables, the toggling rises E_t and the flips f_t. The arc bench (27 slots) runs every event of the
+booking, the held rises and falls, the falls after a toggle, the full-rate falls and the D edges, at
+the middle load of each slew, and those events are taken from it. Both ends of the load axis run the
+arc bench at the fastest and the slowest slew as well. An event that moves by 0.2% (the step study's
+bound on energies) or more between the smallest and the largest load stays on the grid: the arc
+bench then runs over the whole grid in place of the toggle bench, and the report says which event
+moved. `ToggleSequence.OnePointAgainstTheArcSequence` compares one point of both benches at the
+grid's slowest slew and largest load.
 
 ## Device sweeps and fits
 
