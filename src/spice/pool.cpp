@@ -10,6 +10,7 @@
 
 #include "spice/detail.h"
 #include "spice/engine.h"
+#include "spice/process.h"
 
 namespace zeflop::spice {
 
@@ -186,7 +187,12 @@ std::vector<TableResult> run_tables(const std::vector<Table>& tables, const Pool
       TableResult result;
       fs::path folder;
       try {
-        folder = unique_folder(options.build_dir / "runs", session.part.name);
+        // After a signal a queued session gets no run folder: the guard throws once zeflop is
+        // interrupted, and the handler waits for it while the folder is made
+        {
+          InterruptGuard guard;
+          folder = unique_folder(options.build_dir / "runs", session.part.name);
+        }
         result = run_session(session.part, session.deck, session.key, folder, session.first);
       } catch (const std::exception& error) {
         result = TableResult();
