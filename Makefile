@@ -18,14 +18,21 @@ SUPPLIES ?= 1.95,1.8,1.6,1.4,1.2,1
 
 all: lib
 
+# CI's budget: with ACCOUNTING set to a file, GNU time appends to it the wall, user and system
+# seconds (the children's included) and the exit status of every part below and of every test
+ACCOUNTING ?=
+account = $(if $(ACCOUNTING),/usr/bin/time -q -a -o $(ACCOUNTING) -f "part $(1) %e %U %S %x")
+TEST_LAUNCHER = $(if $(ACCOUNTING),/usr/bin/time;-q;-a;-o;$(ACCOUNTING);-f;test %e %U %S %x %C)
+
 # A planted fault builds only the zeflop binary, unoptimised and without debug information
 # (BUILD_TYPE=None), in a folder of its own (CMAKE_DIR), because a copied build/cmake still names
 # the original sources
 BUILD_TYPE ?= Release
 CMAKE_TARGET ?= all
 zeflop:
-	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=$(BUILD_TYPE)
-	cmake --build $(CMAKE_DIR) -j $(JOBS) --target $(CMAKE_TARGET)
+	$(call account,configure) cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=$(BUILD_TYPE) \
+	  -DCMAKE_TEST_LAUNCHER='$(TEST_LAUNCHER)'
+	$(call account,build) cmake --build $(CMAKE_DIR) -j $(JOBS) --target $(CMAKE_TARGET)
 
 # Magic writes the capacitors in a varying order, and a new order is a new cache key, so a
 # netlist is extracted only when it is missing
@@ -34,7 +41,7 @@ NETLISTS := $(BUILD)/netlists/extracted/$(CELL).spice $(BUILD)/netlists/extracte
 netlists: zeflop $(NETLISTS)
 
 $(BUILD)/netlists/extracted/%.spice: | zeflop
-	$(ZEFLOP) extract $*
+	$(call account,extract:$*) $(ZEFLOP) extract $*
 
 # The libraries and the runs the tests read, then the sign-off of tt_025C_1v80 and of the DVFS corners
 lib: libraries
@@ -47,10 +54,10 @@ lib: libraries
 # the supply scaling, whose leakage runs at 1.2, 1.4, 1.6 and 1.8 V the libraries' own runs serve
 # from the cache; map the small design on every library
 libraries: netlists
-	$(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --jobs $(JOBS) --out $(LIB)
-	$(MAKE) --output-sync=target -j 7 devices thesis-sample thesis-dvfs-sample register dvfs-libs
+	$(call account,lib:$(CORNER)) $(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --jobs $(JOBS) --out $(LIB)
+	$(call account,parallel-group) $(MAKE) --output-sync=target -j 7 devices thesis-sample thesis-dvfs-sample register dvfs-libs
 	$(MAKE) scaling
-	$(MAKE) check-mapping MAPPED="$(LIB) $(DVFS_LIBS)"
+	$(call account,check-mapping) $(MAKE) check-mapping MAPPED="$(LIB) $(DVFS_LIBS)"
 
 # dfxtp_1 in full at the DVFS corners, each with its slot and the grid of the nearest kit corner,
 # mapped and signed off by signoff/dvfs.toml. The three corners run at once, each with JOBS
@@ -66,7 +73,7 @@ dvfs: netlists
 .PHONY: dvfs-libs $(DVFS_LIBS)
 dvfs-libs: $(DVFS_LIBS)
 $(DVFS_LIBS): $(BUILD)/liberty/extracted/%/zeflop_sample.lib:
-	$(ZEFLOP) lib --cell $(CELL) --corner $* --netlist extracted --jobs $(JOBS) --out $@
+	$(call account,lib:$*) $(ZEFLOP) lib --cell $(CELL) --corner $* --netlist extracted --jobs $(JOBS) --out $@
 
 signoff-dvfs:
 	set -o pipefail; signoff run signoff/dvfs.toml -v 2>&1 | tee $(BUILD)/signoff-dvfs.out
@@ -94,7 +101,7 @@ bench: netlists
 # nfet_01v8 and pfet_01v8_hvt: tables, drive and off-current fits, and their playback (fails on a miss)
 DEVICE_CORNER ?= tt_025C
 devices: zeflop
-	$(ZEFLOP) devices --corner $(DEVICE_CORNER) --jobs $(JOBS)
+	$(call account,devices) $(ZEFLOP) devices --corner $(DEVICE_CORNER) --jobs $(JOBS)
 
 # The committed device report and its plots, outside CI
 device-report: zeflop
@@ -105,7 +112,7 @@ device-report: zeflop
 # dfxtp_1's energies and leakage at nine supplies, their laws and the prediction gate (fails on a
 # miss), on the drive laws of the device fits
 scaling: netlists devices
-	$(ZEFLOP) scaling --cell $(CELL) --corner $(CORNER) --jobs $(JOBS)
+	$(call account,scaling) $(ZEFLOP) scaling --cell $(CELL) --corner $(CORNER) --jobs $(JOBS)
 
 # The committed scaling report and its plots, outside CI
 scaling-report: netlists devices
@@ -115,17 +122,17 @@ scaling-report: netlists devices
 
 # The 4-bit register: OpenSTA power and arrivals against ngspice, SPEF and SDF read back
 register: netlists
-	$(ZEFLOP) register --lib $(LIB) --corner $(CORNER) --jobs $(JOBS)
+	$(call account,register) $(ZEFLOP) register --lib $(LIB) --corner $(CORNER) --jobs $(JOBS)
 
 # The thesis bench at 1.8 V, whose direct 12.5% run the blend check reads, with the Vmin point whose
 # runs the command tests read from the cache
 thesis-sample: netlists
-	$(ZEFLOP) thesis --cell $(CELL) --supplies 1.8 --clock 2e9@1.8 --jobs $(JOBS) --csv $(THESIS)
+	$(call account,thesis-sample) $(ZEFLOP) thesis --cell $(CELL) --supplies 1.8 --clock 2e9@1.8 --jobs $(JOBS) --csv $(THESIS)
 
 # The thesis bench at 1.6 and 1.4 V, with no Vmin search, whose settled clock the tests hold
 # against the DVFS libraries
 thesis-dvfs-sample: netlists
-	$(ZEFLOP) thesis --cell $(CELL) --supplies 1.6,1.4 --jobs $(JOBS) --csv $(DVFS_THESIS)
+	$(call account,thesis-dvfs-sample) $(ZEFLOP) thesis --cell $(CELL) --supplies 1.6,1.4 --jobs $(JOBS) --csv $(DVFS_THESIS)
 
 # The whole thesis method, its committed report and plots
 thesis: netlists
