@@ -13,7 +13,7 @@ make lib     # extract, characterise dfxtp_1, sweep and fit the devices, predict
 make test    # build and run the unit and bench tests with ctest
 ```
 
-`.ci/run` installs the Debian packages first (cmake, g++, GoogleTest, CLI11, fmt, toml++, Eigen, gnuplot) and then runs the same work: `make libraries` (what `make lib` builds before its sign-offs), then `make signoff`, `make signoff-dvfs` and `make test` at once, and fails unless all three pass.
+`.ci/run` installs the Debian packages first (cmake, g++, GoogleTest, CLI11, fmt, toml++, Eigen, gnuplot, GNU time) and then runs the same work: `make libraries` (what `make lib` builds before its sign-offs), then `make signoff`, `make signoff-dvfs` and `make test` at once, and fails unless all three pass. It ends with its budget table: wall and CPU seconds (user plus system, every reaped child included) of each stage, of each part of `make libraries` and of every test over 30 s, from GNU time's accounting, which `ACCOUNTING=FILE` turns on in the Makefile; `.ci/budget` prints the table and fails on a missing or garbled line.
 
 The machine must also have these tools, which come with the EDA image rather than from a package registry:
 
