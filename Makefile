@@ -18,14 +18,9 @@ SUPPLIES ?= 1.95,1.8,1.6,1.4,1.2,1
 
 all: lib
 
-# A planted fault builds only the zeflop binary, unoptimised and without debug information
-# (BUILD_TYPE=None), in a folder of its own (CMAKE_DIR), because a copied build/cmake still names
-# the original sources
-BUILD_TYPE ?= Release
-CMAKE_TARGET ?= all
 zeflop:
-	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=$(BUILD_TYPE)
-	cmake --build $(CMAKE_DIR) -j $(JOBS) --target $(CMAKE_TARGET)
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(CMAKE_DIR) -j $(JOBS)
 
 # Magic writes the capacitors in a varying order, and a new order is a new cache key, so a
 # netlist is extracted only when it is missing
@@ -158,29 +153,60 @@ test: netlists $(THESIS) $(DVFS_THESIS)
 clean:
 	rm -rf $(BUILD)
 
-# Own checks that the planted faults must fail; each compiles only what it tests
-CHECK_FLAGS := -std=c++17 -O1 -Isrc
-CHECK_LIBS  := -ltomlplusplus -lfmt -lgtest -lgtest_main -pthread
+# OWN CHECKS
+# The own checks that the planted faults must fail link their test with the objects that
+# build/cmake holds. TOUCHED names the files that a fault's patch changes, and only the objects
+# built from them are compiled again, from this tree, under build/fault; a touched header takes
+# every object whose dependency file names it. A copied build/cmake still names the original
+# sources by absolute path, so cmake is not run here: the flags come from its flags.make with
+# the original root turned into this tree.
+CMAKE_FILES  := $(BUILD)/cmake/CMakeFiles
+FAULT_DIR    := $(BUILD)/fault
+ZEFLOP_LIBS  := -ltomlplusplus -lfmt -pthread
+CHECK_LIBS   := $(ZEFLOP_LIBS) -lgtest -lgtest_main
+CORE_SOURCES  = $(wildcard src/*/*.cpp)
+TOUCHED      ?=
 
-.PHONY: check-when check-energy check-blend check-history check-mapping check-register
-check-when:
+cmake_root   = $(or $(shell sed -n 's/^CMAKE_HOME_DIRECTORY:INTERNAL=//p' $(BUILD)/cmake/CMakeCache.txt),\
+                 $(error $(BUILD)/cmake has no CMakeCache.txt; run make zeflop first))
+target_of    = $(if $(filter tests/%,$(1)),zeflop_tests,$(if $(filter src/main.cpp,$(1)),zeflop,zeflop_core))
+cmake_flags  = $(shell sed -n 's/^CXX_[A-Z]* = //p' $(CMAKE_FILES)/$(1).dir/flags.make | sed 's|$(cmake_root)/|./|g')
+including    = $(or $(shell find $(CMAKE_FILES) -name '*.o.d' | xargs grep -lE '(^| )$(cmake_root)/$(1)( |$$)' \
+                 | sed 's|^$(CMAKE_FILES)/[a-z_]*\.dir/||; s|\.o\.d$$||'),$(error no object under $(CMAKE_FILES) includes $(1)))
+REBUILT      = $(foreach file,$(TOUCHED),$(if $(wildcard $(file)),,$(error TOUCHED names $(file), which is not in this tree)))\
+               $(sort $(filter %.cpp,$(TOUCHED)) $(foreach header,$(filter-out %.cpp,$(TOUCHED)),$(call including,$(header))))
+
+# The objects of a test or of main.cpp with zeflop_core's, and those of them to compile again
+object_of    = $(if $(filter $(1),$(REBUILT)),$(FAULT_DIR)/$(1).o,$(or $(wildcard $(CMAKE_FILES)/$(call target_of,$(1)).dir/$(1).o),\
+                 $(error $(1) has no object under $(CMAKE_FILES); run make zeflop first)))
+objects_of   = $(foreach source,$(1) $(CORE_SOURCES),$(call object_of,$(source)))
+rebuilt_of   = $(foreach source,$(filter $(REBUILT),$(1) $(CORE_SOURCES)),$(FAULT_DIR)/$(source).o)
+
+.PHONY: check-when check-energy check-blend check-history check-mapping check-register FORCE
+FORCE:
+
+$(FAULT_DIR)/%.o: % FORCE
+	mkdir -p $(@D)
+	g++ $(call cmake_flags,$(call target_of,$*)) -c $< -o $@
+
+check-when: $(call rebuilt_of,tests/test_cell.cpp)
 	mkdir -p $(BUILD)/check
-	g++ $(CHECK_FLAGS) src/cell/expr.cpp src/cell/cell.cpp tests/test_cell.cpp $(CHECK_LIBS) -o $(BUILD)/check/when
+	g++ $(call objects_of,tests/test_cell.cpp) $(CHECK_LIBS) -o $(BUILD)/check/when
 	$(BUILD)/check/when
 
-check-energy:
+check-energy: $(call rebuilt_of,tests/test_energy.cpp)
 	mkdir -p $(BUILD)/check
-	g++ $(CHECK_FLAGS) src/cell/energy.cpp tests/test_energy.cpp $(CHECK_LIBS) -o $(BUILD)/check/energy
+	g++ $(call objects_of,tests/test_energy.cpp) $(CHECK_LIBS) -o $(BUILD)/check/energy
 	$(BUILD)/check/energy
 
-check-blend:
+check-blend: $(call rebuilt_of,tests/test_blend.cpp)
 	mkdir -p $(BUILD)/check
-	g++ $(CHECK_FLAGS) src/cell/energy.cpp src/report/report.cpp src/report/thesis_report.cpp tests/test_blend.cpp $(CHECK_LIBS) -o $(BUILD)/check/blend
+	g++ $(call objects_of,tests/test_blend.cpp) $(CHECK_LIBS) -o $(BUILD)/check/blend
 	$(BUILD)/check/blend
 
-check-history:
+check-history: $(call rebuilt_of,tests/test_history.cpp)
 	mkdir -p $(BUILD)/check
-	g++ $(CHECK_FLAGS) src/cell/*.cpp src/kit/*.cpp src/spice/*.cpp tests/test_history.cpp $(CHECK_LIBS) -o $(BUILD)/check/history
+	g++ $(call objects_of,tests/test_history.cpp) $(CHECK_LIBS) -o $(BUILD)/check/history
 	$(BUILD)/check/history
 
 # Each written library in MAPPED maps the counter design; abc can hang under a long TMPDIR
@@ -194,8 +220,10 @@ check-mapping:
 	  echo "mapped: $$lib"; \
 	done
 
-# The register check on a Liberty booked by the code as it stands
-check-register: netlists
+# The register check on a Liberty booked by the code as it stands, through a zeflop binary linked
+# as the own checks above are
+check-register: $(call rebuilt_of,src/main.cpp)
 	mkdir -p $(BUILD)/check
-	$(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --jobs $(JOBS) --out $(BUILD)/check/register.lib
-	$(ZEFLOP) register --lib $(BUILD)/check/register.lib --corner $(CORNER) --jobs $(JOBS)
+	g++ $(call objects_of,src/main.cpp) $(ZEFLOP_LIBS) -o $(BUILD)/check/zeflop
+	$(BUILD)/check/zeflop lib --cell $(CELL) --corner $(CORNER) --netlist extracted --jobs $(JOBS) --out $(BUILD)/check/register.lib
+	$(BUILD)/check/zeflop register --lib $(BUILD)/check/register.lib --corner $(CORNER) --jobs $(JOBS)
