@@ -154,12 +154,11 @@ clean:
 	rm -rf $(BUILD)
 
 # OWN CHECKS
-# The own checks that the planted faults must fail link their test with the objects that
-# build/cmake holds. TOUCHED names the files that a fault's patch changes, and only the objects
-# built from them are compiled again, from this tree, under build/fault; a touched header takes
-# every object whose dependency file names it. A copied build/cmake still names the original
-# sources by absolute path, so cmake is not run here: the flags come from its flags.make with
-# the original root turned into this tree.
+# The own checks that the planted faults must fail link their test with build/cmake's objects.
+# The files in TOUCHED (those of a fault's patch) are compiled again from this tree under
+# build/fault, a header with every object whose dependency file names it. A copied build/cmake
+# still names the original sources by absolute path, so cmake is not run here, and the flags are
+# taken from its flags.make with the original root replaced by this tree.
 CMAKE_FILES  := $(BUILD)/cmake/CMakeFiles
 FAULT_DIR    := $(BUILD)/fault
 ZEFLOP_LIBS  := -ltomlplusplus -lfmt -pthread
@@ -167,7 +166,7 @@ CHECK_LIBS   := $(ZEFLOP_LIBS) -lgtest -lgtest_main
 CORE_SOURCES  = $(wildcard src/*/*.cpp)
 TOUCHED      ?=
 
-cmake_root   = $(or $(shell sed -n 's/^CMAKE_HOME_DIRECTORY:INTERNAL=//p' $(BUILD)/cmake/CMakeCache.txt),\
+cmake_root   = $(or $(shell sed -n 's/^CMAKE_HOME_DIRECTORY:INTERNAL=//p' $(BUILD)/cmake/CMakeCache.txt 2>/dev/null),\
                  $(error $(BUILD)/cmake has no CMakeCache.txt; run make zeflop first))
 target_of    = $(if $(filter tests/%,$(1)),zeflop_tests,$(if $(filter src/main.cpp,$(1)),zeflop,zeflop_core))
 cmake_flags  = $(shell sed -n 's/^CXX_[A-Z]* = //p' $(CMAKE_FILES)/$(1).dir/flags.make | sed 's|$(cmake_root)/|./|g')
@@ -176,7 +175,7 @@ including    = $(or $(shell find $(CMAKE_FILES) -name '*.o.d' | xargs grep -lE '
 REBUILT      = $(foreach file,$(TOUCHED),$(if $(wildcard $(file)),,$(error TOUCHED names $(file), which is not in this tree)))\
                $(sort $(filter %.cpp,$(TOUCHED)) $(foreach header,$(filter-out %.cpp,$(TOUCHED)),$(call including,$(header))))
 
-# The objects of a test or of main.cpp with zeflop_core's, and those of them to compile again
+# The objects of a test or main.cpp and of zeflop_core, and those of them compiled again
 object_of    = $(if $(filter $(1),$(REBUILT)),$(FAULT_DIR)/$(1).o,$(or $(wildcard $(CMAKE_FILES)/$(call target_of,$(1)).dir/$(1).o),\
                  $(error $(1) has no object under $(CMAKE_FILES); run make zeflop first)))
 objects_of   = $(foreach source,$(1) $(CORE_SOURCES),$(call object_of,$(source)))
