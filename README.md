@@ -58,7 +58,7 @@ Every deck loads the FET models of its process section of the kit's libs.tech/co
 | `make bench` | the arc points through the engine and as one ngspice process a point, from empty caches (outside CI): reports/benchmark.md |
 | `zeflop pending [FILE]` | prints the pending list and fails on a gate row, a garbled row or a folder |
 | `make sample` | copies the built Liberty files (tt_025C_1v80 and the DVFS corners) over the committed samples in liberty/ |
-| `make check-when`, `make check-energy`, `make check-blend`, `make check-history`, `make check-register` | the own checks that the planted faults in tests/faults must fail |
+| `make check-when`, `make check-energy`, `make check-blend`, `make check-history`, `make check-register` | the own checks that the planted faults in tests/faults must fail; each links its test (or zeflop) with the objects of build/cmake and compiles again only the files that `TOUCHED=FILES` names, those of the fault's patch |
 
 ## Arc and toggle benches
 
