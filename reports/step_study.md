@@ -1,12 +1,12 @@
 # Transient step study of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80
 
-Made by `zeflop step-study --jobs 6 --report reports/step_study.md` at commit 22e001d. Every figure below is from that run.
+Made by `zeflop step-study --jobs 5 --report reports/step_study.md` at commit 124a126. Every figure below is from that run.
 
-Each bench runs its study points at a reference cap of 1 ps on the transient step and at every candidate setting, where a setting caps the step at a fraction of the bench's input ramp (its 0 to 100% time) and at most at a ceiling, and sets ngspice's truncation-error control: its defaults, or a tighter reltol, chgtol and trtol. ngspice's default chgtol of 1e-14 C is above the charges on a cell's nodes, so at the defaults the cap rather than the error control sets the steps; the reference runs at the defaults. A candidate passes when every delay and slew stays within 0.1 ps or 0.1% of the reference, whichever is larger, and every event energy (or charge) within 0.2%. The bench takes the passing candidate with the fewest time points over its study points, and decks/steps.toml holds the choice. The arc bench's study points are both ends of the slew and load axes and the middle of both, each in the 8 ns slot and again in a 24 ns slot (the 1.2 V corner's), so that a setting's cost counts the long quiet stretches of the DVFS corners; the held, data-while-low and history benches run at the fastest slew with the smallest load, the slowest with the largest and the middle of both. The worst error is the largest over every figure, as a share of its bound (1 is the bound).
+Each bench runs its study points at a reference cap of 1 ps on the transient step and at every candidate setting, where a setting caps the step at a fraction of the bench's input ramp (its 0 to 100% time) and at most at a ceiling, and sets ngspice's truncation-error control: its defaults, or a tighter reltol, chgtol and trtol. ngspice's default chgtol of 1e-14 C is above the charges on a cell's nodes, so at the defaults the cap rather than the error control sets the steps; the reference runs at the defaults. A candidate passes when every delay and slew stays within 0.1 ps or 0.1% of the reference, whichever is larger, and every event energy (or charge) within 0.2%. The bench takes the passing candidate with the fewest time points over its study points, and decks/steps.toml holds the choice. The arc bench (every event of the booking in 27 slots, run at one load per slew) and the toggle bench (the events that toggle Q, run over the whole grid) take both ends of the slew and load axes and the middle of both as study points, each in the 8 ns slot and again in a 24 ns slot (the 1.2 V corner's), so that a setting's cost counts the long quiet stretches of the DVFS corners; the held, data-while-low and history benches run at the fastest slew with the smallest load, the slowest with the largest and the middle of both. The worst error is the largest over every figure, as a share of its bound (1 is the bound).
 
 ## arc
 
-The reference runs 4321640 time points. The next cheaper candidate (1 of the ramp, at most 50 ps, error control reltol 0.0001, chgtol 1e-19 C, trtol 1) misses on d_rise, point 0 at 1.16 times its bound.
+The reference runs 4321640 time points. The next cheaper candidate (1 of the ramp, at most 50 ps, error control reltol 0.0001, chgtol 1e-19 C, trtol 1) misses on d_rise, point 0 at 1.44 times its bound.
 
 | fraction of the ramp | ceiling (ps) | error control | time points | worst error (share of bound) | worst figure | passes |
 |---|---|---|---|---|---|---|
@@ -34,16 +34,57 @@ The reference runs 4321640 time points. The next cheaper candidate (1 of the ram
 | 1 | 10 | ngspice's defaults | 433640 | 60.2 | d_rise, point 0 | no |
 | 1 | 20 | ngspice's defaults | 234920 | 173 | d_rise, point 0 | no |
 | 1 | 50 | ngspice's defaults | 157160 | 356 | d_rise, point 0 | no |
-| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 535008 | 0.565 | d_rise, point 0 | yes |
-| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 345390 | 0.71 | d_rise, point 0 | yes |
-| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 274513 | 1.16 | d_rise, point 0 | no |
-| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 251852 | 1.48 | d_rise, point 0 | no |
-| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 240414 | 1.23 | d_rise, point 0 | no |
-| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 595659 | 0.427 | d_rise, point 0 | yes |
-| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 408125 | 0.384 | d_rise, point 0 | yes |
-| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 337969 | 0.594 | e_t.rise, point 0 | yes |
-| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 314987 | 0.757 | e_t.rise, point 0 | yes |
-| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 304156 | 0.619 | e_t.rise, point 0 | yes, chosen |
+| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 535259 | 0.568 | d_rise, point 0 | yes |
+| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 345621 | 0.673 | d_rise, point 0 | yes |
+| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 274555 | 1.44 | d_rise, point 0 | no |
+| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 251824 | 1.63 | d_rise, point 0 | no |
+| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 240609 | 1.53 | d_rise, point 0 | no |
+| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 596064 | 0.408 | d_rise, point 0 | yes |
+| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 408087 | 0.443 | d_rise, point 0 | yes |
+| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 337705 | 0.556 | e_t.rise, point 0 | yes |
+| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 315077 | 0.603 | d_rise, point 0 | yes |
+| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 304094 | 0.515 | d_rise, point 0 | yes, chosen |
+
+## toggle
+
+The reference runs 1920740 time points. The next cheaper candidate (1 of the ramp, at most 100 ps, error control reltol 0.0001, chgtol 1e-19 C, trtol 1) misses on e_t.rise, point 0 at 1 times its bound.
+
+| fraction of the ramp | ceiling (ps) | error control | time points | worst error (share of bound) | worst figure | passes |
+|---|---|---|---|---|---|---|
+| 1/16 | 1 | ngspice's defaults | 1920740 | 0 | cell_rise, point 0 | yes |
+| 1/16 | 2 | ngspice's defaults | 1314020 | 0.635 | fall_transition, point 0 | yes |
+| 1/16 | 5 | ngspice's defaults | 968420 | 3.18 | fall_transition, point 0 | no |
+| 1/16 | 10 | ngspice's defaults | 853220 | 21 | fall_transition, point 0 | no |
+| 1/16 | 20 | ngspice's defaults | 806516 | 77.2 | fall_transition, point 0 | no |
+| 1/16 | 50 | ngspice's defaults | 783476 | 218 | rise_transition, point 0 | no |
+| 1/8 | 1 | ngspice's defaults | 1920740 | 0 | cell_rise, point 0 | yes |
+| 1/8 | 2 | ngspice's defaults | 960740 | 0.635 | fall_transition, point 0 | yes |
+| 1/8 | 5 | ngspice's defaults | 599780 | 3.18 | fall_transition, point 0 | no |
+| 1/8 | 10 | ngspice's defaults | 484580 | 21 | fall_transition, point 0 | no |
+| 1/8 | 20 | ngspice's defaults | 426980 | 77.2 | fall_transition, point 0 | no |
+| 1/8 | 50 | ngspice's defaults | 399800 | 218 | rise_transition, point 0 | no |
+| 1/4 | 1 | ngspice's defaults | 1920740 | 0 | cell_rise, point 0 | yes |
+| 1/4 | 2 | ngspice's defaults | 960740 | 0.635 | fall_transition, point 0 | yes |
+| 1/4 | 5 | ngspice's defaults | 415460 | 3.18 | fall_transition, point 0 | no |
+| 1/4 | 10 | ngspice's defaults | 300260 | 21 | fall_transition, point 0 | no |
+| 1/4 | 20 | ngspice's defaults | 242660 | 77.2 | fall_transition, point 0 | no |
+| 1/4 | 50 | ngspice's defaults | 208100 | 218 | rise_transition, point 0 | no |
+| 1 | 1 | ngspice's defaults | 1920740 | 0 | cell_rise, point 0 | yes |
+| 1 | 2 | ngspice's defaults | 960740 | 0.635 | fall_transition, point 0 | yes |
+| 1 | 5 | ngspice's defaults | 384740 | 3.18 | fall_transition, point 0 | no |
+| 1 | 10 | ngspice's defaults | 192740 | 21 | fall_transition, point 0 | no |
+| 1 | 20 | ngspice's defaults | 104420 | 77.2 | fall_transition, point 0 | no |
+| 1 | 50 | ngspice's defaults | 69860 | 218 | rise_transition, point 0 | no |
+| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 236856 | 0.348 | rise_transition, point 0 | yes |
+| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 152494 | 0.352 | rise_transition, point 0 | yes |
+| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 120936 | 0.226 | fall_transition, point 0 | yes, chosen |
+| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 110724 | 1 | e_t.rise, point 0 | no |
+| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 105671 | 1.23 | rise_transition, point 0 | no |
+| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 263141 | 0.249 | rise_transition, point 0 | yes |
+| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 179515 | 0.221 | rise_transition, point 0 | yes |
+| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 148059 | 0.422 | e_t.rise, point 0 | yes |
+| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 138074 | 0.647 | rise_transition, point 0 | yes |
+| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 132979 | 1.22 | e_t.rise, point 0 | no |
 
 ## capacitance
 
@@ -75,16 +116,16 @@ The reference runs 97888 time points. The next cheaper candidate (1/16 of the ra
 | 1 | 10 | ngspice's defaults | 10016 | 2.09 | q_data, point 7 | no |
 | 1 | 20 | ngspice's defaults | 5136 | 9.65 | q_data, point 4 | no |
 | 1 | 50 | ngspice's defaults | 2208 | 12 | q_data, point 5 | no |
-| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 23828 | 0.161 | q_clock, point 2 | yes |
-| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 20015 | 0.172 | q_clock, point 3 | yes |
-| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 17701 | 0.194 | q_clock, point 3 | yes |
-| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 16969 | 0.134 | q_data, point 7 | yes |
-| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 16701 | 0.218 | q_clock, point 3 | yes, chosen |
-| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 32209 | 0.162 | q_clock, point 2 | yes |
-| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 28085 | 0.162 | q_clock, point 2 | yes |
-| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 25974 | 0.161 | q_clock, point 2 | yes |
-| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 25550 | 0.24 | q_clock, point 1 | yes |
-| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 24989 | 0.164 | q_clock, point 2 | yes |
+| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 24042 | 0.164 | q_clock, point 2 | yes |
+| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 20118 | 0.158 | q_data, point 6 | yes |
+| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 17935 | 0.158 | q_clock, point 2 | yes |
+| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 16926 | 0.149 | q_data, point 7 | yes, chosen |
+| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 16952 | 0.153 | q_data, point 7 | yes |
+| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 32308 | 0.161 | q_clock, point 2 | yes |
+| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 28263 | 0.162 | q_clock, point 2 | yes |
+| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 25983 | 0.183 | q_clock, point 3 | yes |
+| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 25539 | 0.243 | q_clock, point 1 | yes |
+| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 24998 | 0.165 | q_clock, point 0 | yes |
 
 ## held
 
@@ -116,16 +157,16 @@ The reference runs 384300 time points. The next cheaper candidate (1 of the ramp
 | 1 | 10 | ngspice's defaults | 38700 | 1.12 | rise, point 1 | no |
 | 1 | 20 | ngspice's defaults | 20780 | 3.39 | rise, point 1 | no |
 | 1 | 50 | ngspice's defaults | 13100 | 7.75 | rise, point 1 | no |
-| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 54984 | 0.0776 | rise, point 0 | yes |
-| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 38610 | 0.0824 | rise, point 0 | yes |
-| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 32044 | 0.092 | rise, point 0 | yes |
-| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 30004 | 0.102 | rise, point 0 | yes |
-| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 28947 | 0.106 | rise, point 0 | yes, chosen |
-| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 65009 | 0.0728 | rise, point 0 | yes |
-| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 48961 | 0.0823 | rise, point 0 | yes |
-| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 42470 | 0.0776 | rise, point 0 | yes |
-| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 40480 | 0.0824 | rise, point 0 | yes |
-| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 39502 | 0.0876 | rise, point 0 | yes |
+| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 54967 | 0.0728 | rise, point 0 | yes |
+| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 38613 | 0.0775 | rise, point 0 | yes |
+| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 32036 | 0.116 | rise, point 1 | yes |
+| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 30051 | 0.102 | rise, point 0 | yes |
+| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 29030 | 0.102 | rise, point 0 | yes, chosen |
+| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 65125 | 0.0728 | rise, point 0 | yes |
+| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 48931 | 0.0776 | rise, point 0 | yes |
+| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 42630 | 0.0776 | rise, point 0 | yes |
+| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 40503 | 0.107 | rise, point 0 | yes |
+| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 39457 | 0.0829 | rise, point 0 | yes |
 
 ## data_low
 
@@ -157,16 +198,16 @@ The reference runs 144114 time points. The next cheaper candidate (1 of the ramp
 | 1 | 10 | ngspice's defaults | 14514 | 1.97 | clock_rise, point 0 | no |
 | 1 | 20 | ngspice's defaults | 7794 | 5.25 | clock_rise, point 0 | no |
 | 1 | 50 | ngspice's defaults | 4914 | 14.6 | data, point 0 | no |
-| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 21123 | 0.143 | clock_rise, point 0 | yes |
-| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 14896 | 0.232 | clock_rise, point 0 | yes |
-| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 12415 | 0.253 | clock_rise, point 0 | yes |
-| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 11715 | 1.05 | clock_rise, point 0 | no |
-| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 11324 | 0.548 | clock_rise, point 0 | yes, chosen |
-| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 24900 | 0.148 | clock_rise, point 0 | yes |
-| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 18952 | 0.15 | clock_rise, point 0 | yes |
-| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 16519 | 0.602 | clock_rise, point 0 | yes |
-| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 15769 | 0.94 | clock_rise, point 0 | yes |
-| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 15351 | 0.251 | clock_rise, point 0 | yes |
+| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 21029 | 0.143 | clock_rise, point 0 | yes |
+| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 14943 | 0.141 | clock_rise, point 0 | yes |
+| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 12456 | 0.315 | clock_rise, point 0 | yes |
+| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 11686 | 0.438 | clock_rise, point 0 | yes |
+| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 11330 | 0.649 | clock_rise, point 0 | yes, chosen |
+| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 24998 | 0.15 | clock_rise, point 0 | yes |
+| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 18933 | 0.15 | clock_rise, point 0 | yes |
+| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 16501 | 0.356 | clock_rise, point 0 | yes |
+| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 15736 | 0.195 | clock_rise, point 0 | yes |
+| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 15357 | 1.18 | clock_rise, point 0 | no |
 
 ## history
 
@@ -198,16 +239,16 @@ The reference runs 2017680 time points. The next cheaper candidate (1 of the ram
 | 1 | 10 | ngspice's defaults | 203280 | 0.647 | first, point 1 | yes |
 | 1 | 20 | ngspice's defaults | 109200 | 0.996 | last, point 1 | yes, chosen |
 | 1 | 50 | ngspice's defaults | 68880 | 11 | first, point 2 | no |
-| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 301557 | 0.119 | first, point 2 | yes |
-| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 216618 | 0.113 | first, point 2 | yes |
-| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 183133 | 0.116 | first, point 2 | yes |
-| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 172715 | 0.117 | first, point 2 | yes |
-| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 167630 | 0.166 | first, point 3 | yes |
-| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 362245 | 0.119 | first, point 2 | yes |
-| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 278891 | 0.119 | first, point 2 | yes |
-| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 245997 | 0.12 | first, point 2 | yes |
-| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 235825 | 0.128 | first, point 2 | yes |
-| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 230950 | 0.132 | first, point 2 | yes |
+| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 301767 | 0.117 | first, point 2 | yes |
+| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 216684 | 0.112 | first, point 2 | yes |
+| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 183125 | 0.115 | first, point 2 | yes |
+| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 172769 | 0.119 | first, point 2 | yes |
+| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 167749 | 0.131 | first, point 2 | yes |
+| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 362041 | 0.119 | first, point 2 | yes |
+| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 279015 | 0.116 | first, point 2 | yes |
+| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 246578 | 0.121 | first, point 2 | yes |
+| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 235770 | 0.131 | first, point 2 | yes |
+| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 231065 | 0.132 | first, point 2 | yes |
 
 ## leakage
 
@@ -239,16 +280,16 @@ The reference runs 80256 time points.
 | 1 | 10 | ngspice's defaults | 8256 | 0.00327 | power, point 0 | yes |
 | 1 | 20 | ngspice's defaults | 4256 | 0.00599 | power, point 0 | yes |
 | 1 | 50 | ngspice's defaults | 1856 | 0.00599 | power, point 0 | yes, chosen |
-| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 23546 | 0.0196 | power, point 0 | yes |
-| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 20278 | 0.0196 | power, point 0 | yes |
-| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 18236 | 0.0202 | power, point 0 | yes |
-| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 17827 | 0.0202 | power, point 0 | yes |
-| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 17827 | 0.0202 | power, point 0 | yes |
-| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 31930 | 0.0196 | power, point 0 | yes |
-| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 28936 | 0.0196 | power, point 0 | yes |
-| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 27305 | 0.0202 | power, point 0 | yes |
-| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 26621 | 0.0202 | power, point 0 | yes |
-| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 26621 | 0.0202 | power, point 0 | yes |
+| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 23475 | 0.0196 | power, point 0 | yes |
+| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 20199 | 0.0196 | power, point 0 | yes |
+| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 18423 | 0.0174 | power, point 0 | yes |
+| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 17754 | 0.0202 | power, point 0 | yes |
+| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 17754 | 0.0202 | power, point 0 | yes |
+| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 32103 | 0.0196 | power, point 0 | yes |
+| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 28754 | 0.0163 | power, point 0 | yes |
+| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 27055 | 0.0202 | power, point 0 | yes |
+| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 26144 | 0.0202 | power, point 0 | yes |
+| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 26144 | 0.0202 | power, point 0 | yes |
 
 ## register
 
@@ -280,16 +321,16 @@ The reference runs 124518 time points. The next cheaper candidate (1/4 of the ra
 | 1 | 10 | ngspice's defaults | 12918 | 13.2 | data fall, point 0 | no |
 | 1 | 20 | ngspice's defaults | 6718 | 17.4 | data fall, point 0 | no |
 | 1 | 50 | ngspice's defaults | 6718 | 17.4 | data fall, point 0 | no |
-| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 91424 | 0.148 | data fall, point 0 | yes |
-| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 87964 | 0.149 | data fall, point 0 | yes |
-| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 87964 | 0.149 | data fall, point 0 | yes |
-| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 87964 | 0.149 | data fall, point 0 | yes |
-| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 87964 | 0.149 | data fall, point 0 | yes |
-| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 140283 | 0.155 | data fall, point 0 | yes |
-| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 137111 | 0.154 | data fall, point 0 | yes |
-| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 137111 | 0.154 | data fall, point 0 | yes |
-| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 137111 | 0.154 | data fall, point 0 | yes |
-| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 137111 | 0.154 | data fall, point 0 | yes |
+| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 91570 | 0.149 | data fall, point 0 | yes |
+| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 87923 | 0.149 | data fall, point 0 | yes |
+| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 87923 | 0.149 | data fall, point 0 | yes |
+| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 87923 | 0.149 | data fall, point 0 | yes |
+| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 87923 | 0.149 | data fall, point 0 | yes |
+| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 140214 | 0.155 | data fall, point 0 | yes |
+| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 137240 | 0.154 | data fall, point 0 | yes |
+| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 137240 | 0.154 | data fall, point 0 | yes |
+| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 137240 | 0.154 | data fall, point 0 | yes |
+| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 137240 | 0.154 | data fall, point 0 | yes |
 
 ## thesis
 
@@ -321,13 +362,13 @@ The reference runs 22260 time points. The next cheaper candidate (1/8 of the ram
 | 1 | 10 | ngspice's defaults | 2460 | 17.6 | D fall, point 0 | no |
 | 1 | 20 | ngspice's defaults | 1360 | 65.1 | D fall, point 0 | no |
 | 1 | 50 | ngspice's defaults | 1360 | 65.1 | D fall, point 0 | no |
-| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 40368 | 0.145 | CK fall, point 0 | yes |
-| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 40421 | 0.177 | D fall, point 0 | yes |
-| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 40421 | 0.177 | D fall, point 0 | yes |
-| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 40421 | 0.177 | D fall, point 0 | yes |
-| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 40421 | 0.177 | D fall, point 0 | yes |
-| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 60418 | 0.17 | CK fall, point 0 | yes |
-| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 60442 | 0.171 | D fall, point 0 | yes |
-| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 60442 | 0.171 | D fall, point 0 | yes |
-| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 60442 | 0.171 | D fall, point 0 | yes |
-| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 60442 | 0.171 | D fall, point 0 | yes |
+| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 40501 | 0.147 | CK fall, point 0 | yes |
+| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 40189 | 0.122 | CK fall, point 0 | yes |
+| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 40189 | 0.122 | CK fall, point 0 | yes |
+| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 40189 | 0.122 | CK fall, point 0 | yes |
+| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 40189 | 0.122 | CK fall, point 0 | yes |
+| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 60421 | 0.176 | D fall, point 0 | yes |
+| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 60482 | 0.17 | CK fall, point 0 | yes |
+| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 60482 | 0.17 | CK fall, point 0 | yes |
+| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 60482 | 0.17 | CK fall, point 0 | yes |
+| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 60482 | 0.17 | CK fall, point 0 | yes |
