@@ -87,7 +87,8 @@ reports: netlists
 step-study: netlists
 	$(ZEFLOP) step-study --jobs $(JOBS) --report reports/step_study.md
 
-# The arc points through the engine and as one process a point, outside CI
+# A cell-corner before and after the toggle bench, and the arc points through the engine, as one
+# process a point and as one process a point on the whole tt section, outside CI
 bench: netlists
 	$(ZEFLOP) bench --jobs $(JOBS) --report reports/benchmark.md
 

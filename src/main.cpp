@@ -319,7 +319,8 @@ int main(int argc, char** argv) {
   add_common(study);
 
   // BENCHMARK
-  auto* bench = app.add_subcommand("bench", "the arc points through the engine and as one ngspice process a point");
+  auto* bench = app.add_subcommand("bench", "a cell-corner before and after the toggle bench, and the arc points through the "
+                                   "engine, one ngspice process a point and the whole model section a point");
   std::string bench_cell = "sky130_fd_sc_hd__dfxtp_1", bench_report;
   int bench_jobs = 0;
   bench->add_option("--cell", bench_cell, "cell with a description in cells/ (default sky130_fd_sc_hd__dfxtp_1)")
@@ -519,8 +520,11 @@ int main(int argc, char** argv) {
       const std::string commit = report_commit("--report");
       auto setup = cell::load_setup(kit_name, bench_cell, "tt_025C_1v80", "extracted", build);
       const int jobs_used = pool_size(bench_jobs);
-      auto runs = report::run_benchmark(setup, fs::path(build) / "benchmark", jobs_used);
-      outputs.add(bench_report, report::benchmark_report(setup, runs, jobs_used, command, commit));
+      const fs::path folder = fs::path(build) / "benchmark";
+      auto corner = report::run_cell_corner(setup, folder, jobs_used);
+      setup.slot = corner.after.slot;
+      auto ways = report::run_ways(setup, folder, jobs_used);
+      outputs.add(bench_report, report::benchmark_report(setup, corner, ways, jobs_used, command, commit));
       outputs.commit();
       return 0;
     }
