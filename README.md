@@ -55,7 +55,7 @@ Every deck loads the FET models of its process section of the kit's libs.tech/co
 | `make check-mapping MAPPED="FILES"` | maps a small design onto each written Liberty with Yosys (below) |
 | `make reports` | renews the committed reports from the last `make lib`, whose tables are then all cache hits |
 | `make step-study` | the transient step study of every bench (outside CI): rewrites decks/steps.toml and reports/step_study.md |
-| `make bench` | the arc points through the engine and as one ngspice process a point, from empty caches (outside CI): reports/benchmark.md |
+| `make bench` | from empty caches (outside CI), dfxtp_1 at tt_025C_1v80 before the toggle bench (the 27-slot arc bench at every load) and after it, with the CPU per bench and per slot of the 27-slot transient, and the toggle bench's points through the engine, as one ngspice process a point, and as one process a point that loads the whole tt section of the kit's model library: reports/benchmark.md |
 | `zeflop pending [FILE]` | prints the pending list and fails on a gate row, a garbled row or a folder |
 | `make sample` | copies the built Liberty files (tt_025C_1v80 and the DVFS corners) over the committed samples in liberty/ |
 | `make check-when`, `make check-energy`, `make check-blend`, `make check-history`, `make check-register` | the own checks that the planted faults in tests/faults must fail; each links its test (or zeflop) with the objects of build/cmake and compiles again only the files that `TOUCHED=FILES` names, those of the fault's patch |
