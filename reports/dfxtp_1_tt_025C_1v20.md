@@ -1,10 +1,10 @@
 # sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v20, extracted netlist
 
-Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v20 --netlist extracted --out build/liberty/extracted/tt_025C_1v20/zeflop_sample.lib --report reports/dfxtp_1_tt_025C_1v20.md --signoff build/signoff-dvfs.out` at commit 9677df2. Every figure below is from that run.
+Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v20 --netlist extracted --out build/liberty/extracted/tt_025C_1v20/zeflop_sample.lib --report reports/dfxtp_1_tt_025C_1v20.md --signoff build/signoff-dvfs.out` at commit 6ae1d98. Every figure below is from that run.
 
 ## Clock and data energies
 
-Event energies follow section III of the paper on accelerated characterisation of multi-bit flip-flops: supply charge times VDD over an 8 ns window, less the median end-of-window leakage times the window, less CL VDD^2 / 2 on a rising output. Each per-slew figure is the median over the loads. Energies are in fJ.
+Event energies follow section III of the paper on accelerated characterisation of multi-bit flip-flops: supply charge times VDD over the 24 ns slot, less the median end-of-slot leakage times the slot, less CL VDD^2 / 2 on a rising output. The toggle bench runs the events that toggle Q (the D edge while CLK is high, the master's flip on the CLK fall and the CLK rise that toggles Q, for each Q edge) at every point of the grid, and the flips f_t are the median over the loads. The arc bench runs every event in 27 slots at the middle load of each slew (6.85 fF), and the other per-slew figures below come from it, except any event that the section on events at one load keeps over the grid. Energies are in fJ.
 
 A CLK fall carries the history of the rise before it, so the bench measures four kinds of fall: f_h after a held rise that itself followed a held fall, f_a the first held fall after a rise that toggled Q, f_t a fall on which the master flips because D changed while CLK was high, and f_ta a flip right after a toggling rise (every fall at full toggle rate). r_h is a held rise after f_h, and the D edges are taken while CLK is high.
 
@@ -27,10 +27,39 @@ Both CLK groups of the Liberty hold r_h and f_h (each the mean of its two Q valu
 | 0.07937 | 16.40 | 16.40 | -0.00 | 17.53 | 17.54 | -0.01 |
 | 0.2236 | 16.32 | 16.32 | -0.00 | 17.45 | 17.46 | -0.01 |
 | 0.63 | 16.19 | 16.19 | -0.00 | 17.32 | 17.33 | -0.01 |
-| 1.775 | 15.96 | 15.96 | -0.00 | 17.13 | 17.14 | -0.01 |
+| 1.775 | 15.96 | 15.97 | -0.00 | 17.13 | 17.14 | -0.01 |
 | 5 | 15.64 | 15.64 | -0.00 | 17.29 | 17.30 | -0.01 |
 
 A D pulse that starts and ends within one CLK-low phase flips the master twice and leaves Q unchanged. The Liberty books no energy for it: about twice f_t - f_h, 12.6 fJ at the 0.2236 ns slew (the sum of both flips less two held falls).
+
+## Events at one load
+
+An event is taken at one load per slew only where it moves by less than 0.2% (the step study's bound on energies) between the smallest and the largest load of the grid. Both ends of the load axis run the arc bench at the fastest and the slowest slew, and the move is the difference over the smallest load's figure.
+
+| event | CLK slew (ns) | smallest load (fJ) | largest load (fJ) | move (%) | taken |
+|---|---|---|---|---|---|
+| r_h.q0 | 0.01 | 8.6585 | 8.6585 | 0.0001 | at one load |
+| r_h.q1 | 0.01 | 8.0702 | 8.0703 | 0.0006 | at one load |
+| f_h.q0 | 0.01 | 10.1433 | 10.1432 | 0.0004 | at one load |
+| f_h.q1 | 0.01 | 10.7303 | 10.7304 | 0.0009 | at one load |
+| f_a.q0 | 0.01 | 10.4710 | 10.4705 | 0.0049 | at one load |
+| f_a.q1 | 0.01 | 11.0756 | 11.0755 | 0.0014 | at one load |
+| f_ta.to0 | 0.01 | 17.6096 | 17.6094 | 0.0007 | at one load |
+| f_ta.to1 | 0.01 | 16.4749 | 16.4744 | 0.0029 | at one load |
+| d_rise | 0.01 | -0.0049 | -0.0049 | 0.0982 | at one load |
+| d_fall | 0.01 | 2.5521 | 2.5521 | 0.0000 | at one load |
+| r_h.q0 | 5 | 7.9995 | 7.9997 | 0.0018 | at one load |
+| r_h.q1 | 5 | 7.4103 | 7.4102 | 0.0006 | at one load |
+| f_h.q0 | 5 | 9.5543 | 9.5543 | 0.0001 | at one load |
+| f_h.q1 | 5 | 10.1459 | 10.1459 | 0.0000 | at one load |
+| f_a.q0 | 5 | 9.8788 | 9.8783 | 0.0053 | at one load |
+| f_a.q1 | 5 | 10.4924 | 10.4924 | 0.0006 | at one load |
+| f_ta.to0 | 5 | 17.2818 | 17.2816 | 0.0014 | at one load |
+| f_ta.to1 | 5 | 15.6358 | 15.6353 | 0.0031 | at one load |
+| d_rise | 5 | -0.2347 | -0.2357 | 0.4166 | over the grid |
+| d_fall | 5 | 2.3211 | 2.3211 | 0.0010 | at one load |
+
+d_rise moved by 0.2% or more, so the arc bench ran over the whole grid in place of the toggle bench, and those events are the median over the loads.
 
 ## Energy of the CLK rise that toggles Q
 
@@ -40,10 +69,10 @@ E_t per Q edge in fJ, as the paper defines it (rows CLK slew in ns, columns load
 |---|---|---|---|---|---|---|---|
 | 0.01 | 16.90 | 17.43 | 18.66 | 21.59 | 28.53 | 45.04 | 84.41 |
 | 0.02817 | 16.90 | 17.42 | 18.66 | 21.58 | 28.53 | 45.03 | 84.40 |
-| 0.07937 | 16.87 | 17.39 | 18.63 | 21.56 | 28.50 | 45.01 | 84.38 |
-| 0.2236 | 16.76 | 17.28 | 18.52 | 21.44 | 28.38 | 44.89 | 84.27 |
+| 0.07937 | 16.87 | 17.39 | 18.63 | 21.56 | 28.50 | 45.01 | 84.37 |
+| 0.2236 | 16.76 | 17.28 | 18.52 | 21.44 | 28.38 | 44.89 | 84.26 |
 | 0.63 | 16.54 | 17.06 | 18.29 | 21.22 | 28.16 | 44.67 | 84.04 |
-| 1.775 | 16.31 | 16.83 | 18.07 | 20.99 | 27.93 | 44.44 | 83.82 |
+| 1.775 | 16.31 | 16.83 | 18.07 | 20.99 | 27.93 | 44.44 | 83.81 |
 | 5 | 16.10 | 16.62 | 17.85 | 20.78 | 27.72 | 44.23 | 83.61 |
 
 | Q fall | 0.5 | 1.196 | 2.863 | 6.85 | 16.39 | 39.22 | 93.85 |
@@ -79,7 +108,7 @@ Charge over swing at the middle slew of the grid, the largest over the other inp
 
 | pin | rise (fF) | fall (fF) |
 |---|---|---|
-| CLK | 1.8852 | 1.8852 |
+| CLK | 1.8851 | 1.8851 |
 | D | 1.7117 | 1.7117 |
 
 ## Grid
@@ -92,12 +121,12 @@ The arc bench's slot is 24 ns, the shortest of the ladder in which Q reads back 
 
 - 8 ns: shorter than the 8.333 ns ramp
 - 12 ns: arc point slew 5 ns load 93.85 fF: Q after slot 20 reads 1.055 V, expected high ; Q after slot 26 reads 1.055 V, expected high ; Q after slot 8 reads 1.055 V, expected high ; 
-- 16 ns: slot 8 (e_t.rise) ends at 485.5 nA above the quietest slot, slot 20 (unbooked) ends at 501.7 nA above the quietest slot, slot 26 (unbooked) ends at 504.8 nA above the quietest slot
+- 16 ns: slot 8 (e_t.rise) ends at 507.5 nA above the quietest slot, slot 20 (unbooked) ends at 485.3 nA above the quietest slot, slot 26 (unbooked) ends at 479 nA above the quietest slot
 
 ## Signoff
 
 ```
-SIGNOFF PASS dvfs: 4 passed; not applicable: lock, reference, spec, goals, faults
+SIGNOFF PASS dvfs: 5 passed; not applicable: reference, spec, goals, faults
 ```
 
 ## Benchmark
@@ -106,10 +135,10 @@ Figures of the last characterisation that started from an empty cache.
 
 | figure | value |
 |---|---|
-| tables | 9 |
-| ngspice sessions | 18 |
+| tables | 29 |
+| ngspice sessions | 45 |
 | sessions from the cache | 0 |
-| transients run | 65 |
-| ngspice CPU time, user plus system (s) | 668.4 |
-| wall time with --jobs 2 (s) | 996.5 |
-| CPU time over wall time | 0.67 |
+| transients run | 127 |
+| ngspice CPU time, user plus system (s) | 301.2 |
+| wall time with --jobs 8 (s) | 135.2 |
+| CPU time over wall time | 2.23 |

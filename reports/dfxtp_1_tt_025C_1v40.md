@@ -1,10 +1,10 @@
 # sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v40, extracted netlist
 
-Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v40 --netlist extracted --out build/liberty/extracted/tt_025C_1v40/zeflop_sample.lib --report reports/dfxtp_1_tt_025C_1v40.md --signoff build/signoff-dvfs.out` at commit 9677df2. Every figure below is from that run.
+Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v40 --netlist extracted --out build/liberty/extracted/tt_025C_1v40/zeflop_sample.lib --report reports/dfxtp_1_tt_025C_1v40.md --signoff build/signoff-dvfs.out` at commit 6ae1d98. Every figure below is from that run.
 
 ## Clock and data energies
 
-Event energies follow section III of the paper on accelerated characterisation of multi-bit flip-flops: supply charge times VDD over an 8 ns window, less the median end-of-window leakage times the window, less CL VDD^2 / 2 on a rising output. Each per-slew figure is the median over the loads. Energies are in fJ.
+Event energies follow section III of the paper on accelerated characterisation of multi-bit flip-flops: supply charge times VDD over the 32 ns slot, less the median end-of-slot leakage times the slot, less CL VDD^2 / 2 on a rising output. The toggle bench runs the events that toggle Q (the D edge while CLK is high, the master's flip on the CLK fall and the CLK rise that toggles Q, for each Q edge) at every point of the grid, and the flips f_t are the median over the loads. The arc bench runs every event in 27 slots at the middle load of each slew (12.48 fF), and the other per-slew figures below come from it, except any event that the section on events at one load keeps over the grid. Energies are in fJ.
 
 A CLK fall carries the history of the rise before it, so the bench measures four kinds of fall: f_h after a held rise that itself followed a held fall, f_a the first held fall after a rise that toggled Q, f_t a fall on which the master flips because D changed while CLK was high, and f_ta a flip right after a toggling rise (every fall at full toggle rate). r_h is a held rise after f_h, and the D edges are taken while CLK is high.
 
@@ -16,21 +16,50 @@ A CLK fall carries the history of the rise before it, so the bench measures four
 | 0.3162 | 11.29 | 10.50 | 13.52 | 14.33 | 14.03 | 14.83 | 21.72 | 23.30 | -0.30 | 3.22 |
 | 1 | 10.99 | 10.20 | 13.25 | 14.05 | 13.75 | 14.56 | 21.32 | 23.06 | -0.36 | 3.19 |
 | 3.162 | 10.80 | 10.00 | 13.05 | 13.85 | 13.55 | 14.36 | 20.88 | 23.28 | -0.35 | 3.20 |
-| 10 | 10.82 | 10.02 | 13.04 | 13.85 | 13.54 | 14.36 | 20.74 | 23.98 | -0.19 | 3.33 |
+| 10 | 10.83 | 10.02 | 13.04 | 13.85 | 13.54 | 14.36 | 20.74 | 23.98 | -0.19 | 3.33 |
 
 Both CLK groups of the Liberty hold r_h and f_h (each the mean of its two Q values). The Q arc holds E_t - r_h + (f_t - f_h) + (f_a - f_h), so a cycle in which Q toggles is booked as the toggling rise, the flip before it and the history after it. At full toggle rate every fall is an f_ta, and the booking is exact when f_ta equals f_t + f_a - f_h, with f_a and f_h those of the Q level before the flip (the Liberty takes the mean f_h, which moves half the difference of the two f_h from one flip to the other and cancels over a rise and a fall of Q):
 
 | CLK slew (ns) | f_ta, master to 1 | f_t + f_a - f_h | difference | f_ta, master to 0 | f_t + f_a - f_h | difference |
 |---|---|---|---|---|---|---|
 | 0.01 | 22.66 | 22.66 | 0.00 | 24.22 | 24.24 | -0.01 |
-| 0.03162 | 22.58 | 22.58 | 0.00 | 24.15 | 24.16 | -0.02 |
+| 0.03162 | 22.58 | 22.58 | 0.00 | 24.15 | 24.16 | -0.01 |
 | 0.1 | 22.44 | 22.44 | 0.00 | 24.00 | 24.02 | -0.02 |
 | 0.3162 | 22.23 | 22.22 | 0.00 | 23.79 | 23.80 | -0.01 |
 | 1 | 21.83 | 21.83 | 0.00 | 23.55 | 23.56 | -0.01 |
 | 3.162 | 21.39 | 21.39 | -0.00 | 23.77 | 23.78 | -0.02 |
-| 10 | 21.24 | 21.24 | -0.00 | 24.47 | 24.49 | -0.02 |
+| 10 | 21.24 | 21.24 | 0.00 | 24.47 | 24.49 | -0.02 |
 
 A D pulse that starts and ends within one CLK-low phase flips the master twice and leaves Q unchanged. The Liberty books no energy for it: about twice f_t - f_h, 17.2 fJ at the 0.3162 ns slew (the sum of both flips less two held falls).
+
+## Events at one load
+
+An event is taken at one load per slew only where it moves by less than 0.2% (the step study's bound on energies) between the smallest and the largest load of the grid. Both ends of the load axis run the arc bench at the fastest and the slowest slew, and the move is the difference over the smallest load's figure.
+
+| event | CLK slew (ns) | smallest load (fJ) | largest load (fJ) | move (%) | taken |
+|---|---|---|---|---|---|
+| r_h.q0 | 0.01 | 11.7502 | 11.7503 | 0.0001 | at one load |
+| r_h.q1 | 0.01 | 10.9531 | 10.9531 | 0.0001 | at one load |
+| f_h.q0 | 0.01 | 13.9306 | 13.9306 | 0.0001 | at one load |
+| f_h.q1 | 0.01 | 14.7299 | 14.7300 | 0.0010 | at one load |
+| f_a.q0 | 0.01 | 14.4285 | 14.4280 | 0.0039 | at one load |
+| f_a.q1 | 0.01 | 15.2290 | 15.2300 | 0.0064 | at one load |
+| f_ta.to0 | 0.01 | 24.2183 | 24.2182 | 0.0006 | at one load |
+| f_ta.to1 | 0.01 | 22.6516 | 22.6510 | 0.0025 | at one load |
+| d_rise | 0.01 | -0.0540 | -0.0540 | 0.0171 | at one load |
+| d_fall | 0.01 | 3.4732 | 3.4732 | 0.0004 | at one load |
+| r_h.q0 | 10 | 10.8236 | 10.8245 | 0.0080 | at one load |
+| r_h.q1 | 10 | 10.0192 | 10.0191 | 0.0010 | at one load |
+| f_h.q0 | 10 | 13.0410 | 13.0410 | 0.0002 | at one load |
+| f_h.q1 | 10 | 13.8463 | 13.8478 | 0.0103 | at one load |
+| f_a.q0 | 10 | 13.5353 | 13.5347 | 0.0047 | at one load |
+| f_a.q1 | 10 | 14.3540 | 14.5370 | 1.2748 | over the grid |
+| f_ta.to0 | 10 | 24.4595 | 24.4655 | 0.0246 | at one load |
+| f_ta.to1 | 10 | 21.2310 | 21.2310 | 0.0000 | at one load |
+| d_rise | 10 | -0.1874 | -0.1875 | 0.0172 | at one load |
+| d_fall | 10 | 3.3299 | 3.3300 | 0.0055 | at one load |
+
+f_a.q1 moved by 0.2% or more, so the arc bench ran over the whole grid in place of the toggle bench, and those events are the median over the loads.
 
 ## Energy of the CLK rise that toggles Q
 
@@ -44,7 +73,7 @@ E_t per Q edge in fJ, as the paper defines it (rows CLK slew in ns, columns load
 | 0.3162 | 22.65 | 23.64 | 26.48 | 34.65 | 58.29 | 127.03 | 327.69 |
 | 1 | 22.27 | 23.26 | 26.10 | 34.27 | 57.91 | 126.66 | 327.31 |
 | 3.162 | 21.98 | 22.96 | 25.80 | 33.97 | 57.61 | 126.35 | 327.01 |
-| 10 | 21.82 | 22.80 | 25.63 | 33.80 | 57.43 | 126.20 | 326.68 |
+| 10 | 21.82 | 22.80 | 25.63 | 33.80 | 57.43 | 126.20 | 326.69 |
 
 | Q fall | 0.5 | 1.461 | 4.269 | 12.48 | 36.46 | 106.5 | 311.3 |
 |---|---|---|---|---|---|---|---|
@@ -79,8 +108,8 @@ Charge over swing at the middle slew of the grid, the largest over the other inp
 
 | pin | rise (fF) | fall (fF) |
 |---|---|---|
-| CLK | 1.9484 | 1.9483 |
-| D | 1.7606 | 1.7607 |
+| CLK | 1.9484 | 1.9484 |
+| D | 1.7607 | 1.7607 |
 
 ## Grid
 
@@ -93,12 +122,12 @@ The arc bench's slot is 32 ns, the shortest of the ladder in which Q reads back 
 - 8 ns: shorter than the 16.67 ns ramp
 - 12 ns: shorter than the 16.67 ns ramp
 - 16 ns: shorter than the 16.67 ns ramp
-- 24 ns: slot 8 (e_t.rise) ends at 4158 nA above the quietest slot, slot 20 (unbooked) ends at 4364 nA above the quietest slot, slot 26 (unbooked) ends at 4254 nA above the quietest slot
+- 24 ns: slot 8 (e_t.rise) ends at 4373 nA above the quietest slot, slot 20 (unbooked) ends at 4358 nA above the quietest slot, slot 26 (unbooked) ends at 4390 nA above the quietest slot
 
 ## Signoff
 
 ```
-SIGNOFF PASS dvfs: 4 passed; not applicable: lock, reference, spec, goals, faults
+SIGNOFF PASS dvfs: 5 passed; not applicable: reference, spec, goals, faults
 ```
 
 ## Benchmark
@@ -107,10 +136,10 @@ Figures of the last characterisation that started from an empty cache.
 
 | figure | value |
 |---|---|
-| tables | 9 |
-| ngspice sessions | 18 |
+| tables | 28 |
+| ngspice sessions | 44 |
 | sessions from the cache | 0 |
-| transients run | 65 |
-| ngspice CPU time, user plus system (s) | 714.0 |
-| wall time with --jobs 2 (s) | 1030.8 |
-| CPU time over wall time | 0.69 |
+| transients run | 126 |
+| ngspice CPU time, user plus system (s) | 344.1 |
+| wall time with --jobs 8 (s) | 148.0 |
+| CPU time over wall time | 2.32 |

@@ -1,21 +1,21 @@
 # sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80, extracted netlist
 
-Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80 --netlist extracted --out build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib --report reports/dfxtp_1_tt_025C_1v80.md --signoff build/signoff-hd.out` at commit 9677df2. Every figure below is from that run.
+Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80 --netlist extracted --out build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib --report reports/dfxtp_1_tt_025C_1v80.md --signoff build/signoff-hd.out` at commit 6ae1d98. Every figure below is from that run.
 
 ## Clock and data energies
 
-Event energies follow section III of the paper on accelerated characterisation of multi-bit flip-flops: supply charge times VDD over an 8 ns window, less the median end-of-window leakage times the window, less CL VDD^2 / 2 on a rising output. Each per-slew figure is the median over the loads. Energies are in fJ.
+Event energies follow section III of the paper on accelerated characterisation of multi-bit flip-flops: supply charge times VDD over the 12 ns slot, less the median end-of-slot leakage times the slot, less CL VDD^2 / 2 on a rising output. The toggle bench runs the events that toggle Q (the D edge while CLK is high, the master's flip on the CLK fall and the CLK rise that toggles Q, for each Q edge) at every point of the grid, and the flips f_t are the median over the loads. The arc bench runs every event in 27 slots at the middle load of each slew (9.002 fF), and the other per-slew figures below come from it, except any event that the section on events at one load keeps over the grid. Energies are in fJ.
 
 A CLK fall carries the history of the rise before it, so the bench measures four kinds of fall: f_h after a held rise that itself followed a held fall, f_a the first held fall after a rise that toggled Q, f_t a fall on which the master flips because D changed while CLK was high, and f_ta a flip right after a toggling rise (every fall at full toggle rate). r_h is a held rise after f_h, and the D edges are taken while CLK is high.
 
 | CLK slew (ns) | r_h, Q = 0 | r_h, Q = 1 | f_h, Q = 0 | f_h, Q = 1 | f_a, Q = 0 | f_a, Q = 1 | f_t, master to 1 | f_t, master to 0 | D rise | D fall |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.01 | 19.24 | 17.92 | 23.26 | 24.57 | 24.12 | 25.42 | 36.88 | 40.01 | -0.24 | 5.68 |
-| 0.02305 | 19.16 | 17.84 | 23.09 | 24.41 | 23.96 | 25.26 | 36.71 | 39.85 | -0.35 | 5.52 |
-| 0.05313 | 18.98 | 17.67 | 22.87 | 24.18 | 23.73 | 25.03 | 36.48 | 39.62 | -0.49 | 5.41 |
+| 0.02305 | 19.16 | 17.84 | 23.09 | 24.41 | 23.96 | 25.26 | 36.72 | 39.85 | -0.35 | 5.52 |
+| 0.05313 | 18.98 | 17.67 | 22.87 | 24.19 | 23.73 | 25.03 | 36.49 | 39.62 | -0.49 | 5.41 |
 | 0.1225 | 18.61 | 17.30 | 22.61 | 23.93 | 23.48 | 24.78 | 36.20 | 39.33 | -0.59 | 5.37 |
 | 0.2823 | 18.25 | 16.95 | 22.34 | 23.66 | 23.20 | 24.51 | 35.82 | 39.03 | -0.59 | 5.41 |
-| 0.6507 | 18.18 | 16.87 | 22.31 | 23.63 | 23.17 | 24.48 | 35.63 | 39.24 | -0.37 | 5.63 |
+| 0.6507 | 18.18 | 16.87 | 22.31 | 23.63 | 23.17 | 24.48 | 35.64 | 39.25 | -0.37 | 5.63 |
 | 1.5 | 18.79 | 17.47 | 22.93 | 24.26 | 23.79 | 25.11 | 36.20 | 40.32 | 0.40 | 6.29 |
 | 1.9 | 19.20 | 17.88 | 23.33 | 24.66 | 24.19 | 25.51 | 36.63 | 40.88 | 0.81 | 6.64 |
 
@@ -23,16 +23,45 @@ Both CLK groups of the Liberty hold r_h and f_h (each the mean of its two Q valu
 
 | CLK slew (ns) | f_ta, master to 1 | f_t + f_a - f_h | difference | f_ta, master to 0 | f_t + f_a - f_h | difference |
 |---|---|---|---|---|---|---|
-| 0.01 | 37.75 | 37.75 | 0.00 | 40.83 | 40.86 | -0.03 |
-| 0.02305 | 37.59 | 37.58 | 0.00 | 40.67 | 40.70 | -0.03 |
-| 0.05313 | 37.35 | 37.35 | 0.00 | 40.44 | 40.47 | -0.03 |
-| 0.1225 | 37.07 | 37.07 | 0.00 | 40.15 | 40.18 | -0.03 |
-| 0.2823 | 36.69 | 36.68 | 0.00 | 39.85 | 39.88 | -0.03 |
-| 0.6507 | 36.50 | 36.50 | 0.00 | 40.07 | 40.10 | -0.03 |
-| 1.5 | 37.06 | 37.06 | -0.01 | 41.14 | 41.17 | -0.03 |
-| 1.9 | 37.49 | 37.49 | -0.01 | 41.71 | 41.73 | -0.03 |
+| 0.01 | 37.75 | 37.75 | -0.00 | 40.83 | 40.86 | -0.03 |
+| 0.02305 | 37.58 | 37.59 | -0.00 | 40.67 | 40.70 | -0.03 |
+| 0.05313 | 37.35 | 37.36 | -0.00 | 40.44 | 40.47 | -0.03 |
+| 0.1225 | 37.07 | 37.07 | -0.00 | 40.15 | 40.18 | -0.03 |
+| 0.2823 | 36.69 | 36.69 | -0.00 | 39.85 | 39.88 | -0.03 |
+| 0.6507 | 36.50 | 36.50 | -0.00 | 40.07 | 40.10 | -0.03 |
+| 1.5 | 37.06 | 37.07 | -0.01 | 41.14 | 41.17 | -0.03 |
+| 1.9 | 37.49 | 37.50 | -0.01 | 41.71 | 41.73 | -0.03 |
 
-A D pulse that starts and ends within one CLK-low phase flips the master twice and leaves Q unchanged. The Liberty books no energy for it: about twice f_t - f_h, 28.8 fJ at the 0.2823 ns slew (the sum of both flips less two held falls).
+A D pulse that starts and ends within one CLK-low phase flips the master twice and leaves Q unchanged. The Liberty books no energy for it: about twice f_t - f_h, 28.9 fJ at the 0.2823 ns slew (the sum of both flips less two held falls).
+
+## Events at one load
+
+An event is taken at one load per slew only where it moves by less than 0.2% (the step study's bound on energies) between the smallest and the largest load of the grid. Both ends of the load axis run the arc bench at the fastest and the slowest slew, and the move is the difference over the smallest load's figure.
+
+| event | CLK slew (ns) | smallest load (fJ) | largest load (fJ) | move (%) | taken |
+|---|---|---|---|---|---|
+| r_h.q0 | 0.01 | 19.2356 | 19.2356 | 0.0000 | at one load |
+| r_h.q1 | 0.01 | 17.9204 | 17.9203 | 0.0005 | at one load |
+| f_h.q0 | 0.01 | 23.2563 | 23.2565 | 0.0008 | at one load |
+| f_h.q1 | 0.01 | 24.5738 | 24.5738 | 0.0000 | at one load |
+| f_a.q0 | 0.01 | 24.1180 | 24.1217 | 0.0157 | at one load |
+| f_a.q1 | 0.01 | 25.4201 | 25.4204 | 0.0014 | at one load |
+| f_ta.to0 | 0.01 | 40.8279 | 40.8282 | 0.0009 | at one load |
+| f_ta.to1 | 0.01 | 37.7403 | 37.7435 | 0.0086 | at one load |
+| d_rise | 0.01 | -0.2427 | -0.2427 | 0.0089 | at one load |
+| d_fall | 0.01 | 5.6789 | 5.6789 | 0.0003 | at one load |
+| r_h.q0 | 1.9 | 19.1980 | 19.1982 | 0.0009 | at one load |
+| r_h.q1 | 1.9 | 17.8784 | 17.8783 | 0.0003 | at one load |
+| f_h.q0 | 1.9 | 23.3288 | 23.3288 | 0.0000 | at one load |
+| f_h.q1 | 1.9 | 24.6544 | 24.6544 | 0.0000 | at one load |
+| f_a.q0 | 1.9 | 24.1855 | 24.1891 | 0.0149 | at one load |
+| f_a.q1 | 1.9 | 25.5059 | 25.5077 | 0.0071 | at one load |
+| f_ta.to0 | 1.9 | 41.7023 | 41.7025 | 0.0004 | at one load |
+| f_ta.to1 | 1.9 | 37.4778 | 37.4807 | 0.0077 | at one load |
+| d_rise | 1.9 | 0.8083 | 0.8082 | 0.0102 | at one load |
+| d_fall | 1.9 | 6.6442 | 6.6442 | 0.0008 | at one load |
+
+Every event moved by less than the bound, so each is taken at the middle load.
 
 ## Energy of the CLK rise that toggles Q
 
@@ -40,23 +69,23 @@ E_t per Q edge in fJ, as the paper defines it (rows CLK slew in ns, columns load
 
 | Q rise | 0.5 | 1.31 | 3.435 | 9.002 | 23.59 | 61.83 | 162.1 |
 |---|---|---|---|---|---|---|---|
-| 0.01 | 38.33 | 39.71 | 43.29 | 52.54 | 76.45 | 138.58 | 301.03 |
-| 0.02305 | 38.26 | 39.64 | 43.22 | 52.47 | 76.38 | 138.50 | 300.95 |
-| 0.05313 | 38.09 | 39.47 | 43.05 | 52.30 | 76.21 | 138.35 | 300.76 |
-| 0.1225 | 37.68 | 39.06 | 42.64 | 51.89 | 75.80 | 137.94 | 300.38 |
-| 0.2823 | 37.25 | 38.63 | 42.21 | 51.46 | 75.36 | 137.50 | 299.95 |
-| 0.6507 | 37.08 | 38.46 | 42.04 | 51.29 | 75.20 | 137.33 | 299.78 |
-| 1.5 | 37.60 | 38.98 | 42.55 | 51.80 | 75.70 | 137.85 | 300.29 |
-| 1.9 | 37.98 | 39.36 | 42.93 | 52.18 | 76.08 | 138.22 | 300.68 |
+| 0.01 | 38.33 | 39.71 | 43.29 | 52.54 | 76.44 | 138.59 | 301.03 |
+| 0.02305 | 38.26 | 39.64 | 43.22 | 52.47 | 76.38 | 138.49 | 300.95 |
+| 0.05313 | 38.09 | 39.47 | 43.05 | 52.30 | 76.21 | 138.31 | 300.78 |
+| 0.1225 | 37.68 | 39.06 | 42.64 | 51.89 | 75.80 | 137.90 | 300.38 |
+| 0.2823 | 37.25 | 38.63 | 42.21 | 51.46 | 75.36 | 137.46 | 299.94 |
+| 0.6507 | 37.08 | 38.46 | 42.04 | 51.29 | 75.20 | 137.29 | 299.78 |
+| 1.5 | 37.60 | 38.98 | 42.56 | 51.80 | 75.70 | 137.80 | 300.29 |
+| 1.9 | 37.98 | 39.36 | 42.94 | 52.18 | 76.08 | 138.20 | 300.67 |
 
 | Q fall | 0.5 | 1.31 | 3.435 | 9.002 | 23.59 | 61.83 | 162.1 |
 |---|---|---|---|---|---|---|---|
-| 0.01 | 41.01 | 41.12 | 41.33 | 41.57 | 41.73 | 41.79 | 41.82 |
-| 0.02305 | 40.92 | 41.04 | 41.25 | 41.49 | 41.64 | 41.71 | 41.74 |
-| 0.05313 | 40.73 | 40.84 | 41.05 | 41.29 | 41.45 | 41.51 | 41.54 |
+| 0.01 | 41.01 | 41.12 | 41.33 | 41.57 | 41.72 | 41.79 | 41.82 |
+| 0.02305 | 40.92 | 41.04 | 41.25 | 41.48 | 41.64 | 41.71 | 41.73 |
+| 0.05313 | 40.73 | 40.84 | 41.05 | 41.29 | 41.44 | 41.51 | 41.54 |
 | 0.1225 | 40.31 | 40.43 | 40.64 | 40.88 | 41.03 | 41.10 | 41.13 |
-| 0.2823 | 39.97 | 40.08 | 40.29 | 40.53 | 40.69 | 40.75 | 40.78 |
-| 0.6507 | 39.95 | 40.07 | 40.28 | 40.51 | 40.67 | 40.74 | 40.76 |
+| 0.2823 | 39.96 | 40.08 | 40.29 | 40.53 | 40.68 | 40.75 | 40.78 |
+| 0.6507 | 39.95 | 40.07 | 40.27 | 40.51 | 40.67 | 40.74 | 40.76 |
 | 1.5 | 40.67 | 40.79 | 41.00 | 41.23 | 41.39 | 41.46 | 41.48 |
 | 1.9 | 41.12 | 41.24 | 41.45 | 41.69 | 41.84 | 41.91 | 41.94 |
 
@@ -83,8 +112,8 @@ Charge over swing at the middle slew of the grid, the largest over the other inp
 
 | pin | rise (fF) | fall (fF) |
 |---|---|---|
-| CLK | 2.0372 | 2.0373 |
-| D | 1.8292 | 1.8295 |
+| CLK | 2.0372 | 2.0372 |
+| D | 1.8294 | 1.8295 |
 
 ## Grid
 
@@ -96,14 +125,14 @@ The index grid is the kit's tt_025C_1v80 grid (the kit corner nearest in supply,
 
 The arc bench's slot is 12 ns, the shortest of the ladder in which Q reads back and the supply current has settled before the next edge at the grid's slowest slew and largest load. Shorter slots turned down:
 
-- 8 ns: slot 8 (e_t.rise) ends at 620.8 nA above the quietest slot, slot 20 (unbooked) ends at 598.8 nA above the quietest slot, slot 26 (unbooked) ends at 575.9 nA above the quietest slot
+- 8 ns: slot 8 (e_t.rise) ends at 610.5 nA above the quietest slot, slot 20 (unbooked) ends at 623.6 nA above the quietest slot, slot 26 (unbooked) ends at 610.4 nA above the quietest slot
 
 ## Signoff
 
 ```
-SIGNOFF PASS hd: 6 passed; not applicable: lock, spec, goals
+SIGNOFF PASS hd: 7 passed; not applicable: spec, goals
 
-figures: kit_median_error_tt_025C_1v80_extracted_pct=5.1138
+figures: kit_median_error_tt_025C_1v80_extracted_pct=5.1259
 ```
 
 ## Benchmark
@@ -112,10 +141,10 @@ Figures of the last characterisation that started from an empty cache.
 
 | figure | value |
 |---|---|
-| tables | 10 |
-| ngspice sessions | 20 |
+| tables | 24 |
+| ngspice sessions | 34 |
 | sessions from the cache | 0 |
-| transients run | 72 |
-| ngspice CPU time, user plus system (s) | 590.8 |
-| wall time with --jobs 2 (s) | 299.4 |
-| CPU time over wall time | 1.97 |
+| transients run | 86 |
+| ngspice CPU time, user plus system (s) | 154.3 |
+| wall time with --jobs 8 (s) | 30.3 |
+| CPU time over wall time | 5.09 |

@@ -1,6 +1,6 @@
 # 4-bit register of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80
 
-Made by `zeflop register --lib build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib --corner tt_025C_1v80 --jobs 4 --report reports/register_tt_025C_1v80.md` at commit 9677df2. Every figure below is from that run.
+Made by `zeflop register --lib build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib --corner tt_025C_1v80 --jobs 8 --report reports/register_tt_025C_1v80.md` at commit 6ae1d98. Every figure below is from that run.
 
 The register is four extracted sky130_fd_sc_hd__dfxtp_1 in a chain (FF0.Q to FF1.D and so on), each on its own supply source, so that each flop's supply current is measured alone. An ideal clock source drives the CK pins through two kit sky130_fd_sc_hd__inv_1 (extracted netlist), an ideal pattern source drives FF0.D through a third, and FF3.Q loads a fourth. The drivers and the load inverter share a supply of their own. ngspice power is each flop's supply current times VDD, averaged over whole pattern repeats and summed over the four flops.
 
@@ -39,15 +39,15 @@ OpenSTA's figures are the sum of the four flops' report_power, with set_power_ac
 
 | pattern | ngspice (uW) | OpenSTA internal (uW) | switching (uW) | leakage (pW) | OpenSTA total (uW) | error | gate (10%) |
 |---|---|---|---|---|---|---|---|
-| 12.5% | 46.731 | 46.108 | 0.703 | 61.06 | 46.811 | +0.17% | pass |
-| 100% | 85.493 | 80.029 | 5.621 | 61.06 | 85.650 | +0.18% | pass |
+| 12.5% | 46.731 | 46.109 | 0.703 | 61.06 | 46.812 | +0.17% | pass |
+| 100% | 85.493 | 80.032 | 5.621 | 61.06 | 85.653 | +0.19% | pass |
 
 Per flop, in uW:
 
 | pattern | FF0 ngspice | FF0 OpenSTA | FF1 ngspice | FF1 OpenSTA | FF2 ngspice | FF2 OpenSTA | FF3 ngspice | FF3 OpenSTA |
 |---|---|---|---|---|---|---|---|---|
 | 12.5% | 11.677 | 11.697 | 11.674 | 11.695 | 11.674 | 11.695 | 11.705 | 11.724 |
-| 100% | 21.326 | 21.365 | 21.306 | 21.350 | 21.306 | 21.350 | 21.556 | 21.584 |
+| 100% | 21.326 | 21.366 | 21.306 | 21.351 | 21.306 | 21.351 | 21.556 | 21.585 |
 
 ## Arrivals
 
@@ -55,12 +55,12 @@ CK at the launching flop's pin to D at the next flop, both at 50%, from the 100%
 
 | path | ngspice (ps) | OpenSTA with SPEF (ps) | error | gate (10%) | OpenSTA from SDF (ps) | SDF less SPEF (ps) |
 |---|---|---|---|---|---|---|
-| FF1.D, rise | 363.25 | 355.88 | -2.03% | pass | 355.884 | -0.0010 |
-| FF1.D, fall | 369.92 | 361.86 | -2.18% | pass | 361.862 | 0.0000 |
-| FF2.D, rise | 363.27 | 355.88 | -2.03% | pass | 355.884 | -0.0010 |
-| FF2.D, fall | 369.99 | 361.86 | -2.20% | pass | 361.862 | 0.0000 |
-| FF3.D, rise | 363.29 | 355.88 | -2.04% | pass | 355.884 | -0.0010 |
-| FF3.D, fall | 370.01 | 361.86 | -2.20% | pass | 361.862 | 0.0000 |
+| FF1.D, rise | 363.25 | 355.87 | -2.03% | pass | 355.871 | -0.0010 |
+| FF1.D, fall | 369.92 | 361.86 | -2.18% | pass | 361.861 | 0.0000 |
+| FF2.D, rise | 363.27 | 355.87 | -2.04% | pass | 355.871 | -0.0010 |
+| FF2.D, fall | 369.99 | 361.86 | -2.20% | pass | 361.861 | 0.0000 |
+| FF3.D, rise | 363.29 | 355.87 | -2.04% | pass | 355.871 | -0.0010 |
+| FF3.D, fall | 370.01 | 361.86 | -2.20% | pass | 361.861 | 0.0000 |
 
 The worst is FF3.D, fall, -2.20% from ngspice. The Q nets' wire delay in OpenSTA's timed paths is 0.078 ps, from the SPEF, and OpenSTA finds 0 drivers without parasitics. The 12.5% run gives arrivals within 0.27 ps of the 100% run.
 
@@ -79,10 +79,10 @@ Each flop's OpenSTA power is rebuilt from the Liberty tables with OpenSTA's own 
 
 | flop | D slews (ps) | Q load (fF) | CK (uW) | Q arc (uW) | D (uW) | internal, hand / OpenSTA (uW) | error | switching, hand / OpenSTA (uW) | error | leakage, hand / OpenSTA (pW) | error |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ff0 | 45.74 / 16.82 | 3.3295 | 10.3159 | 9.0587 | 0.6424 | 20.0170 / 20.0170 | +0.0000% | 1.3484 / 1.3484 | +0.0000% | 15.2653 / 15.2653 | -0.0000% |
-| ff1 | 50.91 / 28.94 | 3.3295 | 10.3159 | 9.0587 | 0.6271 | 20.0017 / 20.0017 | +0.0000% | 1.3484 / 1.3484 | +0.0000% | 15.2653 / 15.2653 | -0.0000% |
-| ff2 | 50.91 / 28.94 | 3.3295 | 10.3159 | 9.0587 | 0.6271 | 20.0017 / 20.0017 | +0.0000% | 1.3484 / 1.3484 | +0.0000% | 15.2653 / 15.2653 | -0.0000% |
-| ff3 | 50.91 / 28.94 | 3.8900 | 10.3159 | 9.0657 | 0.6271 | 20.0086 / 20.0086 | +0.0000% | 1.5755 / 1.5755 | +0.0000% | 15.2653 / 15.2653 | -0.0000% |
+| ff0 | 45.74 / 16.82 | 3.3295 | 10.3161 | 9.0592 | 0.6424 | 20.0178 / 20.0178 | -0.0000% | 1.3484 / 1.3484 | -0.0000% | 15.2653 / 15.2653 | -0.0000% |
+| ff1 | 50.92 / 28.94 | 3.3295 | 10.3161 | 9.0592 | 0.6271 | 20.0025 / 20.0025 | -0.0000% | 1.3484 / 1.3484 | -0.0000% | 15.2653 / 15.2653 | -0.0000% |
+| ff2 | 50.92 / 28.94 | 3.3295 | 10.3161 | 9.0592 | 0.6271 | 20.0025 / 20.0025 | -0.0000% | 1.3484 / 1.3484 | -0.0000% | 15.2653 / 15.2653 | -0.0000% |
+| ff3 | 50.92 / 28.94 | 3.8900 | 10.3161 | 9.0662 | 0.6271 | 20.0094 / 20.0094 | -0.0000% | 1.5755 / 1.5755 | +0.0000% | 15.2653 / 15.2653 | -0.0000% |
 
 The CK slews are those set on the clock (189.80 ps rise, 71.76 ps fall). A factor of 2 in one activity moves its part by the whole part, so the tolerance must lie below the smallest part's share of its component. That is D internal power, 3.13% of the internal power, so we compare every component within 0.5%. The hand calculation reads OpenSTA's figures to nine digits, so rounding stays far below that.
 
@@ -106,10 +106,10 @@ The CK slews are those set on the clock (189.80 ps rise, 71.76 ps fall). A facto
 
 ## Benchmark
 
-Figures of the last check whose 2 ngspice tables all started from an empty cache, run with --jobs 2. CPU time is that of the child processes as the operating system counts it.
+Figures of the last check whose 2 ngspice tables all started from an empty cache, run with --jobs 8. CPU time is that of the child processes as the operating system counts it.
 
 | figure | value |
 |---|---|
-| ngspice CPU time (s) | 176.4 |
-| OpenSTA CPU time (s) | 0.4 |
-| wall time (s) | 91.1 |
+| ngspice CPU time (s) | 58.1 |
+| OpenSTA CPU time (s) | 0.2 |
+| wall time (s) | 72.2 |
