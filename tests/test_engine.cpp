@@ -129,6 +129,34 @@ std::string progress_line(std::size_t hits) {
          " cache hits";
 }
 
+// Starts the driver on slow points, polls for its two ngspice children (up to 12000 polls) and, a
+// second after both run, sends the signal; the status is the driver's, or -1 when the children
+// never ran
+struct Interrupted {
+  int status = -1;
+  std::vector<pid_t> children;
+};
+
+Interrupted interrupt_two_sessions(const fs::path& dir, int signal_number) {
+  // A 20 fs step makes a point about 2 CPU s, so both sessions run for several seconds after the
+  // signal is sent
+  pid_t driver = start_driver(dir, "--jobs 2 --step 20f --out out.txt", dir / "driver.out");
+  Interrupted run;
+  for (int poll = 0; poll < 12000 && run.children.size() < 2; ++poll) {
+    std::this_thread::sleep_for(std::chrono::milliseconds(50));
+    run.children = ngspice_children(driver);
+  }
+  if (run.children.size() != 2) {
+    ::kill(driver, SIGKILL);
+    wait_status(driver);
+    return run;
+  }
+  std::this_thread::sleep_for(std::chrono::seconds(1));
+  if (::kill(driver, signal_number) != 0) return run;
+  run.status = wait_status(driver);
+  return run;
+}
+
 }  // namespace
 
 // SIGINT and SIGTERM while ngspice runs: every child ends with the process, which exits on the
@@ -136,18 +164,8 @@ std::string progress_line(std::size_t hits) {
 TEST(Interrupt, EndsEveryNgspiceChild) {
   for (int signal_number : {SIGINT, SIGTERM}) {
     auto dir = scratch(signal_number == SIGINT ? "sigint" : "sigterm");
-    // A 20 fs step makes a point about 2 CPU s, so both sessions run for several seconds after
-    // the signal is sent. Up to 12000 polls, then the test fails.
-    pid_t driver = start_driver(dir, "--jobs 2 --step 20f --out out.txt", dir / "driver.out");
-    std::vector<pid_t> children;
-    for (int poll = 0; poll < 12000 && children.size() < 2; ++poll) {
-      std::this_thread::sleep_for(std::chrono::milliseconds(50));
-      children = ngspice_children(driver);
-    }
+    auto [status, children] = interrupt_two_sessions(dir, signal_number);
     ASSERT_EQ(children.size(), 2u) << read_file(dir / "driver.out");
-    std::this_thread::sleep_for(std::chrono::seconds(1));
-    ASSERT_EQ(::kill(driver, signal_number), 0);
-    int status = wait_status(driver);
 
     std::string output = read_file(dir / "driver.out");
     EXPECT_TRUE(WIFSIGNALED(status) && WTERMSIG(status) == signal_number) << "status " << status << "\n" << output;
@@ -170,16 +188,9 @@ TEST(Interrupt, EndsEveryNgspiceChild) {
 TEST(Interrupt, NoRunFolderForAQueuedSession) {
   for (int signal_number : {SIGINT, SIGTERM}) {
     auto dir = scratch(signal_number == SIGINT ? "queued_sigint" : "queued_sigterm");
-    pid_t driver = start_driver(dir, "--jobs 2 --step 20f --out out.txt", dir / "driver.out");
-    std::vector<pid_t> children;
-    for (int poll = 0; poll < 12000 && children.size() < 2; ++poll) {
-      std::this_thread::sleep_for(std::chrono::milliseconds(50));
-      children = ngspice_children(driver);
-    }
-    ASSERT_EQ(children.size(), 2u) << read_file(dir / "driver.out");
-    std::this_thread::sleep_for(std::chrono::seconds(1));
-    ASSERT_EQ(::kill(driver, signal_number), 0);
-    wait_status(driver);
+    auto run = interrupt_two_sessions(dir, signal_number);
+    ASSERT_EQ(run.children.size(), 2u) << read_file(dir / "driver.out");
+    ASSERT_NE(run.status, -1) << read_file(dir / "driver.out");
 
     std::vector<std::string> folders;
     for (const auto& entry : fs::directory_iterator(dir / "build" / "runs")) folders.push_back(entry.path().filename());

@@ -398,7 +398,9 @@ std::string benchmark_report(const cell::Setup& setup, const CellCorner& corner,
       "model library (`{}`) in place of the FET models alone. The runs alternate (engine, one process a point, whole "
       "section, whole section, one process a point, engine) so that a change in the machine's load falls on every "
       "way.\n\n",
-      setup.slews.size(), setup.loads.size(), corner.after.slot * 1e9, spice::session_points, section_models(setup));
+      setup.slews.size(), setup.loads.size(), corner.after.slot * 1e9, spice::session_points,
+      fmt::format(".lib $PDK_ROOT/{}/{} {}", setup.kit.name, fs::relative(setup.kit.models(), setup.kit.root).string(),
+                  setup.corner.process));
   text += table_row({"run", "way", "points", "sessions", "wall (s)", "CPU (s)"}) + table_rule(6);
   for (std::size_t n = 0; n < ways.size(); ++n) {
     const auto& run = ways[n];
