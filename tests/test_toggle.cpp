@@ -78,6 +78,14 @@ TEST(GridPlan, AnEventThatMovesTakesTheWholeSequenceOverTheGrid) {
     EXPECT_TRUE(plan.full);
   }
 
+  // the fall after Q rises is in the toggle sequence, which then books it over the grid
+  auto in_toggle = cell::grid_plan({move("f_a.q1", e, e * 1.0021), move("d_fall", e, e)});
+  EXPECT_EQ(in_toggle.events, std::set<std::string>{"f_a.q1"});
+  EXPECT_FALSE(in_toggle.full);
+  auto both = cell::grid_plan({move("f_a.q1", e, e * 1.0021), move("f_a.q0", e, e * 1.0021)});
+  EXPECT_EQ(both.events, (std::set<std::string>{"f_a.q0", "f_a.q1"}));
+  EXPECT_TRUE(both.full);
+
   // the events that toggle Q are always over the grid, so a move of one of them is not expected
   EXPECT_THROW(cell::grid_plan({move("e_t.rise", e, e)}), std::runtime_error);
   EXPECT_THROW(cell::grid_plan({move("f_t.to1", e, e)}), std::runtime_error);
@@ -85,8 +93,8 @@ TEST(GridPlan, AnEventThatMovesTakesTheWholeSequenceOverTheGrid) {
 }
 
 // Every booked event is either taken at one load or always over the grid, and the toggle sequence
-// books exactly the events that are always over the grid
-TEST(ToggleSequence, BooksTheFlipsAndTheTogglingRisesAlone) {
+// books the events that are always over the grid and the fall after Q rises
+TEST(ToggleSequence, BooksTheFlipsTheTogglingRisesAndTheFallAfterARise) {
   std::set<std::string> booked, toggled, split;
   for (const auto& slot : cell::arc_sequence())
     if (!slot.key.empty()) booked.insert(slot.key);
@@ -95,7 +103,9 @@ TEST(ToggleSequence, BooksTheFlipsAndTheTogglingRisesAlone) {
   for (const auto& key : cell::one_load_events()) split.insert(key);
   for (const auto& key : cell::grid_only_events()) EXPECT_TRUE(split.insert(key).second) << key << " is in both lists";
   EXPECT_EQ(split, booked);
-  EXPECT_EQ(toggled, std::set<std::string>(cell::grid_only_events().begin(), cell::grid_only_events().end()));
+  std::set<std::string> expected(cell::grid_only_events().begin(), cell::grid_only_events().end());
+  expected.insert("f_a.q1");
+  EXPECT_EQ(toggled, expected);
   EXPECT_LT(cell::toggle_sequence().size(), cell::arc_sequence().size());
 }
 
@@ -166,6 +176,15 @@ TEST(ToggleBooking, AnEventKeptOnTheGridNeedsTheWholeSequenceThere) {
   EXPECT_NEAR(kept.clock_rise_held_q0[0], 2e-14 * setup.corner.vdd, 1e-21) << "the median over the loads";
   EXPECT_NEAR(kept.clock_rise_held_q1[0], 7e-15 * setup.corner.vdd, 1e-21);
 
+  // f_a.q1 kept on the grid comes from the toggle bench's median over the loads
+  std::vector<std::vector<cell::ArcPoint>> moving(1);
+  for (double charge : {9e-15, 3e-15, 6e-15})
+    moving[0].push_back(flat_point(cell::toggle_sequence(), 1e-15, 5e-15, {{"f_a.q1", charge}}));
+  cell::Result from_toggle;
+  cell::book_energies(setup, moving, one_load, {"f_a.q1"}, from_toggle);
+  EXPECT_NEAR(from_toggle.fall_after_toggle_q1[0], 6e-15 * setup.corner.vdd, 1e-21);
+  EXPECT_NEAR(from_toggle.fall_after_toggle_q0[0], 7e-15 * setup.corner.vdd, 1e-21);
+
   cell::Result short_rows;
   EXPECT_THROW(cell::book_energies(setup, toggle_grid, {}, {}, short_rows), std::runtime_error)
       << "the toggle grid alone has no held events";
@@ -184,8 +203,8 @@ TEST(ToggleBooking, LeakageMedianOfOneSequence) {
 
 // SECOND SIMULATION
 // One point of the toggle bench against the 27-slot arc sequence, at the kit grid's slowest slew and
-// largest load: delays and slews within 0.1 ps or 0.1%, whichever is larger, and the flips and the
-// toggling rises within 0.2%, the step study's bounds. The arc point is the slot run of make
+// largest load: delays and slews within 0.1 ps or 0.1%, whichever is larger, and the flips, the
+// toggling rises and the fall after Q rises within 0.2%, the step study's bounds. The arc point is the slot run of make
 // libraries, so it comes from the cache.
 TEST(ToggleSequence, OnePointAgainstTheArcSequence) {
   auto setup = cell::load_setup("sky130A", "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted", "build");
@@ -216,7 +235,9 @@ TEST(ToggleSequence, OnePointAgainstTheArcSequence) {
     EXPECT_NEAR(b, a, std::max(0.1e-12, 1e-3 * a)) << name;
   }
   const auto full_leakage = cell::slot_leakage({full}, vdd), toggle_leakage = cell::slot_leakage({toggle}, vdd);
-  for (const auto& key : cell::grid_only_events()) {
+  auto keys = cell::grid_only_events();
+  keys.push_back("f_a.q1");
+  for (const auto& key : keys) {
     const double a = cell::slot_energy(full, cell::arc_slot(key), full_leakage, vdd, setup.slot);
     const double b = cell::slot_energy(toggle, cell::sequence_slot(cell::toggle_sequence(), key), toggle_leakage, vdd, setup.slot);
     std::cout << fmt::format("{}: {:.4f} fJ in 27 slots, {:.4f} fJ in the toggle sequence\n", key, a * 1e15, b * 1e15);

@@ -82,8 +82,9 @@ const Sequence& arc_sequence() {
   return slots;
 }
 
-// The first capture and a held cycle settle the cell before each D edge, as in arc_sequence. Only
-// the flips and the toggling rises are booked from it.
+// The first capture and a held cycle settle the cell before each D edge, as in arc_sequence. The
+// flips and the toggling rises are booked from it, and the fall after Q rises where it moves with
+// the load.
 const Sequence& toggle_sequence() {
   static const Sequence slots = {
       {"", false, ""},                  // operating point
@@ -93,13 +94,17 @@ const Sequence& toggle_sequence() {
       {"data", true, ""},               // while CLK is high
       {"clock", false, "f_t.to1"},
       {"clock", true, "e_t.rise"},      // Q rises
-      {"clock", false, ""},
+      {"clock", false, "f_a.q1"},
       {"clock", true, ""},
       {"data", false, ""},
       {"clock", false, "f_t.to0"},
       {"clock", true, "e_t.fall"},      // Q falls
   };
   return slots;
+}
+
+bool has_slot(const Sequence& sequence, const std::string& key) {
+  return std::any_of(sequence.begin(), sequence.end(), [&](const ArcSlot& slot) { return slot.key == key; });
 }
 
 int sequence_slot(const Sequence& sequence, const std::string& key) {
@@ -318,9 +323,10 @@ GridPlan grid_plan(const std::vector<LoadMove>& moves) {
   for (const auto& m : moves) {
     if (std::find(one_load_events().begin(), one_load_events().end(), m.key) == one_load_events().end())
       throw std::runtime_error("load move of " + m.key + ", which is not an event booked at one load");
-    if (stays_on_grid(m)) plan.events.insert(m.key);
+    if (!stays_on_grid(m)) continue;
+    plan.events.insert(m.key);
+    plan.full = plan.full || !has_slot(toggle_sequence(), m.key);
   }
-  plan.full = !plan.events.empty();
   return plan;
 }
 

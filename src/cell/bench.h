@@ -88,10 +88,11 @@ using Sequence = std::vector<ArcSlot>;
 // Every event of the booking in 27 slots, run at one load per slew
 const Sequence& arc_sequence();
 // The events that toggle Q and depend on the load, with the held cycle before each D edge, run over
-// the whole grid; it books e_t and f_t alone
+// the whole grid; it books e_t and f_t, and f_a.q1 where that moves with the load
 const Sequence& toggle_sequence();
 int arc_slot(const std::string& key);   // in arc_sequence; throws on an unknown key
 int sequence_slot(const Sequence& sequence, const std::string& key);   // throws on a key the sequence lacks
+bool has_slot(const Sequence& sequence, const std::string& key);
 
 // Q after each slot from the cell's function; slots before the first capture read nothing
 std::vector<std::optional<bool>> arc_expected_q(const Cell& cell, const Sequence& sequence = arc_sequence());
@@ -141,8 +142,8 @@ bool stays_on_grid(const LoadMove& move);
 const std::vector<std::string>& one_load_events();
 const std::vector<std::string>& grid_only_events();
 
-// Which events stay on the grid after the moves. toggle_sequence books none of them, so any event
-// that stays sets full, and the grid then runs arc_sequence.
+// Which events stay on the grid after the moves; full is set when one of them is not in
+// toggle_sequence, and the grid then runs arc_sequence
 struct GridPlan {
   std::set<std::string> events;
   bool full = false;
@@ -174,7 +175,7 @@ struct Result {
   std::map<int, double> event_leakage;                      // W, median over the one-load runs per slot
   std::vector<LoadMove> load_moves;                         // events measured at both ends of the load axis
   std::set<std::string> grid_events;                        // events booked over the grid besides e_t and f_t
-  bool full_grid = false;                                   // the grid ran arc_sequence, because an event moved
+  bool full_grid = false;                                   // the grid ran arc_sequence, because a moving event is not in toggle_sequence
   std::vector<LeakageState> leakage;
   double cell_leakage = 0;
   std::map<std::string, Capacitance> capacitance;          // per input pin

@@ -69,9 +69,10 @@ tables, the toggling rises E_t and the flips f_t. The arc bench (27 slots) runs 
 booking, the held rises and falls, the falls after a toggle, the full-rate falls and the D edges, at
 the middle load of each slew, and those events are taken from it. Both ends of the load axis run the
 arc bench at the fastest and the slowest slew as well. An event that moves by 0.2% (the step study's
-bound on energies) or more between the smallest and the largest load stays on the grid: the arc
-bench then runs over the whole grid in place of the toggle bench, and the report says which event
-moved. `ToggleSequence.OnePointAgainstTheArcSequence` compares one point of both benches at the
+bound on energies) or more between the smallest and the largest load stays on the grid, where a
+bench runs it at every point: the fall after Q rises (f_a.q1) is in the toggle bench already, and
+for any other event the arc bench runs over the whole grid in place of the toggle bench. The report
+says which event moved. `ToggleSequence.OnePointAgainstTheArcSequence` compares one point of both benches at the
 grid's slowest slew and largest load.
 
 ## Device sweeps and fits
