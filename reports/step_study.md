@@ -1,6 +1,6 @@
 # Transient step study of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80
 
-Made by `zeflop step-study --jobs 5 --report reports/step_study.md` at commit 124a126. Every figure below is from that run.
+Made by `zeflop step-study --jobs 8 --report reports/step_study.md` at commit acc0344. Every figure below is from that run.
 
 Each bench runs its study points at a reference cap of 1 ps on the transient step and at every candidate setting, where a setting caps the step at a fraction of the bench's input ramp (its 0 to 100% time) and at most at a ceiling, and sets ngspice's truncation-error control: its defaults, or a tighter reltol, chgtol and trtol. ngspice's default chgtol of 1e-14 C is above the charges on a cell's nodes, so at the defaults the cap rather than the error control sets the steps; the reference runs at the defaults. A candidate passes when every delay and slew stays within 0.1 ps or 0.1% of the reference, whichever is larger, and every event energy (or charge) within 0.2%. The bench takes the passing candidate with the fewest time points over its study points, and decks/steps.toml holds the choice. The arc bench (every event of the booking in 27 slots, run at one load per slew) and the toggle bench (the events that toggle Q, run over the whole grid) take both ends of the slew and load axes and the middle of both as study points, each in the 8 ns slot and again in a 24 ns slot (the 1.2 V corner's), so that a setting's cost counts the long quiet stretches of the DVFS corners; the held, data-while-low and history benches run at the fastest slew with the smallest load, the slowest with the largest and the middle of both. The worst error is the largest over every figure, as a share of its bound (1 is the bound).
 
