@@ -183,13 +183,16 @@ std::string cell_report(const cell::Setup& setup, const cell::Result& r, const R
     out << row({m.key, fmt::format("{:.4g}", r.slews[m.row] * ns), fmt::format("{:.4f}", m.small * fj),
                 fmt::format("{:.4f}", m.large * fj), fmt::format("{:.4f}", 100 * m.move()),
                 cell::stays_on_grid(m) ? "over the grid" : "at one load"});
-  std::string names;
-  for (const auto& key : r.grid_events) names += (names.empty() ? "" : ", ") + key;
+  std::string names, outside;
+  for (const auto& key : r.grid_events) {
+    names += (names.empty() ? "" : ", ") + key;
+    if (!cell::has_slot(cell::toggle_sequence(), key)) outside += (outside.empty() ? "" : ", ") + key;
+  }
   if (r.full_grid) {
-    out << fmt::format("\n{} moved by {:.1f}% or more, and not every one of them is in the toggle bench, so the arc "
-                       "bench ran over the whole grid in place of the toggle bench, and those events are the median "
-                       "over the loads.\n",
-                       names, 100 * cell::load_move_bound);
+    out << fmt::format("\n{} moved by {:.1f}% or more. The toggle bench does not run {}, so the arc bench ran over "
+                       "the whole grid in place of the toggle bench, and every event that moved is the median over the "
+                       "loads.\n",
+                       names, 100 * cell::load_move_bound, outside);
   } else if (!names.empty()) {
     out << fmt::format("\n{} moved by {:.1f}% or more, so it is the median over the loads of the toggle bench, which "
                        "runs it at every point of the grid. Every other event is taken at the middle load.\n",
