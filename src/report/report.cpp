@@ -189,7 +189,7 @@ std::string cell_report(const cell::Setup& setup, const cell::Result& r, const R
     if (!cell::has_slot(cell::toggle_sequence(), key)) outside += (outside.empty() ? "" : ", ") + key;
   }
   if (r.full_grid) {
-    out << fmt::format("\n{} moved by {:.1f}% or more. The toggle bench does not run {}, so the arc bench ran over "
+    out << fmt::format("\n{} moved by {:.1f}% or more. The toggle bench does not book {}, so the arc bench ran over "
                        "the whole grid in place of the toggle bench, and every event that moved is the median over the "
                        "loads.\n",
                        names, 100 * cell::load_move_bound, outside);
