@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v20, extracted netlist
 
-Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v20 --netlist extracted --out build/liberty/extracted/tt_025C_1v20/zeflop_sample.lib --report reports/dfxtp_1_tt_025C_1v20.md --signoff build/signoff-dvfs.out` at commit 6ae1d98. Every figure below is from that run.
+Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v20 --netlist extracted --out build/liberty/extracted/tt_025C_1v20/zeflop_sample.lib --report reports/dfxtp_1_tt_025C_1v20.md --signoff build/signoff-dvfs.out` at commit e5a3fc1. Every figure below is from that run.
 
 ## Clock and data energies
 
@@ -59,7 +59,7 @@ An event is taken at one load per slew only where it moves by less than 0.2% (th
 | d_rise | 5 | -0.2347 | -0.2357 | 0.4166 | over the grid |
 | d_fall | 5 | 2.3211 | 2.3211 | 0.0010 | at one load |
 
-d_rise moved by 0.2% or more, so the arc bench ran over the whole grid in place of the toggle bench, and those events are the median over the loads.
+d_rise moved by 0.2% or more. The toggle bench does not book d_rise, so the arc bench ran over the whole grid in place of the toggle bench, and every event that moved is the median over the loads.
 
 ## Energy of the CLK rise that toggles Q
 
@@ -139,6 +139,6 @@ Figures of the last characterisation that started from an empty cache.
 | ngspice sessions | 45 |
 | sessions from the cache | 0 |
 | transients run | 127 |
-| ngspice CPU time, user plus system (s) | 301.2 |
-| wall time with --jobs 8 (s) | 135.2 |
-| CPU time over wall time | 2.23 |
+| ngspice CPU time, user plus system (s) | 289.3 |
+| wall time with --jobs 8 (s) | 102.3 |
+| CPU time over wall time | 2.83 |

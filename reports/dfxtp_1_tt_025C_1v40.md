@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v40, extracted netlist
 
-Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v40 --netlist extracted --out build/liberty/extracted/tt_025C_1v40/zeflop_sample.lib --report reports/dfxtp_1_tt_025C_1v40.md --signoff build/signoff-dvfs.out` at commit 6ae1d98. Every figure below is from that run.
+Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v40 --netlist extracted --out build/liberty/extracted/tt_025C_1v40/zeflop_sample.lib --report reports/dfxtp_1_tt_025C_1v40.md --signoff build/signoff-dvfs.out` at commit e5a3fc1. Every figure below is from that run.
 
 ## Clock and data energies
 
@@ -10,25 +10,25 @@ A CLK fall carries the history of the rise before it, so the bench measures four
 
 | CLK slew (ns) | r_h, Q = 0 | r_h, Q = 1 | f_h, Q = 0 | f_h, Q = 1 | f_a, Q = 0 | f_a, Q = 1 | f_t, master to 1 | f_t, master to 0 | D rise | D fall |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0.01 | 11.75 | 10.95 | 13.93 | 14.73 | 14.44 | 15.23 | 22.15 | 23.74 | -0.05 | 3.47 |
+| 0.01 | 11.75 | 10.95 | 13.93 | 14.73 | 14.44 | 15.23 | 22.16 | 23.74 | -0.05 | 3.47 |
 | 0.03162 | 11.72 | 10.92 | 13.85 | 14.65 | 14.36 | 15.16 | 22.08 | 23.66 | -0.11 | 3.36 |
 | 0.1 | 11.60 | 10.81 | 13.71 | 14.51 | 14.22 | 15.02 | 21.94 | 23.52 | -0.20 | 3.28 |
 | 0.3162 | 11.29 | 10.50 | 13.52 | 14.33 | 14.03 | 14.83 | 21.72 | 23.30 | -0.30 | 3.22 |
-| 1 | 10.99 | 10.20 | 13.25 | 14.05 | 13.75 | 14.56 | 21.32 | 23.06 | -0.36 | 3.19 |
-| 3.162 | 10.80 | 10.00 | 13.05 | 13.85 | 13.55 | 14.36 | 20.88 | 23.28 | -0.35 | 3.20 |
+| 1 | 10.99 | 10.20 | 13.25 | 14.05 | 13.75 | 14.56 | 21.33 | 23.06 | -0.36 | 3.19 |
+| 3.162 | 10.80 | 10.00 | 13.05 | 13.85 | 13.55 | 14.36 | 20.89 | 23.28 | -0.35 | 3.20 |
 | 10 | 10.83 | 10.02 | 13.04 | 13.85 | 13.54 | 14.36 | 20.74 | 23.98 | -0.19 | 3.33 |
 
 Both CLK groups of the Liberty hold r_h and f_h (each the mean of its two Q values). The Q arc holds E_t - r_h + (f_t - f_h) + (f_a - f_h), so a cycle in which Q toggles is booked as the toggling rise, the flip before it and the history after it. At full toggle rate every fall is an f_ta, and the booking is exact when f_ta equals f_t + f_a - f_h, with f_a and f_h those of the Q level before the flip (the Liberty takes the mean f_h, which moves half the difference of the two f_h from one flip to the other and cancels over a rise and a fall of Q):
 
 | CLK slew (ns) | f_ta, master to 1 | f_t + f_a - f_h | difference | f_ta, master to 0 | f_t + f_a - f_h | difference |
 |---|---|---|---|---|---|---|
-| 0.01 | 22.66 | 22.66 | 0.00 | 24.22 | 24.24 | -0.01 |
-| 0.03162 | 22.58 | 22.58 | 0.00 | 24.15 | 24.16 | -0.01 |
-| 0.1 | 22.44 | 22.44 | 0.00 | 24.00 | 24.02 | -0.02 |
-| 0.3162 | 22.23 | 22.22 | 0.00 | 23.79 | 23.80 | -0.01 |
-| 1 | 21.83 | 21.83 | 0.00 | 23.55 | 23.56 | -0.01 |
+| 0.01 | 22.66 | 22.66 | -0.00 | 24.22 | 24.24 | -0.02 |
+| 0.03162 | 22.58 | 22.58 | -0.00 | 24.15 | 24.16 | -0.02 |
+| 0.1 | 22.44 | 22.44 | -0.00 | 24.00 | 24.02 | -0.02 |
+| 0.3162 | 22.23 | 22.23 | -0.00 | 23.79 | 23.80 | -0.02 |
+| 1 | 21.83 | 21.83 | -0.00 | 23.55 | 23.56 | -0.02 |
 | 3.162 | 21.39 | 21.39 | -0.00 | 23.77 | 23.78 | -0.02 |
-| 10 | 21.24 | 21.24 | 0.00 | 24.47 | 24.49 | -0.02 |
+| 10 | 21.24 | 21.24 | -0.00 | 24.47 | 24.49 | -0.02 |
 
 A D pulse that starts and ends within one CLK-low phase flips the master twice and leaves Q unchanged. The Liberty books no energy for it: about twice f_t - f_h, 17.2 fJ at the 0.3162 ns slew (the sum of both flips less two held falls).
 
@@ -59,7 +59,7 @@ An event is taken at one load per slew only where it moves by less than 0.2% (th
 | d_rise | 10 | -0.1874 | -0.1875 | 0.0172 | at one load |
 | d_fall | 10 | 3.3299 | 3.3300 | 0.0055 | at one load |
 
-f_a.q1 moved by 0.2% or more, so the arc bench ran over the whole grid in place of the toggle bench, and those events are the median over the loads.
+f_a.q1 moved by 0.2% or more, so it is the median over the loads of the toggle bench, which runs it at every point of the grid. Every other event is taken at the middle load.
 
 ## Energy of the CLK rise that toggles Q
 
@@ -68,22 +68,22 @@ E_t per Q edge in fJ, as the paper defines it (rows CLK slew in ns, columns load
 | Q rise | 0.5 | 1.461 | 4.269 | 12.48 | 36.46 | 106.5 | 311.3 |
 |---|---|---|---|---|---|---|---|
 | 0.01 | 23.15 | 24.13 | 26.97 | 35.15 | 58.79 | 127.52 | 328.20 |
-| 0.03162 | 23.12 | 24.11 | 26.95 | 35.12 | 58.76 | 127.49 | 328.17 |
-| 0.1 | 23.00 | 23.99 | 26.83 | 35.01 | 58.64 | 127.38 | 328.05 |
-| 0.3162 | 22.65 | 23.64 | 26.48 | 34.65 | 58.29 | 127.03 | 327.69 |
-| 1 | 22.27 | 23.26 | 26.10 | 34.27 | 57.91 | 126.66 | 327.31 |
-| 3.162 | 21.98 | 22.96 | 25.80 | 33.97 | 57.61 | 126.35 | 327.01 |
-| 10 | 21.82 | 22.80 | 25.63 | 33.80 | 57.43 | 126.20 | 326.69 |
+| 0.03162 | 23.12 | 24.11 | 26.95 | 35.12 | 58.75 | 127.49 | 328.17 |
+| 0.1 | 23.00 | 23.99 | 26.83 | 35.00 | 58.63 | 127.37 | 328.05 |
+| 0.3162 | 22.65 | 23.64 | 26.48 | 34.65 | 58.27 | 127.02 | 327.70 |
+| 1 | 22.27 | 23.26 | 26.10 | 34.27 | 57.90 | 126.64 | 327.32 |
+| 3.162 | 21.98 | 22.96 | 25.80 | 33.97 | 57.60 | 126.35 | 327.02 |
+| 10 | 21.82 | 22.80 | 25.63 | 33.80 | 57.43 | 126.19 | 326.70 |
 
 | Q fall | 0.5 | 1.461 | 4.269 | 12.48 | 36.46 | 106.5 | 311.3 |
 |---|---|---|---|---|---|---|---|
-| 0.01 | 24.62 | 24.70 | 24.83 | 24.93 | 24.97 | 24.98 | 24.99 |
+| 0.01 | 24.62 | 24.70 | 24.83 | 24.93 | 24.97 | 24.98 | 24.98 |
 | 0.03162 | 24.59 | 24.67 | 24.80 | 24.90 | 24.94 | 24.95 | 24.95 |
 | 0.1 | 24.45 | 24.53 | 24.66 | 24.76 | 24.80 | 24.81 | 24.81 |
 | 0.3162 | 24.12 | 24.20 | 24.33 | 24.43 | 24.47 | 24.48 | 24.48 |
-| 1 | 23.86 | 23.94 | 24.07 | 24.17 | 24.21 | 24.22 | 24.22 |
+| 1 | 23.85 | 23.94 | 24.06 | 24.17 | 24.21 | 24.22 | 24.22 |
 | 3.162 | 23.75 | 23.83 | 23.96 | 24.06 | 24.10 | 24.11 | 24.11 |
-| 10 | 23.90 | 23.98 | 24.10 | 24.21 | 24.25 | 24.26 | 24.26 |
+| 10 | 23.89 | 23.98 | 24.10 | 24.21 | 24.25 | 24.26 | 24.26 |
 
 ## Leakage
 
@@ -136,10 +136,10 @@ Figures of the last characterisation that started from an empty cache.
 
 | figure | value |
 |---|---|
-| tables | 28 |
-| ngspice sessions | 44 |
+| tables | 21 |
+| ngspice sessions | 30 |
 | sessions from the cache | 0 |
-| transients run | 126 |
-| ngspice CPU time, user plus system (s) | 344.1 |
-| wall time with --jobs 8 (s) | 148.0 |
-| CPU time over wall time | 2.32 |
+| transients run | 77 |
+| ngspice CPU time, user plus system (s) | 132.5 |
+| wall time with --jobs 8 (s) | 64.6 |
+| CPU time over wall time | 2.05 |

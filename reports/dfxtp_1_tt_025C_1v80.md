@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80, extracted netlist
 
-Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80 --netlist extracted --out build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib --report reports/dfxtp_1_tt_025C_1v80.md --signoff build/signoff-hd.out` at commit 6ae1d98. Every figure below is from that run.
+Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80 --netlist extracted --out build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib --report reports/dfxtp_1_tt_025C_1v80.md --signoff build/signoff-hd.out` at commit e5a3fc1. Every figure below is from that run.
 
 ## Clock and data energies
 
@@ -145,6 +145,6 @@ Figures of the last characterisation that started from an empty cache.
 | ngspice sessions | 34 |
 | sessions from the cache | 0 |
 | transients run | 86 |
-| ngspice CPU time, user plus system (s) | 154.3 |
-| wall time with --jobs 8 (s) | 30.3 |
-| CPU time over wall time | 5.09 |
+| ngspice CPU time, user plus system (s) | 110.7 |
+| wall time with --jobs 8 (s) | 22.7 |
+| CPU time over wall time | 4.88 |

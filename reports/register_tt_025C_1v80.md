@@ -1,6 +1,6 @@
 # 4-bit register of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80
 
-Made by `zeflop register --lib build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib --corner tt_025C_1v80 --jobs 8 --report reports/register_tt_025C_1v80.md` at commit 6ae1d98. Every figure below is from that run.
+Made by `zeflop register --lib build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib --corner tt_025C_1v80 --jobs 8 --report reports/register_tt_025C_1v80.md` at commit e5a3fc1. Every figure below is from that run.
 
 The register is four extracted sky130_fd_sc_hd__dfxtp_1 in a chain (FF0.Q to FF1.D and so on), each on its own supply source, so that each flop's supply current is measured alone. An ideal clock source drives the CK pins through two kit sky130_fd_sc_hd__inv_1 (extracted netlist), an ideal pattern source drives FF0.D through a third, and FF3.Q loads a fourth. The drivers and the load inverter share a supply of their own. ngspice power is each flop's supply current times VDD, averaged over whole pattern repeats and summed over the four flops.
 
@@ -110,6 +110,6 @@ Figures of the last check whose 2 ngspice tables all started from an empty cache
 
 | figure | value |
 |---|---|
-| ngspice CPU time (s) | 58.1 |
+| ngspice CPU time (s) | 50.6 |
 | OpenSTA CPU time (s) | 0.2 |
-| wall time (s) | 72.2 |
+| wall time (s) | 65.7 |
