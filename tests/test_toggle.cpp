@@ -244,3 +244,12 @@ TEST(ToggleSequence, OnePointAgainstTheArcSequence) {
     EXPECT_NEAR(b, a, 2e-3 * std::abs(a)) << key;
   }
 }
+
+// GRID EXTENSION
+// The added slew is 5% past the widest transition, rounded up to 0.1 ns: the 1.716 ns Q rise of
+// tt_025C_1v80 adds 1.9 ns, and a transition just under a step stays on that step
+TEST(AddedSlew, FivePercentPastTheWidestRoundedUp) {
+  EXPECT_NEAR(cell::added_slew(1.716e-9), 1.9e-9, 1e-15);
+  EXPECT_NEAR(cell::added_slew(1.9e-9 / 1.05 - 1e-13), 1.9e-9, 1e-15);
+  EXPECT_NEAR(cell::added_slew(1.9e-9 / 1.05 + 1e-13), 2.0e-9, 1e-15);
+}

@@ -214,6 +214,8 @@ Readback check_levels(const std::map<std::string, double>& volts, const std::map
 }
 
 // CHARACTERISATION
+double added_slew(double widest) { return std::ceil(widest * 1.05 / 0.1e-9) * 0.1e-9; }
+
 namespace {
 
 // One point of arc_sequence
@@ -293,7 +295,7 @@ Result characterise(const Setup& given, const spice::PoolOptions& options) {
         widest = std::max({widest, value(values, "rise_transition"), value(values, "fall_transition")});
   std::vector<Planned> second;
   if (widest > setup.slews.back()) {
-    double added = std::ceil(widest * 1.05 / 0.1e-9) * 0.1e-9;
+    const double added = added_slew(widest);
     grown.slews.push_back(added);
     result.slews = grown.slews;
     result.added_slews.push_back(fmt::format("slew {:.3g} ns added, because the largest measured transition is {:.4g} ns",

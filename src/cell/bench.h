@@ -183,6 +183,10 @@ struct Result {
   std::map<std::string, spice::RunFigures> benches;        // the run split by bench: slot, toggle, one load, ends, ...
 };
 
+// The slew index added past the grid where a measured transition passes its last one: 5% above the
+// widest transition, rounded up to 0.1 ns
+double added_slew(double widest);
+
 // Chooses the arc bench's slot first (choose_slot at the grid's slowest slew and largest load).
 // Throws with every failing table's message; no value is kept from a failed run
 Result characterise(const Setup& setup, const spice::PoolOptions& options);

@@ -172,7 +172,7 @@ CellCorner run_cell_corner(const cell::Setup& given, const fs::path& folder, int
     run.benches.push_back({"leakage", figures_of({outcomes[rows]}, "leakage table")});
     run.benches.push_back({"capacitance", figures_of({outcomes[rows + 1]}, "capacitance table")});
 
-    // The old rule of the added row: 5% past the largest measured transition, up to a 0.1 ns step
+    // The added row, by the rule the characterisation uses
     double widest = 0;
     for (const auto& outcome : arc)
       for (const auto& values : outcome.points)
@@ -180,7 +180,7 @@ CellCorner run_cell_corner(const cell::Setup& given, const fs::path& folder, int
     run.slews = setup.slews;
     if (widest > setup.slews.back()) {
       cell::Setup grown = setup;
-      grown.slews.push_back(std::ceil(widest * 1.05 / 0.1e-9) * 0.1e-9);
+      grown.slews.push_back(cell::added_slew(widest));
       run.slews = grown.slews;
       stage = Clock::now();
       const auto added = spice::run_tables({costing_table(cell::arc_table(grown, rows), setup.slot, slots)}, options);
