@@ -12,6 +12,7 @@ REPORT  := reports/dfxtp_1_$(CORNER).md
 REGISTER_REPORT := reports/register_$(CORNER).md
 THESIS  := $(BUILD)/thesis/$(CELL).csv
 DVFS_THESIS := $(BUILD)/thesis/$(CELL).dvfs.csv
+SCALING_CSV := $(BUILD)/scaling/$(CELL).csv
 SUPPLIES ?= 1.95,1.8,1.6,1.4,1.2,1
 
 .PHONY: all zeflop netlists lib libraries dvfs signoff-dvfs thesis-dvfs-sample devices device-report scaling scaling-report thesis-sample thesis register reports step-study bench signoff sample test clean
@@ -106,14 +107,15 @@ device-report: zeflop
 	for script in reports/plots/devices_$(DEVICE_CORNER)_*.gp; do gnuplot "$$script"; done
 
 # dfxtp_1's energies and leakage at nine supplies, their laws and the prediction gate (fails on a
-# miss), on the drive laws of the device fits
+# miss), on the drive laws of the device fits, and the full-rate run at the direct supply; the CSV
+# that the tests hold against the written libraries
 scaling: netlists devices
-	$(call account,scaling) $(ZEFLOP) scaling --cell $(CELL) --corner $(CORNER) --jobs $(JOBS)
+	$(call account,scaling) $(ZEFLOP) scaling --cell $(CELL) --corner $(CORNER) --jobs $(JOBS) --csv $(SCALING_CSV)
 
 # The committed scaling report and its plots, outside CI
 scaling-report: netlists devices
 	$(ZEFLOP) scaling --cell $(CELL) --corner $(CORNER) --jobs $(JOBS) --report reports/scaling_dfxtp_1.md \
-	  --plots reports/plots
+	  --plots reports/plots --csv $(SCALING_CSV)
 	for script in reports/plots/scaling_dfxtp_1_*.gp; do gnuplot "$$script"; done
 
 # The 4-bit register: OpenSTA power and arrivals against ngspice, SPEF and SDF read back
@@ -155,7 +157,10 @@ $(THESIS):
 $(DVFS_THESIS):
 	$(MAKE) thesis-dvfs-sample
 
-test: netlists $(THESIS) $(DVFS_THESIS)
+$(SCALING_CSV):
+	$(MAKE) scaling
+
+test: netlists $(THESIS) $(DVFS_THESIS) $(SCALING_CSV)
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
 
 clean:

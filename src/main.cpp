@@ -355,6 +355,8 @@ int main(int argc, char** argv) {
   scale->add_option("--corner", scaling_corner, "corner whose process, temperature and grid the supplies take (default tt_025C_1v80)")
       ->check(not_empty);
   auto* scaling_report_option = scale->add_option("--report", scaling_report, "Markdown report")->check(not_empty);
+  std::string scaling_csv;
+  scale->add_option("--csv", scaling_csv, "CSV of every supply's energies per cycle and the full-rate run")->check(not_empty);
   scale->add_option("--plots", scaling_plots, "folder for the report's gnuplot scripts")
       ->check(not_empty)
       ->needs(scaling_report_option);
@@ -411,6 +413,7 @@ int main(int argc, char** argv) {
           }
         }
       }
+      if (!scaling_csv.empty()) outputs.plan(scaling_csv, "--csv");
       auto setup = cell::load_setup(kit_name, scaling_cell, scaling_corner, "extracted", build);
       const std::string device_corner = scaling::device_corner(scaling_corner);
       spice::PoolOptions options;
@@ -418,7 +421,11 @@ int main(int argc, char** argv) {
       options.build_dir = build;
       auto result = scaling::run_scaling(setup, fs::path(build) / "devices" / device_corner, options);
       for (const auto& s : result.supplies)
-        std::cout << fmt::format("{:.2f} V: slot {:g} ns{}\n", s.vdd, s.slot * 1e9, s.slot_notes.empty() ? "" : " (" + s.slot_notes + ")");
+        std::cout << fmt::format("{:.2f} V: grid of {}, slot {:g} ns{}\n", s.vdd, s.grid_corner, s.slot * 1e9,
+                                 s.slot_notes.empty() ? "" : " (" + s.slot_notes + ")");
+      const auto& d = result.direct;
+      std::cout << fmt::format("full-rate run at {:g} V: {:.4f} fJ per cycle against the toggle figure {:.4f} fJ ({:+.3f}%)\n", d.vdd,
+                               d.measured * 1e15, d.figure * 1e15, 100 * d.error());
       for (const auto& figure : result.figures) {
         const auto& row = scaling::worst({figure});
         std::cout << fmt::format("{}: worst at a check supply {:+.2f}% at {:g} V\n", figure.name, 100 * row.error(), row.vdd);
@@ -427,8 +434,10 @@ int main(int argc, char** argv) {
       std::cout << fmt::format("scaling of {}: worst prediction at a check supply {:+.2f}% ({} at {:g} V)\n", result.cell,
                                100 * worst.error(), worst.figure, worst.vdd);
       auto misses = scaling::gate_misses(result.figures);
+      if (!scaling::direct_miss(d).empty()) misses.push_back(scaling::direct_miss(d));
       for (const auto& line : misses) std::cerr << "zeflop: " << line << "\n";
       if (!misses.empty()) return 1;
+      if (!scaling_csv.empty()) outputs.add(scaling_csv, scaling::scaling_csv(result));
       if (!scaling_report.empty()) {
         std::vector<std::string> plots;
         auto report_dir = fs::path(scaling_report).parent_path();
@@ -441,8 +450,8 @@ int main(int argc, char** argv) {
           plots.push_back((relative / (name + ".png")).string());
         }
         outputs.add(scaling_report, report::scaling_report(result, command, commit, plots, options.jobs));
-        outputs.commit();
       }
+      outputs.commit();
       return 0;
     }
 

@@ -1,8 +1,10 @@
 #include <cmath>
+#include <fstream>
 #include <functional>
 #include <string>
 #include <vector>
 
+#include <fmt/format.h>
 #include <gtest/gtest.h>
 
 #include "scaling/scaling.h"
@@ -172,4 +174,199 @@ TEST(Scaling, CornerNamesAndMissingDeviceFits) {
   std::string message = failure([] { read_device_facts("tests/cases/nodevices/ss_100C"); });
   EXPECT_TRUE(contains(message, "no device fits at ss_100C")) << message;
   EXPECT_TRUE(contains(message, "run zeflop devices --corner ss_100C")) << message;
+}
+
+// AGREEMENT BOUNDS
+// Just either side of the library's 0.2% and the full-rate run's 0.5%, above and below
+TEST(ScalingAgreement, JustPastTheLibraryBoundInBothDirections) {
+  EXPECT_TRUE(within(1.0019, 1.0, library_bound));
+  EXPECT_TRUE(within(0.9981, 1.0, library_bound));
+  EXPECT_FALSE(within(1.0021, 1.0, library_bound));
+  EXPECT_FALSE(within(0.9979, 1.0, library_bound));
+  EXPECT_FALSE(within(NAN, 1.0, library_bound));
+  EXPECT_FALSE(within(1.0, NAN, library_bound));
+  EXPECT_FALSE(within(0.0, 0.0, library_bound));
+  EXPECT_FALSE(within(1.0, -1.0, library_bound));
+}
+
+TEST(ScalingAgreement, DirectRunJustPastHalfAPercent) {
+  DirectRun d;
+  d.vdd = 1.5, d.slew = 0.0531e-9, d.load = 3.43e-15;
+  d.measured = 60e-15;
+  for (double ratio : {1.0049, 0.9951}) {
+    d.figure = ratio * d.measured;
+    EXPECT_EQ(direct_miss(d), "") << ratio;
+  }
+  for (double ratio : {1.0051, 0.9949}) {
+    d.figure = ratio * d.measured;
+    EXPECT_TRUE(contains(direct_miss(d), "bound 0.5%")) << ratio;
+  }
+  d.measured = NAN;
+  EXPECT_NE(direct_miss(d), "");
+}
+
+// FULL-RATE RUN
+namespace {
+
+spice::Values full_rate_values(double vdd) {
+  spice::Values v{{"q_cycles", -2e-13}, {"i_cycles", -1e-10}};
+  for (int k = 6; k <= 14; k += 2) v[fmt::format("v_{}", k)] = k % 4 == 2 ? vdd : 0.0;
+  return v;
+}
+
+}  // namespace
+
+// Energy per cycle from the charge over four cycles, less the leakage over each cycle of two slots
+TEST(FullRate, EnergyPerCycleFromTheWindow) {
+  const double vdd = 1.5, slot = 16e-9, leakage = 50e-12;
+  EXPECT_NEAR(cell::full_rate_energy(full_rate_values(vdd), vdd, slot, leakage), 2e-13 * 1.5 / 4 - 50e-12 * 32e-9, 1e-24);
+  EXPECT_EQ(cell::full_rate_cycles, 4);
+}
+
+TEST(FullRate, MissedToggleOrMissingFigureFails) {
+  const double vdd = 1.5;
+  auto held = full_rate_values(vdd);
+  held["v_10"] = 0.0;
+  EXPECT_TRUE(contains(failure([&] { cell::full_rate_energy(held, vdd, 16e-9, 0); }), "Q at 10 slots"));
+  auto mid = full_rate_values(vdd);
+  mid["v_14"] = 0.5 * vdd;
+  EXPECT_TRUE(contains(failure([&] { cell::full_rate_energy(mid, vdd, 16e-9, 0); }), "does not toggle"));
+  auto missing = full_rate_values(vdd);
+  missing.erase("q_cycles");
+  EXPECT_NE(failure([&] { cell::full_rate_energy(missing, vdd, 16e-9, 0); }), "");
+  auto garbled = full_rate_values(vdd);
+  garbled["q_cycles"] = NAN;
+  EXPECT_NE(failure([&] { cell::full_rate_energy(garbled, vdd, 16e-9, 0); }), "");
+}
+
+// The window holds four whole clock cycles of two slots, between the settling cycles and the stop
+TEST(FullRate, WindowOfWholeCyclesInsideTheRun) {
+  auto setup = cell::load_setup("sky130A", "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted", "build");
+  setup.slot = 16e-9;
+  auto table = cell::full_rate_table(setup, 0.0531e-9, 3.43e-15);
+  const double from = std::stod(table.vars.at("from")), to = std::stod(table.vars.at("to"));
+  EXPECT_NEAR((to - from) / (2 * setup.slot), cell::full_rate_cycles, 1e-9);
+  EXPECT_NEAR(from / setup.slot, 6.5, 1e-9);
+  EXPECT_LT(to, std::stod(table.vars.at("stop")));
+  EXPECT_EQ(table.vars.at("clock_net"), "clk");
+  EXPECT_EQ(table.vars.at("data_net"), "d");
+}
+
+// CSV
+namespace {
+
+ScalingResult two_supplies() {
+  ScalingResult r;
+  for (double v : {1.4, 1.5}) {
+    SupplyResult s;
+    s.vdd = v;
+    s.grid_corner = v == 1.4 ? "ss_n40C_1v40" : "ss_n40C_1v44";
+    s.slot = 32e-9;
+    for (double load : {3.43e-15, 93.85e-15}) {
+      PointEnergy p;
+      p.slew = 0.0531e-9, p.load = load;
+      p.cycle.rise_held = 11e-15 * v, p.cycle.fall_held = 14e-15 * v, p.cycle.output = 21e-15, p.cycle.data = 1.6e-15;
+      p.cycle.switching = 0.5 * load * v * v;
+      s.points.push_back(p);
+    }
+    r.supplies.push_back(s);
+  }
+  r.direct.vdd = 1.5, r.direct.slew = 0.0531e-9, r.direct.load = 3.43e-15, r.direct.measured = 62e-15;
+  return r;
+}
+
+fs::path written(const std::string& name, const std::string& text) {
+  auto dir = support::scratch("scaling_csv", name);
+  auto path = dir / "scaling.csv";
+  std::ofstream(path, std::ios::binary) << text;
+  return path;
+}
+
+}  // namespace
+
+TEST(ScalingCsv, RoundTripWithTheDirectRunOnItsRow) {
+  auto r = two_supplies();
+  auto rows = read_scaling_csv(written("round", scaling_csv(r)));
+  ASSERT_EQ(rows.size(), 4u);
+  EXPECT_EQ(rows[0].role, "training");
+  EXPECT_EQ(rows[2].role, "check");
+  EXPECT_EQ(rows[2].grid_corner, "ss_n40C_1v44");
+  EXPECT_NEAR(rows[3].toggle / r.supplies[1].points[1].cycle.toggle(), 1.0, 1e-8);
+  EXPECT_NEAR(rows[1].clock / r.supplies[0].points[1].cycle.clock(), 1.0, 1e-8);
+  EXPECT_EQ(rows[0].direct, 0.0);
+  EXPECT_EQ(rows[3].direct, 0.0);
+  EXPECT_NEAR(rows[2].direct, 62e-15, 1e-22);
+}
+
+TEST(ScalingCsv, CutGarbledOrMissingFails) {
+  const std::string text = scaling_csv(two_supplies());
+  EXPECT_TRUE(contains(failure([&] { read_scaling_csv(written("cut", text.substr(0, text.rfind("# end")))); }),
+                       "ends before its end marker"));
+  const std::string cut_number = text.substr(0, text.find('\n', text.find('\n') + 1) - 3) + "\n# end, 1 rows\n";
+  EXPECT_NE(failure([&] { read_scaling_csv(written("cut_number", cut_number)); }), "");
+  std::string miscounted = text;
+  miscounted.replace(miscounted.find("4 rows"), 6, "5 rows");
+  EXPECT_TRUE(contains(failure([&] { read_scaling_csv(written("miscounted", miscounted)); }), "does not count the rows"));
+  std::string garbled = text;
+  garbled.replace(garbled.find(",training,"), 10, ",trained,");
+  EXPECT_TRUE(contains(failure([&] { read_scaling_csv(written("garbled", garbled)); }), "neither training nor check"));
+  std::string letters = text;
+  letters.replace(letters.find("1.4,"), 4, "1.4x,");
+  EXPECT_TRUE(contains(failure([&] { read_scaling_csv(written("letters", letters)); }), "is not a number"));
+  std::string header = text;
+  header.replace(0, 3, "VDD");
+  EXPECT_TRUE(contains(failure([&] { read_scaling_csv(written("header", header)); }), "the header"));
+  EXPECT_TRUE(contains(failure([&] { read_scaling_csv(written("empty", "")); }), "empty"));
+  auto folder = support::scratch("scaling_csv", "folder");
+  EXPECT_TRUE(contains(failure([&] { read_scaling_csv(folder); }), "is a folder"));
+  EXPECT_TRUE(contains(failure([&] { read_scaling_csv(folder / "none.csv"); }), "cannot read"));
+}
+
+// THE SCALING RUN AGAINST THE WRITTEN LIBRARIES
+// make scaling's figures at 1.2, 1.4, 1.6 and 1.8 V, each within 0.2% of its corner's written
+// library summed at the point as OpenSTA reads it, and the full-rate run at the direct supply
+// within 0.5% of the toggle figure
+namespace {
+
+const fs::path scaling_file = "build/scaling/sky130_fd_sc_hd__dfxtp_1.csv";
+
+}  // namespace
+
+TEST(ScalingAgainstLibraries, EveryLibrarySupplyWithinTwoTenthsOfAPercent) {
+  const auto rows = read_scaling_csv(scaling_file);
+  for (auto [vdd, corner] : std::vector<std::pair<double, std::string>>{
+           {1.2, "tt_025C_1v20"}, {1.4, "tt_025C_1v40"}, {1.6, "tt_025C_1v60"}, {1.8, "tt_025C_1v80"}}) {
+    const fs::path liberty = fs::path("build/liberty/extracted") / corner / "zeflop_sample.lib";
+    int points = 0;
+    for (const auto& row : rows) {
+      if (row.vdd != vdd) continue;
+      ++points;
+      const auto sum = library_cycle(liberty, "sky130_fd_sc_hd__dfxtp_1", row.slew, row.load);
+      std::cout << fmt::format("{:g} V, {:.4g} ns, {:.4g} fF: clock-only {:.4f} fJ against {:.4f} ({:+.3f}%), toggle {:.4f} fJ "
+                               "against {:.4f} ({:+.3f}%)\n",
+                               vdd, row.slew * 1e9, row.load * 1e15, row.clock * 1e15, sum.clock * 1e15,
+                               100 * (row.clock / sum.clock - 1), row.toggle * 1e15, sum.toggle * 1e15,
+                               100 * (row.toggle / sum.toggle - 1));
+      EXPECT_TRUE(within(row.clock, sum.clock, library_bound)) << corner;
+      EXPECT_TRUE(within(row.toggle, sum.toggle, library_bound)) << corner;
+    }
+    EXPECT_EQ(points, 2) << corner;
+  }
+}
+
+TEST(ScalingAgainstLibraries, FullRateRunAtTheDirectSupply) {
+  const auto rows = read_scaling_csv(scaling_file);
+  int direct = 0;
+  for (const auto& row : rows) {
+    if (row.direct == 0) continue;
+    ++direct;
+    std::cout << fmt::format("{:g} V ({}), {:.4g} ns, {:.4g} fF: toggle figure {:.4f} fJ against the full-rate run's {:.4f} fJ "
+                             "({:+.3f}%)\n",
+                             row.vdd, row.role, row.slew * 1e9, row.load * 1e15, row.toggle * 1e15, row.direct * 1e15,
+                             100 * (row.toggle / row.direct - 1));
+    EXPECT_EQ(row.vdd, direct_supply);
+    EXPECT_EQ(row.role, "check");
+    EXPECT_TRUE(within(row.toggle, row.direct, direct_bound));
+  }
+  EXPECT_EQ(direct, 1);
 }

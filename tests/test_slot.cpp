@@ -82,6 +82,22 @@ TEST(GridCorner, NearestInSupplyThenTemperatureThenProcess) {
   EXPECT_THROW(cell::grid_corner(cell::parse_corner("tt_025C_1v20"), {}), std::runtime_error);
 }
 
+// Two kit corners equally near in supply: the lower supply wins, whatever the order of the names or
+// their temperatures; a candidate 10 mV further off loses either way
+TEST(GridCorner, TieInSupplyGoesToTheLowerSupply) {
+  auto pick = [](const std::string& corner, std::vector<std::string> names) {
+    auto first = cell::grid_corner(cell::parse_corner(corner), names);
+    std::reverse(names.begin(), names.end());
+    EXPECT_EQ(cell::grid_corner(cell::parse_corner(corner), names), first) << corner;
+    return first;
+  };
+  EXPECT_EQ(pick("tt_025C_1v50", {"ff_n40C_1v56", "ss_n40C_1v44"}), "ss_n40C_1v44");
+  EXPECT_EQ(pick("tt_025C_1v50", {"ff_025C_1v56", "ss_100C_1v44"}), "ss_100C_1v44");
+  EXPECT_EQ(pick("tt_025C_1v70", {"ff_n40C_1v65", "ff_n40C_1v75"}), "ff_n40C_1v65");
+  EXPECT_EQ(pick("tt_025C_1v50", {"ff_n40C_1v56", "ss_n40C_1v43"}), "ff_n40C_1v56");
+  EXPECT_EQ(pick("tt_025C_1v50", {"ff_n40C_1v57", "ss_n40C_1v44"}), "ss_n40C_1v44");
+}
+
 // The kit's own lib folder: the DVFS corners take the ss grids at -40 C, 1.8 V its own
 TEST(GridCorner, TheKitsCornersForTheDvfsCorners) {
   auto kit = kit::open_kit("sky130A");
@@ -91,6 +107,7 @@ TEST(GridCorner, TheKitsCornersForTheDvfsCorners) {
   EXPECT_EQ(cell::grid_corner(cell::parse_corner("tt_025C_1v40"), corners), "ss_n40C_1v40");
   EXPECT_EQ(cell::grid_corner(cell::parse_corner("tt_025C_1v60"), corners), "ss_n40C_1v60");
   EXPECT_EQ(cell::grid_corner(cell::parse_corner("tt_025C_1v80"), corners), "tt_025C_1v80");
+  EXPECT_EQ(cell::grid_corner(cell::parse_corner("tt_025C_1v50"), corners), "ss_n40C_1v44");
   EXPECT_THROW(cell::parse_corner("tt_025C_1.2V"), std::runtime_error);
 }
 

@@ -402,6 +402,16 @@ std::string slot_problem(const spice::Values& values, const std::vector<std::opt
   }
 }
 
+spice::Table slot_table(const Setup& setup, double slew, double load, double slot) {
+  Setup trial = setup;
+  trial.slot = slot;
+  trial.slews.assign(1, slew);
+  auto table = arc_table(trial, 0);
+  table.name += ".slot";
+  table.points = {{{"slew", num(slew)}, {"load", num(load)}}};
+  return table;
+}
+
 double choose_slot(const Setup& setup, double slew, double load, const spice::PoolOptions& options,
                    std::vector<std::string>* notes, spice::RunFigures* figures, spice::Values* chosen) {
   const auto expected_q = arc_expected_q(setup.cell);
@@ -411,13 +421,7 @@ double choose_slot(const Setup& setup, double slew, double load, const spice::Po
       if (notes) notes->push_back(fmt::format("{:g} ns: shorter than the {:.4g} ns ramp", slot * 1e9, slew / setup.slew_span * 1e9));
       continue;
     }
-    Setup trial = setup;
-    trial.slot = slot;
-    trial.slews.assign(1, slew);
-    auto table = arc_table(trial, 0);
-    table.name += ".slot";
-    table.points = {{{"slew", num(slew)}, {"load", num(load)}}};
-    auto outcome = spice::run_tables({table}, options).front();
+    auto outcome = spice::run_tables({slot_table(setup, slew, load, slot)}, options).front();
     if (figures) figures->add({outcome});
     if (!outcome.ok) throw std::runtime_error("slot run at " + num(slot * 1e9) + " ns failed: " + outcome.error);
     last = slot_problem(outcome.points.front(), expected_q, slew, load, setup.corner.vdd);

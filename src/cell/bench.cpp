@@ -69,7 +69,7 @@ Corner parse_corner(const std::string& name) {
 
 std::string grid_corner(const Corner& corner, const std::vector<std::string>& kit_corners) {
   std::string best;
-  std::tuple<double, double, bool, std::string> best_key;
+  std::tuple<long, double, double, bool, std::string> best_key;
   for (const auto& name : kit_corners) {
     Corner c;
     try {
@@ -77,7 +77,9 @@ std::string grid_corner(const Corner& corner, const std::vector<std::string>& ki
     } catch (const std::runtime_error&) {
       continue;
     }
-    auto key = std::make_tuple(std::abs(c.vdd - corner.vdd), std::abs(c.temp - corner.temp), c.process != corner.process, name);
+    // distances in microvolts, so that two corners equally near compare equal (1.5 V: 1.44 and 1.56 V)
+    const long distance = std::lround(std::abs(c.vdd - corner.vdd) * 1e6);
+    auto key = std::make_tuple(distance, c.vdd, std::abs(c.temp - corner.temp), c.process != corner.process, name);
     if (best.empty() || key < best_key) {
       best = name;
       best_key = key;
@@ -118,7 +120,13 @@ Setup load_setup(const std::string& kit_name, const std::string& cell_name, cons
       throw std::runtime_error(fmt::format("{}: port {} of netlist {} is not a pin of the description",
                                            description.string(), port, setup.netlist.string()));
 
+  take_grid(setup);
+  return setup;
+}
+
+void take_grid(Setup& setup) {
   // Thresholds from the header corner's Liberty, grids from the nearest kit corner's
+  const std::string& cell_name = setup.cell.name;
   setup.grid_corner = grid_corner(setup.corner, setup.kit.liberty_corners());
   auto header = kit::read_header(setup.kit.liberty(kit::header_corner));
   auto liberty = setup.kit.liberty(setup.grid_corner);
@@ -132,18 +140,19 @@ Setup load_setup(const std::string& kit_name, const std::string& cell_name, cons
   if (found == tables.grids.end())
     throw std::runtime_error(fmt::format("{}: {} has no cell_rise table of {} from {}, which {} names",
                                          liberty.string(), cell_name, setup.cell.output().name,
-                                         setup.cell.clock().name, description.string()));
+                                         setup.cell.clock().name, "cells/" + cell_name + ".toml"));
   const auto& grid = found->second;
   // The kit prints some slews with fewer digits in its cell tables than in its driver waveform
   // (0.122474 against 0.1224745 ns); the grid takes the longer value, so that every written index
   // holds one value
+  setup.slews.clear();
+  setup.loads.clear();
   for (double s : grid.index_1) {
     for (double w : header.driver_waveform.slews)
       if (std::abs(w - s) <= 1e-5 * std::abs(w)) s = w;
     setup.slews.push_back(s * 1e-9);
   }
   for (double c : grid.index_2) setup.loads.push_back(c * 1e-12);
-  return setup;
 }
 
 

@@ -25,9 +25,9 @@ struct Corner {
 };
 Corner parse_corner(const std::string& name);   // "tt_025C_1v80", "ss_n40C_1v60"
 
-// The kit corner whose index grids a corner takes: the nearest in supply, then in temperature, then
-// of the same process, then the first by name; names that do not parse are passed over, and none
-// left throws
+// The kit corner whose index grids a corner takes: the nearest in supply, of two equally near the
+// lower in supply, then the nearest in temperature, then of the same process, then the first by
+// name; names that do not parse are passed over, and none left throws
 std::string grid_corner(const Corner& corner, const std::vector<std::string>& kit_corners);
 
 // The transient step cap of a bench: a fraction of its input ramp (0 to 100%), at most a ceiling;
@@ -70,6 +70,9 @@ StepSetting bench_step(const Setup& setup, const std::string& bench);
 Setup load_setup(const std::string& kit_name, const std::string& cell_name, const std::string& corner_name,
                  const std::string& netlist_kind, const fs::path& build);
 
+// The grid corner, thresholds and index grids of the setup's corner, replacing any it held
+void take_grid(Setup& setup);
+
 // Ports of the netlist's subcircuit, in order
 std::vector<std::string> subckt_ports(const fs::path& netlist, const std::string& cell);
 std::string instance_line(const Setup& setup);
@@ -104,6 +107,12 @@ spice::Table capacitance_table(const Setup& setup);
 spice::Table held_table(const Setup& setup, double slew, double load);
 spice::Table data_low_table(const Setup& setup, double slew, double load);   // D moves while CLK is low
 spice::Table history_table(const Setup& setup, double slew, double load);    // eight held cycles after a toggle
+spice::Table full_rate_table(const Setup& setup, double slew, double load);  // D toggling on every cycle
+
+// The full-rate run's supply energy per clock cycle (J), less the leakage power (W) over the cycle;
+// Q must read back toggling on every cycle, else it throws
+constexpr int full_rate_cycles = 4;
+double full_rate_energy(const spice::Values& values, double vdd, double slot, double leakage);
 
 // RESULTS
 // Readback of a state: every level must lie within 10% of the rail it names
@@ -213,6 +222,9 @@ const std::vector<double>& slot_ladder();
 // before the next edge; empty when it is. A missing or garbled value throws, as in arc_point.
 std::string slot_problem(const spice::Values& values, const std::vector<std::optional<bool>>& expected_q, double slew,
                          double load, double vdd);
+
+// The slot run at one rung of the ladder: arc_sequence at one point
+spice::Table slot_table(const Setup& setup, double slew, double load, double slot);
 
 // The shortest rung of the ladder at which the arc bench settles at one (slew, load) point, each rung
 // one session; every rejected rung adds a line to notes, and a point that settles at no rung throws.

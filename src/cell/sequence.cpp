@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <map>
 #include <stdexcept>
 
 #include <fmt/format.h>
@@ -68,6 +69,38 @@ spice::Table history_table(const Setup& setup, double slew, double load) {
   table.points = {{{"d0", "0"}, {"back", "0"}}, {{"d0", "1"}, {"back", "0"}}, {{"d0", "0"}, {"back", "1"}},
                   {{"d0", "1"}, {"back", "1"}}};
   return table;
+}
+
+// D toggling on every cycle at a clock of one slot a half period: the cell's supply charge over
+// full_rate_cycles whole cycles, from half a slot before the rise at 7 per
+spice::Table full_rate_table(const Setup& setup, double slew, double load) {
+  auto table = sequence_table(setup, "full_rate", slew, load, 15);
+  table.vars["clock_net"] = detail::lower(setup.cell.clock().name);
+  for (const auto& pin : setup.cell.pins)
+    if (pin.role == "data") table.vars["data_net"] = detail::lower(pin.name);
+  const double from = 6.5 * setup.slot, to = from + 2 * full_rate_cycles * setup.slot;
+  table.vars["from"] = num(from);
+  table.vars["to"] = num(to);
+  table.vars["to_tail"] = num(to - 1e-9);
+  table.results = {"q_cycles", "i_cycles", "v_6", "v_8", "v_10", "v_12", "v_14"};
+  table.points = {{}};
+  return table;
+}
+
+double full_rate_energy(const spice::Values& values, double vdd, double slot, double leakage) {
+  std::map<std::string, double> volts;
+  std::map<std::string, bool> expected;
+  for (int k = 6; k <= 14; k += 2) {
+    const std::string name = fmt::format("Q at {} slots", k);
+    volts[name] = value(values, fmt::format("v_{}", k));
+    expected[name] = k % 4 == 2;
+  }
+  auto readback = check_levels(volts, expected, vdd);
+  if (!readback.ok) throw ReadbackError("full-rate run: Q does not toggle on every cycle: " + readback.detail);
+  const double charge = -value(values, "q_cycles");
+  const double energy = charge * vdd / full_rate_cycles - leakage * 2 * slot;
+  if (!std::isfinite(energy)) throw std::runtime_error(fmt::format("full-rate run: energy per cycle {} is not finite", energy));
+  return energy;
 }
 
 }  // namespace zeflop::cell

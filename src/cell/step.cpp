@@ -199,6 +199,7 @@ std::vector<StudyBench> study_benches() {
   benches.push_back({"held", sequence("held", held_table), windows({"rise", "fall"})});
   benches.push_back({"data_low", sequence("data_low", data_low_table), windows({"clock_fall", "data", "clock_rise", "next_fall"})});
   benches.push_back({"history", sequence("history", history_table), windows({"first", "last"})});
+  benches.push_back({"full_rate", sequence("full_rate", full_rate_table), windows({"cycles"})});
 
   benches.push_back({"leakage", [](const Setup& s) { return std::vector<spice::Table>{leakage_table(s)}; },
                      [](const Setup& s, const spice::Table&, const spice::Values& values) {

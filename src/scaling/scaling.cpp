@@ -3,6 +3,8 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
+#include <fstream>
+#include <sstream>
 #include <stdexcept>
 
 #include <Eigen/Dense>
@@ -12,6 +14,7 @@
 #include "cell/leakage.h"
 #include "device/playback.h"
 #include "kit/kit.h"
+#include "register/hand.h"
 
 namespace zeflop::scaling {
 
@@ -282,7 +285,7 @@ ScalingResult run_scaling(const cell::Setup& base, const fs::path& device_folder
     else group->push_back(d);
   }
 
-  // The grid point and the heaviest load at the grid's 0.0531 ns slew
+  // The light point at the base grid's 0.0531 ns slew and 3.43 fF load
   auto nearest = [](const std::vector<double>& grid, double wanted, const std::string& what) {
     std::size_t best = 0;
     for (std::size_t i = 1; i < grid.size(); ++i)
@@ -291,44 +294,63 @@ ScalingResult run_scaling(const cell::Setup& base, const fs::path& device_folder
       throw std::runtime_error(fmt::format("the kit grid has no {} near {:g}", what, wanted));
     return best;
   };
-  const std::size_t slew = nearest(base.slews, 0.0531e-9, "slew");
-  const std::size_t load = nearest(base.loads, 3.43e-15, "load");
-  const std::vector<double> loads = {base.loads[load], base.loads.back()};
+  const double slew = base.slews[nearest(base.slews, 0.0531e-9, "slew")];
+  const double light = base.loads[nearest(base.loads, 3.43e-15, "load")];
 
   std::vector<double> supplies = training_supplies();
   supplies.insert(supplies.end(), check_supplies().begin(), check_supplies().end());
   std::sort(supplies.begin(), supplies.end());
 
+  // Every supply takes the grid of its own corner, as a library at that supply does; the heavy point
+  // is the largest load that every training supply's grid holds
+  std::vector<cell::Setup> setups;
+  double heavy = INFINITY;
+  for (double v : supplies) {
+    cell::Setup setup = base;
+    setup.corner = cell::parse_corner(supply_corner(base.corner.name, v));
+    cell::take_grid(setup);
+    if (std::find(training_supplies().begin(), training_supplies().end(), v) != training_supplies().end())
+      heavy = std::min(heavy, setup.loads.back());
+    setups.push_back(setup);
+  }
+  if (!(heavy > light))
+    throw std::runtime_error(fmt::format("the largest load common to the training grids, {:.4g} fF, is not above {:.4g} fF",
+                                         heavy * 1e15, light * 1e15));
+  const std::vector<double> loads = {light, heavy};
+  const auto direct = std::find(supplies.begin(), supplies.end(), direct_supply);
+  if (direct == supplies.end()) throw std::runtime_error(fmt::format("the direct supply {:g} V is not a scaling supply", direct_supply));
+  const std::size_t direct_index = static_cast<std::size_t>(direct - supplies.begin());
+
   // ROUNDS OF THE SLOT LADDER
-  // Every supply starts at the ladder's first slot; a supply whose points do not read back or settle
-  // runs again at the next, and the leakage states run once in the first round
+  // At each supply's slowest slew and largest load, a session per supply and rung, all supplies in
+  // lockstep; the leakage states and the drawn devices run in the first round
   const auto expected_q = cell::arc_expected_q(base.cell);
   const auto states = base.cell.states();
   std::vector<std::string> state_names;
   for (const auto& state : states) state_names.push_back(state.when);
-  std::vector<cell::Setup> setups;
-  for (double v : supplies) {
-    cell::Setup setup = base;
-    setup.corner = cell::parse_corner(supply_corner(base.corner.name, v));
-    setups.push_back(setup);
-  }
-  std::vector<std::vector<spice::Values>> arc_values(supplies.size()), leakage_values(supplies.size());
+  std::vector<spice::Values> slot_values(supplies.size());
+  std::vector<std::vector<spice::Values>> leakage_values(supplies.size());
   std::vector<std::string> problems(supplies.size());
   std::vector<std::size_t> waiting(supplies.size());
   for (std::size_t k = 0; k < supplies.size(); ++k) waiting[k] = k;
 
   auto start = std::chrono::steady_clock::now();
   for (std::size_t rung = 0; rung < cell::slot_ladder().size() && !waiting.empty(); ++rung) {
+    const double slot = cell::slot_ladder()[rung];
     std::vector<spice::Table> tables;
+    std::vector<std::size_t> running, next;
     for (std::size_t k : waiting) {
-      setups[k].slot = cell::slot_ladder()[rung];
-      auto arc = cell::arc_table(setups[k], slew);
-      arc.name += ".scaling";
-      arc.points.clear();
-      for (double l : loads)
-        arc.points.push_back({{"slew", fmt::format("{:.9g}", base.slews[slew])}, {"load", fmt::format("{:.9g}", l)}});
-      tables.push_back(arc);
+      const auto& s = setups[k];
+      if (!(s.slews.back() / s.slew_span < slot)) {
+        problems[k] += fmt::format("{}{:g} ns: shorter than the {:.4g} ns ramp", problems[k].empty() ? "" : "; ", slot * 1e9,
+                                   s.slews.back() / s.slew_span * 1e9);
+        next.push_back(k);
+        continue;
+      }
+      tables.push_back(cell::slot_table(s, s.slews.back(), s.loads.back(), slot));
+      running.push_back(k);
     }
+    const std::size_t first_leakage = tables.size();
     if (rung == 0) {
       for (const auto& setup : setups) tables.push_back(cell::leakage_table(setup));
       for (const auto& group : drawn) tables.push_back(device::drawn_table(base.kit, drawn_corner, group, base.decks));
@@ -337,54 +359,191 @@ ScalingResult run_scaling(const cell::Setup& base, const fs::path& device_folder
     std::string errors = result.run.add(outcomes);
     if (!errors.empty()) throw std::runtime_error("the scaling runs of " + base.cell.name + " failed:\n" + errors);
     if (rung == 0) {
-      for (std::size_t k = 0; k < supplies.size(); ++k) leakage_values[k] = outcomes[waiting.size() + k].points;
+      for (std::size_t k = 0; k < supplies.size(); ++k) leakage_values[k] = outcomes[first_leakage + k].points;
       std::vector<device::DrawnSweep> sweeps;
       for (std::size_t g = 0; g < drawn.size(); ++g) {
-        const auto& points = outcomes[waiting.size() + supplies.size() + g].points;
+        const auto& points = outcomes[first_leakage + supplies.size() + g].points;
         for (std::size_t n = 0; n < drawn[g].size(); ++n) sweeps.push_back(device::drawn_from(drawn[g][n], points.at(n)));
       }
       add_drawn(result.facts, sweeps, drawn_corner.temp);
     }
 
-    std::vector<std::size_t> next;
-    for (std::size_t n = 0; n < waiting.size(); ++n) {
-      const std::size_t k = waiting[n];
-      std::string problem;
-      for (std::size_t p = 0; p < loads.size() && problem.empty(); ++p)
-        problem = cell::slot_problem(outcomes[n].points[p], expected_q, base.slews[slew], loads[p], supplies[k]);
+    for (std::size_t n = 0; n < running.size(); ++n) {
+      const std::size_t k = running[n];
+      const auto& s = setups[k];
+      std::string problem = cell::slot_problem(outcomes[n].points.front(), expected_q, s.slews.back(), s.loads.back(), supplies[k]);
       if (problem.empty()) {
-        arc_values[k] = outcomes[n].points;
+        setups[k].slot = slot;
+        slot_values[k] = outcomes[n].points.front();
       } else {
-        problems[k] += fmt::format("{}{:g} ns: {}", problems[k].empty() ? "" : "; ", setups[k].slot * 1e9, problem);
+        problems[k] += fmt::format("{}{:g} ns: {}", problems[k].empty() ? "" : "; ", slot * 1e9, problem);
         next.push_back(k);
       }
     }
     waiting = next;
   }
-  result.run.wall_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   if (!waiting.empty()) {
     std::string lines;
     for (std::size_t k : waiting) lines += fmt::format("\n{:g} V: {}", supplies[k], problems[k]);
     throw std::runtime_error("the arc bench of " + base.cell.name + " settles at no slot of the ladder" + lines);
   }
 
+  // THE SCALING POINTS AND THE DIRECT RUN
+  std::vector<spice::Table> tables;
+  for (const auto& setup : setups) {
+    cell::Setup one = setup;
+    one.slews.assign(1, slew);
+    auto arc = cell::arc_table(one, 0);
+    arc.name += ".scaling";
+    arc.points.clear();
+    for (double l : loads) arc.points.push_back({{"slew", fmt::format("{:.9g}", slew)}, {"load", fmt::format("{:.9g}", l)}});
+    tables.push_back(arc);
+  }
+  tables.push_back(cell::full_rate_table(setups[direct_index], slew, light));
+  auto outcomes = spice::run_tables(tables, options);
+  std::string errors = result.run.add(outcomes);
+  if (!errors.empty()) throw std::runtime_error("the scaling runs of " + base.cell.name + " failed:\n" + errors);
+  result.run.wall_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
   for (std::size_t k = 0; k < supplies.size(); ++k) {
+    const auto& setup = setups[k];
     SupplyResult s;
     s.vdd = supplies[k];
-    s.slot = setups[k].slot;
+    s.slot = setup.slot;
     s.slot_notes = problems[k];
-    std::vector<cell::ArcPoint> arc_points;
-    for (std::size_t p = 0; p < loads.size(); ++p)
-      arc_points.push_back(cell::arc_point(arc_values[k][p], expected_q, base.slews[slew], loads[p], s.vdd));
+    s.grid_corner = setup.grid_corner;
+    s.slot_slew = setup.slews.back();
+    s.slot_load = setup.loads.back();
+
+    // the slot leakage is the median over the slot run's point and the two scaling points, all at the supply's slot
+    std::vector<cell::ArcPoint> arc_points{cell::arc_point(slot_values[k], expected_q, s.slot_slew, s.slot_load, s.vdd)};
+    for (std::size_t p = 0; p < loads.size(); ++p) {
+      const auto& values = outcomes[k].points.at(p);
+      std::string problem = cell::slot_problem(values, expected_q, slew, loads[p], s.vdd);
+      if (!problem.empty())
+        throw std::runtime_error(fmt::format("the scaling point {:.4g} ns, {:.4g} fF at {:g} V does not settle in the {:g} ns slot "
+                                             "of its grid corner {}: {}",
+                                             slew * 1e9, loads[p] * 1e15, s.vdd, s.slot * 1e9, setup.grid_corner, problem));
+      arc_points.push_back(cell::arc_point(values, expected_q, slew, loads[p], s.vdd));
+    }
     auto leakage = cell::slot_leakage(arc_points, s.vdd);
-    for (const auto& point : arc_points)
-      s.points.push_back({point.slew, point.load, cell::cycle_energy(point, leakage, s.vdd, s.slot)});
+    for (std::size_t p = 1; p < arc_points.size(); ++p)
+      s.points.push_back({slew, loads[p - 1], cell::cycle_energy(arc_points[p], leakage, s.vdd, s.slot)});
     for (std::size_t n = 0; n < states.size(); ++n)
-      s.leakage.push_back(cell::leakage_state(setups[k], states[n], leakage_values[k][n]));
+      s.leakage.push_back(cell::leakage_state(setup, states[n], leakage_values[k][n]));
     result.supplies.push_back(s);
   }
+
+  // The full-rate run at the direct supply less its mean state leakage over each cycle
+  const auto& at = result.supplies[direct_index];
+  double mean_leakage = 0;
+  for (const auto& state : at.leakage) mean_leakage += state.power / static_cast<double>(at.leakage.size());
+  result.direct.vdd = at.vdd;
+  result.direct.slot = at.slot;
+  result.direct.slew = slew;
+  result.direct.load = light;
+  result.direct.leakage = mean_leakage;
+  result.direct.measured = cell::full_rate_energy(outcomes.back().points.front(), at.vdd, at.slot, mean_leakage);
+  result.direct.figure = at.points.front().cycle.toggle();
   result.figures = fit_figures(result.facts, result.supplies, state_names);
   return result;
+}
+
+// AGREEMENT
+bool within(double value, double reference, double bound) {
+  if (!std::isfinite(value) || !std::isfinite(reference) || !(reference > 0)) return false;
+  return std::abs(value / reference - 1) <= bound;
+}
+
+std::string direct_miss(const DirectRun& d, double bound) {
+  if (within(d.figure, d.measured, bound)) return "";
+  return fmt::format("the toggle figure at {:g} V, {:.4g} ns, {:.4g} fF is {:.4f} fJ against {:.4f} fJ per cycle in the full-rate "
+                     "run ({:+.3f}%, bound {:g}%)",
+                     d.vdd, d.slew * 1e9, d.load * 1e15, d.figure * 1e15, d.measured * 1e15, 100 * d.error(), 100 * bound);
+}
+
+LibraryCycle library_cycle(const fs::path& liberty, const std::string& cell, double slew, double load) {
+  const std::map<std::string, double> duties = {{"CLK", 0.5}, {"D", 0.5}, {"Q", 0.5}};
+  const auto model = shift_register::read_flop_model(liberty, cell, shift_register::FlopPins{}, duties);
+  const double ns = 1e9, pf = 1e12, period = 1e-9;
+  const shift_register::FlopConditions at{slew * ns, slew * ns, slew * ns, slew * ns, load * pf};
+  const auto held = shift_register::hand_power(model, at, 0.0, period);
+  const auto toggling = shift_register::hand_power(model, at, 1.0, period);
+  LibraryCycle cycle{(held.internal() + held.switching) * period, (toggling.internal() + toggling.switching) * period};
+  require_finite(cycle.clock, liberty.string() + ": the clock-only energy per cycle");
+  require_finite(cycle.toggle, liberty.string() + ": the toggle energy per cycle");
+  return cycle;
+}
+
+// CSV
+namespace {
+
+const char* csv_header = "vdd,role,grid_corner,slot,slew,load,clock,toggle,direct";
+
+bool is_training(double v) {
+  return std::find(training_supplies().begin(), training_supplies().end(), v) != training_supplies().end();
+}
+
+}  // namespace
+
+std::string scaling_csv(const ScalingResult& result) {
+  std::string out = std::string(csv_header) + "\n";
+  std::size_t rows = 0;
+  for (const auto& s : result.supplies)
+    for (const auto& p : s.points) {
+      const bool direct = s.vdd == result.direct.vdd && p.slew == result.direct.slew && p.load == result.direct.load;
+      out += fmt::format("{:g},{},{},{:.9g},{:.9g},{:.9g},{:.9g},{:.9g},{:.9g}\n", s.vdd, is_training(s.vdd) ? "training" : "check",
+                         s.grid_corner, s.slot, p.slew, p.load, p.cycle.clock(), p.cycle.toggle(),
+                         direct ? result.direct.measured : 0.0);
+      ++rows;
+    }
+  return out + fmt::format("# end, {} rows\n", rows);
+}
+
+std::vector<CsvRow> read_scaling_csv(const fs::path& path) {
+  if (fs::is_directory(path)) throw std::runtime_error(path.string() + " is a folder, not the scaling CSV");
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw std::runtime_error("cannot read the scaling CSV " + path.string());
+  std::vector<CsvRow> rows;
+  std::string line;
+  int number = 0;
+  bool ended = false;
+  auto fail = [&](const std::string& what) { throw std::runtime_error(fmt::format("{}:{}: {}", path.string(), number, what)); };
+  while (std::getline(in, line)) {
+    ++number;
+    if (ended) fail("a line after the end marker");
+    if (number == 1) {
+      if (line != csv_header) fail("the header is not " + std::string(csv_header));
+      continue;
+    }
+    if (line.rfind("# end, ", 0) == 0) {
+      if (line != fmt::format("# end, {} rows", rows.size())) fail("the end marker does not count the rows above it");
+      ended = true;
+      continue;
+    }
+    std::vector<std::string> cells;
+    std::istringstream fields(line);
+    for (std::string cell; std::getline(fields, cell, ',');) cells.push_back(cell);
+    if (cells.size() != 9) fail(fmt::format("{} fields, not 9", cells.size()));
+    auto real = [&](const std::string& text) {
+      std::size_t used = 0;
+      double v = 0;
+      try {
+        v = std::stod(text, &used);
+      } catch (const std::exception&) {
+        fail("'" + text + "' is not a number");
+      }
+      if (used != text.size() || !std::isfinite(v)) fail("'" + text + "' is not a number");
+      return v;
+    };
+    CsvRow row{real(cells[0]), cells[1], cells[2], real(cells[3]), real(cells[4]), real(cells[5]), real(cells[6]), real(cells[7]),
+               real(cells[8])};
+    if (row.role != "training" && row.role != "check") fail("role '" + row.role + "' is neither training nor check");
+    rows.push_back(row);
+  }
+  if (number == 0) fail("the file is empty");
+  if (!ended) fail("the file ends before its end marker");
+  return rows;
 }
 
 }  // namespace zeflop::scaling

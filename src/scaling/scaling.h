@@ -19,6 +19,9 @@ const std::vector<double>& training_supplies();   // 1.2, 1.4, 1.6, 1.8, 1.95 V
 const std::vector<double>& check_supplies();      // 1.1, 1.3, 1.5, 1.7 V
 constexpr double reference_supply = 1.8;          // Cg(V) / Cg(1.8)
 constexpr double prediction_bound = 0.05;         // the specification's, with no absolute floor
+constexpr double library_bound = 0.002;           // a scaling figure against the written library's sum
+constexpr double direct_bound = 0.005;            // the toggle figure against the full-rate run
+constexpr double direct_supply = 1.5;             // the check supply of the full-rate run, V
 
 // The corner of a supply at the base corner's process and temperature (tt_025C_1v80, 1.1 -> tt_025C_1v10)
 std::string supply_corner(const std::string& base, double vdd);
@@ -31,6 +34,8 @@ struct PointEnergy {
 
 struct SupplyResult {
   double vdd = 0;
+  std::string grid_corner;                        // the kit corner whose grid the supply takes
+  double slot_slew = 0, slot_load = 0;            // s, F: that grid's slowest slew and largest load
   double slot = 0;                                // s, the arc bench's slot at this supply
   std::string slot_notes;                         // why shorter slots of the ladder were rejected
   std::vector<PointEnergy> points;                // the grid point and the heaviest load
@@ -92,13 +97,50 @@ struct Figure {
   std::vector<Prediction> rows;                    // every supply, training and check
 };
 
+// The full-rate run at a settled clock (half periods of the supply's slot) at the light point
+struct DirectRun {
+  double vdd = 0, slot = 0, slew = 0, load = 0;    // V, s, s, F
+  double leakage = 0;                              // W, the mean state leakage taken off each cycle
+  double measured = 0;                             // J per cycle
+  double figure = 0;                               // J, the scaling's toggle figure at the point
+  double error() const { return figure / measured - 1; }
+};
+
 struct ScalingResult {
   std::string cell, base_corner, device_corner;
   DeviceFacts facts;
   std::vector<SupplyResult> supplies;              // ordered by supply
   std::vector<Figure> figures;
+  DirectRun direct;
   spice::RunFigures run;
 };
+
+// A relative difference within a bound; a non-finite or non-positive reference is never within
+bool within(double value, double reference, double bound);
+
+// The line of a direct run that misses direct_bound; empty when it agrees
+std::string direct_miss(const DirectRun& direct, double bound = direct_bound);
+
+// ENERGY PER CYCLE IN A WRITTEN LIBRARY
+// The clock-only and toggle energy per cycle that a written Liberty sums at one CK and D slew and
+// one Q load, read as OpenSTA reads it (the register check's hand calculation, leakage left out)
+struct LibraryCycle {
+  double clock = 0, toggle = 0;                    // J
+};
+LibraryCycle library_cycle(const fs::path& liberty, const std::string& cell, double slew, double load);
+
+// THE SCALING RESULT AS CSV
+// One row a supply and point: vdd, role, grid corner, slot, slew, load, clock-only and toggle energy
+// per cycle, and at the direct run's row its measured energy per cycle
+std::string scaling_csv(const ScalingResult& result);
+struct CsvRow {
+  double vdd = 0;
+  std::string role, grid_corner;
+  double slot = 0, slew = 0, load = 0, clock = 0, toggle = 0;
+  double direct = 0;                               // J, 0 where no direct run was made
+};
+// Reads scaling_csv's text; a missing column, an unparsed number or a cut file throws with the line
+std::vector<CsvRow> read_scaling_csv(const fs::path& path);
 
 // The worst check-supply error by magnitude over every figure (ties keep the first), and the lines
 // of the figures that pass the bound; a non-finite prediction counts as a miss
