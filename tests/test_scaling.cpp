@@ -193,6 +193,7 @@ TEST(ScalingAgreement, DirectRunJustPastHalfAPercent) {
   DirectRun d;
   d.vdd = 1.5, d.slew = 0.0531e-9, d.load = 3.43e-15;
   d.measured = 60e-15;
+  d.half_clock = 60e-15;
   for (double ratio : {1.0049, 0.9951}) {
     d.figure = ratio * d.measured;
     EXPECT_EQ(direct_miss(d), "") << ratio;
@@ -201,6 +202,16 @@ TEST(ScalingAgreement, DirectRunJustPastHalfAPercent) {
     d.figure = ratio * d.measured;
     EXPECT_TRUE(contains(direct_miss(d), "bound 0.5%")) << ratio;
   }
+  d.figure = d.measured;
+  for (double ratio : {1.0009, 0.9991}) {
+    d.half_clock = ratio * d.measured;
+    EXPECT_EQ(direct_miss(d), "") << ratio;
+  }
+  for (double ratio : {1.0011, 0.9989}) {
+    d.half_clock = ratio * d.measured;
+    EXPECT_TRUE(contains(direct_miss(d), "has not settled")) << ratio;
+  }
+  d.half_clock = d.measured;
   d.measured = NAN;
   EXPECT_NE(direct_miss(d), "");
 }

@@ -40,13 +40,17 @@ std::string scaling_report(const scaling::ScalingResult& r, const std::string& c
       << " (reports/devices_" << r.device_corner << ".md).\n\n";
 
   out << "We measure the cell's energies and leakage at the training supplies and at the check supplies, fit one "
-         "law per figure on the training supplies alone, and predict every supply. The arc bench runs two of the "
-         "grid's points at every supply, the 0.0531 ns CK slew with the 3.43 fF load and with the heaviest load, and "
-         "the leakage bench every state, clocked in and read back as in the library. The grid and thresholds are "
-         "those of the kit's corner nearest in supply and temperature, "
-      << r.base_corner << ". Each figure is an energy per cycle as the written Liberty sums it: the clock-only cycle "
-      << "is r_h + f_h, and a cycle in which Q toggles adds the Q arc (rise and fall averaged), the D edge (averaged) "
-         "and CL VDD^2 / 2 of switching.\n\n";
+         "law per figure on the training supplies alone, and predict every supply. Every supply is set up as a library "
+         "at that supply would be. It takes the index grid and thresholds of the kit corner nearest in supply (of two "
+         "equally near, the lower), and its slot from the ladder at that grid's slowest slew and largest load. The arc "
+         "bench then runs two points at the supply's slot, the "
+      << fmt::format("{:.4g} ns", r.supplies.front().points.front().slew * 1e9) << " CK slew with the "
+      << fmt::format("{:.4g} fF", r.supplies.front().points.front().load * 1e15) << " load (the light point) and with the "
+      << fmt::format("{:.4g} fF", r.supplies.front().points.back().load * 1e15)
+      << " load (the heavy point, the largest load that every training supply's grid holds). The leakage bench runs "
+         "every state, clocked in and read back as in the library. Each figure is an energy per cycle as the written "
+         "Liberty sums it. The clock-only cycle is r_h + f_h, and a cycle in which Q toggles adds the Q arc (rise and "
+         "fall averaged), the D edge (averaged) and CL VDD^2 / 2 of switching.\n\n";
 
   out << "| Supplies | V |\n|---|---|\n";
   auto list = [](const std::vector<double>& v) {
@@ -58,18 +62,52 @@ std::string scaling_report(const scaling::ScalingResult& r, const std::string& c
   out << table_row({"check (the gate)", list(scaling::check_supplies())});
 
   // SLOTS
-  out << "\n## Slots\n\nThe arc bench's slot is set per supply from a ladder of "
+  out << "\n## Grids and slots\n\nThe slot is the shortest rung of the ladder ("
       << list([] {
            std::vector<double> ns;
            for (double s : cell::slot_ladder()) ns.push_back(s * 1e9);
            return ns;
          }())
-      << " ns: a supply runs at the shortest slot at which both points read Q back within 10% of its rails and the "
-         "supply current has settled before the next edge (the end current above the quietest slot's, carried on for "
-         "1 ns, adds less than 0.1% of the largest slot charge).\n\n";
-  out << "| VDD (V) | slot (ns) | shorter slots rejected |\n|---|---|---|\n";
+      << " ns) at which the arc bench reads Q back within 10% of its rails and the supply current has settled before "
+         "the next edge (the end current above the quietest slot's, carried on for 1 ns, adds less than 0.1% of the "
+         "largest slot charge), at the grid's slowest slew and largest load. A rung shorter than that slew's ramp is "
+         "passed over. Each slot's leakage, taken off its event energy, is the median end-of-slot current over the "
+         "supply's three arc points (the slot run and the two scaling points), all at the supply's slot.\n\n"
+         "An earlier rule took every supply's grid from the base corner, set its slot at the two scaling points "
+         "themselves and put the heavy point at the base grid's largest load (162.1 fF). At 1.4 V it chose a 12 ns "
+         "slot, in which the 162.1 fF point's Q rise had not settled, and the median of two end currents in that slot "
+         "(57 nA against 1.5 nA settled) took about 0.3 fJ off the toggle figure at the light point. Run again on that "
+         "code (commit 5101599), the toggle figure at 1.4 V was 51.608 fJ. The same points at a 93.85 fF heavy point "
+         "gave 51.938 fJ, and at the library's 32 ns slot 51.985 fJ, against 51.999 fJ that the tt_025C_1v40 library "
+         "of e3aeed3 sums to at the light point.\n\n";
+  out << "| VDD (V) | grid corner | slowest slew (ns) | largest load (fF) | slot (ns) | shorter slots rejected |\n"
+      << table_rule(6);
   for (const auto& s : r.supplies)
-    out << table_row({fmt::format("{:.2f}", s.vdd), fmt::format("{:g}", s.slot * 1e9), s.slot_notes.empty() ? "none" : s.slot_notes});
+    out << table_row({fmt::format("{:.2f}", s.vdd), s.grid_corner, fmt::format("{:.4g}", s.slot_slew * 1e9),
+                      fmt::format("{:.4g}", s.slot_load * 1e15), fmt::format("{:g}", s.slot * 1e9),
+                      s.slot_notes.empty() ? "none" : s.slot_notes});
+
+  // DIRECT RUN
+  const auto& d = r.direct;
+  out << "\n## Full-rate run\n\nThe toggle figure is a sum of events booked slot by slot. A direct run checks it at "
+      << fmt::format("{:g} V", d.vdd)
+      << ", a check supply. CLK runs with half periods of the supply's slot (" << fmt::format("{:g} ns", d.slot * 1e9)
+      << "), and D moves in the middle of every high phase, so Q toggles on every cycle. Both inputs ramp at the light "
+         "point's slew into the light point's load. The same run at half the clock must give the same energy per cycle "
+         "within "
+      << fmt::format("{:g}%", 100 * scaling::settle_bound)
+      << ", which shows the clock settled. The energy per cycle is the cell's supply charge times VDD over "
+      << cell::full_rate_cycles << " whole cycles, less the mean state leakage ("
+      << fmt::format("{:.4g} pW", d.leakage * 1e12) << ") over each cycle. It must agree with the toggle figure within "
+      << fmt::format("{:g}%", 100 * scaling::direct_bound) << ", or the command fails.\n\n";
+  out << "| VDD (V) | slew (ns) | load (fF) | full-rate run (fJ) | at half the clock (fJ) | toggle figure (fJ) | difference |\n"
+      << table_rule(7);
+  out << table_row({fmt::format("{:.2f}", d.vdd), fmt::format("{:.4g}", d.slew * 1e9), fmt::format("{:.4g}", d.load * 1e15),
+                    fmt::format("{:.4f}", d.measured * 1e15), fmt::format("{:.4f}", d.half_clock * 1e15),
+                    fmt::format("{:.4f}", d.figure * 1e15), pct(d.error())});
+  out << "\nThe tests hold the figures at 1.2, 1.4, 1.6 and 1.8 V against each written library's own sum at the same "
+         "point, read as OpenSTA reads it, within "
+      << fmt::format("{:g}%", 100 * scaling::library_bound) << ".\n\n";
 
   // LAWS
   out << "\n## Laws\n\nEach energy is fitted as E(V) = a Cg(V)/Cg(1.8) V^2 + b V max(0, V - Vtn - |Vtp|)^(alpha + 1), and "

@@ -399,7 +399,10 @@ ScalingResult run_scaling(const cell::Setup& base, const fs::path& device_folder
     for (double l : loads) arc.points.push_back({{"slew", fmt::format("{:.9g}", slew)}, {"load", fmt::format("{:.9g}", l)}});
     tables.push_back(arc);
   }
+  cell::Setup half_clock = setups[direct_index];
+  half_clock.slot *= 2;
   tables.push_back(cell::full_rate_table(setups[direct_index], slew, light));
+  tables.push_back(cell::full_rate_table(half_clock, slew, light));
   auto outcomes = spice::run_tables(tables, options);
   std::string errors = result.run.add(outcomes);
   if (!errors.empty()) throw std::runtime_error("the scaling runs of " + base.cell.name + " failed:\n" + errors);
@@ -443,7 +446,8 @@ ScalingResult run_scaling(const cell::Setup& base, const fs::path& device_folder
   result.direct.slew = slew;
   result.direct.load = light;
   result.direct.leakage = mean_leakage;
-  result.direct.measured = cell::full_rate_energy(outcomes.back().points.front(), at.vdd, at.slot, mean_leakage);
+  result.direct.measured = cell::full_rate_energy(outcomes.at(supplies.size()).points.front(), at.vdd, at.slot, mean_leakage);
+  result.direct.half_clock = cell::full_rate_energy(outcomes.back().points.front(), at.vdd, half_clock.slot, mean_leakage);
   result.direct.figure = at.points.front().cycle.toggle();
   result.figures = fit_figures(result.facts, result.supplies, state_names);
   return result;
@@ -455,7 +459,11 @@ bool within(double value, double reference, double bound) {
   return std::abs(value / reference - 1) <= bound;
 }
 
-std::string direct_miss(const DirectRun& d, double bound) {
+std::string direct_miss(const DirectRun& d, double bound, double settle) {
+  if (!within(d.measured, d.half_clock, settle))
+    return fmt::format("the full-rate run at {:g} V has not settled: {:.4f} fJ per cycle with {:g} ns half periods against "
+                       "{:.4f} fJ at half that clock ({:+.3f}%, bound {:g}%)",
+                       d.vdd, d.measured * 1e15, d.slot * 1e9, d.half_clock * 1e15, 100 * d.settling(), 100 * settle);
   if (within(d.figure, d.measured, bound)) return "";
   return fmt::format("the toggle figure at {:g} V, {:.4g} ns, {:.4g} fF is {:.4f} fJ against {:.4f} fJ per cycle in the full-rate "
                      "run ({:+.3f}%, bound {:g}%)",

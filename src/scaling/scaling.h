@@ -22,6 +22,7 @@ constexpr double prediction_bound = 0.05;         // the specification's, with n
 constexpr double library_bound = 0.002;           // a scaling figure against the written library's sum
 constexpr double direct_bound = 0.005;            // the toggle figure against the full-rate run
 constexpr double direct_supply = 1.5;             // the check supply of the full-rate run, V
+constexpr double settle_bound = 0.001;            // the full-rate run at half the clock against the run itself
 
 // The corner of a supply at the base corner's process and temperature (tt_025C_1v80, 1.1 -> tt_025C_1v10)
 std::string supply_corner(const std::string& base, double vdd);
@@ -97,13 +98,16 @@ struct Figure {
   std::vector<Prediction> rows;                    // every supply, training and check
 };
 
-// The full-rate run at a settled clock (half periods of the supply's slot) at the light point
+// The full-rate run at the light point with half periods of the supply's slot, and again at half
+// that clock, whose energy per cycle shows that the clock has settled
 struct DirectRun {
   double vdd = 0, slot = 0, slew = 0, load = 0;    // V, s, s, F
   double leakage = 0;                              // W, the mean state leakage taken off each cycle
   double measured = 0;                             // J per cycle
+  double half_clock = 0;                           // J per cycle at half the clock
   double figure = 0;                               // J, the scaling's toggle figure at the point
   double error() const { return figure / measured - 1; }
+  double settling() const { return measured / half_clock - 1; }
 };
 
 struct ScalingResult {
@@ -118,8 +122,9 @@ struct ScalingResult {
 // A relative difference within a bound; a non-finite or non-positive reference is never within
 bool within(double value, double reference, double bound);
 
-// The line of a direct run that misses direct_bound; empty when it agrees
-std::string direct_miss(const DirectRun& direct, double bound = direct_bound);
+// The line of a direct run whose clock has not settled (settle_bound) or whose toggle figure misses
+// direct_bound; empty when both hold
+std::string direct_miss(const DirectRun& direct, double bound = direct_bound, double settle = settle_bound);
 
 // ENERGY PER CYCLE IN A WRITTEN LIBRARY
 // The clock-only and toggle energy per cycle that a written Liberty sums at one CK and D slew and
