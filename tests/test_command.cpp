@@ -279,6 +279,44 @@ TEST(Outputs, ScalingWithoutDeviceFitsWritesNothing) {
   expect_refused(dir, "scaling --corner tt_25 --jobs 1", "corner name not understood: tt_25");
 }
 
+// CORNER LIMITS
+// A corner past the kit's span stops every command that takes one before any session, and writes
+// nothing
+TEST(CornerLimits, LibAboveTheHighestSupplyWritesNothing) {
+  auto dir = project_copy("corner_supply");
+  expect_refused(dir, "lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v96 --jobs 1 --out out.lib", "1.95 V");
+  expect_refused(dir, "lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_3v30 --jobs 1 --out out.lib", "1.95 V");
+  EXPECT_FALSE(fs::exists(dir / "out.lib"));
+}
+
+TEST(CornerLimits, EveryCommandThatTakesACorner) {
+  auto dir = project_copy("corner_commands");
+  std::ofstream(dir / "written.lib") << old_library;
+  expect_refused(dir, "register --lib written.lib --corner tt_101C_1v80 --jobs 1", "100 C");
+  expect_refused(dir, "devices --corner tt_n41C --jobs 1", "-40 C");
+  expect_refused(dir, "devices --corner tt_101C --jobs 1", "100 C");
+  expect_refused(dir, "scaling --corner tt_025C_1v96 --jobs 1", "1.95 V");
+  expect_refused(dir, "scaling --corner tt_n41C_1v80 --jobs 1", "-40 C");
+  const std::string thesis = "thesis --cell sky130_fd_sc_hd__dfxtp_1 --jobs 1 --csv t.csv";
+  expect_refused(dir, thesis + " --supplies 1.8,1.96 --clock 2e9@1.8", "1.95 V");
+  expect_refused(dir, thesis + " --supplies 1.8 --clock 2e9@1.96", "1.95 V");
+}
+
+// At the limits themselves the commands go on to their first session
+TEST(CornerLimits, AtTheLimitsTheRunStarts) {
+  auto dir = project_copy("corner_at_limits");
+  for (const std::string arguments : {"lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v95 --jobs 1 --out out.lib",
+                                      "lib --cell sky130_fd_sc_hd__dfxtp_1 --corner ss_100C_1v60 --jobs 1 --out out.lib",
+                                      "lib --cell sky130_fd_sc_hd__dfxtp_1 --corner ss_n40C_1v60 --jobs 1 --out out.lib",
+                                      "thesis --cell sky130_fd_sc_hd__dfxtp_1 --jobs 1 --csv t.csv --supplies 1.95 --clock 2e9@1.95"}) {
+    auto run = zeflop(dir, arguments, without_simulation(dir));
+    EXPECT_NE(run.status, 0) << arguments;
+    EXPECT_TRUE(contains(run.output, "a simulation was started")) << arguments << "\n" << run.output;
+  }
+  EXPECT_FALSE(fs::exists(dir / "out.lib"));
+  EXPECT_FALSE(fs::exists(dir / "t.csv"));
+}
+
 // COMMAND LINE
 TEST(CommandLine, NegativeOrEmptyJobs) {
   auto dir = project_copy("jobs");

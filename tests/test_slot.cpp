@@ -7,6 +7,8 @@
 #include <gtest/gtest.h>
 
 #include "cell/bench.h"
+#include "device/device.h"
+#include "scaling/scaling.h"
 
 using namespace zeflop;
 
@@ -106,4 +108,117 @@ TEST(SlotPerCorner, RampLongerThanTheSlotIsRefused) {
   EXPECT_THROW(cell::held_table(setup, 5e-9, setup.loads.front()), std::runtime_error);
   setup.slot = 12e-9;
   EXPECT_NO_THROW(cell::arc_table(setup, 1));
+}
+
+// CORNER LIMITS
+// The supply at most 1.95 V and the temperature from -40 C to 100 C, each tried just inside and just
+// past its limit; the message names the limit
+namespace {
+
+std::string corner_failure(const std::string& name) {
+  try {
+    cell::parse_corner(name);
+  } catch (const std::exception& e) {
+    return e.what();
+  }
+  return "";
+}
+
+}  // namespace
+
+TEST(CornerLimits, SupplyJustPastTheHighest) {
+  EXPECT_EQ(corner_failure("tt_025C_1v95"), "");
+  auto message = corner_failure("tt_025C_1v96");
+  EXPECT_NE(message.find("tt_025C_1v96"), std::string::npos) << message;
+  EXPECT_NE(message.find("1.95 V"), std::string::npos) << message;
+  EXPECT_NE(corner_failure("tt_025C_3v30").find("1.95 V"), std::string::npos);
+}
+
+TEST(CornerLimits, TemperatureJustPastEitherEnd) {
+  EXPECT_EQ(corner_failure("ss_100C_1v60"), "");
+  EXPECT_EQ(corner_failure("ss_n40C_1v60"), "");
+  auto hot = corner_failure("ss_101C_1v60");
+  EXPECT_NE(hot.find("ss_101C_1v60"), std::string::npos) << hot;
+  EXPECT_NE(hot.find("100 C"), std::string::npos) << hot;
+  auto cold = corner_failure("ss_n41C_1v60");
+  EXPECT_NE(cold.find("ss_n41C_1v60"), std::string::npos) << cold;
+  EXPECT_NE(cold.find("-40 C"), std::string::npos) << cold;
+}
+
+TEST(CornerLimits, DeviceCornerTemperature) {
+  auto device_failure = [](const std::string& name) {
+    try {
+      device::parse_corner(name);
+    } catch (const std::exception& e) {
+      return std::string(e.what());
+    }
+    return std::string();
+  };
+  EXPECT_EQ(device_failure("tt_100C"), "");
+  EXPECT_EQ(device_failure("tt_n40C"), "");
+  EXPECT_NE(device_failure("tt_101C").find("100 C"), std::string::npos) << device_failure("tt_101C");
+  EXPECT_NE(device_failure("tt_n41C").find("-40 C"), std::string::npos) << device_failure("tt_n41C");
+}
+
+// The scaling run names its supplies' corners from the base corner
+TEST(CornerLimits, ScalingSupplyCorners) {
+  EXPECT_EQ(scaling::supply_corner("tt_025C_1v80", 1.95), "tt_025C_1v95");
+  EXPECT_THROW(scaling::supply_corner("tt_025C_1v80", 1.96), std::runtime_error);
+  EXPECT_THROW(scaling::supply_corner("tt_101C_1v80", 1.8), std::runtime_error);
+  EXPECT_THROW(scaling::supply_corner("tt_n41C_1v80", 1.8), std::runtime_error);
+}
+
+// LADDER FAILURE
+// Every rung turned down: the cause at the ladder's longest slot names the failure, whatever the
+// shorter rungs gave, tried in both orders
+namespace {
+
+using Cause = cell::RungProblem::Cause;
+
+std::vector<cell::RungProblem> rungs_with(Cause shorter, Cause longest) {
+  std::vector<cell::RungProblem> rungs;
+  for (double slot : cell::slot_ladder()) {
+    const bool last = slot == cell::slot_ladder().back();
+    const Cause cause = last ? longest : shorter;
+    rungs.push_back({cause, slot, 1.5e-9, 162e-15,
+                     cause == Cause::readback ? "arc point slew 1.5 ns load 162 fF: Q reads 0.31 V, not within 10% of 0 V"
+                                              : "slot 5 (f_h.q0) ends at 130 nA above the quietest slot"});
+  }
+  return rungs;
+}
+
+}  // namespace
+
+TEST(LadderFailure, QNotReadBackAtTheLongestSlotIsBelowTheWorkingRange) {
+  const auto corner = cell::parse_corner("tt_025C_0v70");
+  for (Cause shorter : {Cause::readback, Cause::unsettled}) {
+    auto message = cell::ladder_failure("sky130_fd_sc_hd__dfxtp_1", corner, rungs_with(shorter, Cause::readback));
+    EXPECT_NE(message.find("the supply 0.7 V is below the cell's working range"), std::string::npos) << message;
+    EXPECT_NE(message.find("32 ns"), std::string::npos) << message;
+    EXPECT_NE(message.find("Q reads 0.31 V"), std::string::npos) << message;
+  }
+}
+
+TEST(LadderFailure, CurrentNotSettledAtTheLongestSlotSaysSo) {
+  const auto corner = cell::parse_corner("tt_025C_1v20");
+  for (Cause shorter : {Cause::readback, Cause::unsettled}) {
+    auto message = cell::ladder_failure("sky130_fd_sc_hd__dfxtp_1", corner, rungs_with(shorter, Cause::unsettled));
+    EXPECT_EQ(message.find("working range"), std::string::npos) << message;
+    EXPECT_NE(message.find("the supply current has not settled"), std::string::npos) << message;
+    EXPECT_NE(message.find("32 ns"), std::string::npos) << message;
+    EXPECT_NE(message.find("130 nA above the quietest slot"), std::string::npos) << message;
+  }
+}
+
+TEST(LadderFailure, NoRungTriedFails) {
+  EXPECT_THROW(cell::ladder_failure("sky130_fd_sc_hd__dfxtp_1", cell::parse_corner("tt_025C_1v20"), {}),
+               std::runtime_error);
+}
+
+TEST(LadderFailure, RampLongerThanTheLongestSlot) {
+  std::vector<cell::RungProblem> rungs;
+  for (double slot : cell::slot_ladder()) rungs.push_back({Cause::ramp, slot, 30e-9, 162e-15, "shorter than the 50 ns ramp"});
+  auto message = cell::ladder_failure("sky130_fd_sc_hd__dfxtp_1", cell::parse_corner("tt_025C_1v20"), rungs);
+  EXPECT_NE(message.find("the ladder's longest slot, 32 ns, is shorter than the 50 ns ramp"), std::string::npos) << message;
+  EXPECT_EQ(message.find("working range"), std::string::npos) << message;
 }

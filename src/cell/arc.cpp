@@ -393,22 +393,50 @@ const std::vector<double>& slot_ladder() {
   return ladder;
 }
 
+std::optional<RungProblem> rung_problem(const spice::Values& values, const std::vector<std::optional<bool>>& expected_q,
+                                        double slot, double slew, double load, double vdd) {
+  try {
+    std::string unsettled = unsettled_slots(arc_point(values, expected_q, slew, load, vdd));
+    if (unsettled.empty()) return std::nullopt;
+    return RungProblem{RungProblem::Cause::unsettled, slot, slew, load, unsettled};
+  } catch (const ReadbackError& e) {
+    return RungProblem{RungProblem::Cause::readback, slot, slew, load, e.what()};
+  }
+}
+
 std::string slot_problem(const spice::Values& values, const std::vector<std::optional<bool>>& expected_q, double slew,
                          double load, double vdd) {
-  try {
-    return unsettled_slots(arc_point(values, expected_q, slew, load, vdd));
-  } catch (const ReadbackError& e) {
-    return e.what();
+  auto problem = rung_problem(values, expected_q, 0, slew, load, vdd);
+  return problem ? problem->detail : std::string();
+}
+
+std::string ladder_failure(const std::string& cell, const Corner& corner, const std::vector<RungProblem>& rungs) {
+  if (rungs.empty()) throw std::runtime_error(cell + " at " + corner.name + ": no rung of the slot ladder was tried");
+  const auto& last = rungs.back();
+  const std::string point = fmt::format("{} at {}: the arc bench at {:.4g} ns, {:.4g} fF", cell, corner.name,
+                                        last.slew * 1e9, last.load * 1e15);
+  switch (last.cause) {
+    case RungProblem::Cause::readback:
+      return fmt::format("{}: the supply {:g} V is below the cell's working range, because Q does not read back at the "
+                         "ladder's longest slot, {:g} ns ({})", point, corner.vdd, last.slot * 1e9, last.detail);
+    case RungProblem::Cause::unsettled:
+      return fmt::format("{}: the supply current has not settled before the next edge at the ladder's longest slot, "
+                         "{:g} ns ({})", point, last.slot * 1e9, last.detail);
+    case RungProblem::Cause::ramp:
+      break;
   }
+  return fmt::format("{}: the ladder's longest slot, {:g} ns, is {}", point, last.slot * 1e9, last.detail);
 }
 
 double choose_slot(const Setup& setup, double slew, double load, const spice::PoolOptions& options,
                    std::vector<std::string>* notes, spice::RunFigures* figures, spice::Values* chosen) {
   const auto expected_q = arc_expected_q(setup.cell);
-  std::string last;
+  std::vector<RungProblem> rungs;
   for (double slot : slot_ladder()) {
     if (!(slew / setup.slew_span < slot)) {
-      if (notes) notes->push_back(fmt::format("{:g} ns: shorter than the {:.4g} ns ramp", slot * 1e9, slew / setup.slew_span * 1e9));
+      rungs.push_back({RungProblem::Cause::ramp, slot, slew, load,
+                       fmt::format("shorter than the {:.4g} ns ramp", slew / setup.slew_span * 1e9)});
+      if (notes) notes->push_back(fmt::format("{:g} ns: {}", slot * 1e9, rungs.back().detail));
       continue;
     }
     Setup trial = setup;
@@ -420,16 +448,15 @@ double choose_slot(const Setup& setup, double slew, double load, const spice::Po
     auto outcome = spice::run_tables({table}, options).front();
     if (figures) figures->add({outcome});
     if (!outcome.ok) throw std::runtime_error("slot run at " + num(slot * 1e9) + " ns failed: " + outcome.error);
-    last = slot_problem(outcome.points.front(), expected_q, slew, load, setup.corner.vdd);
-    if (last.empty()) {
+    auto problem = rung_problem(outcome.points.front(), expected_q, slot, slew, load, setup.corner.vdd);
+    if (!problem) {
       if (chosen) *chosen = outcome.points.front();
       return slot;
     }
-    if (notes) notes->push_back(fmt::format("{:g} ns: {}", slot * 1e9, last));
+    rungs.push_back(*problem);
+    if (notes) notes->push_back(fmt::format("{:g} ns: {}", slot * 1e9, problem->detail));
   }
-  throw std::runtime_error(fmt::format("{} at {}: the arc bench at {:.4g} ns, {:.4g} fF settles at no slot up to {:g} ns ({})",
-                                       setup.cell.name, setup.corner.name, slew * 1e9, load * 1e15,
-                                       slot_ladder().back() * 1e9, last));
+  throw std::runtime_error(ladder_failure(setup.cell.name, setup.corner, rungs));
 }
 
 }  // namespace zeflop::cell

@@ -64,6 +64,8 @@ Corner parse_corner(const std::string& name) {
   corner.process = m[1];
   corner.temp = std::stod(m[3]) * (m[2] == "n" ? -1.0 : 1.0);
   corner.vdd = std::stod(std::string(m[4]) + "." + std::string(m[5]));
+  kit::check_supply(corner.vdd, "corner " + name);
+  kit::check_temperature(corner.temp, "corner " + name);
   return corner;
 }
 

@@ -214,6 +214,20 @@ const std::vector<double>& slot_ladder();
 std::string slot_problem(const spice::Values& values, const std::vector<std::optional<bool>>& expected_q, double slew,
                          double load, double vdd);
 
+// Why one rung of the ladder turned an arc point down: the slot is shorter than the input ramp, Q
+// does not read back, or the supply current has not settled before the next edge
+struct RungProblem {
+  enum class Cause { ramp, readback, unsettled };
+  Cause cause = Cause::unsettled;
+  double slot = 0, slew = 0, load = 0;              // s, s, F
+  std::string detail;
+};
+// slot_problem with its cause; empty where the point is usable
+std::optional<RungProblem> rung_problem(const spice::Values& values, const std::vector<std::optional<bool>>& expected_q,
+                                        double slot, double slew, double load, double vdd);
+// The failure of a point that settles at no rung, from the rungs' problems in ladder order
+std::string ladder_failure(const std::string& cell, const Corner& corner, const std::vector<RungProblem>& rungs);
+
 // The shortest rung of the ladder at which the arc bench settles at one (slew, load) point, each rung
 // one session; every rejected rung adds a line to notes, and a point that settles at no rung throws.
 // A corner's slot comes from its slowest slew and largest load.

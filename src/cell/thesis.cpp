@@ -422,6 +422,9 @@ std::vector<SearchResult> bisect(const std::vector<SearchSpec>& specs, const Bat
 // THE WHOLE METHOD
 ThesisResult run_thesis(const Setup& setup, const fs::path& inverter_netlist, const ThesisPlan& plan,
                         const spice::PoolOptions& options) {
+  for (double vdd : plan.supplies) kit::check_supply(vdd, "thesis supply");
+  for (const auto& [f, vdd] : plan.clock_points) kit::check_supply(vdd, fmt::format("clock point {:g}@{:g}", f, vdd));
+
   ThesisResult result;
   auto start = std::chrono::steady_clock::now();
   result.clock_nodes = clock_nodes(setup.netlist, setup.cell);

@@ -208,7 +208,9 @@ Corner parse_corner(const std::string& name) {
   std::smatch m;
   if (!std::regex_match(name, m, pattern))
     throw std::runtime_error("device corner '" + name + "' not understood (a process and a temperature, e.g. tt_025C)");
-  return {name, m[1], std::stod(m[3]) * (m[2] == "n" ? -1.0 : 1.0)};
+  Corner corner{name, m[1], std::stod(m[3]) * (m[2] == "n" ? -1.0 : 1.0)};
+  kit::check_temperature(corner.temp, "device corner " + name);
+  return corner;
 }
 
 const std::vector<std::string>& specification_cells() {

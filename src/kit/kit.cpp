@@ -8,6 +8,8 @@
 #include <optional>
 #include <sstream>
 
+#include <fmt/format.h>
+
 namespace zeflop::kit {
 
 namespace {
@@ -17,6 +19,23 @@ const char* const library_name = "sky130_fd_sc_hd";
 fs::path cells(const Kit& kit) { return kit.root / "libs.ref" / library_name; }
 
 }  // namespace
+
+// CORNER LIMITS
+void check_supply(double vdd, const std::string& name) {
+  if (!(vdd > 0)) throw KitError(fmt::format("{}: the supply {:g} V is not positive", name, vdd));
+  if (vdd > highest_supply)
+    throw KitError(fmt::format("{}: the supply {:g} V is above {:g} V, the highest of the kit's corners for the 1.8 V "
+                               "devices", name, vdd, highest_supply));
+}
+
+void check_temperature(double temp, const std::string& name) {
+  if (temp < lowest_temperature)
+    throw KitError(fmt::format("{}: the temperature {:g} C is below {:g} C, the lowest of the kit's corners", name, temp,
+                               lowest_temperature));
+  if (temp > highest_temperature)
+    throw KitError(fmt::format("{}: the temperature {:g} C is above {:g} C, the highest of the kit's corners", name,
+                               temp, highest_temperature));
+}
 
 // KIT PATHS
 fs::path Kit::models() const { return root / "libs.tech" / "combined" / "sky130.lib.spice"; }

@@ -36,6 +36,14 @@ Kit open_kit(const std::string& name);   // reads PDK_ROOT from the environment
 // The kit corner whose header gives every written library its units, thresholds and driver waveform
 constexpr const char* header_corner = "tt_025C_1v80";
 
+// CORNER LIMITS
+// The span of the kit's corners: the supply at most 1.95 V, the highest corner of the 1.8 V devices,
+// and the temperature from -40 C to 100 C. Each check throws with the name it is given.
+constexpr double highest_supply = 1.95;                                 // V
+constexpr double lowest_temperature = -40, highest_temperature = 100;   // C
+void check_supply(double vdd, const std::string& name);
+void check_temperature(double temp, const std::string& name);
+
 // Library header facts taken from a kit Liberty
 struct DriverWaveform {
   std::string name;

@@ -62,7 +62,8 @@ const std::vector<double>& check_supplies() {
 }
 
 std::string supply_corner(const std::string& base, double vdd) {
-  auto parsed = cell::parse_corner(base);
+  cell::parse_corner(base);
+  kit::check_supply(vdd, "the scaling supply of " + base);
   const int hundredths = static_cast<int>(std::lround(vdd * 100));
   if (!(vdd > 0) || std::abs(hundredths - vdd * 100) > 1e-6 || hundredths >= 1000)
     throw std::runtime_error(fmt::format("supply {:g} V has no corner name", vdd));
@@ -314,6 +315,7 @@ ScalingResult run_scaling(const cell::Setup& base, const fs::path& device_folder
   }
   std::vector<std::vector<spice::Values>> arc_values(supplies.size()), leakage_values(supplies.size());
   std::vector<std::string> problems(supplies.size());
+  std::vector<std::vector<cell::RungProblem>> rungs(supplies.size());
   std::vector<std::size_t> waiting(supplies.size());
   for (std::size_t k = 0; k < supplies.size(); ++k) waiting[k] = k;
 
@@ -349,13 +351,15 @@ ScalingResult run_scaling(const cell::Setup& base, const fs::path& device_folder
     std::vector<std::size_t> next;
     for (std::size_t n = 0; n < waiting.size(); ++n) {
       const std::size_t k = waiting[n];
-      std::string problem;
-      for (std::size_t p = 0; p < loads.size() && problem.empty(); ++p)
-        problem = cell::slot_problem(outcomes[n].points[p], expected_q, base.slews[slew], loads[p], supplies[k]);
-      if (problem.empty()) {
+      std::optional<cell::RungProblem> problem;
+      for (std::size_t p = 0; p < loads.size() && !problem; ++p)
+        problem = cell::rung_problem(outcomes[n].points[p], expected_q, setups[k].slot, base.slews[slew], loads[p],
+                                     supplies[k]);
+      if (!problem) {
         arc_values[k] = outcomes[n].points;
       } else {
-        problems[k] += fmt::format("{}{:g} ns: {}", problems[k].empty() ? "" : "; ", setups[k].slot * 1e9, problem);
+        problems[k] += fmt::format("{}{:g} ns: {}", problems[k].empty() ? "" : "; ", setups[k].slot * 1e9, problem->detail);
+        rungs[k].push_back(*problem);
         next.push_back(k);
       }
     }
@@ -364,7 +368,7 @@ ScalingResult run_scaling(const cell::Setup& base, const fs::path& device_folder
   result.run.wall_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   if (!waiting.empty()) {
     std::string lines;
-    for (std::size_t k : waiting) lines += fmt::format("\n{:g} V: {}", supplies[k], problems[k]);
+    for (std::size_t k : waiting) lines += "\n" + cell::ladder_failure(base.cell.name, setups[k].corner, rungs[k]);
     throw std::runtime_error("the arc bench of " + base.cell.name + " settles at no slot of the ladder" + lines);
   }
 
