@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "support.h"
+
 #include "cell/cell.h"
 #include "cell/expr.h"
 
@@ -97,4 +99,33 @@ TEST(CellDescription, MissingOrGarbledFileFails) {
   EXPECT_THROW(load_cell("tests/cases/no_such_cell.toml"), std::runtime_error);
   EXPECT_THROW(load_cell("tests/cases/garbled_cell.toml"), std::runtime_error);
   EXPECT_THROW(load_cell("tests/cases/unknown_pin_cell.toml"), std::runtime_error);
+}
+
+// Each description below differs from dfxtp_1's in one key; the message names the file and the key
+namespace {
+
+void expect_refused(const std::string& file, const std::vector<std::string>& named) {
+  const std::string path = "tests/cases/" + file;
+  auto message = support::failure([&] { load_cell(path); });
+  EXPECT_TRUE(support::contains(message, path)) << file << ": " << message;
+  for (const auto& part : named) EXPECT_TRUE(support::contains(message, part)) << file << ": " << message;
+}
+
+}  // namespace
+
+TEST(CellDescription, ArrayWhereATableBelongs) {
+  expect_refused("cell_pin_array.toml", {"'pin'", "array of tables"});
+  expect_refused("cell_storage_array.toml", {"'storage'", "array of tables"});
+}
+
+TEST(CellDescription, WrongTypeMissingOrUnknownKey) {
+  expect_refused("cell_direction_bool.toml", {"'pin[1].direction'", "string"});
+  expect_refused("cell_ff_string.toml", {"'ff'", "table"});
+  expect_refused("cell_pin_without_role.toml", {"'pin[1].role'", "missing"});
+  expect_refused("cell_unknown_key.toml", {"'pg_pins'", "unknown"});
+}
+
+TEST(CellDescription, GarbledOrMissingFileNamesIt) {
+  expect_refused("garbled_cell.toml", {":3:"});
+  expect_refused("no_such_cell.toml", {"is missing"});
 }

@@ -5,15 +5,70 @@
 
 #include <toml++/toml.hpp>
 
+#include "kit/kit.h"
+
 namespace zeflop::cell {
 
 namespace {
 
-std::string required(const toml::table& table, const std::string& key, const fs::path& path) {
-  auto value = table[key].value<std::string>();
-  if (!value) throw std::runtime_error(path.string() + ": missing string '" + key + "'");
-  return *value;
+// KEYS OF A DESCRIPTION
+// Each key is named by its place in messages: name, ff.clocked_on, pin[1].role (arrays from 0)
+std::string type_of(const toml::node& node) {
+  switch (node.type()) {
+    case toml::node_type::table: return "a table";
+    case toml::node_type::array: return node.as_array()->is_array_of_tables() ? "an array of tables" : "an array";
+    case toml::node_type::string: return "a string";
+    case toml::node_type::integer: return "an integer";
+    case toml::node_type::floating_point: return "a number";
+    case toml::node_type::boolean: return "a boolean";
+    default: return "a date or time";
+  }
 }
+
+class Keys {
+ public:
+  explicit Keys(const fs::path& path) : path_(path) {}
+
+  [[noreturn]] void fail(const std::string& key, const std::string& problem) const {
+    throw std::runtime_error(path_.string() + ": '" + key + "' " + problem);
+  }
+
+  void only(const toml::table& table, const std::string& prefix, const std::set<std::string>& known) const {
+    for (const auto& [key, node] : table)
+      if (!known.count(std::string(key.str()))) fail(prefix + std::string(key.str()), "is an unknown key");
+  }
+
+  std::string text(const toml::table& table, const std::string& prefix, const std::string& key) const {
+    const toml::node* node = table.get(key);
+    if (!node) fail(prefix + key, "is missing");
+    if (!node->is_string()) fail(prefix + key, "is " + type_of(*node) + ", not a string");
+    return *node->value<std::string>();
+  }
+
+  const toml::table& table(const toml::table& parent, const std::string& key) const {
+    const toml::node* node = parent.get(key);
+    if (!node) fail(key, "is missing");
+    if (!node->is_table()) fail(key, "is " + type_of(*node) + ", not a table ([" + key + "])");
+    return *node->as_table();
+  }
+
+  // An array of tables, empty when the key is absent and may be
+  std::vector<const toml::table*> tables(const toml::table& parent, const std::string& key, bool required) const {
+    const toml::node* node = parent.get(key);
+    if (!node) {
+      if (required) fail(key, "is missing");
+      return {};
+    }
+    if (!node->is_array_of_tables())
+      fail(key, "is " + type_of(*node) + ", not an array of tables ([[" + key + "]])");
+    std::vector<const toml::table*> found;
+    for (const auto& item : *node->as_array()) found.push_back(item.as_table());
+    return found;
+  }
+
+ private:
+  fs::path path_;
+};
 
 }  // namespace
 
@@ -98,46 +153,52 @@ std::map<std::string, bool> Cell::storage_levels(const std::map<std::string, boo
 
 // LOADING
 Cell load_cell(const fs::path& path) {
+  const std::string text = kit::read_input(path, "cell description");
   toml::table doc;
   try {
-    doc = toml::parse_file(path.string());
+    doc = toml::parse(text, path.string());
   } catch (const toml::parse_error& e) {
     throw std::runtime_error(path.string() + ":" + std::to_string(e.source().begin.line) + ": " +
                              std::string(e.description()));
   }
 
+  const Keys keys(path);
+  keys.only(doc, "", {"name", "footprint", "ff", "pin", "pg_pin", "storage"});
   Cell cell;
-  cell.name = required(doc, "name", path);
-  cell.footprint = required(doc, "footprint", path);
-  auto* ff = doc["ff"].as_table();
-  if (!ff) throw std::runtime_error(path.string() + ": missing [ff]");
-  cell.state = required(*ff, "state", path);
-  cell.state_inverted = required(*ff, "state_inverted", path);
-  cell.clocked_on = required(*ff, "clocked_on", path);
-  cell.next_state = required(*ff, "next_state", path);
+  cell.name = keys.text(doc, "", "name");
+  cell.footprint = keys.text(doc, "", "footprint");
+  const auto& ff = keys.table(doc, "ff");
+  keys.only(ff, "ff.", {"state", "state_inverted", "clocked_on", "next_state"});
+  cell.state = keys.text(ff, "ff.", "state");
+  cell.state_inverted = keys.text(ff, "ff.", "state_inverted");
+  cell.clocked_on = keys.text(ff, "ff.", "clocked_on");
+  cell.next_state = keys.text(ff, "ff.", "next_state");
 
-  auto* pins = doc["pin"].as_array();
-  if (!pins) throw std::runtime_error(path.string() + ": missing [[pin]]");
-  for (const auto& node : *pins) {
-    const auto& t = *node.as_table();
+  const auto pins = keys.tables(doc, "pin", true);
+  for (std::size_t n = 0; n < pins.size(); ++n) {
+    const std::string prefix = "pin[" + std::to_string(n) + "].";
+    keys.only(*pins[n], prefix, {"name", "direction", "role", "function"});
     Pin p;
-    p.name = required(t, "name", path);
-    p.direction = required(t, "direction", path);
-    p.role = required(t, "role", path);
-    if (p.direction == "output") p.function = required(t, "function", path);
+    p.name = keys.text(*pins[n], prefix, "name");
+    p.direction = keys.text(*pins[n], prefix, "direction");
+    p.role = keys.text(*pins[n], prefix, "role");
+    if (p.direction != "input" && p.direction != "output")
+      keys.fail(prefix + "direction", "is \"" + p.direction + "\", neither \"input\" nor \"output\"");
+    if (p.direction == "output") p.function = keys.text(*pins[n], prefix, "function");
+    else if (pins[n]->contains("function")) keys.fail(prefix + "function", "is given on an input pin");
     cell.pins.push_back(p);
   }
-  if (auto* pg = doc["pg_pin"].as_array()) {
-    for (const auto& node : *pg) {
-      const auto& t = *node.as_table();
-      cell.pg_pins.push_back({required(t, "name", path), required(t, "type", path)});
-    }
+  const auto pg_pins = keys.tables(doc, "pg_pin", false);
+  for (std::size_t n = 0; n < pg_pins.size(); ++n) {
+    const std::string prefix = "pg_pin[" + std::to_string(n) + "].";
+    keys.only(*pg_pins[n], prefix, {"name", "type"});
+    cell.pg_pins.push_back({keys.text(*pg_pins[n], prefix, "name"), keys.text(*pg_pins[n], prefix, "type")});
   }
-  if (auto* storage = doc["storage"].as_array()) {
-    for (const auto& node : *storage) {
-      const auto& t = *node.as_table();
-      cell.storage.push_back({required(t, "node", path), required(t, "value", path)});
-    }
+  const auto storage = keys.tables(doc, "storage", false);
+  for (std::size_t n = 0; n < storage.size(); ++n) {
+    const std::string prefix = "storage[" + std::to_string(n) + "].";
+    keys.only(*storage[n], prefix, {"node", "value"});
+    cell.storage.push_back({keys.text(*storage[n], prefix, "node"), keys.text(*storage[n], prefix, "value")});
   }
 
   // Every expression must parse and name only pins and IQ

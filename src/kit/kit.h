@@ -44,6 +44,11 @@ constexpr double lowest_temperature = -40, highest_temperature = 100;   // C
 void check_supply(double vdd, const std::string& name);
 void check_temperature(double temp, const std::string& name);
 
+// INPUT FILES
+// The text of a file that a command reads; a path that is missing, is a folder or cannot be read
+// throws with the path whole and that cause, after what names the file ("cell description")
+std::string read_input(const fs::path& path, const std::string& what);
+
 // Library header facts taken from a kit Liberty
 struct DriverWaveform {
   std::string name;
