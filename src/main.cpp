@@ -138,6 +138,8 @@ class Outputs {
       throw std::runtime_error(fmt::format("{}: folder {} cannot be written", name, existing.string()));
 
     auto key = fs::weakly_canonical(fs::absolute(path));
+    for (const auto& [what, input] : inputs_)
+      if (same_file(key, input)) throw std::runtime_error(name + " is the " + what + ", an input of the command");
     auto inside = [](const fs::path& inner, const fs::path& outer) {
       auto parts = std::mismatch(outer.begin(), outer.end(), inner.begin(), inner.end());
       return parts.first == outer.end() && parts.second != inner.end();
@@ -148,6 +150,17 @@ class Outputs {
         throw std::runtime_error(name + " and the path of " + other + " lie one inside the other");
     }
     planned_.emplace_back(option, key);
+  }
+
+  // A file that the command reads, which no output may name under any alias (a symlink, a hard link,
+  // ./a/../a); what names it in the message, with its path
+  void input(const fs::path& path, const std::string& what) {
+    auto key = fs::weakly_canonical(fs::absolute(path));
+    for (const auto& [option, output] : planned_)
+      if (same_file(key, output))
+        throw std::runtime_error(option + " " + output.string() + " is the " + what + " " + path.string() +
+                                 ", an input of the command");
+    inputs_.emplace_back(what + " " + path.string(), key);
   }
 
   void add(const fs::path& path, const std::string& text) {
@@ -216,7 +229,13 @@ class Outputs {
     return pattern;
   }
 
+  static bool same_file(const fs::path& one, const fs::path& other) {
+    std::error_code error;
+    return one == other || fs::equivalent(one, other, error);
+  }
+
   std::vector<std::pair<std::string, fs::path>> planned_;
+  std::vector<std::pair<std::string, fs::path>> inputs_;
   std::vector<Output> pending_;
   std::vector<fs::path> made_;
 };
@@ -371,10 +390,17 @@ int main(int argc, char** argv) {
     }
     const std::string command = command_line(argc, argv);
     Outputs outputs;
+    auto cell_inputs = [&](const std::string& cell_name, const std::string& netlist_kind) {
+      outputs.input(cell::description_path(cell_name), "cell description");
+      outputs.input(cell::netlist_path(build, netlist_kind, cell_name), "netlist");
+    };
 
     if (reg->parsed()) {
       require_project_root({"cells", "decks", "sta"});
       if (fs::is_directory(register_liberty)) throw std::runtime_error("--lib " + register_liberty + " is a folder");
+      outputs.input(register_liberty, "Liberty of --lib");
+      cell_inputs(shift_register::flop_cell, "extracted");
+      outputs.input(cell::netlist_path(build, "extracted", shift_register::inverter_cell), "netlist");
       if (!register_report.empty()) outputs.plan(register_report, "--report");
       register_options.kit = kit_name;
       register_options.liberty = register_liberty;
@@ -396,6 +422,8 @@ int main(int argc, char** argv) {
 
     if (scale->parsed()) {
       require_project_root({"cells", "decks"});
+      cell_inputs(scaling_cell, "extracted");
+      outputs.input(fs::path(build) / "devices" / scaling::device_corner(scaling_corner) / "fits.toml", "device fits");
       std::string commit;
       std::vector<std::pair<std::string, fs::path>> scripts;
       if (!scaling_report.empty()) {
@@ -449,6 +477,8 @@ int main(int argc, char** argv) {
     if (devices->parsed()) {
       require_project_root({"cells", "decks"});
       auto corner = device::parse_corner(device_corner);
+      for (const auto& cell_name : device::specification_cells())
+        outputs.input(cell::netlist_path(build, "plain", cell_name), "netlist");
       if (device_list.empty()) device_list = device::device_names();
       fs::path folder = devices_out.empty() ? fs::path(build) / "devices" / corner.name : fs::path(devices_out);
       if (fs::exists(folder) && !fs::is_directory(folder)) throw std::runtime_error("--out " + folder.string() + " is not a folder");
@@ -461,6 +491,13 @@ int main(int argc, char** argv) {
         if (!devices_plots.empty() && fs::exists(devices_plots) && !fs::is_directory(devices_plots))
           throw std::runtime_error("--plots " + devices_plots + " is not a folder");
       }
+      auto plot_name = [&](const std::string& device_name, const std::string& kind) {
+        return fs::path(devices_report).stem().string() + "_" + device_name + "_" + kind;
+      };
+      if (!devices_report.empty() && !devices_plots.empty())
+        for (const auto& name : device_list)
+          for (const std::string kind : {"id", "ioff"})
+            outputs.plan(fs::path(devices_plots) / (plot_name(name, kind) + ".gp"), "--plots");
 
       auto kit = kit::open_kit(kit_name);
       spice::PoolOptions options;
@@ -496,13 +533,11 @@ int main(int argc, char** argv) {
         if (!devices_plots.empty()) {
           auto report_dir = fs::path(devices_report).parent_path();
           auto relative = fs::relative(devices_plots, report_dir.empty() ? fs::path(".") : report_dir);
-          const std::string stem = fs::path(devices_report).stem().string();
           for (const auto& d : run.devices) {
             for (const std::string kind : {"id", "ioff"}) {
-              const std::string name = stem + "_" + d.device.name + "_" + kind;
+              const std::string name = plot_name(d.device.name, kind);
               const fs::path script = fs::path(devices_plots) / (name + ".gp");
               const std::string png = (fs::path(devices_plots) / (name + ".png")).string();
-              outputs.plan(script, "--plots");
               outputs.add(script, kind == "id" ? report::drive_plot(d, png, command) : report::off_plot(d, png, command));
               plots.push_back((relative / (name + ".png")).string());
             }
@@ -516,6 +551,7 @@ int main(int argc, char** argv) {
 
     if (bench->parsed()) {
       require_project_root({"cells", "decks"});
+      cell_inputs(bench_cell, "extracted");
       outputs.plan(bench_report, "--report");
       const std::string commit = report_commit("--report");
       auto setup = cell::load_setup(kit_name, bench_cell, "tt_025C_1v80", "extracted", build);
@@ -531,6 +567,8 @@ int main(int argc, char** argv) {
 
     if (study->parsed()) {
       require_project_root({"cells", "decks"});
+      cell_inputs(study_cell, "extracted");
+      outputs.input(cell::netlist_path(build, "extracted", "sky130_fd_sc_hd__inv_1"), "netlist");
       outputs.plan(study_settings, "--settings");
       outputs.plan(study_report, "--report");
       const std::string commit = report_commit("--report");
@@ -574,6 +612,8 @@ int main(int argc, char** argv) {
       if (plan.clock_points.empty() && !thesis_report.empty())
         throw std::runtime_error("--report gives Vmin, so it needs at least one --clock point");
 
+      cell_inputs(thesis_cell, "extracted");
+      outputs.input(cell::netlist_path(build, "extracted", "sky130_fd_sc_hd__inv_1"), "netlist");
       outputs.plan(thesis_csv, "--csv");
       std::string commit;
       std::vector<std::pair<std::string, fs::path>> scripts;   // plot name, gnuplot script
@@ -639,6 +679,8 @@ int main(int argc, char** argv) {
 
     if (lib->parsed()) {
       require_project_root({"cells", "decks"});
+      cell_inputs(cell_name, netlist_kind);
+      if (!signoff_output.empty()) outputs.input(signoff_output, "signoff output of --signoff");
       outputs.plan(out, "--out");
       if (command.find("*/") != std::string::npos)
         throw std::runtime_error("the command holds */, which would end the Liberty's first comment");

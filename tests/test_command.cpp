@@ -279,6 +279,48 @@ TEST(Outputs, ScalingWithoutDeviceFitsWritesNothing) {
   expect_refused(dir, "scaling --corner tt_25 --jobs 1", "corner name not understood: tt_25");
 }
 
+// OWN INPUTS
+// An output option that names one of the command's own inputs, under any alias, is refused before
+// anything runs; every table is a cache hit, so a run that is not refused writes its products
+TEST(OwnInputs, CellDescriptionAsTheLiberty) {
+  auto dir = project_copy("out_is_description");
+  copy_cache(dir);
+  const std::string description = "cells/sky130_fd_sc_hd__dfxtp_1.toml";
+  const std::string text = read_text(dir / description);
+  for (const std::string out : {description, "./cells/../" + description})
+    expect_refused(dir, "lib --cell sky130_fd_sc_hd__dfxtp_1 --jobs 1 --out " + out, "cell description");
+  EXPECT_EQ(read_text(dir / description), text);
+}
+
+TEST(OwnInputs, CellDescriptionThroughASymlink) {
+  auto dir = project_copy("out_is_description_link");
+  copy_cache(dir);
+  const std::string description = "cells/sky130_fd_sc_hd__dfxtp_1.toml";
+  const std::string text = read_text(dir / description);
+  fs::create_symlink(fs::path("cells") / "sky130_fd_sc_hd__dfxtp_1.toml", dir / "alias.lib");
+  fs::create_directory_symlink("cells", dir / "linked");
+  expect_refused(dir, "lib --cell sky130_fd_sc_hd__dfxtp_1 --jobs 1 --out alias.lib", "cell description");
+  expect_refused(dir, "lib --cell sky130_fd_sc_hd__dfxtp_1 --jobs 1 --out linked/sky130_fd_sc_hd__dfxtp_1.toml",
+                 "cell description");
+  EXPECT_EQ(read_text(dir / description), text);
+  EXPECT_TRUE(fs::is_symlink(dir / "alias.lib"));
+}
+
+TEST(OwnInputs, NetlistLibertyAndSignoffOutput) {
+  auto dir = project_copy("out_is_input");
+  const std::string netlist = "build/netlists/extracted/sky130_fd_sc_hd__dfxtp_1.spice";
+  std::ofstream(dir / "written.lib") << old_library;
+  std::ofstream(dir / "signoff.out") << "SIGNOFF PASS\n";
+  expect_refused(dir, lib_args + " --report " + netlist, "netlist", git_here());
+  expect_refused(dir, lib_args + " --report signoff.out --signoff signoff.out", "signoff output", git_here());
+  expect_refused(dir, "register --lib written.lib --jobs 1 --report ./written.lib", "--lib", git_here());
+  expect_refused(dir, "thesis --cell sky130_fd_sc_hd__dfxtp_1 --supplies 1.8 --jobs 1 --csv "
+                      "build/netlists/extracted/sky130_fd_sc_hd__inv_1.spice", "netlist");
+  expect_refused(dir, "scaling --jobs 1 --report cells/sky130_fd_sc_hd__dfxtp_1.toml", "cell description", git_here());
+  expect_refused(dir, "devices --jobs 1 --report build/netlists/plain/sky130_fd_sc_hd__dfrtp_2.spice", "netlist",
+                 git_here());
+}
+
 // CORNER LIMITS
 // A corner past the kit's span stops every command that takes one before any session, and writes
 // nothing

@@ -90,19 +90,25 @@ std::string grid_corner(const Corner& corner, const std::vector<std::string>& ki
 }
 
 // SETUP
+fs::path description_path(const std::string& cell_name) { return fs::path("cells") / (cell_name + ".toml"); }
+
+fs::path netlist_path(const fs::path& build, const std::string& netlist_kind, const std::string& cell_name) {
+  return build / "netlists" / netlist_kind / (cell_name + ".spice");
+}
+
 Setup load_setup(const std::string& kit_name, const std::string& cell_name, const std::string& corner_name,
                        const std::string& netlist_kind, const fs::path& build) {
   Setup setup;
   setup.kit = kit::open_kit(kit_name);
   setup.corner = parse_corner(corner_name);
-  const fs::path description = fs::path("cells") / (cell_name + ".toml");
+  const fs::path description = description_path(cell_name);
   if (!fs::is_regular_file(description))
     throw std::runtime_error("cell description " + description.string() + " is missing (cell " + cell_name + ")");
   setup.cell = load_cell(description);
   if (setup.cell.name != cell_name)
     throw std::runtime_error(description.string() + ": describes " + setup.cell.name + ", not " + cell_name);
   setup.netlist_kind = netlist_kind;
-  setup.netlist = build / "netlists" / netlist_kind / (cell_name + ".spice");
+  setup.netlist = netlist_path(build, netlist_kind, cell_name);
   if (!fs::exists(setup.netlist))
     throw std::runtime_error("netlist " + setup.netlist.string() + " is missing; run zeflop extract " + cell_name);
 

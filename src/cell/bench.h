@@ -66,6 +66,10 @@ struct Setup {
 // The bench's step setting: the Setup's own, else decks/steps.toml; a bench missing from both throws
 StepSetting bench_step(const Setup& setup, const std::string& bench);
 
+// Where a cell's description and netlist are read from: cells/CELL.toml and BUILD/netlists/KIND/CELL.spice
+fs::path description_path(const std::string& cell_name);
+fs::path netlist_path(const fs::path& build, const std::string& netlist_kind, const std::string& cell_name);
+
 // Kit, corner, cell description and netlist, with the grid of the kit corner's own tables
 Setup load_setup(const std::string& kit_name, const std::string& cell_name, const std::string& corner_name,
                  const std::string& netlist_kind, const fs::path& build);
