@@ -484,6 +484,17 @@ int main(int argc, char** argv) {
       if (fs::exists(folder) && !fs::is_directory(folder)) throw std::runtime_error("--out " + folder.string() + " is not a folder");
       const fs::path fits = folder / "fits.toml";
       outputs.plan(fits, "--out");
+
+      // A run for some of the devices keeps the other devices' fits of the file it replaces
+      device::FitsFile kept;
+      bool every = true;
+      for (const auto& name : device::device_names())
+        every = every && std::find(device_list.begin(), device_list.end(), name) != device_list.end();
+      if (!every && fs::exists(fits)) {
+        kept = device::read_fits(fits);
+        if (kept.corner != corner.name)
+          throw std::runtime_error(fmt::format("{} holds the fits of {}, not of {}", fits.string(), kept.corner, corner.name));
+      }
       std::string commit;
       if (!devices_report.empty()) {
         outputs.plan(devices_report, "--report");
@@ -527,7 +538,8 @@ int main(int argc, char** argv) {
         outputs.plan(folder / name, "--out");
         outputs.add(folder / name, text);
       }
-      outputs.add(fits, report::device_fits_toml(run, command));
+      device::merge_fits(kept, run, command);
+      outputs.add(fits, device::fits_text(kept, command));
       if (!devices_report.empty()) {
         std::vector<std::string> plots;
         if (!devices_plots.empty()) {

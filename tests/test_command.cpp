@@ -287,7 +287,7 @@ TEST(OwnInputs, CellDescriptionAsTheLiberty) {
   copy_cache(dir);
   const std::string description = "cells/sky130_fd_sc_hd__dfxtp_1.toml";
   const std::string text = read_text(dir / description);
-  for (const std::string out : {description, "./cells/../" + description})
+  for (const auto& out : {description, "./cells/../" + description})
     expect_refused(dir, "lib --cell sky130_fd_sc_hd__dfxtp_1 --jobs 1 --out " + out, "cell description");
   EXPECT_EQ(read_text(dir / description), text);
 }
@@ -319,6 +319,42 @@ TEST(OwnInputs, NetlistLibertyAndSignoffOutput) {
   expect_refused(dir, "scaling --jobs 1 --report cells/sky130_fd_sc_hd__dfxtp_1.toml", "cell description", git_here());
   expect_refused(dir, "devices --jobs 1 --report build/netlists/plain/sky130_fd_sc_hd__dfrtp_2.spice", "netlist",
                  git_here());
+}
+
+// DEVICE FITS
+// A run for one device keeps the other's fits in fits.toml; the device tables are all cache hits
+TEST(DeviceFits, OneDeviceRunKeepsTheOther) {
+  auto dir = project_copy("fits_one_device");
+  copy_cache(dir);
+  const fs::path fits = dir / "build/devices/tt_025C/fits.toml";
+  fs::create_directories(fits.parent_path());
+  fs::copy_file("tests/cases/fits/whole/tt_025C/fits.toml", fits);
+  const std::string before = read_text(fits);
+  const std::string kept = before.substr(before.find("[pfet_01v8_hvt]"), before.find("\n# sha256") - before.find("[pfet_01v8_hvt]"));
+
+  auto run = zeflop(dir, "devices --device nfet_01v8 --jobs 1", without_simulation(dir));
+  ASSERT_EQ(run.status, 0) << run.output;
+  const std::string after = read_text(fits);
+  EXPECT_TRUE(contains(after, kept)) << after;
+  EXPECT_TRUE(contains(after, "[nfet_01v8]\ncommand = \"zeflop devices --device nfet_01v8 --jobs 1\"")) << after;
+}
+
+// The earlier file is read only by a run that keeps some of it: a cut file stops a one-device run before
+// any session, and a run of both devices writes the file anew
+TEST(DeviceFits, CutFileStopsAOneDeviceRun) {
+  auto dir = project_copy("fits_cut");
+  copy_cache(dir);
+  const fs::path fits = dir / "build/devices/tt_025C/fits.toml";
+  fs::create_directories(fits.parent_path());
+  fs::copy_file("tests/cases/fits/cut_number/tt_025C/fits.toml", fits);
+  expect_refused(dir, "devices --device nfet_01v8 --jobs 1", "build/devices/tt_025C/fits.toml does not end with its sha256 line");
+
+  auto run = zeflop(dir, "devices --jobs 1", without_simulation(dir));
+  ASSERT_EQ(run.status, 0) << run.output;
+  const std::string written = read_text(fits);
+  for (const char* device : {"nfet_01v8", "pfet_01v8_hvt"})
+    EXPECT_TRUE(contains(written, std::string("[") + device + "]\ncommand = \"zeflop devices --jobs 1\"\n")) << written;
+  EXPECT_EQ(written.rfind("\n# sha256 "), written.size() - 75) << written;
 }
 
 // CORNER LIMITS

@@ -1,3 +1,4 @@
+#include <array>
 #include <cmath>
 #include <filesystem>
 #include <functional>
@@ -442,4 +443,72 @@ TEST(DeviceSecondLook, FetModelsAgainstTheWholeSection) {
     EXPECT_NEAR(fet / whole, 1.0, 1e-10) << name;
   }
   fs::remove_all(options.build_dir);
+}
+
+// FITS FILE
+namespace {
+
+const std::string whole_fits = "tests/cases/fits/whole/tt_025C/fits.toml";
+
+// A file's text sealed again after a change, so that only the change is judged
+std::string resealed(const std::string& text, const std::string& from, const std::string& to) {
+  std::string body = text.substr(0, text.find("# sha256 "));
+  auto at = body.find(from);
+  if (at == std::string::npos) throw std::runtime_error("no " + from + " in the fits");
+  body.replace(at, from.size(), to);
+  return body + "# sha256 " + zeflop::spice::sha256_hex(body) + "\n";
+}
+
+}  // namespace
+
+TEST(DeviceFitsFile, WriterRoundTrip) {
+  const std::string text = support::read_text(whole_fits);
+  auto fits = read_fits(whole_fits);
+  EXPECT_EQ(fits.corner, "tt_025C");
+  ASSERT_EQ(fits.devices.size(), 2u);
+  EXPECT_EQ(fits_text(fits, "zeflop devices --corner tt_025C --device pfet_01v8_hvt --jobs 2"), text);
+}
+
+// The writer for one device keeps the other's entries, and replaces its own with the run's
+TEST(DeviceFitsFile, WriterForOneDeviceKeepsTheOther) {
+  const std::string text = support::read_text(whole_fits);
+  auto fits = read_fits(whole_fits);
+  DeviceRun run;
+  run.corner = parse_corner("tt_025C");
+  DeviceResult nfet;
+  nfet.device = {"nfet_01v8", "sky130_fd_pr__nfet_01v8", false};
+  nfet.drive = {7e-5, 0.8, 1.2, 0.15, 1.1, 1.95, {}};
+  nfet.off = fits.devices.at("nfet_01v8").off;
+  run.devices = {nfet};
+  merge_fits(fits, run, "zeflop devices --device nfet_01v8");
+  const std::string written = fits_text(fits, "zeflop devices --device nfet_01v8");
+
+  const auto pfet = text.substr(text.find("[pfet_01v8_hvt]"), text.find("\n# sha256") - text.find("[pfet_01v8_hvt]"));
+  EXPECT_TRUE(contains(written, pfet)) << written;
+  auto back = parse_fits(written, "written");
+  EXPECT_EQ(back.devices.at("nfet_01v8").drive.vth, 0.8);
+  EXPECT_EQ(back.devices.at("nfet_01v8").command, "zeflop devices --device nfet_01v8");
+  EXPECT_EQ(back.devices.at("pfet_01v8_hvt").drive.vth, 0.894417121);
+
+  run.corner = parse_corner("ss_100C");
+  EXPECT_TRUE(contains(failure([&] { merge_fits(fits, run, "x"); }), "the fits of ss_100C cannot join those of tt_025C"));
+}
+
+// A sealed file whose keys are wrong fails with the file and the key
+TEST(DeviceFitsFile, WrongTypeMissingOrUnknownKey) {
+  const std::string text = support::read_text(whole_fits);
+  const std::vector<std::array<std::string, 3>> cases = {
+      {"vth = 0.835522909", "vth = \"0.835522909\"", "'nfet_01v8.drive.vth' is not a number"},
+      {"alpha = 1.13656686\n", "", "'nfet_01v8.drive.alpha' is missing"},
+      {"vmax = 1.95\n\n[[nfet_01v8.off]]", "vmax = 1.95\nbeta = 2\n\n[[nfet_01v8.off]]", "'nfet_01v8.drive.beta' is an unknown key"},
+      {"corner = \"tt_025C\"\n", "", "'corner' is missing"},
+      {"command = \"zeflop devices --corner tt_025C --device nfet_01v8 --jobs 4\"", "command = 3",
+       "'nfet_01v8.command' is not a string"},
+      {"i0 = 4.137952482e-15", "i0 = nan", "'nfet_01v8.off[0].i0' is not finite"},
+  };
+  for (const auto& [from, to, named] : cases) {
+    auto message = failure([&] { parse_fits(resealed(text, from, to), "sealed.toml"); });
+    EXPECT_TRUE(contains(message, "sealed.toml")) << message;
+    EXPECT_TRUE(contains(message, named)) << named << ": " << message;
+  }
 }

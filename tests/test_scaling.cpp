@@ -1,4 +1,5 @@
 #include <cmath>
+#include <filesystem>
 #include <functional>
 #include <string>
 #include <vector>
@@ -11,6 +12,7 @@
 
 using namespace zeflop;
 using namespace zeflop::scaling;
+namespace fs = std::filesystem;
 
 namespace {
 
@@ -172,4 +174,22 @@ TEST(Scaling, CornerNamesAndMissingDeviceFits) {
   std::string message = failure([] { read_device_facts("tests/cases/nodevices/ss_100C"); });
   EXPECT_TRUE(contains(message, "no device fits at ss_100C")) << message;
   EXPECT_TRUE(contains(message, "run zeflop devices --corner ss_100C")) << message;
+}
+
+// DEVICE FITS FILE
+// fits.toml ends with the SHA-256 of every line before it; a file cut anywhere, changed in one digit
+// or without that line is refused with its path
+TEST(DeviceFitsFile, WholeFileReads) {
+  auto facts = read_device_facts("tests/cases/fits/whole/tt_025C");
+  EXPECT_DOUBLE_EQ(facts.vtn, 0.835522909);
+  EXPECT_DOUBLE_EQ(facts.vtp, 0.894417121);
+  EXPECT_DOUBLE_EQ(facts.alpha, 0.5 * (1.13656686 + 1.47569383));
+}
+
+TEST(DeviceFitsFile, CutChangedOrUnsealedFileFails) {
+  for (const std::string name : {"cut_number", "cut_line", "digit_changed", "no_digest", "cut_in_digest"}) {
+    const std::string path = "tests/cases/fits/" + name + "/tt_025C/fits.toml";
+    auto message = failure([&] { read_device_facts(fs::path(path).parent_path()); });
+    EXPECT_TRUE(contains(message, path)) << name << ": " << message;
+  }
 }

@@ -60,4 +60,24 @@ struct DeviceRun {
 DeviceRun run_devices(const kit::Kit& kit, const Corner& corner, const std::vector<std::string>& names,
                       const fs::path& build, const spice::PoolOptions& options, const std::string& command);
 
+// FITS FILE
+// BUILD/devices/CORNER/fits.toml holds its corner and, per device, the command that fitted it, its
+// drive law and its off-current laws. Its last line is the SHA-256 of every line before it, and every
+// reader checks it, so that a file cut anywhere or changed after it was written is refused.
+struct DeviceFits {
+  std::string command;
+  DriveLaw drive;
+  std::vector<OffLaw> off;
+};
+struct FitsFile {
+  std::string corner;
+  std::map<std::string, DeviceFits> devices;   // by device name
+};
+std::string fits_text(const FitsFile& fits, const std::string& command);
+// Every key is checked for its type and every number for being finite; name is the file's path
+FitsFile parse_fits(const std::string& text, const std::string& name);
+FitsFile read_fits(const fs::path& path);
+// The run's devices, each with the run's command, in place of the same devices' earlier fits
+void merge_fits(FitsFile& fits, const DeviceRun& run, const std::string& command);
+
 }  // namespace zeflop::device

@@ -7,9 +7,6 @@
 
 namespace zeflop::report {
 
-// The fitted laws of every device, for the scaling study to read
-std::string device_fits_toml(const device::DeviceRun& run, const std::string& command);
-
 std::string device_report(const device::DeviceRun& run, const std::string& command, const std::string& commit,
                           const std::vector<std::string>& plots, int jobs);
 

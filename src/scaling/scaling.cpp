@@ -7,7 +7,6 @@
 
 #include <Eigen/Dense>
 #include <fmt/format.h>
-#include <toml++/toml.hpp>
 
 #include "cell/leakage.h"
 #include "device/playback.h"
@@ -19,12 +18,6 @@ namespace {
 
 void require_finite(double value, const std::string& what) {
   if (!std::isfinite(value)) throw std::runtime_error(fmt::format("{} is not finite ({})", what, value));
-}
-
-double number(const toml::table& table, const std::string& key, const std::string& where) {
-  auto value = table[key].value<double>();
-  if (!value || !std::isfinite(*value)) throw std::runtime_error(where + ": no number " + key);
-  return *value;
 }
 
 // Least squares of a two-column basis on relative errors (each row divided by its measured value)
@@ -75,26 +68,23 @@ double DeviceFacts::gate_capacitance(double v) const { return device::read_1d(cg
 
 DeviceFacts read_device_facts(const fs::path& folder) {
   const fs::path fits_path = folder / "fits.toml";
-  if (!fs::is_regular_file(fits_path))
-    throw std::runtime_error(fmt::format("no device fits at {} ({} is missing); run zeflop devices --corner {}",
-                                         folder.filename().string(), fits_path.string(), folder.filename().string()));
-  toml::table fits;
-  try {
-    fits = toml::parse_file(fits_path.string());
-  } catch (const toml::parse_error& e) {
-    throw std::runtime_error(fmt::format("{}: {}", fits_path.string(), e.description()));
-  }
+  const std::string corner = folder.filename().string();
+  if (!fs::exists(fits_path))
+    throw std::runtime_error(fmt::format("no device fits at {} ({} is missing); run zeflop devices --corner {}", corner,
+                                         fits_path.string(), corner));
+  const auto fits = device::read_fits(fits_path);
+  if (fits.corner != corner)
+    throw std::runtime_error(fmt::format("{} holds the fits of {}, not of {}", fits_path.string(), fits.corner, corner));
 
   DeviceFacts facts;
   std::vector<double> alphas;
   for (const std::string name : {"nfet_01v8", "pfet_01v8_hvt"}) {
-    const std::string where = fits_path.string() + " [" + name + "]";
-    auto* entry = fits[name].as_table();
-    if (!entry) throw std::runtime_error(where + ": no fits of " + name);
-    auto* drive = (*entry)["drive"].as_table();
-    if (!drive) throw std::runtime_error(where + ": no drive law");
-    (name == "nfet_01v8" ? facts.vtn : facts.vtp) = number(*drive, "vth", where);
-    alphas.push_back(number(*drive, "alpha", where));
+    auto found = fits.devices.find(name);
+    if (found == fits.devices.end())
+      throw std::runtime_error(fmt::format("{} has no fits of {}; run zeflop devices --corner {} --device {}",
+                                           fits_path.string(), name, corner, name));
+    (name == "nfet_01v8" ? facts.vtn : facts.vtp) = found->second.drive.vth;
+    alphas.push_back(found->second.drive.alpha);
   }
   facts.alpha = 0.5 * (alphas[0] + alphas[1]);
   return facts;

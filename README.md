@@ -89,6 +89,13 @@ table with direct operating points on the halfway grid and at the left-out width
 fails, writing nothing, when any worst error passes 5%. The tables are read between points by a
 Lagrange cubic, in the logarithm for currents.
 
+The fits go to build/devices/CORNER/fits.toml, each device's with the command that fitted it. A run
+for some of the devices (`--device`) reads the earlier file and keeps the other devices' fits in it,
+so that the scaling run still finds both, and a run for every device writes the file anew. The
+file's last line is the SHA-256 of every line before it, and every reader refuses a file without
+that line or with one that does not match, because a file cut at a line end or inside a number
+(`alpha = 1.4` of 1.4757) still parses.
+
 ## Supply scaling
 
 `zeflop scaling` runs dfxtp_1's arc bench at the grid point (CK slew 0.0531 ns, Q load 3.43 fF)
