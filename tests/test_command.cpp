@@ -357,6 +357,39 @@ TEST(DeviceFits, CutFileStopsAOneDeviceRun) {
   EXPECT_EQ(written.rfind("\n# sha256 "), written.size() - 75) << written;
 }
 
+// MESSAGES
+// An input that exists but is a folder or cannot be read is never called missing
+TEST(Messages, FolderOrUnreadableInputs) {
+  auto dir = project_copy("inputs_of_the_wrong_kind");
+  fs::create_directories(dir / "cells/sky130_fd_sc_hd__dfxtp_9.toml");
+  fs::create_symlink("/proc/self/mem", dir / "cells/sky130_fd_sc_hd__dfxtp_8.toml");
+  expect_refused(dir, "lib --cell sky130_fd_sc_hd__dfxtp_9 --jobs 1 --out out.lib",
+                 "cell description cells/sky130_fd_sc_hd__dfxtp_9.toml is a folder");
+  expect_refused(dir, "lib --cell sky130_fd_sc_hd__dfxtp_8 --jobs 1 --out out.lib",
+                 "cell description cells/sky130_fd_sc_hd__dfxtp_8.toml cannot be read");
+
+  const fs::path netlist = dir / "build/netlists/extracted/sky130_fd_sc_hd__dfxtp_1.spice";
+  const fs::path inverter = dir / "build/netlists/extracted/sky130_fd_sc_hd__inv_1.spice";
+  fs::rename(inverter, dir / "inv_1.spice");
+  fs::create_directories(inverter);
+  expect_refused(dir, "thesis --cell sky130_fd_sc_hd__dfxtp_1 --supplies 1.8 --jobs 1 --csv t.csv",
+                 "build/netlists/extracted/sky130_fd_sc_hd__inv_1.spice is a folder");
+  fs::rename(netlist, dir / "dfxtp_1.spice");
+  fs::create_directories(netlist);
+  expect_refused(dir, lib_args, "netlist build/netlists/extracted/sky130_fd_sc_hd__dfxtp_1.spice is a folder");
+
+  fs::remove(netlist);
+  fs::rename(dir / "dfxtp_1.spice", netlist);
+  fs::create_directories(dir / "build/devices/tt_025C/fits.toml");
+  expect_refused(dir, "scaling --jobs 1", "build/devices/tt_025C/fits.toml is a folder");
+}
+
+// A project in a folder whose name holds a space: the deck's netlist path is printed whole
+TEST(Messages, ProjectInAFolderWithASpace) {
+  auto dir = project_copy("space in the path");
+  expect_refused(dir, lib_args, (dir / "build/netlists/extracted/sky130_fd_sc_hd__dfxtp_1.spice").string());
+}
+
 // CORNER LIMITS
 // A corner past the kit's span stops every command that takes one before any session, and writes
 // nothing

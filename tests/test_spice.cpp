@@ -217,6 +217,24 @@ TEST(IncludedFiles, FollowsIncludeAndLib) {
   EXPECT_NE(message.find("missing.spice"), std::string::npos) << message;
 }
 
+// A folder with a space in its name is printed whole, and a folder is named as one
+TEST(IncludedFiles, PathWithASpaceIsPrintedWhole) {
+  TempDir temp;
+  const fs::path netlist = temp.path() / "a folder" / "cell.spice";
+  write_file(netlist, "* cell\n");
+  std::string message = error_of([&] { included_files("* deck\n.include " + netlist.string() + "\n", temp.path()); });
+  EXPECT_NE(message.find(netlist.string()), std::string::npos) << message;
+  EXPECT_EQ(message.find("not found"), std::string::npos) << message;
+  EXPECT_EQ(included_files("* deck\n.include \"" + netlist.string() + "\"\n", temp.path()), std::vector<fs::path>{netlist});
+}
+
+TEST(IncludedFiles, FolderIsNamedAsAFolder) {
+  TempDir temp;
+  fs::create_directories(temp.path() / "cell.spice");
+  std::string message = error_of([&] { included_files("* deck\n.include cell.spice\n", temp.path()); });
+  EXPECT_NE(message.find((temp.path() / "cell.spice").string() + " is a folder"), std::string::npos) << message;
+}
+
 // CACHE
 
 TEST(CacheKey, FollowsIncludedFile) {

@@ -102,7 +102,7 @@ Setup load_setup(const std::string& kit_name, const std::string& cell_name, cons
   setup.kit = kit::open_kit(kit_name);
   setup.corner = parse_corner(corner_name);
   const fs::path description = description_path(cell_name);
-  if (!fs::is_regular_file(description))
+  if (!fs::exists(description))
     throw std::runtime_error("cell description " + description.string() + " is missing (cell " + cell_name + ")");
   setup.cell = load_cell(description);
   if (setup.cell.name != cell_name)
@@ -157,8 +157,7 @@ Setup load_setup(const std::string& kit_name, const std::string& cell_name, cons
 
 // NETLIST PORTS
 std::vector<std::string> subckt_ports(const fs::path& netlist, const std::string& cell) {
-  std::ifstream in(netlist);
-  if (!in) throw std::runtime_error("cannot read netlist " + netlist.string());
+  std::istringstream in(kit::read_input(netlist, "netlist"));
   std::string line;
   while (std::getline(in, line)) {
     std::istringstream words(line);

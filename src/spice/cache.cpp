@@ -53,8 +53,9 @@ bool next_word(const std::string& line, std::size_t& pos, std::string& word) {
   return true;
 }
 
-// Files named by the .include and .lib lines of one text, resolved against dir
-std::vector<fs::path> direct_includes(const std::string& text, const fs::path& dir) {
+// Files named by the .include and .lib lines of one text, resolved against dir. ngspice ends an
+// unquoted path at a space, so a line with words past its path and section is refused whole.
+std::vector<fs::path> direct_includes(const std::string& text, const fs::path& dir, const std::string& where) {
   std::vector<fs::path> found;
   std::istringstream in(text);
   std::string line;
@@ -70,6 +71,10 @@ std::vector<fs::path> direct_includes(const std::string& text, const fs::path& d
 
     // A .lib line with a single word opens a section of a library file
     if (library && !next_word(line, pos, section)) continue;
+    std::string rest;
+    if (next_word(line, pos, rest) && rest[0] != '$' && rest[0] != ';')
+      throw std::runtime_error("the line '" + line + "' in " + where +
+                               " names a path with a space, which ngspice cuts at the space");
 
     fs::path path = name;
     if (path.is_relative()) path = dir / path;
@@ -98,7 +103,7 @@ std::vector<fs::path> file_includes(const fs::path& path) {
       return found->second.includes;
     }
   }
-  IncludeMemo entry{size, time, direct_includes(read_file(path), path.parent_path())};
+  IncludeMemo entry{size, time, direct_includes(read_file(path), path.parent_path(), path.string())};
   std::lock_guard<std::mutex> lock(include_mutex);
   include_memo[path.string()] = entry;
   return entry.includes;
@@ -175,7 +180,7 @@ std::vector<fs::path> included_files(const std::string& deck_text, const fs::pat
   std::set<std::string> seen;
   std::vector<fs::path> files;
   std::vector<std::pair<fs::path, fs::path>> pending;   // file, the file that names it
-  for (const fs::path& path : direct_includes(deck_text, deck_dir)) pending.emplace_back(path, fs::path());
+  for (const fs::path& path : direct_includes(deck_text, deck_dir, "the deck")) pending.emplace_back(path, fs::path());
 
   while (!pending.empty()) {
     auto [path, parent] = pending.back();
@@ -184,6 +189,10 @@ std::vector<fs::path> included_files(const std::string& deck_text, const fs::pat
     std::error_code error;
     if (!fs::is_regular_file(path, error)) {
       std::string where = parent.empty() ? std::string("the deck") : parent.string();
+      if (fs::is_directory(path, error))
+        throw std::runtime_error("included file " + path.string() + " is a folder (named in " + where + ")");
+      if (fs::exists(path, error))
+        throw std::runtime_error("included file " + path.string() + " is not a regular file (named in " + where + ")");
       throw std::runtime_error("included file not found: " + path.string() + " (named in " + where + ")");
     }
     files.push_back(path);
