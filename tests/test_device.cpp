@@ -1,6 +1,7 @@
 #include <array>
 #include <cmath>
 #include <filesystem>
+#include <fstream>
 #include <functional>
 #include <iostream>
 #include <stdexcept>
@@ -15,6 +16,7 @@
 #include "device/fit.h"
 #include "device/playback.h"
 #include "kit/kit.h"
+#include "scaling/scaling.h"
 #include "spice/engine.h"
 
 namespace fs = std::filesystem;
@@ -489,6 +491,14 @@ TEST(DeviceFitsFile, WriterForOneDeviceKeepsTheOther) {
   EXPECT_EQ(back.devices.at("nfet_01v8").drive.vth, 0.8);
   EXPECT_EQ(back.devices.at("nfet_01v8").command, "zeflop devices --device nfet_01v8");
   EXPECT_EQ(back.devices.at("pfet_01v8_hvt").drive.vth, 0.894417121);
+
+  // the scaling reader finds both devices in the written file
+  const fs::path folder = support::scratch("device", "merged") / "tt_025C";
+  fs::create_directories(folder);
+  std::ofstream(folder / "fits.toml") << written;
+  auto facts = zeflop::scaling::read_device_facts(folder);
+  EXPECT_EQ(facts.vtn, 0.8);
+  EXPECT_EQ(facts.vtp, 0.894417121);
 
   run.corner = parse_corner("ss_100C");
   EXPECT_TRUE(contains(failure([&] { merge_fits(fits, run, "x"); }), "the fits of ss_100C cannot join those of tt_025C"));

@@ -39,7 +39,7 @@ Every deck loads the FET models of its process section of the kit's libs.tech/co
 | Command | Does |
 |---|---|
 | `zeflop extract CELL` | writes build/netlists/extracted/CELL.spice (Magic) and build/netlists/plain/CELL.spice (the kit subcircuit) |
-| `zeflop lib --cell CELL --corner C --netlist extracted --out FILE` | characterises the cell and writes Liberty; `--report` adds the Markdown report and `--jobs N` sets the sessions run at once. The arc bench's slot is chosen first from the ladder 8, 12, 16, 24 and 32 ns at the grid's slowest slew and largest load; the index grid is the kit corner's nearest in supply, then in temperature; units, thresholds and the driver waveform come from the kit's tt_025C_1v80 header. The toggle bench runs the events that toggle Q at every point of the grid, and the arc bench runs every event at the middle load of each slew (below) |
+| `zeflop lib --cell CELL --corner C --netlist extracted --out FILE` | characterises the cell and writes Liberty; `--report` adds the Markdown report and `--jobs N` sets the sessions run at once. The arc bench's slot is chosen first from the ladder 8, 12, 16, 24 and 32 ns at the grid's slowest slew and largest load, and where Q does not read back even at 32 ns the run fails, saying that the supply is below the cell's working range; the index grid is the kit corner's nearest in supply, then in temperature; units, thresholds and the driver waveform come from the kit's tt_025C_1v80 header. The toggle bench runs the events that toggle Q at every point of the grid, and the arc bench runs every event at the middle load of each slew (below) |
 | `make dvfs` | dfxtp_1 at tt_025C_1v20, tt_025C_1v40 and tt_025C_1v60 (the three at once, each with JOBS sessions), mapped, and signed off by signoff/dvfs.toml |
 | `zeflop thesis --cell CELL --supplies LIST --clock F@V --csv FILE` | the thesis power method: P_toggle and P_clk, the blend and its direct 12.5% run, Vmin at each clock point, fmax and PDP at each supply; `--report` and `--plots` write the report and its gnuplot scripts |
 | `zeflop devices [--device NAME] [--corner tt_025C]` | sweeps nfet_01v8 and pfet_01v8_hvt at the widths of the six cells, fits the drive and off-current laws and plays them back (below); tables and fits go to build/devices/CORNER |
@@ -59,6 +59,15 @@ Every deck loads the FET models of its process section of the kit's libs.tech/co
 | `zeflop pending [FILE]` | prints the pending list and fails on a gate row, a garbled row or a folder |
 | `make sample` | copies the built Liberty files (tt_025C_1v80 and the DVFS corners) over the committed samples in liberty/ |
 | `make check-when`, `make check-energy`, `make check-blend`, `make check-history`, `make check-register` | the own checks that the planted faults in tests/faults must fail; each links its test (or zeflop) with the objects of build/cmake and compiles again only the files that `TOUCHED=FILES` names, those of the fault's patch |
+
+Every command that takes a corner or a supply refuses, before any session, a supply above 1.95 V
+(the highest of the kit's corners for the 1.8 V devices) and a temperature outside -40 C to 100 C,
+the span of the kit's corners. An output option that names one of the command's own inputs (the
+cell description, a netlist, the Liberty that `zeflop register` reads, the signoff output that
+`--signoff` names, the device fits that `zeflop scaling` reads) is refused before anything runs,
+whether it names the file itself, a symlink to it or a path such as ./cells/../cells/CELL.toml.
+A cell description is read strictly, and a key that is unknown, missing or of the wrong type fails
+with the file and the key.
 
 ## Arc and toggle benches
 
