@@ -390,9 +390,15 @@ int main(int argc, char** argv) {
     }
     const std::string command = command_line(argc, argv);
     Outputs outputs;
+    auto folder_inputs = [&](const fs::path& folder, const std::string& extension, const std::string& what) {
+      std::error_code error;
+      for (const auto& entry : fs::directory_iterator(folder, error))
+        if (entry.path().extension() == extension) outputs.input(entry.path(), what);
+    };
     auto cell_inputs = [&](const std::string& cell_name, const std::string& netlist_kind) {
       outputs.input(cell::description_path(cell_name), "cell description");
       outputs.input(cell::netlist_path(build, netlist_kind, cell_name), "netlist");
+      folder_inputs("decks", ".sp", "deck template");
     };
 
     if (reg->parsed()) {
@@ -400,6 +406,7 @@ int main(int argc, char** argv) {
       if (fs::is_directory(register_liberty)) throw std::runtime_error("--lib " + register_liberty + " is a folder");
       outputs.input(register_liberty, "Liberty of --lib");
       cell_inputs(shift_register::flop_cell, "extracted");
+      folder_inputs("sta", ".tcl", "OpenSTA script");
       outputs.input(cell::netlist_path(build, "extracted", shift_register::inverter_cell), "netlist");
       if (!register_report.empty()) outputs.plan(register_report, "--report");
       register_options.kit = kit_name;
@@ -479,6 +486,7 @@ int main(int argc, char** argv) {
       auto corner = device::parse_corner(device_corner);
       for (const auto& cell_name : device::specification_cells())
         outputs.input(cell::netlist_path(build, "plain", cell_name), "netlist");
+      folder_inputs("decks", ".sp", "deck template");
       if (device_list.empty()) device_list = device::device_names();
       fs::path folder = devices_out.empty() ? fs::path(build) / "devices" / corner.name : fs::path(devices_out);
       if (fs::exists(folder) && !fs::is_directory(folder)) throw std::runtime_error("--out " + folder.string() + " is not a folder");

@@ -319,6 +319,8 @@ TEST(OwnInputs, NetlistLibertyAndSignoffOutput) {
   expect_refused(dir, "scaling --jobs 1 --report cells/sky130_fd_sc_hd__dfxtp_1.toml", "cell description", git_here());
   expect_refused(dir, "devices --jobs 1 --report build/netlists/plain/sky130_fd_sc_hd__dfrtp_2.spice", "netlist",
                  git_here());
+  expect_refused(dir, lib_args + " --report decks/arc.sp", "deck template decks/arc.sp", git_here());
+  expect_refused(dir, "register --lib written.lib --jobs 1 --report sta/register_read.tcl", "OpenSTA script", git_here());
 }
 
 // DEVICE FITS

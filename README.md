@@ -63,8 +63,9 @@ Every deck loads the FET models of its process section of the kit's libs.tech/co
 Every command that takes a corner or a supply refuses, before any session, a supply above 1.95 V
 (the highest of the kit's corners for the 1.8 V devices) and a temperature outside -40 C to 100 C,
 the span of the kit's corners. An output option that names one of the command's own inputs (the
-cell description, a netlist, the Liberty that `zeflop register` reads, the signoff output that
-`--signoff` names, the device fits that `zeflop scaling` reads) is refused before anything runs,
+cell description, a netlist, a deck template, the Liberty and the OpenSTA scripts that `zeflop
+register` reads, the signoff output that `--signoff` names, the device fits that `zeflop scaling`
+reads) is refused before anything runs,
 whether it names the file itself, a symlink to it or a path such as ./cells/../cells/CELL.toml.
 A cell description is read strictly, and a key that is unknown, missing or of the wrong type fails
 with the file and the key.
