@@ -279,6 +279,157 @@ TEST(Outputs, ScalingWithoutDeviceFitsWritesNothing) {
   expect_refused(dir, "scaling --corner tt_25 --jobs 1", "corner name not understood: tt_25");
 }
 
+// OWN INPUTS
+// An output option that names one of the command's own inputs, under any alias, is refused before
+// anything runs; every table is a cache hit, so a run that is not refused writes its products
+TEST(OwnInputs, CellDescriptionAsTheLiberty) {
+  auto dir = project_copy("out_is_description");
+  copy_cache(dir);
+  const std::string description = "cells/sky130_fd_sc_hd__dfxtp_1.toml";
+  const std::string text = read_text(dir / description);
+  for (const auto& out : {description, "./cells/../" + description})
+    expect_refused(dir, "lib --cell sky130_fd_sc_hd__dfxtp_1 --jobs 1 --out " + out, "cell description");
+  EXPECT_EQ(read_text(dir / description), text);
+}
+
+TEST(OwnInputs, CellDescriptionThroughASymlink) {
+  auto dir = project_copy("out_is_description_link");
+  copy_cache(dir);
+  const std::string description = "cells/sky130_fd_sc_hd__dfxtp_1.toml";
+  const std::string text = read_text(dir / description);
+  fs::create_symlink(fs::path("cells") / "sky130_fd_sc_hd__dfxtp_1.toml", dir / "alias.lib");
+  fs::create_directory_symlink("cells", dir / "linked");
+  expect_refused(dir, "lib --cell sky130_fd_sc_hd__dfxtp_1 --jobs 1 --out alias.lib", "cell description");
+  expect_refused(dir, "lib --cell sky130_fd_sc_hd__dfxtp_1 --jobs 1 --out linked/sky130_fd_sc_hd__dfxtp_1.toml",
+                 "cell description");
+  EXPECT_EQ(read_text(dir / description), text);
+  EXPECT_TRUE(fs::is_symlink(dir / "alias.lib"));
+}
+
+TEST(OwnInputs, NetlistLibertyAndSignoffOutput) {
+  auto dir = project_copy("out_is_input");
+  const std::string netlist = "build/netlists/extracted/sky130_fd_sc_hd__dfxtp_1.spice";
+  std::ofstream(dir / "written.lib") << old_library;
+  std::ofstream(dir / "signoff.out") << "SIGNOFF PASS\n";
+  expect_refused(dir, lib_args + " --report " + netlist, "netlist", git_here());
+  expect_refused(dir, lib_args + " --report signoff.out --signoff signoff.out", "signoff output", git_here());
+  expect_refused(dir, "register --lib written.lib --jobs 1 --report ./written.lib", "--lib", git_here());
+  expect_refused(dir, "thesis --cell sky130_fd_sc_hd__dfxtp_1 --supplies 1.8 --jobs 1 --csv "
+                      "build/netlists/extracted/sky130_fd_sc_hd__inv_1.spice", "netlist");
+  expect_refused(dir, "scaling --jobs 1 --report cells/sky130_fd_sc_hd__dfxtp_1.toml", "cell description", git_here());
+  expect_refused(dir, "devices --jobs 1 --report build/netlists/plain/sky130_fd_sc_hd__dfrtp_2.spice", "netlist",
+                 git_here());
+  expect_refused(dir, lib_args + " --report decks/arc.sp", "deck template decks/arc.sp", git_here());
+  expect_refused(dir, "register --lib written.lib --jobs 1 --report sta/register_read.tcl", "OpenSTA script", git_here());
+}
+
+// DEVICE FITS
+// A run for one device keeps the other's fits in fits.toml; the device tables are all cache hits
+TEST(DeviceFits, OneDeviceRunKeepsTheOther) {
+  auto dir = project_copy("fits_one_device");
+  copy_cache(dir);
+  const fs::path fits = dir / "build/devices/tt_025C/fits.toml";
+  fs::create_directories(fits.parent_path());
+  fs::copy_file("tests/cases/fits/whole/tt_025C/fits.toml", fits);
+  const std::string before = read_text(fits);
+  const std::string kept = before.substr(before.find("[pfet_01v8_hvt]"), before.find("\n# sha256") - before.find("[pfet_01v8_hvt]"));
+
+  auto run = zeflop(dir, "devices --device nfet_01v8 --jobs 1", without_simulation(dir));
+  ASSERT_EQ(run.status, 0) << run.output;
+  const std::string after = read_text(fits);
+  EXPECT_TRUE(contains(after, kept)) << after;
+  EXPECT_TRUE(contains(after, "[nfet_01v8]\ncommand = \"zeflop devices --device nfet_01v8 --jobs 1\"")) << after;
+}
+
+// The earlier file is read only by a run that keeps some of it: a cut file stops a one-device run before
+// any session, and a run of both devices writes the file anew
+TEST(DeviceFits, CutFileStopsAOneDeviceRun) {
+  auto dir = project_copy("fits_cut");
+  copy_cache(dir);
+  const fs::path fits = dir / "build/devices/tt_025C/fits.toml";
+  fs::create_directories(fits.parent_path());
+  fs::copy_file("tests/cases/fits/cut_number/tt_025C/fits.toml", fits);
+  expect_refused(dir, "devices --device nfet_01v8 --jobs 1", "build/devices/tt_025C/fits.toml does not end with its sha256 line");
+
+  auto run = zeflop(dir, "devices --jobs 1", without_simulation(dir));
+  ASSERT_EQ(run.status, 0) << run.output;
+  const std::string written = read_text(fits);
+  for (const char* device : {"nfet_01v8", "pfet_01v8_hvt"})
+    EXPECT_TRUE(contains(written, std::string("[") + device + "]\ncommand = \"zeflop devices --jobs 1\"\n")) << written;
+  EXPECT_EQ(written.rfind("\n# sha256 "), written.size() - 75) << written;
+}
+
+// MESSAGES
+// An input that exists but is a folder or cannot be read is never called missing
+TEST(Messages, FolderOrUnreadableInputs) {
+  auto dir = project_copy("inputs_of_the_wrong_kind");
+  fs::create_directories(dir / "cells/sky130_fd_sc_hd__dfxtp_9.toml");
+  fs::create_symlink("/proc/self/mem", dir / "cells/sky130_fd_sc_hd__dfxtp_8.toml");
+  expect_refused(dir, "lib --cell sky130_fd_sc_hd__dfxtp_9 --jobs 1 --out out.lib",
+                 "cell description cells/sky130_fd_sc_hd__dfxtp_9.toml is a folder");
+  expect_refused(dir, "lib --cell sky130_fd_sc_hd__dfxtp_8 --jobs 1 --out out.lib",
+                 "cell description cells/sky130_fd_sc_hd__dfxtp_8.toml cannot be read");
+
+  const fs::path netlist = dir / "build/netlists/extracted/sky130_fd_sc_hd__dfxtp_1.spice";
+  const fs::path inverter = dir / "build/netlists/extracted/sky130_fd_sc_hd__inv_1.spice";
+  fs::rename(inverter, dir / "inv_1.spice");
+  fs::create_directories(inverter);
+  expect_refused(dir, "thesis --cell sky130_fd_sc_hd__dfxtp_1 --supplies 1.8 --jobs 1 --csv t.csv",
+                 "build/netlists/extracted/sky130_fd_sc_hd__inv_1.spice is a folder");
+  fs::rename(netlist, dir / "dfxtp_1.spice");
+  fs::create_directories(netlist);
+  expect_refused(dir, lib_args, "netlist build/netlists/extracted/sky130_fd_sc_hd__dfxtp_1.spice is a folder");
+
+  fs::remove(netlist);
+  fs::rename(dir / "dfxtp_1.spice", netlist);
+  fs::create_directories(dir / "build/devices/tt_025C/fits.toml");
+  expect_refused(dir, "scaling --jobs 1", "build/devices/tt_025C/fits.toml is a folder");
+}
+
+// A project in a folder whose name holds a space: the deck's netlist path is printed whole
+TEST(Messages, ProjectInAFolderWithASpace) {
+  auto dir = project_copy("space in the path");
+  expect_refused(dir, lib_args, (dir / "build/netlists/extracted/sky130_fd_sc_hd__dfxtp_1.spice").string());
+}
+
+// CORNER LIMITS
+// A corner past the kit's span stops every command that takes one before any session, and writes
+// nothing
+TEST(CornerLimits, LibAboveTheHighestSupplyWritesNothing) {
+  auto dir = project_copy("corner_supply");
+  expect_refused(dir, "lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v96 --jobs 1 --out out.lib", "1.95 V");
+  expect_refused(dir, "lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_3v30 --jobs 1 --out out.lib", "1.95 V");
+  EXPECT_FALSE(fs::exists(dir / "out.lib"));
+}
+
+TEST(CornerLimits, EveryCommandThatTakesACorner) {
+  auto dir = project_copy("corner_commands");
+  std::ofstream(dir / "written.lib") << old_library;
+  expect_refused(dir, "register --lib written.lib --corner tt_101C_1v80 --jobs 1", "100 C");
+  expect_refused(dir, "devices --corner tt_n41C --jobs 1", "-40 C");
+  expect_refused(dir, "devices --corner tt_101C --jobs 1", "100 C");
+  expect_refused(dir, "scaling --corner tt_025C_1v96 --jobs 1", "1.95 V");
+  expect_refused(dir, "scaling --corner tt_n41C_1v80 --jobs 1", "-40 C");
+  const std::string thesis = "thesis --cell sky130_fd_sc_hd__dfxtp_1 --jobs 1 --csv t.csv";
+  expect_refused(dir, thesis + " --supplies 1.8,1.96 --clock 2e9@1.8", "1.95 V");
+  expect_refused(dir, thesis + " --supplies 1.8 --clock 2e9@1.96", "1.95 V");
+}
+
+// At the limits themselves the commands go on to their first session
+TEST(CornerLimits, AtTheLimitsTheRunStarts) {
+  auto dir = project_copy("corner_at_limits");
+  for (const std::string arguments : {"lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v95 --jobs 1 --out out.lib",
+                                      "lib --cell sky130_fd_sc_hd__dfxtp_1 --corner ss_100C_1v60 --jobs 1 --out out.lib",
+                                      "lib --cell sky130_fd_sc_hd__dfxtp_1 --corner ss_n40C_1v60 --jobs 1 --out out.lib",
+                                      "thesis --cell sky130_fd_sc_hd__dfxtp_1 --jobs 1 --csv t.csv --supplies 1.95 --clock 2e9@1.95"}) {
+    auto run = zeflop(dir, arguments, without_simulation(dir));
+    EXPECT_NE(run.status, 0) << arguments;
+    EXPECT_TRUE(contains(run.output, "a simulation was started")) << arguments << "\n" << run.output;
+  }
+  EXPECT_FALSE(fs::exists(dir / "out.lib"));
+  EXPECT_FALSE(fs::exists(dir / "t.csv"));
+}
+
 // COMMAND LINE
 TEST(CommandLine, NegativeOrEmptyJobs) {
   auto dir = project_copy("jobs");

@@ -66,6 +66,10 @@ struct Setup {
 // The bench's step setting: the Setup's own, else decks/steps.toml; a bench missing from both throws
 StepSetting bench_step(const Setup& setup, const std::string& bench);
 
+// Where a cell's description and netlist are read from: cells/CELL.toml and BUILD/netlists/KIND/CELL.spice
+fs::path description_path(const std::string& cell_name);
+fs::path netlist_path(const fs::path& build, const std::string& netlist_kind, const std::string& cell_name);
+
 // Kit, corner, cell description and netlist, with the grid of the kit corner's own tables
 Setup load_setup(const std::string& kit_name, const std::string& cell_name, const std::string& corner_name,
                  const std::string& netlist_kind, const fs::path& build);
@@ -222,6 +226,20 @@ const std::vector<double>& slot_ladder();
 // before the next edge; empty when it is. A missing or garbled value throws, as in arc_point.
 std::string slot_problem(const spice::Values& values, const std::vector<std::optional<bool>>& expected_q, double slew,
                          double load, double vdd);
+
+// Why one rung of the ladder turned an arc point down: the slot is shorter than the input ramp, Q
+// does not read back, or the supply current has not settled before the next edge
+struct RungProblem {
+  enum class Cause { ramp, readback, unsettled };
+  Cause cause = Cause::unsettled;
+  double slot = 0, slew = 0, load = 0;              // s, s, F
+  std::string detail;
+};
+// slot_problem with its cause; empty where the point is usable
+std::optional<RungProblem> rung_problem(const spice::Values& values, const std::vector<std::optional<bool>>& expected_q,
+                                        double slot, double slew, double load, double vdd);
+// The failure of a point that settles at no rung, from the rungs' problems in ladder order
+std::string ladder_failure(const std::string& cell, const Corner& corner, const std::vector<RungProblem>& rungs);
 
 // The slot run at one rung of the ladder: arc_sequence at one point
 spice::Table slot_table(const Setup& setup, double slew, double load, double slot);

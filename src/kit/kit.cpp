@@ -3,10 +3,14 @@
 #include <algorithm>
 #include <cerrno>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
+#include <cstring>
 #include <fstream>
 #include <optional>
 #include <sstream>
+
+#include <fmt/format.h>
 
 namespace zeflop::kit {
 
@@ -17,6 +21,40 @@ const char* const library_name = "sky130_fd_sc_hd";
 fs::path cells(const Kit& kit) { return kit.root / "libs.ref" / library_name; }
 
 }  // namespace
+
+// CORNER LIMITS
+void check_supply(double vdd, const std::string& name) {
+  if (!(vdd > 0)) throw KitError(fmt::format("{}: the supply {:g} V is not positive", name, vdd));
+  if (vdd > highest_supply)
+    throw KitError(fmt::format("{}: the supply {:g} V is above {:g} V, the highest of the kit's corners for the 1.8 V "
+                               "devices", name, vdd, highest_supply));
+}
+
+void check_temperature(double temp, const std::string& name) {
+  if (temp < lowest_temperature)
+    throw KitError(fmt::format("{}: the temperature {:g} C is below {:g} C, the lowest of the kit's corners", name, temp,
+                               lowest_temperature));
+  if (temp > highest_temperature)
+    throw KitError(fmt::format("{}: the temperature {:g} C is above {:g} C, the highest of the kit's corners", name,
+                               temp, highest_temperature));
+}
+
+// INPUT FILES
+std::string read_input(const fs::path& path, const std::string& what) {
+  const std::string name = what + " " + path.string();
+  std::error_code error;
+  if (!fs::exists(path, error)) throw std::runtime_error(name + " is missing");
+  if (fs::is_directory(path, error)) throw std::runtime_error(name + " is a folder, not a file");
+  std::FILE* file = std::fopen(path.c_str(), "rb");
+  if (!file) throw std::runtime_error(name + " cannot be read: " + std::strerror(errno));
+  std::string text;
+  char buffer[65536];
+  for (std::size_t count; (count = std::fread(buffer, 1, sizeof buffer, file)) > 0;) text.append(buffer, count);
+  const int failed = std::ferror(file) ? errno : 0;
+  std::fclose(file);
+  if (failed) throw std::runtime_error(name + " cannot be read: " + std::strerror(failed));
+  return text;
+}
 
 // KIT PATHS
 fs::path Kit::models() const { return root / "libs.tech" / "combined" / "sky130.lib.spice"; }

@@ -9,7 +9,6 @@
 
 #include <Eigen/Dense>
 #include <fmt/format.h>
-#include <toml++/toml.hpp>
 
 #include "cell/leakage.h"
 #include "device/playback.h"
@@ -22,12 +21,6 @@ namespace {
 
 void require_finite(double value, const std::string& what) {
   if (!std::isfinite(value)) throw std::runtime_error(fmt::format("{} is not finite ({})", what, value));
-}
-
-double number(const toml::table& table, const std::string& key, const std::string& where) {
-  auto value = table[key].value<double>();
-  if (!value || !std::isfinite(*value)) throw std::runtime_error(where + ": no number " + key);
-  return *value;
 }
 
 // Least squares of a two-column basis on relative errors (each row divided by its measured value)
@@ -65,7 +58,8 @@ const std::vector<double>& check_supplies() {
 }
 
 std::string supply_corner(const std::string& base, double vdd) {
-  auto parsed = cell::parse_corner(base);
+  cell::parse_corner(base);
+  kit::check_supply(vdd, "the scaling supply of " + base);
   const int hundredths = static_cast<int>(std::lround(vdd * 100));
   if (!(vdd > 0) || std::abs(hundredths - vdd * 100) > 1e-6 || hundredths >= 1000)
     throw std::runtime_error(fmt::format("supply {:g} V has no corner name", vdd));
@@ -77,26 +71,23 @@ double DeviceFacts::gate_capacitance(double v) const { return device::read_1d(cg
 
 DeviceFacts read_device_facts(const fs::path& folder) {
   const fs::path fits_path = folder / "fits.toml";
-  if (!fs::is_regular_file(fits_path))
-    throw std::runtime_error(fmt::format("no device fits at {} ({} is missing); run zeflop devices --corner {}",
-                                         folder.filename().string(), fits_path.string(), folder.filename().string()));
-  toml::table fits;
-  try {
-    fits = toml::parse_file(fits_path.string());
-  } catch (const toml::parse_error& e) {
-    throw std::runtime_error(fmt::format("{}: {}", fits_path.string(), e.description()));
-  }
+  const std::string corner = folder.filename().string();
+  if (!fs::exists(fits_path))
+    throw std::runtime_error(fmt::format("no device fits at {} ({} is missing); run zeflop devices --corner {}", corner,
+                                         fits_path.string(), corner));
+  const auto fits = device::read_fits(fits_path);
+  if (fits.corner != corner)
+    throw std::runtime_error(fmt::format("{} holds the fits of {}, not of {}", fits_path.string(), fits.corner, corner));
 
   DeviceFacts facts;
   std::vector<double> alphas;
   for (const std::string name : {"nfet_01v8", "pfet_01v8_hvt"}) {
-    const std::string where = fits_path.string() + " [" + name + "]";
-    auto* entry = fits[name].as_table();
-    if (!entry) throw std::runtime_error(where + ": no fits of " + name);
-    auto* drive = (*entry)["drive"].as_table();
-    if (!drive) throw std::runtime_error(where + ": no drive law");
-    (name == "nfet_01v8" ? facts.vtn : facts.vtp) = number(*drive, "vth", where);
-    alphas.push_back(number(*drive, "alpha", where));
+    auto found = fits.devices.find(name);
+    if (found == fits.devices.end())
+      throw std::runtime_error(fmt::format("{} has no fits of {}; run zeflop devices --corner {} --device {}",
+                                           fits_path.string(), name, corner, name));
+    (name == "nfet_01v8" ? facts.vtn : facts.vtp) = found->second.drive.vth;
+    alphas.push_back(found->second.drive.alpha);
   }
   facts.alpha = 0.5 * (alphas[0] + alphas[1]);
   return facts;
@@ -331,6 +322,7 @@ ScalingResult run_scaling(const cell::Setup& base, const fs::path& device_folder
   std::vector<spice::Values> slot_values(supplies.size());
   std::vector<std::vector<spice::Values>> leakage_values(supplies.size());
   std::vector<std::string> problems(supplies.size());
+  std::vector<std::vector<cell::RungProblem>> rungs(supplies.size());
   std::vector<std::size_t> waiting(supplies.size());
   for (std::size_t k = 0; k < supplies.size(); ++k) waiting[k] = k;
 
@@ -342,8 +334,9 @@ ScalingResult run_scaling(const cell::Setup& base, const fs::path& device_folder
     for (std::size_t k : waiting) {
       const auto& s = setups[k];
       if (!(s.slews.back() / s.slew_span < slot)) {
-        problems[k] += fmt::format("{}{:g} ns: shorter than the {:.4g} ns ramp", problems[k].empty() ? "" : "; ", slot * 1e9,
-                                   s.slews.back() / s.slew_span * 1e9);
+        rungs[k].push_back({cell::RungProblem::Cause::ramp, slot, s.slews.back(), s.loads.back(),
+                            fmt::format("shorter than the {:.4g} ns ramp", s.slews.back() / s.slew_span * 1e9)});
+        problems[k] += fmt::format("{}{:g} ns: {}", problems[k].empty() ? "" : "; ", slot * 1e9, rungs[k].back().detail);
         next.push_back(k);
         continue;
       }
@@ -371,12 +364,13 @@ ScalingResult run_scaling(const cell::Setup& base, const fs::path& device_folder
     for (std::size_t n = 0; n < running.size(); ++n) {
       const std::size_t k = running[n];
       const auto& s = setups[k];
-      std::string problem = cell::slot_problem(outcomes[n].points.front(), expected_q, s.slews.back(), s.loads.back(), supplies[k]);
-      if (problem.empty()) {
+      auto problem = cell::rung_problem(outcomes[n].points.front(), expected_q, slot, s.slews.back(), s.loads.back(), supplies[k]);
+      if (!problem) {
         setups[k].slot = slot;
         slot_values[k] = outcomes[n].points.front();
       } else {
-        problems[k] += fmt::format("{}{:g} ns: {}", problems[k].empty() ? "" : "; ", slot * 1e9, problem);
+        problems[k] += fmt::format("{}{:g} ns: {}", problems[k].empty() ? "" : "; ", slot * 1e9, problem->detail);
+        rungs[k].push_back(*problem);
         next.push_back(k);
       }
     }
@@ -384,7 +378,7 @@ ScalingResult run_scaling(const cell::Setup& base, const fs::path& device_folder
   }
   if (!waiting.empty()) {
     std::string lines;
-    for (std::size_t k : waiting) lines += fmt::format("\n{:g} V: {}", supplies[k], problems[k]);
+    for (std::size_t k : waiting) lines += "\n" + cell::ladder_failure(base.cell.name, setups[k].corner, rungs[k]);
     throw std::runtime_error("the arc bench of " + base.cell.name + " settles at no slot of the ladder" + lines);
   }
 
