@@ -9,12 +9,11 @@ ZEFLOP  := $(CMAKE_DIR)/zeflop
 LIB     := $(BUILD)/liberty/extracted/$(CORNER)/zeflop_sample.lib
 SAMPLE  := liberty/extracted/$(CORNER)/zeflop_sample.lib
 REPORT  := reports/dfxtp_1_$(CORNER).md
-REGISTER_REPORT := reports/register_$(CORNER).md
 THESIS  := $(BUILD)/thesis/$(CELL).csv
 DVFS_THESIS := $(BUILD)/thesis/$(CELL).dvfs.csv
 SUPPLIES ?= 1.95,1.8,1.6,1.4,1.2,1
 
-.PHONY: all zeflop netlists lib libraries dvfs signoff-dvfs thesis-dvfs-sample devices device-report scaling scaling-report thesis-sample thesis register reports step-study bench signoff sample test clean
+.PHONY: all zeflop netlists lib libraries dvfs signoff-dvfs thesis-dvfs-sample devices device-report scaling scaling-report thesis-sample thesis register register-reports reports step-study bench signoff sample test clean
 
 all: lib
 
@@ -44,8 +43,9 @@ lib: libraries
 	$(MAKE) signoff-dvfs
 
 # Characterise, then at once sweep and fit the devices, run the thesis bench at 1.8 V, 1.6 V and
-# 1.4 V and the register check, and characterise the DVFS corners, so that the thesis searches'
-# serial rounds and the slot runs leave no core idle (make prints each part's output whole); then
+# 1.4 V and the register check at every corner, and characterise the DVFS corners, so that the
+# thesis searches' serial rounds and the slot runs leave no core idle (each DVFS corner's register
+# check waits for its library; make prints each part's output whole); then
 # the supply scaling, whose leakage runs at 1.2, 1.4, 1.6 and 1.8 V the libraries' own runs serve
 # from the cache; map the small design on every library
 libraries: netlists
@@ -83,7 +83,7 @@ reports: netlists
 	    --out $(BUILD)/liberty/extracted/$$corner/zeflop_sample.lib \
 	    --report reports/dfxtp_1_$$corner.md --signoff $(BUILD)/signoff-dvfs.out || exit 1; \
 	done
-	$(ZEFLOP) register --lib $(LIB) --corner $(CORNER) --jobs $(JOBS) --report $(REGISTER_REPORT)
+	$(MAKE) -k register-reports
 
 # The transient step study of every bench, outside CI: it rewrites decks/steps.toml and its report
 step-study: netlists
@@ -116,9 +116,22 @@ scaling-report: netlists devices
 	  --plots reports/plots
 	for script in reports/plots/scaling_dfxtp_1_*.gp; do gnuplot "$$script"; done
 
-# The 4-bit register: OpenSTA power and arrivals against ngspice, SPEF and SDF read back
-register: netlists
-	$(call account,register) $(ZEFLOP) register --lib $(LIB) --corner $(CORNER) --jobs $(JOBS)
+# The 4-bit register at every corner whose library is committed: OpenSTA power and arrivals against
+# ngspice, SPEF and SDF read back. Each corner's check depends on its library, so that make orders
+# it after the library's own run in make libraries' parallel group.
+REGISTER_CORNERS := tt_025C_1v80 $(DVFS_CORNERS)
+REGISTER_CHECKS  := $(addprefix register-,$(REGISTER_CORNERS))
+REGISTER_REPORTS := $(addprefix register-report-,$(REGISTER_CORNERS))
+.PHONY: $(REGISTER_CHECKS) $(REGISTER_REPORTS)
+register: $(REGISTER_CHECKS)
+$(REGISTER_CHECKS): register-%: $(BUILD)/liberty/extracted/%/zeflop_sample.lib | netlists
+	$(call account,register:$*) $(ZEFLOP) register --lib $< --corner $* --jobs $(JOBS)
+
+# The committed register reports, from the libraries of the last make lib
+register-reports: $(REGISTER_REPORTS)
+$(REGISTER_REPORTS): register-report-%: | netlists
+	$(ZEFLOP) register --lib $(BUILD)/liberty/extracted/$*/zeflop_sample.lib --corner $* --jobs $(JOBS) \
+	  --report reports/register_$*.md
 
 # The thesis bench at 1.8 V, whose direct 12.5% run the blend check reads, with the Vmin point whose
 # runs the command tests read from the cache

@@ -23,8 +23,10 @@ vpattern pattern 0 pwl({{pattern}})
 xdata pattern 0 0 vdrv vdrv d {{inverter}}
 
 * REGISTER
-* FF0.Q to FF1.D and so on; FF3.Q drives the load inverter
+* FF0.Q to FF1.D and so on; FF3.Q's net ends at the port node {{output_port}}, where the load
+* inverter's A pin hangs through vload, whose current is the inverter's input charge
 {{instances}}
+vload {{output_port}} {{load_pin}} 0
 
 * PARASITICS
 {{parasitics}}

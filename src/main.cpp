@@ -380,12 +380,14 @@ int main(int argc, char** argv) {
       register_options.liberty = register_liberty;
       register_options.build = build;
       auto result = shift_register::run_check(register_options);
-      for (const auto& line : result.failures) std::cerr << "zeflop: " << line << "\n";
-      if (!result.failures.empty()) return 1;
-      std::cout << fmt::format("register check passed: power {:+.2f}% at 12.5% and {:+.2f}% at 100%, worst {} {:+.2f}%\n",
+      std::cout << fmt::format("register check {} at {}: power {:+.2f}% at 12.5% and {:+.2f}% at 100%, worst {} {:+.2f}%, "
+                               "load on FF3.Q {:.4f} fF at 100%\n",
+                               result.failures.empty() ? "passed" : "failed", result.corner,
                                100 * result.outcomes.front().power.error(), 100 * result.outcomes.back().power.error(),
                                shift_register::worst(result.arrivals).name,
-                               100 * shift_register::worst(result.arrivals).error());
+                               100 * shift_register::worst(result.arrivals).error(), result.outcomes.back().bench.load * 1e15);
+      for (const auto& line : result.failures) std::cerr << "zeflop: " << line << "\n";
+      if (!result.failures.empty()) return 1;
       if (!register_report.empty()) {
         result.benchmark = shift_register::load_stats(shift_register::stats_path(build, register_options.corner));
         outputs.add(register_report, shift_register::register_report(result, command, report_commit("--report")));

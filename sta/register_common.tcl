@@ -5,13 +5,14 @@ proc zeflop_section {name} {
 proc zeflop_read_design {} {
   global zeflop
   read_liberty $zeflop(liberty)
-  read_liberty $zeflop(inverter_liberty)
   read_verilog $zeflop(verilog)
   link_design register
 }
 
 # The clock is ideal, so its slews reach the CK pins only through set_clock_transition. D's
-# measured slews are given at the port wired to FF0.D.
+# measured slews are given at the port wired to FF0.D, and the load inverter's measured input
+# capacitance at FF3.Q's port. The load is set before any report, because report_net after a
+# second set_load on the port with the SPEF read still gave the first load.
 proc zeflop_constrain {} {
   global zeflop
   create_clock -name clk -period $zeflop(period) [get_ports clk]
@@ -20,10 +21,14 @@ proc zeflop_constrain {} {
   set_input_transition -rise $zeflop(data_rise) [get_ports d]
   set_input_transition -fall $zeflop(data_fall) [get_ports d]
   set_input_delay 0 -clock clk [get_ports d]
+  set_load -pin_load $zeflop(output_load) [get_ports q3]
 }
 
 proc zeflop_links {} {
   zeflop_section links
+  foreach library [get_libs *] {
+    puts "zeflop_library [get_name $library] [get_property $library filename]"
+  }
   foreach cell [get_cells *] {
     set lib_cell [get_lib_cells -of_objects $cell]
     set library [get_property $lib_cell library]

@@ -145,17 +145,24 @@ TEST(RegisterNets, SpefAndDeckAgree) {
     }
   }
 
-  // deck: a comment line names the net, then r_NET_K A B OHMS and c_NET_K A 0 FARADS
+  // deck: a comment line names the net, then r_NET_K A B OHMS and c_NET_K A 0 FARADS; a net that
+  // OpenSTA does not see is marked on its comment line
+  std::set<std::string> ngspice_only;
+  bool marked = false;
   std::istringstream deck_text(spice_parasitics(nets));
   while (std::getline(deck_text, line)) {
     std::istringstream words(line);
     std::vector<std::string> w;
     for (std::string x; words >> x;) w.push_back(x);
-    if (w.size() == 2 && w[0] == "*") {
+    if (!w.empty() && w[0] == "*") {
+      ASSERT_TRUE(w.size() == 2 || line == "* " + w[1] + " (ngspice only)") << line;
       net = w[1];
+      marked = w.size() > 2;
+      if (marked) ngspice_only.insert(net);
       continue;
     }
     ASSERT_EQ(w.size(), 4u) << line;
+    if (marked) continue;
     if (w[0][0] == 'r') deck.insert({net, "r " + w[1], w[2], std::stod(w[3])});
     if (w[0][0] == 'c') {
       EXPECT_EQ(w[2], "0") << line;
@@ -172,14 +179,22 @@ TEST(RegisterNets, SpefAndDeckAgree) {
     EXPECT_TRUE(matched) << std::get<0>(e) << " " << std::get<1>(e) << " " << std::get<2>(e);
   }
 
-  // every net is in both, and the clock net carries several fF
-  EXPECT_EQ(totals.size(), nets.size());
+  // every net that OpenSTA sees is in both, the load inverter's output in the deck alone, and the
+  // clock net carries several fF
+  std::set<std::string> both, marked_in_nets;
+  for (const auto& n : nets) (n.ngspice_only ? marked_in_nets : both).insert(n.name);
+  EXPECT_EQ(ngspice_only, marked_in_nets);
+  EXPECT_EQ(ngspice_only, std::set<std::string>{"q_bar"});
+  EXPECT_EQ(totals.size(), both.size());
+  for (const auto& name : both) EXPECT_TRUE(totals.count(name)) << name << " is not in the SPEF";
   EXPECT_GE(totals.at("clk"), 5.0);
+  EXPECT_NEAR(totals.at("q3"), 1.5, 1e-9);
 }
 
 TEST(RegisterNets, VerilogConnectsWhatTheNetsName) {
   auto verilog = write_verilog();
   for (const auto& net : register_nets()) {
+    if (net.ngspice_only) continue;
     std::vector<Node> nodes{net.driver};
     nodes.insert(nodes.end(), net.loads.begin(), net.loads.end());
     for (const auto& node : nodes) {
@@ -193,10 +208,149 @@ TEST(RegisterNets, VerilogConnectsWhatTheNetsName) {
   }
 }
 
+// OpenSTA sees the four flops alone, and FF3.Q's net ends at an output port in the Verilog, the SPEF
+// and the deck; the deck's load inverter hangs from that port's node through vload
+TEST(RegisterNets, NoInverterForOpenStaAndQ3EndsAtAPort) {
+  auto nets = register_nets();
+  auto verilog = write_verilog();
+  EXPECT_FALSE(contains(verilog, inverter_cell)) << verilog;
+  EXPECT_FALSE(contains(verilog, "q_bar")) << verilog;
+  const std::regex flop_instance(flop_cell + " ff[0-3] \\(");
+  EXPECT_EQ(std::distance(std::sregex_iterator(verilog.begin(), verilog.end(), flop_instance), std::sregex_iterator()), flop_count);
+  EXPECT_TRUE(contains(verilog, "module register (clk, d, q3);")) << verilog;
+  EXPECT_TRUE(contains(verilog, "  output q3;\n")) << verilog;
+  EXPECT_TRUE(contains(verilog, "ff3 (.CLK(clk), .D(q2), .Q(q3));")) << verilog;
+
+  const Net& q3 = output_net(nets);
+  EXPECT_EQ(q3.name, "q3");
+  ASSERT_EQ(q3.loads.size(), 1u);
+  EXPECT_TRUE(q3.loads.front().instance.empty() && q3.loads.front().index == 0);
+  EXPECT_EQ(q3.loads.front().pin, "q3");
+
+  auto spef = write_spef(nets);
+  EXPECT_TRUE(contains(spef, "*PORTS\nclk I\nd I\nq3 O\n\n")) << spef;
+  EXPECT_TRUE(contains(spef, "*D_NET q3 1.5\n*CONN\n*I ff3:Q O *D " + flop_cell + "\n*P q3 O\n")) << spef;
+  EXPECT_TRUE(contains(spef, "3 q3:2 q3 10\n*END")) << spef;
+  EXPECT_FALSE(contains(spef, "load")) << spef;
+  EXPECT_FALSE(contains(spef, inverter_cell)) << spef;
+
+  auto setup = cell::load_setup("sky130A", flop_cell, "tt_025C_1v40", "extracted", "build");
+  auto table = bench_table(setup, "build/netlists/extracted/sky130_fd_sc_hd__inv_1.spice", nets, patterns().back());
+  EXPECT_EQ(table.vars.at("output_port"), "q3");
+  EXPECT_EQ(table.vars.at("load_pin"), "load_a");
+  EXPECT_TRUE(contains(table.vars.at("instances"), "xload load_a 0 0 vdrv vdrv load_y " + inverter_cell))
+      << table.vars.at("instances");
+  EXPECT_TRUE(contains(table.vars.at("parasitics"), "r_q3_3 q3_2 q3 10\n")) << table.vars.at("parasitics");
+  EXPECT_TRUE(contains(table.vars.at("parasitics"), "r_q_bar_1 load_y q_bar_1 10\n")) << table.vars.at("parasitics");
+  EXPECT_TRUE(contains(read_text("decks/register.sp"), "\nvload {{output_port}} {{load_pin}} 0\n"));
+  EXPECT_EQ(table.vars.at("vdd"), "1.4");
+}
+
+// LOAD ON FF3.Q
+TEST(RegisterLoad, ChargeOverSwing) {
+  // 2.42 fF at 1.8 V is 4.356 fC, and 2.28 fF at 1.4 V 3.192 fC
+  EXPECT_NEAR(load_capacitance(4.356e-15, 1.8), 2.42e-15, 1e-24);
+  EXPECT_NEAR(load_capacitance(3.192e-15, 1.4), 2.28e-15, 1e-24);
+  EXPECT_NEAR(load_capacitance(1.8e-15, 1.2), 1.5e-15, 1e-24);
+  for (double charge : {0.0, -4.356e-15, double(NAN), double(INFINITY)})
+    EXPECT_THROW(load_capacitance(charge, 1.8), std::runtime_error) << charge;
+  for (double vdd : {0.0, -1.8, double(NAN)}) EXPECT_THROW(load_capacitance(4.356e-15, vdd), std::runtime_error) << vdd;
+}
+
+// The window holds the first Q3 rise of the power window alone: it starts a quarter period before
+// the edge after which Q3 rises, with Q3 low, and ends a period later, before the next edge
+TEST(RegisterLoad, WindowAroundTheFirstQ3RiseOfThePowerWindow) {
+  const double power_from = edge_time(window_first) - period / 4;
+  for (const auto& pattern : patterns()) {
+    SCOPED_TRACE(pattern.name);
+    auto w = load_window(pattern);
+    EXPECT_GE(w.from, power_from);
+    EXPECT_NEAR(w.to - w.from, period, 1e-18);
+    int edge = static_cast<int>(std::lround((w.from + period / 4) / period)) - 1;
+    EXPECT_NEAR(edge_time(edge) - period / 4, w.from, 1e-18);
+    EXPECT_FALSE(output_after(flop_count - 1, edge - 1, pattern.every));
+    EXPECT_TRUE(output_after(flop_count - 1, edge, pattern.every));
+    for (int e = window_first; e < edge; ++e)
+      EXPECT_FALSE(output_after(flop_count - 1, e, pattern.every) && !output_after(flop_count - 1, e - 1, pattern.every))
+          << "an earlier rise after edge " << e;
+  }
+  EXPECT_NEAR(load_window(patterns().back()).from, edge_time(window_first + 1) - period / 4, 1e-18);
+}
+
+namespace {
+
+// Values of every measure of a bench table, at levels that pass the Q read-back
+spice::Values bench_values(const spice::Table& table, const Pattern& pattern, double vdd) {
+  spice::Values values;
+  for (const auto& name : table.results) values[name] = 1e-10;
+  for (int k = 0; k < flop_count; ++k)
+    for (int e = flop_count; e <= last_edge; ++e) values[fmt::format("q_{}_{}", k, e)] = output_after(k, e, pattern.every) ? vdd : 0.0;
+  for (int k = 0; k < flop_count; ++k) values[fmt::format("i_{}", k)] = -20e-6 / vdd;
+  values["load_charge"] = 2.42e-15 * vdd;
+  return values;
+}
+
+}  // namespace
+
+TEST(RegisterLoad, MissingOrGarbledChargeFails) {
+  auto setup = cell::load_setup("sky130A", flop_cell, "tt_025C_1v80", "extracted", "build");
+  const Pattern& full = patterns().back();
+  auto table = bench_table(setup, "build/netlists/extracted/sky130_fd_sc_hd__inv_1.spice", register_nets(), full);
+  ASSERT_EQ(std::count(table.results.begin(), table.results.end(), "load_charge"), 1);
+  EXPECT_TRUE(contains(table.vars.at("measures"), "meas tran load_charge integ i(vload) from=6.3e-08 to=6.7e-08\n"))
+      << table.vars.at("measures");
+
+  auto values = bench_values(table, full, 1.8);
+  auto bench = read_bench(values, full, 1.8);
+  EXPECT_NEAR(bench.load_charge, 4.356e-15, 1e-24);
+  EXPECT_NEAR(bench.load, 2.42e-15, 1e-24);
+
+  auto missing = values;
+  missing.erase("load_charge");
+  try {
+    read_bench(missing, full, 1.8);
+    ADD_FAILURE() << "a missing charge was accepted";
+  } catch (const std::runtime_error& e) {
+    EXPECT_TRUE(contains(e.what(), "load_charge is missing")) << e.what();
+  }
+  for (double garbled : {0.0, -4.356e-15, double(NAN)}) {
+    auto bad = values;
+    bad["load_charge"] = garbled;
+    try {
+      read_bench(bad, full, 1.8);
+      ADD_FAILURE() << "a charge of " << garbled << " C was accepted";
+    } catch (const std::runtime_error& e) {
+      EXPECT_TRUE(contains(e.what(), "not a positive figure")) << e.what();
+    }
+  }
+}
+
+TEST(RegisterLoad, LibraryUnits) {
+  kit::Units units;
+  units.capacitance = 1.0;
+  units.capacitance_unit = "pf";
+  EXPECT_NEAR(library_capacitance(2.42e-15, units), 0.00242, 1e-15);
+  units.capacitance_unit = "ff";
+  EXPECT_NEAR(library_capacitance(2.42e-15, units), 2.42, 1e-12);
+  units.capacitance = 10.0;
+  EXPECT_NEAR(library_capacitance(2.42e-15, units), 0.242, 1e-12);
+  units.capacitance_unit = "nf";
+  EXPECT_THROW(library_capacitance(2.42e-15, units), std::runtime_error);
+  units.capacitance_unit = "pf";
+  units.capacitance = 0;
+  EXPECT_THROW(library_capacitance(2.42e-15, units), std::runtime_error);
+  // the written samples are in pF
+  for (const auto& corner : {"tt_025C_1v20", "tt_025C_1v40", "tt_025C_1v60", "tt_025C_1v80"}) {
+    auto written = kit::read_units(fs::path("liberty/extracted") / corner / "zeflop_sample.lib");
+    EXPECT_NEAR(library_capacitance(2.42e-15, written), 0.00242, 1e-15) << corner;
+  }
+}
+
 // OPENSTA OUTPUT
 namespace {
 
-std::string sta_output() {
+// q3 ends at the port, whose pin load is the 2.42 fF set on it
+std::string sta_output(const std::string& q3_total = "0.003920000") {
   std::string text = "zeflop_section power\n"
                      "       Internal      Switching        Leakage          Total\n"
                      "          Power          Power          Power          Power (Watts)\n"
@@ -216,9 +370,12 @@ std::string sta_output() {
   text += "zeflop_section slews\n";
   for (int k = 0; k < flop_count; ++k) text += fmt::format("ff{}/D ^ 0.051026:0.051026 v 0.029190:0.029190\n", k);
   text += "zeflop_section nets\n";
-  for (int k = 0; k < flop_count; ++k)
+  for (int k = 0; k + 1 < flop_count; ++k)
     text += fmt::format("zeflop_net q{}\nNet q{}\n Pin capacitance: 0.001828-0.002390\n Total capacitance: 0.003328-0.003890\n", k, k);
-  text += "zeflop_section links\nzeflop_link ff0 sky130_fd_sc_hd__dfxtp_1 zeflop_extracted build/a.lib\n";
+  text += "zeflop_net q3\nNet q3\n Pin capacitance: 0.002420000\n Wire capacitance: 0.001500000\n Total capacitance: " + q3_total +
+          "\n Number of drivers: 1\n\nLoad pins\n q3 output port pin 0.002420000\n";
+  text += "zeflop_section links\nzeflop_library zeflop_extracted build/a.lib\n";
+  for (int k = 0; k < flop_count; ++k) text += fmt::format("zeflop_link ff{} sky130_fd_sc_hd__dfxtp_1 zeflop_extracted build/a.lib\n", k);
   text += "zeflop_section annotation\nFound 0 unannotated drivers.\nFound 0 partially unannotated drivers.\n";
   return text + "zeflop_end\n";
 }
@@ -246,8 +403,74 @@ TEST(RegisterSta, ParsesEverySection) {
   EXPECT_NEAR(report.rise[0].clock_slew, 0.19, 1e-9);
   EXPECT_NEAR(report.data_fall[3], 0.02919, 1e-9);
   EXPECT_NEAR(report.load[0], 0.00389, 1e-12);
+  EXPECT_NEAR(report.load[3], 0.00392, 1e-12);
   EXPECT_EQ(report.links.at(0).file, "build/a.lib");
+  ASSERT_EQ(report.libraries.size(), 1u);
+  EXPECT_EQ(report.libraries.front().name, "zeflop_extracted");
   EXPECT_EQ(report.unannotated, 0);
+}
+
+// The larger of an input pin's rise and fall capacitance, whichever comes first
+TEST(RegisterSta, LargerLoadInBothOrders) {
+  for (const auto& [from, to] : {std::pair<std::string, std::string>{"0.003328-0.003890", "0.003890-0.003328"},
+                                 {"Total capacitance: 0.003328-0.003890", "Total capacitance: 0.003328:0.003890"}}) {
+    auto text = sta_output();
+    text.replace(text.find(from), from.size(), to);
+    EXPECT_NEAR(parse_sta_output(text, all_sections).load[0], 0.00389, 1e-12) << to;
+  }
+  auto text = sta_output();
+  text.replace(text.find("0.003328-0.003890"), 17, "0.003890-0.003990");
+  EXPECT_NEAR(parse_sta_output(text, all_sections).load[0], 0.00399, 1e-12);
+}
+
+// q3's total capacitance in report_net must hold its 1.5 fF of wire and the 2.42 fF set on the port
+TEST(RegisterSta, Q3TotalWithoutThePortLoadFails) {
+  auto with = parse_sta_output(sta_output(), all_sections);
+  EXPECT_EQ(output_load_failure(with.load[3], 0.0015, 0.00242), "");
+  auto without = parse_sta_output(sta_output("0.001500000"), all_sections);
+  auto line = output_load_failure(without.load[3], 0.0015, 0.00242);
+  EXPECT_TRUE(contains(line, "total capacitance of 0.0015, not its wire capacitance 0.0015 and the load inverter's 0.00242 on "
+                             "the port, 0.00392")) << line;
+
+  // just inside and just past the relative tolerance, on both sides
+  const double expected = 0.00392;
+  for (double factor : {1.0, -1.0}) {
+    EXPECT_EQ(output_load_failure(expected * (1 + factor * 0.9e-5), 0.0015, 0.00242), "") << factor;
+    EXPECT_NE(output_load_failure(expected * (1 + factor * 1.1e-5), 0.0015, 0.00242), "") << factor;
+  }
+  EXPECT_NE(output_load_failure(NAN, 0.0015, 0.00242), "");
+}
+
+TEST(RegisterSta, LinksOnlyToTheLibertyUnderTest) {
+  auto dir = scratch("links");
+  std::ofstream(dir / "a.lib") << "library (a) {}\n";
+  std::ofstream(dir / "b.lib") << "library (b) {}\n";
+  auto report = parse_sta_output(sta_output(), all_sections);
+  for (auto& link : report.links) link.file = (dir / "a.lib").string();
+  report.libraries.front().file = (dir / "a.lib").string();
+  EXPECT_TRUE(link_failures(report, dir / "a.lib").empty());
+
+  auto second = report;
+  second.libraries.push_back({"kit", (dir / "b.lib").string()});
+  ASSERT_EQ(link_failures(second, dir / "a.lib").size(), 1u);
+  EXPECT_TRUE(contains(link_failures(second, dir / "a.lib").front(), "read library kit")) << link_failures(second, dir / "a.lib").front();
+
+  auto inverter = report;
+  inverter.links.push_back({"load", inverter_cell, "kit", (dir / "b.lib").string()});
+  auto lines = link_failures(inverter, dir / "a.lib");
+  ASSERT_EQ(lines.size(), 2u);
+  EXPECT_TRUE(contains(lines[0], "links 5 instances, not the 4 flops")) << lines[0];
+  EXPECT_TRUE(contains(lines[1], "load is linked to " + inverter_cell)) << lines[1];
+
+  auto elsewhere = report;
+  elsewhere.links[2].file = (dir / "b.lib").string();
+  lines = link_failures(elsewhere, dir / "a.lib");
+  ASSERT_EQ(lines.size(), 1u);
+  EXPECT_TRUE(contains(lines[0], "ff2 is linked to")) << lines[0];
+
+  auto missing = report;
+  missing.links.pop_back();
+  EXPECT_EQ(link_failures(missing, dir / "a.lib").size(), 1u);
 }
 
 TEST(RegisterSta, WarningLineFails) {
@@ -322,28 +545,14 @@ TEST(RegisterHand, ReadsTheWrittenTables) {
   EXPECT_NEAR(model.leakage, sum / leakage.groups.size(), 1e-12);
 }
 
-// KIT CELLS FOR OPENSTA
-TEST(RegisterSta, LibertySubsetKeepsTheHeaderAndTheNamedCells) {
-  auto dir = scratch("subset");
-  auto text = liberty_subset("tests/cases/tiny.lib", {"tiny_latch"});
-  EXPECT_FALSE(contains(text, "tiny_ff"));
-  EXPECT_TRUE(contains(text, "normalized_driver_waveform"));
-  std::ofstream(dir / "subset.lib") << text;
-  EXPECT_EQ(kit::read_cell_tables(dir / "subset.lib", "tiny_latch").max_capacitance, 0.3);
-  EXPECT_THROW(liberty_subset("tests/cases/tiny.lib", {"no_cell"}), kit::KitError);
-}
-
 // OPENSTA SESSIONS
 namespace {
 
-StaSettings read_settings(const fs::path& dir) {
-  auto kit = kit::open_kit("sky130A");
+StaSettings read_settings(const fs::path& dir, const fs::path& liberty = sample) {
   StaSettings s;
-  s.liberty = fs::absolute(sample);
-  s.inverter_liberty = dir / "inv_1.lib";
+  s.liberty = fs::absolute(liberty);
   s.verilog = dir / "register.v";
   s.spef = dir / "register.spef";
-  std::ofstream(s.inverter_liberty) << liberty_subset(kit.liberty("tt_025C_1v80"), {inverter_cell});
   std::ofstream(s.verilog) << write_verilog();
   std::ofstream(s.spef) << write_spef(register_nets());
   return s;
@@ -355,13 +564,44 @@ TEST(RegisterSta, InstancesLinkToTheWrittenLiberty) {
   auto dir = scratch("read");
   auto settings = read_settings(dir);
   auto report = run_sta("read", settings, "sta/register_read.tcl", dir, {"links", "annotation"});
-  ASSERT_EQ(report.links.size(), 5u);
-  for (const auto& link : report.links) {
-    bool flop = link.instance.rfind("ff", 0) == 0;
-    EXPECT_TRUE(fs::equivalent(link.file, flop ? settings.liberty : settings.inverter_liberty)) << link.instance << " " << link.file;
-  }
+  ASSERT_EQ(report.links.size(), 4u);
+  for (const auto& link : report.links) EXPECT_TRUE(fs::equivalent(link.file, settings.liberty)) << link.instance << " " << link.file;
+  ASSERT_EQ(report.libraries.size(), 1u);
+  EXPECT_TRUE(fs::equivalent(report.libraries.front().file, settings.liberty));
+  EXPECT_TRUE(link_failures(report, settings.liberty).empty());
   EXPECT_EQ(report.unannotated, 0);
   EXPECT_EQ(report.partially_unannotated, 0);
+}
+
+TEST(RegisterSta, SettingsCarryTheLoad) {
+  StaSettings s;
+  s.liberty = "a.lib";
+  s.output_load = 0.00242326111;
+  auto text = settings_tcl(s, "sta/register_power.tcl");
+  EXPECT_TRUE(contains(text, "set zeflop(output_load) 0.00242326111\n")) << text;
+  EXPECT_FALSE(contains(text, "inverter_liberty")) << text;
+  EXPECT_TRUE(contains(read_text("sta/register_common.tcl"), "set_load -pin_load $zeflop(output_load) [get_ports q3]"));
+  EXPECT_FALSE(contains(read_text("sta/register_common.tcl"), "inverter_liberty"));
+}
+
+// A power session at 1.4 V with 2.42 fF on the port: report_net gives q3 its wire and that load, and
+// the flop that drives it books the larger load
+TEST(RegisterSta, PortLoadReachesReportNet) {
+  auto dir = scratch("port_load");
+  auto settings = read_settings(dir, "liberty/extracted/tt_025C_1v40/zeflop_sample.lib");
+  settings.period = 4;
+  settings.clock_rise = settings.clock_fall = 0.1;
+  settings.data_rise = settings.data_fall = 0.05;
+  settings.activity = 1;
+  settings.output_load = 0.00242;
+  auto report = run_sta("power", settings, "sta/register_power.tcl", dir, {"power", "paths", "slews", "nets", "links", "annotation"});
+  const double wire = output_net(register_nets()).wire_capacitance() * 1e12;
+  EXPECT_NEAR(report.load[3], 0.00392, 1e-9);
+  EXPECT_EQ(output_load_failure(report.load[3], wire, settings.output_load), "");
+  EXPECT_NE(output_load_failure(report.load[3], wire, 2 * settings.output_load), "");
+  EXPECT_GT(report.power.at("ff3").switching, report.power.at("ff2").switching);
+  EXPECT_TRUE(link_failures(report, settings.liberty).empty());
+  EXPECT_EQ(report.unannotated, 0);
 }
 
 TEST(RegisterSta, MissingSpefFails) {
@@ -441,4 +681,49 @@ TEST(RegisterCommand, OpenStaWarningFails) {
   EXPECT_TRUE(contains(run.output, "rising_edgy")) << run.output;
   EXPECT_FALSE(fs::exists(dir / "out.md"));
   EXPECT_FALSE(fs::exists(dir / "build/cache")) << "an OpenSTA warning on reading must stop the check before ngspice";
+}
+
+// EVERY COMMITTED CORNER
+namespace {
+
+std::set<std::string> committed_corners() {
+  std::set<std::string> corners;
+  for (const auto& entry : fs::directory_iterator("liberty/extracted"))
+    if (fs::exists(entry.path() / "zeflop_sample.lib")) corners.insert(entry.path().filename().string());
+  return corners;
+}
+
+// The commands that make -n prints for a target, continuation lines joined
+std::string make_dry_run(const std::string& target) {
+  auto dir = scratch("make_" + target);
+  const std::string command = "env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -n --no-print-directory " + target + " > '" +
+                              (dir / "out.txt").string() + "' 2>&1";
+  if (std::system(command.c_str()) != 0) throw std::runtime_error("make -n " + target + " failed: " + read_text(dir / "out.txt"));
+  return std::regex_replace(read_text(dir / "out.txt"), std::regex("\\\\\n\\s*"), "");
+}
+
+std::set<std::string> corners_run(const std::string& text, const std::string& report) {
+  std::set<std::string> corners;
+  const std::regex line("zeflop register --lib build/liberty/extracted/(\\S+)/zeflop_sample\\.lib --corner (\\S+) --jobs \\S+" + report);
+  for (std::sregex_iterator it(text.begin(), text.end(), line), end; it != end; ++it) {
+    EXPECT_EQ((*it)[1], (*it)[2]) << it->str();
+    corners.insert((*it)[2]);
+  }
+  return corners;
+}
+
+}  // namespace
+
+TEST(RegisterCorners, EveryCommittedCornerHasARegisterCheck) {
+  auto committed = committed_corners();
+  ASSERT_EQ(committed, (std::set<std::string>{"tt_025C_1v20", "tt_025C_1v40", "tt_025C_1v60", "tt_025C_1v80"}));
+  EXPECT_EQ(corners_run(make_dry_run("register"), "\n"), committed);
+  EXPECT_EQ(corners_run(make_dry_run("register-reports"), " --report reports/register_\\2\\.md\n"), committed);
+
+  // each corner's check is a part that CI's budget table must hold, and no part is named register alone
+  auto ci = std::regex_replace(read_text(".ci/run"), std::regex("\\\\\n\\s*"), "");
+  std::smatch budget;
+  ASSERT_TRUE(std::regex_search(ci, budget, std::regex("\n\\.ci/budget [^\n]*\n")));
+  for (const auto& corner : committed) EXPECT_TRUE(contains(budget.str(), " register:" + corner + " ")) << budget.str();
+  EXPECT_FALSE(contains(budget.str(), " register ")) << budget.str();
 }

@@ -2,6 +2,7 @@
 
 #include <sys/resource.h>
 
+#include <cctype>
 #include <chrono>
 #include <cmath>
 #include <fstream>
@@ -12,6 +13,7 @@
 #include <fmt/format.h>
 #include <toml++/toml.hpp>
 
+#include "cell/step.h"
 #include "kit/kit.h"
 
 namespace zeflop::shift_register {
@@ -66,6 +68,38 @@ RunStats load_stats(const fs::path& path) {
   return {real("ngspice_cpu"), real("sta_cpu"), real("wall"), static_cast<int>(*jobs)};
 }
 
+double library_capacitance(double farads, const kit::Units& units) {
+  std::string unit = units.capacitance_unit;
+  for (char& c : unit) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  const double scale = unit == "pf" ? 1e-12 : unit == "ff" ? 1e-15 : 0.0;
+  if (!(scale > 0) || !(units.capacitance > 0))
+    throw std::runtime_error(fmt::format("capacitive_load_unit ({:g}, {}) is neither in pf nor in ff", units.capacitance,
+                                         units.capacitance_unit));
+  return farads / (units.capacitance * scale);
+}
+
+std::string output_load_failure(double reported, double wire, double pin_load) {
+  const double expected = wire + pin_load;
+  if (std::abs(reported - expected) <= output_load_tolerance * expected) return {};
+  return fmt::format("OpenSTA's report_net gives q3 a total capacitance of {:.9g}, not its wire capacitance {:.9g} and the "
+                     "load inverter's {:.9g} on the port, {:.9g} (library units)",
+                     reported, wire, pin_load, expected);
+}
+
+std::vector<std::string> link_failures(const StaReport& report, const fs::path& liberty) {
+  std::vector<std::string> lines;
+  for (const auto& library : report.libraries)
+    if (!same_file(library.file, liberty))
+      lines.push_back(fmt::format("OpenSTA read library {} ({}) beside {}", library.name, library.file, liberty.string()));
+  if (report.links.size() != flop_count)
+    lines.push_back(fmt::format("OpenSTA links {} instances, not the {} flops", report.links.size(), flop_count));
+  for (const auto& link : report.links)
+    if (link.cell != flop_cell || !same_file(link.file, liberty))
+      lines.push_back(fmt::format("{} is linked to {} of {} ({}), not to {} of {}", link.instance, link.cell, link.library,
+                                  link.file, flop_cell, liberty.string()));
+  return lines;
+}
+
 std::string describe(const Comparison& c, double scale, const std::string& unit, int digits) {
   return fmt::format("{}: OpenSTA {:.{}f} {}, ngspice {:.{}f} {}, error {:+.2f}%, bound {:g}%", c.name, c.value * scale,
                      digits, unit, c.reference * scale, digits, unit, 100 * c.error(), 100 * c.bound);
@@ -81,6 +115,7 @@ CheckResult run_check(const CheckOptions& o) {
   if (!fs::exists(o.liberty)) throw std::runtime_error("Liberty " + o.liberty.string() + " is missing");
   auto setup = cell::load_setup(o.kit, flop_cell, o.corner, "extracted", o.build);
   r.vdd = setup.corner.vdd;
+  r.units = kit::read_units(o.liberty);
   const fs::path inverter = o.build / "netlists" / "extracted" / (inverter_cell + ".spice");
   if (!fs::exists(inverter))
     throw std::runtime_error("netlist " + inverter.string() + " is missing; run zeflop extract " + inverter_cell);
@@ -96,12 +131,10 @@ CheckResult run_check(const CheckOptions& o) {
   r.nets = register_nets();
   StaSettings base;
   base.liberty = r.liberty;
-  base.inverter_liberty = r.folder / "inv_1.lib";
   base.verilog = r.folder / "register.v";
   base.spef = r.folder / "register.spef";
   write_text(base.verilog, write_verilog());
   write_text(base.spef, write_spef(r.nets));
-  write_text(base.inverter_liberty, liberty_subset(setup.kit.liberty(o.corner), {inverter_cell}));
 
   double sta_before = children_cpu();
   r.read = run_sta("read", base, o.scripts / "register_read.tcl", r.folder, {"links", "annotation"});
@@ -110,6 +143,8 @@ CheckResult run_check(const CheckOptions& o) {
   // NGSPICE
   std::vector<spice::Table> tables;
   for (const auto& p : patterns()) tables.push_back(bench_table(setup, inverter, r.nets, p));
+  const cell::StepSetting step = cell::bench_step(setup, "register");
+  r.step = fmt::format("at most {:g} ps, {}", step.cap(source_edge) * 1e12, cell::error_control_text(step));
   spice::PoolOptions pool;
   pool.jobs = o.jobs > 0 ? o.jobs : static_cast<int>(std::thread::hardware_concurrency());
   pool.build_dir = o.build;
@@ -136,6 +171,7 @@ CheckResult run_check(const CheckOptions& o) {
     out.settings.data_rise = out.bench.data_rise * ns;
     out.settings.data_fall = out.bench.data_fall * ns;
     out.settings.activity = out.pattern.activity;
+    out.settings.output_load = library_capacitance(out.bench.load, r.units);
     if (out.pattern.every == 1) out.settings.sdf = sdf;
     out.sta = run_sta("power_" + out.pattern.tag, out.settings, o.scripts / "register_power.tcl", r.folder,
                       {"power", "paths", "slews", "nets", "links", "annotation"});
@@ -186,16 +222,14 @@ CheckResult run_check(const CheckOptions& o) {
   }
   if (r.sdf.sdf_not_annotated != 0) fail(fmt::format("the SDF leaves {} arcs unannotated", r.sdf.sdf_not_annotated));
 
-  for (const StaReport* report : std::vector<const StaReport*>{&r.read, &full.sta, &r.sdf}) {
-    for (const auto& link : report->links) {
-      bool flop = link.instance.rfind("ff", 0) == 0;
-      const fs::path& want = flop ? r.liberty : base.inverter_liberty;
-      const std::string& cell = flop ? flop_cell : inverter_cell;
-      if (link.cell != cell || !same_file(link.file, want))
-        fail(fmt::format("{} is linked to {} of {} ({}), not to {} of {}", link.instance, link.cell, link.library, link.file, cell,
-                         want.string()));
-    }
+  const double q3_wire = library_capacitance(output_net(r.nets).wire_capacitance(), r.units);
+  for (const auto& out : r.outcomes) {
+    std::string line = output_load_failure(out.sta.load[flop_count - 1], q3_wire, out.settings.output_load);
+    if (!line.empty()) fail("at " + out.pattern.name + ": " + line);
   }
+
+  for (const StaReport* report : std::vector<const StaReport*>{&r.read, &r.outcomes.front().sta, &full.sta, &r.sdf})
+    for (const auto& line : link_failures(*report, r.liberty)) fail(line);
 
   // HAND CALCULATION AT 100%
   for (int k = 0; k < flop_count; ++k) {

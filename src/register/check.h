@@ -4,6 +4,7 @@
 #include <string>
 #include <vector>
 
+#include "kit/kit.h"
 #include "register/hand.h"
 #include "register/register.h"
 #include "register/sta.h"
@@ -16,6 +17,7 @@ constexpr double power_bound = 0.10;        // OpenSTA power against ngspice, re
 constexpr double arrival_bound = 0.10;      // OpenSTA arrivals against ngspice, relative
 constexpr double sdf_bound = 0.1e-12;       // s, arrivals from the SDF against those with the SPEF
 constexpr double hand_tolerance = 0.005;    // hand calculation against OpenSTA, relative
+constexpr double output_load_tolerance = 1e-5;   // q3's total capacitance in report_net, relative
 
 struct CheckOptions {
   std::string kit = "sky130A";
@@ -54,7 +56,9 @@ struct CheckResult {
   std::string corner;
   fs::path liberty, folder;
   double vdd = 0;
+  kit::Units units;                          // of the Liberty under test
   std::vector<Net> nets;
+  std::string step;                          // the transient's step cap and error control
   StaReport read;
   std::vector<PatternOutcome> outcomes;      // in the order of patterns()
   StaReport sdf;
@@ -69,6 +73,17 @@ struct CheckResult {
   RunStats benchmark;                        // the last run from an empty cache, for the report
   std::vector<std::string> failures;         // one line each
 };
+
+// Farads in the Liberty's capacitance unit; throws on a unit other than pf or ff
+double library_capacitance(double farads, const kit::Units& units);
+
+// A line when OpenSTA's total capacitance of q3 is not its wire capacitance and the port's pin
+// load, all in library units; empty when it is
+std::string output_load_failure(double reported, double wire, double pin_load);
+
+// One line for each library beside the Liberty under test that a session read, for a count of
+// instances other than the four flops, and for each instance not linked to the flop of that Liberty
+std::vector<std::string> link_failures(const StaReport& report, const fs::path& liberty);
 
 // Runs the whole check; throws when anything cannot run, and lists every missed gate or failed
 // check in failures

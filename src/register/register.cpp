@@ -25,10 +25,13 @@ Node inner(int index) { return {"", "", index}; }
 
 std::string flop(int k) { return fmt::format("ff{}", k); }
 
-// Instances of the gate-level netlist and their cells
-const std::vector<std::pair<std::string, std::string>>& instances() {
-  static const std::vector<std::pair<std::string, std::string>> list = {
-      {"ff0", flop_cell}, {"ff1", flop_cell}, {"ff2", flop_cell}, {"ff3", flop_cell}, {"load", inverter_cell}};
+const std::string load_instance = "load";   // the deck's load inverter on FF3.Q
+const std::string load_pin = "load_a";       // its A pin, behind vload
+
+// Instances of the gate-level netlist
+std::vector<std::string> flops() {
+  std::vector<std::string> list;
+  for (int k = 0; k < flop_count; ++k) list.push_back(flop(k));
   return list;
 }
 
@@ -60,14 +63,27 @@ std::vector<Net> register_nets() {
                   {{port("d"), inner(1), 10}, {inner(1), pin("ff0", "D"), 10}}});
 
   for (int k = 0; k < flop_count; ++k) {
-    Node load = k + 1 < flop_count ? pin(flop(k + 1), "D") : pin("load", "A");
-    nets.push_back({fmt::format("q{}", k), pin(flop(k), "Q"), {load}, {{inner(1), 0.75e-15}, {inner(2), 0.75e-15}},
+    std::string name = fmt::format("q{}", k);
+    Node load = k + 1 < flop_count ? pin(flop(k + 1), "D") : port(name);
+    nets.push_back({name, pin(flop(k), "Q"), {load}, {{inner(1), 0.75e-15}, {inner(2), 0.75e-15}},
                     {{pin(flop(k), "Q"), inner(1), 10}, {inner(1), inner(2), 10}, {inner(2), load, 10}}});
   }
 
-  nets.push_back({"q_bar", pin("load", "Y"), {port("q_bar")}, {{inner(1), 0.5e-15}},
-                  {{pin("load", "Y"), inner(1), 10}, {inner(1), port("q_bar"), 10}}});
+  Net q_bar{"q_bar", pin(load_instance, "Y"), {port("q_bar")}, {{inner(1), 0.5e-15}},
+            {{pin(load_instance, "Y"), inner(1), 10}, {inner(1), port("q_bar"), 10}}};
+  q_bar.ngspice_only = true;
+  nets.push_back(q_bar);
   return nets;
+}
+
+const Net& output_net(const std::vector<Net>& nets) {
+  for (const auto& net : nets)
+    if (net.driver.instance == flop(flop_count - 1) && net.driver.pin == "Q") {
+      if (net.ngspice_only || net.loads.size() != 1 || !is_port(net.loads.front()))
+        throw std::runtime_error("net " + net.name + " of FF3.Q does not end at a port alone");
+      return net;
+    }
+  throw std::runtime_error("no net of the register is driven by FF3.Q");
 }
 
 std::string spef_node(const Net& net, const Node& node) {
@@ -92,15 +108,16 @@ std::string write_spef(const std::vector<Net>& nets) {
 
   out += "*PORTS\n";
   for (const auto& net : nets) {
+    if (net.ngspice_only) continue;
     if (is_port(net.driver)) out += net.driver.pin + " I\n";
     for (const auto& load : net.loads)
       if (is_port(load)) out += load.pin + " O\n";
   }
 
   auto cell_of = [](const std::string& instance) {
-    for (const auto& [name, cell] : instances())
-      if (name == instance) return cell;
-    throw std::runtime_error("no instance " + instance + " in the register");
+    for (const auto& name : flops())
+      if (name == instance) return flop_cell;
+    throw std::runtime_error("no instance " + instance + " in the register's netlist");
   };
   auto connection = [&](const Net& net, const Node& node, bool driver) {
     if (is_port(node)) return fmt::format("*P {} {}\n", node.pin, driver ? "I" : "O");
@@ -108,6 +125,7 @@ std::string write_spef(const std::vector<Net>& nets) {
   };
 
   for (const auto& net : nets) {
+    if (net.ngspice_only) continue;
     out += fmt::format("\n*D_NET {} {:.6g}\n*CONN\n", net.name, net.wire_capacitance() * 1e15);
     out += connection(net, net.driver, true);
     for (const auto& load : net.loads) out += connection(net, load, false);
@@ -127,7 +145,7 @@ std::string write_spef(const std::vector<Net>& nets) {
 std::string spice_parasitics(const std::vector<Net>& nets) {
   std::string out;
   for (const auto& net : nets) {
-    out += fmt::format("* {}\n", net.name);
+    out += fmt::format("* {}{}\n", net.name, net.ngspice_only ? " (ngspice only)" : "");
     for (std::size_t i = 0; i < net.resistors.size(); ++i) {
       const auto& r = net.resistors[i];
       out += fmt::format("r_{}_{} {} {} {}\n", net.name, i + 1, spice_node(net, r.from), spice_node(net, r.to), num(r.ohms));
@@ -151,6 +169,7 @@ std::string write_verilog() {
       pins[node.instance][node.pin] = net.name;
   };
   for (const auto& net : nets) {
+    if (net.ngspice_only) continue;
     connect(net, net.driver, true);
     for (const auto& load : net.loads) connect(net, load, false);
   }
@@ -162,9 +181,9 @@ std::string write_verilog() {
   std::set<std::string> port_names;
   for (const auto& p : ports) port_names.insert(p.first);
   for (const auto& net : nets)
-    if (!port_names.count(net.name)) out += "  wire " + net.name + ";\n";
-  for (const auto& [name, cell] : instances()) {
-    out += fmt::format("  {} {} (", cell, name);
+    if (!net.ngspice_only && !port_names.count(net.name)) out += "  wire " + net.name + ";\n";
+  for (const auto& name : flops()) {
+    out += fmt::format("  {} {} (", flop_cell, name);
     std::string list;
     for (const auto& [pin_name, net] : pins.at(name)) list += fmt::format("{}.{}({})", list.empty() ? "" : ", ", pin_name, net);
     out += list + ");\n";
@@ -200,6 +219,21 @@ bool output_after(int flop_index, int edge, int every) {
   return captured_data(every)[edge - flop_index];
 }
 
+Window load_window(const Pattern& pattern) {
+  const int last = flop_count - 1;
+  for (int e = window_first; e < last_edge; ++e)
+    if (output_after(last, e, pattern.every) && !output_after(last, e - 1, pattern.every))
+      return {edge_time(e) - period / 4, edge_time(e + 1) - period / 4};
+  throw std::runtime_error(fmt::format("pattern {} makes FF3.Q rise at no edge of the window", pattern.name));
+}
+
+double load_capacitance(double charge, double vdd) {
+  if (!(vdd > 0) || !std::isfinite(vdd)) throw std::runtime_error(fmt::format("supply {} V is not a positive figure", vdd));
+  if (!(charge > 0) || !std::isfinite(charge))
+    throw std::runtime_error(fmt::format("the load inverter's input charge over a Q3 rise, {} C, is not a positive figure", charge));
+  return charge / vdd;
+}
+
 spice::Table bench_table(const cell::Setup& setup, const fs::path& inverter_netlist, const std::vector<Net>& nets,
                          const Pattern& pattern) {
   const double vdd = setup.corner.vdd;
@@ -229,6 +263,10 @@ spice::Table bench_table(const cell::Setup& setup, const fs::path& inverter_netl
     node_of[spef_node(net, net.driver)] = spice_node(net, net.driver);
     for (const auto& load : net.loads) node_of[spef_node(net, load)] = spice_node(net, load);
   }
+  node_of[load_instance + ":A"] = load_pin;
+  const Net& output = output_net(nets);
+  table.vars["output_port"] = spice_node(output, output.loads.front());
+  table.vars["load_pin"] = load_pin;
   auto instance_line = [&](const std::string& name, const std::string& cell, const fs::path& netlist, const std::string& supply) {
     std::string line = "x" + name;
     for (const auto& p : cell::subckt_ports(netlist, cell)) {
@@ -251,7 +289,7 @@ spice::Table bench_table(const cell::Setup& setup, const fs::path& inverter_netl
     supplies += fmt::format("vsup{} vpwr{} 0 {{vdd}}\n", k, k);
     lines += instance_line(flop(k), flop_cell, setup.netlist, fmt::format("vpwr{}", k)) + "\n";
   }
-  lines += instance_line("load", inverter_cell, inverter_netlist, "vdrv");
+  lines += instance_line(load_instance, inverter_cell, inverter_netlist, "vdrv");
   supplies.pop_back();
   table.vars["supplies"] = supplies;
   table.vars["instances"] = lines;
@@ -294,6 +332,10 @@ spice::Table bench_table(const cell::Setup& setup, const fs::path& inverter_netl
     const char* dir = rise ? "rise" : "fall";
     add(name, fmt::format("trig v({}) val={} {}=1 td={} targ v({}) val={} {}=1 td={}", node, a, dir, num(from), node, b, dir, num(from)));
   };
+  // the load inverter's input charge over a Q3 rise
+  const Window load = load_window(pattern);
+  add("load_charge", fmt::format("integ i(vload) from={} to={}", num(load.from), num(load.to)));
+
   const Net& clock_net = nets.front();
   for (int k = 0; k < flop_count; ++k) {
     std::string node = spice_node(clock_net, pin(flop(k), "CLK"));
@@ -374,6 +416,8 @@ BenchResult read_bench(const spice::Values& values, const Pattern& pattern, doub
     r.arrival_fall[k - 1] = value(fmt::format("arrival_fall_{}", k));
   }
   r.data_phase = value("data_phase");
+  r.load_charge = value("load_charge");
+  r.load = load_capacitance(r.load_charge, vdd);
   return r;
 }
 
@@ -397,7 +441,8 @@ cell::StudyBench study_bench(const fs::path& inverter_netlist) {
                                               {"clock rise", mean(bench.clock_rise), true},
                                               {"clock fall", mean(bench.clock_fall), true},
                                               {"data rise", bench.data_rise, true},
-                                              {"data fall", bench.data_fall, true}};
+                                              {"data fall", bench.data_fall, true},
+                                              {"load", bench.load, false}};
             for (int k = 0; k < flop_count - 1; ++k) {
               figures.push_back({fmt::format("FF{}.D rise", k + 1), bench.arrival_rise[k], true});
               figures.push_back({fmt::format("FF{}.D fall", k + 1), bench.arrival_fall[k], true});

@@ -42,19 +42,23 @@ struct Net {
   std::vector<Node> loads;
   std::vector<Capacitor> capacitors;
   std::vector<Resistor> resistors;
+  bool ngspice_only = false;   // beyond OpenSTA's ports: in the deck, not in the SPEF or the Verilog
   double wire_capacitance() const;
 };
 
-// The register's nets, the one description that both the SPEF and the deck are written from
+// The register's nets, the one description that both the SPEF and the deck are written from. FF3.Q's
+// net q3 ends at an output port; in the deck the load inverter hangs from that port's node.
 std::vector<Net> register_nets();
+const Net& output_net(const std::vector<Net>& nets);   // the net that FF3.Q drives to its port
 
 std::string spef_node(const Net& net, const Node& node);    // ff0:Q, clk, q0:1
 std::string spice_node(const Net& net, const Node& node);   // ff0_q, clk, q0_1
 std::string write_spef(const std::vector<Net>& nets);
 std::string spice_parasitics(const std::vector<Net>& nets);
 
-// Gate-level netlist for OpenSTA: the four flops and the load inverter; the clock and data
-// drivers are left out, because OpenSTA takes the clock as ideal and D from an input port
+// Gate-level netlist for OpenSTA: the four flops alone. The clock and data drivers are left out,
+// because OpenSTA takes the clock as ideal and D from an input port, and the load inverter is
+// given as a pin load on FF3.Q's port, because the kit ships inv_1 tables at 1.8 V only.
 std::string write_verilog();
 
 // BENCH
@@ -92,12 +96,24 @@ struct BenchResult {
   double data_rise = 0, data_fall = 0;                     // s, at FF0.D
   std::array<double, flop_count - 1> arrival_rise{}, arrival_fall{};   // s, CK at FF k - 1 to D at FF k
   double data_phase = 0;                                   // s, CK at FF0 to FF0.D, both at 50%
+  double load_charge = 0;                                  // C, into the load inverter's A over a Q3 rise
+  double load = 0;                                         // F, that charge over the supply
   double end_current = 0;                                  // A, largest flop supply current at a half period's end
   int samples = 0;                                         // Q samples read back
 };
 
-// The register bench in the transient step study: the 100% pattern, its power, slews and arrivals
+// The register bench in the transient step study: the 100% pattern, its power, slews, arrivals and load
 cell::StudyBench study_bench(const fs::path& inverter_netlist);
+
+// The load inverter's input charge is integrated from a quarter period before the first edge in
+// the power window that makes FF3.Q rise to a quarter period before the next edge
+struct Window {
+  double from = 0, to = 0;   // s
+};
+Window load_window(const Pattern& pattern);
+
+// Charge over swing; throws unless the charge and the supply are positive figures
+double load_capacitance(double charge, double vdd);
 
 // Throws when a Q sample misses the level the pattern names
 BenchResult read_bench(const spice::Values& values, const Pattern& pattern, double vdd);

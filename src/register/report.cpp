@@ -39,17 +39,21 @@ std::string register_report(const CheckResult& r, const std::string& command, co
 
   out << fmt::format("# 4-bit register of {} at {}\n\n", flop_cell, r.corner);
   out << fmt::format("Made by `{}` at commit {}. Every figure below is from that run.\n\n", command, commit);
-  out << "The register is four extracted " << flop_cell
-      << " in a chain (FF0.Q to FF1.D and so on), each on its own supply source, so that each flop's supply current is "
-         "measured alone. An ideal clock source drives the CK pins through two kit "
-      << inverter_cell
-      << " (extracted netlist), an ideal pattern source drives FF0.D through a third, and FF3.Q loads a fourth. The drivers "
-         "and the load inverter share a supply of their own. ngspice power is each flop's supply current times VDD, "
-         "averaged over whole pattern repeats and summed over the four flops.\n\n";
-  out << "OpenSTA reads the same register as a gate-level netlist of the four flops and the load inverter, with the written "
-         "Liberty for the flops and the kit's inverter. Its clock is ideal and D comes from an input port wired to FF0.D, so "
-         "the netlist leaves out the clock inverters and the data driver. The slews that ngspice measures at the flop pins "
-         "are given to OpenSTA, the CK slews through set_clock_transition and D's through set_input_transition.\n\n";
+  out << fmt::format("The register is four extracted {} in a chain (FF0.Q to FF1.D and so on), each on its own supply source "
+                     "at the corner's {:.2f} V, so that each flop's supply current is measured alone. An ideal clock source "
+                     "drives the CK pins through two kit {} (extracted netlist), an ideal pattern source drives FF0.D through "
+                     "a third, and a fourth hangs at the end of FF3.Q's net as its load. The drivers and the load inverter "
+                     "share a supply of their own, also at {:.2f} V. ngspice power is each flop's supply current times VDD, "
+                     "averaged over whole pattern repeats and summed over the four flops.\n\n",
+                     flop_cell, r.vdd, inverter_cell, r.vdd);
+  const StaLibrary& library = full.sta.libraries.front();
+  out << fmt::format("OpenSTA reads one Liberty, the one under test ({}, library {}), and a gate-level netlist of the four "
+                     "flops alone, in which FF3.Q's net q3 ends at an output port. Its clock is ideal and D comes from an "
+                     "input port wired to FF0.D, so the netlist leaves out the clock inverters and the data driver. The slews "
+                     "that ngspice measures at the flop pins are given to OpenSTA, the CK slews through set_clock_transition "
+                     "and D's through set_input_transition. The load inverter is given as set_load -pin_load on the port q3, "
+                     "at its input capacitance measured in the same run ({:.4f} fF at 100%, below).\n\n",
+                     fs::proximate(r.liberty).string(), library.name, full.bench.load * ff);
 
   // BENCH
   double mean_current = 0;
@@ -76,17 +80,36 @@ std::string register_report(const CheckResult& r, const std::string& command, co
   out << table_row({"window", fmt::format("{} periods from a quarter period before edge {}", window_edges, window_first),
                     "whole pattern repeats (at 12.5% two repeats of eight cycles, one rise and one fall of every D), after "
                     "FF3 has toggled in the pattern"});
-  out << table_row({"transient step", "tran 5p", "as the other benches have it, until the step study"});
+  out << table_row({"transient step", r.step, "the step study's setting of the register bench in decks/steps.toml"});
   out << fmt::format("\nQ of every flop is read back just before every edge from edge {} on ({} samples a run), and every "
                      "sample lies within 10% of the rail that the pattern names.\n\n",
                      flop_count, full.bench.samples);
 
   out << "### Nets and parasitics\n\n";
-  out << "The SPEF that OpenSTA reads and the deck's resistors and capacitors are written from one table of nets.\n\n";
-  out << table_row({"net", "driver", "loads", "wire capacitance (fF)", "resistors (ohm)"}) << table_rule(5);
+  out << "The SPEF that OpenSTA reads and the deck's resistors and capacitors are written from one table of nets. The "
+         "load inverter's output net is in the deck alone, and in the deck its A pin hangs from q3's port node through "
+         "a zero-volt source, vload.\n\n";
+  out << table_row({"net", "driver", "loads", "wire capacitance (fF)", "resistors (ohm)", "read by"}) << table_rule(6);
   for (const auto& net : r.nets)
     out << table_row({net.name, spef_node(net, net.driver), node_list(net, net.loads), fmt::format("{:g}", net.wire_capacitance() * ff),
-                      resistors(net)});
+                      resistors(net), net.ngspice_only ? "ngspice" : "ngspice and OpenSTA"});
+
+  // LOAD
+  out << "\n### Load on FF3.Q\n\n";
+  out << "The load inverter's input capacitance is the charge through vload over a Q3 rise divided by the supply. The "
+         "charge is integrated from a quarter period before the first edge in the power window that makes Q3 rise to a "
+         "quarter period before the next edge, so Q3 is settled at both ends. Each pattern's OpenSTA session takes its own "
+         "run's figure, and report_net must give q3 a total capacitance of its SPEF wire capacitance and that pin load.\n\n";
+  out << table_row({"pattern", "window (ns)", "charge (fC)", "capacitance (fF)", "set_load -pin_load (library units)",
+                    "q3 wire (fF)", "q3 total in report_net (fF)"});
+  out << table_rule(7);
+  const double q3_wire = output_net(r.nets).wire_capacitance();
+  for (const auto& o : r.outcomes) {
+    const Window w = load_window(o.pattern);
+    out << table_row({o.pattern.name, fmt::format("{:g} to {:g}", w.from * 1e9, w.to * 1e9), fixed(o.bench.load_charge * 1e15, 4),
+                      fixed(o.bench.load * ff, 4), fmt::format("{:.9g}", o.settings.output_load), fmt::format("{:g}", q3_wire * ff),
+                      fixed(o.sta.load[flop_count - 1] / library_capacitance(1.0, r.units) * ff, 4)});
+  }
 
   // POWER
   out << "\n## Power\n\n";
@@ -209,15 +232,16 @@ std::string register_report(const CheckResult& r, const std::string& command, co
          "capacitance, averages the two edges and multiplies by the output's transitions per second. The Q fall table is "
          "therefore read at the CK fall slew, although Q falls on a CK rise.\n";
   out << "- The load of the Q arc's power and of switching is the net's pin capacitance plus the SPEF's wire "
-         "capacitance, with the larger of an input pin's rise and fall capacitance.\n";
-  out << "- Of two libraries that hold the same cell, the instances link to the one read first, but every later read "
-         "library that holds the cell becomes its cell for delay and power, so timing and power use the one read last. "
-         "Each remap also compares the two cells' arcs and warns about every arc that one lacks (the kit's dfxtp_1 has "
-         "setup, hold and width arcs that the written Liberty lacks), so no order of reading the whole kit Liberty with "
-         "the written one is free of warnings. The check therefore gives OpenSTA the kit's Liberty header and its "
-         "inv_1 cell alone, written as they stand, and the written Liberty is the only one that holds dfxtp_1.\n";
+         "capacitance, with the larger of an input pin's rise and fall capacitance. On q3 the pin capacitance is the "
+         "pin load set on the port.\n";
+  out << "- Of two libraries that hold the same cell, the instances link to the one read first, but timing and power use "
+         "the one read last, and each remap warns about every arc that one cell lacks (the kit's dfxtp_1 has setup, hold and "
+         "width arcs that the written Liberty lacks). The kit ships typical tables at 1.8 V only, so the check reads no kit "
+         "Liberty at all, and the load inverter stands in OpenSTA as a pin load on the port.\n";
 
   out << "\n## Library links\n\n";
+  out << fmt::format("Every session read the Liberty under test alone, library {} ({}), and linked every instance to it.\n\n",
+                     library.name, fs::proximate(library.file).string());
   out << table_row({"instance", "cell", "library", "file"}) << table_rule(4);
   for (const auto& link : full.sta.links)
     out << table_row({link.instance, link.cell, link.library, fs::proximate(link.file).string()});

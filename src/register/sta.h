@@ -16,12 +16,12 @@ namespace fs = std::filesystem;
 // Each session is sta on a generated settings file that sets the zeflop array and sources a
 // script of sta/; its output is kept beside the settings as SESSION.log
 struct StaSettings {
-  fs::path liberty;              // the written Liberty, for the flops
-  fs::path inverter_liberty;     // the kit's inv_1 alone
+  fs::path liberty;              // the written Liberty, the only one read
   fs::path verilog, spef, sdf;   // sdf: written by a power session, read by the SDF session
   double period = 0;             // ns
   double clock_rise = 0, clock_fall = 0, data_rise = 0, data_fall = 0;   // ns
   double activity = 0;           // D's transitions per clock period
+  double output_load = 0;        // library units, set_load -pin_load on FF3.Q's port
 };
 
 std::string settings_tcl(const StaSettings& settings, const fs::path& script);
@@ -33,6 +33,10 @@ struct InstancePower {
 
 struct StaLink {
   std::string instance, cell, library, file;
+};
+
+struct StaLibrary {
+  std::string name, file;
 };
 
 struct StaPath {
@@ -47,6 +51,7 @@ struct StaReport {
   std::array<double, flop_count> data_rise{}, data_fall{};    // ns, slews at each flop's D
   std::array<double, flop_count> load{};                       // pF, each flop's Q net, the larger of rise and fall
   std::vector<StaLink> links;
+  std::vector<StaLibrary> libraries;                           // every library the session read
   int unannotated = -1, partially_unannotated = -1;            // drivers without parasitics
   int sdf_not_annotated = -1;                                  // arcs the SDF left unannotated
 };
@@ -58,8 +63,5 @@ StaReport parse_sta_output(const std::string& text, const std::vector<std::strin
 // Runs one session in folder and parses its output
 StaReport run_sta(const std::string& session, const StaSettings& settings, const fs::path& script, const fs::path& folder,
                   const std::vector<std::string>& sections);
-
-// The library header of a Liberty and the named cells alone, as written
-std::string liberty_subset(const fs::path& liberty, const std::vector<std::string>& cells);
 
 }  // namespace zeflop::shift_register

@@ -9,7 +9,7 @@ The first sample is sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 (tt models, 1.8 V, 
 Two commands do all the work, from the project's root:
 
 ```
-make lib     # extract, characterise dfxtp_1, sweep and fit the devices, predict dfxtp_1's energies and leakage at unseen supplies, run the thesis bench at 1.8, 1.6 and 1.4 V and the register check, map a design, sign off; then dfxtp_1 at the DVFS corners and their sign-off
+make lib     # extract, characterise dfxtp_1, sweep and fit the devices, predict dfxtp_1's energies and leakage at unseen supplies, run the thesis bench at 1.8, 1.6 and 1.4 V and the register check at every corner, map a design, sign off; then dfxtp_1 at the DVFS corners and their sign-off
 make test    # build and run the unit and bench tests with ctest
 ```
 
@@ -51,9 +51,9 @@ Every deck loads the FET models of its process section of the kit's libs.tech/co
 | `make thesis` | the whole thesis method on dfxtp_1 (six supplies, two clock points), reports/dfxtp_1_thesis.md and its plots |
 | `make thesis-dvfs-sample` | the thesis bench at 1.6 and 1.4 V with no Vmin search; `make lib` and CI run it, and `ThesisPower.AgainstTheDvfsLibrariesAtOnePointSixAndOnePointFour` holds its P_clk/f and P_toggle/f at a settled clock within 2% of the DVFS libraries |
 | `zeflop register --lib FILE --corner C` | the 4-bit register check on a written Liberty (below); `--report` writes its Markdown report |
-| `make register` | the register check on the built Liberty; it fails when a gate misses |
+| `make register` | the register check on the built Liberty of every committed corner (tt_025C_1v80 and the DVFS corners), one part `make register-CORNER` each; it fails when a gate misses at any corner |
 | `make check-mapping MAPPED="FILES"` | maps a small design onto each written Liberty with Yosys (below) |
-| `make reports` | renews the committed reports from the last `make lib`, whose tables are then all cache hits |
+| `make reports` | renews the committed reports from the last `make lib`, whose tables are then all cache hits; `make register-reports` renews the register reports alone |
 | `make step-study` | the transient step study of every bench (outside CI): rewrites decks/steps.toml and reports/step_study.md |
 | `make bench` | from empty caches (outside CI), dfxtp_1 at tt_025C_1v80 before the toggle bench (the 27-slot arc bench at every load) and after it, with the CPU per bench and per slot of the 27-slot transient, and the toggle bench's points through the engine, as one ngspice process a point, and as one process a point that loads the whole tt section of the kit's model library: reports/benchmark.md |
 | `zeflop pending [FILE]` | prints the pending list and fails on a gate row, a garbled row or a folder |
@@ -108,15 +108,20 @@ otherwise.
 ## Register check
 
 The register check compares OpenSTA with ngspice on four extracted dfxtp_1 in a chain, each on its
-own supply. ngspice runs the transistor-level register with the wire parasitics of a SPEF that the
-check writes from the same table of nets, at D changing on one cycle in eight (12.5%) and on every
-cycle (100%). OpenSTA reads the written Liberty, the gate-level register and that SPEF, gets the
-CK and D slews measured at the flop pins, and reports the four flops' power and the CK-to-D
-arrivals. Two accuracy gates fail the check: power within 10% of ngspice at both activities, and
-each of the six arrivals within 10%. OpenSTA then writes SDF, a second session reads it back and
-must give the same arrivals within 0.1 ps. Any OpenSTA warning fails the check. A hand calculation
-rebuilds the 100% power from the Liberty tables at OpenSTA's own slews and loads and must agree
-within 0.5% in each component.
+own supply, at every corner whose library is committed. ngspice runs the transistor-level register
+with the wire parasitics of a SPEF that the check writes from the same table of nets, at D changing
+on one cycle in eight (12.5%) and on every cycle (100%). Its clock and data drivers and the load
+inverter on FF3.Q are kit inv_1 at the corner's supply. OpenSTA reads the written Liberty alone and
+a gate-level netlist of the four flops, in which FF3.Q's net ends at an output port, because the
+kit ships inv_1 tables at 1.8 V only. It gets the CK and D slews measured at the flop pins and, as
+a pin load on that port, the load inverter's input capacitance, measured in the same run as the
+charge through a zero-volt source in series with its A pin over a Q3 rise, divided by the supply.
+OpenSTA reports the four flops' power and the CK-to-D arrivals. Two accuracy gates fail the check:
+power within 10% of ngspice at both activities, and each of the six arrivals within 10%. OpenSTA
+then writes SDF, a second session reads it back and must give the same arrivals within 0.1 ps. Any
+OpenSTA warning, a second library or an instance linked elsewhere, and a q3 whose total capacitance
+in report_net lacks the pin load fail the check. A hand calculation rebuilds the 100% power from the
+Liberty tables at OpenSTA's own slews and loads and must agree within 0.5% in each component.
 
 ## Mapping check
 
