@@ -1,10 +1,10 @@
 # 4-bit register of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80
 
-Made by `zeflop register --lib build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib --corner tt_025C_1v80 --jobs 8 --report reports/register_tt_025C_1v80.md` at commit e5a3fc1. Every figure below is from that run.
+Made by `zeflop register --lib build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib --corner tt_025C_1v80 --jobs 3 --report reports/register_tt_025C_1v80.md` at commit 922a46a. Every figure below is from that run.
 
-The register is four extracted sky130_fd_sc_hd__dfxtp_1 in a chain (FF0.Q to FF1.D and so on), each on its own supply source, so that each flop's supply current is measured alone. An ideal clock source drives the CK pins through two kit sky130_fd_sc_hd__inv_1 (extracted netlist), an ideal pattern source drives FF0.D through a third, and FF3.Q loads a fourth. The drivers and the load inverter share a supply of their own. ngspice power is each flop's supply current times VDD, averaged over whole pattern repeats and summed over the four flops.
+The register is four extracted sky130_fd_sc_hd__dfxtp_1 in a chain (FF0.Q to FF1.D and so on), each on its own supply source at the corner's 1.80 V, so that each flop's supply current is measured alone. An ideal clock source drives the CK pins through two kit sky130_fd_sc_hd__inv_1 (extracted netlist), an ideal pattern source drives FF0.D through a third, and a fourth hangs at the end of FF3.Q's net as its load. The drivers and the load inverter share a supply of their own, also at 1.80 V. ngspice power is each flop's supply current times VDD, averaged over whole pattern repeats and summed over the four flops.
 
-OpenSTA reads the same register as a gate-level netlist of the four flops and the load inverter, with the written Liberty for the flops and the kit's inverter. Its clock is ideal and D comes from an input port wired to FF0.D, so the netlist leaves out the clock inverters and the data driver. The slews that ngspice measures at the flop pins are given to OpenSTA, the CK slews through set_clock_transition and D's through set_input_transition.
+OpenSTA reads one Liberty, the one under test (build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib, library zeflop_extracted_tt_025C_1v80), and a gate-level netlist of the four flops alone, in which FF3.Q's net q3 ends at an output port. Its clock is ideal and D comes from an input port wired to FF0.D, so the netlist leaves out the clock inverters and the data driver. The slews that ngspice measures at the flop pins are given to OpenSTA, the CK slews through set_clock_transition and D's through set_input_transition. The load inverter is given as set_load -pin_load on the port q3, at its input capacitance measured in the same run (2.4233 fF at 100%, below).
 
 ## Bench
 
@@ -15,23 +15,32 @@ OpenSTA reads the same register as a gate-level netlist of the four flops and th
 | patterns | D changes on one cycle in eight (12.5%) and on every cycle (100%) | the two data activities of the power gate |
 | flush | D holds 0 for the first 6 edges | every flop holds a defined value before the pattern starts |
 | window | 16 periods from a quarter period before edge 14 | whole pattern repeats (at 12.5% two repeats of eight cycles, one rise and one fall of every D), after FF3 has toggled in the pattern |
-| transient step | tran 5p | as the other benches have it, until the step study |
+| transient step | at most 2.5 ps, ngspice's defaults | the step study's setting of the register bench in decks/steps.toml |
 
 Q of every flop is read back just before every edge from edge 4 on (104 samples a run), and every sample lies within 10% of the rail that the pattern names.
 
 ### Nets and parasitics
 
-The SPEF that OpenSTA reads and the deck's resistors and capacitors are written from one table of nets.
+The SPEF that OpenSTA reads and the deck's resistors and capacitors are written from one table of nets. The load inverter's output net is in the deck alone, and in the deck its A pin hangs from q3's port node through a zero-volt source, vload.
 
-| net | driver | loads | wire capacitance (fF) | resistors (ohm) |
-|---|---|---|---|---|
-| clk | clk | ff0:CLK, ff1:CLK, ff2:CLK, ff3:CLK | 8 | 25, 10, 25, 10, 25, 10, 25, 10 |
-| d | d | ff0:D | 1 | 10, 10 |
-| q0 | ff0:Q | ff1:D | 1.5 | 10, 10, 10 |
-| q1 | ff1:Q | ff2:D | 1.5 | 10, 10, 10 |
-| q2 | ff2:Q | ff3:D | 1.5 | 10, 10, 10 |
-| q3 | ff3:Q | load:A | 1.5 | 10, 10, 10 |
-| q_bar | load:Y | q_bar | 0.5 | 10, 10 |
+| net | driver | loads | wire capacitance (fF) | resistors (ohm) | read by |
+|---|---|---|---|---|---|
+| clk | clk | ff0:CLK, ff1:CLK, ff2:CLK, ff3:CLK | 8 | 25, 10, 25, 10, 25, 10, 25, 10 | ngspice and OpenSTA |
+| d | d | ff0:D | 1 | 10, 10 | ngspice and OpenSTA |
+| q0 | ff0:Q | ff1:D | 1.5 | 10, 10, 10 | ngspice and OpenSTA |
+| q1 | ff1:Q | ff2:D | 1.5 | 10, 10, 10 | ngspice and OpenSTA |
+| q2 | ff2:Q | ff3:D | 1.5 | 10, 10, 10 | ngspice and OpenSTA |
+| q3 | ff3:Q | q3 | 1.5 | 10, 10, 10 | ngspice and OpenSTA |
+| q_bar | load:Y | q_bar | 0.5 | 10, 10 | ngspice |
+
+### Load on FF3.Q
+
+The load inverter's input capacitance is the charge through vload over a Q3 rise divided by the supply. The charge is integrated from a quarter period before the first edge in the power window that makes Q3 rise to a quarter period before the next edge, so Q3 is settled at both ends. Each pattern's OpenSTA session takes its own run's figure, and report_net must give q3 a total capacitance of its SPEF wire capacitance and that pin load.
+
+| pattern | window (ns) | charge (fC) | capacitance (fF) | set_load -pin_load (library units) | q3 wire (fF) | q3 total in report_net (fF) |
+|---|---|---|---|---|---|---|
+| 12.5% | 103 to 107 | 4.3625 | 2.4236 | 0.0024236 | 1.5 | 3.9236 |
+| 100% | 63 to 67 | 4.3619 | 2.4233 | 0.00242326111 | 1.5 | 3.9233 |
 
 ## Power
 
@@ -39,15 +48,15 @@ OpenSTA's figures are the sum of the four flops' report_power, with set_power_ac
 
 | pattern | ngspice (uW) | OpenSTA internal (uW) | switching (uW) | leakage (pW) | OpenSTA total (uW) | error | gate (10%) |
 |---|---|---|---|---|---|---|---|
-| 12.5% | 46.731 | 46.109 | 0.703 | 61.06 | 46.812 | +0.17% | pass |
-| 100% | 85.493 | 80.032 | 5.621 | 61.06 | 85.653 | +0.19% | pass |
+| 12.5% | 46.731 | 46.109 | 0.704 | 61.06 | 46.814 | +0.18% | pass |
+| 100% | 85.493 | 80.032 | 5.634 | 61.06 | 85.667 | +0.20% | pass |
 
 Per flop, in uW:
 
 | pattern | FF0 ngspice | FF0 OpenSTA | FF1 ngspice | FF1 OpenSTA | FF2 ngspice | FF2 OpenSTA | FF3 ngspice | FF3 OpenSTA |
 |---|---|---|---|---|---|---|---|---|
-| 12.5% | 11.677 | 11.697 | 11.674 | 11.695 | 11.674 | 11.695 | 11.705 | 11.724 |
-| 100% | 21.326 | 21.366 | 21.306 | 21.351 | 21.306 | 21.351 | 21.556 | 21.585 |
+| 12.5% | 11.677 | 11.697 | 11.674 | 11.695 | 11.674 | 11.695 | 11.705 | 11.726 |
+| 100% | 21.326 | 21.366 | 21.306 | 21.351 | 21.306 | 21.351 | 21.556 | 21.599 |
 
 ## Arrivals
 
@@ -82,7 +91,7 @@ Each flop's OpenSTA power is rebuilt from the Liberty tables with OpenSTA's own 
 | ff0 | 45.74 / 16.82 | 3.3295 | 10.3161 | 9.0592 | 0.6424 | 20.0178 / 20.0178 | -0.0000% | 1.3484 / 1.3484 | -0.0000% | 15.2653 / 15.2653 | -0.0000% |
 | ff1 | 50.92 / 28.94 | 3.3295 | 10.3161 | 9.0592 | 0.6271 | 20.0025 / 20.0025 | -0.0000% | 1.3484 / 1.3484 | -0.0000% | 15.2653 / 15.2653 | -0.0000% |
 | ff2 | 50.92 / 28.94 | 3.3295 | 10.3161 | 9.0592 | 0.6271 | 20.0025 / 20.0025 | -0.0000% | 1.3484 / 1.3484 | -0.0000% | 15.2653 / 15.2653 | -0.0000% |
-| ff3 | 50.92 / 28.94 | 3.8900 | 10.3161 | 9.0662 | 0.6271 | 20.0094 / 20.0094 | -0.0000% | 1.5755 / 1.5755 | +0.0000% | 15.2653 / 15.2653 | -0.0000% |
+| ff3 | 50.92 / 28.94 | 3.9233 | 10.3161 | 9.0665 | 0.6271 | 20.0097 / 20.0097 | -0.0000% | 1.5889 / 1.5889 | +0.0000% | 15.2653 / 15.2653 | -0.0000% |
 
 The CK slews are those set on the clock (189.80 ps rise, 71.76 ps fall). A factor of 2 in one activity moves its part by the whole part, so the tolerance must lie below the smallest part's share of its component. That is D internal power, 3.13% of the internal power, so we compare every component within 0.5%. The hand calculation reads OpenSTA's figures to nine digits, so rounding stays far below that.
 
@@ -91,10 +100,12 @@ The CK slews are those set on the clock (189.80 ps rise, 71.76 ps fall). A facto
 - set_power_activity -activity counts transitions per clock period (of the fastest clock when none is named), so one D change on one cycle in eight is 0.125 and a change on every cycle is 1.0. The duty is the probability of the high level, 0.5 here. A register's Q takes D's activity and duty.
 - An input pin's internal power reads each edge's table at the pin's own slew of that edge, averages the two edges and multiplies by the pin's transitions per second and the when string's probability. For a pin on an ideal clock the slew is the clock's set_clock_transition of that edge, not a propagated one.
 - An output pin's internal power reads each output edge's table at the related pin's slew of the matching edge for a positive-unate or non-unate arc (the opposite edge for a negative-unate one) and the output's total net capacitance, averages the two edges and multiplies by the output's transitions per second. The Q fall table is therefore read at the CK fall slew, although Q falls on a CK rise.
-- The load of the Q arc's power and of switching is the net's pin capacitance plus the SPEF's wire capacitance, with the larger of an input pin's rise and fall capacitance.
-- Of two libraries that hold the same cell, the instances link to the one read first, but every later read library that holds the cell becomes its cell for delay and power, so timing and power use the one read last. Each remap also compares the two cells' arcs and warns about every arc that one lacks (the kit's dfxtp_1 has setup, hold and width arcs that the written Liberty lacks), so no order of reading the whole kit Liberty with the written one is free of warnings. The check therefore gives OpenSTA the kit's Liberty header and its inv_1 cell alone, written as they stand, and the written Liberty is the only one that holds dfxtp_1.
+- The load of the Q arc's power and of switching is the net's pin capacitance plus the SPEF's wire capacitance, with the larger of an input pin's rise and fall capacitance. On q3 the pin capacitance is the pin load set on the port.
+- Of two libraries that hold the same cell, the instances link to the one read first, but timing and power use the one read last, and each remap warns about every arc that one cell lacks (the kit's dfxtp_1 has setup, hold and width arcs that the written Liberty lacks). The kit ships typical tables at 1.8 V only, so the check reads no kit Liberty at all, and the load inverter stands in OpenSTA as a pin load on the port.
 
 ## Library links
+
+Every session read the Liberty under test alone, library zeflop_extracted_tt_025C_1v80 (build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib), and linked every instance to it.
 
 | instance | cell | library | file |
 |---|---|---|---|
@@ -102,14 +113,13 @@ The CK slews are those set on the clock (189.80 ps rise, 71.76 ps fall). A facto
 | ff1 | sky130_fd_sc_hd__dfxtp_1 | zeflop_extracted_tt_025C_1v80 | build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib |
 | ff2 | sky130_fd_sc_hd__dfxtp_1 | zeflop_extracted_tt_025C_1v80 | build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib |
 | ff3 | sky130_fd_sc_hd__dfxtp_1 | zeflop_extracted_tt_025C_1v80 | build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib |
-| load | sky130_fd_sc_hd__inv_1 | sky130_fd_sc_hd__tt_025C_1v80 | build/register/tt_025C_1v80/inv_1.lib |
 
 ## Benchmark
 
-Figures of the last check whose 2 ngspice tables all started from an empty cache, run with --jobs 8. CPU time is that of the child processes as the operating system counts it.
+Figures of the last check whose 2 ngspice tables all started from an empty cache, run with --jobs 3. CPU time is that of the child processes as the operating system counts it.
 
 | figure | value |
 |---|---|
-| ngspice CPU time (s) | 50.6 |
-| OpenSTA CPU time (s) | 0.2 |
-| wall time (s) | 65.7 |
+| ngspice CPU time (s) | 43.1 |
+| OpenSTA CPU time (s) | 0.1 |
+| wall time (s) | 22.3 |
