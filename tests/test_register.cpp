@@ -105,6 +105,19 @@ TEST(RegisterPattern, EveryCycleToggles) {
     for (int k = 0; k < flop_count; ++k) EXPECT_NE(output_after(k, m, 1), output_after(k, m - 1, 1));
 }
 
+// FF0.D's phase against CK at FF0: an eighth of the period after the rise and before the next, just
+// inside and past both limits; 53 ps, as the 0.5 ns source delay gave at 1.2 V, fails
+TEST(RegisterPattern, DataPhaseAwayFromTheClockEdges) {
+  EXPECT_EQ(data_phase_problem(0.51e-9), "");
+  EXPECT_EQ(data_phase_problem(3.49e-9), "");
+  EXPECT_TRUE(contains(data_phase_problem(0.49e-9), "FF0.D moves 490.0 ps after CK"));
+  EXPECT_NE(data_phase_problem(3.51e-9), "");
+  EXPECT_NE(data_phase_problem(53e-12), "");
+  EXPECT_NE(data_phase_problem(-0.2e-9), "");
+  EXPECT_NE(data_phase_problem(NAN), "");
+  EXPECT_EQ(data_phase_problem(data_delay), "");
+}
+
 // ONE DESCRIPTION OF THE PARASITICS
 TEST(RegisterNets, SpefAndDeckAgree) {
   auto nets = register_nets();

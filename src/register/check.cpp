@@ -192,6 +192,8 @@ CheckResult run_check(const CheckOptions& o) {
   // GATES
   auto fail = [&](const std::string& line) { r.failures.push_back(line); };
   for (const auto& out : r.outcomes)
+    if (auto problem = data_phase_problem(out.bench.data_phase); !problem.empty()) fail("at " + out.pattern.name + ": " + problem);
+  for (const auto& out : r.outcomes)
     if (!out.power.pass()) fail("gate missed: " + describe(out.power, 1e6, "uW", 3));
 
   for (int k = 1; k < flop_count; ++k) {

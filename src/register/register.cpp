@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <map>
 #include <set>
 #include <stdexcept>
@@ -373,6 +374,13 @@ spice::Table bench_table(const cell::Setup& setup, const fs::path& inverter_netl
   table.vars["measures"] = m;
   table.points = {{}};
   return table;
+}
+
+std::string data_phase_problem(double phase) {
+  if (std::isfinite(phase) && phase >= data_margin && phase <= period - data_margin) return "";
+  return fmt::format("FF0.D moves {:.1f} ps after CK at FF0, not between {:.0f} ps and {:.0f} ps, so FF0 may capture it "
+                     "inside its setup or hold window",
+                     phase * 1e12, data_margin * 1e12, (period - data_margin) * 1e12);
 }
 
 double mean(const std::array<double, flop_count>& values) {

@@ -66,7 +66,11 @@ std::string write_verilog();
 // changes after edge flush_edges - 1 and every `every` edges after it; power is averaged over
 // window_edges periods from a quarter period before edge window_first
 constexpr double period = 4e-9;
-constexpr double data_delay = 0.5e-9;   // FF0.D's pattern source moves this long after the clock source
+// FF0.D's pattern source moves this long after the clock source. The two clock inverters delay CK
+// by nearly 0.5 ns at 1.2 V, so a source 0.5 ns after the clock's put FF0.D inside FF0's hold
+// window (53 ps after CK, measured) and pushed its CK to Q out by about 0.37 ns
+constexpr double data_delay = 3 * period / 8;
+constexpr double data_margin = period / 8;   // FF0.D moves at least this long after CK at FF0 and before the next
 constexpr double source_edge = 20e-12;  // 0 to 100% of the ideal clock and pattern sources
 constexpr int flush_edges = 6;
 constexpr int window_first = 14;
@@ -119,6 +123,10 @@ double load_capacitance(double charge, double vdd);
 BenchResult read_bench(const spice::Values& values, const Pattern& pattern, double vdd);
 
 double mean(const std::array<double, flop_count>& values);
+
+// Why FF0.D's phase against CK at FF0 is not usable (within data_margin of either CK rise, or
+// not finite); empty when it is
+std::string data_phase_problem(double phase);
 
 // GATES
 struct Comparison {
