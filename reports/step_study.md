@@ -1,6 +1,6 @@
 # Transient step study of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80
 
-Made by `zeflop step-study --jobs 8 --report reports/step_study.md` at commit acc0344. Every figure below is from that run.
+Made by `zeflop step-study --jobs 4 --report reports/step_study.md` at commit c6a0246. Every figure below is from that run.
 
 Each bench runs its study points at a reference cap of 1 ps on the transient step and at every candidate setting, where a setting caps the step at a fraction of the bench's input ramp (its 0 to 100% time) and at most at a ceiling, and sets ngspice's truncation-error control: its defaults, or a tighter reltol, chgtol and trtol. ngspice's default chgtol of 1e-14 C is above the charges on a cell's nodes, so at the defaults the cap rather than the error control sets the steps; the reference runs at the defaults. A candidate passes when every delay and slew stays within 0.1 ps or 0.1% of the reference, whichever is larger, and every event energy (or charge) within 0.2%. The bench takes the passing candidate with the fewest time points over its study points, and decks/steps.toml holds the choice. The arc bench (every event of the booking in 27 slots, run at one load per slew) and the toggle bench (the events that toggle Q, run over the whole grid) take both ends of the slew and load axes and the middle of both as study points, each in the 8 ns slot and again in a 24 ns slot (the 1.2 V corner's), so that a setting's cost counts the long quiet stretches of the DVFS corners; the held, data-while-low and history benches run at the fastest slew with the smallest load, the slowest with the largest and the middle of both. The worst error is the largest over every figure, as a share of its bound (1 is the bound).
 
@@ -250,6 +250,47 @@ The reference runs 2017680 time points. The next cheaper candidate (1 of the ram
 | 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 235770 | 0.131 | first, point 2 | yes |
 | 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 231065 | 0.132 | first, point 2 | yes |
 
+## full_rate
+
+The reference runs 360384 time points. The next cheaper candidate (1 of the ramp, at most 20 ps, error control ngspice's defaults) misses on cycles, point 0 at 1.27 times its bound.
+
+| fraction of the ramp | ceiling (ps) | error control | time points | worst error (share of bound) | worst figure | passes |
+|---|---|---|---|---|---|---|
+| 1/16 | 1 | ngspice's defaults | 360384 | 0 | cycles, point 0 | yes |
+| 1/16 | 2 | ngspice's defaults | 235584 | 0.0214 | cycles, point 0 | yes |
+| 1/16 | 5 | ngspice's defaults | 163584 | 0.0202 | cycles, point 0 | yes |
+| 1/16 | 10 | ngspice's defaults | 139584 | 0.183 | cycles, point 0 | yes |
+| 1/16 | 20 | ngspice's defaults | 130995 | 0.296 | cycles, point 0 | yes |
+| 1/16 | 50 | ngspice's defaults | 127395 | 0.521 | cycles, point 0 | yes |
+| 1/8 | 1 | ngspice's defaults | 360384 | 0 | cycles, point 0 | yes |
+| 1/8 | 2 | ngspice's defaults | 180384 | 0.0986 | cycles, point 0 | yes |
+| 1/8 | 5 | ngspice's defaults | 105984 | 0.0932 | cycles, point 0 | yes |
+| 1/8 | 10 | ngspice's defaults | 81984 | 0.183 | cycles, point 0 | yes |
+| 1/8 | 20 | ngspice's defaults | 69984 | 1.27 | cycles, point 0 | no |
+| 1/8 | 50 | ngspice's defaults | 65094 | 1.07 | cycles, point 0 | no |
+| 1/4 | 1 | ngspice's defaults | 360384 | 0 | cycles, point 0 | yes |
+| 1/4 | 2 | ngspice's defaults | 180384 | 0.0986 | cycles, point 0 | yes |
+| 1/4 | 5 | ngspice's defaults | 77184 | 0.0202 | cycles, point 0 | yes |
+| 1/4 | 10 | ngspice's defaults | 53184 | 0.183 | cycles, point 0 | yes |
+| 1/4 | 20 | ngspice's defaults | 41184 | 1.27 | cycles, point 0 | no |
+| 1/4 | 50 | ngspice's defaults | 33984 | 0.61 | cycles, point 0 | yes, chosen |
+| 1 | 1 | ngspice's defaults | 360384 | 0 | cycles, point 0 | yes |
+| 1 | 2 | ngspice's defaults | 180384 | 0.0986 | cycles, point 0 | yes |
+| 1 | 5 | ngspice's defaults | 72384 | 0.0202 | cycles, point 0 | yes |
+| 1 | 10 | ngspice's defaults | 36384 | 0.501 | cycles, point 0 | yes |
+| 1 | 20 | ngspice's defaults | 19584 | 1.27 | cycles, point 0 | no |
+| 1 | 50 | ngspice's defaults | 12384 | 1.26 | cycles, point 0 | no |
+| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 60639 | 0.00713 | cycles, point 0 | yes |
+| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 45856 | 0.00563 | cycles, point 0 | yes |
+| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 40261 | 0.00563 | cycles, point 0 | yes |
+| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 38583 | 0.00778 | cycles, point 0 | yes |
+| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 37723 | 0.00755 | cycles, point 0 | yes |
+| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 75368 | 0.012 | cycles, point 0 | yes |
+| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 61055 | 0.00923 | cycles, point 0 | yes |
+| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 55452 | 0.0114 | cycles, point 0 | yes |
+| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 53874 | 0.0188 | cycles, point 0 | yes |
+| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 53094 | 0.0101 | cycles, point 0 | yes |
+
 ## leakage
 
 The reference runs 80256 time points.
@@ -298,39 +339,39 @@ The reference runs 124518 time points. The next cheaper candidate (1/4 of the ra
 | fraction of the ramp | ceiling (ps) | error control | time points | worst error (share of bound) | worst figure | passes |
 |---|---|---|---|---|---|---|
 | 1/16 | 1 | ngspice's defaults | 124518 | 0 | power, point 0 | yes |
-| 1/16 | 2 | ngspice's defaults | 99718 | 0.0849 | data fall, point 0 | yes |
-| 1/16 | 5 | ngspice's defaults | 99718 | 0.0849 | data fall, point 0 | yes |
-| 1/16 | 10 | ngspice's defaults | 99718 | 0.0849 | data fall, point 0 | yes |
-| 1/16 | 20 | ngspice's defaults | 99718 | 0.0849 | data fall, point 0 | yes |
-| 1/16 | 50 | ngspice's defaults | 99718 | 0.0849 | data fall, point 0 | yes |
+| 1/16 | 2 | ngspice's defaults | 99718 | 0.0865 | data fall, point 0 | yes |
+| 1/16 | 5 | ngspice's defaults | 99718 | 0.0865 | data fall, point 0 | yes |
+| 1/16 | 10 | ngspice's defaults | 99718 | 0.0865 | data fall, point 0 | yes |
+| 1/16 | 20 | ngspice's defaults | 99718 | 0.0865 | data fall, point 0 | yes |
+| 1/16 | 50 | ngspice's defaults | 99718 | 0.0865 | data fall, point 0 | yes |
 | 1/8 | 1 | ngspice's defaults | 124518 | 0 | power, point 0 | yes |
-| 1/8 | 2 | ngspice's defaults | 62518 | 0.468 | data fall, point 0 | yes |
-| 1/8 | 5 | ngspice's defaults | 50118 | 0.844 | data fall, point 0 | yes |
-| 1/8 | 10 | ngspice's defaults | 50118 | 0.844 | data fall, point 0 | yes |
-| 1/8 | 20 | ngspice's defaults | 50118 | 0.844 | data fall, point 0 | yes |
-| 1/8 | 50 | ngspice's defaults | 50118 | 0.844 | data fall, point 0 | yes, chosen |
+| 1/8 | 2 | ngspice's defaults | 62518 | 0.472 | data fall, point 0 | yes |
+| 1/8 | 5 | ngspice's defaults | 50118 | 0.851 | data fall, point 0 | yes |
+| 1/8 | 10 | ngspice's defaults | 50118 | 0.851 | data fall, point 0 | yes |
+| 1/8 | 20 | ngspice's defaults | 50118 | 0.851 | data fall, point 0 | yes |
+| 1/8 | 50 | ngspice's defaults | 50118 | 0.851 | data fall, point 0 | yes, chosen |
 | 1/4 | 1 | ngspice's defaults | 124518 | 0 | power, point 0 | yes |
-| 1/4 | 2 | ngspice's defaults | 62518 | 0.468 | data fall, point 0 | yes |
+| 1/4 | 2 | ngspice's defaults | 62518 | 0.472 | data fall, point 0 | yes |
 | 1/4 | 5 | ngspice's defaults | 25318 | 3.68 | data fall, point 0 | no |
 | 1/4 | 10 | ngspice's defaults | 25318 | 3.68 | data fall, point 0 | no |
 | 1/4 | 20 | ngspice's defaults | 25318 | 3.68 | data fall, point 0 | no |
 | 1/4 | 50 | ngspice's defaults | 25318 | 3.68 | data fall, point 0 | no |
 | 1 | 1 | ngspice's defaults | 124518 | 0 | power, point 0 | yes |
-| 1 | 2 | ngspice's defaults | 62518 | 0.468 | data fall, point 0 | yes |
+| 1 | 2 | ngspice's defaults | 62518 | 0.472 | data fall, point 0 | yes |
 | 1 | 5 | ngspice's defaults | 25318 | 3.68 | data fall, point 0 | no |
 | 1 | 10 | ngspice's defaults | 12918 | 13.2 | data fall, point 0 | no |
-| 1 | 20 | ngspice's defaults | 6718 | 17.4 | data fall, point 0 | no |
-| 1 | 50 | ngspice's defaults | 6718 | 17.4 | data fall, point 0 | no |
-| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 91570 | 0.149 | data fall, point 0 | yes |
-| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 87923 | 0.149 | data fall, point 0 | yes |
-| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 87923 | 0.149 | data fall, point 0 | yes |
-| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 87923 | 0.149 | data fall, point 0 | yes |
-| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 87923 | 0.149 | data fall, point 0 | yes |
-| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 140214 | 0.155 | data fall, point 0 | yes |
-| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 137240 | 0.154 | data fall, point 0 | yes |
-| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 137240 | 0.154 | data fall, point 0 | yes |
-| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 137240 | 0.154 | data fall, point 0 | yes |
-| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 137240 | 0.154 | data fall, point 0 | yes |
+| 1 | 20 | ngspice's defaults | 6718 | 17.5 | data fall, point 0 | no |
+| 1 | 50 | ngspice's defaults | 6718 | 17.5 | data fall, point 0 | no |
+| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 95034 | 0.13 | data fall, point 0 | yes |
+| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 92107 | 0.134 | data fall, point 0 | yes |
+| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 92107 | 0.134 | data fall, point 0 | yes |
+| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 92107 | 0.134 | data fall, point 0 | yes |
+| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 92107 | 0.134 | data fall, point 0 | yes |
+| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 147566 | 0.122 | data fall, point 0 | yes |
+| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 144745 | 0.139 | data fall, point 0 | yes |
+| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 144745 | 0.139 | data fall, point 0 | yes |
+| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 144745 | 0.139 | data fall, point 0 | yes |
+| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 144745 | 0.139 | data fall, point 0 | yes |
 
 ## thesis
 
