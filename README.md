@@ -45,7 +45,7 @@ Every deck loads the FET models of its process section of the kit's libs.tech/co
 | `zeflop devices [--device NAME] [--corner tt_025C]` | sweeps nfet_01v8 and pfet_01v8_hvt at the widths of the six cells, fits the drive and off-current laws and plays them back (below); tables and fits go to build/devices/CORNER |
 | `make devices` | the device sweeps, fits and playback at tt_025C; it fails when the playback misses |
 | `make device-report` | the same with reports/devices_tt_025C.md and its plots (outside CI) |
-| `zeflop scaling [--cell CELL] [--corner C]` | dfxtp_1's energies per cycle and leakage at nine supplies, the scaling laws fitted on the training supplies and their prediction at the check supplies (fails on a miss past 5%); `--report` and `--plots` write the report; it needs `zeflop devices` first for the drive laws, and it sweeps the cell's own transistors for Cg(V), In and Ip (below) |
+| `zeflop scaling [--cell CELL] [--corner C]` | dfxtp_1's energies per cycle and leakage at nine supplies, the scaling laws fitted on the training supplies and their prediction at the check supplies (fails on a miss past 5%), and the full-rate run at 1.5 V (fails past 0.5%); `--csv` writes the figures, `--report` and `--plots` write the report; it needs `zeflop devices` first for the drive laws, and it sweeps the cell's own transistors for Cg(V), In and Ip (below) |
 | `make scaling` | the same at tt_025C_1v80, after `make devices`; `make lib` and CI run it |
 | `make scaling-report` | the same with reports/scaling_dfxtp_1.md and its plots (outside CI) |
 | `make thesis` | the whole thesis method on dfxtp_1 (six supplies, two clock points), reports/dfxtp_1_thesis.md and its plots |
@@ -108,10 +108,16 @@ that line or with one that does not match, because a file cut at a line end or i
 
 ## Supply scaling
 
-`zeflop scaling` runs dfxtp_1's arc bench at the grid point (CK slew 0.0531 ns, Q load 3.43 fF)
-and at the heaviest load, and its leakage bench in every state, at the training supplies 1.2, 1.4,
-1.6, 1.8 and 1.95 V and the check supplies 1.1, 1.3, 1.5 and 1.7 V. Each supply's slot comes from
-the same ladder as the library's. The clock-only and toggle energies per cycle are fitted as
+`zeflop scaling` measures dfxtp_1 at the training supplies 1.2, 1.4, 1.6, 1.8 and 1.95 V and the
+check supplies 1.1, 1.3, 1.5 and 1.7 V. Every supply is set up as a library at that supply would
+be. It takes the grid of the kit corner nearest in supply (of two equally near, the lower, so
+1.5 V takes ss_n40C_1v44), and its slot from the ladder at that grid's slowest slew and largest
+load. The arc bench then runs two points at the supply's slot, the light point (CK slew 0.0531 ns,
+Q load 3.43 fF) and the heavy point (93.85 fF, the largest load that every training supply's grid
+holds). Each slot's leakage is the median over the slot run's point and the two scaling points.
+The leakage bench runs every state.
+
+The clock-only and toggle energies per cycle are fitted as
 a Cg(V)/Cg(1.8) V^2 + b V max(0, V - Vtn - |Vtp|)^(alpha + 1), and each state's leakage as
 V (c_n In(V) + c_p Ip(V)), on the training supplies alone. Vtn, |Vtp| and alpha come from the
 device fits. Cg(V), In and Ip come from a sweep of each of the cell's transistors with the sizes
@@ -122,13 +128,26 @@ leaks 16% more than dfxtp_1's X0 (nfet_01v8) as drawn and 2.8 times X4 (pfet_01v
 supply must be within 5% of the simulation, with no absolute floor, and the command fails
 otherwise.
 
+Two further checks hold the figures themselves:
+
+- At 1.5 V a full-rate run (decks/full_rate.sp) toggles D on every cycle of a clock with half
+  periods of the supply's slot, at the light point's slews and load. Its energy per cycle, less
+  the mean state leakage, must agree with the toggle figure within 0.5%. The same run at half that
+  clock must agree with it within 0.1%, which shows the clock settled. The command fails
+  otherwise.
+- `--csv` writes every supply's figures (`make scaling` writes build/scaling/CELL.csv). The tests
+  hold the figures at 1.2, 1.4, 1.6 and 1.8 V within 0.2% of each written library's own sum at the
+  same point, read as OpenSTA reads it.
+
 ## Register check
 
 The register check compares OpenSTA with ngspice on four extracted dfxtp_1 in a chain, each on its
 own supply, at every corner whose library is committed. ngspice runs the transistor-level register
 with the wire parasitics of a SPEF that the check writes from the same table of nets, at D changing
 on one cycle in eight (12.5%) and on every cycle (100%). Its clock and data drivers and the load
-inverter on FF3.Q are kit inv_1 at the corner's supply. OpenSTA reads the written Liberty alone and
+inverter on FF3.Q are kit inv_1 at the corner's supply. FF0.D's source moves 3/8 of a period after
+the clock source, and the check fails when FF0.D moves within an eighth of a period of a CK rise at
+FF0, because at 1.2 V a 0.5 ns delay put FF0.D inside FF0's hold window. OpenSTA reads the written Liberty alone and
 a gate-level netlist of the four flops, in which FF3.Q's net ends at an output port, because the
 kit ships inv_1 tables at 1.8 V only. It gets the CK and D slews measured at the flop pins and, as
 a pin load on that port, the load inverter's input capacitance, measured in the same run as the
