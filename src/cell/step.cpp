@@ -199,7 +199,24 @@ std::vector<StudyBench> study_benches() {
   benches.push_back({"held", sequence("held", held_table), windows({"rise", "fall"})});
   benches.push_back({"data_low", sequence("data_low", data_low_table), windows({"clock_fall", "data", "clock_rise", "next_fall"})});
   benches.push_back({"history", sequence("history", history_table), windows({"first", "last"})});
-  benches.push_back({"full_rate", sequence("full_rate", full_rate_table), windows({"cycles"})});
+  // The full-rate bench runs at half periods of a DVFS supply's slot as well (16 ns at 1.5 V), and
+  // at the 8 ns slot alone a coarse setting passed that missed its 1 ps reference at 1.5 V by 0.32%
+  benches.push_back({"full_rate",
+                     [sequence](const Setup& s) {
+                       std::vector<spice::Table> tables;
+                       for (double slot : {s.slot, study_long_slot}) {
+                         Setup slotted = s;
+                         slotted.slot = slot;
+                         for (auto table : sequence("full_rate", full_rate_table)(slotted)) {
+                           table.name += fmt::format(".slot{:g}", slot * 1e9);
+                           tables.push_back(table);
+                         }
+                       }
+                       return tables;
+                     },
+                     [](const Setup& s, const spice::Table&, const spice::Values& values) {
+                       return std::vector<Figure>{{"cycles", -s.corner.vdd * value(values, "q_cycles"), false}};
+                     }});
 
   benches.push_back({"leakage", [](const Setup& s) { return std::vector<spice::Table>{leakage_table(s)}; },
                      [](const Setup& s, const spice::Table&, const spice::Values& values) {
