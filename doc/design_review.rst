@@ -264,9 +264,11 @@ and its handling of bad input. The plan was changed, and a reviewer read the cha
      - The cache key does not hold the version of the log checks.
      - fixed
      - The key holds a version of the log checks, and every entry carries its point count and the
-       SHA-256 of its value lines; an entry that does not match is removed and simulated again.
+       SHA-256 of its own key and its value lines, so that an entry copied under another key does
+       not match. An entry that does not match is removed and simulated again.
      - ``CacheKey.HoldsTheLogChecksVersion``, ``RunTables.ChangedCheckVersionMissesTheCache``,
-       ``RunTables.DamagedEntryIsSimulatedAgain``
+       ``RunTables.DamagedEntryIsSimulatedAgain``, ``Cache.EntryCopiedUnderAnotherKeyIsBad``,
+       ``RunTables.EntryCopiedUnderAnotherKeyIsSimulatedAgain``
    * - 17
      - A D pulse within one CLK-low phase flips the master twice and leaves Q unchanged, and no
        group books it.

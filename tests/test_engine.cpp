@@ -93,7 +93,7 @@ bool still_running(pid_t pid) {
   return stat[close + 2] != 'Z' && stat[close + 2] != 'X';
 }
 
-// Every cache entry left is whole: its header, its digest and nothing beside the entries
+// Every cache entry left is whole: its header, the digest of its key and values, and nothing beside the entries
 void expect_whole_cache(const fs::path& cache) {
   if (!fs::exists(cache)) return;
   for (const auto& entry : fs::directory_iterator(cache)) {
@@ -102,7 +102,8 @@ void expect_whole_cache(const fs::path& cache) {
     std::string text = read_file(entry.path());
     std::smatch match;
     ASSERT_TRUE(std::regex_search(text, match, std::regex(R"(^points ([0-9]+)\nsha256 ([0-9a-f]{64})\n)"))) << name;
-    EXPECT_EQ(zeflop::spice::sha256_hex(text.substr(std::size_t(match.length(0)))), match[2].str()) << name;
+    std::string key = entry.path().stem();
+    EXPECT_EQ(zeflop::spice::sha256_hex(key + "\n" + text.substr(std::size_t(match.length(0)))), match[2].str()) << name;
   }
 }
 

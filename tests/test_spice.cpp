@@ -292,7 +292,7 @@ TEST(Cache, StoreLoadRoundTrip) {
   ASSERT_EQ(loaded.state, CacheLookup::State::hit) << loaded.problem;
   EXPECT_EQ(loaded.points, points);
   std::string values = "0 t.q -3.25\n0 tau 0.33333333333333331\n1 tau 0.10000000000000001\n";
-  EXPECT_EQ(read_file(temp.path() / "cache" / "00ff.txt"), "points 3\nsha256 " + sha256_hex(values) + "\n" + values);
+  EXPECT_EQ(read_file(temp.path() / "cache" / "00ff.txt"), "points 3\nsha256 " + sha256_hex("00ff\n" + values) + "\n" + values);
   std::size_t files = 0;
   for (const auto& entry : fs::directory_iterator(temp.path() / "cache")) {
     (void)entry;
@@ -310,28 +310,29 @@ TEST(Cache, EntryThatDoesNotMatchIsBad) {
   TempDir temp;
   Cache cache(temp.path());
   std::string good = "0 x 1.5\n1 x 2.5\n";
-  auto entry = [](const std::string& count, const std::string& digest, const std::string& values) {
-    return "points " + count + "\nsha256 " + digest + "\n" + values;
+  auto digest = [](const std::string& values) { return sha256_hex("beef\n" + values); };
+  auto entry = [](const std::string& count, const std::string& hex, const std::string& values) {
+    return "points " + count + "\nsha256 " + hex + "\n" + values;
   };
-  write_file(temp.path() / "beef.txt", entry("2", sha256_hex(good), good));
+  write_file(temp.path() / "beef.txt", entry("2", digest(good), good));
   ASSERT_EQ(cache.load("beef", 2).state, CacheLookup::State::hit);
 
   struct Case {
     std::string name, text, problem;
   };
   std::vector<Case> cases = {
-      {"cut inside its last number", entry("2", sha256_hex(good), "0 x 1.5\n1 x 2."), "digest"},
-      {"one digit changed", entry("2", sha256_hex(good), "0 x 1.5\n1 x 3.5\n"), "digest"},
-      {"one more point", entry("3", sha256_hex(good), good), "3 points"},
-      {"one point fewer", entry("1", sha256_hex(good), good), "1 points"},
+      {"cut inside its last number", entry("2", digest(good), "0 x 1.5\n1 x 2."), "digest"},
+      {"one digit changed", entry("2", digest(good), "0 x 1.5\n1 x 3.5\n"), "digest"},
+      {"one more point", entry("3", digest(good), good), "3 points"},
+      {"one point fewer", entry("1", digest(good), good), "1 points"},
       {"no digest line", "points 2\n" + good, "no digest"},
       {"older format", good, "no point count"},
-      {"short digest", entry("2", sha256_hex(good).substr(1), good), "no digest"},
+      {"short digest", entry("2", digest(good).substr(1), good), "no digest"},
       {"empty", "", "no point count"},
   };
   for (std::string garbled : {"0 x 1.2.3\n", "0 x\n", "a x 1.0\n", "0 x 1.0 extra\n", "0 x nan\n", "2 x 1.0\n",
                               "0 x 1.0\n0 x 2.0\n", "0 x 1.0"}) {
-    cases.push_back({"garbled " + garbled, entry("2", sha256_hex(garbled), garbled), "line"});
+    cases.push_back({"garbled " + garbled, entry("2", digest(garbled), garbled), "line"});
   }
   for (const Case& c : cases) {
     write_file(temp.path() / "beef.txt", c.text);
@@ -339,6 +340,49 @@ TEST(Cache, EntryThatDoesNotMatchIsBad) {
     EXPECT_EQ(lookup.state, CacheLookup::State::bad) << c.name;
     EXPECT_TRUE(lookup.points.empty()) << c.name;
     EXPECT_NE(lookup.problem.find(c.problem), std::string::npos) << c.name << ": " << lookup.problem;
+  }
+}
+
+// An entry copied whole under another key is bad, read under its own key it is a hit, and a
+// garbled digest line is bad
+TEST(Cache, EntryCopiedUnderAnotherKeyIsBad) {
+  TempDir temp;
+  Cache cache(temp.path());
+  std::vector<Values> beef = {{{"x", 1.5}}, {{"x", 2.5}}};
+  cache.store("beef", beef);
+  cache.store("cafe", {{{"x", 3.5}}, {{"x", 4.5}}});
+  ASSERT_EQ(cache.load("cafe", 2).state, CacheLookup::State::hit);
+  const std::string own = read_file(temp.path() / "beef.txt");
+
+  fs::copy_file(temp.path() / "beef.txt", temp.path() / "cafe.txt", fs::copy_options::overwrite_existing);
+  CacheLookup copied = cache.load("cafe", 2);
+  EXPECT_EQ(copied.state, CacheLookup::State::bad);
+  EXPECT_TRUE(copied.points.empty());
+  EXPECT_NE(copied.problem.find("digest"), std::string::npos) << copied.problem;
+
+  CacheLookup original = cache.load("beef", 2);
+  ASSERT_EQ(original.state, CacheLookup::State::hit) << original.problem;
+  EXPECT_EQ(original.points, beef);
+
+  std::size_t digest = own.find("sha256 ") + 7;
+  std::string values = own.substr(own.find('\n', digest) + 1);
+  std::string not_hex = own;
+  not_hex[digest] = 'g';
+  std::string upper = own;
+  upper.replace(digest, 64, "ABCDEF" + own.substr(digest + 6, 58));
+  std::string values_only = "points 2\nsha256 " + sha256_hex(values) + "\n" + values;
+  const std::vector<std::pair<std::string, std::string>> garbled = {
+      {"a letter past f in the digest", not_hex},
+      {"capital letters in the digest", upper},
+      {"the digest of the values alone", values_only},
+  };
+  for (const auto& [name, text] : garbled) {
+    ASSERT_NE(text, own) << name;
+    write_file(temp.path() / "beef.txt", text);
+    CacheLookup lookup = cache.load("beef", 2);
+    EXPECT_EQ(lookup.state, CacheLookup::State::bad) << name;
+    EXPECT_TRUE(lookup.points.empty()) << name;
+    EXPECT_NE(lookup.problem.find("digest"), std::string::npos) << name << ": " << lookup.problem;
   }
 }
 
@@ -846,6 +890,43 @@ TEST(RunTables, DamagedEntryIsSimulatedAgain) {
     EXPECT_NE(said.find("points 4 to 7"), std::string::npos) << said;
     EXPECT_EQ(read_file(entry), good) << name;
   }
+}
+
+// A whole entry of one table copied over another table's entry of as many points is removed, said
+// so on stderr, and simulated again, so that the table keeps its own values
+TEST(RunTables, EntryCopiedUnderAnotherKeyIsSimulatedAgain) {
+  TempDir temp;
+  fs::path build = temp.path() / "build";
+  std::vector<Table> tables = {rc_session_table("one", "1p", 2), rc_session_table("two", "2p", 2)};
+  std::vector<TableResult> filled = run_tables(tables, quiet_pool(build, 2));
+  ASSERT_TRUE(filled[0].ok) << filled[0].error;
+  ASSERT_TRUE(filled[1].ok) << filled[1].error;
+  ASSERT_NE(filled[0].points, filled[1].points);
+  std::vector<std::string> one = session_keys(tables[0]);
+  std::vector<std::string> two = session_keys(tables[1]);
+  ASSERT_EQ(one.size(), 1u);
+  ASSERT_EQ(two.size(), 1u);
+  fs::path entry = build / "cache" / (two[0] + ".txt");
+  const std::string own = read_file(entry);
+
+  fs::copy_file(build / "cache" / (one[0] + ".txt"), entry, fs::copy_options::overwrite_existing);
+  testing::internal::CaptureStderr();
+  std::vector<TableResult> again = run_tables(tables, quiet_pool(build, 2));
+  std::string said = testing::internal::GetCapturedStderr();
+  ASSERT_TRUE(again[0].ok) << again[0].error;
+  ASSERT_TRUE(again[1].ok) << again[1].error;
+  EXPECT_TRUE(again[0].cache_hit);
+  EXPECT_FALSE(again[1].cache_hit);
+  EXPECT_EQ(again[1].session_hits, 0u);
+  EXPECT_EQ(again[1].transients, 2u);
+  EXPECT_EQ(again[0].points, filled[0].points);
+  EXPECT_EQ(again[1].points, filled[1].points);
+  EXPECT_EQ(std::count(said.begin(), said.end(), '\n'), 1) << said;
+  EXPECT_NE(said.find(entry.string()), std::string::npos) << said;
+  EXPECT_NE(said.find("table two"), std::string::npos) << said;
+  EXPECT_NE(said.find("removed"), std::string::npos) << said;
+  EXPECT_NE(said.find("digest"), std::string::npos) << said;
+  EXPECT_EQ(read_file(entry), own);
 }
 
 // Entries written under another version of the log checks are never read

@@ -167,6 +167,12 @@ void check_key(const std::string& key) {
   }
 }
 
+// The digest covers the key the entry is stored under, so that an entry copied under another key
+// does not match
+std::string entry_digest(const std::string& key, const std::string& values) {
+  return sha256_hex(key + "\n" + values);
+}
+
 }  // namespace
 
 // INCLUDED FILES
@@ -261,7 +267,7 @@ CacheLookup Cache::load(const std::string& key, std::size_t npoints) const {
   std::string second = digest_end == std::string::npos ? std::string() : text.substr(count_end + 1, digest_end - count_end - 1);
   if (!std::regex_match(second, match, digest_line)) return bad("it has no digest");
   std::string values = text.substr(digest_end + 1);
-  if (sha256_hex(values) != match[1]) return bad("its values do not match its digest");
+  if (entry_digest(key, values) != match[1]) return bad("its key and values do not match its digest");
   if (count != npoints) {
     return bad("it holds " + std::to_string(count) + " points, the session " + std::to_string(npoints));
   }
@@ -310,7 +316,7 @@ void Cache::store(const std::string& key, const std::vector<Values>& points) con
       values += std::to_string(index) + ' ' + name + ' ' + text + '\n';
     }
   }
-  std::string entry = "points " + std::to_string(points.size()) + "\nsha256 " + sha256_hex(values) + "\n" + values;
+  std::string entry = "points " + std::to_string(points.size()) + "\nsha256 " + entry_digest(key, values) + "\n" + values;
 
   // WRITE AND RENAME
   // An interrupt waits for the guard, so an entry is either whole under its name or absent

@@ -20,9 +20,9 @@ namespace fs = std::filesystem;
 // their second round.
 constexpr std::size_t session_points = 4;
 
-// Version of the log checks, held in every cache key; raised whenever the checks get stricter,
-// so that an entry written under looser checks is never served
-constexpr int log_checks_version = 2;
+// Version of the log checks, held in every cache key; raised whenever the checks get stricter or
+// the entries change form, so that an entry written under looser checks is never served
+constexpr int log_checks_version = 3;
 
 // One point of a table: the values its per-point block substitutes
 using Point = std::map<std::string, std::string>;
@@ -79,7 +79,7 @@ std::string sha256_hex(const std::string& data);
 std::string ngspice_version();
 std::string cache_key(const std::string& deck_text, const fs::path& deck_dir, int checks = log_checks_version);
 
-// An entry holds its point count, the SHA-256 of its value lines and those lines
+// An entry holds its point count, the SHA-256 of its key, a newline and its value lines, and those lines
 struct CacheLookup {
   enum class State { miss, hit, bad } state = State::miss;
   std::vector<Values> points;                // one per point, when a hit
