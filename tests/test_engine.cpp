@@ -4,6 +4,7 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <chrono>
 #include <cstdlib>
 #include <filesystem>
@@ -45,8 +46,18 @@ pid_t start_driver(const fs::path& folder, const std::string& arguments, const f
   std::string command = "cd '" + folder.string() + "' && exec '" + binary + "' " + arguments + " > '" +
                         log.string() + "' 2>&1";
   std::vector<char*> argv = {const_cast<char*>("/bin/sh"), const_cast<char*>("-c"), command.data(), nullptr};
+
+  // The driver takes the default action of every signal sent to it, even where the tests run with one ignored
+  posix_spawnattr_t attributes;
+  posix_spawnattr_init(&attributes);
+  sigset_t defaults;
+  sigemptyset(&defaults);
+  for (int signal_number : {SIGINT, SIGTERM, SIGHUP}) sigaddset(&defaults, signal_number);
+  posix_spawnattr_setsigdefault(&attributes, &defaults);
+  posix_spawnattr_setflags(&attributes, POSIX_SPAWN_SETSIGDEF);
   pid_t pid = 0;
-  int code = posix_spawn(&pid, "/bin/sh", nullptr, nullptr, argv.data(), environ);
+  int code = posix_spawn(&pid, "/bin/sh", nullptr, &attributes, argv.data(), environ);
+  posix_spawnattr_destroy(&attributes);
   if (code != 0) throw std::runtime_error("cannot start " + std::string(binary));
   return pid;
 }
@@ -158,13 +169,23 @@ Interrupted interrupt_two_sessions(const fs::path& dir, int signal_number) {
   return run;
 }
 
+std::string signal_name(int signal_number) {
+  switch (signal_number) {
+    case SIGINT: return "sigint";
+    case SIGTERM: return "sigterm";
+    case SIGHUP: return "sighup";
+    case SIGKILL: return "sigkill";
+  }
+  return "signal_" + std::to_string(signal_number);
+}
+
 }  // namespace
 
-// SIGINT and SIGTERM while ngspice runs: every child ends with the process, which exits on the
-// signal, and no product, cache entry or temporary file is left
+// SIGINT, SIGTERM and SIGHUP while ngspice runs: every child ends with the process, which exits on
+// the signal, and no product, cache entry or temporary file is left
 TEST(Interrupt, EndsEveryNgspiceChild) {
-  for (int signal_number : {SIGINT, SIGTERM}) {
-    auto dir = scratch(signal_number == SIGINT ? "sigint" : "sigterm");
+  for (int signal_number : {SIGINT, SIGTERM, SIGHUP}) {
+    auto dir = scratch(signal_name(signal_number));
     auto [status, children] = interrupt_two_sessions(dir, signal_number);
     ASSERT_EQ(children.size(), 2u) << read_file(dir / "driver.out");
 
@@ -187,8 +208,8 @@ TEST(Interrupt, EndsEveryNgspiceChild) {
 // After a signal the pool starts no queued session: the two sessions that were running keep their
 // folders, and no other session has one
 TEST(Interrupt, NoRunFolderForAQueuedSession) {
-  for (int signal_number : {SIGINT, SIGTERM}) {
-    auto dir = scratch(signal_number == SIGINT ? "queued_sigint" : "queued_sigterm");
+  for (int signal_number : {SIGINT, SIGTERM, SIGHUP}) {
+    auto dir = scratch("queued_" + signal_name(signal_number));
     auto run = interrupt_two_sessions(dir, signal_number);
     ASSERT_EQ(run.children.size(), 2u) << read_file(dir / "driver.out");
     ASSERT_NE(run.status, -1) << read_file(dir / "driver.out");
@@ -198,6 +219,27 @@ TEST(Interrupt, NoRunFolderForAQueuedSession) {
     EXPECT_EQ(folders.size(), 2u) << testing::PrintToString(folders) << "\n" << read_file(dir / "driver.out");
     if (!HasFailure()) discard(dir);
   }
+}
+
+// SIGKILL while ngspice runs: the driver cannot end its children, and each must die with it through
+// its parent-death signal; a child still running after 200 polls 10 ms apart has outlived the driver
+TEST(Interrupt, KilledDriverLeavesNoNgspiceChild) {
+  auto dir = scratch("sigkill");
+  auto run = interrupt_two_sessions(dir, SIGKILL);
+  ASSERT_EQ(run.children.size(), 2u) << read_file(dir / "driver.out");
+  EXPECT_TRUE(WIFSIGNALED(run.status) && WTERMSIG(run.status) == SIGKILL) << "status " << run.status;
+
+  std::vector<pid_t> running = run.children;
+  for (int poll = 0; poll < 200 && !running.empty(); ++poll) {
+    std::this_thread::sleep_for(std::chrono::milliseconds(10));
+    running.erase(std::remove_if(running.begin(), running.end(), [](pid_t pid) { return !still_running(pid); }),
+                  running.end());
+  }
+  for (pid_t child : running) {
+    ADD_FAILURE() << "ngspice " << child << " outlived the killed driver";
+    ::kill(child, SIGKILL);
+  }
+  if (!HasFailure()) discard(dir);
 }
 
 // A cache filled with --jobs 2 serves --jobs 3 whole: nothing is simulated and the values are the same

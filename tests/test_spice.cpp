@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 #include <sys/resource.h>
+#include <sys/wait.h>
 #include <unistd.h>
 
 #include <algorithm>
@@ -13,6 +14,7 @@
 #include <thread>
 
 #include "spice/engine.h"
+#include "spice/process.h"
 
 namespace fs = std::filesystem;
 using namespace zeflop::spice;
@@ -384,6 +386,38 @@ TEST(Cache, EntryCopiedUnderAnotherKeyIsBad) {
     EXPECT_TRUE(lookup.points.empty()) << name;
     EXPECT_NE(lookup.problem.find("digest"), std::string::npos) << name << ": " << lookup.problem;
   }
+}
+
+// PROCESSES
+
+TEST(RunProcess, OutputLogAndExitCode) {
+  TempDir temp;
+  ProcessResult captured = run_process({"/bin/sh", "-c", "pwd; echo on stderr >&2; exit 3"}, temp.path(), {}, std::nullopt);
+  EXPECT_EQ(captured.exit_code, 3);
+  EXPECT_EQ(captured.status, "exit code 3");
+  EXPECT_EQ(captured.output, fs::canonical(temp.path()).string() + "\n");
+
+  ProcessResult logged = run_process({"/bin/sh", "-c", "echo $ZEFLOP_PROBE; echo on stderr >&2; read line"}, temp.path(),
+                                     {{"ZEFLOP_PROBE", "probe"}}, temp.path() / "run.log");
+  EXPECT_EQ(logged.exit_code, 1);
+  EXPECT_TRUE(logged.output.empty());
+  EXPECT_EQ(read_file(temp.path() / "run.log"), "probe\non stderr\n");
+}
+
+// A program or a working folder that does not exist fails to start, and no child is left
+TEST(RunProcess, MissingProgramOrFolderCannotStart) {
+  TempDir temp;
+  std::string missing_program = error_of([&] { run_process({(temp.path() / "none").string()}, temp.path(), {}, std::nullopt); });
+  EXPECT_NE(missing_program.find("cannot start"), std::string::npos) << missing_program;
+  EXPECT_NE(missing_program.find("No such file"), std::string::npos) << missing_program;
+
+  std::string missing_folder = error_of([&] { run_process({"/bin/sh", "-c", "exit 0"}, temp.path() / "none", {}, std::nullopt); });
+  EXPECT_NE(missing_folder.find("cannot start /bin/sh"), std::string::npos) << missing_folder;
+  EXPECT_NE(missing_folder.find("No such file"), std::string::npos) << missing_folder;
+
+  std::string missing_log = error_of([&] { run_process({"/bin/sh", "-c", "exit 0"}, temp.path(), {}, temp.path() / "none" / "run.log"); });
+  EXPECT_NE(missing_log.find("cannot start /bin/sh"), std::string::npos) << missing_log;
+  EXPECT_EQ(::waitpid(-1, nullptr, WNOHANG), -1);
 }
 
 // LOG PARSING

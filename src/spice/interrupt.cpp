@@ -53,8 +53,13 @@ void end_children(int signal_number) {
     while (::waitid(P_PID, id_t(pid), &info, WEXITED | WNOWAIT) < 0 && errno == EINTR) {
     }
   }
-  say(signal_number == SIGINT ? "zeflop: interrupted (SIGINT), child processes ended\n"
-                              : "zeflop: terminated (SIGTERM), child processes ended\n");
+  if (signal_number == SIGINT) {
+    say("zeflop: interrupted (SIGINT), child processes ended\n");
+  } else if (signal_number == SIGHUP) {
+    say("zeflop: hung up (SIGHUP), child processes ended\n");
+  } else {
+    say("zeflop: terminated (SIGTERM), child processes ended\n");
+  }
 
   // Die of the same signal, so that the calling shell sees it
   struct sigaction action {};
@@ -73,13 +78,14 @@ void interrupt_signals(sigset_t& set) {
   sigemptyset(&set);
   sigaddset(&set, SIGINT);
   sigaddset(&set, SIGTERM);
+  sigaddset(&set, SIGHUP);
 }
 
 }  // namespace
 
 void install_interrupt_handlers() {
   std::call_once(handlers_installed, [] {
-    for (int signal_number : {SIGINT, SIGTERM}) {
+    for (int signal_number : {SIGINT, SIGTERM, SIGHUP}) {
       struct sigaction old {};
       if (::sigaction(signal_number, nullptr, &old) != 0) continue;
       if (old.sa_handler == SIG_IGN) continue;

@@ -1,7 +1,7 @@
 #include "spice/process.h"
 
 #include <fcntl.h>
-#include <spawn.h>
+#include <sys/prctl.h>
 #include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -21,17 +21,74 @@ std::runtime_error system_error(const std::string& what, int code) {
   return std::runtime_error(what + ": " + std::strerror(code));
 }
 
-class FileActions {
- public:
-  FileActions() { posix_spawn_file_actions_init(&actions_); }
-  ~FileActions() { posix_spawn_file_actions_destroy(&actions_); }
-  FileActions(const FileActions&) = delete;
-  FileActions& operator=(const FileActions&) = delete;
-  posix_spawn_file_actions_t* get() { return &actions_; }
-
- private:
-  posix_spawn_file_actions_t actions_;
+// Everything the child needs, made ready before fork: between fork and exec the child of a
+// threaded process may make async-signal-safe calls only
+struct ChildPlan {
+  const char* program;
+  char** args;
+  char** env;
+  const char* log;          // stdout and stderr, or nullptr
+  int output = -1;          // stdout when there is no log
+  const char* working_dir;  // or nullptr
+  int report = -1;          // close-on-exec pipe that takes the errno of a failed step
+  pid_t parent;
+  const sigset_t* mask;
 };
+
+int redirect(const char* path, int flags, int target) {
+  int fd = ::open(path, flags, 0644);
+  if (fd < 0) return errno;
+  if (fd != target) {
+    if (::dup2(fd, target) < 0) return errno;
+    ::close(fd);
+  }
+  return 0;
+}
+
+[[noreturn]] void child_failed(int report, int code) {
+  ssize_t ignored = ::write(report, &code, sizeof code);
+  (void)ignored;
+  ::_exit(127);
+}
+
+[[noreturn]] void start_child(const ChildPlan& plan) {
+  auto fail = [&plan](int code) { child_failed(plan.report, code); };
+
+  // PARENT-DEATH SIGNAL
+  // The kernel sends it when the thread that forked ends, and that thread waits for the child.
+  // A parent that died before prctl would leave the child running, so its number is checked after.
+  if (::prctl(PR_SET_PDEATHSIG, SIGKILL) != 0) fail(errno);
+  if (::getppid() != plan.parent) ::_exit(127);
+
+  // PROCESS GROUP AND SIGNALS
+  // The handlers go back to their defaults before the mask is restored, so that an interrupt
+  // pending until exec ends the child instead of running zeflop's handler in it
+  if (::setpgid(0, 0) != 0) fail(errno);
+  for (int signal_number : {SIGINT, SIGTERM, SIGHUP}) {
+    struct sigaction old {};
+    if (::sigaction(signal_number, nullptr, &old) != 0 || old.sa_handler == SIG_IGN) continue;
+    struct sigaction action {};
+    action.sa_handler = SIG_DFL;
+    sigemptyset(&action.sa_mask);
+    ::sigaction(signal_number, &action, nullptr);
+  }
+
+  // REDIRECTIONS
+  int code = redirect("/dev/null", O_RDONLY, 0);
+  if (code != 0) fail(code);
+  if (plan.log != nullptr) {
+    code = redirect(plan.log, O_WRONLY | O_CREAT | O_TRUNC, 1);
+    if (code != 0) fail(code);
+    if (::dup2(1, 2) < 0) fail(errno);
+  } else if (::dup2(plan.output, 1) < 0) {
+    fail(errno);
+  }
+  if (plan.working_dir != nullptr && ::chdir(plan.working_dir) != 0) fail(errno);
+
+  ::sigprocmask(SIG_SETMASK, plan.mask, nullptr);
+  ::execve(plan.program, plan.args, plan.env);
+  child_failed(plan.report, errno);
+}
 
 }  // namespace
 
@@ -74,50 +131,52 @@ ProcessResult run_process(const std::vector<std::string>& argv, const fs::path& 
   for (const std::string& item : env_strings) env.push_back(const_cast<char*>(item.c_str()));
   env.push_back(nullptr);
 
-  // REDIRECTIONS
-  FileActions actions;
+  // PIPES
+  // Both are close-on-exec, so that children started by other threads do not hold them open
+  std::string log_path = log ? fs::absolute(*log).string() : std::string();
   int pipe_fds[2] = {-1, -1};
-  int code = posix_spawn_file_actions_addopen(actions.get(), 0, "/dev/null", O_RDONLY, 0);
-  if (log) {
-    fs::path log_path = fs::absolute(*log);
-    if (code == 0) {
-      code = posix_spawn_file_actions_addopen(actions.get(), 1, log_path.c_str(),
-                                              O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    }
-    if (code == 0) code = posix_spawn_file_actions_adddup2(actions.get(), 1, 2);
-  } else {
-    // The pipe is close-on-exec so that children spawned by other threads do not hold it open.
-    if (::pipe2(pipe_fds, O_CLOEXEC) != 0) throw system_error("pipe", errno);
-    if (code == 0) code = posix_spawn_file_actions_adddup2(actions.get(), pipe_fds[1], 1);
-  }
-  if (code == 0 && !working_dir.empty()) {
-    code = posix_spawn_file_actions_addchdir_np(actions.get(), working_dir.c_str());
-  }
-  if (code != 0) {
+  int report_fds[2] = {-1, -1};
+  if (!log && ::pipe2(pipe_fds, O_CLOEXEC) != 0) throw system_error("pipe", errno);
+  if (::pipe2(report_fds, O_CLOEXEC) != 0) {
+    int code = errno;
     if (pipe_fds[0] >= 0) {
       ::close(pipe_fds[0]);
       ::close(pipe_fds[1]);
     }
-    throw system_error("posix_spawn_file_actions", code);
+    throw system_error("pipe", code);
   }
 
-  // SPAWN
+  // START
   // The child leads a process group of its own, so that an interrupt ends whatever it starts
   install_interrupt_handlers();
   pid_t pid = 0;
   {
     InterruptGuard guard;
-    posix_spawnattr_t attributes;
-    posix_spawnattr_init(&attributes);
-    code = posix_spawnattr_setflags(&attributes, POSIX_SPAWN_SETPGROUP | POSIX_SPAWN_SETSIGMASK);
-    if (code == 0) code = posix_spawnattr_setpgroup(&attributes, 0);
-    if (code == 0) code = posix_spawnattr_setsigmask(&attributes, &guard.saved_mask());
-    if (code == 0) code = posix_spawn(&pid, argv[0].c_str(), actions.get(), &attributes, args.data(), env.data());
-    posix_spawnattr_destroy(&attributes);
+    ChildPlan plan{argv[0].c_str(), args.data(), env.data(), log ? log_path.c_str() : nullptr, pipe_fds[1],
+                   working_dir.empty() ? nullptr : working_dir.c_str(), report_fds[1], ::getpid(),
+                   &guard.saved_mask()};
+    pid = ::fork();
+    if (pid == 0) start_child(plan);
+    int fork_error = errno;
+    ::close(report_fds[1]);
     if (pipe_fds[1] >= 0) ::close(pipe_fds[1]);
-    if (code != 0) {
+    if (pid < 0) {
+      ::close(report_fds[0]);
       if (pipe_fds[0] >= 0) ::close(pipe_fds[0]);
-      throw system_error("cannot start " + argv[0], code);
+      throw system_error("cannot start " + argv[0], fork_error);
+    }
+
+    // The report pipe closes at exec; an errno on it means the child never got there
+    int child_error = 0;
+    ssize_t count = 0;
+    while ((count = ::read(report_fds[0], &child_error, sizeof child_error)) < 0 && errno == EINTR) {
+    }
+    ::close(report_fds[0]);
+    if (count != 0) {
+      while (::waitpid(pid, nullptr, 0) < 0 && errno == EINTR) {
+      }
+      if (pipe_fds[0] >= 0) ::close(pipe_fds[0]);
+      throw system_error("cannot start " + argv[0], count == sizeof child_error ? child_error : EIO);
     }
     if (!register_child(pid)) {
       ::kill(-pid, SIGKILL);

@@ -24,18 +24,21 @@ struct ProcessResult {
 
 // Runs argv[0] (a full path) with stdin from /dev/null, in a process group of its own. With log set,
 // stdout and stderr go to that file; otherwise stdout is captured and stderr is inherited.
-// SIGINT or SIGTERM ends every child still running, with its group, and then zeflop.
+// SIGINT, SIGTERM or SIGHUP ends every child still running, with its group, and then zeflop. The
+// child is sent SIGKILL when the calling thread ends, so a SIGKILL of zeflop ends it too.
 ProcessResult run_process(const std::vector<std::string>& argv, const fs::path& working_dir,
                           const std::map<std::string, std::string>& env_overrides,
                           const std::optional<fs::path>& log);
 
 // INTERRUPTS
 
-// Installs the SIGINT and SIGTERM handlers once; a signal the process inherited as ignored stays so
+// Installs the SIGINT, SIGTERM and SIGHUP handlers once; a signal the process inherited as ignored
+// stays so
 void install_interrupt_handlers();
 
-// Holds SIGINT and SIGTERM off in this thread while a child is started and registered or a cache
-// entry is written, so that the handler never sees half of either. Throws once zeflop is interrupted.
+// Holds SIGINT, SIGTERM and SIGHUP off in this thread while a child is started and registered or a
+// cache entry is written, so that the handler never sees half of either. Throws once zeflop is
+// interrupted.
 class InterruptGuard {
  public:
   InterruptGuard();

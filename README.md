@@ -133,7 +133,7 @@ inverter there. The mapped netlist and the Yosys log of each library go to build
 
 A table (one bench over its points) is split into ngspice sessions of four points, whatever `--jobs` says, so that decks and cache keys never depend on the pool. Each session's results are cached in build/cache under the hash of its rendered deck, every file it includes, the ngspice version and the version of Zeflop's log checks, so a second request starts no simulation. Paths under the working folder are hashed relative to it, and the included files in the order of those relative names, so a copy of the project and its build finds the same entries wherever it lies. Every entry carries its point count and the SHA-256 of its own key and its value lines, so an entry copied under another key does not match. An entry that does not match is removed and simulated again, with a line that says so. Every deck prints its own cache key before its first point, and output without it is rejected.
 
-Every session runs in a run folder of its own under build/runs, which is removed when the session succeeds and kept, with its deck and log, when it fails. An ngspice error, a warning that a netlist line was dropped, an unknown model or subcircuit, a missing vector and a measure window past the transient's stop fail the point. SIGINT and SIGTERM end every ngspice child. Run figures are the CPU seconds of the ngspice processes, from the operating system's accounting.
+Every session runs in a run folder of its own under build/runs, which is removed when the session succeeds and kept, with its deck and log, when it fails. An ngspice error, a warning that a netlist line was dropped, an unknown model or subcircuit, a missing vector and a measure window past the transient's stop fail the point. SIGINT, SIGTERM and SIGHUP end every ngspice child, and every child carries a parent-death signal (SIGKILL), so a SIGKILL or a crash of zeflop leaves no simulation running. Run figures are the CPU seconds of the ngspice processes, from the operating system's accounting.
 
 Every product of a command is written to a temporary name and renamed only after all of them are written, so a failed command leaves the older files as they were. `--kit` and `--build` go before or after the subcommand, `--jobs 0` means the number of cores, and zeflop runs from the project root (the folder that holds cells/ and decks/).
 
