@@ -8,7 +8,6 @@
 #include <iostream>
 #include <regex>
 #include <sstream>
-#include <thread>
 
 #include <sys/stat.h>
 #include <unistd.h>
@@ -67,14 +66,14 @@ const CLI::Validator session_count(
     [](std::string& text) -> std::string {
       static const std::regex digits("^[0-9]{1,6}$");
       if (std::regex_match(text, digits)) return {};
-      return "'" + text + "' is not a count of sessions (a whole number, 0 for the number of cores)";
+      return "'" + text + "' is not a count of sessions (a whole number, 0 for the cores zeflop may run on)";
     },
     "COUNT");
 
 const CLI::Validator not_empty(
     [](std::string& text) { return text.empty() ? std::string("the value is empty") : std::string(); }, "");
 
-int pool_size(int jobs) { return jobs > 0 ? jobs : static_cast<int>(std::thread::hardware_concurrency()); }
+int pool_size(int jobs) { return jobs > 0 ? jobs : static_cast<int>(spice::allowed_cores()); }
 
 // A decimal number with nothing before or after it, positive and finite
 double positive_number(const std::string& text, const std::string& what) {
@@ -238,7 +237,7 @@ int main(int argc, char** argv) {
     kit_options.push_back(sub->add_option("--kit", kit_name, kit_help)->check(not_empty));
     build_options.push_back(sub->add_option("--build", build, build_help)->check(not_empty));
   };
-  const std::string jobs_help = "ngspice sessions at once (0 or left out: the number of cores)";
+  const std::string jobs_help = "ngspice sessions at once (0 or left out: the cores zeflop may run on)";
 
   // EXTRACT
   auto* extract = app.add_subcommand("extract", "write the extracted and plain netlists of a cell");

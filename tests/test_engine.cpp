@@ -1,4 +1,5 @@
 #include <fcntl.h>
+#include <sched.h>
 #include <signal.h>
 #include <spawn.h>
 #include <sys/wait.h>
@@ -239,6 +240,40 @@ TEST(Interrupt, KilledDriverLeavesNoNgspiceChild) {
     ADD_FAILURE() << "ngspice " << child << " outlived the killed driver";
     ::kill(child, SIGKILL);
   }
+  if (!HasFailure()) discard(dir);
+}
+
+// --jobs 0 under an affinity of two cores runs two sessions at once. The driver's six sessions run
+// about 2 CPU s a point, so a pool of one worker a core of the machine starts all six at once; the
+// driver is polled up to 40 times after two children are first seen, and then ended.
+TEST(Sessions, DefaultPoolFollowsTheAffinity) {
+  auto dir = scratch("affinity");
+  cpu_set_t own;
+  ASSERT_EQ(::sched_getaffinity(0, sizeof own, &own), 0);
+  ASSERT_GE(CPU_COUNT(&own), 2) << "the test needs an affinity of two cores or more";
+  cpu_set_t two;
+  CPU_ZERO(&two);
+  for (int cpu = 0; cpu < CPU_SETSIZE && CPU_COUNT(&two) < 2; ++cpu) {
+    if (CPU_ISSET(cpu, &own)) CPU_SET(cpu, &two);
+  }
+
+  // The driver takes the affinity of the thread that starts it
+  ASSERT_EQ(::sched_setaffinity(0, sizeof two, &two), 0);
+  pid_t driver = start_driver(dir, "--jobs 0 --step 20f --out out.txt", dir / "driver.out");
+  ASSERT_EQ(::sched_setaffinity(0, sizeof own, &own), 0);
+
+  std::size_t most = 0;
+  int polls_after_two = 0;
+  for (int poll = 0; poll < 12000 && polls_after_two < 40; ++poll) {
+    std::this_thread::sleep_for(std::chrono::milliseconds(50));
+    most = std::max(most, ngspice_children(driver).size());
+    if (most >= 2) ++polls_after_two;
+  }
+  ::kill(driver, SIGTERM);
+  int status = wait_status(driver);
+  std::string output = read_file(dir / "driver.out");
+  EXPECT_EQ(most, 2u) << output;
+  EXPECT_TRUE(WIFSIGNALED(status) && WTERMSIG(status) == SIGTERM) << "status " << status << "\n" << output;
   if (!HasFailure()) discard(dir);
 }
 

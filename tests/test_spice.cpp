@@ -1,4 +1,5 @@
 #include <gtest/gtest.h>
+#include <sched.h>
 #include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -752,6 +753,29 @@ TEST(RunSession, TwoSessionsInOneFolder) {
 }
 
 // WORKER POOL
+
+// The cores of the calling thread's affinity, under one core, under two and under its own set
+TEST(RunTables, AllowedCoresAreTheAffinity) {
+  cpu_set_t own;
+  ASSERT_EQ(::sched_getaffinity(0, sizeof own, &own), 0);
+  ASSERT_GE(CPU_COUNT(&own), 2) << "the test needs an affinity of two cores or more";
+  std::vector<int> cpus;
+  for (int cpu = 0; cpu < CPU_SETSIZE; ++cpu) {
+    if (CPU_ISSET(cpu, &own)) cpus.push_back(cpu);
+  }
+
+  std::vector<std::size_t> counts;
+  for (std::size_t size : {1, 2}) {
+    cpu_set_t set;
+    CPU_ZERO(&set);
+    for (std::size_t n = 0; n < size; ++n) CPU_SET(cpus[n], &set);
+    ASSERT_EQ(::sched_setaffinity(0, sizeof set, &set), 0);
+    counts.push_back(allowed_cores());
+    ASSERT_EQ(::sched_setaffinity(0, sizeof own, &own), 0);
+  }
+  EXPECT_EQ(counts, (std::vector<std::size_t>{1, 2}));
+  EXPECT_EQ(allowed_cores(), std::size_t(CPU_COUNT(&own)));
+}
 
 TEST(RunTables, RcPointsThenCacheHits) {
   TempDir temp;

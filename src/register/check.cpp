@@ -6,7 +6,6 @@
 #include <cmath>
 #include <fstream>
 #include <stdexcept>
-#include <thread>
 #include <tuple>
 
 #include <fmt/format.h>
@@ -111,7 +110,7 @@ CheckResult run_check(const CheckOptions& o) {
   std::vector<spice::Table> tables;
   for (const auto& p : patterns()) tables.push_back(bench_table(setup, inverter, r.nets, p));
   spice::PoolOptions pool;
-  pool.jobs = o.jobs > 0 ? o.jobs : static_cast<int>(std::thread::hardware_concurrency());
+  pool.jobs = o.jobs > 0 ? o.jobs : static_cast<int>(spice::allowed_cores());
   pool.build_dir = o.build;
   auto results = spice::run_tables(tables, pool);
   spice::RunFigures figures;

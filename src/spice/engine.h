@@ -104,8 +104,12 @@ TableResult run_session(const Table& table, const std::string& deck_text, const 
                         const fs::path& run_dir, std::size_t first_point = 0);
 
 // Worker pool
+
+// Cores zeflop may run on: the count of its CPU affinity, not the machine's
+std::size_t allowed_cores();
+
 struct PoolOptions {
-  int jobs = 0;                              // 0: the number of cores
+  int jobs = 0;                              // 0: allowed_cores()
   fs::path build_dir = "build";
   bool progress = true;
 };

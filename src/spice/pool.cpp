@@ -1,9 +1,12 @@
+#include <sched.h>
 #include <stdlib.h>
 #include <unistd.h>
 
 #include <algorithm>
 #include <atomic>
+#include <cerrno>
 #include <cstdio>
+#include <cstring>
 #include <mutex>
 #include <stdexcept>
 #include <thread>
@@ -103,6 +106,15 @@ std::string points_text(const Session& session) {
 
 }  // namespace
 
+std::size_t allowed_cores() {
+  cpu_set_t set;
+  CPU_ZERO(&set);
+  if (::sched_getaffinity(0, sizeof set, &set) != 0) {
+    throw std::runtime_error(std::string("cannot read the CPU affinity: ") + std::strerror(errno));
+  }
+  return std::size_t(CPU_COUNT(&set));
+}
+
 std::vector<TableResult> run_tables(const std::vector<Table>& tables, const PoolOptions& options) {
   if (options.jobs < 0) throw std::invalid_argument("jobs must not be negative");
   std::vector<TableResult> results(tables.size());
@@ -176,7 +188,7 @@ std::vector<TableResult> run_tables(const std::vector<Table>& tables, const Pool
   }
 
   // SIMULATE
-  std::size_t workers = options.jobs > 0 ? std::size_t(options.jobs) : std::thread::hardware_concurrency();
+  std::size_t workers = options.jobs > 0 ? std::size_t(options.jobs) : allowed_cores();
   workers = std::max<std::size_t>(1, std::min(workers, misses.size()));
   std::atomic<std::size_t> next{0};
   auto work = [&]() {
