@@ -66,7 +66,7 @@ const CLI::Validator session_count(
     [](std::string& text) -> std::string {
       static const std::regex digits("^[0-9]{1,6}$");
       if (std::regex_match(text, digits)) return {};
-      return "'" + text + "' is not a count of sessions (a whole number, 0 for the cores zeflop may run on)";
+      return "'" + text + "' is not a count of sessions (a whole number, 0 for the number of cores zeflop may run on)";
     },
     "COUNT");
 
@@ -237,7 +237,7 @@ int main(int argc, char** argv) {
     kit_options.push_back(sub->add_option("--kit", kit_name, kit_help)->check(not_empty));
     build_options.push_back(sub->add_option("--build", build, build_help)->check(not_empty));
   };
-  const std::string jobs_help = "ngspice sessions at once (0 or left out: the cores zeflop may run on)";
+  const std::string jobs_help = "ngspice sessions at once (0 or left out: the number of cores zeflop may run on)";
 
   // EXTRACT
   auto* extract = app.add_subcommand("extract", "write the extracted and plain netlists of a cell");

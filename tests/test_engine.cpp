@@ -48,7 +48,8 @@ pid_t start_driver(const fs::path& folder, const std::string& arguments, const f
                         log.string() + "' 2>&1";
   std::vector<char*> argv = {const_cast<char*>("/bin/sh"), const_cast<char*>("-c"), command.data(), nullptr};
 
-  // The driver takes the default action of every signal sent to it, even where the tests run with one ignored
+  // The driver takes the default action of every signal sent to it, even where the tests run with
+  // one of them ignored
   posix_spawnattr_t attributes;
   posix_spawnattr_init(&attributes);
   sigset_t defaults;
@@ -105,7 +106,8 @@ bool still_running(pid_t pid) {
   return stat[close + 2] != 'Z' && stat[close + 2] != 'X';
 }
 
-// Every cache entry left is whole: its header, the digest of its key and values, and nothing beside the entries
+// Every cache entry left is whole: its header, the digest of its key and values, and nothing beside
+// the entries
 void expect_whole_cache(const fs::path& cache) {
   if (!fs::exists(cache)) return;
   for (const auto& entry : fs::directory_iterator(cache)) {

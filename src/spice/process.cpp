@@ -176,7 +176,7 @@ ProcessResult run_process(const std::vector<std::string>& argv, const fs::path& 
       while (::waitpid(pid, nullptr, 0) < 0 && errno == EINTR) {
       }
       if (pipe_fds[0] >= 0) ::close(pipe_fds[0]);
-      throw system_error("cannot start " + argv[0], count == sizeof child_error ? child_error : EIO);
+      throw system_error("cannot start " + argv[0], count == ssize_t(sizeof child_error) ? child_error : EIO);
     }
     if (!register_child(pid)) {
       ::kill(-pid, SIGKILL);

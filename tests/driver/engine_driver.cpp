@@ -69,7 +69,8 @@ int main(int argc, char** argv) {
   CLI::App app{"runs small RC tables through the engine with zeflop's signal handling"};
   int jobs = 1;
   std::string out, step = "1p";
-  app.add_option("--jobs", jobs, "ngspice sessions at once (0: the cores the driver may run on)")->check(CLI::NonNegativeNumber);
+  app.add_option("--jobs", jobs, "ngspice sessions at once (0: the number of cores it may run on)")
+      ->check(CLI::NonNegativeNumber);
   app.add_option("--out", out, "values of every point")->required();
   app.add_option("--step", step, "transient step of the RC deck (default 1p)");
   CLI11_PARSE(app, argc, argv);

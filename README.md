@@ -135,7 +135,7 @@ A table (one bench over its points) is split into ngspice sessions of four point
 
 Every session runs in a run folder of its own under build/runs, which is removed when the session succeeds and kept, with its deck and log, when it fails. An ngspice error, a warning that a netlist line was dropped, an unknown model or subcircuit, a missing vector and a measure window past the transient's stop fail the point. SIGINT, SIGTERM and SIGHUP end every ngspice child, and every child carries a parent-death signal (SIGKILL), so a SIGKILL or a crash of zeflop leaves no simulation running. Run figures are the CPU seconds of the ngspice processes, from the operating system's accounting.
 
-Every product of a command is written to a temporary name and renamed only after all of them are written, so a failed command leaves the older files as they were. `--kit` and `--build` go before or after the subcommand, `--jobs 0` means the cores zeflop may run on (its CPU affinity), and zeflop runs from the project root (the folder that holds cells/ and decks/).
+Every product of a command is written to a temporary name and renamed only after all of them are written, so a failed command leaves the older files as they were. `--kit` and `--build` go before or after the subcommand, `--jobs 0` means the number of cores zeflop may run on (its CPU affinity), and zeflop runs from the project root (the folder that holds cells/ and decks/).
 
 The transient step of every bench is capped as decks/steps.toml says, a fraction of the bench's input ramp and at most a ceiling, chosen by the step study: the cheapest setting whose delays and slews stay within 0.1 ps or 0.1% of a 1 ps reference, whichever is larger, and whose event energies stay within 0.2% (reports/step_study.md). CI runs the first point of every bench whose setting differs from the reference against the reference (`StepStudy.FirstPointOfEachBenchAgainstTheReference`).
 
