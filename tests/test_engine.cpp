@@ -1,9 +1,11 @@
 #include <fcntl.h>
+#include <sched.h>
 #include <signal.h>
 #include <spawn.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <chrono>
 #include <cstdlib>
 #include <filesystem>
@@ -45,8 +47,19 @@ pid_t start_driver(const fs::path& folder, const std::string& arguments, const f
   std::string command = "cd '" + folder.string() + "' && exec '" + binary + "' " + arguments + " > '" +
                         log.string() + "' 2>&1";
   std::vector<char*> argv = {const_cast<char*>("/bin/sh"), const_cast<char*>("-c"), command.data(), nullptr};
+
+  // The driver takes the default action of every signal sent to it, even where the tests run with
+  // one of them ignored
+  posix_spawnattr_t attributes;
+  posix_spawnattr_init(&attributes);
+  sigset_t defaults;
+  sigemptyset(&defaults);
+  for (int signal_number : {SIGINT, SIGTERM, SIGHUP}) sigaddset(&defaults, signal_number);
+  posix_spawnattr_setsigdefault(&attributes, &defaults);
+  posix_spawnattr_setflags(&attributes, POSIX_SPAWN_SETSIGDEF);
   pid_t pid = 0;
-  int code = posix_spawn(&pid, "/bin/sh", nullptr, nullptr, argv.data(), environ);
+  int code = posix_spawn(&pid, "/bin/sh", nullptr, &attributes, argv.data(), environ);
+  posix_spawnattr_destroy(&attributes);
   if (code != 0) throw std::runtime_error("cannot start " + std::string(binary));
   return pid;
 }
@@ -93,7 +106,8 @@ bool still_running(pid_t pid) {
   return stat[close + 2] != 'Z' && stat[close + 2] != 'X';
 }
 
-// Every cache entry left is whole: its header, its digest and nothing beside the entries
+// Every cache entry left is whole: its header, the digest of its key and values, and nothing beside
+// the entries
 void expect_whole_cache(const fs::path& cache) {
   if (!fs::exists(cache)) return;
   for (const auto& entry : fs::directory_iterator(cache)) {
@@ -102,7 +116,8 @@ void expect_whole_cache(const fs::path& cache) {
     std::string text = read_file(entry.path());
     std::smatch match;
     ASSERT_TRUE(std::regex_search(text, match, std::regex(R"(^points ([0-9]+)\nsha256 ([0-9a-f]{64})\n)"))) << name;
-    EXPECT_EQ(zeflop::spice::sha256_hex(text.substr(std::size_t(match.length(0)))), match[2].str()) << name;
+    std::string key = entry.path().stem();
+    EXPECT_EQ(zeflop::spice::sha256_hex(key + "\n" + text.substr(std::size_t(match.length(0)))), match[2].str()) << name;
   }
 }
 
@@ -157,13 +172,23 @@ Interrupted interrupt_two_sessions(const fs::path& dir, int signal_number) {
   return run;
 }
 
+std::string signal_name(int signal_number) {
+  switch (signal_number) {
+    case SIGINT: return "sigint";
+    case SIGTERM: return "sigterm";
+    case SIGHUP: return "sighup";
+    case SIGKILL: return "sigkill";
+  }
+  return "signal_" + std::to_string(signal_number);
+}
+
 }  // namespace
 
-// SIGINT and SIGTERM while ngspice runs: every child ends with the process, which exits on the
-// signal, and no product, cache entry or temporary file is left
+// SIGINT, SIGTERM and SIGHUP while ngspice runs: every child ends with the process, which exits on
+// the signal, and no product, cache entry or temporary file is left
 TEST(Interrupt, EndsEveryNgspiceChild) {
-  for (int signal_number : {SIGINT, SIGTERM}) {
-    auto dir = scratch(signal_number == SIGINT ? "sigint" : "sigterm");
+  for (int signal_number : {SIGINT, SIGTERM, SIGHUP}) {
+    auto dir = scratch(signal_name(signal_number));
     auto [status, children] = interrupt_two_sessions(dir, signal_number);
     ASSERT_EQ(children.size(), 2u) << read_file(dir / "driver.out");
 
@@ -186,8 +211,8 @@ TEST(Interrupt, EndsEveryNgspiceChild) {
 // After a signal the pool starts no queued session: the two sessions that were running keep their
 // folders, and no other session has one
 TEST(Interrupt, NoRunFolderForAQueuedSession) {
-  for (int signal_number : {SIGINT, SIGTERM}) {
-    auto dir = scratch(signal_number == SIGINT ? "queued_sigint" : "queued_sigterm");
+  for (int signal_number : {SIGINT, SIGTERM, SIGHUP}) {
+    auto dir = scratch("queued_" + signal_name(signal_number));
     auto run = interrupt_two_sessions(dir, signal_number);
     ASSERT_EQ(run.children.size(), 2u) << read_file(dir / "driver.out");
     ASSERT_NE(run.status, -1) << read_file(dir / "driver.out");
@@ -197,6 +222,61 @@ TEST(Interrupt, NoRunFolderForAQueuedSession) {
     EXPECT_EQ(folders.size(), 2u) << testing::PrintToString(folders) << "\n" << read_file(dir / "driver.out");
     if (!HasFailure()) discard(dir);
   }
+}
+
+// SIGKILL while ngspice runs: the driver cannot end its children, and each must die with it through
+// its parent-death signal; a child still running after 200 polls 10 ms apart has outlived the driver
+TEST(Interrupt, KilledDriverLeavesNoNgspiceChild) {
+  auto dir = scratch("sigkill");
+  auto run = interrupt_two_sessions(dir, SIGKILL);
+  ASSERT_EQ(run.children.size(), 2u) << read_file(dir / "driver.out");
+  EXPECT_TRUE(WIFSIGNALED(run.status) && WTERMSIG(run.status) == SIGKILL) << "status " << run.status;
+
+  std::vector<pid_t> running = run.children;
+  for (int poll = 0; poll < 200 && !running.empty(); ++poll) {
+    std::this_thread::sleep_for(std::chrono::milliseconds(10));
+    running.erase(std::remove_if(running.begin(), running.end(), [](pid_t pid) { return !still_running(pid); }),
+                  running.end());
+  }
+  for (pid_t child : running) {
+    ADD_FAILURE() << "ngspice " << child << " outlived the killed driver";
+    ::kill(child, SIGKILL);
+  }
+  if (!HasFailure()) discard(dir);
+}
+
+// --jobs 0 under an affinity of two cores runs two sessions at once. The driver's six sessions run
+// about 2 CPU s a point, so a pool of one worker a core of the machine starts all six at once; the
+// driver is polled up to 40 times after two children are first seen, and then ended.
+TEST(Sessions, DefaultPoolFollowsTheAffinity) {
+  auto dir = scratch("affinity");
+  cpu_set_t own;
+  ASSERT_EQ(::sched_getaffinity(0, sizeof own, &own), 0);
+  ASSERT_GE(CPU_COUNT(&own), 2) << "the test needs an affinity of two cores or more";
+  cpu_set_t two;
+  CPU_ZERO(&two);
+  for (int cpu = 0; cpu < CPU_SETSIZE && CPU_COUNT(&two) < 2; ++cpu) {
+    if (CPU_ISSET(cpu, &own)) CPU_SET(cpu, &two);
+  }
+
+  // The driver takes the affinity of the thread that starts it
+  ASSERT_EQ(::sched_setaffinity(0, sizeof two, &two), 0);
+  pid_t driver = start_driver(dir, "--jobs 0 --step 20f --out out.txt", dir / "driver.out");
+  ASSERT_EQ(::sched_setaffinity(0, sizeof own, &own), 0);
+
+  std::size_t most = 0;
+  int polls_after_two = 0;
+  for (int poll = 0; poll < 12000 && polls_after_two < 40; ++poll) {
+    std::this_thread::sleep_for(std::chrono::milliseconds(50));
+    most = std::max(most, ngspice_children(driver).size());
+    if (most >= 2) ++polls_after_two;
+  }
+  ::kill(driver, SIGTERM);
+  int status = wait_status(driver);
+  std::string output = read_file(dir / "driver.out");
+  EXPECT_EQ(most, 2u) << output;
+  EXPECT_TRUE(WIFSIGNALED(status) && WTERMSIG(status) == SIGTERM) << "status " << status << "\n" << output;
+  if (!HasFailure()) discard(dir);
 }
 
 // A cache filled with --jobs 2 serves --jobs 3 whole: nothing is simulated and the values are the same

@@ -7,7 +7,6 @@
 #include <cmath>
 #include <fstream>
 #include <stdexcept>
-#include <thread>
 #include <tuple>
 
 #include <fmt/format.h>
@@ -146,7 +145,7 @@ CheckResult run_check(const CheckOptions& o) {
   const cell::StepSetting step = cell::bench_step(setup, "register");
   r.step = fmt::format("at most {:g} ps, {}", step.cap(source_edge) * 1e12, cell::error_control_text(step));
   spice::PoolOptions pool;
-  pool.jobs = o.jobs > 0 ? o.jobs : static_cast<int>(std::thread::hardware_concurrency());
+  pool.jobs = o.jobs > 0 ? o.jobs : static_cast<int>(spice::allowed_cores());
   pool.build_dir = o.build;
   auto results = spice::run_tables(tables, pool);
   spice::RunFigures figures;
