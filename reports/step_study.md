@@ -1,6 +1,6 @@
 # Transient step study of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80
 
-Made by `zeflop step-study --jobs 4 --report reports/step_study.md` at commit c6a0246. Every figure below is from that run.
+Made by `zeflop step-study --jobs 5 --report reports/step_study.md` at commit 4b1dc57. Every figure below is from that run.
 
 Each bench runs its study points at a reference cap of 1 ps on the transient step and at every candidate setting, where a setting caps the step at a fraction of the bench's input ramp (its 0 to 100% time) and at most at a ceiling, and sets ngspice's truncation-error control: its defaults, or a tighter reltol, chgtol and trtol. ngspice's default chgtol of 1e-14 C is above the charges on a cell's nodes, so at the defaults the cap rather than the error control sets the steps; the reference runs at the defaults. A candidate passes when every delay and slew stays within 0.1 ps or 0.1% of the reference, whichever is larger, and every event energy (or charge) within 0.2%. The bench takes the passing candidate with the fewest time points over its study points, and decks/steps.toml holds the choice. The arc bench (every event of the booking in 27 slots, run at one load per slew) and the toggle bench (the events that toggle Q, run over the whole grid) take both ends of the slew and load axes and the middle of both as study points, each in the 8 ns slot and again in a 24 ns slot (the 1.2 V corner's), so that a setting's cost counts the long quiet stretches of the DVFS corners; the held, data-while-low and history benches run at the fastest slew with the smallest load, the slowest with the largest and the middle of both. The worst error is the largest over every figure, as a share of its bound (1 is the bound).
 
@@ -252,44 +252,44 @@ The reference runs 2017680 time points. The next cheaper candidate (1 of the ram
 
 ## full_rate
 
-The reference runs 360384 time points. The next cheaper candidate (1 of the ramp, at most 20 ps, error control ngspice's defaults) misses on cycles, point 0 at 1.27 times its bound.
+The reference runs 1440768 time points. The next cheaper candidate (1 of the ramp, at most 20 ps, error control ngspice's defaults) misses on cycles, point 0 at 1.31 times its bound.
 
 | fraction of the ramp | ceiling (ps) | error control | time points | worst error (share of bound) | worst figure | passes |
 |---|---|---|---|---|---|---|
-| 1/16 | 1 | ngspice's defaults | 360384 | 0 | cycles, point 0 | yes |
-| 1/16 | 2 | ngspice's defaults | 235584 | 0.0214 | cycles, point 0 | yes |
-| 1/16 | 5 | ngspice's defaults | 163584 | 0.0202 | cycles, point 0 | yes |
-| 1/16 | 10 | ngspice's defaults | 139584 | 0.183 | cycles, point 0 | yes |
-| 1/16 | 20 | ngspice's defaults | 130995 | 0.296 | cycles, point 0 | yes |
-| 1/16 | 50 | ngspice's defaults | 127395 | 0.521 | cycles, point 0 | yes |
-| 1/8 | 1 | ngspice's defaults | 360384 | 0 | cycles, point 0 | yes |
-| 1/8 | 2 | ngspice's defaults | 180384 | 0.0986 | cycles, point 0 | yes |
-| 1/8 | 5 | ngspice's defaults | 105984 | 0.0932 | cycles, point 0 | yes |
-| 1/8 | 10 | ngspice's defaults | 81984 | 0.183 | cycles, point 0 | yes |
-| 1/8 | 20 | ngspice's defaults | 69984 | 1.27 | cycles, point 0 | no |
-| 1/8 | 50 | ngspice's defaults | 65094 | 1.07 | cycles, point 0 | no |
-| 1/4 | 1 | ngspice's defaults | 360384 | 0 | cycles, point 0 | yes |
-| 1/4 | 2 | ngspice's defaults | 180384 | 0.0986 | cycles, point 0 | yes |
-| 1/4 | 5 | ngspice's defaults | 77184 | 0.0202 | cycles, point 0 | yes |
-| 1/4 | 10 | ngspice's defaults | 53184 | 0.183 | cycles, point 0 | yes |
-| 1/4 | 20 | ngspice's defaults | 41184 | 1.27 | cycles, point 0 | no |
-| 1/4 | 50 | ngspice's defaults | 33984 | 0.61 | cycles, point 0 | yes, chosen |
-| 1 | 1 | ngspice's defaults | 360384 | 0 | cycles, point 0 | yes |
-| 1 | 2 | ngspice's defaults | 180384 | 0.0986 | cycles, point 0 | yes |
-| 1 | 5 | ngspice's defaults | 72384 | 0.0202 | cycles, point 0 | yes |
-| 1 | 10 | ngspice's defaults | 36384 | 0.501 | cycles, point 0 | yes |
-| 1 | 20 | ngspice's defaults | 19584 | 1.27 | cycles, point 0 | no |
-| 1 | 50 | ngspice's defaults | 12384 | 1.26 | cycles, point 0 | no |
-| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 60639 | 0.00713 | cycles, point 0 | yes |
-| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 45856 | 0.00563 | cycles, point 0 | yes |
-| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 40261 | 0.00563 | cycles, point 0 | yes |
-| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 38583 | 0.00778 | cycles, point 0 | yes |
-| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 37723 | 0.00755 | cycles, point 0 | yes |
-| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 75368 | 0.012 | cycles, point 0 | yes |
-| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 61055 | 0.00923 | cycles, point 0 | yes |
-| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 55452 | 0.0114 | cycles, point 0 | yes |
-| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 53874 | 0.0188 | cycles, point 0 | yes |
-| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 53094 | 0.0101 | cycles, point 0 | yes |
+| 1/16 | 1 | ngspice's defaults | 1440768 | 0 | cycles, point 0 | yes |
+| 1/16 | 2 | ngspice's defaults | 941568 | 0.0214 | cycles, point 0 | yes |
+| 1/16 | 5 | ngspice's defaults | 653568 | 0.019 | cycles, point 0 | yes |
+| 1/16 | 10 | ngspice's defaults | 557568 | 0.181 | cycles, point 0 | yes |
+| 1/16 | 20 | ngspice's defaults | 523200 | 0.363 | cycles, point 0 | yes |
+| 1/16 | 50 | ngspice's defaults | 508800 | 0.52 | cycles, point 0 | yes |
+| 1/8 | 1 | ngspice's defaults | 1440768 | 0 | cycles, point 0 | yes |
+| 1/8 | 2 | ngspice's defaults | 720768 | 0.0986 | cycles, point 0 | yes |
+| 1/8 | 5 | ngspice's defaults | 423168 | 0.0932 | cycles, point 0 | yes |
+| 1/8 | 10 | ngspice's defaults | 327168 | 0.181 | cycles, point 0 | yes |
+| 1/8 | 20 | ngspice's defaults | 279168 | 1.27 | cycles, point 0 | no |
+| 1/8 | 50 | ngspice's defaults | 259587 | 1.08 | cycles, point 0 | no |
+| 1/4 | 1 | ngspice's defaults | 1440768 | 0 | cycles, point 0 | yes |
+| 1/4 | 2 | ngspice's defaults | 720768 | 0.0986 | cycles, point 0 | yes |
+| 1/4 | 5 | ngspice's defaults | 307968 | 0.019 | cycles, point 0 | yes |
+| 1/4 | 10 | ngspice's defaults | 211968 | 0.181 | cycles, point 0 | yes |
+| 1/4 | 20 | ngspice's defaults | 163968 | 1.27 | cycles, point 0 | no |
+| 1/4 | 50 | ngspice's defaults | 135168 | 0.625 | cycles, point 0 | yes |
+| 1 | 1 | ngspice's defaults | 1440768 | 0 | cycles, point 0 | yes |
+| 1 | 2 | ngspice's defaults | 720768 | 0.0986 | cycles, point 0 | yes |
+| 1 | 5 | ngspice's defaults | 288768 | 0.0274 | cycles, point 0 | yes |
+| 1 | 10 | ngspice's defaults | 144768 | 0.499 | cycles, point 0 | yes |
+| 1 | 20 | ngspice's defaults | 77568 | 1.31 | cycles, point 0 | no |
+| 1 | 50 | ngspice's defaults | 48768 | 1.31 | cycles, point 0 | no |
+| 1 | 10 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 193289 | 0.00783 | cycles, point 0 | yes |
+| 1 | 20 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 130221 | 0.00587 | cycles, point 0 | yes |
+| 1 | 50 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 104677 | 0.0104 | cycles, point 0 | yes |
+| 1 | 100 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 96450 | 0.03 | cycles, point 0 | yes |
+| 1 | 200 | reltol 0.0001, chgtol 1e-19 C, trtol 1 | 92480 | 0.00713 | cycles, point 0 | yes, chosen |
+| 1 | 10 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 222731 | 0.0119 | cycles, point 0 | yes |
+| 1 | 20 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 160543 | 0.0119 | cycles, point 0 | yes |
+| 1 | 50 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 134946 | 0.0131 | cycles, point 0 | yes |
+| 1 | 100 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 126991 | 0.0209 | cycles, point 0 | yes |
+| 1 | 200 | reltol 3e-05, chgtol 1e-19 C, trtol 1 | 123145 | 0.0119 | cycles, point 0 | yes |
 
 ## leakage
 
