@@ -1,11 +1,12 @@
 Design review findings
 ======================
 
-The plan had four reviews. The first found ten faults by short ngspice probes, and the second
+The plan had five reviews. The first found ten faults by short ngspice probes, and the second
 added three cases found by reading the plan. The third read the plan again after dfxtp_1 landed
 (fall history, engine cost and bad input, the register testbench, the DVFS configuration) and
 showed seven more, and the fourth read the cells design and the settled-leakage rule and showed
-seven. These tables give each case in our own words, what was done about it, and what covers it. A
+seven. The fifth read the budget and the repairs of the register check, the scaling figure and
+the engine's bad-input rules, and showed four. These tables give each case in our own words, what was done about it, and what covers it. A
 row whose part is not built yet says so and stands in ``signoff/pending``, where the rule it must
 keep is written into the pending row of that part. Figures named here come from the runs they name.
 
@@ -341,3 +342,115 @@ netlists.
      - not built yet
      - A pulse-width bench is to come with the constraints.
      - ``zeflop:unbuilt:constraints``
+
+Fifth review
+------------
+
+After dfxtp_1 reached four corners, the register check moved to the flop pins, the scaling figure
+was tied to the library's booking, the engine gained rules from a bad-input probe, and the budget
+became a fixed CI sample with ``make release`` beside it. One reviewer read these changes against
+the requirements and the whole plan and showed four faults. The bad-input cases that the review's
+probe measured are listed after the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 25
+     - The budget did not add up for six cells. At 4 CPU minutes a cell-corner, five more cells
+       bring CI from 40.4 to about 50 minutes before their constraint searches, sign-off items,
+       planted faults and thesis benches, and only 4 of the arc transient's 27 slots carry nothing
+       but held events.
+     - high
+     - A cell-corner is to cost 5 CPU minutes or less. The Q-toggling events run over the grid in
+       an 11-slot toggle bench and the rest at one load per slew, every bench has the step
+       study's error-controlled candidates, the planted faults compile only the files their
+       patch touches, and CI prints its own budget table. dfxtp_1 at tt_025C_1v80 took 110.5 CPU
+       seconds from an empty cache against 192.0 before (reports/benchmark.md, ``make bench`` at
+       e3aeed3). Constraint searches are not built yet.
+     - CI's budget table (``.ci/budget``), ``ToggleSequence.OnePointAgainstTheArcSequence``,
+       ``zeflop:unbuilt:constraints``
+   * - 26
+     - ``make release`` could never be cut, because a plain library or a kit corner that misses is
+       left out and listed, and the later releases' row stands by definition.
+     - medium
+     - No change to the rule. A release is cut only when ``signoff/pending`` is empty, so every
+       left-out cell, corner or netlist must pass first. The plain dfxtp_1 probe met the 25%
+       median at 23.8%, so the rule is not out of reach. ``make release`` and its report are not
+       built yet.
+     - ``zeflop:unbuilt:release``
+   * - 27
+     - The register check did not run at tt_025C_1v20 and tt_025C_1v60, although CI builds and
+       commits both libraries, so a power error at 1.2 V within signoff's factor of 1.35 met no
+       check made to catch it.
+     - medium
+     - The register check runs at every committed corner. OpenSTA reads the library under test
+       alone, and the load inverter on FF3.Q becomes a pin load on an output port, measured in the
+       same ngspice run as charge over swing on a Q3 rise. At 1.2 V the first run missed the
+       arrival gate at FF1.D by 25%, because FF0.D moved 53 ps after CK at FF0, inside FF0's hold
+       window. FF0.D now moves 3/8 of a period after the clock source, and the check fails when
+       it moves within an eighth of a period of a CK rise.
+     - ``make register`` (one part per corner, in CI),
+       ``RegisterCorners.EveryCommittedCornerHasARegisterCheck``,
+       ``RegisterPattern.DataPhaseAwayFromTheClockEdges``, ``RegisterLoad.ChargeOverSwing``
+   * - 28
+     - The scaling figure could not equal the Liberty's at the DVFS supplies, because their grids
+       come from other kit corners, the 162.1 fF point lies past tt_025C_1v20's largest load, and
+       the check supplies follow no library. At 1.5 V two kit corners are equally near.
+     - medium
+     - Every scaling supply takes its grid corner (ties to the lower supply) and its slot by the
+       library's rule, the heavy point is the largest load that every training grid holds, and the
+       slot leakage is the median of the supply's three arc points. The earlier 1.0% gap at 1.4 V
+       came from the leakage median. A 12 ns slot left the 162.1 fF point's Q rise unsettled, and
+       the median of two end currents took about 0.3 fJ off the light point. A full-rate run at
+       1.5 V checks the toggle figure directly.
+     - ``ScalingAgainstLibraries.EveryLibrarySupplyWithinTwoTenthsOfAPercent``,
+       ``ScalingAgainstLibraries.FullRateRunAtTheDirectSupply``,
+       ``GridCorner.TieInSupplyGoesToTheLowerSupply``
+
+The review's bad-input probe measured eight cases. Each now fails cleanly, and each has a test that
+failed before its repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 36 28
+
+   * - Case
+     - Repair
+     - Covered by
+   * - tt_025C_3v30 wrote a Liberty at 3.3 V with exit 0.
+     - A corner above 1.95 V or outside -40 C to 100 C fails before any session, in every command
+       that takes a corner or a supply. A supply at which Q does not read back at the ladder's
+       longest slot fails as below the cell's working range.
+     - ``CornerLimits.*``, ``LadderFailure.*``
+   * - ``pin = ["CLK"]`` or ``storage = [1]`` in a cell description ended in a segmentation fault.
+     - Every key of a description is checked for its type, and a wrong type, a missing or an
+       unknown key fails naming the file and the key.
+     - ``CellDescription.*``
+   * - A whole valid cache entry copied under another table's key was served.
+     - The entry's digest covers its own key.
+     - ``Cache.EntryCopiedUnderAnotherKeyIsBad``,
+       ``RunTables.EntryCopiedUnderAnotherKeyIsSimulatedAgain``
+   * - ngspice children ran on for about 20 s after a SIGKILL or a SIGHUP of zeflop.
+     - Each child gets a parent-death signal, SIGHUP is handled as SIGTERM, and no queued session
+       starts or gets a run folder after a signal.
+     - ``Interrupt.KilledDriverLeavesNoNgspiceChild``,
+       ``Interrupt.EndsEveryNgspiceChild``, ``Interrupt.NoRunFolderForAQueuedSession``
+   * - ``--jobs 0`` started as many sessions as the machine has cores, ignoring the CPU affinity.
+     - The default is the count of the CPU affinity.
+     - ``Sessions.DefaultPoolFollowsTheAffinity``, ``RunTables.AllowedCoresAreTheAffinity``
+   * - ``--out`` could name one of the command's own inputs and replace it.
+     - Every output is compared with every input by file identity and by its normalised path
+       before anything runs.
+     - ``OwnInputs.*``
+   * - ``zeflop devices --device X`` rewrote fits.toml without the other device's fits.
+     - A run for some of the devices merges its fits into the existing file, read strictly first.
+     - ``DeviceFits.OneDeviceRunKeepsTheOther``, ``DeviceFitsFile.WriterForOneDeviceKeepsTheOther``
+   * - A fits.toml cut at a valid number was read.
+     - The file ends with the SHA-256 of every line before it, and every reader checks it.
+     - ``DeviceFitsFile.CutChangedOrUnsealedFileFails``
