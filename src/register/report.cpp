@@ -62,14 +62,20 @@ std::string register_report(const CheckResult& r, const std::string& command, co
   double end_current = std::max(eighth.bench.end_current, full.bench.end_current);
   out << "## Bench\n\n";
   out << table_row({"choice", "value", "reason"}) << table_rule(3);
+  const std::string tail = fmt::format("The largest flop supply current in the last 0.1 ns of a half period is {:.1f} nA, "
+                                       "{:.3f}% of the largest flop's mean current.",
+                                       end_current * 1e9, 100 * end_current / mean_current);
+  const bool settled = end_current < 0.01 * mean_current;
   out << table_row({"clock period", fmt::format("{:g} ns", period * 1e9),
-                    fmt::format("every edge's supply current settles within its half period, as the arc bench's event windows "
-                                "assume. The largest flop supply current in the last 0.1 ns of a half period is {:.1f} nA, "
-                                "{:.3f}% of the largest flop's mean current.",
-                                end_current * 1e9, 100 * end_current / mean_current)});
+                    settled ? "the same at every corner. Every edge's supply current settles within its half period, as in the "
+                              "arc bench's event windows. " + tail
+                            : "the same at every corner. At this corner the supply current has not settled at the end of a "
+                              "half period, so events overlap as they never do in the arc bench's slots. The power figures "
+                              "are averages over whole pattern repeats and hold either way. " + tail});
   out << table_row({"data phase",
                     fmt::format("FF0.D moves {:.0f} ps after CK at FF0", full.bench.data_phase * ps),
-                    fmt::format("D changes while CK is high, right after CK rises, as the chain's own D pins do (FF1.D moves "
+                    fmt::format("D changes while CK is high, at least an eighth of a period from either CK rise at FF0, as "
+                                "the chain's own D pins do (FF1.D moves "
                                 "{:.0f} to {:.0f} ps after CK at FF0)",
                                 std::min(full.bench.arrival_rise[0], full.bench.arrival_fall[0]) * ps,
                                 std::max(full.bench.arrival_rise[0], full.bench.arrival_fall[0]) * ps)});
