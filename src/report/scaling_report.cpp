@@ -76,10 +76,10 @@ std::string scaling_report(const scaling::ScalingResult& r, const std::string& c
          "An earlier rule took every supply's grid from the base corner, set its slot at the two scaling points "
          "themselves and put the heavy point at the base grid's largest load (162.1 fF). At 1.4 V it chose a 12 ns "
          "slot, in which the 162.1 fF point's Q rise had not settled, and the median of two end currents in that slot "
-         "(57 nA against 1.5 nA settled) took about 0.3 fJ off the toggle figure at the light point. Run again on that "
-         "code (commit 5101599), the toggle figure at 1.4 V was 51.608 fJ. The same points at a 93.85 fF heavy point "
-         "gave 51.938 fJ, and at the library's 32 ns slot 51.985 fJ, against 51.999 fJ that the tt_025C_1v40 library "
-         "of e3aeed3 sums to at the light point.\n\n";
+         "(57 nA against 1.5 nA settled) took about 0.3 fJ off the toggle figure at the light point. A scratch program "
+         "(not committed) ran the scaling points through that code (commit 5101599) and gave 51.608 fJ at 1.4 V. Through "
+         "the code of 83791b7 the same points with a 93.85 fF heavy point gave 51.938 fJ, and at the library's 32 ns slot "
+         "51.985 fJ, against 51.999 fJ that the tt_025C_1v40 library of e3aeed3 sums to at the light point.\n\n";
   out << "| VDD (V) | grid corner | slowest slew (ns) | largest load (fF) | slot (ns) | shorter slots rejected |\n"
       << table_rule(6);
   for (const auto& s : r.supplies)
