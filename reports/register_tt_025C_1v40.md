@@ -1,17 +1,17 @@
 # 4-bit register of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v40
 
-Made by `zeflop register --lib build/liberty/extracted/tt_025C_1v40/zeflop_sample.lib --corner tt_025C_1v40 --jobs 3 --report reports/register_tt_025C_1v40.md` at commit 922a46a. Every figure below is from that run.
+Made by `zeflop register --lib build/liberty/extracted/tt_025C_1v40/zeflop_sample.lib --corner tt_025C_1v40 --jobs 8 --report reports/register_tt_025C_1v40.md` at commit 89ffd56. Every figure below is from that run.
 
 The register is four extracted sky130_fd_sc_hd__dfxtp_1 in a chain (FF0.Q to FF1.D and so on), each on its own supply source at the corner's 1.40 V, so that each flop's supply current is measured alone. An ideal clock source drives the CK pins through two kit sky130_fd_sc_hd__inv_1 (extracted netlist), an ideal pattern source drives FF0.D through a third, and a fourth hangs at the end of FF3.Q's net as its load. The drivers and the load inverter share a supply of their own, also at 1.40 V. ngspice power is each flop's supply current times VDD, averaged over whole pattern repeats and summed over the four flops.
 
-OpenSTA reads one Liberty, the one under test (build/liberty/extracted/tt_025C_1v40/zeflop_sample.lib, library zeflop_extracted_tt_025C_1v40), and a gate-level netlist of the four flops alone, in which FF3.Q's net q3 ends at an output port. Its clock is ideal and D comes from an input port wired to FF0.D, so the netlist leaves out the clock inverters and the data driver. The slews that ngspice measures at the flop pins are given to OpenSTA, the CK slews through set_clock_transition and D's through set_input_transition. The load inverter is given as set_load -pin_load on the port q3, at its input capacitance measured in the same run (2.2810 fF at 100%, below).
+OpenSTA reads one Liberty, the one under test (build/liberty/extracted/tt_025C_1v40/zeflop_sample.lib, library zeflop_extracted_tt_025C_1v40), and a gate-level netlist of the four flops alone, in which FF3.Q's net q3 ends at an output port. Its clock is ideal and D comes from an input port wired to FF0.D, so the netlist leaves out the clock inverters and the data driver. The slews that ngspice measures at the flop pins are given to OpenSTA, the CK slews through set_clock_transition and D's through set_input_transition. The load inverter is given as set_load -pin_load on the port q3, at its input capacitance measured in the same run (2.2812 fF at 100%, below).
 
 ## Bench
 
 | choice | value | reason |
 |---|---|---|
-| clock period | 4 ns | every edge's supply current settles within its half period, as the arc bench's event windows assume. The largest flop supply current in the last 0.1 ns of a half period is 19.2 nA, 0.208% of the largest flop's mean current. |
-| data phase | FF0.D moves 255 ps after CK at FF0 | D changes while CK is high, right after CK rises, as the chain's own D pins do (FF1.D moves 719 to 719 ps after CK at FF0) |
+| clock period | 4 ns | the same at every corner. Every edge's supply current settles within its half period, as in the arc bench's event windows. The largest flop supply current in the last 0.1 ns of a half period is 19.2 nA, 0.208% of the largest flop's mean current. |
+| data phase | FF0.D moves 1255 ps after CK at FF0 | D changes while CK is high, at least an eighth of a period from either CK rise at FF0, as the chain's own D pins do (FF1.D moves 719 to 721 ps after CK at FF0) |
 | patterns | D changes on one cycle in eight (12.5%) and on every cycle (100%) | the two data activities of the power gate |
 | flush | D holds 0 for the first 6 edges | every flop holds a defined value before the pattern starts |
 | window | 16 periods from a quarter period before edge 14 | whole pattern repeats (at 12.5% two repeats of eight cycles, one rise and one fall of every D), after FF3 has toggled in the pattern |
@@ -40,7 +40,7 @@ The load inverter's input capacitance is the charge through vload over a Q3 rise
 | pattern | window (ns) | charge (fC) | capacitance (fF) | set_load -pin_load (library units) | q3 wire (fF) | q3 total in report_net (fF) |
 |---|---|---|---|---|---|---|
 | 12.5% | 103 to 107 | 3.1932 | 2.2809 | 0.00228088571 | 1.5 | 3.7809 |
-| 100% | 63 to 67 | 3.1934 | 2.2810 | 0.00228102143 | 1.5 | 3.7810 |
+| 100% | 63 to 67 | 3.1937 | 2.2812 | 0.00228117857 | 1.5 | 3.7812 |
 
 ## Power
 
@@ -48,15 +48,15 @@ OpenSTA's figures are the sum of the four flops' report_power, with set_power_ac
 
 | pattern | ngspice (uW) | OpenSTA internal (uW) | switching (uW) | leakage (pW) | OpenSTA total (uW) | error | gate (10%) |
 |---|---|---|---|---|---|---|---|
-| 12.5% | 28.275 | 27.888 | 0.415 | 2.81 | 28.303 | +0.10% | pass |
-| 100% | 51.282 | 48.083 | 3.323 | 2.81 | 51.406 | +0.24% | pass |
+| 12.5% | 28.272 | 27.888 | 0.415 | 2.81 | 28.303 | +0.11% | pass |
+| 100% | 51.253 | 48.083 | 3.323 | 2.81 | 51.406 | +0.30% | pass |
 
 Per flop, in uW:
 
 | pattern | FF0 ngspice | FF0 OpenSTA | FF1 ngspice | FF1 OpenSTA | FF2 ngspice | FF2 OpenSTA | FF3 ngspice | FF3 OpenSTA |
 |---|---|---|---|---|---|---|---|---|
-| 12.5% | 7.068 | 7.073 | 7.064 | 7.071 | 7.064 | 7.071 | 7.080 | 7.088 |
-| 100% | 12.818 | 12.826 | 12.777 | 12.816 | 12.777 | 12.816 | 12.910 | 12.948 |
+| 12.5% | 7.065 | 7.073 | 7.064 | 7.071 | 7.064 | 7.071 | 7.080 | 7.088 |
+| 100% | 12.789 | 12.825 | 12.777 | 12.816 | 12.777 | 12.816 | 12.910 | 12.949 |
 
 ## Arrivals
 
@@ -64,14 +64,14 @@ CK at the launching flop's pin to D at the next flop, both at 50%, from the 100%
 
 | path | ngspice (ps) | OpenSTA with SPEF (ps) | error | gate (10%) | OpenSTA from SDF (ps) | SDF less SPEF (ps) |
 |---|---|---|---|---|---|---|
-| FF1.D, rise | 719.20 | 697.75 | -2.98% | pass | 697.752 | -0.0010 |
-| FF1.D, fall | 719.12 | 696.66 | -3.12% | pass | 696.664 | -0.0010 |
-| FF2.D, rise | 718.75 | 697.75 | -2.92% | pass | 697.752 | -0.0010 |
-| FF2.D, fall | 721.00 | 696.66 | -3.38% | pass | 696.664 | -0.0010 |
-| FF3.D, rise | 718.83 | 697.75 | -2.93% | pass | 697.752 | -0.0010 |
+| FF1.D, rise | 718.70 | 697.75 | -2.92% | pass | 697.752 | -0.0010 |
+| FF1.D, fall | 720.83 | 696.66 | -3.35% | pass | 696.664 | -0.0010 |
+| FF2.D, rise | 718.76 | 697.75 | -2.92% | pass | 697.752 | -0.0010 |
+| FF2.D, fall | 720.98 | 696.66 | -3.37% | pass | 696.664 | -0.0010 |
+| FF3.D, rise | 718.81 | 697.75 | -2.93% | pass | 697.752 | -0.0010 |
 | FF3.D, fall | 721.03 | 696.66 | -3.38% | pass | 696.664 | -0.0010 |
 
-The worst is FF3.D, fall, -3.38% from ngspice. The Q nets' wire delay in OpenSTA's timed paths is 0.076 ps, from the SPEF, and OpenSTA finds 0 drivers without parasitics. The 12.5% run gives arrivals within 2.04 ps of the 100% run.
+The worst is FF3.D, fall, -3.38% from ngspice. The Q nets' wire delay in OpenSTA's timed paths is 0.076 ps, from the SPEF, and OpenSTA finds 0 drivers without parasitics. The 12.5% run gives arrivals within 1.00 ps of the 100% run.
 
 ## Slews given to OpenSTA
 
@@ -79,8 +79,8 @@ Slews are 20% to 80% times, which is what the Liberty's transition means with it
 
 | pattern | CK rise (ps) | CK fall (ps) | CK spread over the pins (ps) | D rise at FF0 (ps) | D fall at FF0 (ps) |
 |---|---|---|---|---|---|
-| 12.5% | 326.14 | 102.95 | 0.272 | 75.82 | 23.72 |
-| 100% | 325.59 | 102.95 | 0.271 | 75.93 | 23.69 |
+| 12.5% | 326.14 | 102.95 | 0.272 | 79.06 | 23.83 |
+| 100% | 325.59 | 102.95 | 0.271 | 79.06 | 23.83 |
 
 ## Hand calculation at 100%
 
@@ -88,10 +88,10 @@ Each flop's OpenSTA power is rebuilt from the Liberty tables with OpenSTA's own 
 
 | flop | D slews (ps) | Q load (fF) | CK (uW) | Q arc (uW) | D (uW) | internal, hand / OpenSTA (uW) | error | switching, hand / OpenSTA (uW) | error | leakage, hand / OpenSTA (pW) | error |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ff0 | 75.99 / 23.75 | 3.2607 | 6.2508 | 5.3721 | 0.4039 | 12.0268 / 12.0268 | -0.0000% | 0.7989 / 0.7989 | -0.0000% | 0.7035 / 0.7035 | +0.0000% |
+| ff0 | 79.12 / 23.89 | 3.2607 | 6.2508 | 5.3721 | 0.4032 | 12.0262 / 12.0262 | -0.0000% | 0.7989 / 0.7989 | -0.0000% | 0.7035 / 0.7035 | +0.0000% |
 | ff1 | 90.73 / 44.23 | 3.2607 | 6.2508 | 5.3721 | 0.3942 | 12.0171 / 12.0171 | -0.0000% | 0.7989 / 0.7989 | -0.0000% | 0.7035 / 0.7035 | +0.0000% |
 | ff2 | 90.73 / 44.23 | 3.2607 | 6.2508 | 5.3721 | 0.3942 | 12.0171 / 12.0171 | -0.0000% | 0.7989 / 0.7989 | -0.0000% | 0.7035 / 0.7035 | +0.0000% |
-| ff3 | 90.73 / 44.23 | 3.7810 | 6.2508 | 5.3771 | 0.3942 | 12.0221 / 12.0221 | -0.0000% | 0.9264 / 0.9264 | -0.0000% | 0.7035 / 0.7035 | +0.0000% |
+| ff3 | 90.73 / 44.23 | 3.7812 | 6.2508 | 5.3771 | 0.3942 | 12.0221 / 12.0221 | -0.0000% | 0.9264 / 0.9264 | +0.0000% | 0.7035 / 0.7035 | +0.0000% |
 
 The CK slews are those set on the clock (325.59 ps rise, 102.95 ps fall). A factor of 2 in one activity moves its part by the whole part, so the tolerance must lie below the smallest part's share of its component. That is D internal power, 3.28% of the internal power, so we compare every component within 0.5%. The hand calculation reads OpenSTA's figures to nine digits, so rounding stays far below that.
 
@@ -116,10 +116,10 @@ Every session read the Liberty under test alone, library zeflop_extracted_tt_025
 
 ## Benchmark
 
-Figures of the last check whose 2 ngspice tables all started from an empty cache, run with --jobs 3. CPU time is that of the child processes as the operating system counts it.
+Figures of the last check whose 2 ngspice tables all started from an empty cache, run with --jobs 8. CPU time is that of the child processes as the operating system counts it.
 
 | figure | value |
 |---|---|
-| ngspice CPU time (s) | 46.5 |
-| OpenSTA CPU time (s) | 0.1 |
-| wall time (s) | 24.1 |
+| ngspice CPU time (s) | 64.8 |
+| OpenSTA CPU time (s) | 0.2 |
+| wall time (s) | 68.8 |

@@ -1,17 +1,17 @@
 # 4-bit register of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v60
 
-Made by `zeflop register --lib build/liberty/extracted/tt_025C_1v60/zeflop_sample.lib --corner tt_025C_1v60 --jobs 3 --report reports/register_tt_025C_1v60.md` at commit 922a46a. Every figure below is from that run.
+Made by `zeflop register --lib build/liberty/extracted/tt_025C_1v60/zeflop_sample.lib --corner tt_025C_1v60 --jobs 8 --report reports/register_tt_025C_1v60.md` at commit 89ffd56. Every figure below is from that run.
 
 The register is four extracted sky130_fd_sc_hd__dfxtp_1 in a chain (FF0.Q to FF1.D and so on), each on its own supply source at the corner's 1.60 V, so that each flop's supply current is measured alone. An ideal clock source drives the CK pins through two kit sky130_fd_sc_hd__inv_1 (extracted netlist), an ideal pattern source drives FF0.D through a third, and a fourth hangs at the end of FF3.Q's net as its load. The drivers and the load inverter share a supply of their own, also at 1.60 V. ngspice power is each flop's supply current times VDD, averaged over whole pattern repeats and summed over the four flops.
 
-OpenSTA reads one Liberty, the one under test (build/liberty/extracted/tt_025C_1v60/zeflop_sample.lib, library zeflop_extracted_tt_025C_1v60), and a gate-level netlist of the four flops alone, in which FF3.Q's net q3 ends at an output port. Its clock is ideal and D comes from an input port wired to FF0.D, so the netlist leaves out the clock inverters and the data driver. The slews that ngspice measures at the flop pins are given to OpenSTA, the CK slews through set_clock_transition and D's through set_input_transition. The load inverter is given as set_load -pin_load on the port q3, at its input capacitance measured in the same run (2.3600 fF at 100%, below).
+OpenSTA reads one Liberty, the one under test (build/liberty/extracted/tt_025C_1v60/zeflop_sample.lib, library zeflop_extracted_tt_025C_1v60), and a gate-level netlist of the four flops alone, in which FF3.Q's net q3 ends at an output port. Its clock is ideal and D comes from an input port wired to FF0.D, so the netlist leaves out the clock inverters and the data driver. The slews that ngspice measures at the flop pins are given to OpenSTA, the CK slews through set_clock_transition and D's through set_input_transition. The load inverter is given as set_load -pin_load on the port q3, at its input capacitance measured in the same run (2.3601 fF at 100%, below).
 
 ## Bench
 
 | choice | value | reason |
 |---|---|---|
-| clock period | 4 ns | every edge's supply current settles within its half period, as the arc bench's event windows assume. The largest flop supply current in the last 0.1 ns of a half period is 13.9 nA, 0.132% of the largest flop's mean current. |
-| data phase | FF0.D moves 329 ps after CK at FF0 | D changes while CK is high, right after CK rises, as the chain's own D pins do (FF1.D moves 480 to 484 ps after CK at FF0) |
+| clock period | 4 ns | the same at every corner. Every edge's supply current settles within its half period, as in the arc bench's event windows. The largest flop supply current in the last 0.1 ns of a half period is 15.3 nA, 0.145% of the largest flop's mean current. |
+| data phase | FF0.D moves 1329 ps after CK at FF0 | D changes while CK is high, at least an eighth of a period from either CK rise at FF0, as the chain's own D pins do (FF1.D moves 480 to 486 ps after CK at FF0) |
 | patterns | D changes on one cycle in eight (12.5%) and on every cycle (100%) | the two data activities of the power gate |
 | flush | D holds 0 for the first 6 edges | every flop holds a defined value before the pattern starts |
 | window | 16 periods from a quarter period before edge 14 | whole pattern repeats (at 12.5% two repeats of eight cycles, one rise and one fall of every D), after FF3 has toggled in the pattern |
@@ -40,7 +40,7 @@ The load inverter's input capacitance is the charge through vload over a Q3 rise
 | pattern | window (ns) | charge (fC) | capacitance (fF) | set_load -pin_load (library units) | q3 wire (fF) | q3 total in report_net (fF) |
 |---|---|---|---|---|---|---|
 | 12.5% | 103 to 107 | 3.7763 | 2.3602 | 0.002360175 | 1.5 | 3.8602 |
-| 100% | 63 to 67 | 3.7760 | 2.3600 | 0.00235996875 | 1.5 | 3.8600 |
+| 100% | 63 to 67 | 3.7761 | 2.3601 | 0.00236008125 | 1.5 | 3.8601 |
 
 ## Power
 
@@ -49,14 +49,14 @@ OpenSTA's figures are the sum of the four flops' report_power, with set_power_ac
 | pattern | ngspice (uW) | OpenSTA internal (uW) | switching (uW) | leakage (pW) | OpenSTA total (uW) | error | gate (10%) |
 |---|---|---|---|---|---|---|---|
 | 12.5% | 36.914 | 36.392 | 0.550 | 13.63 | 36.942 | +0.08% | pass |
-| 100% | 67.246 | 62.988 | 4.402 | 13.63 | 67.390 | +0.21% | pass |
+| 100% | 67.241 | 62.988 | 4.402 | 13.63 | 67.390 | +0.22% | pass |
 
 Per flop, in uW:
 
 | pattern | FF0 ngspice | FF0 OpenSTA | FF1 ngspice | FF1 OpenSTA | FF2 ngspice | FF2 OpenSTA | FF3 ngspice | FF3 OpenSTA |
 |---|---|---|---|---|---|---|---|---|
 | 12.5% | 9.224 | 9.231 | 9.222 | 9.229 | 9.222 | 9.229 | 9.245 | 9.253 |
-| 100% | 16.780 | 16.810 | 16.760 | 16.797 | 16.760 | 16.797 | 16.947 | 16.985 |
+| 100% | 16.775 | 16.810 | 16.760 | 16.797 | 16.760 | 16.797 | 16.947 | 16.985 |
 
 ## Arrivals
 
@@ -64,14 +64,14 @@ CK at the launching flop's pin to D at the next flop, both at 50%, from the 100%
 
 | path | ngspice (ps) | OpenSTA with SPEF (ps) | error | gate (10%) | OpenSTA from SDF (ps) | SDF less SPEF (ps) |
 |---|---|---|---|---|---|---|
-| FF1.D, rise | 479.68 | 469.73 | -2.08% | pass | 469.724 | -0.0010 |
-| FF1.D, fall | 484.41 | 473.94 | -2.16% | pass | 473.940 | -0.0010 |
+| FF1.D, rise | 479.86 | 469.73 | -2.11% | pass | 469.724 | -0.0010 |
+| FF1.D, fall | 485.63 | 473.94 | -2.41% | pass | 473.940 | -0.0010 |
 | FF2.D, rise | 479.90 | 469.73 | -2.12% | pass | 469.724 | -0.0010 |
 | FF2.D, fall | 485.73 | 473.94 | -2.43% | pass | 473.940 | -0.0010 |
 | FF3.D, rise | 479.93 | 469.73 | -2.13% | pass | 469.724 | -0.0010 |
 | FF3.D, fall | 485.76 | 473.94 | -2.43% | pass | 473.940 | -0.0010 |
 
-The worst is FF3.D, fall, -2.43% from ngspice. The Q nets' wire delay in OpenSTA's timed paths is 0.077 ps, from the SPEF, and OpenSTA finds 0 drivers without parasitics. The 12.5% run gives arrivals within 1.43 ps of the 100% run.
+The worst is FF3.D, fall, -2.43% from ngspice. The Q nets' wire delay in OpenSTA's timed paths is 0.077 ps, from the SPEF, and OpenSTA finds 0 drivers without parasitics. The 12.5% run gives arrivals within 0.45 ps of the 100% run.
 
 ## Slews given to OpenSTA
 
@@ -79,8 +79,8 @@ Slews are 20% to 80% times, which is what the Liberty's transition means with it
 
 | pattern | CK rise (ps) | CK fall (ps) | CK spread over the pins (ps) | D rise at FF0 (ps) | D fall at FF0 (ps) |
 |---|---|---|---|---|---|
-| 12.5% | 233.41 | 82.70 | 0.271 | 55.76 | 19.39 |
-| 100% | 232.88 | 82.70 | 0.263 | 55.71 | 19.38 |
+| 12.5% | 233.41 | 82.70 | 0.271 | 56.24 | 19.27 |
+| 100% | 232.88 | 82.70 | 0.263 | 56.24 | 19.27 |
 
 ## Hand calculation at 100%
 
@@ -88,10 +88,10 @@ Each flop's OpenSTA power is rebuilt from the Liberty tables with OpenSTA's own 
 
 | flop | D slews (ps) | Q load (fF) | CK (uW) | Q arc (uW) | D (uW) | internal, hand / OpenSTA (uW) | error | switching, hand / OpenSTA (uW) | error | leakage, hand / OpenSTA (pW) | error |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ff0 | 55.77 / 19.44 | 3.2989 | 8.1483 | 7.0887 | 0.5177 | 15.7547 / 15.7547 | +0.0000% | 1.0557 / 1.0557 | +0.0000% | 3.4085 / 3.4085 | +0.0000% |
+| ff0 | 56.30 / 19.34 | 3.2989 | 8.1483 | 7.0887 | 0.5176 | 15.7546 / 15.7546 | +0.0000% | 1.0557 / 1.0557 | +0.0000% | 3.4085 / 3.4085 | +0.0000% |
 | ff1 | 63.58 / 33.98 | 3.2989 | 8.1483 | 7.0887 | 0.5047 | 15.7417 / 15.7417 | +0.0000% | 1.0557 / 1.0557 | +0.0000% | 3.4085 / 3.4085 | +0.0000% |
 | ff2 | 63.58 / 33.98 | 3.2989 | 8.1483 | 7.0887 | 0.5047 | 15.7417 / 15.7417 | +0.0000% | 1.0557 / 1.0557 | +0.0000% | 3.4085 / 3.4085 | +0.0000% |
-| ff3 | 63.58 / 33.98 | 3.8600 | 8.1483 | 7.0970 | 0.5047 | 15.7499 / 15.7499 | +0.0000% | 1.2352 / 1.2352 | -0.0000% | 3.4085 / 3.4085 | +0.0000% |
+| ff3 | 63.58 / 33.98 | 3.8601 | 8.1483 | 7.0970 | 0.5047 | 15.7499 / 15.7499 | -0.0000% | 1.2352 / 1.2352 | -0.0000% | 3.4085 / 3.4085 | +0.0000% |
 
 The CK slews are those set on the clock (232.88 ps rise, 82.70 ps fall). A factor of 2 in one activity moves its part by the whole part, so the tolerance must lie below the smallest part's share of its component. That is D internal power, 3.20% of the internal power, so we compare every component within 0.5%. The hand calculation reads OpenSTA's figures to nine digits, so rounding stays far below that.
 
@@ -116,10 +116,10 @@ Every session read the Liberty under test alone, library zeflop_extracted_tt_025
 
 ## Benchmark
 
-Figures of the last check whose 2 ngspice tables all started from an empty cache, run with --jobs 3. CPU time is that of the child processes as the operating system counts it.
+Figures of the last check whose 2 ngspice tables all started from an empty cache, run with --jobs 8. CPU time is that of the child processes as the operating system counts it.
 
 | figure | value |
 |---|---|
-| ngspice CPU time (s) | 47.2 |
+| ngspice CPU time (s) | 58.6 |
 | OpenSTA CPU time (s) | 0.2 |
-| wall time (s) | 24.7 |
+| wall time (s) | 62.8 |

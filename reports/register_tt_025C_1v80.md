@@ -1,17 +1,17 @@
 # 4-bit register of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80
 
-Made by `zeflop register --lib build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib --corner tt_025C_1v80 --jobs 3 --report reports/register_tt_025C_1v80.md` at commit 922a46a. Every figure below is from that run.
+Made by `zeflop register --lib build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib --corner tt_025C_1v80 --jobs 8 --report reports/register_tt_025C_1v80.md` at commit 89ffd56. Every figure below is from that run.
 
 The register is four extracted sky130_fd_sc_hd__dfxtp_1 in a chain (FF0.Q to FF1.D and so on), each on its own supply source at the corner's 1.80 V, so that each flop's supply current is measured alone. An ideal clock source drives the CK pins through two kit sky130_fd_sc_hd__inv_1 (extracted netlist), an ideal pattern source drives FF0.D through a third, and a fourth hangs at the end of FF3.Q's net as its load. The drivers and the load inverter share a supply of their own, also at 1.80 V. ngspice power is each flop's supply current times VDD, averaged over whole pattern repeats and summed over the four flops.
 
-OpenSTA reads one Liberty, the one under test (build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib, library zeflop_extracted_tt_025C_1v80), and a gate-level netlist of the four flops alone, in which FF3.Q's net q3 ends at an output port. Its clock is ideal and D comes from an input port wired to FF0.D, so the netlist leaves out the clock inverters and the data driver. The slews that ngspice measures at the flop pins are given to OpenSTA, the CK slews through set_clock_transition and D's through set_input_transition. The load inverter is given as set_load -pin_load on the port q3, at its input capacitance measured in the same run (2.4233 fF at 100%, below).
+OpenSTA reads one Liberty, the one under test (build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib, library zeflop_extracted_tt_025C_1v80), and a gate-level netlist of the four flops alone, in which FF3.Q's net q3 ends at an output port. Its clock is ideal and D comes from an input port wired to FF0.D, so the netlist leaves out the clock inverters and the data driver. The slews that ngspice measures at the flop pins are given to OpenSTA, the CK slews through set_clock_transition and D's through set_input_transition. The load inverter is given as set_load -pin_load on the port q3, at its input capacitance measured in the same run (2.4238 fF at 100%, below).
 
 ## Bench
 
 | choice | value | reason |
 |---|---|---|
-| clock period | 4 ns | every edge's supply current settles within its half period, as the arc bench's event windows assume. The largest flop supply current in the last 0.1 ns of a half period is 12.8 nA, 0.107% of the largest flop's mean current. |
-| data phase | FF0.D moves 364 ps after CK at FF0 | D changes while CK is high, right after CK rises, as the chain's own D pins do (FF1.D moves 363 to 370 ps after CK at FF0) |
+| clock period | 4 ns | the same at every corner. Every edge's supply current settles within its half period, as in the arc bench's event windows. The largest flop supply current in the last 0.1 ns of a half period is 13.7 nA, 0.115% of the largest flop's mean current. |
+| data phase | FF0.D moves 1364 ps after CK at FF0 | D changes while CK is high, at least an eighth of a period from either CK rise at FF0, as the chain's own D pins do (FF1.D moves 363 to 370 ps after CK at FF0) |
 | patterns | D changes on one cycle in eight (12.5%) and on every cycle (100%) | the two data activities of the power gate |
 | flush | D holds 0 for the first 6 edges | every flop holds a defined value before the pattern starts |
 | window | 16 periods from a quarter period before edge 14 | whole pattern repeats (at 12.5% two repeats of eight cycles, one rise and one fall of every D), after FF3 has toggled in the pattern |
@@ -40,7 +40,7 @@ The load inverter's input capacitance is the charge through vload over a Q3 rise
 | pattern | window (ns) | charge (fC) | capacitance (fF) | set_load -pin_load (library units) | q3 wire (fF) | q3 total in report_net (fF) |
 |---|---|---|---|---|---|---|
 | 12.5% | 103 to 107 | 4.3625 | 2.4236 | 0.0024236 | 1.5 | 3.9236 |
-| 100% | 63 to 67 | 4.3619 | 2.4233 | 0.00242326111 | 1.5 | 3.9233 |
+| 100% | 63 to 67 | 4.3629 | 2.4238 | 0.00242383889 | 1.5 | 3.9238 |
 
 ## Power
 
@@ -49,14 +49,14 @@ OpenSTA's figures are the sum of the four flops' report_power, with set_power_ac
 | pattern | ngspice (uW) | OpenSTA internal (uW) | switching (uW) | leakage (pW) | OpenSTA total (uW) | error | gate (10%) |
 |---|---|---|---|---|---|---|---|
 | 12.5% | 46.731 | 46.109 | 0.704 | 61.06 | 46.814 | +0.18% | pass |
-| 100% | 85.493 | 80.032 | 5.634 | 61.06 | 85.667 | +0.20% | pass |
+| 100% | 85.491 | 80.032 | 5.634 | 61.06 | 85.667 | +0.21% | pass |
 
 Per flop, in uW:
 
 | pattern | FF0 ngspice | FF0 OpenSTA | FF1 ngspice | FF1 OpenSTA | FF2 ngspice | FF2 OpenSTA | FF3 ngspice | FF3 OpenSTA |
 |---|---|---|---|---|---|---|---|---|
 | 12.5% | 11.677 | 11.697 | 11.674 | 11.695 | 11.674 | 11.695 | 11.705 | 11.726 |
-| 100% | 21.326 | 21.366 | 21.306 | 21.351 | 21.306 | 21.351 | 21.556 | 21.599 |
+| 100% | 21.324 | 21.366 | 21.306 | 21.351 | 21.306 | 21.351 | 21.556 | 21.599 |
 
 ## Arrivals
 
@@ -64,14 +64,14 @@ CK at the launching flop's pin to D at the next flop, both at 50%, from the 100%
 
 | path | ngspice (ps) | OpenSTA with SPEF (ps) | error | gate (10%) | OpenSTA from SDF (ps) | SDF less SPEF (ps) |
 |---|---|---|---|---|---|---|
-| FF1.D, rise | 363.25 | 355.87 | -2.03% | pass | 355.871 | -0.0010 |
-| FF1.D, fall | 369.92 | 361.86 | -2.18% | pass | 361.861 | 0.0000 |
-| FF2.D, rise | 363.27 | 355.87 | -2.04% | pass | 355.871 | -0.0010 |
-| FF2.D, fall | 369.99 | 361.86 | -2.20% | pass | 361.861 | 0.0000 |
-| FF3.D, rise | 363.29 | 355.87 | -2.04% | pass | 355.871 | -0.0010 |
+| FF1.D, rise | 363.26 | 355.87 | -2.03% | pass | 355.871 | -0.0010 |
+| FF1.D, fall | 369.93 | 361.86 | -2.18% | pass | 361.861 | 0.0000 |
+| FF2.D, rise | 363.28 | 355.87 | -2.04% | pass | 355.871 | -0.0010 |
+| FF2.D, fall | 370.00 | 361.86 | -2.20% | pass | 361.861 | 0.0000 |
+| FF3.D, rise | 363.30 | 355.87 | -2.04% | pass | 355.871 | -0.0010 |
 | FF3.D, fall | 370.01 | 361.86 | -2.20% | pass | 361.861 | 0.0000 |
 
-The worst is FF3.D, fall, -2.20% from ngspice. The Q nets' wire delay in OpenSTA's timed paths is 0.078 ps, from the SPEF, and OpenSTA finds 0 drivers without parasitics. The 12.5% run gives arrivals within 0.27 ps of the 100% run.
+The worst is FF3.D, fall, -2.20% from ngspice. The Q nets' wire delay in OpenSTA's timed paths is 0.078 ps, from the SPEF, and OpenSTA finds 0 drivers without parasitics. The 12.5% run gives arrivals within 0.26 ps of the 100% run.
 
 ## Slews given to OpenSTA
 
@@ -79,8 +79,8 @@ Slews are 20% to 80% times, which is what the Liberty's transition means with it
 
 | pattern | CK rise (ps) | CK fall (ps) | CK spread over the pins (ps) | D rise at FF0 (ps) | D fall at FF0 (ps) |
 |---|---|---|---|---|---|
-| 12.5% | 190.25 | 71.76 | 0.257 | 45.68 | 16.75 |
-| 100% | 189.80 | 71.76 | 0.254 | 45.67 | 16.75 |
+| 12.5% | 190.25 | 71.76 | 0.257 | 45.70 | 16.75 |
+| 100% | 189.80 | 71.76 | 0.254 | 45.70 | 16.75 |
 
 ## Hand calculation at 100%
 
@@ -88,10 +88,10 @@ Each flop's OpenSTA power is rebuilt from the Liberty tables with OpenSTA's own 
 
 | flop | D slews (ps) | Q load (fF) | CK (uW) | Q arc (uW) | D (uW) | internal, hand / OpenSTA (uW) | error | switching, hand / OpenSTA (uW) | error | leakage, hand / OpenSTA (pW) | error |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ff0 | 45.74 / 16.82 | 3.3295 | 10.3161 | 9.0592 | 0.6424 | 20.0178 / 20.0178 | -0.0000% | 1.3484 / 1.3484 | -0.0000% | 15.2653 / 15.2653 | -0.0000% |
+| ff0 | 45.77 / 16.81 | 3.3295 | 10.3161 | 9.0592 | 0.6424 | 20.0178 / 20.0178 | -0.0000% | 1.3484 / 1.3484 | -0.0000% | 15.2653 / 15.2653 | -0.0000% |
 | ff1 | 50.92 / 28.94 | 3.3295 | 10.3161 | 9.0592 | 0.6271 | 20.0025 / 20.0025 | -0.0000% | 1.3484 / 1.3484 | -0.0000% | 15.2653 / 15.2653 | -0.0000% |
 | ff2 | 50.92 / 28.94 | 3.3295 | 10.3161 | 9.0592 | 0.6271 | 20.0025 / 20.0025 | -0.0000% | 1.3484 / 1.3484 | -0.0000% | 15.2653 / 15.2653 | -0.0000% |
-| ff3 | 50.92 / 28.94 | 3.9233 | 10.3161 | 9.0665 | 0.6271 | 20.0097 / 20.0097 | -0.0000% | 1.5889 / 1.5889 | +0.0000% | 15.2653 / 15.2653 | -0.0000% |
+| ff3 | 50.92 / 28.94 | 3.9238 | 10.3161 | 9.0665 | 0.6271 | 20.0098 / 20.0098 | +0.0000% | 1.5892 / 1.5892 | +0.0000% | 15.2653 / 15.2653 | -0.0000% |
 
 The CK slews are those set on the clock (189.80 ps rise, 71.76 ps fall). A factor of 2 in one activity moves its part by the whole part, so the tolerance must lie below the smallest part's share of its component. That is D internal power, 3.13% of the internal power, so we compare every component within 0.5%. The hand calculation reads OpenSTA's figures to nine digits, so rounding stays far below that.
 
@@ -116,10 +116,10 @@ Every session read the Liberty under test alone, library zeflop_extracted_tt_025
 
 ## Benchmark
 
-Figures of the last check whose 2 ngspice tables all started from an empty cache, run with --jobs 3. CPU time is that of the child processes as the operating system counts it.
+Figures of the last check whose 2 ngspice tables all started from an empty cache, run with --jobs 8. CPU time is that of the child processes as the operating system counts it.
 
 | figure | value |
 |---|---|
-| ngspice CPU time (s) | 43.1 |
-| OpenSTA CPU time (s) | 0.1 |
-| wall time (s) | 22.3 |
+| ngspice CPU time (s) | 70.3 |
+| OpenSTA CPU time (s) | 0.2 |
+| wall time (s) | 93.8 |

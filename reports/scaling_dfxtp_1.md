@@ -1,29 +1,42 @@
 # Supply scaling of sky130_fd_sc_hd__dfxtp_1, extracted netlist
 
-Made by `zeflop scaling --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80 --jobs 2 --report reports/scaling_dfxtp_1.md --plots reports/plots` at commit 5101599. Every figure below is from that run, at the process and temperature of tt_025C_1v80, with the device fits of tt_025C (reports/devices_tt_025C.md).
+Made by `zeflop scaling --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80 --jobs 8 --report reports/scaling_dfxtp_1.md --plots reports/plots --csv build/scaling/sky130_fd_sc_hd__dfxtp_1.csv` at commit 4ec81e5. Every figure below is from that run, at the process and temperature of tt_025C_1v80, with the device fits of tt_025C (reports/devices_tt_025C.md).
 
-We measure the cell's energies and leakage at the training supplies and at the check supplies, fit one law per figure on the training supplies alone, and predict every supply. The arc bench runs two of the grid's points at every supply, the 0.0531 ns CK slew with the 3.43 fF load and with the heaviest load, and the leakage bench every state, clocked in and read back as in the library. The grid and thresholds are those of the kit's corner nearest in supply and temperature, tt_025C_1v80. Each figure is an energy per cycle as the written Liberty sums it: the clock-only cycle is r_h + f_h, and a cycle in which Q toggles adds the Q arc (rise and fall averaged), the D edge (averaged) and CL VDD^2 / 2 of switching.
+We measure the cell's energies and leakage at the training supplies and at the check supplies, fit one law per figure on the training supplies alone, and predict every supply. Every supply is set up as a library at that supply would be. It takes the index grid and thresholds of the kit corner nearest in supply (of two equally near, the lower), and its slot from the ladder at that grid's slowest slew and largest load. The arc bench then runs two points at the supply's slot, the 0.05313 ns CK slew with the 3.435 fF load (the light point) and with the 93.85 fF load (the heavy point, the largest load that every training supply's grid holds). The leakage bench runs every state, clocked in and read back as in the library. Each figure is an energy per cycle as the written Liberty sums it. The clock-only cycle is r_h + f_h, and a cycle in which Q toggles adds the Q arc (rise and fall averaged), the D edge (averaged) and CL VDD^2 / 2 of switching.
 
 | Supplies | V |
 |---|---|
 | training (the fits see these alone) | 1.2, 1.4, 1.6, 1.8, 1.95 |
 | check (the gate) | 1.1, 1.3, 1.5, 1.7 |
 
-## Slots
+## Grids and slots
 
-The arc bench's slot is set per supply from a ladder of 8, 12, 16, 24, 32 ns: a supply runs at the shortest slot at which both points read Q back within 10% of its rails and the supply current has settled before the next edge (the end current above the quietest slot's, carried on for 1 ns, adds less than 0.1% of the largest slot charge).
+The slot is the shortest rung of the ladder (8, 12, 16, 24, 32 ns) at which the arc bench reads Q back within 10% of its rails and the supply current has settled before the next edge (the end current above the quietest slot's, carried on for 1 ns, adds less than 0.1% of the largest slot charge), at the grid's slowest slew and largest load. A rung shorter than that slew's ramp is passed over. Each slot's leakage, taken off its event energy, is the median end-of-slot current over the supply's three arc points (the slot run and the two scaling points), all at the supply's slot.
 
-| VDD (V) | slot (ns) | shorter slots rejected |
-|---|---|---|
-| 1.10 | 32 | 8 ns: arc point slew 0.05313 ns load 162.1 fF: Q after slot 20 reads 0.5302 V, expected high ; Q after slot 26 reads 0.5303 V, expected high ; Q after slot 8 reads 0.53 V, expected high ; ; 12 ns: arc point slew 0.05313 ns load 162.1 fF: Q after slot 20 reads 0.7917 V, expected high ; Q after slot 26 reads 0.7917 V, expected high ; Q after slot 8 reads 0.7915 V, expected high ; ; 16 ns: slot 8 (e_t.rise) ends at 6530 nA above the quietest slot, slot 20 (unbooked) ends at 6544 nA above the quietest slot, slot 26 (unbooked) ends at 6533 nA above the quietest slot; 24 ns: slot 8 (e_t.rise) ends at 399 nA above the quietest slot, slot 20 (unbooked) ends at 404.5 nA above the quietest slot, slot 26 (unbooked) ends at 400 nA above the quietest slot |
-| 1.20 | 24 | 8 ns: arc point slew 0.05313 ns load 162.1 fF: Q after slot 20 reads 0.927 V, expected high ; Q after slot 26 reads 0.927 V, expected high ; Q after slot 8 reads 0.927 V, expected high ; ; 12 ns: slot 8 (e_t.rise) ends at 4738 nA above the quietest slot, slot 20 (unbooked) ends at 4724 nA above the quietest slot, slot 26 (unbooked) ends at 4807 nA above the quietest slot; 16 ns: slot 8 (e_t.rise) ends at 493.9 nA above the quietest slot, slot 20 (unbooked) ends at 493.5 nA above the quietest slot, slot 26 (unbooked) ends at 493 nA above the quietest slot |
-| 1.30 | 16 | 8 ns: slot 8 (e_t.rise) ends at 1.067e+04 nA above the quietest slot, slot 20 (unbooked) ends at 1.069e+04 nA above the quietest slot, slot 26 (unbooked) ends at 1.052e+04 nA above the quietest slot; 12 ns: slot 8 (e_t.rise) ends at 591.5 nA above the quietest slot, slot 20 (unbooked) ends at 602.5 nA above the quietest slot, slot 26 (unbooked) ends at 608.3 nA above the quietest slot |
-| 1.40 | 12 | 8 ns: slot 8 (e_t.rise) ends at 3422 nA above the quietest slot, slot 20 (unbooked) ends at 3481 nA above the quietest slot, slot 26 (unbooked) ends at 3378 nA above the quietest slot |
-| 1.50 | 12 | 8 ns: slot 8 (e_t.rise) ends at 1100 nA above the quietest slot, slot 20 (unbooked) ends at 1118 nA above the quietest slot, slot 26 (unbooked) ends at 1116 nA above the quietest slot |
-| 1.60 | 12 | 8 ns: slot 8 (e_t.rise) ends at 398.2 nA above the quietest slot, slot 20 (unbooked) ends at 396.7 nA above the quietest slot, slot 26 (unbooked) ends at 379.6 nA above the quietest slot |
-| 1.70 | 8 | none |
-| 1.80 | 8 | none |
-| 1.95 | 8 | none |
+An earlier rule took every supply's grid from the base corner, set its slot at the two scaling points themselves and put the heavy point at the base grid's largest load (162.1 fF). At 1.4 V it chose a 12 ns slot, in which the 162.1 fF point's Q rise had not settled, and the median of two end currents in that slot (57 nA against 1.5 nA settled) took about 0.3 fJ off the toggle figure at the light point. A scratch program (not committed) ran the scaling points through that code (commit 5101599) and gave 51.608 fJ at 1.4 V. Through the code of 83791b7 the same points with a 93.85 fF heavy point gave 51.938 fJ, and at the library's 32 ns slot 51.985 fJ, against 51.999 fJ that the tt_025C_1v40 library of e3aeed3 sums to at the light point.
+
+| VDD (V) | grid corner | slowest slew (ns) | largest load (fF) | slot (ns) | shorter slots rejected |
+|---|---|---|---|---|---|
+| 1.10 | ss_n40C_1v28 | 5 | 93.85 | 24 | 8 ns: shorter than the 8.333 ns ramp; 12 ns: arc point slew 5 ns load 93.85 fF: Q after slot 20 reads 0.5587 V, expected high ; Q after slot 26 reads 0.5589 V, expected high ; Q after slot 8 reads 0.5584 V, expected high ; ; 16 ns: arc point slew 5 ns load 93.85 fF: Q after slot 20 reads 0.9616 V, expected high ; Q after slot 26 reads 0.9617 V, expected high ; Q after slot 8 reads 0.9614 V, expected high ;  |
+| 1.20 | ss_n40C_1v28 | 5 | 93.85 | 24 | 8 ns: shorter than the 8.333 ns ramp; 12 ns: arc point slew 5 ns load 93.85 fF: Q after slot 20 reads 1.055 V, expected high ; Q after slot 26 reads 1.055 V, expected high ; Q after slot 8 reads 1.055 V, expected high ; ; 16 ns: slot 8 (e_t.rise) ends at 507.5 nA above the quietest slot, slot 20 (unbooked) ends at 485.3 nA above the quietest slot, slot 26 (unbooked) ends at 479 nA above the quietest slot |
+| 1.30 | ss_n40C_1v28 | 5 | 93.85 | 16 | 8 ns: shorter than the 8.333 ns ramp; 12 ns: slot 8 (e_t.rise) ends at 2778 nA above the quietest slot, slot 20 (unbooked) ends at 2778 nA above the quietest slot, slot 26 (unbooked) ends at 2797 nA above the quietest slot |
+| 1.40 | ss_n40C_1v40 | 10 | 311.3 | 32 | 8 ns: shorter than the 16.67 ns ramp; 12 ns: shorter than the 16.67 ns ramp; 16 ns: shorter than the 16.67 ns ramp; 24 ns: slot 8 (e_t.rise) ends at 4373 nA above the quietest slot, slot 20 (unbooked) ends at 4358 nA above the quietest slot, slot 26 (unbooked) ends at 4390 nA above the quietest slot |
+| 1.50 | ss_n40C_1v44 | 5 | 177 | 16 | 8 ns: shorter than the 8.333 ns ramp; 12 ns: slot 8 (e_t.rise) ends at 5459 nA above the quietest slot, slot 20 (unbooked) ends at 5440 nA above the quietest slot, slot 26 (unbooked) ends at 5395 nA above the quietest slot |
+| 1.60 | ss_n40C_1v60 | 5 | 263.2 | 24 | 8 ns: shorter than the 8.333 ns ramp; 12 ns: slot 8 (e_t.rise) ends at 1.644e+04 nA above the quietest slot, slot 20 (unbooked) ends at 1.768e+04 nA above the quietest slot, slot 26 (unbooked) ends at 1.812e+04 nA above the quietest slot; 16 ns: slot 8 (e_t.rise) ends at 860.1 nA above the quietest slot, slot 20 (unbooked) ends at 920.7 nA above the quietest slot, slot 26 (unbooked) ends at 898.1 nA above the quietest slot |
+| 1.70 | ff_n40C_1v65 | 1.5 | 161.1 | 12 | 8 ns: slot 8 (e_t.rise) ends at 1138 nA above the quietest slot, slot 20 (unbooked) ends at 1139 nA above the quietest slot, slot 26 (unbooked) ends at 1165 nA above the quietest slot |
+| 1.80 | tt_025C_1v80 | 1.5 | 162.1 | 12 | 8 ns: slot 8 (e_t.rise) ends at 610.5 nA above the quietest slot, slot 20 (unbooked) ends at 623.6 nA above the quietest slot, slot 26 (unbooked) ends at 610.4 nA above the quietest slot |
+| 1.95 | ff_n40C_1v95 | 1.5 | 216.1 | 12 | 8 ns: slot 8 (e_t.rise) ends at 2586 nA above the quietest slot, slot 20 (unbooked) ends at 2663 nA above the quietest slot, slot 26 (unbooked) ends at 2593 nA above the quietest slot |
+
+## Full-rate run
+
+The toggle figure is a sum of events booked slot by slot. A direct run checks it at 1.5 V, a check supply. CLK runs with half periods of the supply's slot (16 ns), and D moves in the middle of every high phase, so Q toggles on every cycle. Both inputs ramp at the light point's slew into the light point's load. The same run at half the clock must give the same energy per cycle within 0.1%, which shows the clock settled. The energy per cycle is the cell's supply charge times VDD over 4 whole cycles, less the mean state leakage (1.526 pW) over each cycle. It must agree with the toggle figure within 0.5%, or the command fails.
+
+| VDD (V) | slew (ns) | load (fF) | full-rate run (fJ) | at half the clock (fJ) | toggle figure (fJ) | difference |
+|---|---|---|---|---|---|---|
+| 1.50 | 0.05313 | 3.435 | 59.7472 | 59.7783 | 59.7113 | -0.06% |
+
+The tests hold the figures at 1.2, 1.4, 1.6 and 1.8 V against each written library's own sum at the same point, read as OpenSTA reads it, within 0.2%.
+
 
 ## Laws
 
@@ -38,10 +51,10 @@ Cg(V), In and Ip come from the cell's own 24 transistors (12 nfets and 12 pfets 
 
 | Figure | a (fJ/V^2) or c_n | b (fJ/V^(alpha+2)) or c_p |
 |---|---|---|
-| clock-only energy per cycle at 0.05313 ns, 3.435 fF | 13.1285 | -18.3363 |
-| toggle energy per cycle at 0.05313 ns, 3.435 fF | 26.7474 | -12.0468 |
-| clock-only energy per cycle at 0.05313 ns, 162.1 fF | 13.1287 | -18.3518 |
-| toggle energy per cycle at 0.05313 ns, 162.1 fF | 107.1546 | -87.7055 |
+| clock-only energy per cycle at 0.05313 ns, 3.435 fF | 13.1272 | -18.2981 |
+| toggle energy per cycle at 0.05313 ns, 3.435 fF | 26.8311 | -14.8068 |
+| clock-only energy per cycle at 0.05313 ns, 93.85 fF | 13.1273 | -18.2944 |
+| toggle energy per cycle at 0.05313 ns, 93.85 fF | 72.7272 | -56.8282 |
 | leakage of !CLK&!D&!Q | 0.3012 | 0.3887 |
 | leakage of !CLK&!D&Q | 0.4076 | 0.2877 |
 | leakage of !CLK&D&!Q | 0.4673 | 0.4239 |
@@ -59,57 +72,57 @@ The error is predicted over measured, less one. At a check supply it must be wit
 
 | VDD (V) | role | measured (fJ) | predicted (fJ) | error |
 |---|---|---|---|---|
-| 1.10 | check | 15.6966 | 15.1967 | -3.18% |
-| 1.20 | training | 18.7265 | 18.3756 | -1.87% |
-| 1.30 | check | 21.9901 | 21.7734 | -0.99% |
-| 1.40 | training | 25.4879 | 25.4092 | -0.31% |
-| 1.50 | check | 29.2182 | 29.2962 | +0.27% |
-| 1.60 | training | 33.1845 | 33.4433 | +0.78% |
-| 1.70 | check | 37.3971 | 37.8556 | +1.23% |
-| 1.80 | training | 41.8568 | 42.4645 | +1.45% |
-| 1.95 | training | 49.0299 | 48.9750 | -0.11% |
+| 1.10 | check | 15.6973 | 15.1953 | -3.20% |
+| 1.20 | training | 18.7265 | 18.3738 | -1.88% |
+| 1.30 | check | 21.9896 | 21.7713 | -0.99% |
+| 1.40 | training | 25.4833 | 25.4068 | -0.30% |
+| 1.50 | check | 29.2166 | 29.2935 | +0.26% |
+| 1.60 | training | 33.1809 | 33.4402 | +0.78% |
+| 1.70 | check | 37.3938 | 37.8520 | +1.23% |
+| 1.80 | training | 41.8536 | 42.4606 | +1.45% |
+| 1.95 | training | 49.0274 | 48.9725 | -0.11% |
 
 ### toggle energy per cycle at 0.05313 ns, 3.435 fF
 
 | VDD (V) | role | measured (fJ) | predicted (fJ) | error |
 |---|---|---|---|---|
-| 1.10 | check | 31.6543 | 30.9611 | -2.19% |
-| 1.20 | training | 37.9537 | 37.4376 | -1.36% |
-| 1.30 | check | 44.5642 | 44.3602 | -0.46% |
-| 1.40 | training | 51.6076 | 51.7675 | +0.31% |
-| 1.50 | check | 59.6395 | 59.6869 | +0.08% |
-| 1.60 | training | 67.9637 | 68.1360 | +0.25% |
-| 1.70 | check | 76.2146 | 77.1254 | +1.20% |
-| 1.80 | training | 85.8978 | 86.6144 | +0.83% |
-| 1.95 | training | 101.3489 | 101.2832 | -0.06% |
+| 1.10 | check | 31.7567 | 31.0580 | -2.20% |
+| 1.20 | training | 37.9824 | 37.5547 | -1.13% |
+| 1.30 | check | 44.7037 | 44.4989 | -0.46% |
+| 1.40 | training | 51.9853 | 51.9294 | -0.11% |
+| 1.50 | check | 59.7113 | 59.8736 | +0.27% |
+| 1.60 | training | 68.0125 | 68.3491 | +0.49% |
+| 1.70 | check | 76.8010 | 77.3666 | +0.74% |
+| 1.80 | training | 86.2044 | 86.8746 | +0.78% |
+| 1.95 | training | 101.4995 | 101.4383 | -0.06% |
 
-### clock-only energy per cycle at 0.05313 ns, 162.1 fF
-
-| VDD (V) | role | measured (fJ) | predicted (fJ) | error |
-|---|---|---|---|---|
-| 1.10 | check | 15.6966 | 15.1969 | -3.18% |
-| 1.20 | training | 18.7268 | 18.3758 | -1.87% |
-| 1.30 | check | 21.9901 | 21.7737 | -0.98% |
-| 1.40 | training | 25.4882 | 25.4095 | -0.31% |
-| 1.50 | check | 29.2195 | 29.2967 | +0.26% |
-| 1.60 | training | 33.1851 | 33.4438 | +0.78% |
-| 1.70 | check | 37.3971 | 37.8562 | +1.23% |
-| 1.80 | training | 41.8572 | 42.4650 | +1.45% |
-| 1.95 | training | 49.0297 | 48.9748 | -0.11% |
-
-### toggle energy per cycle at 0.05313 ns, 162.1 fF
+### clock-only energy per cycle at 0.05313 ns, 93.85 fF
 
 | VDD (V) | role | measured (fJ) | predicted (fJ) | error |
 |---|---|---|---|---|
-| 1.10 | check | 127.7386 | 124.0357 | -2.90% |
-| 1.20 | training | 152.3205 | 149.9814 | -1.54% |
-| 1.30 | check | 178.8093 | 177.7146 | -0.61% |
-| 1.40 | training | 207.3279 | 207.3896 | +0.03% |
-| 1.50 | check | 238.4324 | 239.1161 | +0.29% |
-| 1.60 | training | 271.4265 | 272.9646 | +0.57% |
-| 1.70 | check | 305.9451 | 308.9776 | +0.99% |
-| 1.80 | training | 343.4765 | 346.8376 | +0.98% |
-| 1.95 | training | 403.7207 | 403.4146 | -0.08% |
+| 1.10 | check | 15.6975 | 15.1953 | -3.20% |
+| 1.20 | training | 18.7266 | 18.3739 | -1.88% |
+| 1.30 | check | 21.9905 | 21.7714 | -1.00% |
+| 1.40 | training | 25.4834 | 25.4069 | -0.30% |
+| 1.50 | check | 29.2177 | 29.2936 | +0.26% |
+| 1.60 | training | 33.1808 | 33.4403 | +0.78% |
+| 1.70 | check | 37.3939 | 37.8522 | +1.23% |
+| 1.80 | training | 41.8539 | 42.4608 | +1.45% |
+| 1.95 | training | 49.0278 | 48.9729 | -0.11% |
+
+### toggle energy per cycle at 0.05313 ns, 93.85 fF
+
+| VDD (V) | role | measured (fJ) | predicted (fJ) | error |
+|---|---|---|---|---|
+| 1.10 | check | 86.5742 | 84.1846 | -2.76% |
+| 1.20 | training | 103.2370 | 101.7943 | -1.40% |
+| 1.30 | check | 121.3094 | 120.6172 | -0.57% |
+| 1.40 | training | 140.8585 | 140.7580 | -0.07% |
+| 1.50 | check | 161.7657 | 162.2911 | +0.32% |
+| 1.60 | training | 184.1684 | 185.2646 | +0.60% |
+| 1.70 | check | 207.9612 | 209.7071 | +0.84% |
+| 1.80 | training | 233.2842 | 235.4137 | +0.91% |
+| 1.95 | training | 274.1568 | 273.9630 | -0.07% |
 
 ### leakage of !CLK&!D&!Q
 
@@ -223,7 +236,7 @@ The error is predicted over measured, less one. At a check supply it must be wit
 | 1.80 | training | 18.0931 | 18.1721 | +0.44% |
 | 1.95 | training | 48.6607 | 47.7671 | -1.84% |
 
-The worst error at a check supply is -3.18% (clock-only energy per cycle at 0.05313 ns, 3.435 fF at 1.1 V). Every prediction is within the bound.
+The worst error at a check supply is -3.20% (clock-only energy per cycle at 0.05313 ns, 93.85 fF at 1.1 V). Every prediction is within the bound.
 
 ## Energy per cycle by part
 
@@ -231,24 +244,24 @@ The parts of the toggle energy per cycle, in fJ.
 
 | VDD (V) | load (fF) | r_h | f_h | Q arc | D edge | CL VDD^2 / 2 | clock-only | toggle |
 |---|---|---|---|---|---|---|---|---|
-| 1.10 | 3.43 | 7.019 | 8.678 | 12.847 | 1.033 | 2.078 | 15.697 | 31.654 |
-| 1.10 | 162.06 | 7.019 | 8.678 | 12.964 | 1.033 | 98.045 | 15.697 | 127.739 |
-| 1.20 | 3.43 | 8.345 | 10.381 | 15.546 | 1.208 | 2.473 | 18.726 | 37.954 |
-| 1.20 | 162.06 | 8.346 | 10.381 | 15.704 | 1.208 | 116.682 | 18.727 | 152.321 |
-| 1.30 | 3.43 | 9.770 | 12.221 | 18.280 | 1.392 | 2.902 | 21.990 | 44.564 |
-| 1.30 | 162.06 | 9.770 | 12.221 | 18.488 | 1.392 | 136.939 | 21.990 | 178.809 |
-| 1.40 | 3.43 | 11.290 | 14.198 | 21.169 | 1.585 | 3.366 | 25.488 | 51.608 |
-| 1.40 | 162.06 | 11.290 | 14.198 | 21.438 | 1.585 | 158.817 | 25.488 | 207.328 |
-| 1.50 | 3.43 | 12.904 | 16.314 | 24.772 | 1.785 | 3.864 | 29.218 | 59.639 |
-| 1.50 | 162.06 | 12.905 | 16.314 | 25.112 | 1.786 | 182.315 | 29.220 | 238.432 |
-| 1.60 | 3.43 | 14.613 | 18.571 | 28.386 | 1.997 | 4.396 | 33.185 | 67.964 |
-| 1.60 | 162.06 | 14.613 | 18.572 | 28.811 | 1.997 | 207.434 | 33.185 | 271.427 |
-| 1.70 | 3.43 | 16.422 | 20.975 | 31.634 | 2.221 | 4.963 | 37.397 | 76.215 |
-| 1.70 | 162.06 | 16.422 | 20.975 | 32.154 | 2.221 | 234.174 | 37.397 | 305.945 |
-| 1.80 | 3.43 | 18.330 | 23.527 | 36.017 | 2.460 | 5.564 | 41.857 | 85.898 |
-| 1.80 | 162.06 | 18.330 | 23.527 | 36.625 | 2.461 | 262.534 | 41.857 | 343.477 |
-| 1.95 | 3.43 | 21.385 | 27.644 | 42.930 | 2.860 | 6.530 | 49.030 | 101.349 |
-| 1.95 | 162.06 | 21.385 | 27.645 | 43.719 | 2.859 | 308.113 | 49.030 | 403.721 |
+| 1.10 | 3.43 | 7.019 | 8.678 | 12.949 | 1.032 | 2.078 | 15.697 | 31.757 |
+| 1.10 | 93.85 | 7.019 | 8.678 | 13.064 | 1.033 | 56.780 | 15.697 | 86.574 |
+| 1.20 | 3.43 | 8.345 | 10.381 | 15.575 | 1.208 | 2.473 | 18.726 | 37.982 |
+| 1.20 | 93.85 | 8.346 | 10.381 | 15.729 | 1.208 | 67.573 | 18.727 | 103.237 |
+| 1.30 | 3.43 | 9.769 | 12.221 | 18.419 | 1.392 | 2.902 | 21.990 | 44.704 |
+| 1.30 | 93.85 | 9.770 | 12.221 | 18.622 | 1.392 | 79.305 | 21.990 | 121.309 |
+| 1.40 | 3.43 | 11.287 | 14.196 | 21.552 | 1.585 | 3.366 | 25.483 | 51.985 |
+| 1.40 | 93.85 | 11.288 | 14.196 | 21.816 | 1.585 | 91.974 | 25.483 | 140.859 |
+| 1.50 | 3.43 | 12.903 | 16.313 | 24.845 | 1.785 | 3.864 | 29.217 | 59.711 |
+| 1.50 | 93.85 | 12.904 | 16.313 | 25.180 | 1.785 | 105.583 | 29.218 | 161.766 |
+| 1.60 | 3.43 | 14.612 | 18.569 | 28.439 | 1.997 | 4.396 | 33.181 | 68.013 |
+| 1.60 | 93.85 | 14.612 | 18.569 | 28.861 | 1.997 | 120.130 | 33.181 | 184.168 |
+| 1.70 | 3.43 | 16.420 | 20.973 | 32.224 | 2.221 | 4.963 | 37.394 | 76.801 |
+| 1.70 | 93.85 | 16.421 | 20.973 | 32.731 | 2.221 | 135.615 | 37.394 | 207.961 |
+| 1.80 | 3.43 | 18.328 | 23.525 | 36.326 | 2.461 | 5.564 | 41.854 | 86.204 |
+| 1.80 | 93.85 | 18.328 | 23.525 | 36.930 | 2.461 | 152.039 | 41.854 | 233.284 |
+| 1.95 | 3.43 | 21.384 | 27.643 | 43.083 | 2.860 | 6.530 | 49.027 | 101.500 |
+| 1.95 | 93.85 | 21.384 | 27.643 | 43.834 | 2.860 | 178.435 | 49.028 | 274.157 |
 
 ## Plots
 
@@ -261,10 +274,10 @@ The parts of the toggle energy per cycle, in fJ.
 
 | figure | value |
 |---|---|
-| tables | 33 |
-| ngspice sessions | 45 |
-| sessions from the cache | 0 |
-| transients run | 114 |
-| ngspice CPU time, user plus system (s) | 333.8 |
-| wall time with --jobs 2 (s) | 186.1 |
-| CPU time over wall time | 1.79 |
+| tables | 44 |
+| ngspice sessions | 56 |
+| sessions from the cache | 56 |
+| transients run | 0 |
+| ngspice CPU time, user plus system (s) | 0.0 |
+| wall time with --jobs 8 (s) | 0.3 |
+| CPU time over wall time | 0.00 |
