@@ -428,6 +428,12 @@ std::string ladder_failure(const std::string& cell, const Corner& corner, const 
   return fmt::format("{}: the ladder's longest slot, {:g} ns, is {}", point, last.slot * 1e9, last.detail);
 }
 
+std::optional<RungProblem> ramp_problem(const Setup& setup, double slew, double load, double slot) {
+  const double ramp = slew / setup.slew_span;
+  if (ramp < slot) return std::nullopt;
+  return RungProblem{RungProblem::Cause::ramp, slot, slew, load, fmt::format("shorter than the {:.4g} ns ramp", ramp * 1e9)};
+}
+
 spice::Table slot_table(const Setup& setup, double slew, double load, double slot) {
   Setup trial = setup;
   trial.slot = slot;
@@ -443,9 +449,8 @@ double choose_slot(const Setup& setup, double slew, double load, const spice::Po
   const auto expected_q = arc_expected_q(setup.cell);
   std::vector<RungProblem> rungs;
   for (double slot : slot_ladder()) {
-    if (!(slew / setup.slew_span < slot)) {
-      rungs.push_back({RungProblem::Cause::ramp, slot, slew, load,
-                       fmt::format("shorter than the {:.4g} ns ramp", slew / setup.slew_span * 1e9)});
+    if (auto ramp = ramp_problem(setup, slew, load, slot)) {
+      rungs.push_back(*ramp);
       if (notes) notes->push_back(fmt::format("{:g} ns: {}", slot * 1e9, rungs.back().detail));
       continue;
     }

@@ -241,6 +241,9 @@ std::optional<RungProblem> rung_problem(const spice::Values& values, const std::
 // The failure of a point that settles at no rung, from the rungs' problems in ladder order
 std::string ladder_failure(const std::string& cell, const Corner& corner, const std::vector<RungProblem>& rungs);
 
+// A rung shorter than the point's input ramp, which the ladder passes over; empty when the ramp fits
+std::optional<RungProblem> ramp_problem(const Setup& setup, double slew, double load, double slot);
+
 // The slot run at one rung of the ladder: arc_sequence at one point
 spice::Table slot_table(const Setup& setup, double slew, double load, double slot);
 

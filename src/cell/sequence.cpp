@@ -16,6 +16,17 @@ using detail::num;
 using detail::table_name;
 using detail::value;
 
+namespace {
+
+// The clock and data nets of the deck's sources, named after the cell's pins
+void pin_nets(const Setup& setup, spice::Table& table) {
+  table.vars["clock_net"] = detail::lower(setup.cell.clock().name);
+  for (const auto& pin : setup.cell.pins)
+    if (pin.role == "data") table.vars["data_net"] = detail::lower(pin.name);
+}
+
+}  // namespace
+
 // WINDOWED SEQUENCES
 // A fixed stimulus at one slew and load, with the slot edges t1, t2, ... and their last
 // nanoseconds t1_tail, t2_tail, ... for the deck's integ and avg measures
@@ -62,9 +73,7 @@ spice::Table data_low_table(const Setup& setup, double slew, double load) {
 // is then a flip right after a toggle
 spice::Table history_table(const Setup& setup, double slew, double load) {
   auto table = sequence_table(setup, "history", slew, load, 21);
-  table.vars["clock_net"] = detail::lower(setup.cell.clock().name);
-  for (const auto& pin : setup.cell.pins)
-    if (pin.role == "data") table.vars["data_net"] = detail::lower(pin.name);
+  pin_nets(setup, table);
   table.results = {"q_first", "i_first", "q_last", "i_last", "v_toggled", "v_output"};
   table.points = {{{"d0", "0"}, {"back", "0"}}, {{"d0", "1"}, {"back", "0"}}, {{"d0", "0"}, {"back", "1"}},
                   {{"d0", "1"}, {"back", "1"}}};
@@ -75,9 +84,7 @@ spice::Table history_table(const Setup& setup, double slew, double load) {
 // full_rate_cycles whole cycles, from half a slot before the rise at 7 per
 spice::Table full_rate_table(const Setup& setup, double slew, double load) {
   auto table = sequence_table(setup, "full_rate", slew, load, 15);
-  table.vars["clock_net"] = detail::lower(setup.cell.clock().name);
-  for (const auto& pin : setup.cell.pins)
-    if (pin.role == "data") table.vars["data_net"] = detail::lower(pin.name);
+  pin_nets(setup, table);
   const double from = 6.5 * setup.slot, to = from + 2 * full_rate_cycles * setup.slot;
   table.vars["from"] = num(from);
   table.vars["to"] = num(to);

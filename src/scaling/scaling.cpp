@@ -333,9 +333,8 @@ ScalingResult run_scaling(const cell::Setup& base, const fs::path& device_folder
     std::vector<std::size_t> running, next;
     for (std::size_t k : waiting) {
       const auto& s = setups[k];
-      if (!(s.slews.back() / s.slew_span < slot)) {
-        rungs[k].push_back({cell::RungProblem::Cause::ramp, slot, s.slews.back(), s.loads.back(),
-                            fmt::format("shorter than the {:.4g} ns ramp", s.slews.back() / s.slew_span * 1e9)});
+      if (auto ramp = cell::ramp_problem(s, s.slews.back(), s.loads.back(), slot)) {
+        rungs[k].push_back(*ramp);
         problems[k] += fmt::format("{}{:g} ns: {}", problems[k].empty() ? "" : "; ", slot * 1e9, rungs[k].back().detail);
         next.push_back(k);
         continue;
