@@ -37,10 +37,10 @@ TEST(History, EightHeldCyclesAfterAToggle) {
     double first, last;          // booked: the first fall after the toggle, the last held fall
     bool history;                // the first fall must lie above the last
   };
-  for (const Case& c : {Case{"f_a, Q = 1", 0, true, true, booked.fall_after_toggle_q1[slew_index], booked.clock_fall_held_q1[slew_index], true},
-                        Case{"f_a, Q = 0", 1, false, false, booked.fall_after_toggle_q0[slew_index], booked.clock_fall_held_q0[slew_index], true},
-                        Case{"f_ta, master to 0", 2, true, false, booked.fall_both_to0[slew_index], booked.clock_fall_held_q0[slew_index], false},
-                        Case{"f_ta, master to 1", 3, false, true, booked.fall_both_to1[slew_index], booked.clock_fall_held_q1[slew_index], false}}) {
+  for (const Case& c : {Case{"f_a, Q = 1", 0, true, true, booked.energy("f_a.q1")[slew_index], booked.energy("f_h.q1")[slew_index], true},
+                        Case{"f_a, Q = 0", 1, false, false, booked.energy("f_a.q0")[slew_index], booked.energy("f_h.q0")[slew_index], true},
+                        Case{"f_ta, master to 0", 2, true, false, booked.energy("f_ta.to0")[slew_index], booked.energy("f_h.q0")[slew_index], false},
+                        Case{"f_ta, master to 1", 3, false, true, booked.energy("f_ta.to1")[slew_index], booked.energy("f_h.q1")[slew_index], false}}) {
     SCOPED_TRACE(c.name);
     const auto& v = results[0].points[c.point];
     ASSERT_EQ(v.at("v_toggled") > 0.5 * vdd, c.toggled) << "Q did not toggle";

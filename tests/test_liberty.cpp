@@ -20,28 +20,51 @@ cell::Result sample_result() {
   cell::Result r;
   r.slews = {0.01e-9, 0.1e-9, 1.5e-9};
   r.loads = {0.5e-15, 5e-15, 50e-15};
+  cell::TimingTables timing;
+  cell::PowerTables arc{{}, {}, true}, held{{}, {}, false}, data{{}, {}, false};
   for (std::size_t i = 0; i < 3; ++i) {
     std::vector<double> row;
     for (std::size_t j = 0; j < 3; ++j) row.push_back((0.2 + 0.01 * i + 0.1 * j) * 1e-9);
-    r.cell_rise.push_back(row);
+    timing.cell_rise.push_back(row);
     for (auto& v : row) v *= 1.1;
-    r.cell_fall.push_back(row);
+    timing.cell_fall.push_back(row);
     for (auto& v : row) v *= 0.3;
-    r.rise_transition.push_back(row);
+    timing.rise_transition.push_back(row);
     for (auto& v : row) v *= 0.8;
-    r.fall_transition.push_back(row);
-    r.output_rise_power.push_back({(30 + i) * 1e-15, (31 + i) * 1e-15, (40 + i) * 1e-15});
-    r.output_fall_power.push_back({(10 + i) * 1e-15, (9 + i) * 1e-15, (-5.0 + i) * 1e-15});
-    r.rise_held.push_back((18 + i) * 1e-15);
-    r.fall_held.push_back((23 + i) * 1e-15);
-    r.data_rise.push_back((-0.5 + 0.1 * i) * 1e-15);
-    r.data_fall.push_back((5 + i) * 1e-15);
+    timing.fall_transition.push_back(row);
+    arc.rise.push_back({(30 + i) * 1e-15, (31 + i) * 1e-15, (40 + i) * 1e-15});
+    arc.fall.push_back({(10 + i) * 1e-15, (9 + i) * 1e-15, (-5.0 + i) * 1e-15});
+    held.rise.push_back({(18 + i) * 1e-15});
+    held.fall.push_back({(23 + i) * 1e-15});
+    data.rise.push_back({(-0.5 + 0.1 * i) * 1e-15});
+    data.fall.push_back({(5 + i) * 1e-15});
   }
+  r.timing.add({"Q", "CLK", "rising_edge", ""}, timing);
+  r.power.add({"CLK", "", "(D&Q)|(!D&!Q)"}, held);
+  r.power.add({"CLK", "", "(D&!Q)|(!D&Q)"}, held);
+  r.power.add({"D", "", ""}, data);
+  r.power.add({"Q", "CLK", ""}, arc);
   for (const char* when : {"!CLK&!D&!Q", "!CLK&!D&Q", "!CLK&D&!Q", "!CLK&D&Q", "CLK&!D&!Q", "CLK&!D&Q", "CLK&D&!Q", "CLK&D&Q"})
-    r.leakage.push_back({when, 10e-12, 9e-12});
+    r.leakage.add(when, {when, 10e-12, 9e-12});
   r.cell_leakage = 10e-12;
-  r.capacitance["CLK"] = {2.0e-15, 1.9e-15, {}, {}};
-  r.capacitance["D"] = {1.7e-15, 1.8e-15, {}, {}};
+  r.capacitance.add("CLK", {2.0e-15, 1.9e-15, {}, {}});
+  r.capacitance.add("D", {1.7e-15, 1.8e-15, {}, {}});
+  return r;
+}
+
+// The same tables over another grid, every entry one value
+cell::Result regridded(const cell::Result& from, const std::vector<double>& slews, const std::vector<double>& loads) {
+  cell::Result r;
+  r.slews = slews;
+  r.loads = loads;
+  const cell::Grid grid(slews.size(), std::vector<double>(loads.size(), 1e-10));
+  const cell::Grid column(slews.size(), std::vector<double>(1, 1e-15));
+  for (const auto& [key, tables] : from.timing) r.timing.add(key, {grid, grid, grid, grid});
+  for (const auto& [key, tables] : from.power)
+    r.power.add(key, tables.per_load ? cell::PowerTables{grid, grid, true} : cell::PowerTables{column, column, false});
+  for (const auto& [when, state] : from.leakage) r.leakage.add(when, state);
+  r.cell_leakage = from.cell_leakage;
+  for (const auto& [pin, c] : from.capacitance) r.capacitance.add(pin, c);
   return r;
 }
 
@@ -143,17 +166,7 @@ TEST(LibertyWriter, DeclaresTheSplitModelAsTheKitDoes) {
 // each other are written alike, in the tables and in the driver waveform
 TEST(LibertyWriter, EveryIndexHasOneSpelling) {
   auto setup = cell::load_setup("sky130A", "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "extracted", "build");
-  auto result = sample_result();
-  result.slews = setup.slews;
-  result.loads = setup.loads;
-  auto grow = [&](std::vector<std::vector<double>>& table) {
-    table.assign(result.slews.size(), std::vector<double>(result.loads.size(), 1e-10));
-  };
-  for (auto* table : {&result.cell_rise, &result.cell_fall, &result.rise_transition, &result.fall_transition,
-                      &result.output_rise_power, &result.output_fall_power})
-    grow(*table);
-  for (auto* row : {&result.rise_held, &result.fall_held, &result.data_rise, &result.data_fall})
-    row->assign(result.slews.size(), 1e-15);
+  auto result = regridded(sample_result(), setup.slews, setup.loads);
 
   liberty::Library lib;
   lib.name = "zeflop_test";

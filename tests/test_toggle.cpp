@@ -33,6 +33,7 @@ cell::ArcPoint flat_point(const cell::Sequence& sequence, double load, double ch
 
 cell::Setup flat_setup() {
   cell::Setup setup;
+  setup.cell = cell::load_cell("cells/sky130_fd_sc_hd__dfxtp_1.toml");
   setup.corner = cell::parse_corner("tt_025C_1v80");
   setup.slot = 8e-9;
   setup.slews = {1e-11};
@@ -145,19 +146,19 @@ TEST(ToggleBooking, EventsAtOneLoadAndOverTheGrid) {
 
   cell::Result result;
   cell::book_energies(setup, grid, one_load, {}, result);
-  EXPECT_NEAR(result.clock_rise_held_q0[0], 11e-15 * vdd, 1e-21);
-  EXPECT_NEAR(result.clock_rise_held_q1[0], 7e-15 * vdd, 1e-21);
-  EXPECT_NEAR(result.fall_after_toggle_q0[0], 7e-15 * vdd, 1e-21);
-  EXPECT_NEAR(result.data_rise[0], 7e-15 * vdd, 1e-21);
-  EXPECT_NEAR(result.fall_toggle_to1[0], 20e-15 * vdd, 1e-21) << "f_t is the grid's median, not the one-load figure";
-  EXPECT_NEAR(result.fall_toggle_to0[0], 5e-15 * vdd, 1e-21);
-  EXPECT_NEAR(result.toggle_rise[0][0], 5e-15 * vdd - 0.5 * 1e-15 * vdd * vdd, 1e-21);
-  ASSERT_EQ(result.output_rise_power[0].size(), 3u);
+  EXPECT_NEAR(result.energy("r_h.q0")[0], 11e-15 * vdd, 1e-21);
+  EXPECT_NEAR(result.energy("r_h.q1")[0], 7e-15 * vdd, 1e-21);
+  EXPECT_NEAR(result.energy("f_a.q0")[0], 7e-15 * vdd, 1e-21);
+  EXPECT_NEAR(result.energy("d_rise")[0], 7e-15 * vdd, 1e-21);
+  EXPECT_NEAR(result.energy("f_t.to1")[0], 20e-15 * vdd, 1e-21) << "f_t is the grid's median, not the one-load figure";
+  EXPECT_NEAR(result.energy("f_t.to0")[0], 5e-15 * vdd, 1e-21);
+  EXPECT_NEAR(result.output_energy("e_t.rise")[0][0], 5e-15 * vdd - 0.5 * 1e-15 * vdd * vdd, 1e-21);
+  ASSERT_EQ(result.power.at({"Q", "CLK", ""}).rise[0].size(), 3u);
 
   // The Q arc of a point: E_t - r_h + (f_t - f_h) + (f_a - f_h), rise and fall
   const double r_h = 0.5 * (11e-15 + 7e-15) * vdd, f_h = 7e-15 * vdd, f_a = 7e-15 * vdd, f_t = 20e-15 * vdd;
   const double e_rise = 5e-15 * vdd - 0.5 * 1e-15 * vdd * vdd;
-  EXPECT_NEAR(result.output_rise_power[0][0], e_rise - r_h + (f_t - f_h) + (f_a - f_h), 1e-21);
+  EXPECT_NEAR(result.power.at({"Q", "CLK", ""}).rise[0][0], e_rise - r_h + (f_t - f_h) + (f_a - f_h), 1e-21);
 }
 
 TEST(ToggleBooking, AnEventKeptOnTheGridNeedsTheWholeSequenceThere) {
@@ -173,8 +174,8 @@ TEST(ToggleBooking, AnEventKeptOnTheGridNeedsTheWholeSequenceThere) {
 
   cell::Result kept;
   cell::book_energies(setup, full_grid, one_load, {"r_h.q0"}, kept);
-  EXPECT_NEAR(kept.clock_rise_held_q0[0], 2e-14 * setup.corner.vdd, 1e-21) << "the median over the loads";
-  EXPECT_NEAR(kept.clock_rise_held_q1[0], 7e-15 * setup.corner.vdd, 1e-21);
+  EXPECT_NEAR(kept.energy("r_h.q0")[0], 2e-14 * setup.corner.vdd, 1e-21) << "the median over the loads";
+  EXPECT_NEAR(kept.energy("r_h.q1")[0], 7e-15 * setup.corner.vdd, 1e-21);
 
   // f_a.q1 kept on the grid comes from the toggle bench's median over the loads
   std::vector<std::vector<cell::ArcPoint>> moving(1);
@@ -182,8 +183,8 @@ TEST(ToggleBooking, AnEventKeptOnTheGridNeedsTheWholeSequenceThere) {
     moving[0].push_back(flat_point(cell::toggle_sequence(), 1e-15, 5e-15, {{"f_a.q1", charge}}));
   cell::Result from_toggle;
   cell::book_energies(setup, moving, one_load, {"f_a.q1"}, from_toggle);
-  EXPECT_NEAR(from_toggle.fall_after_toggle_q1[0], 6e-15 * setup.corner.vdd, 1e-21);
-  EXPECT_NEAR(from_toggle.fall_after_toggle_q0[0], 7e-15 * setup.corner.vdd, 1e-21);
+  EXPECT_NEAR(from_toggle.energy("f_a.q1")[0], 6e-15 * setup.corner.vdd, 1e-21);
+  EXPECT_NEAR(from_toggle.energy("f_a.q0")[0], 7e-15 * setup.corner.vdd, 1e-21);
 
   cell::Result short_rows;
   EXPECT_THROW(cell::book_energies(setup, toggle_grid, {}, {}, short_rows), std::runtime_error)

@@ -258,43 +258,139 @@ void book_energies(const Setup& setup, const std::vector<std::vector<ArcPoint>>&
     for (const auto& point : grid[i]) values.push_back(energy(point, sequence_slot(sequence, key)));
     return median(values);
   };
-  const int rising = sequence_slot(sequence, "e_t.rise"), falling = sequence_slot(sequence, "e_t.fall");
 
-  result.toggle_rise.assign(rows, {});
-  result.toggle_fall.assign(rows, {});
-  result.output_rise_power.assign(rows, {});
-  result.output_fall_power.assign(rows, {});
-  for (std::size_t i = 0; i < rows; ++i) {
-    result.clock_fall_held_q0.push_back(booked(i, "f_h.q0"));
-    result.clock_fall_held_q1.push_back(booked(i, "f_h.q1"));
-    result.clock_rise_held_q0.push_back(booked(i, "r_h.q0"));
-    result.clock_rise_held_q1.push_back(booked(i, "r_h.q1"));
-    result.fall_after_toggle_q0.push_back(booked(i, "f_a.q0"));
-    result.fall_after_toggle_q1.push_back(booked(i, "f_a.q1"));
-    result.fall_toggle_to1.push_back(booked(i, "f_t.to1"));
-    result.fall_toggle_to0.push_back(booked(i, "f_t.to0"));
-    result.fall_both_to1.push_back(booked(i, "f_ta.to1"));
-    result.fall_both_to0.push_back(booked(i, "f_ta.to0"));
-    result.data_rise.push_back(booked(i, "d_rise"));
-    result.data_fall.push_back(booked(i, "d_fall"));
-    const double r_h = 0.5 * (result.clock_rise_held_q0[i] + result.clock_rise_held_q1[i]);
-    const double f_h = 0.5 * (result.clock_fall_held_q0[i] + result.clock_fall_held_q1[i]);
-    result.rise_held.push_back(r_h);
-    result.fall_held.push_back(f_h);
-
-    // The Q arc carries the toggling CLK rise less the held rise, the master's flip before it and
-    // the history that the toggle leaves on the next fall
-    const double rise_extra = (result.fall_toggle_to1[i] - f_h) + (result.fall_after_toggle_q1[i] - f_h);
-    const double fall_extra = (result.fall_toggle_to0[i] - f_h) + (result.fall_after_toggle_q0[i] - f_h);
-    for (const auto& point : grid[i]) {
-      const double e_rise = energy(point, rising);
-      const double e_fall = energy(point, falling);
-      result.toggle_rise[i].push_back(e_rise);
-      result.toggle_fall[i].push_back(e_fall);
-      result.output_rise_power[i].push_back(liberty_energy(e_rise - r_h + rise_extra, vdd, point.load, Output::rises));
-      result.output_fall_power[i].push_back(liberty_energy(e_fall - r_h + fall_extra, vdd, point.load, Output::falls));
+  // every event of the arc sequence under its key: those that toggle Q at every point of the grid,
+  // the others per slew
+  for (const auto& [k, key] : slot_events(setup.cell, arc_sequence())) {
+    const std::string label = arc_sequence()[k].key;
+    result.labels[label] = key;
+    if (key.before != key.after) {
+      Grid values(rows);
+      for (std::size_t i = 0; i < rows; ++i)
+        for (const auto& point : grid[i]) values[i].push_back(energy(point, sequence_slot(sequence, label)));
+      result.output_energies.add(key, values);
+    } else {
+      std::vector<double> values;
+      for (std::size_t i = 0; i < rows; ++i) values.push_back(booked(i, label));
+      result.energies.add(key, values);
     }
   }
+  result.power = book_power(setup.cell, vdd, grid.front().empty() ? std::vector<double>{} : [&] {
+    std::vector<double> loads;
+    for (const auto& point : grid.front()) loads.push_back(point.load);
+    return loads;
+  }(), result.energies, result.output_energies);
+}
+
+Keyed<PowerKey, PowerTables> book_power(const Cell& cell, double vdd, const std::vector<double>& loads,
+                                        const Keyed<EventKey, std::vector<double>>& energies,
+                                        const Keyed<EventKey, Grid>& output_energies) {
+  const std::string clock = cell.clocked_on;
+  const std::string data = pin_of_role(cell, "data").name;
+  const std::string output = cell.output().name;
+  const auto side_states = capture_side_states(cell, data);
+  if (side_states.size() != 1)
+    throw std::runtime_error(fmt::format("{}: booking of a cell with {} capture side states is not written yet", cell.name,
+                                         side_states.size()));
+  const std::string& side = side_states.front();
+  auto event = [&](const std::string& pin, Edge edge, bool before, bool after, Prior prior) -> const std::vector<double>& {
+    return energies.at(EventKey{pin, edge, side, before, after, prior});
+  };
+  const Prior none{false, false}, toggled{true, false}, moved{false, true};
+
+  const auto& rise_q0 = event(clock, Edge::rise, false, false, none);
+  const auto& rise_q1 = event(clock, Edge::rise, true, true, none);
+  const auto& fall_q0 = event(clock, Edge::fall, false, false, none);
+  const auto& fall_q1 = event(clock, Edge::fall, true, true, none);
+  const std::size_t rows = rise_q0.size();
+  std::vector<double> rise_held, fall_held;
+  for (std::size_t i = 0; i < rows; ++i) {
+    rise_held.push_back(0.5 * (rise_q0.at(i) + rise_q1.at(i)));
+    fall_held.push_back(0.5 * (fall_q0.at(i) + fall_q1.at(i)));
+  }
+  auto column = [](const std::vector<double>& values) {
+    Grid grid;
+    for (double v : values) grid.push_back({v});
+    return grid;
+  };
+
+  // the data pin's edge while the clock is high, at whichever stored value the bench took it
+  auto data_edge = [&](Edge edge) -> const std::vector<double>& {
+    const std::vector<double>* found = nullptr;
+    for (const auto& [key, values] : energies)
+      if (key.pin == data && key.edge == edge && key.side_state == side) {
+        if (found) throw std::runtime_error(cell.name + ": two events of " + data + " to book, " + key.describe());
+        found = &values;
+      }
+    if (!found) throw std::runtime_error(cell.name + ": no " + (edge == Edge::rise ? "rise" : "fall") + " of " + data + " to book");
+    return *found;
+  };
+
+  // The Q arc carries the toggling clock rise less the held rise, the master's flip before it and
+  // the history that the toggle leaves on the next fall
+  PowerTables arc{Grid(rows), Grid(rows), true};
+  for (bool to : {true, false}) {
+    const auto& toggle = output_energies.at(EventKey{clock, Edge::rise, side, !to, to, none});
+    const auto& flip = event(clock, Edge::fall, !to, !to, moved);
+    const auto& history = event(clock, Edge::fall, to, to, toggled);
+    if (toggle.size() != rows) throw std::runtime_error(cell.name + ": the output events and the held events differ in rows");
+    for (std::size_t i = 0; i < rows; ++i) {
+      const double extra = (flip.at(i) - fall_held[i]) + (history.at(i) - fall_held[i]);
+      if (toggle[i].size() != loads.size()) throw std::runtime_error(cell.name + ": an output event's row does not span the loads");
+      for (std::size_t j = 0; j < loads.size(); ++j)
+        (to ? arc.rise : arc.fall)[i].push_back(
+            liberty_energy(toggle[i][j] - rise_held[i] + extra, vdd, loads[j], to ? Output::rises : Output::falls));
+    }
+  }
+
+  // Held and toggling groups carry the same edge energies; the master's flip is on the Q arc
+  Keyed<PowerKey, PowerTables> power;
+  PowerTables held{column(rise_held), column(fall_held), false};
+  power.add({clock, "", cell.held_when()}, held);
+  power.add({clock, "", cell.toggling_when()}, held);
+  power.add({data, "", ""}, {column(data_edge(Edge::rise)), column(data_edge(Edge::fall)), false});
+  power.add({output, clock, ""}, arc);
+  return power;
+}
+
+// EVENT KEYS
+std::map<int, EventKey> slot_events(const Cell& cell, const Sequence& sequence) {
+  const auto expected = arc_expected_q(cell, sequence);
+  const std::string data = pin_of_role(cell, "data").name;
+  const auto side_states = capture_side_states(cell, data);
+  if (side_states.size() != 1)
+    throw std::runtime_error(fmt::format("{}: a sequence in {} capture side states is not written yet", cell.name,
+                                         side_states.size()));
+  std::map<int, EventKey> events;
+  std::map<EventKey, int> seen;
+  for (std::size_t k = 0; k < sequence.size(); ++k) {
+    const auto& slot = sequence[k];
+    if (slot.key.empty()) continue;
+    if (slot.role.empty() || k == 0 || !expected[k - 1] || !expected[k])
+      throw std::runtime_error(fmt::format("{}: slot {} ({}) has no stored value before and after it", cell.name, k, slot.key));
+    EventKey key;
+    key.pin = pin_of_role(cell, slot.role).name;
+    key.edge = slot.level ? Edge::rise : Edge::fall;
+    key.side_state = side_states.front();
+    key.before = *expected[k - 1];
+    key.after = *expected[k];
+    if (key.pin == cell.clocked_on && !slot.level) {
+      std::size_t rise = k;
+      while (rise > 0 && !(sequence[rise].role == "clock" && sequence[rise].level)) --rise;
+      if (rise == 0 || !expected[rise - 1] || !expected[rise])
+        throw std::runtime_error(fmt::format("{}: slot {} ({}) has no clock rise before it", cell.name, k, slot.key));
+      key.prior.toggled = *expected[rise - 1] != *expected[rise];
+      for (std::size_t n = rise + 1; n < k; ++n) key.prior.data_moved = key.prior.data_moved || sequence[n].role == "data";
+    }
+    const std::string label = key.label(cell);
+    if (label != slot.key)
+      throw std::runtime_error(fmt::format("{}: slot {} is labelled {}, but its event is {} ({})", cell.name, k, slot.key,
+                                           label, key.describe()));
+    if (!seen.emplace(key, static_cast<int>(k)).second)
+      throw std::runtime_error(fmt::format("{}: slots {} and {} are one event, {}", cell.name, seen.at(key), k, key.describe()));
+    events[static_cast<int>(k)] = key;
+  }
+  return events;
 }
 
 // EVENTS AT ONE LOAD

@@ -229,6 +229,19 @@ Readback check_levels(const std::map<std::string, double>& volts, const std::map
   return readback;
 }
 
+// RESULTS
+const std::vector<double>& Result::energy(const std::string& label) const {
+  auto found = labels.find(label);
+  if (found == labels.end()) throw std::runtime_error("no event " + label + " in the characterisation");
+  return energies.at(found->second);
+}
+
+const Grid& Result::output_energy(const std::string& label) const {
+  auto found = labels.find(label);
+  if (found == labels.end()) throw std::runtime_error("no event " + label + " in the characterisation");
+  return output_energies.at(found->second);
+}
+
 // CHARACTERISATION
 double added_slew(double widest) { return std::ceil(widest * 1.05 / 0.1e-9) * 0.1e-9; }
 
@@ -382,20 +395,25 @@ Result characterise(const Setup& given, const spice::PoolOptions& options) {
   const Sequence& sequence = plan.full ? arc_sequence() : toggle_sequence();
   std::vector<std::vector<ArcPoint>> grid(rows);
   const auto expected_q = arc_expected_q(setup.cell, sequence);
-  result.cell_rise.assign(rows, {});
-  result.cell_fall.assign(rows, {});
-  result.rise_transition.assign(rows, {});
-  result.fall_transition.assign(rows, {});
+  TimingTables timing;
+  for (auto* table : {&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition})
+    table->assign(rows, {});
   for (std::size_t i = 0; i < rows; ++i) {
     for (std::size_t j = 0; j < setup.loads.size(); ++j) {
       auto point = arc_point(grid_outcomes[i].points[j], expected_q, grown.slews[i], setup.loads[j], vdd, sequence);
-      result.cell_rise[i].push_back(point.cell_rise);
-      result.cell_fall[i].push_back(point.cell_fall);
-      result.rise_transition[i].push_back(point.rise_transition);
-      result.fall_transition[i].push_back(point.fall_transition);
+      timing.cell_rise[i].push_back(point.cell_rise);
+      timing.cell_fall[i].push_back(point.cell_fall);
+      timing.rise_transition[i].push_back(point.rise_transition);
+      timing.fall_transition[i].push_back(point.fall_transition);
       grid[i].push_back(point);
     }
   }
+  for (const auto& side : capture_side_states(setup.cell, [&] {
+         for (const auto& pin : setup.cell.pins)
+           if (pin.role == "data") return pin.name;
+         throw std::runtime_error(setup.cell.name + ": no pin with the role data");
+       }()))
+    result.timing.add({setup.cell.output().name, setup.cell.clocked_on, "rising_edge", side}, timing);
   book_energies(grown, grid, one_load, plan.events, result);
 
   // leakage states
@@ -403,14 +421,16 @@ Result characterise(const Setup& given, const spice::PoolOptions& options) {
   auto states = setup.cell.states();
   double sum = 0.0;
   for (std::size_t n = 0; n < states.size(); ++n) {
-    result.leakage.push_back(leakage_state(setup, states[n], leakage.points[n]));
-    sum += result.leakage.back().power;
+    auto state = leakage_state(setup, states[n], leakage.points[n]);
+    sum += state.power;
+    result.leakage.add(state.when, state);
   }
   result.cell_leakage = sum / static_cast<double>(states.size());
 
   // capacitance: charge over swing, the largest over the side states
   const auto& capacitance = outcome("capacitance", 0, 0);
   const auto& points = capacitance_table(setup).points;
+  std::map<std::string, Capacitance> pins;
   for (std::size_t n = 0; n < points.size(); ++n) {
     bool clock = points[n].at("ck0") != points[n].at("ck1");
     const std::string pin = clock ? setup.cell.clock().name : [&] {
@@ -422,12 +442,18 @@ Result characterise(const Setup& given, const spice::PoolOptions& options) {
     double to = std::stod(points[n].at(clock ? "ck1" : "d1"));
     double charge = value(capacitance.points[n], clock ? "q_clock" : "q_data");
     double c = -charge / ((to - from) * vdd);
-    auto& entry = result.capacitance[pin];
+    auto& entry = pins[pin];
     (to > from ? entry.rise_samples : entry.fall_samples).push_back(c);
   }
-  for (auto& [pin, entry] : result.capacitance) {
+  for (const auto& input : setup.cell.inputs()) {
+    auto found = pins.find(input);
+    if (found == pins.end()) throw std::runtime_error(setup.cell.name + ": the capacitance bench did not measure " + input);
+    auto& entry = found->second;
+    if (entry.rise_samples.empty() || entry.fall_samples.empty())
+      throw std::runtime_error(setup.cell.name + ": the capacitance bench did not move " + input + " both ways");
     entry.rise = *std::max_element(entry.rise_samples.begin(), entry.rise_samples.end());
     entry.fall = *std::max_element(entry.fall_samples.begin(), entry.fall_samples.end());
+    result.capacitance.add(input, entry);
   }
   return result;
 }

@@ -10,6 +10,7 @@
 #include "cell/cell.h"
 #include "cell/energy.h"
 #include "cell/leakage.h"
+#include "cell/result.h"
 #include "kit/kit.h"
 #include "spice/engine.h"
 
@@ -104,6 +105,11 @@ bool has_slot(const Sequence& sequence, const std::string& key);
 // Q after each slot from the cell's function; slots before the first capture read nothing
 std::vector<std::optional<bool>> arc_expected_q(const Cell& cell, const Sequence& sequence = arc_sequence());
 
+// The event of each labelled slot, from the cell's function: pin and edge from the slot, the stored
+// value before and after it, the capture side state, and for a clock fall what came before it.
+// A label that does not name its slot's event, or two slots of one event, throw.
+std::map<int, EventKey> slot_events(const Cell& cell, const Sequence& sequence);
+
 // BENCH TABLES
 spice::Table arc_table(const Setup& setup, std::size_t slew_index, const Sequence& sequence = arc_sequence());
 spice::Table toggle_table(const Setup& setup, std::size_t slew_index);   // toggle_sequence at every load
@@ -173,27 +179,25 @@ struct Result {
   std::vector<std::string> added_slews;   // notes on index points added past the kit's grid
   double slot = 0;                    // s, the arc bench's slot, chosen at the slowest slew and largest load
   std::vector<std::string> slot_notes;   // why each shorter slot of the ladder was turned down
-  // timing [slew][load]
-  std::vector<std::vector<double>> cell_rise, cell_fall, rise_transition, fall_transition;
-  // event energies, J, per slew (median over loads) or [slew][load]
-  std::vector<double> clock_rise_held_q0, clock_rise_held_q1, clock_fall_held_q0, clock_fall_held_q1;
-  std::vector<double> rise_held, fall_held;                 // r_h, f_h
-  std::vector<double> fall_after_toggle_q0, fall_after_toggle_q1;   // f_a, the first held fall after Q toggled
-  std::vector<double> fall_toggle_to1, fall_toggle_to0;     // f_t when the master flips to 1 or 0
-  std::vector<double> fall_both_to1, fall_both_to0;         // f_ta, a flip right after Q toggled
-  std::vector<double> data_rise, data_fall;                 // D edge with CLK high
-  std::vector<std::vector<double>> toggle_rise, toggle_fall;        // E_t per Q edge, paper
-  std::vector<std::vector<double>> output_rise_power, output_fall_power;   // Liberty, Q arc
+  Keyed<TimingKey, TimingTables> timing;
+  Keyed<EventKey, std::vector<double>> energies;            // J per slew, median over loads or at one load
+  Keyed<EventKey, Grid> output_energies;                    // E_t per Q edge, J, as the paper defines it
+  std::map<std::string, EventKey> labels;                   // the paper's names of the events
+  Keyed<PowerKey, PowerTables> power;                       // Liberty's internal power, J
   std::map<int, double> slot_leakage;                       // W, median over the grid per slot of its sequence
   std::map<int, double> event_leakage;                      // W, median over the one-load runs per slot
   std::vector<LoadMove> load_moves;                         // events measured at both ends of the load axis
   std::set<std::string> grid_events;                        // events booked over the grid besides e_t and f_t
   bool full_grid = false;                                   // the grid ran arc_sequence, because a moving event is not in toggle_sequence
-  std::vector<LeakageState> leakage;
+  Keyed<std::string, LeakageState> leakage;                 // by state
   double cell_leakage = 0;
-  std::map<std::string, Capacitance> capacitance;          // per input pin
+  Keyed<std::string, Capacitance> capacitance;              // by input pin
   spice::RunFigures run;
   std::map<std::string, spice::RunFigures> benches;        // the run split by bench: slot, toggle, one load, ends, ...
+
+  // An event by the paper's name: per slew, or over the grid for the output events
+  const std::vector<double>& energy(const std::string& label) const;
+  const Grid& output_energy(const std::string& label) const;
 };
 
 // The slew index added past the grid where a measured transition passes its last one: 5% above the
@@ -265,6 +269,13 @@ ArcPoint arc_point(const spice::Values& values, const std::vector<std::optional<
                    double load, double vdd);
 ArcPoint arc_point(const spice::Values& values, const std::vector<std::optional<bool>>& expected_q, double slew,
                    double load, double vdd, const Sequence& sequence);
+// The energy booking over event keys: both clock groups hold the held rise and fall, the mean over
+// the stored values; the data pin holds its edge with the clock high; the output arc holds E_t less
+// the held rise plus the master's flip before it and the history it leaves on the next fall, less
+// what is booked as switching
+Keyed<PowerKey, PowerTables> book_power(const Cell& cell, double vdd, const std::vector<double>& loads,
+                                        const Keyed<EventKey, std::vector<double>>& energies,
+                                        const Keyed<EventKey, Grid>& output_energies);
 // Books every event from the grid's medians over the loads (the grid then runs arc_sequence)
 void book_energies(const Setup& setup, const std::vector<std::vector<ArcPoint>>& grid, Result& result);
 // Books e_t, f_t and the events in `on_grid` from the grid's medians over the loads, and every

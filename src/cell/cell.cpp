@@ -1,5 +1,6 @@
 #include "cell/cell.h"
 
+#include <algorithm>
 #include <set>
 #include <stdexcept>
 
@@ -184,6 +185,11 @@ Cell load_cell(const fs::path& path) {
     p.role = keys.text(*pins[n], prefix, "role");
     if (p.direction != "input" && p.direction != "output")
       keys.fail(prefix + "direction", "is \"" + p.direction + "\", neither \"input\" nor \"output\"");
+    static const std::set<std::string> roles{"clock", "data", "scan_data", "scan_enable", "enable", "clear", "preset",
+                                             "gate", "output"};
+    if (!roles.count(p.role)) keys.fail(prefix + "role", "is \"" + p.role + "\", which is no pin role");
+    if ((p.role == "output") != (p.direction == "output"))
+      keys.fail(prefix + "role", "is \"" + p.role + "\" on an " + p.direction + " pin");
     if (p.direction == "output") p.function = keys.text(*pins[n], prefix, "function");
     else if (pins[n]->contains("function")) keys.fail(prefix + "function", "is given on an input pin");
     cell.pins.push_back(p);
@@ -216,8 +222,15 @@ Cell load_cell(const fs::path& path) {
   for (const auto& p : cell.pins)
     if (!p.function.empty()) check(p.function);
   for (const auto& s : cell.storage) check(s.value);
-  cell.clock();
-  cell.output();
+
+  // One clock pin, named by clocked_on, and an output
+  std::vector<std::string> clocks;
+  for (const auto& p : cell.pins)
+    if (p.role == "clock") clocks.push_back(p.name);
+  if (clocks.size() != 1 || clocks.front() != cell.clocked_on)
+    keys.fail("ff.clocked_on", "is \"" + cell.clocked_on + "\", which is not the one pin with the role clock");
+  if (std::none_of(cell.pins.begin(), cell.pins.end(), [](const Pin& p) { return p.direction == "output"; }))
+    keys.fail("pin", "holds no output pin");
   return cell;
 }
 

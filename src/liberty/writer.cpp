@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <set>
 #include <sstream>
+#include <stdexcept>
 
 #include <fmt/format.h>
 
@@ -69,6 +70,24 @@ void write_table(std::ostringstream& out, const std::string& group, const std::s
 }  // namespace
 
 // MODEL
+namespace {
+
+std::vector<double> first_column(const cell::Grid& grid) {
+  std::vector<double> values;
+  for (const auto& row : grid) {
+    if (row.size() != 1) throw std::runtime_error("an input pin's power table holds more than one value a slew");
+    values.push_back(row.front());
+  }
+  return values;
+}
+
+std::string timing_sense(const std::string& timing_type) {
+  if (timing_type == "rising_edge" || timing_type == "falling_edge") return "non_unate";
+  throw std::runtime_error("no timing sense for the timing type " + timing_type);
+}
+
+}  // namespace
+
 CellModel cell_model(const cell::Setup& setup, const cell::Result& result, double area) {
   CellModel model;
   const auto& c = setup.cell;
@@ -80,47 +99,55 @@ CellModel cell_model(const cell::Setup& setup, const cell::Result& result, doubl
   model.state_inverted = c.state_inverted;
   model.clocked_on = c.clocked_on;
   model.next_state = c.next_state;
-  for (const auto& state : result.leakage) model.leakage.push_back({state.when, state.power * nw});
+  for (const auto& [when, state] : result.leakage) model.leakage.push_back({when, state.power * nw});
   model.cell_leakage = result.cell_leakage * nw;
 
-  const std::string clock = c.clock().name;
   for (const auto& pin : c.pins) {
     PinModel p;
     p.name = pin.name;
     p.direction = pin.direction;
+    p.clock = pin.name == c.clocked_on;
     if (pin.direction == "input") {
       const auto& cap = result.capacitance.at(pin.name);
       p.rise_capacitance = cap.rise * pf;
       p.fall_capacitance = cap.fall * pf;
       p.capacitance = std::max(p.rise_capacitance, p.fall_capacitance);
       p.max_transition = result.slews.back() * ns;
-      if (pin.name == clock) {
-        // Held and toggling groups carry the same edge energies; the master's flip is on the Q arc
-        p.clock = true;
-        PowerGroup held{"", c.held_when(), table_1d(result.slews, result.rise_held, pj),
-                        table_1d(result.slews, result.fall_held, pj)};
-        PowerGroup toggling = held;
-        toggling.when = c.toggling_when();
-        p.power = {held, toggling};
-      } else {
-        p.power.push_back({"", "", table_1d(result.slews, result.data_rise, pj), table_1d(result.slews, result.data_fall, pj)});
-      }
     } else {
       p.function = pin.function;
       p.max_capacitance = result.loads.back() * pf;
-      for (const auto* table : {&result.rise_transition, &result.fall_transition})
+    }
+    for (const auto& [key, tables] : result.power) {
+      if (key.pin != pin.name) continue;
+      if (tables.per_load)
+        p.power.push_back({key.related_pin, key.when, table_2d(result.slews, result.loads, tables.rise, pj),
+                           table_2d(result.slews, result.loads, tables.fall, pj)});
+      else
+        p.power.push_back({key.related_pin, key.when, table_1d(result.slews, first_column(tables.rise), pj),
+                           table_1d(result.slews, first_column(tables.fall), pj)});
+    }
+
+    // One group per related pin and timing type; a delay without a when string is the slowest side state's
+    std::vector<std::pair<std::string, std::string>> arcs;
+    for (const auto& [key, tables] : result.timing)
+      if (key.pin == pin.name && std::find(arcs.begin(), arcs.end(), std::pair{key.related_pin, key.timing_type}) == arcs.end())
+        arcs.emplace_back(key.related_pin, key.timing_type);
+    for (const auto& [related, type] : arcs) {
+      std::vector<cell::TimingTables> side_states;
+      for (const auto& [key, tables] : result.timing)
+        if (key.pin == pin.name && key.related_pin == related && key.timing_type == type) side_states.push_back(tables);
+      const auto tables = cell::slowest(side_states);
+      for (const auto* table : {&tables.rise_transition, &tables.fall_transition})
         for (const auto& row : *table)
           for (double t : row) p.max_transition = std::max(p.max_transition, t * ns);
-      p.power.push_back({clock, "", table_2d(result.slews, result.loads, result.output_rise_power, pj),
-                         table_2d(result.slews, result.loads, result.output_fall_power, pj)});
       TimingGroup t;
-      t.related_pin = clock;
-      t.timing_type = "rising_edge";
-      t.timing_sense = "non_unate";
-      t.cell_rise = table_2d(result.slews, result.loads, result.cell_rise, ns);
-      t.cell_fall = table_2d(result.slews, result.loads, result.cell_fall, ns);
-      t.rise_transition = table_2d(result.slews, result.loads, result.rise_transition, ns);
-      t.fall_transition = table_2d(result.slews, result.loads, result.fall_transition, ns);
+      t.related_pin = related;
+      t.timing_type = type;
+      t.timing_sense = timing_sense(type);
+      t.cell_rise = table_2d(result.slews, result.loads, tables.cell_rise, ns);
+      t.cell_fall = table_2d(result.slews, result.loads, tables.cell_fall, ns);
+      t.rise_transition = table_2d(result.slews, result.loads, tables.rise_transition, ns);
+      t.fall_transition = table_2d(result.slews, result.loads, tables.fall_transition, ns);
       p.timing.push_back(t);
     }
     model.pins.push_back(p);

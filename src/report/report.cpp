@@ -143,10 +143,10 @@ std::string cell_report(const cell::Setup& setup, const cell::Result& r, const R
   out << rule(11);
   auto fj_cell = [](double e) { return fmt::format("{:.2f}", e * fj); };
   for (std::size_t i = 0; i < r.slews.size(); ++i)
-    out << row({fmt::format("{:.4g}", r.slews[i] * ns), fj_cell(r.clock_rise_held_q0[i]), fj_cell(r.clock_rise_held_q1[i]),
-                fj_cell(r.clock_fall_held_q0[i]), fj_cell(r.clock_fall_held_q1[i]), fj_cell(r.fall_after_toggle_q0[i]),
-                fj_cell(r.fall_after_toggle_q1[i]), fj_cell(r.fall_toggle_to1[i]), fj_cell(r.fall_toggle_to0[i]),
-                fj_cell(r.data_rise[i]), fj_cell(r.data_fall[i])});
+    out << row({fmt::format("{:.4g}", r.slews[i] * ns), fj_cell(r.energy("r_h.q0")[i]), fj_cell(r.energy("r_h.q1")[i]),
+                fj_cell(r.energy("f_h.q0")[i]), fj_cell(r.energy("f_h.q1")[i]), fj_cell(r.energy("f_a.q0")[i]),
+                fj_cell(r.energy("f_a.q1")[i]), fj_cell(r.energy("f_t.to1")[i]), fj_cell(r.energy("f_t.to0")[i]),
+                fj_cell(r.energy("d_rise")[i]), fj_cell(r.energy("d_fall")[i])});
 
   out << "\nBoth CLK groups of the Liberty hold r_h and f_h (each the mean of its two Q values). The Q arc holds "
          "E_t - r_h + (f_t - f_h) + (f_a - f_h), so a cycle in which Q toggles is booked as the toggling rise, the "
@@ -158,14 +158,15 @@ std::string cell_report(const cell::Setup& setup, const cell::Result& r, const R
               "f_t + f_a - f_h", "difference"});
   out << rule(7);
   for (std::size_t i = 0; i < r.slews.size(); ++i) {
-    const double booked_to1 = r.fall_toggle_to1[i] + r.fall_after_toggle_q0[i] - r.clock_fall_held_q0[i];
-    const double booked_to0 = r.fall_toggle_to0[i] + r.fall_after_toggle_q1[i] - r.clock_fall_held_q1[i];
-    out << row({fmt::format("{:.4g}", r.slews[i] * ns), fj_cell(r.fall_both_to1[i]), fj_cell(booked_to1),
-                fj_cell(r.fall_both_to1[i] - booked_to1), fj_cell(r.fall_both_to0[i]), fj_cell(booked_to0),
-                fj_cell(r.fall_both_to0[i] - booked_to0)});
+    const double booked_to1 = r.energy("f_t.to1")[i] + r.energy("f_a.q0")[i] - r.energy("f_h.q0")[i];
+    const double booked_to0 = r.energy("f_t.to0")[i] + r.energy("f_a.q1")[i] - r.energy("f_h.q1")[i];
+    out << row({fmt::format("{:.4g}", r.slews[i] * ns), fj_cell(r.energy("f_ta.to1")[i]), fj_cell(booked_to1),
+                fj_cell(r.energy("f_ta.to1")[i] - booked_to1), fj_cell(r.energy("f_ta.to0")[i]), fj_cell(booked_to0),
+                fj_cell(r.energy("f_ta.to0")[i] - booked_to0)});
   }
   const std::size_t middle = r.slews.size() / 2;
-  const double flips = (r.fall_toggle_to1[middle] - r.fall_held[middle]) + (r.fall_toggle_to0[middle] - r.fall_held[middle]);
+  const double fall_held = 0.5 * (r.energy("f_h.q0")[middle] + r.energy("f_h.q1")[middle]);
+  const double flips = (r.energy("f_t.to1")[middle] - fall_held) + (r.energy("f_t.to0")[middle] - fall_held);
   out << fmt::format(
       "\nA D pulse that starts and ends within one CLK-low phase flips the master twice and leaves Q unchanged. "
       "The Liberty books no energy for it: about twice f_t - f_h, {:.1f} fJ at the {:.4g} ns slew (the sum of "
@@ -202,8 +203,8 @@ std::string cell_report(const cell::Setup& setup, const cell::Result& r, const R
   }
   out << "\n## Energy of the CLK rise that toggles Q\n\n";
   out << "E_t per Q edge in fJ, as the paper defines it (rows CLK slew in ns, columns load in fF).\n\n";
-  for (const auto& [title, table] : {std::pair<const char*, const std::vector<std::vector<double>>*>{"Q rise", &r.toggle_rise},
-                                     {"Q fall", &r.toggle_fall}}) {
+  for (const auto& [title, table] : {std::pair<const char*, const std::vector<std::vector<double>>*>{"Q rise", &r.output_energy("e_t.rise")},
+                                     {"Q fall", &r.output_energy("e_t.fall")}}) {
     std::vector<std::string> head{std::string(title)};
     for (double l : r.loads) head.push_back(fmt::format("{:.4g}", l * ff));
     out << row(head) << rule(head.size());
@@ -221,8 +222,8 @@ std::string cell_report(const cell::Setup& setup, const cell::Result& r, const R
          "floating nodes in transistor stacks are fully relaxed. Q and every storage node must read within 10% of "
          "the rails the state names. Power is from every source (the supply and both input drivers).\n\n";
   out << row({"state", "power (pW)", "supply alone (pW)"}) << rule(3);
-  for (const auto& l : r.leakage)
-    out << row({l.when, fmt::format("{:.3f}", l.power * pw), fmt::format("{:.3f}", l.supply_power * pw)});
+  for (const auto& [when, l] : r.leakage)
+    out << row({when, fmt::format("{:.3f}", l.power * pw), fmt::format("{:.3f}", l.supply_power * pw)});
   out << fmt::format("\ncell_leakage_power, the mean of the states, is {:.3f} pW.\n\n", r.cell_leakage * pw);
 
   out << "## Pin capacitance\n\n";
