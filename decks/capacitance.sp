@@ -9,8 +9,7 @@
 * STIMULUS
 * one CLK pulse stores 0, both pins take their start levels at 4 ns, and one of them moves at 8 ns
 vsup vpwr 0 {vdd}
-vck clk 0 pwl(0 0 1n 0 '1n+ramp' {vdd} 3n {vdd} '3n+ramp' 0 4n 0 '4n+ramp' '{ck0*vdd}' 8n '{ck0*vdd}' '8n+ramp' '{ck1*vdd}')
-vd d 0 pwl(0 0 4n 0 '4n+ramp' '{d0*vdd}' 8n '{d0*vdd}' '8n+ramp' '{d1*vdd}')
+{{sources}}
 {{instance}}
 
 .control
@@ -24,8 +23,8 @@ reset
 tran {{step}} {{stop}}
 let tran_points = length(time)
 print tran_points
-meas tran q_clock integ i(vck) from=8n to={{stop}}
-meas tran q_data integ i(vd) from=8n to={{stop}}
+meas tran q_clock integ i(v{{clock_net}}) from=8n to={{stop}}
+meas tran q_data integ i(v{{data_net}}) from=8n to={{stop}}
 rusage trantime
 * END POINT
 .endc

@@ -10,9 +10,7 @@
 * CLK rises at per and stores D = 0, falls at 2 per with D held, D rises at 3 per while CLK is
 * low (the master flips), CLK rises at 4 per so that Q rises, and falls at 5 per with D held
 vsup vpwr 0 {vdd}
-vck clk 0 pwl(0 0 '1*per' 0 '1*per+ramp' {vdd} '2*per' {vdd} '2*per+ramp' 0 '4*per' 0 '4*per+ramp' {vdd}
-+ '5*per' {vdd} '5*per+ramp' 0)
-vd d 0 pwl(0 0 '3*per' 0 '3*per+ramp' {vdd})
+{{sources}}
 {{instance}}
 cload {{output_net}} 0 {{load}}
 

@@ -7,12 +7,11 @@
 .param vdd={{vdd}} ramp='{{slew}}/{{slew_span}}' per={{period}}
 
 * SEQUENCE
-* a periodic CLK rising at per, 3 per, 5 per and so on, each half period one slot long; D moves
+* CLK rising at per, 3 per, 5 per and so on, each half period one slot long; D moves
 * in the middle of every high phase from the second on, so Q toggles on every rise from 5 per.
 * The window holds four whole clock cycles, from half a slot before the rise at 7 per
 vsup vpwr 0 {vdd}
-vck {{clock_net}} 0 pulse(0 {vdd} {per} {ramp} {ramp} 'per-ramp' '2*per')
-vd {{data_net}} 0 pulse(0 {vdd} '3.5*per' {ramp} {ramp} '2*per-ramp' '4*per')
+{{sources}}
 {{instance}}
 cload {{output_net}} 0 {{load}}
 

@@ -7,11 +7,10 @@
 .param vdd={{vdd}} dv=0 ramp='{{slew}}/{{slew_span}}' per={{period}}
 
 * CLOCK WITH DATA HELD
-* a periodic CLK, rising at per, 3 per, 5 per and 7 per; D never moves, so after the first
-* rise every edge is held
+* CLK rises at per, 3 per, 5 per and 7 per and falls in between; D never moves, so after the
+* first rise every edge is held
 vsup vpwr 0 {vdd}
-vck clk 0 pulse(0 {vdd} {per} {ramp} {ramp} 'per-ramp' '2*per')
-vd d 0 {dv*vdd}
+{{sources}}
 {{instance}}
 cload {{output_net}} 0 {{load}}
 

@@ -7,14 +7,12 @@
 .param vdd={{vdd}} ramp='{{slew}}/{{slew_span}}' per={{period}} d0=0 back=0
 
 * SEQUENCE
-* a periodic CLK rising at per, 3 per, 5 per and so on; D moves in the middle of the high phase
+* CLK rising at per, 3 per, 5 per and so on; D moves in the middle of the high phase
 * after the second rise, so the master flips at 4 per and Q toggles at 5 per. With back = 1, D
 * moves back in the high phase after that toggle, so the fall at 6 per is also a flip and Q
 * toggles again at 7 per. Held cycles follow, whose last fall is at 20 per
 vsup vpwr 0 {vdd}
-vck {{clock_net}} 0 pulse(0 {vdd} {per} {ramp} {ramp} 'per-ramp' '2*per')
-vd {{data_net}} 0 pwl(0 '{d0*vdd}' '3.5*per' '{d0*vdd}' '3.5*per+ramp' '{(1-d0)*vdd}'
-+ '5.5*per' '{(1-d0)*vdd}' '5.5*per+ramp' '{((1-back)*(1-d0)+back*d0)*vdd}')
+{{sources}}
 {{instance}}
 cload {{output_net}} 0 {{load}}
 

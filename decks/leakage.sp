@@ -13,8 +13,7 @@
 * An operating point takes a source's dc value and a transient its PWL, so each dc value is the
 * PWL's last level
 vsup vpwr 0 {vdd}
-vck {{clock_net}} 0 dc '{cv*vdd}' pwl(0 0 2n 0 '2n+edge' {vdd} 4n {vdd} '4n+edge' 0 5n 0 '5n+edge' '{cv*vdd}')
-vd {{data_net}} 0 dc '{dv*vdd}' pwl(0 '{qv*vdd}' 6n '{qv*vdd}' '6n+edge' '{dv*vdd}')
+{{sources}}
 {{instance}}
 
 * SETTLED POINT GUESS
@@ -38,8 +37,8 @@ reset
 destroy all
 op
 let i_supply = i(vsup)
-let i_clock = i(vck)
-let i_data = i(vd)
+let i_clock = i(v{{clock_net}})
+let i_data = i(v{{data_net}})
 let v_output = v({{output_net}})
 print i_supply
 print i_clock

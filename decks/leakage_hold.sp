@@ -9,8 +9,7 @@
 * STATE
 * The clock-in of the leakage bench, then every input static for the whole hold
 vsup vpwr 0 {vdd}
-vck {{clock_net}} 0 pwl(0 0 2n 0 '2n+edge' {vdd} 4n {vdd} '4n+edge' 0 5n 0 '5n+edge' '{cv*vdd}')
-vd {{data_net}} 0 pwl(0 '{qv*vdd}' 6n '{qv*vdd}' '6n+edge' '{dv*vdd}')
+{{sources}}
 {{instance}}
 
 .control
@@ -22,8 +21,8 @@ alterparam cv={{clk}}
 reset
 tran {{step}} {{hold}} 0 {{max_step}}
 meas tran i_supply find i(vsup) at={{hold}}
-meas tran i_clock find i(vck) at={{hold}}
-meas tran i_data find i(vd) at={{hold}}
+meas tran i_clock find i(v{{clock_net}}) at={{hold}}
+meas tran i_data find i(v{{data_net}}) at={{hold}}
 meas tran v_output find v({{output_net}}) at={{hold}}
 {{readback}}
 rusage trantime

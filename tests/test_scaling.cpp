@@ -221,6 +221,8 @@ TEST(ScalingAgreement, DirectRunJustPastHalfAPercent) {
 // FULL-RATE RUN
 namespace {
 
+cell::Cell dfxtp_1_cell() { return cell::load_cell("cells/sky130_fd_sc_hd__dfxtp_1.toml"); }
+
 spice::Values full_rate_values(double vdd) {
   spice::Values v{{"q_cycles", -2e-13}, {"i_cycles", -1e-10}};
   for (int k = 6; k <= 14; k += 2) v[fmt::format("v_{}", k)] = k % 4 == 2 ? vdd : 0.0;
@@ -232,7 +234,7 @@ spice::Values full_rate_values(double vdd) {
 // Energy per cycle from the charge over four cycles, less the leakage over each cycle of two slots
 TEST(FullRate, EnergyPerCycleFromTheWindow) {
   const double vdd = 1.5, slot = 16e-9, leakage = 50e-12;
-  EXPECT_NEAR(cell::full_rate_energy(full_rate_values(vdd), vdd, slot, leakage), 2e-13 * 1.5 / 4 - 50e-12 * 32e-9, 1e-24);
+  EXPECT_NEAR(cell::full_rate_energy(dfxtp_1_cell(), full_rate_values(vdd), vdd, slot, leakage), 2e-13 * 1.5 / 4 - 50e-12 * 32e-9, 1e-24);
   EXPECT_EQ(cell::full_rate_cycles, 4);
 }
 
@@ -240,16 +242,16 @@ TEST(FullRate, MissedToggleOrMissingFigureFails) {
   const double vdd = 1.5;
   auto held = full_rate_values(vdd);
   held["v_10"] = 0.0;
-  EXPECT_TRUE(contains(failure([&] { cell::full_rate_energy(held, vdd, 16e-9, 0); }), "Q at 10 slots"));
+  EXPECT_TRUE(contains(failure([&] { cell::full_rate_energy(dfxtp_1_cell(), held, vdd, 16e-9, 0); }), "Q at 10 slots"));
   auto mid = full_rate_values(vdd);
   mid["v_14"] = 0.5 * vdd;
-  EXPECT_TRUE(contains(failure([&] { cell::full_rate_energy(mid, vdd, 16e-9, 0); }), "does not toggle"));
+  EXPECT_TRUE(contains(failure([&] { cell::full_rate_energy(dfxtp_1_cell(), mid, vdd, 16e-9, 0); }), "does not toggle"));
   auto missing = full_rate_values(vdd);
   missing.erase("q_cycles");
-  EXPECT_NE(failure([&] { cell::full_rate_energy(missing, vdd, 16e-9, 0); }), "");
+  EXPECT_NE(failure([&] { cell::full_rate_energy(dfxtp_1_cell(), missing, vdd, 16e-9, 0); }), "");
   auto garbled = full_rate_values(vdd);
   garbled["q_cycles"] = NAN;
-  EXPECT_NE(failure([&] { cell::full_rate_energy(garbled, vdd, 16e-9, 0); }), "");
+  EXPECT_NE(failure([&] { cell::full_rate_energy(dfxtp_1_cell(), garbled, vdd, 16e-9, 0); }), "");
 }
 
 // The window holds four whole clock cycles of two slots, between the settling cycles and the stop

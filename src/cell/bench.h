@@ -11,6 +11,7 @@
 #include "cell/energy.h"
 #include "cell/leakage.h"
 #include "cell/result.h"
+#include "cell/stimulus.h"
 #include "kit/kit.h"
 #include "spice/engine.h"
 
@@ -102,6 +103,9 @@ int arc_slot(const std::string& key);   // in arc_sequence; throws on an unknown
 int sequence_slot(const Sequence& sequence, const std::string& key);   // throws on a key the sequence lacks
 bool has_slot(const Sequence& sequence, const std::string& key);
 
+// The sequence's edges as a stimulus, one slot a unit of per, clock and data starting low
+Stimulus sequence_stimulus(const Cell& cell, const Sequence& sequence);
+
 // Q after each slot from the cell's function; slots before the first capture read nothing
 std::vector<std::optional<bool>> arc_expected_q(const Cell& cell, const Sequence& sequence = arc_sequence());
 
@@ -122,7 +126,8 @@ spice::Table full_rate_table(const Setup& setup, double slew, double load);  // 
 // The full-rate run's supply energy per clock cycle (J), less the leakage power (W) over the cycle;
 // Q must read back toggling on every cycle, else it throws
 constexpr int full_rate_cycles = 4;
-double full_rate_energy(const spice::Values& values, double vdd, double slot, double leakage);
+Stimulus full_rate_stimulus(const Cell& cell);
+double full_rate_energy(const Cell& cell, const spice::Values& values, double vdd, double slot, double leakage);
 
 // RESULTS
 // Readback of a state: every level must lie within 10% of the rail it names

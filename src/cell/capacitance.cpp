@@ -26,6 +26,17 @@ spice::Table capacitance_table(const Setup& setup) {
   table.vars["step"] = num(bench_step(setup, "capacitance").cap(slew / setup.slew_span));
   table.vars["step_options"] = bench_step(setup, "capacitance").options();
   table.vars["stop"] = num(8e-9 + slew / setup.slew_span + 4e-9);
+  std::string data;
+  for (const auto& pin : setup.cell.pins)
+    if (pin.role == "data") data = pin.name;
+  if (data.empty()) throw std::runtime_error(setup.cell.name + ": no pin with the role data");
+  const std::string clock = setup.cell.clocked_on;
+  Stimulus stimulus;
+  stimulus.unit = "n";
+  stimulus.steps = {{1, clock, "1"}, {3, clock, "0"}, {4, clock, "ck0"}, {8, clock, "ck1"}, {4, data, "d0"}, {8, data, "d1"}};
+  table.vars["sources"] = source_block(setup.cell, stimulus);
+  table.vars["clock_net"] = detail::lower(clock);
+  table.vars["data_net"] = detail::lower(data);
   table.results = {"q_clock", "q_data"};
   for (const char* pin : {"clock", "data"})
     for (int from : {0, 1})
@@ -38,6 +49,7 @@ spice::Table capacitance_table(const Setup& setup) {
         point["d1"] = std::to_string(clock ? side : 1 - from);
         table.points.push_back(point);
       }
+  check_ports(setup, table);
   return table;
 }
 

@@ -103,9 +103,22 @@ std::vector<std::string> readback_results(const Setup& setup) {
   return results;
 }
 
-std::map<std::string, std::string> bench_vars(const Setup& setup) {
+// D carries the stored value through one CLK pulse; CLK then takes its state level, and D moves last
+Stimulus clock_in(const Cell& cell, bool dc) {
+  const std::string data = data_pin(cell);
+  Stimulus stimulus;
+  stimulus.unit = "n";
+  stimulus.ramp = "edge";
+  stimulus.steps = {{2, cell.clocked_on, "1"}, {4, cell.clocked_on, "0"}, {5, cell.clocked_on, "cv"}, {6, data, "dv"}};
+  stimulus.start = {{cell.clocked_on, "0"}, {data, "qv"}};
+  if (dc) stimulus.dc = {{cell.clocked_on, "cv"}, {data, "dv"}};
+  return stimulus;
+}
+
+std::map<std::string, std::string> bench_vars(const Setup& setup, bool dc) {
   const std::string data = data_pin(setup.cell);
   auto vars = common_vars(setup);
+  vars["sources"] = source_block(setup.cell, clock_in(setup.cell, dc));
   vars["clock_net"] = lower(setup.cell.clock().name);
   vars["data_net"] = lower(data);
   vars["edge"] = "100p";
@@ -164,7 +177,7 @@ spice::Table leakage_table(const Setup& setup) {
   spice::Table table;
   table.name = table_name(setup, "leakage");
   table.deck_template = setup.decks / "leakage.sp";
-  table.vars = bench_vars(setup);
+  table.vars = bench_vars(setup, true);
   table.vars["clock_in"] = "10n";
 
   std::vector<std::string> nets;
@@ -195,6 +208,7 @@ spice::Table leakage_table(const Setup& setup) {
 
   table.results = readback_results(setup);
   for (const auto& state : setup.cell.states()) table.points.push_back(state_point(setup, state));
+  check_ports(setup, table);
   return table;
 }
 
@@ -203,7 +217,7 @@ spice::Table leakage_hold_table(const Setup& setup, const std::vector<Cell::Stat
   spice::Table table;
   table.name = table_name(setup, "leakage_hold");
   table.deck_template = setup.decks / "leakage_hold.sp";
-  table.vars = bench_vars(setup);
+  table.vars = bench_vars(setup, false);
   table.vars["hold"] = num(hold);
   // Caps of hold / 100 and hold / 10000 moved 10 ms figures by under 0.01% at 1.8 V and 0.4% at 1.2 V
   table.vars["max_step"] = num(hold / 1000);
@@ -215,6 +229,7 @@ spice::Table leakage_hold_table(const Setup& setup, const std::vector<Cell::Stat
 
   table.results = readback_results(setup);
   for (const auto& state : states) table.points.push_back(state_point(setup, state));
+  check_ports(setup, table);
   return table;
 }
 

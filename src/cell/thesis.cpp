@@ -144,6 +144,7 @@ spice::Table bench_table(const Setup& setup, const fs::path& inverter_netlist, d
 
   table.results = {"i_supply"};
   for (int i = 0; i <= count; ++i) table.results.push_back(fmt::format("q_{}", i));
+  check_ports(setup, table);
   return table;
 }
 

@@ -439,8 +439,8 @@ ScalingResult run_scaling(const cell::Setup& base, const fs::path& device_folder
   result.direct.slew = slew;
   result.direct.load = light;
   result.direct.leakage = mean_leakage;
-  result.direct.measured = cell::full_rate_energy(outcomes.at(supplies.size()).points.front(), at.vdd, at.slot, mean_leakage);
-  result.direct.half_clock = cell::full_rate_energy(outcomes.back().points.front(), at.vdd, half_clock.slot, mean_leakage);
+  result.direct.measured = cell::full_rate_energy(base.cell, outcomes.at(supplies.size()).points.front(), at.vdd, at.slot, mean_leakage);
+  result.direct.half_clock = cell::full_rate_energy(base.cell, outcomes.back().points.front(), at.vdd, half_clock.slot, mean_leakage);
   result.direct.figure = at.points.front().cycle.toggle();
   result.figures = fit_figures(result.facts, result.supplies, state_names);
   return result;
