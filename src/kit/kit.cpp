@@ -43,16 +43,16 @@ void check_temperature(double temp, const std::string& name) {
 std::string read_input(const fs::path& path, const std::string& what) {
   const std::string name = what + " " + path.string();
   std::error_code error;
-  if (!fs::exists(path, error)) throw std::runtime_error(name + " is missing");
-  if (fs::is_directory(path, error)) throw std::runtime_error(name + " is a folder, not a file");
+  if (!fs::exists(path, error)) throw KitError(name + " is missing");
+  if (fs::is_directory(path, error)) throw KitError(name + " is a folder, not a file");
   std::FILE* file = std::fopen(path.c_str(), "rb");
-  if (!file) throw std::runtime_error(name + " cannot be read: " + std::strerror(errno));
+  if (!file) throw KitError(name + " cannot be read: " + std::strerror(errno));
   std::string text;
   char buffer[65536];
   for (std::size_t count; (count = std::fread(buffer, 1, sizeof buffer, file)) > 0;) text.append(buffer, count);
   const int failed = std::ferror(file) ? errno : 0;
   std::fclose(file);
-  if (failed) throw std::runtime_error(name + " cannot be read: " + std::strerror(failed));
+  if (failed) throw KitError(name + " cannot be read: " + std::strerror(failed));
   return text;
 }
 

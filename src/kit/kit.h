@@ -46,7 +46,7 @@ void check_temperature(double temp, const std::string& name);
 
 // INPUT FILES
 // The text of a file that a command reads; a path that is missing, is a folder or cannot be read
-// throws with the path whole and that cause, after what names the file ("cell description")
+// throws KitError with the path whole and that cause, after what names the file ("cell description")
 std::string read_input(const fs::path& path, const std::string& what);
 
 // Library header facts taken from a kit Liberty
