@@ -1,12 +1,15 @@
-#include "kit/kit.h"
+#include "kit/netlist.h"
 
 #include <unistd.h>
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <cstdlib>
 #include <deque>
 #include <fstream>
+#include <regex>
+#include <set>
 #include <sstream>
 
 namespace zeflop::kit {
@@ -25,38 +28,73 @@ std::string lower(std::string s) {
   return s;
 }
 
-// The lines of one .subckt block, from its header to its .ends
-std::vector<std::string> subckt_block(const fs::path& spice, const std::string& cell) {
-  std::ifstream in(spice);
-  if (!in) throw KitError(spice.string() + ": cannot open SPICE file");
-  std::vector<std::string> block;
-  int line = 0, start = 0;
-  for (std::string text; std::getline(in, text);) {
-    ++line;
-    std::vector<std::string> w = words(text);
-    if (!start) {
-      if (w.size() >= 2 && lower(w[0]) == ".subckt" && w[1] == cell) start = line;
-      else continue;
-    }
-    block.push_back(text);
-    if (!w.empty() && lower(w[0]) == ".ends") return block;
-  }
-  if (start) throw KitError(spice.string() + ":" + std::to_string(start) + ": .subckt '" + cell + "' has no .ends");
-  throw KitError(spice.string() + ": no .subckt '" + cell + "'");
+std::optional<double> number(const std::string& text) {
+  static const std::regex form(R"(([+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?)([A-Za-z]*))");
+  static const std::map<std::string, double> scales = {{"", 1},     {"t", 1e12},  {"g", 1e9},   {"meg", 1e6},
+                                                       {"k", 1e3},  {"m", 1e-3},  {"u", 1e-6},  {"n", 1e-9},
+                                                       {"p", 1e-12}, {"f", 1e-15}};
+  std::smatch match;
+  if (!std::regex_match(text, match, form)) return std::nullopt;
+  const auto scale = scales.find(lower(match[4].str()));
+  const double value = std::strtod(match[1].str().c_str(), nullptr) * (scale == scales.end() ? 0.0 : scale->second);
+  if (scale == scales.end() || !std::isfinite(value)) return std::nullopt;
+  return value;
 }
 
-// Port names of the header line and its '+' continuations
-std::vector<std::string> ports(const std::vector<std::string>& block) {
-  std::vector<std::string> out;
-  for (size_t i = 0; i < block.size(); ++i) {
-    std::vector<std::string> w = words(block[i]);
-    if (i > 0 && (w.empty() || w[0].front() != '+')) break;
-    if (i > 0 && w[0] == "+") w.erase(w.begin());
-    else if (i > 0) w[0].erase(0, 1);
-    for (size_t k = i == 0 ? 2 : 0; k < w.size(); ++k)
-      if (w[k].find('=') == std::string::npos) out.push_back(w[k]);
+bool is_parameter(const std::string& word) { return word.find('=') != std::string::npos || lower(word) == "params:"; }
+
+// Nets an element names, from its first letter; a subcircuit instance names all but its last word
+std::size_t net_count(char kind, std::size_t positional) {
+  if (kind == 'x') return positional - 1;
+  if (kind == 'm' || kind == 'e' || kind == 'g' || kind == 's') return 4;
+  if (kind == 'j' || kind == 'z') return 3;
+  if (std::string("rcldvibfhw").find(kind) != std::string::npos) return 2;
+  return 0;
+}
+
+Instance element(const std::vector<std::string>& items, int line, const std::string& where) {
+  Instance instance;
+  instance.name = items.front();
+  instance.line = line;
+  const char kind = static_cast<char>(std::tolower(static_cast<unsigned char>(instance.name.front())));
+  if (std::string("xmegsjzrcldvibfhwk").find(kind) == std::string::npos)
+    throw KitError(where + ": element kind '" + std::string(1, instance.name.front()) + "' not read");
+
+  std::vector<std::string> positional;
+  bool named = false;
+  for (std::size_t k = 1; k < items.size(); ++k) {
+    const std::string& word = items[k];
+    if (lower(word) == "params:") {
+      named = true;
+      continue;
+    }
+    const auto equals = word.find('=');
+    if (equals == std::string::npos) {
+      if (named) throw KitError(where + ": " + instance.name + " has '" + word + "' after its parameters");
+      positional.push_back(word);
+      continue;
+    }
+    named = true;
+    const std::string key = lower(word.substr(0, equals));
+    if (key.empty()) throw KitError(where + ": " + instance.name + " has a parameter without a name ('" + word + "')");
+    const auto value = number(word.substr(equals + 1));
+    if (!value)
+      throw KitError(where + ": value '" + word.substr(equals + 1) + "' not understood (" + key + "= of " + instance.name + ")");
+    if (!instance.parameters.emplace(key, *value).second)
+      throw KitError(where + ": " + instance.name + " gives " + key + "= twice");
   }
-  return out;
+
+  if (kind == 'x' && positional.size() < 2) throw KitError(where + ": subcircuit instance " + instance.name + " without nets");
+  const std::size_t count = net_count(kind, positional.size());
+  if (positional.size() < count + 1)
+    throw KitError(where + ": " + instance.name + " has " + std::to_string(positional.size()) + " words before its parameters, " +
+                   "too few for " + std::to_string(count) + " nets and a model or value");
+  instance.nets.assign(positional.begin(), positional.begin() + static_cast<std::ptrdiff_t>(count));
+  instance.model = positional[count];
+  instance.arguments.assign(positional.begin() + static_cast<std::ptrdiff_t>(count) + 1, positional.end());
+  if (kind == 'm' && !instance.arguments.empty())
+    throw KitError(where + ": " + instance.name + " has '" + instance.arguments.front() + "' after its model");
+  return instance;
 }
 
 std::string join(const std::vector<std::string>& items) {
@@ -113,10 +151,10 @@ void write_file(const fs::path& target, const std::vector<std::string>& lines) {
 }
 
 fs::path plain(const Kit& kit, const std::string& cell, const fs::path& out_dir) {
-  std::vector<std::string> block = subckt_block(kit.spice(), cell);
+  const Subckt block = Netlist(kit.spice(), "kit SPICE file").subckt(cell);
   fs::create_directories(out_dir);
   fs::path target = out_dir / (cell + ".spice");
-  write_file(target, block);
+  write_file(target, block.text);
   return target;
 }
 
@@ -126,7 +164,7 @@ fs::path extract(const Kit& kit, const std::string& cell, const fs::path& out_di
   fs::path layout = kit.mag(cell);
   if (!fs::is_regular_file(layout)) throw KitError(layout.string() + ": no layout for '" + cell + "'");
   if (!fs::is_regular_file(kit.magicrc())) throw KitError(kit.magicrc().string() + ": no Magic rc file");
-  std::vector<std::string> kit_ports = ports(subckt_block(kit.spice(), cell));
+  const std::vector<std::string> kit_ports = Netlist(kit.spice(), "kit SPICE file").subckt(cell).ports;
 
   fs::path out = normal_directory(out_dir);
   fs::path work = out.parent_path() / ("work_" + cell);
@@ -158,13 +196,12 @@ fs::path extract(const Kit& kit, const std::string& cell, const fs::path& out_di
   if (!fs::is_regular_file(netlist))
     throw KitError(netlist.string() + ": magic wrote no netlist" + tail(log, 20));
 
-  std::vector<std::string> block;
+  std::vector<std::string> extracted_ports;
   try {
-    block = subckt_block(netlist, cell);
+    extracted_ports = read_subckt(netlist, cell).ports;
   } catch (const KitError& e) {
     throw KitError(std::string(e.what()) + tail(log, 20));
   }
-  std::vector<std::string> extracted_ports = ports(block);
   if (extracted_ports != kit_ports)
     throw KitError(netlist.string() + ": ports '" + join(extracted_ports) + "' differ from the kit's '" +
                    join(kit_ports) + "'");
@@ -175,6 +212,115 @@ fs::path extract(const Kit& kit, const std::string& cell, const fs::path& out_di
 }
 
 }  // namespace
+
+// NUMBERS
+double spice_number(const std::string& text, const std::string& where) {
+  if (auto value = number(text)) return *value;
+  throw KitError(where + ": value '" + text + "' not understood");
+}
+
+// READER
+std::optional<double> Instance::parameter(const std::string& key) const {
+  auto found = parameters.find(lower(key));
+  if (found == parameters.end()) return std::nullopt;
+  return found->second;
+}
+
+std::string Subckt::where(int line) const { return file.string() + ":" + std::to_string(line); }
+
+std::vector<std::string> Subckt::internal_nets() const {
+  std::set<std::string> seen = {"0", "gnd"};
+  for (const auto& port : ports) seen.insert(lower(port));
+  std::vector<std::string> nets;
+  for (const auto& instance : instances)
+    for (const auto& net : instance.nets)
+      if (seen.insert(lower(net)).second) nets.push_back(net);
+  return nets;
+}
+
+Netlist::Netlist(const fs::path& file, const std::string& what) : file_(file) {
+  std::istringstream in(read_input(file, what));
+  for (std::string line; std::getline(in, line);) lines_.push_back(line);
+
+  for (std::size_t k = 0; k < lines_.size(); ++k) {
+    const int line_number = static_cast<int>(k) + 1;
+    std::string line = lines_[k];
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    for (const char* mark : {";", "//", " $", "\t$"}) {
+      auto at = line.find(mark);
+      if (at != std::string::npos) line.erase(at);
+    }
+    auto first = line.find_first_not_of(" \t");
+    if (first == std::string::npos || line[first] == '*') continue;
+    if (line[first] == '+') {
+      if (statements_.empty()) throw KitError(file.string() + ":" + std::to_string(line_number) + ": continuation of nothing");
+      statements_.back().text += " " + line.substr(first + 1);
+      continue;
+    }
+    statements_.push_back({line_number, line.substr(first)});
+  }
+}
+
+std::vector<std::string> Netlist::subckt_names() const {
+  std::vector<std::string> names;
+  for (const auto& statement : statements_) {
+    if (statement.text.front() != '.') continue;
+    auto items = words(statement.text);
+    if (lower(items.front()) != ".subckt") continue;
+    if (items.size() < 2) throw KitError(file_.string() + ":" + std::to_string(statement.line) + ": .subckt without a name");
+    names.push_back(items[1]);
+  }
+  return names;
+}
+
+Subckt Netlist::subckt(const std::string& name) const {
+  std::size_t found = statements_.size();
+  for (std::size_t k = 0; k < statements_.size(); ++k) {
+    if (statements_[k].text.front() != '.') continue;
+    auto items = words(statements_[k].text);
+    if (items.size() < 2 || lower(items[0]) != ".subckt" || lower(items[1]) != lower(name)) continue;
+    if (found < statements_.size())
+      throw KitError(file_.string() + ":" + std::to_string(statements_[k].line) + ": .subckt '" + name +
+                     "' again (first at line " + std::to_string(statements_[found].line) + ")");
+    found = k;
+  }
+  if (found == statements_.size()) throw KitError(file_.string() + ": no .subckt '" + name + "'");
+  return parse(found);
+}
+
+std::vector<Subckt> Netlist::subckts() const {
+  std::vector<Subckt> blocks;
+  for (const auto& name : subckt_names()) blocks.push_back(subckt(name));
+  return blocks;
+}
+
+Subckt Netlist::parse(std::size_t header) const {
+  const auto head = words(statements_[header].text);
+  Subckt block;
+  block.file = file_;
+  block.name = head[1];
+  block.first_line = statements_[header].line;
+  for (std::size_t k = 2; k < head.size() && !is_parameter(head[k]); ++k) block.ports.push_back(head[k]);
+
+  for (std::size_t k = header + 1; k < statements_.size(); ++k) {
+    const Statement& statement = statements_[k];
+    const std::string where = block.where(statement.line);
+    const auto items = words(statement.text);
+    const std::string keyword = lower(items.front());
+    if (keyword == ".ends") {
+      block.last_line = statement.line;
+      block.text.assign(lines_.begin() + block.first_line - 1, lines_.begin() + block.last_line);
+      return block;
+    }
+    if (keyword == ".subckt" || keyword == ".include" || keyword == ".inc" || keyword == ".lib")
+      throw KitError(where + ": " + keyword + " inside .subckt '" + block.name + "' is not read");
+    if (keyword.front() == '.') continue;
+    block.instances.push_back(element(items, statement.line, where));
+  }
+  throw KitError(block.where(block.first_line) + ": .subckt '" + block.name + "' has no .ends");
+}
+
+Subckt read_subckt(const fs::path& file, const std::string& name) { return Netlist(file).subckt(name); }
 
 // NETLISTS
 fs::path plain_netlist(const Kit& kit, const std::string& cell, const fs::path& out_dir) {

@@ -1,0 +1,3 @@
++ A Y
+.subckt netlist_stray A Y
+.ends
