@@ -157,7 +157,8 @@ TEST(DeviceTable, GarbledTablesFailWithTheFileAndLine) {
     read_tables("nfet_01v8", 0.42, "tests/cases/device_garbled_id.csv", "tests/cases/device_garbled_id.csv");
   });
   EXPECT_TRUE(contains(message, "tests/cases/device_garbled_id.csv:4: field '4.1e-1x' is not a number")) << message;
-  EXPECT_TRUE(contains(failure([] { read_tables("nfet_01v8", 0.42, "tests/cases/nofile_id.csv", "x"); }), "cannot read"));
+  EXPECT_TRUE(contains(failure([] { read_tables("nfet_01v8", 0.42, "tests/cases/nofile_id.csv", "x"); }),
+                       "device table tests/cases/nofile_id.csv is missing"));
 }
 
 // FITS
@@ -342,7 +343,7 @@ TEST(DrawnDevices, MissingDiffusionGarbledSizeOrNoTransistorFails) {
   std::string garbled = failure([] { drawn_devices("tests/cases/drawn_garbled.spice"); });
   EXPECT_TRUE(contains(garbled, "drawn_garbled.spice:3: value '0.1x9' not understood")) << garbled;
   EXPECT_TRUE(contains(failure([] { drawn_devices("tests/cases/drawn_none.spice"); }), "has no kit transistor"));
-  EXPECT_TRUE(contains(failure([] { drawn_devices("tests/cases/no_such_netlist.spice"); }), "cannot read"));
+  EXPECT_TRUE(contains(failure([] { drawn_devices("tests/cases/no_such_netlist.spice"); }), "netlist tests/cases/no_such_netlist.spice is missing"));
 }
 
 TEST(DrawnDevices, OneModelPerSessionAndEveryValueRead) {

@@ -11,6 +11,7 @@
 #include <fmt/format.h>
 
 #include "cell/bench_detail.h"
+#include "kit/netlist.h"
 
 namespace zeflop::cell {
 
@@ -166,19 +167,7 @@ void take_grid(Setup& setup) {
 
 // NETLIST PORTS
 std::vector<std::string> subckt_ports(const fs::path& netlist, const std::string& cell) {
-  std::istringstream in(kit::read_input(netlist, "netlist"));
-  std::string line;
-  while (std::getline(in, line)) {
-    std::istringstream words(line);
-    std::string keyword, name;
-    words >> keyword >> name;
-    if (lower(keyword) != ".subckt" || name != cell) continue;
-    std::vector<std::string> ports;
-    std::string port;
-    while (words >> port) ports.push_back(port);
-    return ports;
-  }
-  throw std::runtime_error(netlist.string() + ": no .subckt " + cell);
+  return kit::read_subckt(netlist, cell).ports;
 }
 
 std::string instance_line(const Setup& setup) {

@@ -1,15 +1,12 @@
 #include "cell/bench.h"
 
-#include <cctype>
-#include <fstream>
 #include <map>
-#include <set>
-#include <sstream>
 #include <stdexcept>
 
 #include <fmt/format.h>
 
 #include "cell/bench_detail.h"
+#include "kit/netlist.h"
 
 namespace zeflop::cell {
 
@@ -20,64 +17,6 @@ using detail::table_name;
 using detail::value;
 
 namespace {
-
-std::vector<std::string> words(const std::string& line) {
-  std::vector<std::string> out;
-  std::istringstream in(line);
-  std::string word;
-  while (in >> word) out.push_back(word);
-  return out;
-}
-
-// Statements of a SPICE file: comments dropped, continuation lines joined, with the first line's number
-std::vector<std::pair<int, std::string>> statements(const std::filesystem::path& path) {
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error("cannot read netlist " + path.string());
-  std::vector<std::pair<int, std::string>> out;
-  std::string line;
-  for (int number = 1; std::getline(in, line); ++number) {
-    if (!line.empty() && line.back() == '\r') line.pop_back();
-    for (const char* mark : {";", "//", " $", "\t$"}) {
-      auto at = line.find(mark);
-      if (at != std::string::npos) line.erase(at);
-    }
-    auto first = line.find_first_not_of(" \t");
-    if (first == std::string::npos || line[first] == '*') continue;
-    if (line[first] == '+') {
-      if (out.empty()) throw std::runtime_error(fmt::format("{}:{}: continuation of nothing", path.string(), number));
-      out.back().second += " " + line.substr(first + 1);
-      continue;
-    }
-    out.emplace_back(number, line.substr(first));
-  }
-  return out;
-}
-
-bool is_parameter(const std::string& word) { return word.find('=') != std::string::npos || lower(word) == "params:"; }
-
-// Nodes a device statement names, from its first letter
-std::vector<std::string> device_nodes(const std::vector<std::string>& items) {
-  const char kind = static_cast<char>(std::tolower(static_cast<unsigned char>(items.front().front())));
-  std::size_t count = 0;
-  if (kind == 'x') {
-    std::size_t end = 1;
-    while (end < items.size() && !is_parameter(items[end])) ++end;
-    if (end < 3) throw std::runtime_error("subcircuit instance without nodes");
-    count = end - 2;
-  } else if (kind == 'm' || kind == 'e' || kind == 'g' || kind == 's') {
-    count = 4;
-  } else if (kind == 'j' || kind == 'z') {
-    count = 3;
-  } else if (std::string("rcldvibfhw").find(kind) != std::string::npos) {
-    count = 2;
-  } else if (kind == 'k') {
-    count = 0;
-  } else {
-    throw std::runtime_error("device kind not read");
-  }
-  if (items.size() < count + 2) throw std::runtime_error("too few fields");
-  return {items.begin() + 1, items.begin() + 1 + static_cast<std::ptrdiff_t>(count)};
-}
 
 std::string data_pin(const Cell& cell) {
   std::vector<std::string> data;
@@ -124,39 +63,7 @@ std::string join(const std::vector<std::string>& lines) {
 
 // NETS
 std::vector<std::string> internal_nets(const std::filesystem::path& netlist, const std::string& subckt) {
-  auto lines = statements(netlist);
-  std::size_t at = 0;
-  std::vector<std::string> head;
-  for (; at < lines.size(); ++at) {
-    head = words(lines[at].second);
-    if (head.size() >= 2 && lower(head[0]) == ".subckt" && lower(head[1]) == lower(subckt)) break;
-  }
-  if (at == lines.size()) throw std::runtime_error(netlist.string() + ": no .subckt " + subckt);
-
-  std::set<std::string> seen = {"0", "gnd"};
-  for (std::size_t k = 2; k < head.size() && !is_parameter(head[k]); ++k) seen.insert(lower(head[k]));
-
-  std::vector<std::string> nets;
-  for (++at; at < lines.size(); ++at) {
-    const std::string& text = lines[at].second;
-    const std::string where = fmt::format("{}:{}: ", netlist.string(), lines[at].first);
-    auto items = words(text);
-    std::string keyword = lower(items.front());
-    if (keyword == ".ends") return nets;
-    if (keyword == ".subckt" || keyword == ".include" || keyword == ".inc" || keyword == ".lib")
-      throw std::runtime_error(where + keyword + " inside .subckt " + subckt + " is not read");
-    if (keyword.front() == '.') continue;
-
-    std::vector<std::string> nodes;
-    try {
-      nodes = device_nodes(items);
-    } catch (const std::runtime_error& error) {
-      throw std::runtime_error(where + error.what() + ": " + text);
-    }
-    for (const auto& node : nodes)
-      if (seen.insert(lower(node)).second) nets.push_back(node);
-  }
-  throw std::runtime_error(netlist.string() + ": .subckt " + subckt + " has no .ends");
+  return kit::read_subckt(netlist, subckt).internal_nets();
 }
 
 // SETTLED LEAKAGE

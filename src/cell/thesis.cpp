@@ -3,14 +3,13 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
-#include <fstream>
 #include <set>
-#include <sstream>
 #include <stdexcept>
 
 #include <fmt/format.h>
 
 #include "cell/bench_detail.h"
+#include "kit/netlist.h"
 
 namespace zeflop::cell {
 
@@ -174,27 +173,7 @@ spice::Table power_table(const Setup& setup, const fs::path& inverter_netlist, d
 }
 
 std::vector<std::string> clock_nodes(const fs::path& netlist, const Cell& cell) {
-  std::ifstream in(netlist);
-  if (!in) throw std::runtime_error("cannot read netlist " + netlist.string());
-
-  // the subcircuit's lines, with continuations joined
-  std::vector<std::string> lines;
-  bool inside = false;
-  for (std::string line; std::getline(in, line);) {
-    std::istringstream words(line);
-    std::string first, second;
-    words >> first >> second;
-    if (!inside) {
-      inside = lower(first) == ".subckt" && second == cell.name;
-      continue;
-    }
-    if (lower(first) == ".ends") break;
-    if (!first.empty() && first[0] == '+' && !lines.empty())
-      lines.back() += " " + line.substr(line.find('+') + 1);
-    else
-      lines.push_back(line);
-  }
-  if (!inside) throw std::runtime_error(netlist.string() + ": no .subckt " + cell.name);
+  const kit::Subckt block = kit::read_subckt(netlist, cell.name);
 
   std::string power, ground;
   for (const auto& pg : cell.pg_pins) {
@@ -209,13 +188,11 @@ std::vector<std::string> clock_nodes(const fs::path& netlist, const Cell& cell) 
     bool p = false;
   };
   std::vector<Device> devices;
-  for (const auto& line : lines) {
-    std::istringstream words(lower(line));
-    std::vector<std::string> t;
-    for (std::string w; words >> w && t.size() < 6;) t.push_back(w);
-    if (t.size() < 6 || (t[0][0] != 'x' && t[0][0] != 'm')) continue;
-    bool p = t[5].find("pfet") != std::string::npos, n = t[5].find("nfet") != std::string::npos;
-    if (p || n) devices.push_back({t[1], t[2], t[3], p});
+  for (const auto& instance : block.instances) {
+    const std::string name = lower(instance.name), model = lower(instance.model);
+    if ((name[0] != 'x' && name[0] != 'm') || instance.nets.size() < 3) continue;
+    bool p = model.find("pfet") != std::string::npos, n = model.find("nfet") != std::string::npos;
+    if (p || n) devices.push_back({lower(instance.nets[0]), lower(instance.nets[1]), lower(instance.nets[2]), p});
   }
 
   // a net is an inverter's output when a pfet from power and an nfet from ground, both gated by

@@ -3,13 +3,14 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
-#include <fstream>
 #include <regex>
 #include <set>
 #include <sstream>
 #include <stdexcept>
 
 #include <fmt/format.h>
+
+#include "kit/netlist.h"
 
 namespace zeflop::device {
 
@@ -22,62 +23,23 @@ std::string lower(std::string text) {
 
 std::string num(double value) { return fmt::format("{:.10g}", value == 0 ? 0.0 : value); }
 
-std::string read_text(const fs::path& path) {
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw std::runtime_error("cannot read " + path.string());
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
-// A SPICE value as the kit writes it (420000u, 1e+06u, 0.15)
-double spice_value(const std::string& text, const std::string& where) {
-  char* end = nullptr;
-  double value = std::strtod(text.c_str(), &end);
-  std::string unit = lower(end);
-  static const std::map<std::string, double> scales = {{"", 1}, {"u", 1e-6}, {"n", 1e-9}, {"m", 1e-3}, {"p", 1e-12}};
-  auto scale = scales.find(unit);
-  if (end == text.c_str() || scale == scales.end() || !std::isfinite(value))
-    throw std::runtime_error(where + ": value '" + text + "' not understood");
-  return value * scale->second;
-}
-
 // The kit's netlists give sizes in um under the models' scale of 1e-6, so 420000u is 0.42 um
-double size_um(const std::string& text, const std::string& where) {
-  return std::round(spice_value(text, where) * 1e6) / 1e6;
-}
+double size_um(double value) { return std::round(value * 1e6) / 1e6; }
 
 // NETLIST INSTANCES
-// The subcircuit instance lines (X...) of a netlist, split into words, each with its file and line
-struct InstanceLine {
+// The subcircuit instances (X...) of every block of a netlist, each with its file and line
+struct Placed {
   std::string where;
-  std::vector<std::string> words;
+  kit::Instance instance;
 };
 
-std::vector<InstanceLine> instance_lines(const fs::path& path) {
-  std::vector<InstanceLine> lines;
-  std::istringstream in(read_text(path));
-  int number = 0;
-  for (std::string line; std::getline(in, line);) {
-    ++number;
-    std::istringstream words(line);
-    InstanceLine l{fmt::format("{}:{}", path.string(), number), {}};
-    for (std::string word; words >> word;) l.words.push_back(word);
-    if (l.words.empty() || std::tolower(static_cast<unsigned char>(l.words[0][0])) != 'x') continue;
-    lines.push_back(std::move(l));
-  }
-  return lines;
-}
-
-// Every key=value word of an instance line, in um and um^2 as the netlist's scale gives them
-std::map<std::string, double> sizes_of(const InstanceLine& line) {
-  std::map<std::string, double> sizes;
-  for (const auto& word : line.words) {
-    auto eq = word.find('=');
-    if (eq == std::string::npos) continue;
-    sizes[lower(word.substr(0, eq))] = size_um(word.substr(eq + 1), line.where);
-  }
-  return sizes;
+std::vector<Placed> subcircuit_instances(const fs::path& path) {
+  std::vector<Placed> placed;
+  for (const auto& block : kit::Netlist(path).subckts())
+    for (const auto& instance : block.instances)
+      if (std::tolower(static_cast<unsigned char>(instance.name.front())) == 'x')
+        placed.push_back({block.where(instance.line), instance});
+  return placed;
 }
 
 // SWEEP TEXT
@@ -233,7 +195,7 @@ Device find_device(const kit::Kit& kit, const std::string& name) {
   auto files = spice::included_files(".lib " + kit.models().string() + " tt\n", kit.models().parent_path());
   bool found = false;
   for (const auto& file : files) {
-    std::istringstream in(read_text(file));
+    std::istringstream in(kit::read_input(file, "model file"));
     for (std::string line; !found && std::getline(in, line);) {
       std::istringstream words(line);
       std::string first, second;
@@ -258,12 +220,11 @@ std::vector<double> netlist_widths(const std::vector<fs::path>& netlists, const 
 
 std::vector<double> instance_widths(const fs::path& path, const Device& device) {
   std::vector<double> widths;
-  for (const auto& line : instance_lines(path)) {
-    if (std::find(line.words.begin(), line.words.end(), device.model) == line.words.end()) continue;
-    auto sizes = sizes_of(line);
-    if (!sizes.count("w") || !sizes.count("l") || sizes["w"] <= 0 || sizes["l"] <= 0)
-      throw std::runtime_error(line.where + ": " + device.model + " without w= and l=");
-    if (std::abs(sizes["l"] - channel_length) < 1e-9) widths.push_back(sizes["w"]);
+  for (const auto& [where, instance] : subcircuit_instances(path)) {
+    if (instance.model != device.model) continue;
+    auto w = instance.parameter("w"), l = instance.parameter("l");
+    if (!w || !l || size_um(*w) <= 0 || size_um(*l) <= 0) throw std::runtime_error(where + ": " + device.model + " without w= and l=");
+    if (std::abs(size_um(*l) - channel_length) < 1e-9) widths.push_back(size_um(*w));
   }
   return widths;
 }
@@ -318,29 +279,29 @@ Direct direct_from(const Device& device, double width, const spice::Values& valu
 // DRAWN DEVICES
 std::vector<DrawnDevice> drawn_devices(const fs::path& netlist) {
   std::vector<DrawnDevice> devices;
-  for (const auto& line : instance_lines(netlist)) {
-    const auto& w = line.words;
-    auto model = std::find_if(w.begin(), w.end(), [](const std::string& word) {
-      return word.rfind("sky130_fd_pr__", 0) == 0 && word.find("fet") != std::string::npos;
-    });
-    if (model == w.end()) continue;
-    const std::string name = model->substr(std::string("sky130_fd_pr__").size());
+  for (const auto& [where, instance] : subcircuit_instances(netlist)) {
+    const std::string& model = instance.model;
+    if (model.rfind("sky130_fd_pr__", 0) != 0 || model.find("fet") == std::string::npos) continue;
+    const std::string name = model.substr(std::string("sky130_fd_pr__").size());
     const bool pfet = name.find("pfet") != std::string::npos;
     if (!pfet && name.find("nfet") == std::string::npos)
-      throw std::runtime_error(line.where + ": " + *model + " is neither an nfet nor a pfet");
+      throw std::runtime_error(where + ": " + model + " is neither an nfet nor a pfet");
 
     DrawnDevice d;
-    d.instance = w[0];
-    d.device = {name, *model, pfet};
-    auto sizes = sizes_of(line);
-    for (const char* key : {"w", "l", "ad", "as", "pd", "ps"})
-      if (!sizes.count(key))
-        throw std::runtime_error(fmt::format("{}: {} {} has no {}= (the drawn devices need w, l, ad, as, pd and ps)",
-                                             line.where, d.instance, *model, key));
+    d.instance = instance.name;
+    d.device = {name, model, pfet};
+    std::map<std::string, double> sizes;
+    for (const char* key : {"w", "l", "ad", "as", "pd", "ps"}) {
+      auto value = instance.parameter(key);
+      if (!value)
+        throw std::runtime_error(fmt::format("{}: {} {} has no {}= (the drawn devices need w, l, ad, as, pd and ps)", where,
+                                             d.instance, model, key));
+      sizes[key] = size_um(*value);
+    }
     d.width = sizes["w"], d.length = sizes["l"];
     d.ad = sizes["ad"], d.as = sizes["as"], d.pd = sizes["pd"], d.ps = sizes["ps"];
     if (!(d.width > 0) || !(d.length > 0) || d.ad < 0 || d.as < 0 || d.pd < 0 || d.ps < 0)
-      throw std::runtime_error(line.where + ": " + d.instance + " has a size that is not positive");
+      throw std::runtime_error(where + ": " + d.instance + " has a size that is not positive");
     devices.push_back(d);
   }
   if (devices.empty()) throw std::runtime_error(netlist.string() + " has no kit transistor");
@@ -509,7 +470,8 @@ Tables parse_tables(const std::string& device, double width, const std::string& 
 }
 
 Tables read_tables(const std::string& device, double width, const fs::path& id_path, const fs::path& bias_path) {
-  return parse_tables(device, width, read_text(id_path), id_path.string(), read_text(bias_path), bias_path.string());
+  const std::string id_text = kit::read_input(id_path, "device table");
+  return parse_tables(device, width, id_text, id_path.string(), kit::read_input(bias_path, "device table"), bias_path.string());
 }
 
 // READING BETWEEN POINTS
