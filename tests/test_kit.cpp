@@ -122,7 +122,7 @@ TEST(FetModels, MissingSectionOrNoFetModelsThrows) {
   EXPECT_TRUE(contains(failure([&] { cut.fet_models("tt"); }), "section .lib tt includes no continuous/models_fet.spice"));
   EXPECT_TRUE(contains(failure([&] { cut.fet_models("xx"); }), "is neither .param nor .include: .option scale=1e-6"));
   cut.root = cases / "no_such_kit";
-  EXPECT_TRUE(contains(failure([&] { cut.fet_models("tt"); }), "cannot read"));
+  EXPECT_TRUE(contains(failure([&] { cut.fet_models("tt"); }), "model file " + cut.models().string() + " is missing"));
 }
 
 // HEADER

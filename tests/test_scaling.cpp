@@ -332,7 +332,7 @@ TEST(ScalingCsv, CutGarbledOrMissingFails) {
   EXPECT_TRUE(contains(failure([&] { read_scaling_csv(written("empty", "")); }), "empty"));
   auto folder = support::scratch("scaling_csv", "folder");
   EXPECT_TRUE(contains(failure([&] { read_scaling_csv(folder); }), "is a folder"));
-  EXPECT_TRUE(contains(failure([&] { read_scaling_csv(folder / "none.csv"); }), "cannot read"));
+  EXPECT_TRUE(contains(failure([&] { read_scaling_csv(folder / "none.csv"); }), "scaling CSV " + (folder / "none.csv").string() + " is missing"));
 }
 
 // THE SCALING RUN AGAINST THE WRITTEN LIBRARIES

@@ -6,7 +6,6 @@
 #include <cstdio>
 #include <cstdlib>
 #include <cstring>
-#include <fstream>
 #include <optional>
 #include <sstream>
 
@@ -89,8 +88,7 @@ std::optional<fs::path> included(const std::vector<std::string>& words, const fs
 }
 
 std::vector<std::string> file_lines(const fs::path& path) {
-  std::ifstream in(path);
-  if (!in) throw KitError("cannot read " + path.string());
+  std::istringstream in(read_input(path, "model file"));
   std::vector<std::string> lines;
   for (std::string line; std::getline(in, line);) lines.push_back(line);
   return lines;
@@ -186,8 +184,7 @@ Kit open_kit(const std::string& name) {
 
 // LEF
 Size read_lef_size(const fs::path& lef, const std::string& macro) {
-  std::ifstream in(lef);
-  if (!in) throw KitError(lef.string() + ": cannot open LEF file");
+  std::istringstream in(read_input(lef, "LEF file"));
   auto fail = [&](int line, const std::string& what) {
     throw KitError(lef.string() + ":" + std::to_string(line) + ": " + what);
   };

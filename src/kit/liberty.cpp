@@ -5,7 +5,6 @@
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
-#include <fstream>
 #include <functional>
 #include <sstream>
 
@@ -50,13 +49,7 @@ enum class CellAction { Skip, Take, Stop };
 
 class Reader {
  public:
-  explicit Reader(const fs::path& path) : path_(path) {
-    std::ifstream in(path, std::ios::binary);
-    if (!in) throw KitError(path.string() + ": cannot open Liberty file");
-    std::ostringstream buffer;
-    buffer << in.rdbuf();
-    text_ = buffer.str();
-  }
+  explicit Reader(const fs::path& path) : path_(path), text_(read_input(path, "Liberty file")) {}
 
   [[noreturn]] void fail(int line, const std::string& what) const {
     throw KitError(path_.string() + ":" + std::to_string(line) + ": " + what);

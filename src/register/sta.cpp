@@ -13,6 +13,7 @@
 
 #include <fmt/format.h>
 
+#include "kit/kit.h"
 #include "spice/process.h"
 
 namespace zeflop::shift_register {
@@ -47,14 +48,6 @@ bool is_diagnostic(const std::string& line) {
   std::string low = line;
   for (char& c : low) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
   return starts_with(low, "warning") || starts_with(low, "error");
-}
-
-std::string read_text(const fs::path& path) {
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw std::runtime_error("cannot read " + path.string());
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
 }
 
 std::string tail(const std::string& text, std::size_t count) {
@@ -286,7 +279,7 @@ StaReport run_sta(const std::string& session, const StaSettings& settings, const
   }
   auto process = spice::run_process({exe->string(), "-no_init", "-no_splash", "-exit", settings_path.filename().string()},
                                     folder, {}, log);
-  std::string text = read_text(log);
+  std::string text = kit::read_input(log, "OpenSTA log");
   if (process.exit_code != 0)
     throw std::runtime_error(fmt::format("OpenSTA session {} ended with {}; last lines of {}:\n{}", session, process.status,
                                          log.string(), tail(text, 10)));

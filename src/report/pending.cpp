@@ -1,16 +1,15 @@
 #include "report/pending.h"
 
-#include <fstream>
 #include <regex>
+#include <sstream>
 #include <stdexcept>
+
+#include "kit/kit.h"
 
 namespace zeflop::report {
 
 std::vector<PendingRow> read_pending(const std::filesystem::path& path) {
-  if (std::filesystem::is_directory(path))
-    throw std::runtime_error("pending list " + path.string() + " is a folder, not a file");
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error("pending list " + path.string() + " is missing");
+  std::istringstream in(kit::read_input(path, "pending list"));
   static const std::regex row(R"(^([A-Za-z0-9_.*-]+(:[A-Za-z0-9_.*/&!|()-]+){1,3})\s+(\S.*)$)");
   std::vector<PendingRow> rows;
   std::string line;

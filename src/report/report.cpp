@@ -10,6 +10,8 @@
 #include <fmt/format.h>
 #include <toml++/toml.hpp>
 
+#include "kit/kit.h"
+
 namespace zeflop::report {
 
 namespace {
@@ -90,8 +92,7 @@ RunStats load_stats(const fs::path& path) {
 }
 
 std::string signoff_verdict(const fs::path& output) {
-  std::ifstream in(output);
-  if (!in) throw std::runtime_error("signoff output " + output.string() + " is missing");
+  std::istringstream in(kit::read_input(output, "signoff output"));
   std::string line, verdict, figures;
   while (std::getline(in, line)) {
     if (line.rfind("SIGNOFF ", 0) == 0) verdict = line;

@@ -8,6 +8,8 @@
 
 #include <fmt/format.h>
 
+#include "kit/kit.h"
+
 namespace zeflop::report {
 
 namespace {
@@ -162,8 +164,7 @@ void write_thesis_csv(const fs::path& path, const cell::ThesisResult& result) {
 }
 
 std::vector<ThesisRow> read_thesis_csv(const fs::path& path) {
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error("thesis results " + path.string() + " are missing");
+  std::istringstream in(kit::read_input(path, "thesis results"));
   std::string line;
   if (!std::getline(in, line) || line != thesis_csv_header)
     throw std::runtime_error(path.string() + ":1: not the thesis results header");

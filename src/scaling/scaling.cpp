@@ -502,9 +502,7 @@ std::string scaling_csv(const ScalingResult& result) {
 }
 
 std::vector<CsvRow> read_scaling_csv(const fs::path& path) {
-  if (fs::is_directory(path)) throw std::runtime_error(path.string() + " is a folder, not the scaling CSV");
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw std::runtime_error("cannot read the scaling CSV " + path.string());
+  std::istringstream in(kit::read_input(path, "scaling CSV"));
   std::vector<CsvRow> rows;
   std::string line;
   int number = 0;

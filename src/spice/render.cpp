@@ -3,11 +3,11 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
-#include <fstream>
 #include <regex>
 #include <sstream>
 #include <stdexcept>
 
+#include "kit/kit.h"
 #include "spice/engine.h"
 
 namespace zeflop::spice {
@@ -40,14 +40,6 @@ std::string join_lines(const std::vector<std::string>& lines, std::size_t first,
     out += '\n';
   }
   return out;
-}
-
-std::string read_text(const fs::path& path) {
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw std::runtime_error("cannot read deck template " + path.string());
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
 }
 
 std::string lower(std::string text) {
@@ -160,7 +152,7 @@ std::string render(const std::string& text, const std::map<std::string, std::str
 }
 
 std::string render_table(const Table& table) {
-  std::string text = read_text(table.deck_template);
+  std::string text = kit::read_input(table.deck_template, "deck template");
   std::vector<std::string> lines = split_lines(text);
 
   // PER-POINT BLOCK
