@@ -185,7 +185,7 @@ The transient step of every bench is capped as decks/steps.toml says, a fraction
 | Folder | Contents |
 |---|---|
 | src/spice | deck rendering, ngspice sessions, result parser, cache, worker pool |
-| src/kit | kit paths, Liberty and LEF readers, Magic extraction |
+| src/kit | kit paths, the input file reader, Liberty, LEF and SPICE netlist readers, Magic extraction |
 | src/cell | cell descriptions, when strings, benches, event energies |
 | src/liberty | Liberty writer, and the table reader and interpolation of the register check |
 | src/report | reports and the pending list |
