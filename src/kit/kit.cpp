@@ -6,7 +6,6 @@
 #include <cstdio>
 #include <cstdlib>
 #include <cstring>
-#include <fstream>
 #include <optional>
 #include <sstream>
 
@@ -43,16 +42,16 @@ void check_temperature(double temp, const std::string& name) {
 std::string read_input(const fs::path& path, const std::string& what) {
   const std::string name = what + " " + path.string();
   std::error_code error;
-  if (!fs::exists(path, error)) throw std::runtime_error(name + " is missing");
-  if (fs::is_directory(path, error)) throw std::runtime_error(name + " is a folder, not a file");
+  if (!fs::exists(path, error)) throw KitError(name + " is missing");
+  if (fs::is_directory(path, error)) throw KitError(name + " is a folder, not a file");
   std::FILE* file = std::fopen(path.c_str(), "rb");
-  if (!file) throw std::runtime_error(name + " cannot be read: " + std::strerror(errno));
+  if (!file) throw KitError(name + " cannot be read: " + std::strerror(errno));
   std::string text;
   char buffer[65536];
   for (std::size_t count; (count = std::fread(buffer, 1, sizeof buffer, file)) > 0;) text.append(buffer, count);
   const int failed = std::ferror(file) ? errno : 0;
   std::fclose(file);
-  if (failed) throw std::runtime_error(name + " cannot be read: " + std::strerror(failed));
+  if (failed) throw KitError(name + " cannot be read: " + std::strerror(failed));
   return text;
 }
 
@@ -89,8 +88,7 @@ std::optional<fs::path> included(const std::vector<std::string>& words, const fs
 }
 
 std::vector<std::string> file_lines(const fs::path& path) {
-  std::ifstream in(path);
-  if (!in) throw KitError("cannot read " + path.string());
+  std::istringstream in(read_input(path, "model file"));
   std::vector<std::string> lines;
   for (std::string line; std::getline(in, line);) lines.push_back(line);
   return lines;
@@ -186,8 +184,7 @@ Kit open_kit(const std::string& name) {
 
 // LEF
 Size read_lef_size(const fs::path& lef, const std::string& macro) {
-  std::ifstream in(lef);
-  if (!in) throw KitError(lef.string() + ": cannot open LEF file");
+  std::istringstream in(read_input(lef, "LEF file"));
   auto fail = [&](int line, const std::string& what) {
     throw KitError(lef.string() + ":" + std::to_string(line) + ": " + what);
   };
