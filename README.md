@@ -186,7 +186,7 @@ The transient step of every bench is capped as decks/steps.toml says, a fraction
 |---|---|
 | src/spice | deck rendering, ngspice sessions, result parser, cache, worker pool |
 | src/kit | kit paths, the input file reader, Liberty, LEF and SPICE netlist readers, Magic extraction |
-| src/cell | cell descriptions, when strings, benches, event energies |
+| src/cell | cell descriptions, when strings, side states, keyed results and the energy booking over event keys, the stimulus blocks and the port check, and one table builder per deck of decks/ (arc, held, data_low, history, full_rate, capacitance, leakage, thesis) |
 | src/liberty | Liberty writer, and the table reader and interpolation of the register check |
 | src/report | reports and the pending list |
 | src/register | the register testbench, its SPEF, Verilog and OpenSTA runs, the gates and the hand calculation |
