@@ -6,9 +6,10 @@ JOBS    ?= $(shell nproc)
 BUILD   := build
 CMAKE_DIR ?= $(BUILD)/cmake
 ZEFLOP  := $(CMAKE_DIR)/zeflop
-LIB     := $(BUILD)/liberty/extracted/$(CORNER)/zeflop_sample.lib
-SAMPLE  := liberty/extracted/$(CORNER)/zeflop_sample.lib
-REPORT  := reports/dfxtp_1_$(CORNER).md
+SHORT   := $(patsubst sky130_fd_sc_hd__%,%,$(CELL))
+LIB     := $(BUILD)/liberty/extracted/$(CORNER)/$(CELL).lib
+SAMPLE  := liberty/extracted/$(CORNER)/$(CELL).lib
+REPORT  := reports/$(SHORT)_$(CORNER).md
 THESIS  := $(BUILD)/thesis/$(CELL).csv
 DVFS_THESIS := $(BUILD)/thesis/$(CELL).dvfs.csv
 SCALING_CSV := $(BUILD)/scaling/$(CELL).csv
@@ -60,7 +61,7 @@ libraries: netlists
 # sessions, so that one corner's serial slot runs leave no core idle; make prints each corner's
 # output whole
 DVFS_CORNERS := tt_025C_1v20 tt_025C_1v40 tt_025C_1v60
-DVFS_LIBS    := $(foreach corner,$(DVFS_CORNERS),$(BUILD)/liberty/extracted/$(corner)/zeflop_sample.lib)
+DVFS_LIBS    := $(foreach corner,$(DVFS_CORNERS),$(BUILD)/liberty/extracted/$(corner)/$(CELL).lib)
 dvfs: netlists
 	$(MAKE) --output-sync=target -j $(words $(DVFS_CORNERS)) dvfs-libs
 	$(MAKE) check-mapping MAPPED="$(DVFS_LIBS)"
@@ -68,7 +69,7 @@ dvfs: netlists
 
 .PHONY: dvfs-libs $(DVFS_LIBS)
 dvfs-libs: $(DVFS_LIBS)
-$(DVFS_LIBS): $(BUILD)/liberty/extracted/%/zeflop_sample.lib:
+$(DVFS_LIBS): $(BUILD)/liberty/extracted/%/$(CELL).lib:
 	$(call account,lib:$*) $(ZEFLOP) lib --cell $(CELL) --corner $* --netlist extracted --jobs $(JOBS) --out $@
 
 signoff-dvfs:
@@ -81,8 +82,8 @@ reports: netlists
 	  --report $(REPORT) --signoff $(BUILD)/signoff-hd.out
 	for corner in $(DVFS_CORNERS); do \
 	  $(ZEFLOP) lib --cell $(CELL) --corner $$corner --netlist extracted \
-	    --out $(BUILD)/liberty/extracted/$$corner/zeflop_sample.lib \
-	    --report reports/dfxtp_1_$$corner.md --signoff $(BUILD)/signoff-dvfs.out || exit 1; \
+	    --out $(BUILD)/liberty/extracted/$$corner/$(CELL).lib \
+	    --report reports/$(SHORT)_$$corner.md --signoff $(BUILD)/signoff-dvfs.out || exit 1; \
 	done
 	$(MAKE) -k register-reports
 
@@ -126,13 +127,13 @@ REGISTER_CHECKS  := $(addprefix register-,$(REGISTER_CORNERS))
 REGISTER_REPORTS := $(addprefix register-report-,$(REGISTER_CORNERS))
 .PHONY: $(REGISTER_CHECKS) $(REGISTER_REPORTS)
 register: $(REGISTER_CHECKS)
-$(REGISTER_CHECKS): register-%: $(BUILD)/liberty/extracted/%/zeflop_sample.lib | netlists
+$(REGISTER_CHECKS): register-%: $(BUILD)/liberty/extracted/%/$(CELL).lib | netlists
 	$(call account,register:$*) $(ZEFLOP) register --lib $< --corner $* --jobs $(JOBS)
 
 # The committed register reports, from the libraries of the last make lib
 register-reports: $(REGISTER_REPORTS)
 $(REGISTER_REPORTS): register-report-%: | netlists
-	$(ZEFLOP) register --lib $(BUILD)/liberty/extracted/$*/zeflop_sample.lib --corner $* --jobs $(JOBS) \
+	$(ZEFLOP) register --lib $(BUILD)/liberty/extracted/$*/$(CELL).lib --corner $* --jobs $(JOBS) \
 	  --report reports/register_$*.md
 
 # The thesis bench at 1.8 V, whose direct 12.5% run the blend check reads, with the Vmin point whose
@@ -161,7 +162,7 @@ sample: lib
 	cp $(LIB) $(SAMPLE)
 	for corner in $(DVFS_CORNERS); do \
 	  mkdir -p liberty/extracted/$$corner; \
-	  cp $(BUILD)/liberty/extracted/$$corner/zeflop_sample.lib liberty/extracted/$$corner/zeflop_sample.lib; \
+	  cp $(BUILD)/liberty/extracted/$$corner/$(CELL).lib liberty/extracted/$$corner/$(CELL).lib; \
 	done
 
 $(THESIS):

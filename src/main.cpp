@@ -734,7 +734,7 @@ int main(int argc, char** argv) {
       if (result.run.cache_hits == 0) report::save_stats(stats_path, {result.run, options.jobs});
 
       liberty::Library library;
-      library.name = fmt::format("zeflop_{}_{}", netlist_kind, corner_name);
+      library.name = fmt::format("zeflop_{}_{}_{}", cell_name, netlist_kind, corner_name);
       library.command = command;
       library.header = header;
       // the header's default limit, raised to the grid's last slew (ns) where the grid runs past it

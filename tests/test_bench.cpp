@@ -14,7 +14,7 @@ using namespace zeflop;
 
 namespace {
 
-const char* sample_lib = "liberty/extracted/tt_025C_1v80/zeflop_sample.lib";
+const char* sample_lib = "liberty/extracted/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib";
 
 fs::path scratch(const std::string& name) {
   auto dir = fs::temp_directory_path() / ("zeflop_bench_" + std::to_string(::getpid())) / name;

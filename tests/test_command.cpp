@@ -239,7 +239,7 @@ TEST(Outputs, RegisterReportNamesTheWholeCommand) {
   const std::string stats = "build/stats/register.tt_025C_1v80.toml";
   ASSERT_TRUE(fs::exists(stats)) << stats << " is missing; run make lib first";
   fs::copy_file(stats, dir / stats);
-  fs::copy_file("build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib", dir / "written.lib");
+  fs::copy_file("build/liberty/extracted/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib", dir / "written.lib");
 
   const std::string arguments =
       "register --kit sky130A --lib written.lib --jobs 1 --report reports/register.md --build build";

@@ -15,8 +15,8 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const char* written_lib = "build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib";
-const char* sample_lib = "liberty/extracted/tt_025C_1v80/zeflop_sample.lib";
+const char* written_lib = "build/liberty/extracted/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib";
+const char* sample_lib = "liberty/extracted/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib";
 const char* flop = "sky130_fd_sc_hd__dfxtp_1";
 
 struct Run {

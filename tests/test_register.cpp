@@ -32,7 +32,7 @@ fs::path project_copy(const std::string& name) { return support::project_copy("r
 Run run_zeflop(const fs::path& folder, const std::string& arguments) { return support::run_zeflop(folder, arguments); }
 
 
-const fs::path sample = "liberty/extracted/tt_025C_1v80/zeflop_sample.lib";
+const fs::path sample = "liberty/extracted/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib";
 
 bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
@@ -354,7 +354,7 @@ TEST(RegisterLoad, LibraryUnits) {
   EXPECT_THROW(library_capacitance(2.42e-15, units), std::runtime_error);
   // the written samples are in pF
   for (const auto& corner : {"tt_025C_1v20", "tt_025C_1v40", "tt_025C_1v60", "tt_025C_1v80"}) {
-    auto written = kit::read_units(fs::path("liberty/extracted") / corner / "zeflop_sample.lib");
+    auto written = kit::read_units(fs::path("liberty/extracted") / corner / "sky130_fd_sc_hd__dfxtp_1.lib");
     EXPECT_NEAR(library_capacitance(2.42e-15, written), 0.00242, 1e-15) << corner;
   }
 }
@@ -601,7 +601,7 @@ TEST(RegisterSta, SettingsCarryTheLoad) {
 // the flop that drives it books the larger load
 TEST(RegisterSta, PortLoadReachesReportNet) {
   auto dir = scratch("port_load");
-  auto settings = read_settings(dir, "liberty/extracted/tt_025C_1v40/zeflop_sample.lib");
+  auto settings = read_settings(dir, "liberty/extracted/tt_025C_1v40/sky130_fd_sc_hd__dfxtp_1.lib");
   settings.period = 4;
   settings.clock_rise = settings.clock_fall = 0.1;
   settings.data_rise = settings.data_fall = 0.05;
@@ -702,7 +702,7 @@ namespace {
 std::set<std::string> committed_corners() {
   std::set<std::string> corners;
   for (const auto& entry : fs::directory_iterator("liberty/extracted"))
-    if (fs::exists(entry.path() / "zeflop_sample.lib")) corners.insert(entry.path().filename().string());
+    if (fs::exists(entry.path() / "sky130_fd_sc_hd__dfxtp_1.lib")) corners.insert(entry.path().filename().string());
   return corners;
 }
 
@@ -717,7 +717,7 @@ std::string make_dry_run(const std::string& target) {
 
 std::set<std::string> corners_run(const std::string& text, const std::string& report) {
   std::set<std::string> corners;
-  const std::regex line("zeflop register --lib build/liberty/extracted/(\\S+)/zeflop_sample\\.lib --corner (\\S+) --jobs \\S+" + report);
+  const std::regex line("zeflop register --lib build/liberty/extracted/(\\S+)/sky130_fd_sc_hd__dfxtp_1\\.lib --corner (\\S+) --jobs \\S+" + report);
   for (std::sregex_iterator it(text.begin(), text.end(), line), end; it != end; ++it) {
     EXPECT_EQ((*it)[1], (*it)[2]) << it->str();
     corners.insert((*it)[2]);

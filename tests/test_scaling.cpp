@@ -349,7 +349,7 @@ TEST(ScalingAgainstLibraries, EveryLibrarySupplyWithinTwoTenthsOfAPercent) {
   const auto rows = read_scaling_csv(scaling_file);
   for (auto [vdd, corner] : std::vector<std::pair<double, std::string>>{
            {1.2, "tt_025C_1v20"}, {1.4, "tt_025C_1v40"}, {1.6, "tt_025C_1v60"}, {1.8, "tt_025C_1v80"}}) {
-    const fs::path liberty = fs::path("build/liberty/extracted") / corner / "zeflop_sample.lib";
+    const fs::path liberty = fs::path("build/liberty/extracted") / corner / "sky130_fd_sc_hd__dfxtp_1.lib";
     int points = 0;
     for (const auto& row : rows) {
       if (row.vdd != vdd) continue;

@@ -66,7 +66,7 @@ zeflop::spice::Values toggle_values() {
 }
 
 const fs::path thesis_csv = "build/thesis/sky130_fd_sc_hd__dfxtp_1.csv";
-const fs::path written_liberty = "build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib";
+const fs::path written_liberty = "build/liberty/extracted/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib";
 
 const fs::path dvfs_thesis_csv = "build/thesis/sky130_fd_sc_hd__dfxtp_1.dvfs.csv";
 
@@ -82,7 +82,7 @@ zeflop::report::ThesisRow row_at_1v8() { return row_at(1.8); }
 
 // The written Liberty of a corner: tt_025C_1v80 and the DVFS corners
 fs::path liberty_of(const std::string& corner) {
-  return fs::path("build/liberty/extracted") / corner / "zeflop_sample.lib";
+  return fs::path("build/liberty/extracted") / corner / "sky130_fd_sc_hd__dfxtp_1.lib";
 }
 
 // A pin's capacitance in the written Liberty, pF
