@@ -14,8 +14,9 @@ THESIS  := $(BUILD)/thesis/$(CELL).csv
 DVFS_THESIS := $(BUILD)/thesis/$(CELL).dvfs.csv
 SCALING_CSV := $(BUILD)/scaling/$(CELL).csv
 SUPPLIES ?= 1.95,1.8,1.6,1.4,1.2,1
+SAMPLE_CELLS := sky130_fd_sc_hd__dfxtp_4
 
-.PHONY: all zeflop netlists lib libraries dvfs signoff-dvfs thesis-dvfs-sample devices device-report scaling scaling-report thesis-sample thesis register register-reports reports step-study bench signoff sample test clean
+.PHONY: all zeflop netlists lib libraries cell-libs dvfs signoff-dvfs thesis-dvfs-sample devices device-report scaling scaling-report thesis-sample thesis register register-reports reports step-study bench signoff sample test clean
 
 all: lib
 
@@ -32,7 +33,7 @@ zeflop:
 
 # Magic writes the capacitors in a varying order, and a new order is a new cache key, so a
 # netlist is extracted only when it is missing
-NETLISTS := $(BUILD)/netlists/extracted/$(CELL).spice $(BUILD)/netlists/extracted/sky130_fd_sc_hd__inv_1.spice
+NETLISTS := $(foreach cell,$(CELL) $(SAMPLE_CELLS) sky130_fd_sc_hd__inv_1,$(BUILD)/netlists/extracted/$(cell).spice)
 
 netlists: zeflop $(NETLISTS)
 
@@ -45,16 +46,24 @@ lib: libraries
 	$(MAKE) signoff-dvfs
 
 # Characterise, then at once sweep and fit the devices, run the thesis bench at 1.8 V, 1.6 V and
-# 1.4 V and the register check at every corner, and characterise the DVFS corners, so that the
-# thesis searches' serial rounds and the slot runs leave no core idle (each DVFS corner's register
-# check waits for its library; make prints each part's output whole); then
+# 1.4 V and the register check at every corner, and characterise the DVFS corners and the sample's
+# other cells, so that the thesis searches' serial rounds and the slot runs leave no core idle (each
+# DVFS corner's register check waits for its library; make prints each part's output whole); then
 # the supply scaling, whose leakage runs at 1.2, 1.4, 1.6 and 1.8 V the libraries' own runs serve
-# from the cache; map the small design on every library
+# from the cache; map the small design on every library of the first cell
 libraries: netlists
 	$(call account,lib:$(CORNER)) $(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --jobs $(JOBS) --out $(LIB)
-	$(call account,parallel-group) $(MAKE) --output-sync=target -j 7 devices thesis-sample thesis-dvfs-sample register dvfs-libs
+	$(call account,parallel-group) $(MAKE) --output-sync=target -j 8 devices thesis-sample thesis-dvfs-sample register dvfs-libs cell-libs
 	$(MAKE) scaling
 	$(call account,check-mapping) $(MAKE) check-mapping MAPPED="$(LIB) $(DVFS_LIBS)"
+
+# The sample's other cells, at tt_025C_1v80 alone, each in a Liberty file of its own
+CELL_LIBS    := $(foreach cell,$(SAMPLE_CELLS),$(BUILD)/liberty/extracted/tt_025C_1v80/$(cell).lib)
+.PHONY: $(CELL_LIBS)
+cell-libs: $(CELL_LIBS)
+$(CELL_LIBS): $(BUILD)/liberty/extracted/tt_025C_1v80/%.lib: | netlists
+	$(call account,lib:$(patsubst sky130_fd_sc_hd__%,%,$*):tt_025C_1v80) $(ZEFLOP) lib --cell $* --corner tt_025C_1v80 \
+	  --netlist extracted --jobs $(JOBS) --out $@
 
 # dfxtp_1 in full at the DVFS corners, each with its slot and the grid of the nearest kit corner,
 # mapped and signed off by signoff/dvfs.toml. The three corners run at once, each with JOBS
@@ -80,6 +89,11 @@ signoff-dvfs:
 reports: netlists
 	$(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --out $(LIB) \
 	  --report $(REPORT) --signoff $(BUILD)/signoff-hd.out
+	for cell in $(SAMPLE_CELLS); do \
+	  $(ZEFLOP) lib --cell $$cell --corner tt_025C_1v80 --netlist extracted \
+	    --out $(BUILD)/liberty/extracted/tt_025C_1v80/$$cell.lib \
+	    --report reports/$${cell#sky130_fd_sc_hd__}_tt_025C_1v80.md --signoff $(BUILD)/signoff-hd.out || exit 1; \
+	done
 	for corner in $(DVFS_CORNERS); do \
 	  $(ZEFLOP) lib --cell $(CELL) --corner $$corner --netlist extracted \
 	    --out $(BUILD)/liberty/extracted/$$corner/$(CELL).lib \
@@ -160,6 +174,7 @@ signoff:
 sample: lib
 	mkdir -p $(dir $(SAMPLE))
 	cp $(LIB) $(SAMPLE)
+	for lib in $(CELL_LIBS); do cp $$lib liberty/extracted/tt_025C_1v80/$$(basename $$lib); done
 	for corner in $(DVFS_CORNERS); do \
 	  mkdir -p liberty/extracted/$$corner; \
 	  cp $(BUILD)/liberty/extracted/$$corner/$(CELL).lib liberty/extracted/$$corner/$(CELL).lib; \
