@@ -50,12 +50,12 @@ lib: libraries
 # other cells, so that the thesis searches' serial rounds and the slot runs leave no core idle (each
 # DVFS corner's register check waits for its library; make prints each part's output whole); then
 # the supply scaling, whose leakage runs at 1.2, 1.4, 1.6 and 1.8 V the libraries' own runs serve
-# from the cache; map the small design on every library of the first cell
+# from the cache; map the small design on every library of the first cell, and on all cells at once
 libraries: netlists
 	$(call account,lib:$(CORNER)) $(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --jobs $(JOBS) --out $(LIB)
 	$(call account,parallel-group) $(MAKE) --output-sync=target -j 8 devices thesis-sample thesis-dvfs-sample register dvfs-libs cell-libs
 	$(MAKE) scaling
-	$(call account,check-mapping) $(MAKE) check-mapping MAPPED="$(LIB) $(DVFS_LIBS)"
+	$(call account,check-mapping) $(MAKE) check-mapping MAPPED="$(LIB) $(DVFS_LIBS)" TOGETHER="$(LIB) $(CELL_LIBS)"
 
 # The sample's other cells, at tt_025C_1v80 alone, each in a Liberty file of its own
 CELL_LIBS    := $(foreach cell,$(SAMPLE_CELLS),$(BUILD)/liberty/extracted/tt_025C_1v80/$(cell).lib)
@@ -250,9 +250,13 @@ check-history: $(call rebuilt_of,tests/test_history.cpp)
 	g++ $(call objects_of,tests/test_history.cpp) $(CHECK_LIBS) -o $(BUILD)/check/history
 	$(BUILD)/check/history
 
-# Each written library in MAPPED maps the counter design; abc can hang under a long TMPDIR
-KITLIB ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-MAPPED ?= $(LIB)
+# Each written library in MAPPED maps the counter design, and the files in TOGETHER map it as one
+# library; each run prints the cell that dfflibmap chose. abc can hang under a long TMPDIR
+KITLIB   ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+MAPPED   ?= $(LIB)
+TOGETHER ?=
+comma    := ,
+space    := $(subst x, ,x)
 check-mapping:
 	test -n "$(strip $(MAPPED))"
 	for lib in $(MAPPED); do \
@@ -260,6 +264,12 @@ check-mapping:
 	  TMPDIR=/tmp yosys -q -l $$out/yosys.log -p "tcl yosys/mapping.tcl $$lib $(KITLIB) $$out" || exit 1; \
 	  echo "mapped: $$lib"; \
 	done
+	if [ -n "$(strip $(TOGETHER))" ]; then \
+	  out=$(BUILD)/mapping/together; mkdir -p $$out; \
+	  TMPDIR=/tmp yosys -q -l $$out/yosys.log -p "tcl yosys/mapping.tcl $(subst $(space),$(comma),$(strip $(TOGETHER))) $(KITLIB) $$out" \
+	    || exit 1; \
+	  echo "mapped together: $(strip $(TOGETHER))"; \
+	fi
 
 # The register check on a Liberty booked by the code as it stands, through a zeflop binary linked
 # as the own checks above are

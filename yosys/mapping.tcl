@@ -1,7 +1,10 @@
 if {$argc != 3} {
-  error "usage: yosys -p \"tcl yosys/mapping.tcl LIBERTY KIT_LIBERTY OUT_FOLDER\""
+  error "usage: yosys -p \"tcl yosys/mapping.tcl LIBERTY\[,LIBERTY...\] KIT_LIBERTY OUT_FOLDER\""
 }
-lassign $argv liberty kit_liberty out
+lassign $argv liberty_list kit_liberty out
+set liberties [split $liberty_list ,]
+set liberty_options {}
+foreach liberty $liberties { lappend liberty_options -liberty $liberty }
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set design [file join $root tests cases counter_register.v]
@@ -26,7 +29,21 @@ yosys synth -flatten -top $top
 yosys select -assert-count $state_bits {*}$generic_state
 
 # MAPPING
-yosys dfflibmap -liberty $liberty
+# With several files dfflibmap picks one cell by its own rule: fewest pins, a non-inverting output, least area
+yosys dfflibmap {*}$liberty_options
+set chosen {}
+foreach liberty $liberties {
+  set file [open $liberty]
+  set text [read $file]
+  close $file
+  foreach {match name} [regexp -all -inline {\ycell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)} $text] {
+    set count [lindex [yosys tee -q -s result.string select -count t:$name] 0]
+    if {$count > 0} { lappend chosen "$name for $count flops" }
+  }
+}
+if {[llength $chosen] == 0} { error "dfflibmap chose no cell of $liberty_list" }
+puts "dfflibmap chose [join $chosen {, }]"
+
 # The lpflow power-gating cells are kept out of the logic, as the kit's OpenLane setup does
 yosys abc -liberty $kit_liberty -dont_use sky130_fd_sc_hd__lpflow_*
 yosys opt_clean
@@ -41,5 +58,5 @@ yosys select -assert-count $state_bits w:clk %x:+\[CLK\] t:$flop %i
 yosys select -assert-count $register_bits w:d %x:+\[D\] t:$flop %i
 yosys select -assert-count $state_bits w:q w:count %u %x:+\[Q\] t:$flop %i
 
-yosys stat -liberty $liberty -liberty $kit_liberty
+yosys stat {*}$liberty_options -liberty $kit_liberty
 yosys write_verilog -noattr [file join $out $top.v]

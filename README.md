@@ -52,12 +52,12 @@ Every deck loads the FET models of its process section of the kit's libs.tech/co
 | `make thesis-dvfs-sample` | the thesis bench at 1.6 and 1.4 V with no Vmin search; `make lib` and CI run it, and `ThesisPower.AgainstTheDvfsLibrariesAtOnePointSixAndOnePointFour` holds its P_clk/f and P_toggle/f at a settled clock within 2% of the DVFS libraries |
 | `zeflop register --lib FILE --corner C` | the 4-bit register check on a written Liberty (below); `--report` writes its Markdown report |
 | `make register` | the register check on the built Liberty of every committed corner (tt_025C_1v80 and the DVFS corners), one part `make register-CORNER` each; it fails when a gate misses at any corner |
-| `make check-mapping MAPPED="FILES"` | maps a small design onto each written Liberty with Yosys (below) |
+| `make check-mapping MAPPED="FILES" [TOGETHER="FILES"]` | maps a small design onto each written Liberty with Yosys, and onto the files of TOGETHER as one library (below) |
 | `make reports` | renews the committed reports from the last `make lib`, whose tables are then all cache hits; `make register-reports` renews the register reports alone |
 | `make step-study` | the transient step study of every bench (outside CI): rewrites decks/steps.toml and reports/step_study.md |
 | `make bench` | from empty caches (outside CI), dfxtp_1 at tt_025C_1v80 before the toggle bench (the 27-slot arc bench at every load) and after it, with the CPU per bench and per slot of the 27-slot transient, and the toggle bench's points through the engine, as one ngspice process a point, and as one process a point that loads the whole tt section of the kit's model library: reports/benchmark.md |
 | `zeflop pending [FILE]` | prints the pending list and fails on a gate row, a garbled row or a folder |
-| `make sample` | copies the built Liberty files (tt_025C_1v80 and the DVFS corners) over the committed samples in liberty/ |
+| `make sample` | copies the built Liberty files (both cells at tt_025C_1v80, dfxtp_1 at the DVFS corners) over the committed samples in liberty/ |
 | `make check-when`, `make check-energy`, `make check-blend`, `make check-history`, `make check-register` | the own checks that the planted faults in tests/faults must fail; each links its test (or zeflop) with the objects of build/cmake and compiles again only the files that `TOUCHED=FILES` names, those of the fault's patch |
 
 Every command that takes a corner or a supply refuses, before any session, a supply above 1.95 V
@@ -169,6 +169,15 @@ asserts that exactly eight sky130_fd_sc_hd__dfxtp_1 are placed, that no generic 
 or other internal cell is left, and that every CLK pin and the register's D and Q pins connect
 straight to the ports, because a cell written with the wrong clock or output sense would bring an
 inverter there. The mapped netlist and the Yosys log of each library go to build/mapping/.
+
+`make libraries` also maps the design onto the sample's cells at tt_025C_1v80 as one library
+(`TOGETHER`, the files joined by commas for the script), and the script prints the cell that
+dfflibmap chose. Among cells that fit, dfflibmap keeps the one with the fewest pins, then one with a
+non-inverting output, then the one of least area, so it chooses dfxtp_1 (20.0192 um2) over dfxtp_4
+(23.7728 um2), which have the same three pins. With equal areas, Yosys 0.69 keeps the cell of the
+file named first (measured). The tests in `MappingTogether` hold this choice in both file orders,
+with dfxtp_4's area set just under and just over dfxtp_1's, and read dfflibmap's own log line, which
+must be present and parse.
 
 ## Cache
 
