@@ -160,11 +160,22 @@ thesis-sample: netlists
 thesis-dvfs-sample: netlists
 	$(call account,thesis-dvfs-sample) $(ZEFLOP) thesis --cell $(CELL) --supplies 1.6,1.4 --jobs $(JOBS) --csv $(DVFS_THESIS)
 
-# The whole thesis method, its committed report and plots
+# The whole thesis method, its committed report and plots. On any other cell, the bench at 1.8 V with
+# its P_clk and P_toggle divided by dfxtp_1's from dfxtp_1's own make thesis-sample
+THESIS_REFERENCE := $(BUILD)/thesis/sky130_fd_sc_hd__dfxtp_1.csv
+ifeq ($(CELL),sky130_fd_sc_hd__dfxtp_1)
 thesis: netlists
 	$(ZEFLOP) thesis --cell $(CELL) --supplies $(SUPPLIES) --clock 2e9@1.8 --clock 1e9@1.4 --jobs $(JOBS) \
-	  --csv $(BUILD)/thesis/$(CELL).all.csv --report reports/dfxtp_1_thesis.md --plots reports/plots
+	  --csv $(BUILD)/thesis/$(CELL).all.csv --report reports/$(SHORT)_thesis.md --plots reports/plots
 	for script in reports/plots/*.gp; do gnuplot "$$script"; done
+else
+thesis: netlists $(THESIS_REFERENCE)
+	$(ZEFLOP) thesis --cell $(CELL) --supplies 1.8 --clock 2e9@1.8 --jobs $(JOBS) --csv $(THESIS) \
+	  --report reports/$(SHORT)_thesis.md --against sky130_fd_sc_hd__dfxtp_1=$(THESIS_REFERENCE)
+
+$(THESIS_REFERENCE):
+	$(MAKE) thesis-sample CELL=sky130_fd_sc_hd__dfxtp_1
+endif
 
 signoff:
 	set -o pipefail; signoff run signoff/hd.toml -v 2>&1 | tee $(BUILD)/signoff-hd.out

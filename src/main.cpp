@@ -6,6 +6,7 @@
 #include <fstream>
 #include <functional>
 #include <iostream>
+#include <optional>
 #include <regex>
 #include <sstream>
 
@@ -286,7 +287,7 @@ int main(int argc, char** argv) {
 
   // THESIS
   auto* thesis = app.add_subcommand("thesis", "the thesis power method: P_toggle, P_clk, blend, Vmin, fmax and PDP");
-  std::string thesis_cell, thesis_csv, thesis_report, thesis_plots;
+  std::string thesis_cell, thesis_csv, thesis_report, thesis_plots, thesis_against;
   std::vector<std::string> supply_texts, clock_texts;
   int thesis_jobs = 0;
   thesis->add_option("--cell", thesis_cell, "cell with a description in cells/, e.g. sky130_fd_sc_hd__dfxtp_1")
@@ -301,6 +302,11 @@ int main(int argc, char** argv) {
   thesis->add_option("--csv", thesis_csv, "CSV of the measured powers per supply")->check(not_empty)->required();
   auto* thesis_report_option = thesis->add_option("--report", thesis_report, "Markdown report")->check(not_empty);
   thesis->add_option("--plots", thesis_plots, "folder for the report's gnuplot scripts")
+      ->check(not_empty)
+      ->needs(thesis_report_option);
+  thesis->add_option("--against", thesis_against,
+                     "CELL=FILE: another cell's thesis CSV, by which the report divides P_clk and P_toggle at the same "
+                     "supply and clock; every supply must have a row")
       ->check(not_empty)
       ->needs(thesis_report_option);
   add_common(thesis);
@@ -644,6 +650,11 @@ int main(int argc, char** argv) {
 
       cell_inputs(thesis_cell, "extracted");
       outputs.input(cell::netlist_path(build, "extracted", "sky130_fd_sc_hd__inv_1"), "netlist");
+      std::optional<report::ThesisAgainst> against;
+      if (!thesis_against.empty()) {
+        against = report::read_against(thesis_against, plan.supplies);
+        outputs.input(against->csv, "thesis results of --against");
+      }
       outputs.plan(thesis_csv, "--csv");
       std::string commit;
       std::vector<std::pair<std::string, fs::path>> scripts;   // plot name, gnuplot script
@@ -684,7 +695,8 @@ int main(int argc, char** argv) {
             plots.push_back((folder / (name + ".png")).string());
           }
         }
-        outputs.add(thesis_report, report::thesis_report(setup, result, command, commit, plots, options.jobs));
+        outputs.add(thesis_report, report::thesis_report(setup, result, command, commit, plots, options.jobs,
+                                                         against ? &*against : nullptr));
       }
       outputs.commit();
       return 0;

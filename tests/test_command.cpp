@@ -474,6 +474,28 @@ TEST(CommandLine, SuppliesParsedStrictly) {
   expect_refused(dir, thesis + "1.8,", "--supplies '1.8,': '' is not a number");
 }
 
+// Another cell's thesis CSV is read before any session: a missing file, a supply it lacks, a value
+// that is not CELL=FILE, the --csv output naming it, and the option without --report
+TEST(CommandLine, ThesisAgainstRefusedBeforeAnySession) {
+  auto dir = project_copy("thesis_against");
+  std::ofstream(dir / "other.csv") << "vdd_v,frequency_hz,p_toggle_w,p_clk_w,p_direct_w,settled_hz,p_toggle_settled_w,"
+                                      "p_clk_settled_w,ck_rise_s,ck_fall_s,ck_rise_held_s,ck_fall_held_s,d_rise_s,d_fall_s,"
+                                      "q_load_f\n"
+                                   << "1.8000,2e+09,0.000161,7.9e-05,9.0e-05,1e+09,8.5e-05,4.2e-05,3.4e-11,1.9e-11,"
+                                      "3.4e-11,1.9e-11,3.6e-11,1.9e-11,2.4e-15\n";
+  const std::string thesis = "thesis --cell sky130_fd_sc_hd__dfxtp_1 --clock 2e9@1.8 --jobs 1 --report t.md ";
+  const std::string against = " --against sky130_fd_sc_hd__dfxtp_1=";
+  expect_refused(dir, thesis + "--supplies 1.8 --csv t.csv" + against + "missing.csv", "missing.csv", git_here());
+  expect_refused(dir, thesis + "--supplies 1.8,1.6 --csv t.csv" + against + "other.csv", "hold no row at 1.6 V", git_here());
+  expect_refused(dir, thesis + "--supplies 1.8 --csv t.csv --against other.csv", "is not CELL=FILE", git_here());
+  expect_refused(dir, thesis + "--supplies 1.8 --csv other.csv" + against + "other.csv",
+                 "is the thesis results of --against other.csv, an input of the command", git_here());
+  expect_refused(dir,
+                 "thesis --cell sky130_fd_sc_hd__dfxtp_1 --clock 2e9@1.8 --jobs 1 --supplies 1.8 --csv t.csv" + against +
+                     "other.csv",
+                 "--against requires --report", git_here());
+}
+
 // A folder is refused; an empty list is the release state and passes with no rows
 TEST(CommandLine, PendingListThatIsAFolder) {
   auto dir = scratch("pending");

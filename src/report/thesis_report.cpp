@@ -197,9 +197,84 @@ std::vector<ThesisRow> read_thesis_csv(const fs::path& path) {
   return rows;
 }
 
+// AGAINST ANOTHER CELL
+namespace {
+
+std::string short_name(const std::string& cell) {
+  const std::string prefix = "sky130_fd_sc_hd__";
+  return cell.rfind(prefix, 0) == 0 ? cell.substr(prefix.size()) : cell;
+}
+
+bool same(double a, double b, double relative) { return std::abs(a - b) <= relative * std::max(std::abs(a), std::abs(b)); }
+
+const ThesisRow& row_at(const ThesisAgainst& against, double vdd) {
+  for (const auto& row : against.rows)
+    if (same(row.vdd, vdd, 1e-6)) return row;
+  throw std::runtime_error(fmt::format("{}'s thesis results {} hold no row at {:g} V", against.cell,
+                                       against.csv.string(), vdd));
+}
+
+}  // namespace
+
+ThesisAgainst read_against(const std::string& value, const std::vector<double>& supplies) {
+  auto at = value.find('=');
+  if (at == std::string::npos || at == 0 || at + 1 == value.size())
+    throw std::runtime_error("--against '" + value + "' is not CELL=FILE");
+  ThesisAgainst against{value.substr(0, at), value.substr(at + 1), {}};
+  against.rows = read_thesis_csv(against.csv);
+  for (double vdd : supplies) row_at(against, vdd);
+  return against;
+}
+
+std::string against_section(const cell::Setup& setup, const cell::ThesisResult& r, const ThesisAgainst& against) {
+  const std::string other = short_name(against.cell);
+  std::ostringstream out;
+  out << "## Against " << other << "\n\n";
+  out << fmt::format("P_clk and P_toggle of this run are divided by {}'s at the same supply and clock. {}'s figures "
+                     "are read from {}, the CSV of its own thesis run, at the power clock and at the settled clock. A "
+                     "clock appears below only where both cells were measured at it.\n\n",
+                     other, other, against.csv.string());
+  out << row({"VDD (V)", "clock (GHz)", "role", "P_clk (uW)", other + "'s P_clk (uW)", "P_clk ratio", "P_toggle (uW)",
+              other + "'s P_toggle (uW)", "P_toggle ratio"})
+      << rule(9);
+  std::string skipped;
+  for (const auto& s : r.supplies) {
+    const auto& ref = row_at(against, s.vdd);
+    const auto& settled = s.settled_clock();
+    struct Clock {
+      std::string role;
+      double frequency, p_clk, p_toggle, ref_frequency, ref_clk, ref_toggle;
+    };
+    const Clock clocks[] = {
+        {"power clock", s.frequency, s.p_clk, s.p_toggle, ref.frequency, ref.p_clk, ref.p_toggle},
+        {"settled clock", settled.frequency, settled.p_clk(), settled.toggle.power, ref.settled, ref.p_clk_settled,
+         ref.p_toggle_settled}};
+    int shown = 0;
+    for (const auto& c : clocks) {
+      if (!same(c.frequency, c.ref_frequency, 1e-9)) {
+        skipped += fmt::format("{}At {:.2f} V the {} is {} GHz here and {} GHz for {}.", skipped.empty() ? "" : " ",
+                               s.vdd, c.role, ghz(c.frequency), ghz(c.ref_frequency), other);
+        continue;
+      }
+      ++shown;
+      out << row({fmt::format("{:.2f}", s.vdd), ghz(c.frequency), c.role, fmt::format("{:.3f}", c.p_clk * 1e6),
+                  fmt::format("{:.3f}", c.ref_clk * 1e6), fmt::format("{:.3f}", c.p_clk / c.ref_clk),
+                  fmt::format("{:.3f}", c.p_toggle * 1e6), fmt::format("{:.3f}", c.ref_toggle * 1e6),
+                  fmt::format("{:.3f}", c.p_toggle / c.ref_toggle)});
+    }
+    if (shown == 0)
+      throw std::runtime_error(fmt::format("at {:g} V {} and {} share neither the power clock nor the settled clock",
+                                           s.vdd, setup.cell.name, against.cell));
+  }
+  if (!skipped.empty()) out << "\n" << skipped << "\n";
+  out << "\n";
+  return out.str();
+}
+
 // REPORT
 std::string thesis_report(const cell::Setup& setup, const cell::ThesisResult& r, const std::string& command,
-                          const std::string& commit, const std::vector<std::string>& plots, int jobs) {
+                          const std::string& commit, const std::vector<std::string>& plots, int jobs,
+                          const ThesisAgainst* against) {
   std::ostringstream out;
   out << fmt::format("# Thesis power method on {}, {} netlist\n\n", setup.cell.name, setup.netlist_kind);
   out << fmt::format("Made by `{}` at commit {}. Every figure below is from that run (tt models, 25 C).\n\n", command, commit);
@@ -240,6 +315,7 @@ std::string thesis_report(const cell::Setup& setup, const cell::ThesisResult& r,
   }
 
   out << "\n" << ladder_section(r) << clock_section(r);
+  if (against) out << against_section(setup, r, *against);
 
   out << "## Minimum operating voltage\n\n";
   out << fmt::format("VDD is lowered at a fixed clock until Q no longer inverts on every one of {} cycles, by a bisection "

@@ -24,8 +24,21 @@ extern const char* const thesis_csv_header;
 void write_thesis_csv(const fs::path& path, const cell::ThesisResult& result);
 std::vector<ThesisRow> read_thesis_csv(const fs::path& path);   // throws on a missing file or a garbled row
 
+// Another cell's thesis results, read from its CSV, by which the report divides this cell's P_clk
+// and P_toggle at the same supply and clock
+struct ThesisAgainst {
+  std::string cell;
+  fs::path csv;
+  std::vector<ThesisRow> rows;
+};
+// "CELL=FILE"; throws on a malformed value, a missing or garbled file, or a supply it lacks
+ThesisAgainst read_against(const std::string& value, const std::vector<double>& supplies);
+// The comparison table; throws where a supply has no row or no clock in common
+std::string against_section(const cell::Setup& setup, const cell::ThesisResult& result, const ThesisAgainst& against);
+
 std::string thesis_report(const cell::Setup& setup, const cell::ThesisResult& result, const std::string& command,
-                          const std::string& commit, const std::vector<std::string>& plots, int jobs);
+                          const std::string& commit, const std::vector<std::string>& plots, int jobs,
+                          const ThesisAgainst* against = nullptr);
 
 // gnuplot scripts with their data inline: power against toggle rate, and fmax against supply
 std::string power_plot(const cell::ThesisResult& result, const std::string& png, const std::string& command);

@@ -2,7 +2,7 @@
 
 Zeflop characterises sky130_fd_sc_hd flip-flops and latches with ngspice and writes Liberty that OpenSTA and Yosys read. Its main product is power: what a flip-flop costs per clock with its data held and toggling, its leakage in every state, and how these scale with the supply. Timing tables are written too, because sign-off, OpenSTA and Yosys need a whole cell model. Every number in a written library comes from the project's own ngspice runs on the Magic-extracted netlist of the kit layout.
 
-The first sample is sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 (tt models, 1.8 V, 25 C), and at the DVFS corners tt_025C_1v20, tt_025C_1v40 and tt_025C_1v60.
+The first sample is sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 (tt models, 1.8 V, 25 C), and at the DVFS corners tt_025C_1v20, tt_025C_1v40 and tt_025C_1v60. sky130_fd_sc_hd__dfxtp_4 joins it at tt_025C_1v80. Each cell has a Liberty file of its own per corner and netlist (liberty/extracted/CORNER/CELL.lib, library zeflop_CELL_NETLIST_CORNER), so that OpenSTA and Yosys can read several at once.
 
 ## Set-up on a fresh machine
 
@@ -41,14 +41,14 @@ Every deck loads the FET models of its process section of the kit's libs.tech/co
 | `zeflop extract CELL` | writes build/netlists/extracted/CELL.spice (Magic) and build/netlists/plain/CELL.spice (the kit subcircuit) |
 | `zeflop lib --cell CELL --corner C --netlist extracted --out FILE` | characterises the cell and writes Liberty; `--report` adds the Markdown report and `--jobs N` sets the sessions run at once. The arc bench's slot is chosen first from the ladder 8, 12, 16, 24 and 32 ns at the grid's slowest slew and largest load, and where Q does not read back even at 32 ns the run fails, saying that the supply is below the cell's working range; the index grid is the kit corner's nearest in supply, then in temperature; units, thresholds and the driver waveform come from the kit's tt_025C_1v80 header. The toggle bench runs the events that toggle Q at every point of the grid, and the arc bench runs every event at the middle load of each slew (below) |
 | `make dvfs` | dfxtp_1 at tt_025C_1v20, tt_025C_1v40 and tt_025C_1v60 (the three at once, each with JOBS sessions), mapped, and signed off by signoff/dvfs.toml |
-| `zeflop thesis --cell CELL --supplies LIST --clock F@V --csv FILE` | the thesis power method: P_toggle and P_clk, the blend and its direct 12.5% run, Vmin at each clock point, fmax and PDP at each supply; `--report` and `--plots` write the report and its gnuplot scripts |
+| `zeflop thesis --cell CELL --supplies LIST --clock F@V --csv FILE` | the thesis power method: P_toggle and P_clk, the blend and its direct 12.5% run, Vmin at each clock point, fmax and PDP at each supply; `--report` and `--plots` write the report and its gnuplot scripts, and `--against CELL=FILE` adds P_clk and P_toggle divided by another cell's from its thesis CSV at the same supply and clock (a missing file, a supply without a row, or a supply at which the two cells share no clock fails) |
 | `zeflop devices [--device NAME] [--corner tt_025C]` | sweeps nfet_01v8 and pfet_01v8_hvt at the widths of the six cells, fits the drive and off-current laws and plays them back (below); tables and fits go to build/devices/CORNER |
 | `make devices` | the device sweeps, fits and playback at tt_025C; it fails when the playback misses |
 | `make device-report` | the same with reports/devices_tt_025C.md and its plots (outside CI) |
 | `zeflop scaling [--cell CELL] [--corner C]` | dfxtp_1's energies per cycle and leakage at nine supplies, the scaling laws fitted on the training supplies and their prediction at the check supplies (fails on a miss past 5%), and the full-rate run at 1.5 V (fails past 0.5%); `--csv` writes the figures, `--report` and `--plots` write the report; it needs `zeflop devices` first for the drive laws, and it sweeps the cell's own transistors for Cg(V), In and Ip (below) |
 | `make scaling` | the same at tt_025C_1v80, after `make devices`; `make lib` and CI run it |
 | `make scaling-report` | the same with reports/scaling_dfxtp_1.md and its plots (outside CI) |
-| `make thesis` | the whole thesis method on dfxtp_1 (six supplies, two clock points), reports/dfxtp_1_thesis.md and its plots |
+| `make thesis` | the whole thesis method on dfxtp_1 (six supplies, two clock points), reports/dfxtp_1_thesis.md and its plots; with `CELL=` another cell, the bench at 1.8 V and reports/SHORT_thesis.md (e.g. dfxtp_4_thesis.md), whose P_clk and P_toggle are divided by dfxtp_1's from the CSV of `make thesis-sample` (outside CI) |
 | `make thesis-dvfs-sample` | the thesis bench at 1.6 and 1.4 V with no Vmin search; `make lib` and CI run it, and `ThesisPower.AgainstTheDvfsLibrariesAtOnePointSixAndOnePointFour` holds its P_clk/f and P_toggle/f at a settled clock within 2% of the DVFS libraries |
 | `zeflop register --lib FILE --corner C` | the 4-bit register check on a written Liberty (below); `--report` writes its Markdown report |
 | `make register` | the register check on the built Liberty of every committed corner (tt_025C_1v80 and the DVFS corners), one part `make register-CORNER` each; it fails when a gate misses at any corner |
