@@ -297,11 +297,12 @@ netlists.
    * - 18
      - One Liberty file per corner with all six cells fails signoff's rebuilt check on every
        landing, because CI builds only the sample.
-     - not built yet
-     - Each cell is to be its own file per corner and netlist, CI's [[rebuilt]] is to name the
-       sample cells' files, and ``make lib`` is to sign the whole library off with a
-       configuration of its own. The rule stands in the rows of the cells.
-     - ``zeflop:unbuilt:cell/*``
+     - fixed for dfxtp_1 and dfxtp_4
+     - Each cell is its own file per corner and netlist (liberty/extracted/CORNER/CELL.lib, library
+       zeflop_CELL_NETLIST_CORNER), and signoff/hd.toml has one [[rebuilt]] entry per file of the
+       sample's cells. The sign-off of the whole library by a configuration of its own comes with
+       ``make release``, and the rule stands in the rows of the other cells.
+     - signoff/hd.toml's rebuilt item, ``zeflop:unbuilt:release`` and ``zeflop:unbuilt:cell/*``
    * - 19
      - dfrtp_2 clocked during reset with D = 1 flips the master on both clock edges, so one held
        group either overcharges normal operation or under-books reset.

@@ -40,7 +40,7 @@ double held_low(const cell::LadderRung& r, std::size_t node) {
 }
 
 // SETTLED CLOCK
-std::string ladder_section(const cell::ThesisResult& r) {
+std::string ladder_section(const cell::ThesisResult& r, const std::string& cell) {
   std::ostringstream out;
   out << "## Energy per cycle on the ladder\n\n";
   out << "At every supply, P_clk and P_toggle are measured at each clock of the ladder that does not exceed the "
@@ -81,12 +81,16 @@ std::string ladder_section(const cell::ThesisResult& r) {
                 ps(0.5 * (c.held_low.ck_rise + c.held_high.ck_rise)), ps(0.5 * (c.held_low.ck_fall + c.held_high.ck_fall)),
                 ps(c.toggle.d_rise), ps(c.toggle.d_fall), fmt::format("{:.3f}", c.toggle.q_load * 1e15)});
   }
-  out << "\nThe load inverter is a kit sky130_fd_sc_hd__inv_1 on the drivers' supply. Its measured input capacitance is "
-         "the load at which the Liberty's Q arc is read in the comparison below.\n\n";
-  out << "The test ThesisPower.AgainstLibertyEventEnergies reads the written Liberty at these slews and this load as "
-         "OpenSTA does, and compares P_clk/f with r_h + f_h of the CLK groups, and P_toggle/f with the CLK groups, the Q "
-         "arc (rise and fall averaged), the D edge and CL VDD^2 / 2 per cycle, within 2%. It runs on the 1.8 V figures of "
-         "`make thesis-sample` and is not part of this report's run.\n\n";
+  out << "\nThe load inverter is a kit sky130_fd_sc_hd__inv_1 on the drivers' supply.";
+  if (cell == "sky130_fd_sc_hd__dfxtp_1")
+    out << " Its measured input capacitance is the load at which the Liberty's Q arc is read in the comparison below.\n\n"
+        << "The test ThesisPower.AgainstLibertyEventEnergies reads the written Liberty at these slews and this load as "
+           "OpenSTA does, and compares P_clk/f with r_h + f_h of the CLK groups, and P_toggle/f with the CLK groups, the Q "
+           "arc (rise and fall averaged), the D edge and CL VDD^2 / 2 per cycle, within 2%. It runs on the 1.8 V figures "
+           "of `make thesis-sample` and is not part of this report's run.\n\n";
+  else
+    out << "\n\nNo test holds these figures against " << cell << "'s Liberty. ThesisPower.AgainstLibertyEventEnergies "
+           "does so for sky130_fd_sc_hd__dfxtp_1 alone.\n\n";
   return out.str();
 }
 
@@ -314,7 +318,7 @@ std::string thesis_report(const cell::Setup& setup, const cell::ThesisResult& r,
     out << row(cells);
   }
 
-  out << "\n" << ladder_section(r) << clock_section(r);
+  out << "\n" << ladder_section(r, setup.cell.name) << clock_section(r);
   if (against) out << against_section(setup, r, *against);
 
   out << "## Minimum operating voltage\n\n";
