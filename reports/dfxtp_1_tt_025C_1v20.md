@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v20, extracted netlist
 
-Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v20 --netlist extracted --out build/liberty/extracted/tt_025C_1v20/zeflop_sample.lib --report reports/dfxtp_1_tt_025C_1v20.md --signoff build/signoff-dvfs.out` at commit e5a3fc1. Every figure below is from that run.
+Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v20 --netlist extracted --out build/liberty/extracted/tt_025C_1v20/sky130_fd_sc_hd__dfxtp_1.lib --report reports/dfxtp_1_tt_025C_1v20.md --signoff build/signoff-dvfs.out` at commit 7efc123. Every figure below is from that run.
 
 ## Clock and data energies
 
@@ -139,6 +139,6 @@ Figures of the last characterisation that started from an empty cache.
 | ngspice sessions | 45 |
 | sessions from the cache | 0 |
 | transients run | 127 |
-| ngspice CPU time, user plus system (s) | 289.3 |
-| wall time with --jobs 8 (s) | 102.3 |
-| CPU time over wall time | 2.83 |
+| ngspice CPU time, user plus system (s) | 348.5 |
+| wall time with --jobs 8 (s) | 141.4 |
+| CPU time over wall time | 2.46 |

@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v40, extracted netlist
 
-Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v40 --netlist extracted --out build/liberty/extracted/tt_025C_1v40/zeflop_sample.lib --report reports/dfxtp_1_tt_025C_1v40.md --signoff build/signoff-dvfs.out` at commit e5a3fc1. Every figure below is from that run.
+Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v40 --netlist extracted --out build/liberty/extracted/tt_025C_1v40/sky130_fd_sc_hd__dfxtp_1.lib --report reports/dfxtp_1_tt_025C_1v40.md --signoff build/signoff-dvfs.out` at commit 7efc123. Every figure below is from that run.
 
 ## Clock and data energies
 
@@ -140,6 +140,6 @@ Figures of the last characterisation that started from an empty cache.
 | ngspice sessions | 30 |
 | sessions from the cache | 0 |
 | transients run | 77 |
-| ngspice CPU time, user plus system (s) | 132.5 |
-| wall time with --jobs 8 (s) | 64.6 |
-| CPU time over wall time | 2.05 |
+| ngspice CPU time, user plus system (s) | 184.5 |
+| wall time with --jobs 8 (s) | 92.8 |
+| CPU time over wall time | 1.99 |

@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v60, extracted netlist
 
-Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v60 --netlist extracted --out build/liberty/extracted/tt_025C_1v60/zeflop_sample.lib --report reports/dfxtp_1_tt_025C_1v60.md --signoff build/signoff-dvfs.out` at commit e5a3fc1. Every figure below is from that run.
+Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v60 --netlist extracted --out build/liberty/extracted/tt_025C_1v60/sky130_fd_sc_hd__dfxtp_1.lib --report reports/dfxtp_1_tt_025C_1v60.md --signoff build/signoff-dvfs.out` at commit 7efc123. Every figure below is from that run.
 
 ## Clock and data energies
 
@@ -139,6 +139,6 @@ Figures of the last characterisation that started from an empty cache.
 | ngspice sessions | 31 |
 | sessions from the cache | 0 |
 | transients run | 78 |
-| ngspice CPU time, user plus system (s) | 122.8 |
-| wall time with --jobs 8 (s) | 67.7 |
-| CPU time over wall time | 1.81 |
+| ngspice CPU time, user plus system (s) | 168.0 |
+| wall time with --jobs 8 (s) | 93.9 |
+| CPU time over wall time | 1.79 |

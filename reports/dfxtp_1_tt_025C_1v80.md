@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80, extracted netlist
 
-Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80 --netlist extracted --out build/liberty/extracted/tt_025C_1v80/zeflop_sample.lib --report reports/dfxtp_1_tt_025C_1v80.md --signoff build/signoff-hd.out` at commit e5a3fc1. Every figure below is from that run.
+Made by `zeflop lib --cell sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80 --netlist extracted --out build/liberty/extracted/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib --report reports/dfxtp_1_tt_025C_1v80.md --signoff build/signoff-hd.out` at commit 7efc123. Every figure below is from that run.
 
 ## Clock and data energies
 
@@ -132,7 +132,7 @@ The arc bench's slot is 12 ns, the shortest of the ladder in which Q reads back 
 ```
 SIGNOFF PASS hd: 7 passed; not applicable: spec, goals
 
-figures: kit_median_error_tt_025C_1v80_extracted_pct=5.1259
+figures: kit_median_error_tt_025C_1v80_extracted_pct=3.861
 ```
 
 ## Benchmark
@@ -145,6 +145,6 @@ Figures of the last characterisation that started from an empty cache.
 | ngspice sessions | 34 |
 | sessions from the cache | 0 |
 | transients run | 86 |
-| ngspice CPU time, user plus system (s) | 110.7 |
-| wall time with --jobs 8 (s) | 22.7 |
-| CPU time over wall time | 4.88 |
+| ngspice CPU time, user plus system (s) | 126.0 |
+| wall time with --jobs 8 (s) | 26.9 |
+| CPU time over wall time | 4.69 |

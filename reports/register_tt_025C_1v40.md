@@ -1,10 +1,10 @@
 # 4-bit register of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v40
 
-Made by `zeflop register --lib build/liberty/extracted/tt_025C_1v40/zeflop_sample.lib --corner tt_025C_1v40 --jobs 8 --report reports/register_tt_025C_1v40.md` at commit 89ffd56. Every figure below is from that run.
+Made by `zeflop register --lib build/liberty/extracted/tt_025C_1v40/sky130_fd_sc_hd__dfxtp_1.lib --corner tt_025C_1v40 --jobs 3 --report reports/register_tt_025C_1v40.md` at commit 7efc123. Every figure below is from that run.
 
 The register is four extracted sky130_fd_sc_hd__dfxtp_1 in a chain (FF0.Q to FF1.D and so on), each on its own supply source at the corner's 1.40 V, so that each flop's supply current is measured alone. An ideal clock source drives the CK pins through two kit sky130_fd_sc_hd__inv_1 (extracted netlist), an ideal pattern source drives FF0.D through a third, and a fourth hangs at the end of FF3.Q's net as its load. The drivers and the load inverter share a supply of their own, also at 1.40 V. ngspice power is each flop's supply current times VDD, averaged over whole pattern repeats and summed over the four flops.
 
-OpenSTA reads one Liberty, the one under test (build/liberty/extracted/tt_025C_1v40/zeflop_sample.lib, library zeflop_extracted_tt_025C_1v40), and a gate-level netlist of the four flops alone, in which FF3.Q's net q3 ends at an output port. Its clock is ideal and D comes from an input port wired to FF0.D, so the netlist leaves out the clock inverters and the data driver. The slews that ngspice measures at the flop pins are given to OpenSTA, the CK slews through set_clock_transition and D's through set_input_transition. The load inverter is given as set_load -pin_load on the port q3, at its input capacitance measured in the same run (2.2812 fF at 100%, below).
+OpenSTA reads one Liberty, the one under test (build/liberty/extracted/tt_025C_1v40/sky130_fd_sc_hd__dfxtp_1.lib, library zeflop_sky130_fd_sc_hd__dfxtp_1_extracted_tt_025C_1v40), and a gate-level netlist of the four flops alone, in which FF3.Q's net q3 ends at an output port. Its clock is ideal and D comes from an input port wired to FF0.D, so the netlist leaves out the clock inverters and the data driver. The slews that ngspice measures at the flop pins are given to OpenSTA, the CK slews through set_clock_transition and D's through set_input_transition. The load inverter is given as set_load -pin_load on the port q3, at its input capacitance measured in the same run (2.2812 fF at 100%, below).
 
 ## Bench
 
@@ -105,14 +105,14 @@ The CK slews are those set on the clock (325.59 ps rise, 102.95 ps fall). A fact
 
 ## Library links
 
-Every session read the Liberty under test alone, library zeflop_extracted_tt_025C_1v40 (build/liberty/extracted/tt_025C_1v40/zeflop_sample.lib), and linked every instance to it.
+Every session read the Liberty under test alone, library zeflop_sky130_fd_sc_hd__dfxtp_1_extracted_tt_025C_1v40 (build/liberty/extracted/tt_025C_1v40/sky130_fd_sc_hd__dfxtp_1.lib), and linked every instance to it.
 
 | instance | cell | library | file |
 |---|---|---|---|
-| ff0 | sky130_fd_sc_hd__dfxtp_1 | zeflop_extracted_tt_025C_1v40 | build/liberty/extracted/tt_025C_1v40/zeflop_sample.lib |
-| ff1 | sky130_fd_sc_hd__dfxtp_1 | zeflop_extracted_tt_025C_1v40 | build/liberty/extracted/tt_025C_1v40/zeflop_sample.lib |
-| ff2 | sky130_fd_sc_hd__dfxtp_1 | zeflop_extracted_tt_025C_1v40 | build/liberty/extracted/tt_025C_1v40/zeflop_sample.lib |
-| ff3 | sky130_fd_sc_hd__dfxtp_1 | zeflop_extracted_tt_025C_1v40 | build/liberty/extracted/tt_025C_1v40/zeflop_sample.lib |
+| ff0 | sky130_fd_sc_hd__dfxtp_1 | zeflop_sky130_fd_sc_hd__dfxtp_1_extracted_tt_025C_1v40 | build/liberty/extracted/tt_025C_1v40/sky130_fd_sc_hd__dfxtp_1.lib |
+| ff1 | sky130_fd_sc_hd__dfxtp_1 | zeflop_sky130_fd_sc_hd__dfxtp_1_extracted_tt_025C_1v40 | build/liberty/extracted/tt_025C_1v40/sky130_fd_sc_hd__dfxtp_1.lib |
+| ff2 | sky130_fd_sc_hd__dfxtp_1 | zeflop_sky130_fd_sc_hd__dfxtp_1_extracted_tt_025C_1v40 | build/liberty/extracted/tt_025C_1v40/sky130_fd_sc_hd__dfxtp_1.lib |
+| ff3 | sky130_fd_sc_hd__dfxtp_1 | zeflop_sky130_fd_sc_hd__dfxtp_1_extracted_tt_025C_1v40 | build/liberty/extracted/tt_025C_1v40/sky130_fd_sc_hd__dfxtp_1.lib |
 
 ## Benchmark
 
