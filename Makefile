@@ -6,15 +6,17 @@ JOBS    ?= $(shell nproc)
 BUILD   := build
 CMAKE_DIR ?= $(BUILD)/cmake
 ZEFLOP  := $(CMAKE_DIR)/zeflop
-LIB     := $(BUILD)/liberty/extracted/$(CORNER)/zeflop_sample.lib
-SAMPLE  := liberty/extracted/$(CORNER)/zeflop_sample.lib
-REPORT  := reports/dfxtp_1_$(CORNER).md
+SHORT   := $(patsubst sky130_fd_sc_hd__%,%,$(CELL))
+LIB     := $(BUILD)/liberty/extracted/$(CORNER)/$(CELL).lib
+SAMPLE  := liberty/extracted/$(CORNER)/$(CELL).lib
+REPORT  := reports/$(SHORT)_$(CORNER).md
 THESIS  := $(BUILD)/thesis/$(CELL).csv
 DVFS_THESIS := $(BUILD)/thesis/$(CELL).dvfs.csv
 SCALING_CSV := $(BUILD)/scaling/$(CELL).csv
 SUPPLIES ?= 1.95,1.8,1.6,1.4,1.2,1
+SAMPLE_CELLS := sky130_fd_sc_hd__dfxtp_4
 
-.PHONY: all zeflop netlists lib libraries dvfs signoff-dvfs thesis-dvfs-sample devices device-report scaling scaling-report thesis-sample thesis register register-reports reports step-study bench signoff sample test clean
+.PHONY: all zeflop netlists lib libraries cell-libs dvfs signoff-dvfs thesis-dvfs-sample devices device-report scaling scaling-report thesis-sample thesis register register-reports reports step-study bench signoff sample test clean
 
 all: lib
 
@@ -31,7 +33,7 @@ zeflop:
 
 # Magic writes the capacitors in a varying order, and a new order is a new cache key, so a
 # netlist is extracted only when it is missing
-NETLISTS := $(BUILD)/netlists/extracted/$(CELL).spice $(BUILD)/netlists/extracted/sky130_fd_sc_hd__inv_1.spice
+NETLISTS := $(foreach cell,$(CELL) $(SAMPLE_CELLS) sky130_fd_sc_hd__inv_1,$(BUILD)/netlists/extracted/$(cell).spice)
 
 netlists: zeflop $(NETLISTS)
 
@@ -44,23 +46,31 @@ lib: libraries
 	$(MAKE) signoff-dvfs
 
 # Characterise, then at once sweep and fit the devices, run the thesis bench at 1.8 V, 1.6 V and
-# 1.4 V and the register check at every corner, and characterise the DVFS corners, so that the
-# thesis searches' serial rounds and the slot runs leave no core idle (each DVFS corner's register
-# check waits for its library; make prints each part's output whole); then
+# 1.4 V and the register check at every corner, and characterise the DVFS corners and the sample's
+# other cells, so that the thesis searches' serial rounds and the slot runs leave no core idle (each
+# DVFS corner's register check waits for its library; make prints each part's output whole); then
 # the supply scaling, whose leakage runs at 1.2, 1.4, 1.6 and 1.8 V the libraries' own runs serve
-# from the cache; map the small design on every library
+# from the cache; map the small design on every library of the first cell, and on all cells at once
 libraries: netlists
 	$(call account,lib:$(CORNER)) $(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --jobs $(JOBS) --out $(LIB)
-	$(call account,parallel-group) $(MAKE) --output-sync=target -j 7 devices thesis-sample thesis-dvfs-sample register dvfs-libs
+	$(call account,parallel-group) $(MAKE) --output-sync=target -j 8 devices thesis-sample thesis-dvfs-sample register dvfs-libs cell-libs
 	$(MAKE) scaling
-	$(call account,check-mapping) $(MAKE) check-mapping MAPPED="$(LIB) $(DVFS_LIBS)"
+	$(call account,check-mapping) $(MAKE) check-mapping MAPPED="$(LIB) $(DVFS_LIBS)" TOGETHER="$(LIB) $(CELL_LIBS)"
+
+# The sample's other cells, at tt_025C_1v80 alone, each in a Liberty file of its own
+CELL_LIBS    := $(foreach cell,$(SAMPLE_CELLS),$(BUILD)/liberty/extracted/tt_025C_1v80/$(cell).lib)
+.PHONY: $(CELL_LIBS)
+cell-libs: $(CELL_LIBS)
+$(CELL_LIBS): $(BUILD)/liberty/extracted/tt_025C_1v80/%.lib: | netlists
+	$(call account,lib:$(patsubst sky130_fd_sc_hd__%,%,$*):tt_025C_1v80) $(ZEFLOP) lib --cell $* --corner tt_025C_1v80 \
+	  --netlist extracted --jobs $(JOBS) --out $@
 
 # dfxtp_1 in full at the DVFS corners, each with its slot and the grid of the nearest kit corner,
 # mapped and signed off by signoff/dvfs.toml. The three corners run at once, each with JOBS
 # sessions, so that one corner's serial slot runs leave no core idle; make prints each corner's
 # output whole
 DVFS_CORNERS := tt_025C_1v20 tt_025C_1v40 tt_025C_1v60
-DVFS_LIBS    := $(foreach corner,$(DVFS_CORNERS),$(BUILD)/liberty/extracted/$(corner)/zeflop_sample.lib)
+DVFS_LIBS    := $(foreach corner,$(DVFS_CORNERS),$(BUILD)/liberty/extracted/$(corner)/$(CELL).lib)
 dvfs: netlists
 	$(MAKE) --output-sync=target -j $(words $(DVFS_CORNERS)) dvfs-libs
 	$(MAKE) check-mapping MAPPED="$(DVFS_LIBS)"
@@ -68,7 +78,7 @@ dvfs: netlists
 
 .PHONY: dvfs-libs $(DVFS_LIBS)
 dvfs-libs: $(DVFS_LIBS)
-$(DVFS_LIBS): $(BUILD)/liberty/extracted/%/zeflop_sample.lib:
+$(DVFS_LIBS): $(BUILD)/liberty/extracted/%/$(CELL).lib:
 	$(call account,lib:$*) $(ZEFLOP) lib --cell $(CELL) --corner $* --netlist extracted --jobs $(JOBS) --out $@
 
 signoff-dvfs:
@@ -79,10 +89,15 @@ signoff-dvfs:
 reports: netlists
 	$(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --out $(LIB) \
 	  --report $(REPORT) --signoff $(BUILD)/signoff-hd.out
+	for cell in $(SAMPLE_CELLS); do \
+	  $(ZEFLOP) lib --cell $$cell --corner tt_025C_1v80 --netlist extracted \
+	    --out $(BUILD)/liberty/extracted/tt_025C_1v80/$$cell.lib \
+	    --report reports/$${cell#sky130_fd_sc_hd__}_tt_025C_1v80.md --signoff $(BUILD)/signoff-hd.out || exit 1; \
+	done
 	for corner in $(DVFS_CORNERS); do \
 	  $(ZEFLOP) lib --cell $(CELL) --corner $$corner --netlist extracted \
-	    --out $(BUILD)/liberty/extracted/$$corner/zeflop_sample.lib \
-	    --report reports/dfxtp_1_$$corner.md --signoff $(BUILD)/signoff-dvfs.out || exit 1; \
+	    --out $(BUILD)/liberty/extracted/$$corner/$(CELL).lib \
+	    --report reports/$(SHORT)_$$corner.md --signoff $(BUILD)/signoff-dvfs.out || exit 1; \
 	done
 	$(MAKE) -k register-reports
 
@@ -126,13 +141,13 @@ REGISTER_CHECKS  := $(addprefix register-,$(REGISTER_CORNERS))
 REGISTER_REPORTS := $(addprefix register-report-,$(REGISTER_CORNERS))
 .PHONY: $(REGISTER_CHECKS) $(REGISTER_REPORTS)
 register: $(REGISTER_CHECKS)
-$(REGISTER_CHECKS): register-%: $(BUILD)/liberty/extracted/%/zeflop_sample.lib | netlists
+$(REGISTER_CHECKS): register-%: $(BUILD)/liberty/extracted/%/$(CELL).lib | netlists
 	$(call account,register:$*) $(ZEFLOP) register --lib $< --corner $* --jobs $(JOBS)
 
 # The committed register reports, from the libraries of the last make lib
 register-reports: $(REGISTER_REPORTS)
 $(REGISTER_REPORTS): register-report-%: | netlists
-	$(ZEFLOP) register --lib $(BUILD)/liberty/extracted/$*/zeflop_sample.lib --corner $* --jobs $(JOBS) \
+	$(ZEFLOP) register --lib $(BUILD)/liberty/extracted/$*/$(CELL).lib --corner $* --jobs $(JOBS) \
 	  --report reports/register_$*.md
 
 # The thesis bench at 1.8 V, whose direct 12.5% run the blend check reads, with the Vmin point whose
@@ -145,11 +160,22 @@ thesis-sample: netlists
 thesis-dvfs-sample: netlists
 	$(call account,thesis-dvfs-sample) $(ZEFLOP) thesis --cell $(CELL) --supplies 1.6,1.4 --jobs $(JOBS) --csv $(DVFS_THESIS)
 
-# The whole thesis method, its committed report and plots
+# The whole thesis method, its committed report and plots. On any other cell, the bench at 1.8 V with
+# its P_clk and P_toggle divided by dfxtp_1's from dfxtp_1's own make thesis-sample
+THESIS_REFERENCE := $(BUILD)/thesis/sky130_fd_sc_hd__dfxtp_1.csv
+ifeq ($(CELL),sky130_fd_sc_hd__dfxtp_1)
 thesis: netlists
 	$(ZEFLOP) thesis --cell $(CELL) --supplies $(SUPPLIES) --clock 2e9@1.8 --clock 1e9@1.4 --jobs $(JOBS) \
-	  --csv $(BUILD)/thesis/$(CELL).all.csv --report reports/dfxtp_1_thesis.md --plots reports/plots
+	  --csv $(BUILD)/thesis/$(CELL).all.csv --report reports/$(SHORT)_thesis.md --plots reports/plots
 	for script in reports/plots/*.gp; do gnuplot "$$script"; done
+else
+thesis: netlists $(THESIS_REFERENCE)
+	$(ZEFLOP) thesis --cell $(CELL) --supplies 1.8 --clock 2e9@1.8 --jobs $(JOBS) --csv $(THESIS) \
+	  --report reports/$(SHORT)_thesis.md --against sky130_fd_sc_hd__dfxtp_1=$(THESIS_REFERENCE)
+
+$(THESIS_REFERENCE):
+	$(MAKE) thesis-sample CELL=sky130_fd_sc_hd__dfxtp_1
+endif
 
 signoff:
 	set -o pipefail; signoff run signoff/hd.toml -v 2>&1 | tee $(BUILD)/signoff-hd.out
@@ -159,9 +185,10 @@ signoff:
 sample: lib
 	mkdir -p $(dir $(SAMPLE))
 	cp $(LIB) $(SAMPLE)
+	for lib in $(CELL_LIBS); do cp $$lib liberty/extracted/tt_025C_1v80/$$(basename $$lib); done
 	for corner in $(DVFS_CORNERS); do \
 	  mkdir -p liberty/extracted/$$corner; \
-	  cp $(BUILD)/liberty/extracted/$$corner/zeflop_sample.lib liberty/extracted/$$corner/zeflop_sample.lib; \
+	  cp $(BUILD)/liberty/extracted/$$corner/$(CELL).lib liberty/extracted/$$corner/$(CELL).lib; \
 	done
 
 $(THESIS):
@@ -234,9 +261,13 @@ check-history: $(call rebuilt_of,tests/test_history.cpp)
 	g++ $(call objects_of,tests/test_history.cpp) $(CHECK_LIBS) -o $(BUILD)/check/history
 	$(BUILD)/check/history
 
-# Each written library in MAPPED maps the counter design; abc can hang under a long TMPDIR
-KITLIB ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-MAPPED ?= $(LIB)
+# Each written library in MAPPED maps the counter design, and the files in TOGETHER map it as one
+# library; each run prints the cell that dfflibmap chose. abc can hang under a long TMPDIR
+KITLIB   ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+MAPPED   ?= $(LIB)
+TOGETHER ?=
+comma    := ,
+space    := $(subst x, ,x)
 check-mapping:
 	test -n "$(strip $(MAPPED))"
 	for lib in $(MAPPED); do \
@@ -244,6 +275,12 @@ check-mapping:
 	  TMPDIR=/tmp yosys -q -l $$out/yosys.log -p "tcl yosys/mapping.tcl $$lib $(KITLIB) $$out" || exit 1; \
 	  echo "mapped: $$lib"; \
 	done
+	if [ -n "$(strip $(TOGETHER))" ]; then \
+	  out=$(BUILD)/mapping/together; mkdir -p $$out; \
+	  TMPDIR=/tmp yosys -q -l $$out/yosys.log -p "tcl yosys/mapping.tcl $(subst $(space),$(comma),$(strip $(TOGETHER))) $(KITLIB) $$out" \
+	    || exit 1; \
+	  echo "mapped together: $(strip $(TOGETHER))"; \
+	fi
 
 # The register check on a Liberty booked by the code as it stands, through a zeflop binary linked
 # as the own checks above are
