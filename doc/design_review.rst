@@ -297,12 +297,14 @@ netlists.
    * - 18
      - One Liberty file per corner with all six cells fails signoff's rebuilt check on every
        landing, because CI builds only the sample.
-     - fixed for dfxtp_1 and dfxtp_4
+     - built
      - Each cell is its own file per corner and netlist (liberty/extracted/CORNER/CELL.lib, library
        zeflop_CELL_NETLIST_CORNER), and signoff/hd.toml has one [[rebuilt]] entry per file of the
-       sample's cells. The sign-off of the whole library by a configuration of its own comes with
-       ``make release``, and the rule stands in the rows of the other cells.
-     - signoff/hd.toml's rebuilt item, ``zeflop:unbuilt:release`` and ``zeflop:unbuilt:cell/*``
+       sample's cells, dfxtp_1 and dfxtp_4 at tt_025C_1v80. The sign-off of the whole library by a
+       configuration of its own comes with ``make release``, and the rule stands in the rows of the
+       other cells.
+     - signoff/hd.toml's two rebuilt items in CI, ``LibertyUnchanged.Dfxtp1AtEveryCorner``,
+       ``MappingTogether.*``, and the rows ``zeflop:unbuilt:release`` and ``zeflop:unbuilt:cell/*``
    * - 19
      - dfrtp_2 clocked during reset with D = 1 flips the master on both clock edges, so one held
        group either overcharges normal operation or under-books reset.
@@ -319,13 +321,16 @@ netlists.
    * - 21
      - An event key of pin, edge, side state and stored value cannot tell f_h from f_a, or f_t
        from f_ta, so the Q arc's history term would be zero without a word.
-     - fixed
-     - The arc bench is a list of slots, and the key of each booked fall names what came before it
-       (f_h after a held rise, f_a after a rise that toggled Q, f_t on a flip, f_ta on a flip right
-       after a toggle). A test derives each key's history from the slot list and the cell's
-       function.
-     - ``ArcSequence.ExpectedLevelsAndHistoryOfEveryKey``, ``History.EightHeldCyclesAfterAToggle``
-       and the ``fall_history_ignored`` fault
+     - built
+     - Results are keyed. An event's key holds its pin, edge, side state, the stored value before
+       and after it, and what came before it (whether the last clock rise toggled the stored value,
+       and whether data moved while the clock was high). The key of each labelled slot of the arc
+       bench is derived from the slot list and the cell's function, and a label that does not name
+       its slot's event, or two slots of one event, fail. The booking is a rule over the keys, and
+       two results under one key fail.
+     - ``EventKeys.PriorTellsTheFallsApart``, ``EventKeys.KeysThatDifferInThePriorBookDifferentEnergies``,
+       ``EventKeys.TwoResultsUnderOneKeyFail``, ``EventKeys.TwoSlotsOfOneEventFail``,
+       ``History.EightHeldCyclesAfterAToggle`` and the ``fall_history_ignored`` fault
    * - 22
      - An edfxtp_1 D edge costs about 6 fJ a pair at DE = 1 and nothing at DE = 0, so one D table
        overcharges a holding enable flop with a toggling D bus.

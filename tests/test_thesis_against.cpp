@@ -110,6 +110,6 @@ TEST(ThesisAgainst, GarbledCsvOrValueFails) {
   std::ofstream(path) << text.substr(0, text.rfind(',')) << "\n";
   EXPECT_TRUE(support::contains(support::failure([&] { read_against(other + "=" + path.string(), {1.8}); }),
                                 "expected 15 fields"));
-  for (const std::string value : {path.string(), "=" + path.string(), other + "="})
+  for (const auto& value : {path.string(), "=" + path.string(), other + "="})
     EXPECT_TRUE(support::contains(support::failure([&] { read_against(value, {1.8}); }), "is not CELL=FILE")) << value;
 }
