@@ -91,7 +91,7 @@ TEST(ThesisAgainst, NoClockInCommonFails) {
 TEST(ThesisAgainst, MissingCsvFails) {
   auto path = support::scratch("thesis_against", "missing") / "thesis.csv";
   auto message = support::failure([&] { read_against(other + "=" + path.string(), {1.8}); });
-  EXPECT_TRUE(support::contains(message, "are missing")) << message;
+  EXPECT_TRUE(support::contains(message, path.string() + " is missing")) << message;
 }
 
 TEST(ThesisAgainst, SupplyWithoutARowFails) {
