@@ -15,11 +15,13 @@ namespace support {
 
 namespace fs = std::filesystem;
 
-// The message of what an action throws, empty when it throws nothing
-inline std::string failure(const std::function<void()>& action) {
+// The message of the error of the given type that an action throws, empty when it throws nothing;
+// an error of another type goes on to the test
+template <class Error = std::exception>
+std::string failure(const std::function<void()>& action) {
   try {
     action();
-  } catch (const std::exception& e) {
+  } catch (const Error& e) {
     return e.what();
   }
   return "";

@@ -1,6 +1,5 @@
 #include "kit/kit.h"
 
-#include <gtest/gtest.h>
 #include <unistd.h>
 
 #include <algorithm>
@@ -10,6 +9,10 @@
 #include <optional>
 #include <set>
 
+#include <gtest/gtest.h>
+
+#include "support.h"
+
 namespace {
 
 using namespace zeflop::kit;
@@ -17,17 +20,8 @@ using namespace zeflop::kit;
 const std::string dff = "sky130_fd_sc_hd__dfxtp_1";
 const fs::path cases = "tests/cases";
 
-std::string failure(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const KitError& e) {
-    return e.what();
-  }
-  ADD_FAILURE() << "no KitError was thrown";
-  return {};
-}
-
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+std::string failure(const std::function<void()>& action) { return support::failure<KitError>(action); }
+using support::contains;
 
 // Restores an environment variable when the test ends
 class EnvironmentGuard {

@@ -1,9 +1,11 @@
 #include "kit/netlist.h"
 
-#include <gtest/gtest.h>
-
 #include <cstdlib>
 #include <functional>
+
+#include <gtest/gtest.h>
+
+#include "support.h"
 
 namespace {
 
@@ -14,17 +16,8 @@ const fs::path faults = "tests/cases/netlist_faults.spice";
 const fs::path extracted = "build/netlists/extracted/sky130_fd_sc_hd__dfxtp_1.spice";
 const std::string dff = "sky130_fd_sc_hd__dfxtp_1";
 
-std::string failure(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const KitError& e) {
-    return e.what();
-  }
-  ADD_FAILURE() << "no KitError was thrown";
-  return {};
-}
-
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+std::string failure(const std::function<void()>& action) { return support::failure<KitError>(action); }
+using support::contains;
 
 // PORTS, INSTANCES AND NETS
 TEST(NetlistReader, PortsAcrossAContinuationLine) {

@@ -22,7 +22,7 @@ cell::Setup built_setup() {
 }  // namespace
 
 // SOURCES
-// Two CLK edges and one D edge in slots of per, written out by hand
+// Two CLK edges and one D edge in slots of per, against the source lines they must give
 TEST(Stimulus, SourceBlockOfASequence) {
   cell::Stimulus stimulus;
   stimulus.steps = {{1, "CLK", "1"}, {2, "CLK", "0"}, {1.5, "D", "1"}};
