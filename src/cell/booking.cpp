@@ -67,11 +67,9 @@ void book_energies(const Setup& setup, const std::vector<std::vector<ArcPoint>>&
       result.energies.add(key, values);
     }
   }
-  result.power = book_power(setup.cell, vdd, grid.front().empty() ? std::vector<double>{} : [&] {
-    std::vector<double> loads;
-    for (const auto& point : grid.front()) loads.push_back(point.load);
-    return loads;
-  }(), result.energies, result.output_energies);
+  std::vector<double> loads;
+  for (const auto& point : grid.front()) loads.push_back(point.load);
+  result.power = book_power(setup.cell, vdd, loads, result.energies, result.output_energies);
 }
 
 Keyed<PowerKey, PowerTables> book_power(const Cell& cell, double vdd, const std::vector<double>& loads,
