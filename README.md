@@ -68,7 +68,33 @@ register` reads, the signoff output that `--signoff` names, the device fits that
 reads) is refused before anything runs,
 whether it names the file itself, a symlink to it or a path such as ./cells/../cells/CELL.toml.
 A cell description is read strictly, and a key that is unknown, missing or of the wrong type fails
-with the file and the key.
+with the file and the key. So does a pin role that is not one of clock, data, scan_data,
+scan_enable, enable, clear, preset, gate and output, and a clocked_on that is not the one clock pin.
+
+## Results and stimuli
+
+A characterisation returns results under keys, and the Liberty writer walks them:
+
+| Result | Key |
+|---|---|
+| timing | pin, related pin, timing_type, side state |
+| internal power | pin, related pin, when |
+| event energy | pin, edge, side state, stored value before and after, and what came before a clock fall (whether the last rise toggled the stored value, and whether data moved while the clock was high) |
+| leakage | state |
+| capacitance | input pin |
+
+The side states of capture are derived from next_state: the levels of the other inputs under which
+it follows the data pin (none for dfxtp_1, SCE low for sdfxtp_1's D). The key of each labelled slot
+of the arc bench is derived from the slot list and the cell's function, and a label that does not
+name its slot's event, two slots of one event, or two results under one key fail. The energy booking
+is a rule over these keys. Where several side states time one arc, the table without a when string
+is the slowest of them entry by entry.
+
+Every cell bench takes its sources as a block of PWL sources, one per input pin, built from a list
+of (time, pin, level) steps, and the stored value expected after each slot comes from next_state.
+Before any session starts, every input and supply port of the cell's instance in each rendered deck
+must sit on a voltage source or another instance, so a description with a pin that no bench drives
+fails at once, naming the port.
 
 ## Arc and toggle benches
 
