@@ -46,14 +46,15 @@ lib: libraries
 	$(MAKE) signoff-dvfs
 
 # Characterise, then at once sweep and fit the devices, run the thesis bench at 1.8 V, 1.6 V and
-# 1.4 V and the register check at every corner, and characterise the DVFS corners and the sample's
-# other cells, so that the thesis searches' serial rounds and the slot runs leave no core idle (each
-# DVFS corner's register check waits for its library; make prints each part's output whole); then
+# 1.4 V (at 1.8 V alone on the sample's other cells) and the register check at every corner, and
+# characterise the DVFS corners and the sample's other cells, so that the thesis searches' serial
+# rounds and the slot runs leave no core idle (each DVFS corner's register check waits for its
+# library; make prints each part's output whole); then
 # the supply scaling, whose leakage runs at 1.2, 1.4, 1.6 and 1.8 V the libraries' own runs serve
 # from the cache; map the small design on every library of the first cell, and on all cells at once
 libraries: netlists
 	$(call account,lib:$(CORNER)) $(ZEFLOP) lib --cell $(CELL) --corner $(CORNER) --netlist extracted --jobs $(JOBS) --out $(LIB)
-	$(call account,parallel-group) $(MAKE) --output-sync=target -j 8 devices thesis-sample thesis-dvfs-sample register dvfs-libs cell-libs
+	$(call account,parallel-group) $(MAKE) --output-sync=target -j 9 devices thesis-sample thesis-dvfs-sample register dvfs-libs cell-libs cell-theses
 	$(MAKE) scaling
 	$(call account,check-mapping) $(MAKE) check-mapping MAPPED="$(LIB) $(DVFS_LIBS)" TOGETHER="$(LIB) $(CELL_LIBS)"
 
@@ -64,6 +65,16 @@ cell-libs: $(CELL_LIBS)
 $(CELL_LIBS): $(BUILD)/liberty/extracted/tt_025C_1v80/%.lib: | netlists
 	$(call account,lib:$(patsubst sky130_fd_sc_hd__%,%,$*):tt_025C_1v80) $(ZEFLOP) lib --cell $* --corner tt_025C_1v80 \
 	  --netlist extracted --jobs $(JOBS) --out $@
+
+# The thesis bench at 1.8 V on the sample's other cells, with no Vmin search, whose settled clock
+# the tests hold against each cell's library
+CELL_THESES     := $(addprefix thesis-,$(SAMPLE_CELLS))
+CELL_THESIS_CSV := $(foreach cell,$(SAMPLE_CELLS),$(BUILD)/thesis/$(cell).csv)
+.PHONY: cell-theses $(CELL_THESES)
+cell-theses: $(CELL_THESES)
+$(CELL_THESES): thesis-%: | netlists
+	$(call account,thesis:$(patsubst sky130_fd_sc_hd__%,%,$*)) $(ZEFLOP) thesis --cell $* --supplies 1.8 --jobs $(JOBS) \
+	  --csv $(BUILD)/thesis/$*.csv
 
 # dfxtp_1 in full at the DVFS corners, each with its slot and the grid of the nearest kit corner,
 # mapped and signed off by signoff/dvfs.toml. The three corners run at once, each with JOBS
@@ -200,7 +211,10 @@ $(DVFS_THESIS):
 $(SCALING_CSV):
 	$(MAKE) scaling
 
-test: netlists $(THESIS) $(DVFS_THESIS) $(SCALING_CSV)
+$(CELL_THESIS_CSV):
+	$(MAKE) cell-theses
+
+test: netlists $(THESIS) $(DVFS_THESIS) $(CELL_THESIS_CSV) $(SCALING_CSV)
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
 
 clean:

@@ -81,8 +81,8 @@ zeflop::report::ThesisRow row_at(double vdd, const fs::path& csv = thesis_csv) {
 zeflop::report::ThesisRow row_at_1v8() { return row_at(1.8); }
 
 // The written Liberty of a corner: tt_025C_1v80 and the DVFS corners
-fs::path liberty_of(const std::string& corner) {
-  return fs::path("build/liberty/extracted") / corner / "sky130_fd_sc_hd__dfxtp_1.lib";
+fs::path liberty_of(const std::string& corner, const std::string& cell = "sky130_fd_sc_hd__dfxtp_1") {
+  return fs::path("build/liberty/extracted") / corner / (cell + ".lib");
 }
 
 // A pin's capacitance in the written Liberty, pF
@@ -489,12 +489,13 @@ TEST(PowerTable, ProbesAtTheKitThresholdsOnEveryClock) {
 // cycle), D (one edge per cycle, each table at D's own slew) and CL VDD^2 / 2 per Q edge.
 namespace {
 
-void against_liberty(double vdd, const std::string& corner, const fs::path& csv = thesis_csv) {
+void against_liberty(double vdd, const std::string& corner, const fs::path& csv = thesis_csv,
+                     const std::string& cell = "sky130_fd_sc_hd__dfxtp_1") {
   const auto settled = row_at(vdd, csv);
   const auto* row = &settled;
 
   using namespace zeflop::shift_register;
-  auto model = read_flop_model(liberty_of(corner), "sky130_fd_sc_hd__dfxtp_1", FlopPins{}, {{"CLK", 0.5}, {"D", 0.5}, {"Q", 0.5}});
+  auto model = read_flop_model(liberty_of(corner, cell), cell, FlopPins{}, {{"CLK", 0.5}, {"D", 0.5}, {"Q", 0.5}});
   ASSERT_EQ(model.vdd, vdd);
   const double period = 1.0 / row->settled, ns = 1e9, pf = 1e12;
   FlopConditions held{row->ck_rise_held * ns, row->ck_fall_held * ns, 0.0, 0.0, row->q_load * pf};
@@ -527,6 +528,11 @@ TEST(ThesisPower, AgainstTheDvfsLibrariesAtOnePointSixAndOnePointFour) {
     SCOPED_TRACE(corner);
     against_liberty(vdd, corner, dvfs_thesis_csv);
   }
+}
+
+// dfxtp_4 at 1.8 V against its own library, on the thesis run of make libraries
+TEST(ThesisPower, Dfxtp4AgainstItsLibrary) {
+  against_liberty(1.8, "tt_025C_1v80", "build/thesis/sky130_fd_sc_hd__dfxtp_4.csv", "sky130_fd_sc_hd__dfxtp_4");
 }
 
 // The settled clock's slews and load against a second run of the same drivers without the cell:

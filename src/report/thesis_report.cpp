@@ -84,15 +84,17 @@ std::string ladder_section(const cell::ThesisResult& r, const std::string& cell)
                 ps(c.toggle.d_rise), ps(c.toggle.d_fall), fmt::format("{:.3f}", c.toggle.q_load * 1e15)});
   }
   out << "\nThe load inverter is a kit sky130_fd_sc_hd__inv_1 on the drivers' supply.";
-  if (cell == "sky130_fd_sc_hd__dfxtp_1")
+  const std::string test = cell == "sky130_fd_sc_hd__dfxtp_1" ? "ThesisPower.AgainstLibertyEventEnergies"
+                                                              : "ThesisPower.Dfxtp4AgainstItsLibrary";
+  const std::string sample = cell == "sky130_fd_sc_hd__dfxtp_1" ? "`make thesis-sample`" : "`make cell-theses`";
+  if (cell == "sky130_fd_sc_hd__dfxtp_1" || cell == "sky130_fd_sc_hd__dfxtp_4")
     out << " Its measured input capacitance is the load at which the Liberty's Q arc is read in the comparison below.\n\n"
-        << "The test ThesisPower.AgainstLibertyEventEnergies reads the written Liberty at these slews and this load as "
+        << "The test " << test << " reads the written Liberty at these slews and this load as "
            "OpenSTA does, and compares P_clk/f with r_h + f_h of the CLK groups, and P_toggle/f with the CLK groups, the Q "
            "arc (rise and fall averaged), the D edge and CL VDD^2 / 2 per cycle, within 2%. It runs on the 1.8 V figures "
-           "of `make thesis-sample` and is not part of this report's run.\n\n";
+           "of " << sample << " and is not part of this report's run.\n\n";
   else
-    out << "\n\nNo test holds these figures against " << cell << "'s Liberty. ThesisPower.AgainstLibertyEventEnergies "
-           "does so for sky130_fd_sc_hd__dfxtp_1 alone.\n\n";
+    out << "\n\nNo test holds these figures against " << cell << "'s Liberty.\n\n";
   return out.str();
 }
 
