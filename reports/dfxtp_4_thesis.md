@@ -1,6 +1,6 @@
 # Thesis power method on sky130_fd_sc_hd__dfxtp_4, extracted netlist
 
-Made by `zeflop thesis --cell sky130_fd_sc_hd__dfxtp_4 --supplies 1.8 --clock 2e9@1.8 --jobs 3 --csv build/thesis/sky130_fd_sc_hd__dfxtp_4.csv --report reports/dfxtp_4_thesis.md --against sky130_fd_sc_hd__dfxtp_1=build/thesis/sky130_fd_sc_hd__dfxtp_1.csv` at commit e6571d7. Every figure below is from that run (tt models, 25 C).
+Made by `zeflop thesis --cell sky130_fd_sc_hd__dfxtp_4 --supplies 1.8 --clock 2e9@1.8 --jobs 6 --csv build/thesis/sky130_fd_sc_hd__dfxtp_4.csv --report reports/dfxtp_4_thesis.md --against sky130_fd_sc_hd__dfxtp_1=build/thesis/sky130_fd_sc_hd__dfxtp_1.csv` at commit ffa7b82. Every figure below is from that run (tt models, 25 C).
 
 The bench follows the thesis on low-power DFFs and scan FFs, section 3.5 and appendix D. The clock comes from an ideal source through two kit inverters (sky130_fd_sc_hd__inv_1) on the drivers' own supply, and only the cell's supply is measured. Q drives one kit inverter in every run. For P_toggle that inverter drives D, so Q inverts every cycle; for P_clk, D is held at 0 and at 1 and the two powers are averaged. Power is the mean supply current times VDD over 16 cycles after 4 settling cycles. Q is sampled once per cycle, just before the next clock edge, and a run passes when every sample lies within 10% of the rail it should hold.
 
@@ -42,9 +42,9 @@ The settled clock's runs also measure what the cell sees, so that the Liberty ca
 |---|---|---|---|---|---|---|---|---|
 | 1.80 | 1 | 33.9 | 19.4 | 33.9 | 19.4 | 34.0 | 15.7 | 2.424 |
 
-The load inverter is a kit sky130_fd_sc_hd__inv_1 on the drivers' supply.
+The load inverter is a kit sky130_fd_sc_hd__inv_1 on the drivers' supply. Its measured input capacitance is the load at which the Liberty's Q arc is read in the comparison below.
 
-No test holds these figures against sky130_fd_sc_hd__dfxtp_4's Liberty. ThesisPower.AgainstLibertyEventEnergies does so for sky130_fd_sc_hd__dfxtp_1 alone.
+The test ThesisPower.Dfxtp4AgainstItsLibrary reads the written Liberty at these slews and this load as OpenSTA does, and compares P_clk/f with r_h + f_h of the CLK groups, and P_toggle/f with the CLK groups, the Q arc (rise and fall averaged), the D edge and CL VDD^2 / 2 per cycle, within 2%. It runs on the 1.8 V figures of `make cell-theses` and is not part of this report's run.
 
 ## The internal clock
 
@@ -98,6 +98,6 @@ The thesis used a 180 nm process and HSPICE, so its numbers are not expected to 
 | ngspice sessions | 30 |
 | sessions from the cache | 0 |
 | transients run | 39 |
-| ngspice CPU time, user plus system (s) | 123.8 |
-| wall time with --jobs 3 (s) | 72.5 |
-| CPU time over wall time | 1.71 |
+| ngspice CPU time, user plus system (s) | 179.3 |
+| wall time with --jobs 6 (s) | 90.7 |
+| CPU time over wall time | 1.98 |
