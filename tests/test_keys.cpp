@@ -4,6 +4,7 @@
 
 #include <gtest/gtest.h>
 
+#include "arc_points.h"
 #include "cell/bench.h"
 #include "support.h"
 
@@ -12,19 +13,6 @@ using namespace zeflop;
 namespace {
 
 cell::Cell dfxtp_1() { return cell::load_cell("cells/sky130_fd_sc_hd__dfxtp_1.toml"); }
-
-// Every slot of the arc sequence delivers the given charge unless named, with no end current
-cell::ArcPoint flat_point(double load, double charge, const std::map<std::string, double>& named) {
-  const auto& sequence = cell::arc_sequence();
-  cell::ArcPoint point;
-  point.load = load;
-  point.windows.resize(sequence.size());
-  for (std::size_t k = 2; k < sequence.size(); ++k) {
-    auto found = named.find(sequence[k].key);
-    point.windows[k] = {found == named.end() ? charge : found->second, 0.0};
-  }
-  return point;
-}
 
 cell::TimingTables filled(double delay) {
   const cell::Grid grid{{delay, 2 * delay}, {3 * delay, 4 * delay}};
@@ -68,7 +56,7 @@ TEST(EventKeys, KeysThatDifferInThePriorBookDifferentEnergies) {
   const double vdd = setup.corner.vdd;
   std::vector<std::vector<cell::ArcPoint>> grid(1);
   for (double load : {1e-15, 2e-15, 4e-15})
-    grid[0].push_back(flat_point(load, 5e-15, {{"f_h.q0", 3e-15}, {"f_a.q0", 4e-15}, {"f_t.to0", 6e-15}, {"f_ta.to0", 8e-15}}));
+    grid[0].push_back(support::flat_point(cell::arc_sequence(), load, 5e-15, {{"f_h.q0", 3e-15}, {"f_a.q0", 4e-15}, {"f_t.to0", 6e-15}, {"f_ta.to0", 8e-15}}));
   cell::Result result;
   cell::book_energies(setup, grid, result);
   EXPECT_NEAR(result.energy("f_h.q0")[0], 3e-15 * vdd, 1e-21);

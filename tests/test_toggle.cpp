@@ -8,6 +8,7 @@
 #include <fmt/format.h>
 #include <gtest/gtest.h>
 
+#include "arc_points.h"
 #include "cell/bench.h"
 
 using namespace zeflop;
@@ -16,20 +17,7 @@ namespace {
 
 cell::LoadMove move(const std::string& key, double small, double large) { return {key, 0, small, large}; }
 
-// A point of a sequence whose every slot delivers the given charge, with no end current; the
-// booked energy of a slot is then its charge times VDD, less CL VDD^2 / 2 on e_t.rise
-cell::ArcPoint flat_point(const cell::Sequence& sequence, double load, double charge,
-                          const std::map<std::string, double>& keyed = {}) {
-  cell::ArcPoint point;
-  point.sequence = &sequence;
-  point.load = load;
-  point.windows.resize(sequence.size());
-  for (std::size_t k = 2; k < sequence.size(); ++k) {
-    auto found = keyed.find(sequence[k].key);
-    point.windows[k] = {found == keyed.end() ? charge : found->second, 0.0};
-  }
-  return point;
-}
+using support::flat_point;
 
 cell::Setup flat_setup() {
   cell::Setup setup;

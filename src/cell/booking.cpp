@@ -11,11 +11,7 @@
 namespace zeflop::cell {
 
 
-using detail::common_vars;
 using detail::pin_of_role;
-using detail::lower;
-using detail::num;
-using detail::table_name;
 using detail::value;
 
 

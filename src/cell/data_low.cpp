@@ -1,19 +1,10 @@
 #include "cell/bench.h"
 
-#include <cmath>
-#include <map>
-#include <stdexcept>
-
-#include <fmt/format.h>
-
 #include "cell/bench_detail.h"
 
 namespace zeflop::cell {
 
-using detail::num;
-using detail::periodic_clock;
 using detail::sequence_table;
-using detail::value;
 using detail::with_data;
 
 spice::Table data_low_table(const Setup& setup, double slew, double load) {

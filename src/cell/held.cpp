@@ -1,19 +1,11 @@
 #include "cell/bench.h"
 
-#include <cmath>
-#include <map>
-#include <stdexcept>
-
-#include <fmt/format.h>
-
 #include "cell/bench_detail.h"
 
 namespace zeflop::cell {
 
-using detail::num;
 using detail::periodic_clock;
 using detail::sequence_table;
-using detail::value;
 using detail::with_data;
 
 // The third CLK rise (5 per) and the fall after it (6 per), with D held at 0 and at 1

@@ -1,19 +1,11 @@
 #include "cell/bench.h"
 
-#include <cmath>
-#include <map>
-#include <stdexcept>
-
-#include <fmt/format.h>
-
 #include "cell/bench_detail.h"
 
 namespace zeflop::cell {
 
-using detail::num;
 using detail::periodic_clock;
 using detail::sequence_table;
-using detail::value;
 using detail::with_data;
 
 // Held cycles after a toggle: the first fall after it (6 per) and the last (20 per), with Q toggled

@@ -14,7 +14,6 @@ namespace zeflop::cell {
 using detail::common_vars;
 using detail::num;
 using detail::table_name;
-using detail::value;
 
 // STIMULI
 namespace detail {
