@@ -150,8 +150,10 @@ std::string cell_report(const cell::Setup& setup, const cell::Result& r, const R
                 fj_cell(r.energy("d_rise")[i]), fj_cell(r.energy("d_fall")[i])});
 
   out << "\nBoth CLK groups of the Liberty hold r_h and f_h (each the mean of its two Q values). The Q arc holds "
-         "E_t - r_h + (f_t - f_h) + (f_a - f_h), so a cycle in which Q toggles is booked as the toggling rise, the "
-         "flip before it and the history after it. At full toggle rate every fall is an f_ta, and the booking is "
+         "E_t - r_h + (f_t - f_h) + (f_a - f_h), and its fall table that less CL VDD^2 / 2, because OpenSTA books "
+         "CL VDD^2 / 2 as switching on each output edge (switching_power_split_model), so Q falls depart from the "
+         "rising-output rule above. A cycle in which Q toggles is booked as the toggling rise, the flip before it and "
+         "the history after it. At full toggle rate every fall is an f_ta, and the booking is "
          "exact when f_ta equals f_t + f_a - f_h, with f_a and f_h those of the Q level before the flip (the Liberty "
          "takes the mean f_h, which moves half the difference of the two f_h from one flip to the other and cancels "
          "over a rise and a fall of Q):\n\n";
